@@ -1,0 +1,9 @@
+library ("unbalanced") {
+    time_unit : "1ns";
+    cell ("buffer") {
+        area : 3.75;
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0017;
+    }
+}

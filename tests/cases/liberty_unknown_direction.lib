@@ -1,0 +1,13 @@
+library ("unknown_direction") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    capacitive_load_unit (1, "pf");
+    cell ("buffer") {
+        area : 3.75;
+        pin ("A") {
+            direction : "sideways";
+            capacitance : 0.0017;
+        }
+    }
+}
