@@ -87,7 +87,7 @@ def arc_sample(bench, header, related, output, sense, side, slew, load, loads=No
     state = " ".join(f"{pin}={level}" for pin, level in side)
     title = f"arc {related} to {output} {state} slew {slew:.6g} load {load:.6g}".replace("  ", " ")
     loads = tuple((pin, load if pin == output else (loads or {}).get(pin, load)) for pin in bench.outputs)
-    return decks.Sample(title, tuple(waveforms), loads, f"tran {step:.6g} {second_end:.9g} 0 {step:.6g}",
+    return decks.Sample(title, tuple(waveforms), loads, f"tran {step:.6g} {second_end + 2 * step:.9g} 0 {step:.6g}",
                         json.dumps(request, sort_keys=True))
 
 

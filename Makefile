@@ -1,0 +1,49 @@
+VENV ?= .venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+JOBS ?= $(shell nproc)
+CORNER ?= tt_025C_1v80
+BUILD ?= build
+LIBRARIES ?= hdll hd
+SHELFCHAR = $(PYTHON) -m shelfchar --build $(BUILD) --corner $(CORNER) --jobs $(JOBS) --libraries $(LIBRARIES)
+
+.PHONY: all characterise validate liberty datasheets crosscheck readcheck unit test signoff bench
+
+all: liberty datasheets
+
+# VIRTUAL ENVIRONMENT
+$(VENV)/installed: pyproject.toml
+	python3.11 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+characterise: $(VENV)/installed
+	$(SHELFCHAR) characterise
+
+# A cell that misses its accuracy bound is recorded and left out of the merge, not stopped on here
+validate: characterise
+	$(SHELFCHAR) validate --keep-going
+
+liberty: validate
+	$(SHELFCHAR) merge
+
+datasheets: characterise
+	$(SHELFCHAR) datasheet
+
+crosscheck: characterise
+	$(SHELFCHAR) crosscheck
+
+readcheck: characterise
+	$(PYTHON) -m shelfchar.readcheck $(BUILD)/cells/*/$(CORNER)/*.lib
+
+unit: $(VENV)/installed
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/hdll.toml
+	signoff run signoff/hd.toml
+
+test: unit all crosscheck readcheck signoff
+
+bench: $(VENV)/installed
+	$(PYTHON) -m shelfchar.study --build $(BUILD) --jobs $(JOBS)

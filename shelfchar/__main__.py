@@ -1,0 +1,126 @@
+import argparse
+import os
+import subprocess
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+from . import cells as cell_specs
+from . import kit
+
+DEFAULT_CORNER = "tt_025C_1v80"
+DEFAULT_LIST = "cells/release1.list"
+
+
+def ngspice_version():
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        return "ngspice (version unknown)"
+    for line in done.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    return "ngspice (version unknown)"
+
+
+def run_name():
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"{stamp}, {ngspice_version()}"
+
+
+def built_cells(list_path):
+    """Cells of the list that have a description; the others are not built yet."""
+    names = cell_specs.read_list(list_path)
+    ready = [name for name in names if (cell_specs.CELLS / f"{name}.toml").is_file()]
+    return ready, [name for name in names if name not in ready]
+
+
+def command_characterise(options):
+    from . import characterise
+
+    bases, waiting = (options.cells, []) if options.cells else built_cells(options.list)
+    if waiting:
+        print(f"shelfchar: not built yet (see signoff/pending): {' '.join(waiting)}")
+    grid = characterise.read_grid(options.grid)
+    generator = f"shelfchar characterise, run {run_name()}"
+    written = characterise.characterise(options.libraries, options.corner, bases, grid, options.jobs,
+                                        options.build, generator)
+    for path in written:
+        print(f"shelfchar: wrote {path}")
+
+
+def command_merge(options):
+    from . import characterise, liberty, validate
+
+    for library in options.libraries:
+        header = kit.read_header(library, options.corner)
+        folder = characterise.cell_folder(options.build, library, options.corner)
+        verdicts = validate.read_verdicts(options.build, library, options.corner)
+        bases, _ = (options.cells, []) if options.cells else built_cells(options.list)
+        paths, left_out = [], []
+        for base in bases:
+            if base not in verdicts:
+                raise SystemExit(f"shelfchar: {base} in {library} has no validation verdict; run validate first")
+            (paths if verdicts[base]["passed"] else left_out).append(folder / f"{base}.lib")
+        for path in left_out:
+            print(f"shelfchar: {path.stem} misses its accuracy bound in {library} and is left out of the merge")
+        if not paths:
+            raise SystemExit(f"shelfchar: no cell of {library} can be merged")
+        target = Path(options.build) / "liberty" / f"{kit.library_name(library)}__{options.corner}.lib"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        generator = f"shelfchar merge of {len(paths)} per-cell files, run {run_name()}"
+        target.write_text(liberty.merge(paths, header, generator=generator))
+        print(f"shelfchar: wrote {target}")
+
+
+def command_validate(options):
+    from . import validate
+
+    bases = options.cells or built_cells(options.list)[0]
+    missed = validate.main(options.libraries, options.corner, bases, options.build, options.jobs,
+                           options.reports, run_name())
+    if missed and not options.keep_going:
+        sys.exit(1)
+
+
+def command_datasheet(options):
+    from . import datasheet
+
+    bases = options.cells or built_cells(options.list)[0]
+    for library in options.libraries:
+        for base in bases:
+            print(f"shelfchar: wrote {datasheet.write(library, options.corner, base, options.build)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="shelfchar")
+    parser.add_argument("--build", default=os.environ.get("SHELFCHAR_BUILD", "build"))
+    parser.add_argument("--corner", default=DEFAULT_CORNER)
+    parser.add_argument("--libraries", nargs="+", default=["hdll", "hd"])
+    parser.add_argument("--list", default=DEFAULT_LIST)
+    parser.add_argument("--cells", nargs="+")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    characterise = commands.add_parser("characterise")
+    characterise.add_argument("--grid")
+    characterise.set_defaults(run=command_characterise)
+
+    validate = commands.add_parser("validate")
+    validate.add_argument("--reports", default="reports")
+    validate.add_argument("--keep-going", action="store_true", help="record misses without a failing status")
+    validate.set_defaults(run=command_validate)
+
+    merge = commands.add_parser("merge")
+    merge.set_defaults(run=command_merge)
+
+    datasheet = commands.add_parser("datasheet")
+    datasheet.set_defaults(run=command_datasheet)
+
+    options = parser.parse_args(argv)
+    os.environ["SHELFCHAR_BUILD"] = options.build
+    options.run(options)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,49 @@
+# shelfchar
+
+shelfchar characterises standard cells of the open sky130 PDK from the kit's own transistor netlists and writes NLDM Liberty for them. Each cell is characterised in sky130_fd_sc_hdll and in its sky130_fd_sc_hd twin at a named corner. Every arc is simulated with ngspice on a sparse set of grid points, a model built on the inverter delay equation is fitted to those samples, and every Liberty table is filled from the fit. Grid points that the fit never saw are simulated as well and the written tables are held to them.
+
+The first release covers dfrtp_1, dfstp_2, sdfrtp_1, dlrtp_1, a21oi_2 and inv_8 at tt_025C_1v80. At present only inv_8 is built. Everything still missing is listed, with its reason, in `signoff/pending`.
+
+## Use
+
+On a machine with the tools below, these two commands do all the set-up:
+
+    make          # characterise the cell list in both libraries, write Liberty and datasheets
+    make test     # unit tests, make, own checks, then signoff on both libraries (what CI runs)
+
+`make` creates a Python 3.11 virtual environment in `.venv` with the project and its test extras, then writes:
+
+| Output | Path |
+|---|---|
+| per-cell Liberty, a complete library each | `build/cells/<library>/<corner>/<cell>.lib` |
+| merged Liberty | `build/liberty/<library>__<corner>.lib` |
+| datasheet with R_eq and C_int per edge | `build/datasheets/<library>/<cell>.md` |
+| accuracy report at the validation points | `reports/accuracy_<library>_<corner>.md` |
+
+`make bench` sweeps the full grid of inv_8 and prints the runs and core seconds of the sparse method against the full sweep. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with libngspice | every simulation |
+| the sky130A PDK and sky130_fd_sc_hdll under `$PDK_ROOT` | models, netlists, shipped Liberty headers and LEF |
+| OpenSTA (`sta`) | reading every per-cell Liberty file |
+| Yosys | reading the merged Liberty (through `signoff`) |
+| `signoff` | the project's sign-off |
+| Python 3.11, NumPy, SciPy, pytest | the characteriser and its tests |
+
+`signoff` is the sign-off tool the project needs. CI runs `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` on what it has just built. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of `signoff/pending`, and is not signed off.
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| `shelfchar/` | the package; deck templates in `shelfchar/decks/` |
+| `cells/` | the cell list and one description a cell (pins, functions) |
+| `grids/` | grid specs |
+| `sta/` | Tcl for OpenSTA |
+| `signoff/` | signoff configurations, their locked limits, and the pending list |
+| `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults |
+| `doc/` | design review and method notes |
+| `reports/`, `liberty/samples/` | committed short reports and small Liberty samples |
