@@ -13,7 +13,7 @@ class CellError(Exception):
 
 
 # LIBERTY FUNCTIONS
-_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()])")
+_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!'&*|+^()])")
 
 
 def _tokens(text):
@@ -52,27 +52,28 @@ class Function:
         self._position += 1
         return token
 
+    # Liberty applies inversion first, then XOR, then AND, then OR
     def _or(self):
-        terms = [self._xor()]
+        terms = [self._and()]
         while self._peek() in ("|", "+"):
             self._take()
-            terms.append(self._xor())
+            terms.append(self._and())
         return ("or", terms) if len(terms) > 1 else terms[0]
 
-    def _xor(self):
-        terms = [self._and()]
-        while self._peek() == "^":
-            self._take()
-            terms.append(self._and())
-        return ("xor", terms) if len(terms) > 1 else terms[0]
-
     def _and(self):
-        terms = [self._unary()]
+        terms = [self._xor()]
         while self._peek() in ("&", "*") or (self._peek() is not None and self._peek() not in ("|", "+", "^", ")", "'")):
             if self._peek() in ("&", "*"):
                 self._take()
-            terms.append(self._unary())
+            terms.append(self._xor())
         return ("and", terms) if len(terms) > 1 else terms[0]
+
+    def _xor(self):
+        terms = [self._unary()]
+        while self._peek() == "^":
+            self._take()
+            terms.append(self._unary())
+        return ("xor", terms) if len(terms) > 1 else terms[0]
 
     def _unary(self):
         token = self._take()
@@ -84,6 +85,8 @@ class Function:
                 raise CellError(f"function {self.text!r} has an unclosed parenthesis")
         elif token in ("0", "1"):
             node = ("const", int(token))
+        elif token.isdigit():
+            raise CellError(f"function {self.text!r}: {token!r} is not a constant")
         elif token[0].isalpha() or token[0] == "_":
             node = ("pin", token)
         else:

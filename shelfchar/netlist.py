@@ -122,4 +122,7 @@ def parse_size(value):
     suffix = match[2].lower()
     if suffix not in scale:
         raise NetlistError(f"unknown scale {match[2]!r} in {value}")
-    return float(match[1]) * scale[suffix]
+    try:
+        return float(match[1]) * scale[suffix]
+    except ValueError:
+        raise NetlistError(f"not a number: {value}") from None

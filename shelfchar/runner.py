@@ -22,7 +22,7 @@ def cache_path(digest, cache=None):
     return folder / digest[:2] / f"{digest}.json"
 
 
-def cache_read(digest, cache=None, report=sys.stderr):
+def cache_read(digest, cache=None, report=None):
     """Stored figures, or None; a file that does not parse or carries another hash is reported and ignored."""
     path = cache_path(digest, cache)
     if not path.exists():
@@ -33,7 +33,7 @@ def cache_read(digest, cache=None, report=sys.stderr):
             raise ValueError("wrong hash or no figures")
         return stored["figures"]
     except (ValueError, OSError) as error:
-        print(f"shelfchar: cache file {path} is unusable ({error}), simulating again", file=report)
+        print(f"shelfchar: cache file {path} is unusable ({error}), simulating again", file=report or sys.stderr)
         return None
 
 
@@ -41,9 +41,14 @@ def cache_write(digest, figures, cache=None):
     path = cache_path(digest, cache)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".", suffix=".tmp")
-    with os.fdopen(handle, "w") as stream:
-        json.dump({"hash": digest, "figures": figures}, stream)
-    os.replace(temporary, path)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            json.dump({"hash": digest, "figures": figures}, stream)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
 
 
 # SESSION

@@ -68,7 +68,10 @@ def arc_sample(bench, header, related, output, sense, side, slew, load, loads=No
             level = supply if dict(side)[pin] else 0
             points = (0, level)
         waveforms.append((pin, points))
-    answer = {"positive_unate": ("rise", "fall"), "negative_unate": ("fall", "rise")}[sense]
+    answers = {"positive_unate": ("rise", "fall"), "negative_unate": ("fall", "rise")}
+    if sense not in answers:
+        raise cell_specs.CellError(f"{bench.cell}: {sense} arcs ({related} to {output}) are not built yet")
+    answer = answers[sense]
     request = {
         "type": "arc",
         "pin": related,

@@ -1,0 +1,6 @@
+[pins.A]
+direction = "inout"
+
+[pins.Y]
+direction = "output"
+function = "!A"

@@ -1,0 +1,6 @@
+[pins.A]
+direction = "input
+
+[pins.Y]
+direction = "output"
+function = "!A"

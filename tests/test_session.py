@@ -1,0 +1,233 @@
+import contextlib
+import dataclasses
+import io
+import json
+import re
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from shelfchar import cells, deck, kit, measure, runner, sample
+
+CORNER = "tt_025C_1v80"
+FAST = (10e-12, 0.5e-15)
+AGREEMENT = 1e-3
+
+
+def inverter(library):
+    header = kit.read_header(library, CORNER)
+    spec = cells.read_cell("inv_8")
+    return header, sample.bench(library, CORNER, spec, header), spec.arcs[0]
+
+
+def arc_sample(library, slew, load, sense=None):
+    header, bench, arc = inverter(library)
+    return bench, sample.arc_sample(bench, header, arc.related_pin, arc.pin, sense or arc.timing_sense,
+                                    arc.side_states[0], slew, load)
+
+
+def written_vectors(folder):
+    """Vectors of a standalone run, read back from the file its wrdata wrote."""
+    lines = (Path(folder) / deck.OUTPUT_FILE).read_text().split("\n")
+    table = np.loadtxt(lines[1:], ndmin=2)
+    return {name.lower(): table[:, column] for column, name in enumerate(lines[0].split())}
+
+
+def deck_in_message(error):
+    match = re.search(r"\(deck (.+\.sp)\)", str(error))
+    assert match, f"no deck named in: {error}"
+    return Path(match[1])
+
+
+def cache_files(cache):
+    return sorted(path.relative_to(cache) for path in Path(cache).rglob("*") if path.is_file())
+
+
+def ramp_indices(header, request, vectors):
+    """Slew index of each input edge, from the simulated input and the library's own thresholds and derate."""
+    supply = header.voltage_map["VPWR"]
+    indices = []
+    for step in request["edges"]:
+        edge = step["input"]
+        lower = supply * getattr(header, f"slew_lower_threshold_pct_{edge}") / 100
+        upper = supply * getattr(header, f"slew_upper_threshold_pct_{edge}") / 100
+        sense = 1 if edge == "rise" else -1
+        first, second = (lower, upper) if sense > 0 else (upper, lower)
+        wave = vectors[request["pin"].lower()]
+        start = measure.crossing(vectors["time"], wave, first, sense, step["start"], step["stop"], "ramp")
+        stop = measure.crossing(vectors["time"], wave, second, sense, start, step["stop"], "ramp")
+        indices.append((stop - start) / header.slew_derate)
+    return indices
+
+
+# ONE SESSION, TWO SAMPLES
+
+@pytest.fixture(scope="module")
+def hd_runs(tmp_path_factory):
+    """A fast and a slow inv_8 sample in one session, then each replayed as its own batch deck."""
+    root = tmp_path_factory.mktemp("hd")
+    header, bench, arc = inverter("hd")
+    _, loads = kit.kit_index("hd", CORNER, "inv_8")
+    points = [FAST, (1.5e-9, max(loads))]
+    samples = [sample.arc_sample(bench, header, arc.related_pin, arc.pin, arc.timing_sense, arc.side_states[0],
+                                 slew, load) for slew, load in points]
+    cache = root / "cache"
+    figures = runner.run_bench(bench, samples, root / "session", cache)
+    replays, vectors = [], []
+    for number, item in enumerate(samples):
+        folder = root / f"replay{number}"
+        replays.append(runner.replay(bench, item, folder))
+        vectors.append(written_vectors(folder))
+    return SimpleNamespace(header=header, bench=bench, points=points, samples=samples, cache=cache,
+                           figures=figures, replays=replays, vectors=vectors)
+
+
+@pytest.mark.spice
+def test_session_agrees_with_standalone_decks(hd_runs):
+    for session, replay in zip(hd_runs.figures, hd_runs.replays):
+        for session_edge, replay_edge in zip(session, replay, strict=True):
+            for name in ("delay", "transition", "energy"):
+                assert replay_edge[name] == pytest.approx(session_edge[name], rel=AGREEMENT), name
+
+
+@pytest.mark.spice
+def test_cache_holds_finished_files_only(hd_runs):
+    digests = [deck.key(hd_runs.bench, item) for item in hd_runs.samples]
+    expected = sorted(runner.cache_path(digest, hd_runs.cache).relative_to(hd_runs.cache) for digest in digests)
+    assert cache_files(hd_runs.cache) == expected
+    report = io.StringIO()
+    assert [runner.cache_read(digest, hd_runs.cache, report) for digest in digests] == hd_runs.figures
+    assert report.getvalue() == ""
+
+
+@pytest.mark.spice
+def test_cached_samples_start_no_session(hd_runs, tmp_path, monkeypatch):
+    def refuse(folder):
+        raise AssertionError("a cached sample started ngspice")
+
+    monkeypatch.setattr(runner, "Session", refuse)
+    assert runner.run_bench(hd_runs.bench, hd_runs.samples, tmp_path, hd_runs.cache) == hd_runs.figures
+
+
+# INPUT RAMP ROUND TRIP
+
+@pytest.mark.spice
+def test_ramp_round_trip_hd(hd_runs):
+    assert hd_runs.header.slew_derate == 1.0
+    for (slew, _), item, vectors in zip(hd_runs.points, hd_runs.samples, hd_runs.vectors):
+        assert ramp_indices(hd_runs.header, item.request, vectors) == pytest.approx([slew, slew], rel=AGREEMENT)
+
+
+@pytest.mark.spice
+def test_ramp_round_trip_hdll(tmp_path):
+    header, _, _ = inverter("hdll")
+    assert header.slew_derate == 0.75
+    bench, item = arc_sample("hdll", 0.1e-9, 5e-15)
+    runner.replay(bench, item, tmp_path)
+    indices = ramp_indices(header, item.request, written_vectors(tmp_path))
+    assert indices == pytest.approx([0.1e-9, 0.1e-9], rel=AGREEMENT)
+
+
+# FAILURES NAME THE DECK
+
+@pytest.mark.spice
+def test_output_edge_in_wrong_direction_names_the_deck(tmp_path):
+    bench, item = arc_sample("hd", *FAST, sense="positive_unate")
+    with pytest.raises(runner.RunError, match="never crosses") as error:
+        runner.run_bench(bench, [item], tmp_path / "run", tmp_path / "cache")
+    path = deck_in_message(error.value)
+    assert path.is_file()
+    assert path.read_text() == bench.deck(item)
+    assert not runner.cache_path(deck.key(bench, item), tmp_path / "cache").exists()
+
+
+@pytest.mark.spice
+def test_window_too_short_for_the_output_names_the_deck(hd_runs, tmp_path):
+    item = hd_runs.samples[0]
+    request = item.request
+    rise = request["edges"][0]
+    rise["stop"] = rise["start"] + 0.6 * hd_runs.header.ramp(FAST[0], "rise")
+    short = dataclasses.replace(item, measure=json.dumps(request, sort_keys=True))
+    with pytest.raises(runner.RunError, match="output Y never crosses") as error:
+        runner.evaluate(hd_runs.bench, short, hd_runs.vectors[0], tmp_path)
+    assert deck_in_message(error.value).is_file()
+
+
+@pytest.mark.spice
+def test_garbled_analysis_is_an_error(tmp_path):
+    bench, item = arc_sample("hd", *FAST)
+    garbled = dataclasses.replace(item, analysis="tran 0 -1")
+    with pytest.raises((runner.RunError, runner.SimulationError)) as error:
+        runner.run_bench(bench, [garbled], tmp_path / "run", tmp_path / "cache")
+    assert deck_in_message(error.value).is_file()
+    assert cache_files(tmp_path / "cache") == []
+
+
+# CACHE FILES
+
+@pytest.mark.spice
+def test_corrupt_cache_is_reported_and_simulated_again(hd_runs, tmp_path, capsys):
+    cache = tmp_path / "cache"
+    shutil.copytree(hd_runs.cache, cache)
+    fast, slow = (deck.key(hd_runs.bench, item) for item in hd_runs.samples)
+    runner.cache_path(fast, cache).write_bytes(b"\x00\xff{not json")
+    runner.cache_path(slow, cache).write_text(json.dumps({"hash": fast, "figures": hd_runs.figures[0]}))
+
+    assert runner.run_bench(hd_runs.bench, hd_runs.samples, tmp_path / "run", cache) == hd_runs.figures
+    report = io.StringIO()
+    assert [runner.cache_read(digest, cache, report) for digest in (fast, slow)] == hd_runs.figures
+    assert report.getvalue() == ""
+
+    stderr = capsys.readouterr().err
+    for digest in (fast, slow):
+        assert f"{runner.cache_path(digest, cache)} is unusable" in stderr
+
+
+@pytest.mark.parametrize("text", ["", "{\"hash\": ", "[1, 2]", "{\"figures\": []}"])
+def test_unusable_cache_file_is_reported(tmp_path, text):
+    digest = "ab" * 32
+    path = runner.cache_path(digest, tmp_path)
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    report = io.StringIO()
+    assert runner.cache_read(digest, tmp_path, report) is None
+    assert str(path) in report.getvalue()
+
+
+def test_cache_file_with_another_hash_is_reported(tmp_path):
+    digest, other = "ab" * 32, "cd" * 32
+    runner.cache_write(digest, [{"delay": 1e-11}], tmp_path)
+    runner.cache_path(digest, tmp_path).write_text(json.dumps({"hash": other, "figures": [{"delay": 1e-11}]}))
+    report = io.StringIO()
+    assert runner.cache_read(digest, tmp_path, report) is None
+    assert "unusable" in report.getvalue()
+
+
+def test_cache_report_follows_redirected_stderr(tmp_path):
+    digest = "ab" * 32
+    path = runner.cache_path(digest, tmp_path)
+    path.parent.mkdir(parents=True)
+    path.write_text("garbage")
+    stream = io.StringIO()
+    with contextlib.redirect_stderr(stream):
+        assert runner.cache_read(digest, tmp_path) is None
+    assert str(path) in stream.getvalue()
+
+
+def test_cache_round_trip(tmp_path):
+    digest = "ab" * 32
+    figures = [{"delay": 1.25e-11, "energy": -3.5e-15}]
+    runner.cache_write(digest, figures, tmp_path)
+    assert runner.cache_read(digest, tmp_path, io.StringIO()) == figures
+    assert cache_files(tmp_path) == [Path("ab") / f"{digest}.json"]
+
+
+def test_failed_cache_write_leaves_no_file(tmp_path):
+    digest = "ab" * 32
+    with pytest.raises(TypeError):
+        runner.cache_write(digest, [{"delay": {1e-11}}], tmp_path)
+    assert not runner.cache_path(digest, tmp_path).exists()
+    assert cache_files(tmp_path) == []
