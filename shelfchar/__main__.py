@@ -83,6 +83,13 @@ def command_validate(options):
         sys.exit(1)
 
 
+def command_crosscheck(options):
+    from . import crosscheck
+
+    bases = options.cells or built_cells(options.list)[0]
+    sys.exit(crosscheck.cli(options.libraries, options.corner, bases, options.build, run_name()))
+
+
 def command_datasheet(options):
     from . import datasheet
 
@@ -98,7 +105,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=DEFAULT_CORNER)
     parser.add_argument("--libraries", nargs="+", default=["hdll", "hd"])
     parser.add_argument("--list", default=DEFAULT_LIST)
-    parser.add_argument("--cells", nargs="+")
+    parser.add_argument("--cell", dest="cells", action="append", help="a cell of the list (repeat for more)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -113,6 +120,9 @@ def main(argv=None):
 
     merge = commands.add_parser("merge")
     merge.set_defaults(run=command_merge)
+
+    crosscheck = commands.add_parser("crosscheck")
+    crosscheck.set_defaults(run=command_crosscheck)
 
     datasheet = commands.add_parser("datasheet")
     datasheet.set_defaults(run=command_datasheet)

@@ -123,17 +123,11 @@ def _fit_table(records, purpose, quantity, fitter):
 
 def fit_arc(job, records):
     """Delay, transition and energy fits of one side state, per output edge."""
-    header = job.header
     fits = {}
     for edge in EDGES:
-        threshold = getattr(header, f"output_threshold_pct_{edge}") / 100
-        lower = getattr(header, f"slew_lower_threshold_pct_{edge}") / 100
-        upper = getattr(header, f"slew_upper_threshold_pct_{edge}") / 100
-        fits[f"cell_{edge}"] = _fit_table(records, "delay_fit", f"cell_{edge}",
-                                          lambda s, c, v, t=threshold: fit.fit_delay(s, c, v, threshold=t))
-        fits[f"{edge}_transition"] = _fit_table(
-            records, "delay_fit", f"{edge}_transition",
-            lambda s, c, v, a=lower, b=upper: fit.fit_transition(s, c, v, lower=a, upper=b, derate=header.slew_derate))
+        for table in (f"cell_{edge}", f"{edge}_transition"):
+            fits[table] = _fit_table(records, "delay_fit", table,
+                                     lambda s, c, v, name=table: fit.fit_table(name, s, c, v, job.header))
         fits[f"{edge}_energy"] = _fit_table(records, "energy_fit", f"{edge}_energy", fit.fit_energy)
     return fits
 

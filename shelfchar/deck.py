@@ -98,7 +98,8 @@ class Bench:
     inputs: tuple
     outputs: tuple
 
-    def _lines(self, sample, control):
+    def lines(self, sample, control):
+        """Deck lines of the sample with the given control block."""
         if {pin for pin, _ in sample.inputs} != set(self.inputs):
             raise DeckError(f"{sample.title}: every input of {self.cell} needs a waveform")
         inputs = []
@@ -142,11 +143,11 @@ class Bench:
         names = " ".join(vector_names(self, sample))
         control = "\n".join([".control", self.option_command(sample), sample.analysis,
                              "set wr_singlescale", "set wr_vecnames", f"wrdata {OUTPUT_FILE} {names}", "quit", ".endc"])
-        return "\n".join(self._lines(sample, control)) + "\n"
+        return "\n".join(self.lines(sample, control)) + "\n"
 
     def base(self, sample):
         """Circuit lines for the session, without control; later samples reach it by alter."""
-        return self._lines(sample, "")
+        return self.lines(sample, "")
 
     def commands(self, sample):
         commands = [self.option_command(sample)]

@@ -3,7 +3,7 @@
 * measure ${measure}
 .lib "${models}" ${section}
 .temp ${temperature}
-.option method=gear reltol=1e-3 chgtol=1e-16 noinit
+.option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 noinit
 
 * CELL
 ${subckt}

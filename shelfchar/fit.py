@@ -1,0 +1,325 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+RELATIVE = 0.05  # share of the value allowed as error
+DELAY_FLOOR = 2e-12  # seconds, least error allowed on a delay or transition
+ENERGY_FLOOR = 1e-15  # joules, least error assumed in the energy weights
+SEARCH_POINTS = 41  # coarse grid of each one-dimensional search
+STEP_PROBE = 1e-12  # farads, second load at which the step law is read
+
+
+class FitError(ValueError):
+    pass
+
+
+# ERROR MEASURE
+
+def error_ratio(predicted, measured, relative=RELATIVE, floor=DELAY_FLOOR):
+    """Error over its bound max(relative * |measured|, floor), so 1.0 sits exactly on the bound."""
+    predicted, measured = _finite(predicted, "predicted"), _finite(measured, "measured")
+    if predicted.shape != measured.shape:
+        raise FitError(f"predicted {predicted.shape} and measured {measured.shape} differ in shape")
+    if not (relative >= 0 and floor > 0):
+        raise FitError(f"bound needs relative >= 0 and floor > 0, got {relative} and {floor}")
+    return np.abs(predicted - measured) / np.maximum(relative * np.abs(measured), floor)
+
+
+def worst(ratios):
+    """Position and value of the largest error ratio."""
+    ratios = _finite(ratios, "error ratios").ravel()
+    if ratios.size == 0:
+        raise FitError("no error ratios to judge")
+    index = int(np.argmax(ratios))
+    return index, float(ratios[index])
+
+
+def weights(values, floor, relative=RELATIVE):
+    return 1.0 / np.maximum(relative * np.abs(values), floor)
+
+
+# RAMP RESPONSE
+
+def hinge(slews, position):
+    """Zero up to the hinge, then (sqrt(s) - sqrt(position))**2."""
+    return np.maximum(0.0, np.sqrt(slews) - np.sqrt(position)) ** 2
+
+
+def slow_input(slews, loads, c_ramp, ratio, crossings):
+    """Change of a crossing time when the input ramp outlasts the step response.
+
+    A velocity-saturated driver whose current grows with the ramp crosses the
+    share f of the output swing at the step law while the ramp ends first, and
+    at the slow-input law, a square root of slew times load, once the ramp lasts
+    past the crossing.  The change is a hinge at a slew of 2 f ratio (c_ramp + C).
+    A delay has one crossing; a transition is the difference of two.
+    """
+    total = c_ramp + loads
+    if len(crossings) == 1:
+        return -hinge(slews, 2 * crossings[0] * ratio * total)
+    early, late = crossings
+    return hinge(slews, 2 * early * ratio * total) - hinge(slews, 2 * late * ratio * total)
+
+
+# CANDIDATE BASES
+
+def _step_columns(slews, loads, crossings):
+    return np.column_stack([np.ones_like(slews), loads])
+
+
+def _linear_columns(slews, loads, crossings):
+    return np.column_stack([np.ones_like(slews), loads, slews])
+
+
+def _sqrt_columns(slews, loads, crossings, c_ramp):
+    total = c_ramp + loads
+    return np.column_stack([total, slews, np.sqrt(slews * total)])
+
+
+def _ramp_tied_columns(slews, loads, crossings, c_ramp, ratio):
+    return np.column_stack([c_ramp + loads, slews, slow_input(slews, loads, c_ramp, ratio, crossings)])
+
+
+def _ramp_columns(slews, loads, crossings, c_ramp, ratio):
+    return np.column_stack([np.ones_like(slews), loads, slews, slow_input(slews, loads, c_ramp, ratio, crossings)])
+
+
+@dataclass(frozen=True)
+class Basis:
+    name: str
+    columns: object  # (slews, loads, crossings, *searched) -> design matrix
+    terms: tuple  # linear coefficients, one per column
+    searched: tuple  # nonlinear parameters as (name, low, high), each found on a log scale
+    reading: dict  # physical reading of every parameter
+
+    @property
+    def size(self):
+        return len(self.terms) + len(self.searched)
+
+
+C_RAMP = ("c_ramp", 1e-17, 1e-11)  # farads
+RATIO = ("ratio", 1.0, 1e7)  # seconds of slew per farad
+
+READING = {
+    "intrinsic": "step delay of the unloaded cell, 0.69 R_eq C_int",
+    "load": "0.69 R_eq, the load slope of the step delay",
+    "load_tied": "0.69 R_eq, with the step delay 0.69 R_eq (C_int + C)",
+    "ramp": "offset between the switching threshold and the 50% point, linear in the input ramp",
+    "sqrt": "slow-input law of a velocity-saturated driver, sqrt(s (C_int + C))",
+    "slow": "scale of the slow-input law sqrt(s (c_ramp + C)) that takes over past the hinge",
+    "c_int": "C_int, inside the step law and the slow-input law",
+    "c_ramp": "capacitance that the driver discharges under a slow ramp",
+    "ratio": "slew per farad at which the ramp starts to outlast the step response",
+}
+
+BASES = {
+    "step": Basis("step", _step_columns, ("intrinsic", "load"), (),
+                  {name: READING[name] for name in ("intrinsic", "load")}),
+    "linear": Basis("linear", _linear_columns, ("intrinsic", "load", "ramp"), (),
+                    {name: READING[name] for name in ("intrinsic", "load", "ramp")}),
+    "sqrt": Basis("sqrt", _sqrt_columns, ("load", "ramp", "sqrt"), (C_RAMP,),
+                  {"load": READING["load_tied"], "ramp": READING["ramp"], "sqrt": READING["sqrt"],
+                   "c_ramp": READING["c_int"]}),
+    "ramp_tied": Basis("ramp_tied", _ramp_tied_columns, ("load", "ramp", "slow"), (C_RAMP, RATIO),
+                       {"load": READING["load_tied"], "ramp": READING["ramp"], "slow": READING["slow"],
+                        "c_ramp": READING["c_int"], "ratio": READING["ratio"]}),
+    "ramp": Basis("ramp", _ramp_columns, ("intrinsic", "load", "ramp", "slow"), (C_RAMP, RATIO),
+                  {name: READING[name] for name in ("intrinsic", "load", "ramp", "slow", "c_ramp", "ratio")}),
+}
+ADOPTED = "ramp"
+
+
+# FITTED MODELS
+
+@dataclass(frozen=True)
+class DelayFit:
+    basis: str
+    crossings: tuple  # shares of the output swing at the measured crossings
+    coefficients: tuple
+    searched: tuple
+    factor: float  # step law over R C, ln 2 for a delay at 50%
+    residual: float  # weighted sum of squares at the fit points
+
+    def __call__(self, slews, loads):
+        slews, loads = np.broadcast_arrays(np.asarray(slews, float), np.asarray(loads, float))
+        matrix = BASES[self.basis].columns(slews.ravel(), loads.ravel(), self.crossings, *self.searched)
+        return (matrix @ np.asarray(self.coefficients)).reshape(slews.shape)
+
+    def step(self, loads):
+        """Response to an ideal input step."""
+        loads = np.asarray(loads, float)
+        return self(np.zeros_like(loads), loads)
+
+    @property
+    def r_eq(self):
+        return self._step_line()[1] / self.factor
+
+    @property
+    def c_int(self):
+        intercept, slope = self._step_line()
+        return intercept / slope
+
+    def _step_line(self):
+        # every basis has a step law that is a straight line in C
+        unloaded, loaded = self.step(np.array([0.0, STEP_PROBE]))
+        return float(unloaded), float((loaded - unloaded) / STEP_PROBE)
+
+    @property
+    def parameters(self):
+        basis = BASES[self.basis]
+        names = basis.terms + tuple(name for name, _, _ in basis.searched)
+        return {"r_eq": self.r_eq, "c_int": self.c_int,
+                **dict(zip(names, self.coefficients + self.searched))}
+
+
+@dataclass(frozen=True)
+class EnergyFit:
+    coefficients: tuple  # e0, e_s, e_c, e_sc
+    residual: float
+
+    def __call__(self, slews, loads):
+        slews, loads = np.broadcast_arrays(np.asarray(slews, float), np.asarray(loads, float))
+        e0, e_s, e_c, e_sc = self.coefficients
+        return e0 + e_s * slews + e_c * loads + e_sc * slews * loads
+
+    @property
+    def parameters(self):
+        return dict(zip(("e0", "e_s", "e_c", "e_sc"), self.coefficients))
+
+
+# FITTING
+
+def fit_delay(slews, loads, values, basis=ADOPTED, threshold=0.5):
+    """Delay table fit; threshold is the share of the output swing at the output crossing."""
+    _share(threshold, "threshold")
+    return fit_basis(basis, slews, loads, values, (threshold,), -math.log(1.0 - threshold))
+
+
+def fit_transition(slews, loads, values, basis=ADOPTED, lower=0.2, upper=0.8, derate=1.0):
+    """Transition table fit; lower and upper are the slew thresholds as shares of the swing.
+
+    The r_eq of a transition fit is read from the step law ln((1 - lower) / (1 - upper)) R C / derate.
+    """
+    _share(lower, "lower")
+    _share(upper, "upper")
+    if not lower < upper:
+        raise FitError(f"slew thresholds must rise, got {lower} and {upper}")
+    if not (isinstance(derate, (int, float)) and derate > 0):
+        raise FitError(f"derate must be positive, got {derate!r}")
+    factor = math.log((1.0 - lower) / (1.0 - upper)) / derate
+    return fit_basis(basis, slews, loads, values, (lower, upper), factor)
+
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def fit_table(table, slews, loads, values, header, basis=ADOPTED):
+    """Fit one Liberty table with the thresholds and derate of the library header."""
+    if table not in TABLES:
+        raise FitError(f"unknown table {table}, known: {', '.join(TABLES)}")
+    edge = "rise" if "rise" in table else "fall"
+
+    def share(percent):
+        # a falling output has moved 1 - x of its swing when it crosses x of the supply
+        return percent / 100 if edge == "rise" else 1.0 - percent / 100
+
+    if table.startswith("cell_"):
+        return fit_delay(slews, loads, values, basis, share(getattr(header, f"output_threshold_pct_{edge}")))
+    shares = sorted(share(getattr(header, f"slew_{level}_threshold_pct_{edge}")) for level in ("lower", "upper"))
+    return fit_transition(slews, loads, values, basis, *shares, derate=header.slew_derate)
+
+
+def fit_basis(name, slews, loads, values, crossings, factor):
+    if name not in BASES:
+        raise FitError(f"unknown basis {name}, known: {', '.join(BASES)}")
+    basis = BASES[name]
+    slews, loads, values = _samples(slews, loads, values, basis.size)
+    weight = weights(values, DELAY_FLOOR)
+
+    def solve(*searched):
+        return _weighted_solve(basis.columns(slews, loads, crossings, *searched), values, weight)
+
+    searched = _search(lambda *point: solve(*point)[1], basis.searched)
+    coefficients, residual = solve(*searched)
+    if not np.all(np.isfinite(coefficients)):
+        raise FitError(f"basis {name} gave coefficients that are not finite")
+    return DelayFit(name, tuple(crossings), tuple(float(c) for c in coefficients),
+                    tuple(float(s) for s in searched), factor, residual)
+
+
+def fit_energy(slews, loads, values, floor=ENERGY_FLOOR):
+    slews, loads, values = _samples(slews, loads, values, 4)
+    matrix = np.column_stack([np.ones_like(slews), slews, loads, slews * loads])
+    coefficients, residual = _weighted_solve(matrix, values, weights(values, floor), rank=4)
+    return EnergyFit(tuple(float(c) for c in coefficients), residual)
+
+
+def _weighted_solve(matrix, values, weight, rank=None):
+    # Columns in seconds, farads and their products differ by many decades.
+    # Each is scaled to unit size first, because lstsq would otherwise cut a
+    # small but real singular value and return a wrong fit without warning.
+    scale = np.max(np.abs(matrix), axis=0)
+    scale[scale == 0] = 1.0
+    weighted = matrix / scale * weight[:, None]
+    solution, _, found, _ = np.linalg.lstsq(weighted, values * weight, rcond=None)
+    if rank is not None and found < rank:
+        raise FitError(f"samples span rank {found} of {rank}, spread them over both axes")
+    residual = weighted @ solution - values * weight
+    return solution / scale, float(residual @ residual)
+
+
+# ONE-DIMENSIONAL SEARCHES
+
+def _search(cost, ranges):
+    """Nested one-dimensional searches on a log scale, the last parameter innermost.
+
+    Each search takes the best of a coarse grid and refines it with a bounded
+    scalar minimisation between its neighbours.
+    """
+    if not ranges:
+        return ()
+    (_, low, high), rest = ranges[0], ranges[1:]
+
+    def profile(logged):
+        inner = _search(lambda *point: cost(math.exp(logged), *point), rest)
+        return cost(math.exp(logged), *inner), inner
+
+    grid = np.linspace(math.log(low), math.log(high), SEARCH_POINTS)
+    costs = [profile(point)[0] for point in grid]
+    best = int(np.argmin(costs))
+    left, right = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    found = minimize_scalar(lambda logged: profile(logged)[0], bounds=(left, right), method="bounded",
+                            options={"xatol": 1e-4})
+    chosen = found.x if found.fun <= costs[best] else grid[best]
+    return (math.exp(chosen),) + profile(chosen)[1]
+
+
+# INPUT GUARDS
+
+def _finite(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise FitError(f"{name}: not numbers ({error})") from None
+    if not np.all(np.isfinite(array)):
+        raise FitError(f"{name}: contains a value that is not finite")
+    return array
+
+
+def _samples(slews, loads, values, parameters):
+    slews, loads, values = (_finite(array, name).ravel() for array, name in
+                            ((slews, "slews"), (loads, "loads"), (values, "values")))
+    if not len(slews) == len(loads) == len(values):
+        raise FitError(f"slews, loads and values differ in length ({len(slews)}, {len(loads)}, {len(values)})")
+    if len(values) < parameters:
+        raise FitError(f"{len(values)} samples cannot fit {parameters} parameters")
+    if np.any(slews < 0) or np.any(loads < 0):
+        raise FitError("slews and loads must not be negative")
+    return slews, loads, values
+
+
+def _share(value, name):
+    if not (isinstance(value, (int, float)) and 0 < value < 1):
+        raise FitError(f"{name} must be a share of the swing between 0 and 1, got {value!r}")

@@ -1,0 +1,586 @@
+import hashlib
+import json
+import math
+import statistics
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells as cell_specs
+from . import characterise, kit, liberty, plan, runner, sample
+
+DELAY_SHARE = 0.05  # of the simulated value
+DELAY_FLOOR = 2e-12  # seconds
+ENERGY_BOUND = 2e-15  # joules per edge
+BINS = 10  # histogram bins up to the bound, one more for misses
+
+CLASSES = {
+    "delay": ("cell_rise", "cell_fall"),
+    "transition": ("rise_transition", "fall_transition"),
+    "energy": ("rise_power", "fall_power"),
+}
+CLASS_OF = {table: name for name, tables in CLASSES.items() for table in tables}
+TITLES = {"delay": "Delay", "transition": "Transition", "energy": "Internal energy"}
+UNITS = {"delay": ("ps", 1e-12), "transition": ("ps", 1e-12), "energy": ("fJ", 1e-15)}
+SENSES = ("positive_unate", "negative_unate")
+RELEASE_LIST = cell_specs.CELLS / "release1.list"
+
+
+class ValidationError(Exception):
+    pass
+
+
+# ERROR RATIOS
+def _finite(value, what):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValidationError(f"{what} {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValidationError(f"{what} is not finite")
+    return value
+
+
+def delay_ratio(table, simulated):
+    """Error of a delay or transition entry over max(5 % of the simulated value, 2 ps)."""
+    table, simulated = _finite(table, "table value"), _finite(simulated, "simulated value")
+    return abs(table - simulated) / max(DELAY_SHARE * abs(simulated), DELAY_FLOOR)
+
+
+def energy_ratio(table, simulated):
+    table, simulated = _finite(table, "table value"), _finite(simulated, "simulated value")
+    return abs(table - simulated) / ENERGY_BOUND
+
+
+def error_ratio(table_name, table, simulated):
+    if table_name not in CLASS_OF:
+        raise ValidationError(f"{table_name} is not a table this validation checks")
+    judge = energy_ratio if CLASS_OF[table_name] == "energy" else delay_ratio
+    return judge(table, simulated)
+
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    table: str
+    related: str
+    pin: str
+    row: int
+    column: int
+    slew: float  # seconds, as written in the file
+    load: float  # farads, as written in the file
+    value: float  # table entry
+    simulated: float
+
+    @property
+    def kind(self):
+        return CLASS_OF[self.table]
+
+    @property
+    def error(self):
+        return abs(self.value - self.simulated)
+
+    @property
+    def ratio(self):
+        return error_ratio(self.table, self.value, self.simulated)
+
+    @property
+    def place(self):
+        return self.cell, self.table, self.related, self.pin, self.row, self.column
+
+    def describe(self):
+        unit, scale = UNITS[self.kind]
+        return {
+            "cell": self.cell, "table": self.table, "related_pin": self.related, "pin": self.pin,
+            "row": self.row, "column": self.column, "slew_ps": self.slew / 1e-12, "load_ff": self.load / 1e-15,
+            "unit": unit, "table_value": self.value / scale, "simulated": self.simulated / scale,
+            "error": self.error / scale, "ratio": self.ratio,
+        }
+
+
+def worst(points, by="ratio"):
+    """The point with the largest ratio (or error); a tie goes to the first place in sorted order."""
+    points = list(points)
+    if not points:
+        raise ValidationError("no points to judge")
+    return min(points, key=lambda point: (-getattr(point, by), point.place))
+
+
+def histogram(ratios):
+    """Counts per tenth of the bound, and a last bin for ratios above 1."""
+    counts = [0] * (BINS + 1)
+    for ratio in ratios:
+        ratio = _finite(ratio, "error ratio")
+        if ratio < 0:
+            raise ValidationError(f"error ratio {ratio} is negative")
+        counts[BINS if ratio > 1 else min(int(ratio * BINS), BINS - 1)] += 1
+    return counts
+
+
+def summarise(points):
+    points = list(points)
+    if not points:
+        raise ValidationError("no points to summarise")
+    kinds = {point.kind for point in points}
+    if len(kinds) != 1:
+        raise ValidationError(f"points of several classes ({', '.join(sorted(kinds))}) in one summary")
+    unit, scale = UNITS[kinds.pop()]
+    slowest, largest = worst(points), worst(points, "error")
+    return {
+        "points": len(points),
+        "passed": slowest.ratio <= 1,
+        "misses": sum(point.ratio > 1 for point in points),
+        "unit": unit,
+        "worst_ratio": slowest.ratio,
+        "worst_error": slowest.error / scale,
+        "worst_at": slowest.describe(),
+        "largest_error": largest.error / scale,
+        "largest_at": largest.describe(),
+        "median_ratio": statistics.median(point.ratio for point in points),
+        "median_error": statistics.median(point.error for point in points) / scale,
+    }
+
+
+def verdict(summaries):
+    """A cell passes only when it has classes and every one of them passes."""
+    if not summaries:
+        raise ValidationError("a cell with no checked class has no verdict")
+    return all(summary["passed"] for summary in summaries.values())
+
+
+def judge_cell(points):
+    points = list(points)
+    if not points:
+        raise ValidationError("a cell with no checked point has no verdict")
+    summaries = {kind: summarise([point for point in points if point.kind == kind])
+                 for kind in CLASSES if any(point.kind == kind for point in points)}
+    return {"passed": verdict(summaries), "classes": summaries,
+            "points": [point.describe() for point in sorted(points, key=lambda point: point.place)]}
+
+
+# WHAT THE FILE CLAIMS
+@dataclass(frozen=True)
+class Probe:
+    related: str
+    pin: str
+    sense: str
+    side: tuple
+    slew: float
+    load: float
+
+
+@dataclass(frozen=True)
+class Entry:
+    table: str
+    related: str
+    pin: str
+    row: int
+    column: int
+    slew: float
+    load: float
+    value: float
+    probes: tuple  # one per side state
+
+
+@dataclass
+class CellFile:
+    library: str  # full name
+    corner: str
+    base: str
+    path: Path
+    digest: str
+    header: object
+    spec: object
+    entries: list = field(default_factory=list)
+    probes: list = field(default_factory=list)
+    _numbers: dict = field(default_factory=dict, repr=False)
+
+    def _probe(self, probe):
+        if probe not in self._numbers:
+            self._numbers[probe] = len(self.probes)
+            self.probes.append(probe)
+        return self._numbers[probe]
+
+    def add(self, kind, arc, table, row, column):
+        slew, load = float(table.index_1[row]), float(table.index_2[column])
+        numbers = tuple(self._probe(Probe(arc.related_pin, arc.pin, arc.timing_sense, side, slew, load))
+                        for side in arc.side_states)
+        self.entries.append(Entry(kind, arc.related_pin, arc.pin, row, column, slew, load,
+                                  float(table.values[row, column]), numbers))
+
+
+def file_digest(path=None, data=None):
+    return hashlib.sha256(Path(path).read_bytes() if data is None else data).hexdigest()
+
+
+def read_cell_file(path, library, corner, base, header=None):
+    path = Path(path)
+    header = header or kit.read_header(library, corner)
+    full = kit.library_name(library)
+    if not path.is_file():
+        raise ValidationError(f"{full} {base}: no per-cell file {path}")
+    data = path.read_bytes()
+    try:
+        top = liberty.parse(data.decode())
+        theirs = kit.header_from_group(top, full, corner, path, header.model_section)
+    except (liberty.LibertyError, kit.KitError, UnicodeDecodeError) as error:
+        raise ValidationError(f"{path}: {error}") from None
+    differences = header.differences(theirs)
+    if differences:
+        raise ValidationError(f"{path}: header disagrees with the kit in {', '.join(differences)}")
+
+    name = kit.cell_name(full, base)
+    found = top.find("cell")
+    if [cell.name for cell in found] != [name]:
+        raise ValidationError(f"{path}: expected the one cell {name}, found {[cell.name for cell in found]}")
+    cell = found[0]
+    for kind in ("bus", "bundle"):
+        if cell.find(kind):
+            raise ValidationError(f"{path}: {kind} groups are not checked by this validation")
+    try:
+        cell_file = _claims(cell, full, corner, base, header)
+    except (liberty.LibertyError, cell_specs.CellError, plan.PlanError) as error:
+        raise ValidationError(f"{path}: {error}") from None
+    cell_file.path, cell_file.digest = path, file_digest(data=data)
+    return cell_file
+
+
+def _claims(cell, library, corner, base, header):
+    pins = {}
+    for group in cell.find("pin"):
+        direction = group.attribute("direction")
+        if direction not in ("input", "output"):
+            raise liberty.LibertyError(f"line {group.line}: pin {group.name} has direction {direction!r}")
+        if group.name in pins:
+            raise liberty.LibertyError(f"line {group.line}: pin {group.name} is given twice")
+        pins[group.name] = cell_specs.PinSpec(group.name, direction, group.attributes.get("function"))
+    arcs = {(arc.related_pin, arc.pin): arc for arc in cell_specs.combinational_arcs(pins)}
+    claims = CellFile(library, corner, base, None, "", header, cell_specs.CellSpec(base, pins, list(arcs.values())))
+
+    timed, powered = set(), set()
+    for group in cell.find("pin"):
+        for timing in group.find("timing"):
+            kind = timing.attribute("timing_type")
+            if kind != "combinational":
+                raise liberty.LibertyError(f"line {timing.line}: timing_type {kind} is not one this validation knows")
+            arc = _arc(arcs, timing, group, pins)
+            sense = timing.attribute("timing_sense")
+            if sense != arc.timing_sense:
+                raise liberty.LibertyError(f"line {timing.line}: timing_sense {sense} disagrees with the function, "
+                                           f"which gives {arc.timing_sense}")
+            if arc.timing_sense not in SENSES:
+                raise liberty.LibertyError(f"line {timing.line}: a {arc.timing_sense} arc cannot be simulated")
+            if (arc.related_pin, arc.pin) in timed:
+                raise liberty.LibertyError(f"line {timing.line}: a second timing group from {arc.related_pin}")
+            timed.add((arc.related_pin, arc.pin))
+            for kind, table in _tables(timing, liberty.DELAY_TABLES, header).items():
+                for row, column in plan.check_points(len(table.index_1), len(table.index_2)):
+                    claims.add(kind, arc, table, row, column)
+
+        for power in group.find("internal_power"):
+            if "when" in power.attributes:
+                raise liberty.LibertyError(f"line {power.line}: internal_power with a when condition is not checked")
+            arc = _arc(arcs, power, group, pins)
+            if arc.timing_sense not in SENSES:
+                raise liberty.LibertyError(f"line {power.line}: a {arc.timing_sense} arc cannot be simulated")
+            if (arc.related_pin, arc.pin) in powered:
+                raise liberty.LibertyError(f"line {power.line}: a second internal_power group from {arc.related_pin}")
+            powered.add((arc.related_pin, arc.pin))
+            for kind, table in _tables(power, liberty.POWER_TABLES, header).items():
+                for row, column in plan.energy_check_points(len(table.index_1), len(table.index_2)):
+                    claims.add(kind, arc, table, row, column)
+
+    for what, covered in (("timing", timed), ("internal_power", powered)):
+        for related, pin in sorted(set(arcs) - covered):
+            raise liberty.LibertyError(f"the function of {pin} depends on {related}, but there is no {what} group")
+    if not claims.entries:
+        raise liberty.LibertyError(f"cell {cell.name} has no arc to check")
+    return claims
+
+
+def _arc(arcs, group, pin, pins):
+    related = group.attribute("related_pin")
+    arc = arcs.get((related, pin.name))
+    if arc is None:
+        function = pins[pin.name].function
+        raise liberty.LibertyError(f"line {group.line}: pin {pin.name} (function {function!r}) "
+                                   f"has no combinational arc from {related}")
+    return arc
+
+
+def _tables(group, kinds, header):
+    for inner in group.groups:
+        if inner.kind not in kinds:
+            raise liberty.LibertyError(f"line {inner.line}: {inner.kind} in {group.kind} is not checked")
+    tables = {}
+    for kind in kinds:
+        found = group.find(kind)
+        if len(found) != 1:
+            raise liberty.LibertyError(f"line {group.line}: {group.kind} has {len(found)} {kind} tables, expected one")
+        table = liberty.read_table(found[0], header)
+        if table.index_2 is None:
+            raise liberty.LibertyError(f"line {found[0].line}: {kind} has no index_2")
+        tables[kind] = table
+    return tables
+
+
+# SIMULATION
+def simulate_files(cell_files, build, jobs):
+    """Edge figures of every probe, one run_jobs job per cell file."""
+    work = []
+    for cell_file in cell_files:
+        test_bench = sample.bench(cell_file.library, cell_file.corner, cell_file.spec, cell_file.header)
+        samples = [sample.arc_sample(test_bench, cell_file.header, probe.related, probe.pin, probe.sense,
+                                     probe.side, probe.slew, probe.load)
+                   for probe in cell_file.probes]
+        work.append((test_bench, samples))
+    results = runner.run_jobs(work, workers=jobs, root=build)
+    return [[sample.edge_figures(figures, probe.sense) for probe, figures in zip(cell_file.probes, found)]
+            for cell_file, found in zip(cell_files, results)]
+
+
+def simulated_value(table, states):
+    """Slowest side state for a delay, that state's transition, the mean over states for energy."""
+    if not states:
+        raise ValidationError(f"{table}: no side state was simulated")
+    edge = "rise" if "rise" in table else "fall"
+    try:
+        if table in liberty.POWER_TABLES:
+            return statistics.fmean(_finite(state[f"{edge}_energy"], f"{edge}_energy") for state in states)
+        delays = [_finite(state[f"cell_{edge}"], f"cell_{edge}") for state in states]
+        slowest = delays.index(max(delays))
+        return _finite(states[slowest][table], table)
+    except KeyError as error:
+        raise ValidationError(f"{table}: the simulation gave no {error.args[0]}") from None
+
+
+def compare(cell_file, figures):
+    if len(figures) != len(cell_file.probes):
+        raise ValidationError(f"{cell_file.library} {cell_file.base}: {len(figures)} results "
+                              f"for {len(cell_file.probes)} simulations")
+    return [Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
+                  entry.slew, entry.load, entry.value,
+                  simulated_value(entry.table, [figures[number] for number in entry.probes]))
+            for entry in cell_file.entries]
+
+
+# VERDICTS
+def verdict_path(build, library, corner):
+    return Path(build) / "reports" / f"validation_{kit.library_name(library)}_{corner}.json"
+
+
+def write_verdicts(build, library, corner, run, verdicts):
+    path = verdict_path(build, library, corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    document = {
+        "library": kit.library_name(library), "corner": corner, "run": run,
+        "bounds": {"delay_share": DELAY_SHARE, "delay_floor_ps": DELAY_FLOOR / 1e-12,
+                   "energy_fj": ENERGY_BOUND / 1e-15},
+        "cells": verdicts,
+    }
+    path.write_text(json.dumps(document, indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def read_verdicts(build, library, corner):
+    full = kit.library_name(library)
+    path = verdict_path(build, library, corner)
+    if not path.is_file():
+        raise ValidationError(f"no validation verdicts {path}, run validate first")
+    try:
+        document = json.loads(path.read_text())
+    except (ValueError, OSError) as error:
+        raise ValidationError(f"{path}: {error}") from None
+    if not isinstance(document, dict) or document.get("library") != full or document.get("corner") != corner:
+        raise ValidationError(f"{path}: not the verdicts of {full} at {corner}")
+    verdicts = document.get("cells")
+    if not isinstance(verdicts, dict) or not verdicts:
+        raise ValidationError(f"{path}: no cell verdicts")
+    folder = characterise.cell_folder(build, full, corner)
+    for base, one in verdicts.items():
+        if not isinstance(one, dict) or not isinstance(one.get("passed"), bool) or not isinstance(one.get("digest"), str):
+            raise ValidationError(f"{path}: the verdict of {base} is garbled")
+        # a verdict holds only for the file it was made from
+        cell_path = folder / f"{base}.lib"
+        if not cell_path.is_file() or file_digest(cell_path) != one["digest"]:
+            raise ValidationError(f"{path}: {base} has changed or gone since it was validated, run validate again")
+    return verdicts
+
+
+# REPORT
+def _share(value):
+    return f"{value:.2f}"
+
+
+def _quantity(value, unit):
+    return f"{value:.3g} {unit}"
+
+
+def _where(described):
+    return (f"{described['cell']} {described['table']} at {described['slew_ps']:.4g} ps, "
+            f"{described['load_ff']:.4g} fF")
+
+
+def _bin_label(number):
+    if number == BINS:
+        return "above 1.0"
+    return f"{number / BINS:.1f} to {(number + 1) / BINS:.1f}"
+
+
+def report_text(library, corner, run, verdicts, others):
+    full = kit.library_name(library)
+    pooled = {kind: [point for one in verdicts.values() for point in one["points"]
+                     if CLASS_OF[point["table"]] == kind] for kind in CLASSES}
+    lines = [
+        f"Generated by python -m shelfchar validate, run {run}.",
+        "",
+        f"# Accuracy of {full} at {corner}",
+        "",
+        "We read every per-cell Liberty file back, simulate the cell again at the check points of each table "
+        "and compare the table entry with the simulation. The check points come from the sample plan, and the fit "
+        "of a table never uses its own check points. Each point is simulated at the index values as written in the file, in every side state "
+        "that the pin function sensitises. A delay entry is compared with the slowest state and a transition entry "
+        "with the transition of that same state. An energy entry is compared with the mean over the states.",
+        "",
+        "| Class | Tables | Bound per point |",
+        "|---|---|---|",
+    ]
+    relative = (f"{DELAY_SHARE * 100:g} % of the simulated value or {DELAY_FLOOR / 1e-12:g} ps, "
+                "whichever is larger")
+    bounds = {"delay": relative, "transition": relative, "energy": f"{ENERGY_BOUND / 1e-15:g} fJ per edge"}
+    for kind, tables in CLASSES.items():
+        lines.append(f"| {TITLES[kind]} | {', '.join(tables)} | {bounds[kind]} |")
+    lines += [
+        "",
+        "The share of the bound is the error at a point divided by the bound at that point, "
+        "so a point passes at a share of 1 or less.",
+        "",
+        "## Results",
+        "",
+        "| Class | Points | Misses | Worst share | Error at worst share | Point | Median share | Median error |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    largest = []
+    for kind in CLASSES:
+        points = pooled[kind]
+        if not points:
+            lines.append(f"| {TITLES[kind]} | 0 | | | | | | |")
+            continue
+        unit = UNITS[kind][0]
+        slowest = min(points, key=lambda point: (-point["ratio"], _order(point)))
+        biggest = min(points, key=lambda point: (-point["error"], _order(point)))
+        misses = sum(point["ratio"] > 1 for point in points)
+        lines.append(
+            f"| {TITLES[kind]} | {len(points)} | {misses} | {_share(slowest['ratio'])} | "
+            f"{_quantity(slowest['error'], unit)} | {_where(slowest)} | "
+            f"{_share(statistics.median(point['ratio'] for point in points))} | "
+            f"{_quantity(statistics.median(point['error'] for point in points), unit)} |")
+        largest.append(f"- {TITLES[kind]}: {_quantity(biggest['error'], unit)} "
+                       f"(share {_share(biggest['ratio'])}) at {_where(biggest)}.")
+    if largest:
+        lines += ["", "The largest absolute error of each class, which can sit at another point than the worst share:", ""]
+        lines += largest
+
+    lines += ["", "## Cells", "",
+              "| Cell | " + " | ".join(f"{TITLES[kind]} worst share" for kind in CLASSES) + " | Verdict |",
+              "|---|" + "---|" * len(CLASSES) + "---|"]
+    for base in sorted(verdicts):
+        one = verdicts[base]
+        shares = [_share(one["classes"][kind]["worst_ratio"]) if kind in one["classes"] else "not checked"
+                  for kind in CLASSES]
+        lines.append(f"| {base} | " + " | ".join(shares) + f" | {'pass' if one['passed'] else 'miss'} |")
+    lines += ["", "A cell with a miss in any class is left out of the merged library.", ""]
+    if others:
+        lines.append("The other cells of the release list were not validated in this run: "
+                     + ", ".join(f"{base} ({reason})" for base, reason in others) + ".")
+    else:
+        lines.append("Every cell of the release list was validated in this run.")
+
+    lines += ["", "## Error histograms", "",
+              "Count of check points per tenth of the bound, as a share of the bound.", ""]
+    for kind in CLASSES:
+        counts = histogram(point["ratio"] for point in pooled[kind])
+        lines += [f"{TITLES[kind]} ({len(pooled[kind])} points):", "", "```"]
+        lines += [f"{_bin_label(number):>10}  {count:4d}  {'#' * count}".rstrip() for number, count in enumerate(counts)]
+        lines += ["```", ""]
+
+    lines += [
+        "## Not checked",
+        "",
+        "- Table entries away from the check points, including the fit points.",
+        "- Leakage power, pin capacitance, max_transition, max_capacitance and area.",
+        "- Energy per side state. The table holds the mean over the states and only the mean is compared.",
+        "- Timing types other than combinational, non-unate arcs and internal_power with a when condition. "
+        "A file that holds any of them fails the run.",
+        f"- Corners other than {corner}.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _order(described):
+    return (described["cell"], described["table"], described["related_pin"], described["pin"],
+            described["row"], described["column"])
+
+
+def _others(bases):
+    """Cells of the release list outside this run, with the reason."""
+    found = []
+    for base in cell_specs.read_list(RELEASE_LIST):
+        if base in bases:
+            continue
+        described = (cell_specs.CELLS / f"{base}.toml").is_file()
+        found.append((base, "not in this run" if described else "no cell description yet"))
+    return found
+
+
+def report_path(reports_folder, library, corner):
+    return Path(reports_folder) / f"accuracy_{kit.library_name(library)}_{corner}.md"
+
+
+# RUN
+def validate_files(cell_files, simulate):
+    """Verdict of each cell file, from the simulate function's figures."""
+    results = simulate(cell_files)
+    if len(results) != len(cell_files):
+        raise ValidationError(f"{len(results)} simulation results for {len(cell_files)} cell files")
+    verdicts = []
+    for cell_file, figures in zip(cell_files, results):
+        one = judge_cell(compare(cell_file, figures))
+        one["digest"] = cell_file.digest
+        verdicts.append(one)
+    return verdicts
+
+
+def main(libraries, corner, bases, build, jobs, reports_folder, run, simulate=None):
+    if not bases:
+        raise ValidationError("no cells to validate")
+    if simulate is None:
+        def simulate(cell_files):
+            return simulate_files(cell_files, build, jobs)
+
+    # every file is read before any simulation starts
+    cell_files = []
+    for library in libraries:
+        header = kit.read_header(library, corner)
+        folder = characterise.cell_folder(build, library, corner)
+        cell_files += [read_cell_file(folder / f"{base}.lib", library, corner, base, header) for base in bases]
+    verdicts = validate_files(cell_files, simulate)
+
+    missed = []
+    others = _others(bases)
+    for library in libraries:
+        full = kit.library_name(library)
+        mine = {cell_file.base: one for cell_file, one in zip(cell_files, verdicts) if cell_file.library == full}
+        print(f"shelfchar: wrote {write_verdicts(build, full, corner, run, mine)}")
+        path = report_path(reports_folder, full, corner)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(report_text(full, corner, run, mine, others))
+        print(f"shelfchar: wrote {path}")
+        for base, one in sorted(mine.items()):
+            for kind, summary in one["classes"].items():
+                if not summary["passed"]:
+                    line = (f"{full} {base}: {kind} misses its bound, share {summary['worst_ratio']:.2f} "
+                            f"at {_where(summary['worst_at'])}")
+                    print(f"shelfchar: {line}")
+                    missed.append(line)
+    return missed

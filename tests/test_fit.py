@@ -1,0 +1,232 @@
+import math
+
+import numpy as np
+import pytest
+
+from shelfchar import fit, plan
+
+SLEWS, LOADS = plan.delay_grid(
+    [0.01e-9, 0.0230506e-9, 0.0531329e-9, 0.122474e-9, 0.282311e-9, 0.650743e-9, 1.5e-9],
+    [0.5e-15, 1.6768e-15, 5.6236e-15, 18.8597e-15, 63.2492e-15, 212.118e-15, 711.374e-15],
+)
+DELAY = {"intrinsic": 6.0e-12, "load": 700.0, "ramp": 0.3, "slow": 0.35, "c_ramp": 5e-15, "ratio": 2500.0}
+TRANSITION = {"intrinsic": 3.0e-12, "load": 1600.0, "ramp": 0.03, "slow": 1.2, "c_ramp": 3e-15, "ratio": 4000.0}
+
+
+def points(pairs):
+    return np.array([SLEWS[i] for i, _ in pairs]), np.array([LOADS[j] for _, j in pairs])
+
+
+def made(basis, crossings, truth, slews, loads):
+    searched = [truth[name] for name, _, _ in fit.BASES[basis].searched]
+    coefficients = [truth[name] for name in fit.BASES[basis].terms]
+    return fit.BASES[basis].columns(slews, loads, crossings, *searched) @ np.array(coefficients)
+
+
+def every_point():
+    return points([(i, j) for i in range(13) for j in range(13)])
+
+
+# SYNTHETIC RECOVERY
+
+def test_delay_fit_recovers_its_basis():
+    slews, loads = points(plan.base_fit_points(13, 13))
+    model = fit.fit_delay(slews, loads, made("ramp", (0.5,), DELAY, slews, loads))
+    assert model.r_eq == pytest.approx(700.0 / math.log(2.0), rel=1e-3)
+    assert model.c_int == pytest.approx(6.0e-12 / 700.0, rel=1e-3)
+    assert model.parameters["c_ramp"] == pytest.approx(5e-15, rel=1e-2)
+    assert model.parameters["ratio"] == pytest.approx(2500.0, rel=1e-2)
+    every_slew, every_load = every_point()
+    truth = made("ramp", (0.5,), DELAY, every_slew, every_load)
+    assert np.max(fit.error_ratio(model(every_slew, every_load), truth)) < 0.01
+
+
+def test_transition_fit_recovers_its_basis():
+    slews, loads = points(plan.base_fit_points(13, 13))
+    model = fit.fit_transition(slews, loads, made("ramp", (0.2, 0.8), TRANSITION, slews, loads), derate=0.75)
+    assert model.r_eq == pytest.approx(1600.0 * 0.75 / math.log(4.0), rel=1e-3)
+    assert model.c_int == pytest.approx(3.0e-12 / 1600.0, rel=1e-3)
+    every_slew, every_load = every_point()
+    truth = made("ramp", (0.2, 0.8), TRANSITION, every_slew, every_load)
+    assert np.max(fit.error_ratio(model(every_slew, every_load), truth)) < 0.01
+
+
+def test_sqrt_basis_recovers_c_int():
+    truth = {"load": 900.0, "ramp": -0.1, "sqrt": 2e-5, "c_ramp": 8e-15}
+    slews, loads = points(plan.base_fit_points(13, 13))
+    model = fit.fit_delay(slews, loads, made("sqrt", (0.5,), truth, slews, loads), basis="sqrt")
+    assert model.c_int == pytest.approx(8e-15, rel=1e-2)
+    assert model.r_eq == pytest.approx(900.0 / math.log(2.0), rel=1e-3)
+
+
+def test_fit_is_vectorised():
+    slews, loads = points(plan.base_fit_points(13, 13))
+    model = fit.fit_delay(slews, loads, made("ramp", (0.5,), DELAY, slews, loads))
+    table = model(np.array(SLEWS)[:, None], np.array(LOADS)[None, :])
+    assert table.shape == (13, 13)
+    assert table[12, 0] == pytest.approx(float(model(SLEWS[12], LOADS[0])))
+
+
+def test_step_basis_fails_on_ramp_data():
+    # without the slope terms the check points must miss the bound
+    slews, loads = points(plan.fit_points(13, 13))
+    model = fit.fit_delay(slews, loads, made("ramp", (0.5,), DELAY, slews, loads), basis="step")
+    check_slews, check_loads = points(plan.check_points(13, 13))
+    truth = made("ramp", (0.5,), DELAY, check_slews, check_loads)
+    assert fit.worst(fit.error_ratio(model(check_slews, check_loads), truth))[1] > 1.0
+
+
+def test_every_basis_names_a_reading_for_every_parameter():
+    assert fit.ADOPTED in fit.BASES
+    for basis in fit.BASES.values():
+        names = basis.terms + tuple(name for name, _, _ in basis.searched)
+        assert set(basis.reading) == set(names)
+
+
+# REFUSED INPUT
+
+def test_too_few_samples():
+    slews, loads = points(plan.base_fit_points(13, 13)[:5])
+    with pytest.raises(fit.FitError, match="cannot fit 6"):
+        fit.fit_delay(slews, loads, made("ramp", (0.5,), DELAY, slews, loads))
+    six_slews, six_loads = points(plan.base_fit_points(13, 13)[:6])
+    fit.fit_delay(six_slews, six_loads, made("ramp", (0.5,), DELAY, six_slews, six_loads))
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), "slow"])
+def test_non_finite_values(bad):
+    slews, loads = points(plan.base_fit_points(13, 13))
+    values = list(made("ramp", (0.5,), DELAY, slews, loads))
+    values[3] = bad
+    with pytest.raises(fit.FitError):
+        fit.fit_delay(slews, loads, values)
+    with pytest.raises(fit.FitError):
+        fit.fit_energy(slews, loads, values)
+
+
+def test_mismatched_and_negative_samples():
+    slews, loads = points(plan.base_fit_points(13, 13))
+    values = made("ramp", (0.5,), DELAY, slews, loads)
+    with pytest.raises(fit.FitError, match="differ in length"):
+        fit.fit_delay(slews[:-1], loads, values)
+    with pytest.raises(fit.FitError, match="negative"):
+        fit.fit_delay(-slews, loads, values)
+    with pytest.raises(fit.FitError, match="unknown basis"):
+        fit.fit_delay(slews, loads, values, basis="nobasis")
+    with pytest.raises(fit.FitError, match="share"):
+        fit.fit_transition(slews, loads, values, lower=20, upper=80)
+    with pytest.raises(fit.FitError, match="rise"):
+        fit.fit_transition(slews, loads, values, lower=0.8, upper=0.2)
+
+
+# ERROR MEASURE
+
+@pytest.mark.parametrize("predicted, passes", [(104.9e-12, True), (105.1e-12, False)])
+def test_relative_bound(predicted, passes):
+    ratio = fit.error_ratio([predicted], [100e-12])[0]
+    assert (ratio <= 1.0) == passes
+
+
+@pytest.mark.parametrize("predicted, passes", [(11.9e-12, True), (12.1e-12, False), (8.1e-12, True), (7.9e-12, False)])
+def test_absolute_floor(predicted, passes):
+    ratio = fit.error_ratio([predicted], [10e-12])[0]
+    assert (ratio <= 1.0) == passes
+
+
+def test_worst_in_both_orders():
+    assert fit.worst([0.5, 1.2]) == (1, 1.2)
+    assert fit.worst([1.2, 0.5]) == (0, 1.2)
+
+
+@pytest.mark.parametrize("predicted, measured", [
+    ([1e-12, float("nan")], [1e-12, 1e-12]),
+    ([1e-12], [1e-12, 2e-12]),
+    (["late"], [1e-12]),
+])
+def test_error_ratio_refuses_garbled_input(predicted, measured):
+    with pytest.raises(fit.FitError):
+        fit.error_ratio(predicted, measured)
+
+
+def test_worst_refuses_nothing_to_judge():
+    with pytest.raises(fit.FitError):
+        fit.worst([])
+
+
+# ENERGY
+
+def test_energy_fit_recovers_bilinear():
+    kit_slews, kit_loads = np.array(SLEWS[::2]), np.array(LOADS[::2])
+    pairs = plan.energy_fit_points(7, 7)
+    slews, loads = kit_slews[[i for i, _ in pairs]], kit_loads[[j for _, j in pairs]]
+    truth = (4.2e-14, 7e-6, 9e-3, -1.3e7)
+    values = truth[0] + truth[1] * slews + truth[2] * loads + truth[3] * slews * loads
+    model = fit.fit_energy(slews, loads, values)
+    for found, expected in zip(model.coefficients, truth):
+        assert found == pytest.approx(expected, rel=1e-6)
+    assert float(model(kit_slews[5], kit_loads[1])) == pytest.approx(
+        truth[0] + truth[1] * kit_slews[5] + truth[2] * kit_loads[1] + truth[3] * kit_slews[5] * kit_loads[1])
+
+
+def test_energy_fit_refuses_one_slew():
+    loads = np.array(LOADS[:6])
+    with pytest.raises(fit.FitError, match="rank"):
+        fit.fit_energy(np.full(6, 1e-10), loads, 1e-14 + 1e-3 * loads)
+
+
+# LIBERTY TABLES
+
+def header(output=50.0, lower=20.0, upper=80.0, derate=0.75):
+    from types import SimpleNamespace
+    fields = {"slew_derate": derate}
+    for edge in ("rise", "fall"):
+        fields[f"output_threshold_pct_{edge}"] = output
+        fields[f"slew_lower_threshold_pct_{edge}"] = lower
+        fields[f"slew_upper_threshold_pct_{edge}"] = upper
+    return SimpleNamespace(**fields)
+
+
+def test_table_fit_reads_header_thresholds():
+    slews, loads = points(plan.base_fit_points(13, 13))
+    delay = made("ramp", (0.5,), DELAY, slews, loads)
+    assert fit.fit_table("cell_fall", slews, loads, delay, header()).crossings == (0.5,)
+    assert fit.fit_table("cell_fall", slews, loads, delay, header(output=40.0)).crossings == pytest.approx((0.6,))
+    assert fit.fit_table("cell_rise", slews, loads, delay, header(output=40.0)).crossings == pytest.approx((0.4,))
+    transition = made("ramp", (0.2, 0.8), TRANSITION, slews, loads)
+    falling = fit.fit_table("fall_transition", slews, loads, transition, header(lower=30.0, upper=70.0))
+    assert falling.crossings == pytest.approx((0.3, 0.7))
+    rising = fit.fit_table("rise_transition", slews, loads, transition, header())
+    assert rising.r_eq == pytest.approx(1600.0 * 0.75 / math.log(4.0), rel=1e-3)
+
+
+def test_table_fit_refuses_unknown_table():
+    slews, loads = points(plan.base_fit_points(13, 13))
+    with pytest.raises(fit.FitError, match="unknown table"):
+        fit.fit_table("rise_power", slews, loads, made("ramp", (0.5,), DELAY, slews, loads), header())
+
+
+# STUDY SELECTION
+
+def selection(passing, worst=1.0):
+    from shelfchar import study
+    return {(design, name, library, table): {"worst": worst if name in passing else worst + 0.001}
+            for design in ("base", "adopted") for name in fit.BASES
+            for library in study.LIBRARIES for table in fit.TABLES}
+
+
+@pytest.mark.parametrize("passing, chosen", [
+    ((), None),
+    (("ramp",), "ramp"),
+    (("ramp", "sqrt"), "sqrt"),
+    (("sqrt", "ramp"), "sqrt"),
+])
+def test_smallest_passing_basis(passing, chosen):
+    from shelfchar import study
+    assert study.smallest_passing(selection(passing), "adopted") == chosen
+
+
+def test_one_table_just_past_the_bound_fails_the_basis():
+    from shelfchar import study
+    results = selection(("ramp",))
+    results["adopted", "ramp", "hd", "fall_transition"]["worst"] = 1.001
+    assert study.smallest_passing(results, "adopted") is None

@@ -1,0 +1,330 @@
+import json
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shelfchar import kit, liberty, plan, validate
+
+CORNER = "tt_025C_1v80"
+CASES = Path(__file__).parent / "cases"
+GOOD = CASES / "validate_inv_8.lib"
+GARBLED = CASES / "validate_garbled.lib"
+PS, FJ = 1e-12, 1e-15
+FIGURES = {"cell_rise": "cell_rise", "cell_fall": "cell_fall", "rise_transition": "rise_transition",
+           "fall_transition": "fall_transition", "rise_power": "rise_energy", "fall_power": "fall_energy"}
+
+
+def point(table, value, simulated, row=0, column=0, cell="inv_8"):
+    return validate.Point(cell, table, "A", "Y", row, column, 1e-11, 1e-15, value, simulated)
+
+
+# BOUNDS
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
+@pytest.mark.parametrize("simulated, value, passes", [
+    (100, 105.1, False), (100, 104.9, True), (100, 94.9, False), (100, 95.1, True),
+    (10, 12.1, False), (10, 11.9, True), (10, 7.9, False), (10, 8.1, True),
+    (-41, -43.0, True), (-41, -43.1, False),
+])
+def test_delay_and_transition_bound(table, simulated, value, passes):
+    judged = point(table, value * PS, simulated * PS)
+    assert (judged.ratio <= 1) is passes
+    summary = validate.summarise([judged])
+    assert summary["passed"] is passes
+    assert validate.verdict({judged.kind: summary}) is passes
+
+
+@pytest.mark.parametrize("simulated", [0.5, 40.0, -15.0])
+@pytest.mark.parametrize("offset, passes", [(2.1, False), (1.9, True), (-2.1, False), (-1.9, True)])
+def test_energy_bound(simulated, offset, passes):
+    for table in ("rise_power", "fall_power"):
+        judged = point(table, (simulated + offset) * FJ, simulated * FJ)
+        assert (judged.ratio <= 1) is passes
+        assert validate.summarise([judged])["passed"] is passes
+
+
+def test_bound_floor_takes_over_below_40_ps():
+    assert validate.delay_ratio(41 * PS, 40 * PS) == pytest.approx(0.5)
+    assert validate.delay_ratio(101 * PS, 100 * PS) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("value, simulated", [(float("nan"), 1e-11), (1e-11, float("inf")), ("fast", 1e-11)])
+def test_non_number_fails(value, simulated):
+    with pytest.raises(validate.ValidationError):
+        validate.delay_ratio(value, simulated)
+    with pytest.raises(validate.ValidationError):
+        validate.energy_ratio(value, simulated)
+
+
+# WORST, HISTOGRAM, VERDICT
+
+def test_worst_does_not_depend_on_order():
+    points = [point("cell_rise", 103 * PS, 100 * PS, row=1), point("cell_rise", 104 * PS, 100 * PS, row=2),
+              point("cell_rise", 90 * PS, 91 * PS, row=3)]
+    for ordered in (points, points[::-1], [points[1], points[0], points[2]]):
+        assert validate.worst(ordered).row == 2
+        assert validate.summarise(ordered)["worst_at"]["row"] == 2
+
+
+def test_worst_tie_goes_to_same_point_in_both_orders():
+    first, second = point("cell_fall", 103 * PS, 100 * PS, row=4), point("cell_fall", 103 * PS, 100 * PS, row=1)
+    assert validate.worst([first, second]) == validate.worst([second, first]) == second
+
+
+def test_largest_error_and_worst_ratio_can_differ():
+    small = point("cell_rise", 13 * PS, 10 * PS, row=1)  # 3 ps, share 1.5
+    large = point("cell_rise", 1040 * PS, 1000 * PS, row=2)  # 40 ps, share 0.8
+    for ordered in ([small, large], [large, small]):
+        summary = validate.summarise(ordered)
+        assert summary["worst_at"]["row"] == 1 and summary["worst_ratio"] == pytest.approx(1.5)
+        assert summary["largest_at"]["row"] == 2 and summary["largest_error"] == pytest.approx(40)
+
+
+def test_empty_and_mixed_summaries_fail():
+    with pytest.raises(validate.ValidationError):
+        validate.worst([])
+    with pytest.raises(validate.ValidationError):
+        validate.summarise([])
+    with pytest.raises(validate.ValidationError):
+        validate.summarise([point("cell_rise", 1e-11, 1e-11), point("rise_power", 1e-14, 1e-14)])
+
+
+def test_histogram_bins():
+    assert validate.histogram([0.0, 0.05, 0.1, 0.95, 1.0, 1.0001, 7.0]) == [2, 1, 0, 0, 0, 0, 0, 0, 0, 2, 2]
+    assert validate.histogram([7.0, 0.05, 1.0]) == validate.histogram([1.0, 0.05, 7.0])
+    with pytest.raises(validate.ValidationError):
+        validate.histogram([-0.1])
+    with pytest.raises(validate.ValidationError):
+        validate.histogram([float("nan")])
+
+
+def test_cell_passes_only_when_every_class_passes():
+    inside = {"passed": True}
+    outside = {"passed": False}
+    assert validate.verdict({"delay": inside, "transition": inside, "energy": inside})
+    assert not validate.verdict({"delay": inside, "transition": inside, "energy": outside})
+    assert not validate.verdict({"delay": outside, "transition": inside, "energy": inside})
+    with pytest.raises(validate.ValidationError):
+        validate.verdict({})
+    judged = validate.judge_cell([point("cell_rise", 100 * PS, 100 * PS), point("rise_power", 23 * FJ, 20 * FJ)])
+    assert judged["classes"]["delay"]["passed"] and not judged["classes"]["energy"]["passed"]
+    assert not judged["passed"]
+
+
+# SIDE STATES
+
+def test_slowest_state_gives_delay_and_its_own_transition():
+    fast = {"cell_rise": 50 * PS, "rise_transition": 90 * PS, "rise_energy": 10 * FJ}
+    slow = {"cell_rise": 60 * PS, "rise_transition": 70 * PS, "rise_energy": 14 * FJ}
+    for states in ([fast, slow], [slow, fast]):
+        assert validate.simulated_value("cell_rise", states) == 60 * PS
+        assert validate.simulated_value("rise_transition", states) == 70 * PS
+        assert validate.simulated_value("rise_power", states) == pytest.approx(12 * FJ)
+
+
+def test_missing_or_non_finite_figure_fails():
+    with pytest.raises(validate.ValidationError):
+        validate.simulated_value("cell_fall", [{"cell_rise": 1e-11}])
+    with pytest.raises(validate.ValidationError):
+        validate.simulated_value("cell_fall", [{"cell_fall": float("nan"), "fall_transition": 1e-11}])
+    with pytest.raises(validate.ValidationError):
+        validate.simulated_value("cell_fall", [])
+
+
+# FILES
+
+def place(build, text_or_path, library="hd", base="inv_8"):
+    folder = Path(build) / "cells" / kit.library_name(library) / CORNER
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{base}.lib"
+    if isinstance(text_or_path, Path):
+        shutil.copy(text_or_path, path)
+    else:
+        path.write_text(text_or_path)
+    return path
+
+
+def reference_tables(path):
+    header = kit.read_header("hd", CORNER)
+    output = liberty.parse(Path(path).read_text()).group("cell").group("pin", "Y")
+    groups = output.group("timing").groups + output.group("internal_power").groups
+    return {group.kind: liberty.read_table(group, header) for group in groups}
+
+
+def at(table, slew, load):
+    rows = np.flatnonzero(np.isclose(table.index_1, slew, rtol=1e-9, atol=0))
+    columns = np.flatnonzero(np.isclose(table.index_2, load, rtol=1e-9, atol=0))
+    if rows.size == 0 or columns.size == 0:
+        return 0.0  # a point of the other grid, never compared
+    return float(table.values[rows[0], columns[0]])
+
+
+def simulate_from(path):
+    """Stands in for ngspice: every probe gets the tables of an untouched file."""
+    tables = reference_tables(path)
+    calls = []
+
+    def simulate(cell_files):
+        calls.append(cell_files)
+        return [[{FIGURES[kind]: at(table, probe.slew, probe.load) for kind, table in tables.items()}
+                 for probe in cell_file.probes] for cell_file in cell_files]
+    simulate.calls = calls
+    return simulate
+
+
+def run(build, reports, simulate):
+    return validate.main(["hd"], CORNER, ["inv_8"], build, 1, reports, "2000-01-01 00:00 UTC, ngspice test",
+                         simulate=simulate)
+
+
+def move_entry(text, kind, row, column, factor=1.0, offset=0.0):
+    lines = text.split("\n")
+    start = next(number for number, line in enumerate(lines) if line.strip().startswith(f"{kind} ("))
+    first = next(number for number in range(start, len(lines)) if lines[number].strip().startswith("values ("))
+    before, row_text, after = lines[first + row].split('"')
+    values = row_text.split(", ")
+    values[column] = liberty.number(float(values[column]) * factor + offset)
+    lines[first + row] = '"'.join([before, ", ".join(values), after])
+    return "\n".join(lines)
+
+
+def largest_check_point(kind):
+    table = reference_tables(GOOD)[kind]
+    points = (plan.energy_check_points if kind in liberty.POWER_TABLES else plan.check_points)(
+        len(table.index_1), len(table.index_2))
+    return max(points, key=lambda place: abs(table.values[place]))
+
+
+def test_matching_file_passes(tmp_path):
+    place(tmp_path / "build", GOOD)
+    simulate = simulate_from(GOOD)
+    assert run(tmp_path / "build", tmp_path / "reports", simulate) == []
+    assert len(simulate.calls) == 1
+
+    verdicts = validate.read_verdicts(tmp_path / "build", "hd", CORNER)
+    assert verdicts["inv_8"]["passed"] is True
+    classes = verdicts["inv_8"]["classes"]
+    assert {name: classes[name]["points"] for name in classes} == {"delay": 12, "transition": 12, "energy": 8}
+    assert all(classes[name]["worst_ratio"] == 0 for name in classes)
+
+    report = (tmp_path / "reports" / f"accuracy_sky130_fd_sc_hd_{CORNER}.md").read_text()
+    assert report.splitlines()[0] == "Generated by python -m shelfchar validate, run 2000-01-01 00:00 UTC, ngspice test."
+    assert "/tmp" not in report and str(tmp_path) not in report
+    assert "| inv_8 |" in report and "2 fJ per edge" in report
+
+
+@pytest.mark.parametrize("kind, factor, offset, passes", [
+    *[(kind, factor, 0.0, passes) for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+      for factor, passes in ((1.06, False), (0.94, False), (1.04, True), (0.96, True))],
+    *[(kind, 1.0, offset, passes) for kind in ("rise_power", "fall_power")
+      for offset, passes in ((2.1, False), (-2.1, False), (1.9, True), (-1.9, True))],
+    ("rise_power", 1.06, 0.0, False),
+])
+def test_moved_entry_at_a_check_point(tmp_path, kind, factor, offset, passes):
+    row, column = largest_check_point(kind)
+    offset *= FJ / kit.read_header("hd", CORNER).energy_unit
+    place(tmp_path / "build", move_entry(GOOD.read_text(), kind, row, column, factor, offset))
+    missed = run(tmp_path / "build", tmp_path / "reports", simulate_from(GOOD))
+    assert (missed == []) is passes
+    verdict = validate.read_verdicts(tmp_path / "build", "hd", CORNER)["inv_8"]
+    assert verdict["passed"] is passes
+    worst = verdict["classes"][validate.CLASS_OF[kind]]["worst_at"]
+    if not passes:
+        assert (worst["table"], worst["row"], worst["column"]) == (kind, row, column)
+
+
+def test_moved_entry_away_from_check_points_is_not_seen(tmp_path):
+    place(tmp_path / "build", move_entry(GOOD.read_text(), "cell_rise", 0, 0, 1.5))
+    assert run(tmp_path / "build", tmp_path / "reports", simulate_from(GOOD)) == []
+
+
+def test_missing_file_fails(tmp_path):
+    (tmp_path / "build").mkdir()
+    with pytest.raises(validate.ValidationError, match="no per-cell file"):
+        run(tmp_path / "build", tmp_path / "reports", simulate_from(GOOD))
+    assert not (tmp_path / "reports").exists()
+
+
+def test_garbled_table_fails(tmp_path):
+    place(tmp_path / "build", GARBLED)
+    simulate = simulate_from(GOOD)
+    with pytest.raises(validate.ValidationError, match="row 4 has 12 values"):
+        run(tmp_path / "build", tmp_path / "reports", simulate)
+    assert simulate.calls == []
+
+
+def drop_group(text, kind):
+    dropped, count = re.subn(rf"\n([ ]*){kind} \([^\n]*\{{.*?\n\1\}}", "", text, count=1, flags=re.S)
+    assert count == 1
+    return dropped
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: drop_group(text, "fall_transition"), "0 fall_transition tables"),
+    (lambda text: drop_group(text, "rise_power"), "0 rise_power tables"),
+    (lambda text: drop_group(text, "internal_power"), "no internal_power group"),
+    (lambda text: drop_group(text, "timing"), "no timing group"),
+    (lambda text: text.replace('timing_type : "combinational"', 'timing_type : "setup_rising"'), "setup_rising"),
+    (lambda text: text.replace('timing_type : "combinational";\n', ""), "no timing_type"),
+    (lambda text: text.replace("negative_unate", "positive_unate"), "disagrees with the function"),
+    (lambda text: text.replace('function : "!A"', 'function : "A"'), "disagrees with the function"),
+    (lambda text: text.replace('function : "!A";\n', ""), "no combinational arc"),
+    (lambda text: text.replace("slew_upper_threshold_pct_rise : 80", "slew_upper_threshold_pct_rise : 90"),
+     "header disagrees"),
+    (lambda text: text.replace("sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_4"), "expected the one cell"),
+    (lambda text: text.replace('"0.01, 0.023051, ', '"0.01, 0.009, ', 1), "not strictly increasing"),
+    (lambda text: text[:len(text) // 2], "not closed"),
+])
+def test_incomplete_file_fails(tmp_path, change, message):
+    place(tmp_path / "build", change(GOOD.read_text()))
+    simulate = simulate_from(GOOD)
+    with pytest.raises(validate.ValidationError, match=message):
+        run(tmp_path / "build", tmp_path / "reports", simulate)
+    assert simulate.calls == []
+
+
+def test_short_simulation_result_fails(tmp_path):
+    place(tmp_path / "build", GOOD)
+
+    def short(cell_files):
+        return [[{}] * (len(cell_file.probes) - 1) for cell_file in cell_files]
+    with pytest.raises(validate.ValidationError):
+        run(tmp_path / "build", tmp_path / "reports", short)
+
+
+# VERDICT FILE
+
+def test_read_verdicts_missing_fails(tmp_path):
+    with pytest.raises(validate.ValidationError, match="run validate first"):
+        validate.read_verdicts(tmp_path, "hd", CORNER)
+
+
+@pytest.mark.parametrize("text", [
+    "{not json",
+    "[]",
+    json.dumps({"library": "sky130_fd_sc_hd", "corner": CORNER, "cells": {}}),
+    json.dumps({"library": "sky130_fd_sc_hdll", "corner": CORNER, "cells": {"inv_8": {"passed": True}}}),
+    json.dumps({"library": "sky130_fd_sc_hd", "corner": CORNER, "cells": {"inv_8": {"passed": "yes"}}}),
+    json.dumps({"library": "sky130_fd_sc_hd", "corner": CORNER, "cells": {"inv_8": {"passed": True}}}),
+])
+def test_read_verdicts_garbled_fails(tmp_path, text):
+    path = validate.verdict_path(tmp_path, "hd", CORNER)
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(validate.ValidationError):
+        validate.read_verdicts(tmp_path, "hd", CORNER)
+
+
+def test_read_verdicts_of_a_changed_file_fails(tmp_path):
+    path = place(tmp_path / "build", GOOD)
+    run(tmp_path / "build", tmp_path / "reports", simulate_from(GOOD))
+    assert validate.read_verdicts(tmp_path / "build", "hd", CORNER)["inv_8"]["passed"]
+    path.write_text(move_entry(GOOD.read_text(), "cell_rise", 0, 0, 1.5))
+    with pytest.raises(validate.ValidationError, match="changed"):
+        validate.read_verdicts(tmp_path / "build", "hd", CORNER)
+    path.unlink()
+    with pytest.raises(validate.ValidationError):
+        validate.read_verdicts(tmp_path / "build", "hd", CORNER)
