@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt_025C_1v80
 BUILD ?= build
 LIBRARIES ?= hdll hd
-SHELFCHAR = $(PYTHON) -m shelfchar --build $(BUILD) --corner $(CORNER) --jobs $(JOBS) --libraries $(LIBRARIES)
+SHELFCHAR = $(PYTHON) -m shelfchar --build $(BUILD) --corner $(CORNER) --jobs $(JOBS) $(foreach library,$(LIBRARIES),--library $(library))
 
 .PHONY: all characterise validate liberty datasheets crosscheck readcheck unit test signoff bench
 

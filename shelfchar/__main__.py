@@ -103,7 +103,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="shelfchar")
     parser.add_argument("--build", default=os.environ.get("SHELFCHAR_BUILD", "build"))
     parser.add_argument("--corner", default=DEFAULT_CORNER)
-    parser.add_argument("--libraries", nargs="+", default=["hdll", "hd"])
+    parser.add_argument("--library", dest="libraries", action="append", help="hdll or hd (repeat for both; default both)")
     parser.add_argument("--list", default=DEFAULT_LIST)
     parser.add_argument("--cell", dest="cells", action="append", help="a cell of the list (repeat for more)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
@@ -128,6 +128,7 @@ def main(argv=None):
     datasheet.set_defaults(run=command_datasheet)
 
     options = parser.parse_args(argv)
+    options.libraries = options.libraries or ["hdll", "hd"]
     os.environ["SHELFCHAR_BUILD"] = options.build
     options.run(options)
 
