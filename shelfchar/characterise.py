@@ -190,7 +190,7 @@ def build_cell(job, results):
             record["arcs"].append({
                 "related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
                 "side_state": dict(arc.side_states[state]),
-                "fits": {name: {"basis": getattr(one, "basis", "energy"), **one.parameters} for name, one in fits.items()},
+                "fits": {name: {"basis": getattr(one, "basis", None) or one.form, **one.parameters} for name, one in fits.items()},
             })
         for state in range(len(arc.side_states)):
             purposes, named = records[(number, state)][cap_point]

@@ -131,6 +131,110 @@ BASES = {
 ADOPTED = "ramp"
 
 
+# ENERGY FORMS
+
+def absorbed(slews, loads, r_out, c_out):
+    """Share of the coupling charge left on the output node at the end of the ramp.
+
+    tau / (tau + s) is the rational form of (tau / s)(1 - exp(-s / tau)), the exact share for a node of time
+    constant tau fed for the length of the ramp.
+    """
+    tau = r_out * (loads + c_out)
+    return tau / (tau + slews)
+
+
+def short_circuit(slews, loads, r_out, c_out):
+    """s ln(1 + s / tau), with tau = r_out (C + c_out) the output time constant."""
+    return slews * np.log1p(slews / (r_out * (loads + c_out)))
+
+
+def _bilinear_columns(slews, loads):
+    return np.column_stack([np.ones_like(slews), slews, loads, slews * loads])
+
+
+def _load_share_columns(slews, loads, c_out):
+    return np.column_stack([np.ones_like(slews), slews, loads / (loads + c_out)])
+
+
+def _coupling_columns(slews, loads, r_out, c_out):
+    return np.column_stack([np.ones_like(slews), slews, absorbed(slews, loads, r_out, c_out)])
+
+
+def _crossover_rational_columns(slews, loads, r_out, c_out):
+    share = absorbed(slews, loads, r_out, c_out)
+    return np.column_stack([np.ones_like(slews), share, slews * (1.0 - share)])
+
+
+def _crossover_log_columns(slews, loads, r_out, c_out):
+    return np.column_stack([np.ones_like(slews), absorbed(slews, loads, r_out, c_out),
+                            short_circuit(slews, loads, r_out, c_out)])
+
+
+def _crossover_bare_columns(slews, loads, r_out):
+    return _crossover_log_columns(slews, loads, r_out, 0.0)
+
+
+@dataclass(frozen=True)
+class EnergyForm:
+    name: str
+    columns: object  # (slews, loads, *searched) -> design matrix
+    terms: tuple
+    searched: tuple  # (name, low, high), each found on a log scale
+    reading: dict
+
+    @property
+    def size(self):
+        return len(self.terms) + len(self.searched)
+
+
+R_OUT = ("r_out", 10.0, 1e7)  # ohms
+C_OUT = ("c_out", 1e-17, 1e-11)  # farads
+ENERGY_LEVELS = 3  # least distinct slews and loads in an energy fit
+
+ENERGY_READING = {
+    "e0": "energy at zero slew and zero load",
+    "e_s": "slope in slew, the short-circuit energy of an unloaded output",
+    "e_c": "slope in load",
+    "e_sc": "change of the slew slope with load",
+    "internal": "energy of the capacitance switched inside the cell when the holding device passes all of the "
+                "coupling charge",
+    "ramp": "short-circuit energy of an unloaded output, linear in the ramp (Veendrick)",
+    "coupling": "gate-to-drain and gate-to-source charge of the switching devices, times V(VPWR), that the output "
+                "node takes up when it is slow against the ramp instead of the holding device passing it to or "
+                "from VPWR",
+    "load_coupling": "coupling charge taken up by the output node, saturating in the load alone",
+    "short_circuit": "short-circuit energy, s^2 / (r_out (C + c_out)) while the output is slow against the ramp "
+                     "and close to s ln(s / (r_out (C + c_out))) once it is fast",
+    "cutoff": "short-circuit energy, linear in the ramp and cut off as s (1 - share) once the output is slow",
+    "r_out": "effective resistance at the output node during the ramp, which with C + c_out gives the output "
+             "time constant that the ramp is compared with",
+    "c_out": "capacitance of the output node besides the load",
+}
+
+
+def _energy_form(name, columns, terms, searched, readings=None):
+    readings = readings or {}
+    names = terms + tuple(parameter for parameter, _, _ in searched)
+    return EnergyForm(name, columns, terms, searched,
+                      {parameter: ENERGY_READING[readings.get(parameter, parameter)] for parameter in names})
+
+
+ENERGY_FORMS = {
+    "bilinear": _energy_form("bilinear", _bilinear_columns, ("e0", "e_s", "e_c", "e_sc"), ()),
+    "crossover_bare": _energy_form("crossover_bare", _crossover_bare_columns,
+                                   ("internal", "coupling", "short_circuit"), (R_OUT,)),
+    "load_share": _energy_form("load_share", _load_share_columns, ("internal", "ramp", "coupling"), (C_OUT,),
+                               {"coupling": "load_coupling"}),
+    "coupling": _energy_form("coupling", _coupling_columns, ("internal", "ramp", "coupling"), (R_OUT, C_OUT)),
+    "crossover_rational": _energy_form("crossover_rational", _crossover_rational_columns,
+                                       ("internal", "coupling", "short_circuit"), (R_OUT, C_OUT),
+                                       {"short_circuit": "cutoff"}),
+    "crossover_log": _energy_form("crossover_log", _crossover_log_columns,
+                                  ("internal", "coupling", "short_circuit"), (R_OUT, C_OUT)),
+}
+ENERGY_ADOPTED = "crossover_log"
+
+
 # FITTED MODELS
 
 @dataclass(frozen=True)
@@ -176,17 +280,21 @@ class DelayFit:
 
 @dataclass(frozen=True)
 class EnergyFit:
-    coefficients: tuple  # e0, e_s, e_c, e_sc
-    residual: float
+    coefficients: tuple  # one per term of the form
+    residual: float  # weighted sum of squares at the fit points
+    form: str = "bilinear"
+    searched: tuple = ()
 
     def __call__(self, slews, loads):
         slews, loads = np.broadcast_arrays(np.asarray(slews, float), np.asarray(loads, float))
-        e0, e_s, e_c, e_sc = self.coefficients
-        return e0 + e_s * slews + e_c * loads + e_sc * slews * loads
+        matrix = ENERGY_FORMS[self.form].columns(slews.ravel(), loads.ravel(), *self.searched)
+        return (matrix @ np.asarray(self.coefficients)).reshape(slews.shape)
 
     @property
     def parameters(self):
-        return dict(zip(("e0", "e_s", "e_c", "e_sc"), self.coefficients))
+        form = ENERGY_FORMS[self.form]
+        names = form.terms + tuple(name for name, _, _ in form.searched)
+        return dict(zip(names, self.coefficients + self.searched))
 
 
 # FITTING
@@ -249,11 +357,30 @@ def fit_basis(name, slews, loads, values, crossings, factor):
                     tuple(float(s) for s in searched), factor, residual)
 
 
-def fit_energy(slews, loads, values, floor=ENERGY_FLOOR):
-    slews, loads, values = _samples(slews, loads, values, 4)
-    matrix = np.column_stack([np.ones_like(slews), slews, loads, slews * loads])
-    coefficients, residual = _weighted_solve(matrix, values, weights(values, floor), rank=4)
-    return EnergyFit(tuple(float(c) for c in coefficients), residual)
+def fit_energy(slews, loads, values, floor=ENERGY_FLOOR, form=ENERGY_ADOPTED):
+    """Internal energy fit of one output edge, searched parameters first, then weighted least squares."""
+    if form not in ENERGY_FORMS:
+        raise FitError(f"unknown energy form {form}, known: {', '.join(ENERGY_FORMS)}")
+    chosen = ENERGY_FORMS[form]
+    slews, loads, values = _samples(slews, loads, values, chosen.size)
+    for axis, name in ((slews, "slews"), (loads, "loads")):
+        if len(np.unique(axis)) < ENERGY_LEVELS:
+            raise FitError(f"energy samples need at least {ENERGY_LEVELS} distinct {name}, "
+                           f"got {len(np.unique(axis))}")
+    weight = weights(values, floor)
+
+    def solve(*searched, rank=None):
+        with np.errstate(divide="ignore", invalid="ignore"):
+            matrix = chosen.columns(slews, loads, *searched)
+        if not np.all(np.isfinite(matrix)):
+            raise FitError(f"energy form {form} is not finite at these samples (a zero load needs c_out)")
+        return _weighted_solve(matrix, values, weight, rank)
+
+    searched = _search(lambda *point: solve(*point)[1], chosen.searched)
+    coefficients, residual = solve(*searched, rank=len(chosen.terms))
+    if not np.all(np.isfinite(coefficients)):
+        raise FitError(f"energy form {form} gave coefficients that are not finite")
+    return EnergyFit(tuple(float(c) for c in coefficients), residual, form, tuple(float(s) for s in searched))
 
 
 def _weighted_solve(matrix, values, weight, rank=None):

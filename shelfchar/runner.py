@@ -3,6 +3,7 @@ import multiprocessing
 import os
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 from . import deck as decks
@@ -37,13 +38,22 @@ def cache_read(digest, cache=None, report=None):
         return None
 
 
-def cache_write(digest, figures, cache=None):
+def cache_seconds(digest, cache=None):
+    """Simulation time stored with a sample, or None where the file has none."""
+    path = cache_path(digest, cache)
+    try:
+        return json.loads(path.read_text()).get("seconds")
+    except (ValueError, OSError):
+        return None
+
+
+def cache_write(digest, figures, cache=None, seconds=None):
     path = cache_path(digest, cache)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".", suffix=".tmp")
     try:
         with os.fdopen(handle, "w") as stream:
-            json.dump({"hash": digest, "figures": figures}, stream)
+            json.dump({"hash": digest, "figures": figures, "seconds": seconds}, stream)
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
@@ -85,6 +95,7 @@ def run_bench(bench, samples, folder, cache=None):
         session.load(bench.base(samples[missing[0][0]]))
         for index, digest in missing:
             sample = samples[index]
+            started = time.process_time()
             try:
                 vectors = session.run(bench.commands(sample), names_for(bench, sample))
             except SimulationError as error:
@@ -92,7 +103,7 @@ def run_bench(bench, samples, folder, cache=None):
                 path.write_text(bench.deck(sample))
                 raise RunError(f"{sample.title}: {error} (deck {path})") from None
             figures = evaluate(bench, sample, vectors, folder)
-            cache_write(digest, figures, cache)
+            cache_write(digest, figures, cache, round(time.process_time() - started, 4))
             results[index] = figures
     return results
 

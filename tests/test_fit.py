@@ -155,23 +155,105 @@ def test_worst_refuses_nothing_to_judge():
 
 # ENERGY
 
+ENERGY = {"internal": 40e-15, "coupling": 9e-15, "short_circuit": 2e-6, "r_out": 900.0, "c_out": 3e-15}
+KIT_SLEWS, KIT_LOADS = np.array(SLEWS[::2]), np.array(LOADS[::2])
+
+
+def kit_points(pairs):
+    return KIT_SLEWS[[i for i, _ in pairs]], KIT_LOADS[[j for _, j in pairs]]
+
+
+def energy_made(form, truth, slews, loads):
+    chosen = fit.ENERGY_FORMS[form]
+    searched = [truth[name] for name, _, _ in chosen.searched]
+    return chosen.columns(slews, loads, *searched) @ np.array([truth[name] for name in chosen.terms])
+
+
+def test_energy_fit_recovers_its_form():
+    slews, loads = kit_points(plan.energy_fit_points(7, 7))
+    model = fit.fit_energy(slews, loads, energy_made("crossover_log", ENERGY, slews, loads))
+    assert model.form == fit.ENERGY_ADOPTED == "crossover_log"
+    for name, value in ENERGY.items():
+        assert model.parameters[name] == pytest.approx(value, rel=1e-2), name
+    every_slew, every_load = kit_points([(i, j) for i in range(7) for j in range(7)])
+    truth = energy_made("crossover_log", ENERGY, every_slew, every_load)
+    assert np.max(np.abs(model(every_slew, every_load) - truth)) < 0.01e-15
+
+
+def test_energy_fit_recovers_a_falling_edge():
+    falling = {**ENERGY, "internal": -24e-15, "coupling": 11e-15, "r_out": 1800.0}
+    slews, loads = kit_points(plan.energy_fit_points(7, 7))
+    model = fit.fit_energy(slews, loads, energy_made("crossover_log", falling, slews, loads))
+    assert model.parameters["r_out"] == pytest.approx(1800.0, rel=1e-2)
+    assert model.parameters["internal"] == pytest.approx(-24e-15, rel=1e-2)
+
+
+def test_energy_fit_is_vectorised():
+    slews, loads = kit_points(plan.energy_fit_points(7, 7))
+    model = fit.fit_energy(slews, loads, energy_made("crossover_log", ENERGY, slews, loads))
+    table = model(KIT_SLEWS[:, None], KIT_LOADS[None, :])
+    assert table.shape == (7, 7)
+    assert table[5, 1] == pytest.approx(float(model(KIT_SLEWS[5], KIT_LOADS[1])))
+    assert np.isfinite(float(model(0.0, 0.0)))
+
+
 def test_energy_fit_recovers_bilinear():
-    kit_slews, kit_loads = np.array(SLEWS[::2]), np.array(LOADS[::2])
-    pairs = plan.energy_fit_points(7, 7)
-    slews, loads = kit_slews[[i for i, _ in pairs]], kit_loads[[j for _, j in pairs]]
+    slews, loads = kit_points(plan.energy_fit_points(7, 7))
     truth = (4.2e-14, 7e-6, 9e-3, -1.3e7)
     values = truth[0] + truth[1] * slews + truth[2] * loads + truth[3] * slews * loads
-    model = fit.fit_energy(slews, loads, values)
+    model = fit.fit_energy(slews, loads, values, form="bilinear")
     for found, expected in zip(model.coefficients, truth):
         assert found == pytest.approx(expected, rel=1e-6)
-    assert float(model(kit_slews[5], kit_loads[1])) == pytest.approx(
-        truth[0] + truth[1] * kit_slews[5] + truth[2] * kit_loads[1] + truth[3] * kit_slews[5] * kit_loads[1])
+    assert model.parameters == dict(zip(("e0", "e_s", "e_c", "e_sc"), model.coefficients))
 
 
-def test_energy_fit_refuses_one_slew():
-    loads = np.array(LOADS[:6])
-    with pytest.raises(fit.FitError, match="rank"):
-        fit.fit_energy(np.full(6, 1e-10), loads, 1e-14 + 1e-3 * loads)
+def test_every_energy_form_names_a_reading_for_every_parameter():
+    assert fit.ENERGY_ADOPTED in fit.ENERGY_FORMS and "bilinear" in fit.ENERGY_FORMS
+    for form in fit.ENERGY_FORMS.values():
+        names = form.terms + tuple(name for name, _, _ in form.searched)
+        assert set(form.reading) == set(names)
+
+
+def test_energy_fit_too_few_samples():
+    pairs = [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]
+    slews, loads = kit_points(pairs[:4])
+    with pytest.raises(fit.FitError, match="cannot fit 5"):
+        fit.fit_energy(slews, loads, energy_made("crossover_log", ENERGY, slews, loads))
+    five_slews, five_loads = kit_points(pairs)
+    fit.fit_energy(five_slews, five_loads, energy_made("crossover_log", ENERGY, five_slews, five_loads))
+
+
+@pytest.mark.parametrize("axis", ["slews", "loads"])
+def test_energy_fit_needs_three_levels_on_each_axis(axis):
+    lattice = [(i, j) for i in (0, 3, 6) for j in (0, 3, 6)]
+    two = [(i, j) for i, j in lattice if (i if axis == "slews" else j) != 3]
+    slews, loads = kit_points(two)
+    with pytest.raises(fit.FitError, match=f"3 distinct {axis}"):
+        fit.fit_energy(slews, loads, energy_made("crossover_log", ENERGY, slews, loads))
+    three_slews, three_loads = kit_points(lattice)
+    fit.fit_energy(three_slews, three_loads, energy_made("crossover_log", ENERGY, three_slews, three_loads))
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), "high"])
+def test_energy_fit_refuses_non_finite_input(bad):
+    slews, loads = kit_points(plan.energy_fit_points(7, 7))
+    values = list(energy_made("crossover_log", ENERGY, slews, loads))
+    for arrays in ((slews, loads, values[:3] + [bad] + values[4:]),
+                   (np.array(list(slews[:3]) + [bad] + list(slews[4:]), dtype=object), loads, values),
+                   (slews, np.array(list(loads[:3]) + [bad] + list(loads[4:]), dtype=object), values)):
+        with pytest.raises(fit.FitError):
+            fit.fit_energy(*arrays)
+
+
+def test_energy_fit_refuses_unknown_form_and_bare_zero_load():
+    slews, loads = kit_points(plan.energy_fit_points(7, 7))
+    values = energy_made("crossover_log", ENERGY, slews, loads)
+    with pytest.raises(fit.FitError, match="unknown energy form"):
+        fit.fit_energy(slews, loads, values, form="nobasis")
+    zero_loads = np.where(loads == loads.min(), 0.0, loads)
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.fit_energy(np.where(slews == slews.min(), 0.0, slews), zero_loads, values, form="crossover_bare")
+    fit.fit_energy(slews, zero_loads, values)
 
 
 # LIBERTY TABLES
@@ -223,6 +305,32 @@ def selection(passing, worst=1.0):
 def test_smallest_passing_basis(passing, chosen):
     from shelfchar import study
     assert study.smallest_passing(selection(passing), "adopted") == chosen
+
+
+def energy_selection(passing, worst=2e-15):
+    from shelfchar import study
+    return {(form, library, table): {"unseen": worst if form in passing else worst * 1.001}
+            for form in fit.ENERGY_FORMS for library in study.LIBRARIES for table in study.ENERGIES}
+
+
+@pytest.mark.parametrize("passing, chosen", [
+    ((), None),
+    (("crossover_log",), "crossover_log"),
+    (("crossover_log", "bilinear"), "bilinear"),
+    (("bilinear", "crossover_log"), "bilinear"),
+    (("crossover_rational", "crossover_log"), "crossover_rational"),
+])
+def test_smallest_passing_energy_form(passing, chosen):
+    from shelfchar import study
+    assert study.smallest_passing_energy(energy_selection(passing)) == chosen
+
+
+def test_one_energy_table_just_past_the_bound_fails_the_form():
+    from shelfchar import study
+    results = energy_selection(("crossover_log",))
+    assert study.smallest_passing_energy(results) == "crossover_log"
+    results["crossover_log", "hd", "fall_energy"]["unseen"] = 2.002e-15
+    assert study.smallest_passing_energy(results) is None
 
 
 def test_one_table_just_past_the_bound_fails_the_basis():
