@@ -1,6 +1,5 @@
 import argparse
 import os
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -12,19 +11,10 @@ DEFAULT_CORNER = "tt_025C_1v80"
 DEFAULT_LIST = "cells/release1.list"
 
 
-def ngspice_version():
-    try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired):
-        return "ngspice (version unknown)"
-    for line in done.stdout.splitlines():
-        if "ngspice-" in line:
-            return line.strip(" *")
-    return "ngspice (version unknown)"
-
-
 def run_name():
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    from .runner import ngspice_version
+
     return f"{stamp}, {ngspice_version()}"
 
 

@@ -17,6 +17,22 @@ class RunError(Exception):
     pass
 
 
+# RUN NAME
+def ngspice_version():
+    """The version that ngspice -v prints (ngspice-45); a missing simulator is an error."""
+    import re
+    import subprocess
+
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise RunError(f"ngspice -v did not run ({error})") from None
+    found = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
+    if not found:
+        raise RunError("ngspice -v printed no version")
+    return f"ngspice-{found.group(1)}"
+
+
 # CACHE
 def cache_path(digest, cache=None):
     folder = Path(cache or BUILD / "cache")

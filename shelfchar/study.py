@@ -1,11 +1,9 @@
 import argparse
 import datetime
-import os
-import re
 import multiprocessing
-import subprocess
-import time
+import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -124,17 +122,6 @@ def smallest_passing_energy(energy):
 
 
 # REPORT
-
-def ngspice_version():
-    try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise StudyError(f"ngspice -v did not run ({error})") from None
-    found = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
-    if not found:
-        raise StudyError("ngspice -v printed no version")
-    return f"ngspice-{found.group(1)}"
-
 
 def _ratio(value):
     return f"**{value:.2f}**" if value > 1.0 else f"{value:.2f}"
@@ -452,7 +439,7 @@ def main(argv=None):
     os.environ["SHELFCHAR_BUILD"] = arguments.build
     runner.BUILD = Path(arguments.build)
 
-    version = ngspice_version()
+    version = runner.ngspice_version()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     workers = 2 if arguments.jobs > 1 else 1
     with ThreadPoolExecutor(workers) as pool:
