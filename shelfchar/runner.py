@@ -157,46 +157,26 @@ def decks_init():
 
 
 # WORKER POOL
-_WORKER = {}
-
-
-def _start_worker(counter, lock, root):
-    with lock:
-        number = counter.value
-        counter.value += 1
-    os.environ["OMP_NUM_THREADS"] = "1"
-    _WORKER["folder"] = Path(root) / "run" / f"worker{number}"
-    _WORKER["cache"] = Path(root) / "cache"
-
-
-def _work(job):
+def _work(job, root):
+    """One session in a fresh process, so that libngspice starts clean for every cell."""
     bench, samples = job
-    return run_bench(bench, samples, _WORKER["folder"], _WORKER["cache"])
+    os.environ["OMP_NUM_THREADS"] = "1"
+    folder = Path(root) / "run" / f"{bench.cell}__{bench.corner}"
+    return run_bench(bench, samples, folder, Path(root) / "cache")
 
 
 def run_jobs(jobs, workers=None, root=None):
-    """Each job is (bench, samples) and owns one session; jobs run longest first over the pool."""
+    """Each job is (bench, samples) and owns one session and run folder; jobs run longest first."""
     root = Path(root or BUILD).resolve()
+    cells = [(bench.cell, bench.corner) for bench, _ in jobs]
+    if len(set(cells)) != len(cells):
+        raise RunError("two jobs of one cell and corner would share a run folder")
     workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
     order = sorted(range(len(jobs)), key=lambda index: -len(jobs[index][1]))
     results = [None] * len(jobs)
-    if workers == 1:
-        _start_worker(multiprocessing.Value("i", 0), multiprocessing.Lock(), root)
-        for index in order:
-            results[index] = _fresh_process(jobs[index], root)
-        return results
     context = multiprocessing.get_context("spawn")
-    counter, lock = context.Value("i", 0), context.Lock()
-    with context.Pool(workers, initializer=_start_worker, initargs=(counter, lock, root), maxtasksperchild=1) as pool:
-        pending = {index: pool.apply_async(_work, (jobs[index],)) for index in order}
+    with context.Pool(workers, maxtasksperchild=1) as pool:
+        pending = {index: pool.apply_async(_work, (jobs[index], root)) for index in order}
         for index, handle in pending.items():
             results[index] = handle.get()
     return results
-
-
-def _fresh_process(job, root):
-    """Run one job in a child process so that libngspice starts clean for every cell."""
-    context = multiprocessing.get_context("spawn")
-    counter, lock = context.Value("i", 0), context.Lock()
-    with context.Pool(1, initializer=_start_worker, initargs=(counter, lock, root), maxtasksperchild=1) as pool:
-        return pool.apply(_work, (job,))
