@@ -1,4 +1,3 @@
-import argparse
 import dataclasses
 import json
 import math
@@ -511,6 +510,8 @@ def cell(library, corner, base, build, run):
         if isinstance(error, KNOWN_ERRORS):
             raise CrosscheckError(f"{kit.cell_name(library, base)}: {error}") from None
         raise
+    if not checks:
+        raise CrosscheckError(f"{kit.cell_name(library, base)}: no figure was checked")
     passed = all(check["passed"] for check in checks)
     report.update({"tolerances": {name: dataclasses.asdict(value) for name, value in TOLERANCES.items()},
                    "methods": METHODS, "checks": checks, "passed": passed})
@@ -534,6 +535,9 @@ def _line(check):
 def cli(libraries, corner, bases, build, run, stream=None):
     """Exit status: 0 when every check passed, 1 when a value misses its tolerance, 2 when a check cannot run."""
     stream = stream or sys.stdout
+    if not libraries or not bases:
+        print("shelfchar: crosscheck cannot run: no library or no cell given", file=stream)
+        return 2
     status = 0
     for library in libraries:
         for base in bases:
@@ -549,21 +553,3 @@ def cli(libraries, corner, bases, build, run, stream=None):
             if not passed and status == 0:
                 status = 1
     return status
-
-
-def main(argv=None):
-    from .__main__ import DEFAULT_CORNER, DEFAULT_LIST, built_cells, run_name
-
-    parser = argparse.ArgumentParser(prog="python -m shelfchar.crosscheck")
-    parser.add_argument("--build", default=os.environ.get("SHELFCHAR_BUILD", "build"))
-    parser.add_argument("--corner", default=DEFAULT_CORNER)
-    parser.add_argument("--libraries", nargs="+", default=["hdll", "hd"])
-    parser.add_argument("--list", default=DEFAULT_LIST)
-    parser.add_argument("--cells", nargs="+")
-    options = parser.parse_args(argv)
-    bases = options.cells or built_cells(options.list)[0]
-    return cli(options.libraries, options.corner, bases, options.build, run_name())
-
-
-if __name__ == "__main__":
-    sys.exit(main())

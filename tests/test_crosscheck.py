@@ -230,3 +230,7 @@ def test_deck_that_ngspice_rejects_fails(tmp_path):
     lines = ["* unknown subcircuit", "X1 a 0 nokit_cell", "V1 a 0 1", ".control", "op", "quit", ".endc", ".end"]
     with pytest.raises(crosscheck.CrosscheckError, match=r"failed \(status"):
         crosscheck.run_deck(tmp_path / "deck", lines, ["d0"])
+
+
+def test_no_cell_cannot_run(tmp_path):
+    assert crosscheck.cli(["hd"], CORNER, [], tmp_path, "test run") == 2

@@ -46,6 +46,11 @@ def test_bare_cell_fails():
     assert readcheck.main([str(path)]) == 1
 
 
+def test_library_without_cell_fails():
+    problems = readcheck.check_file(CASES / "liberty_no_cell.lib")
+    assert any("no cell" in problem for problem in problems)
+
+
 def test_warning_fails(capsys):
     path = CASES / "liberty_unknown_direction.lib"
     problems = readcheck.check_file(path)

@@ -1,0 +1,4 @@
+/* empty */
+library ("empty") {
+  delay_model : "table_lookup";
+}
