@@ -93,3 +93,78 @@ Second review
      - medium
      - Each output transition, ours and the kit's, is multiplied by its own library's ``slew_derate_from_library`` before the ratio is taken, and a test uses unequal derates.
      - not built yet: ``shelfchar:feature:compare``
+
+Review of the inv_8 work
+------------------------
+
+A review of the landed inv_8 work found the first five cases below, and the plan's review of the sequential work found T2 and T3. The rest were found while dfrtp_1 and a21oi_2 were built, each with a failing run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Settle windows assumed a 10 kohm driver, so one hd inv_8 sample at the largest load took 9.5 s of the cell's 24.4 s of sample time, 87 times the median sample.
+     - medium
+     - Windows are sized from drive probes of the cell itself (settle time at the lightest and heaviest load, interpolated, times 1.5). A window too short is doubled and the run repeated, at most four times, and never written from. Short windows stay in the cache as such.
+     - ``tests/test_session.py`` (extended window, a sample without rebuild, the limit), the sample seconds per cell in ``make bench``
+   * - V2
+     - A sample with a slew in the wrong unit (a 10 ms ramp) ran for 11 minutes until stopped.
+     - medium
+     - A transient whose stop time over its largest step passes 200,000 is refused with the deck's name, in the deck and in the session alike.
+     - ``test_step_count_limit`` just past and just under the count, ``test_ramp_in_the_wrong_unit_is_refused_by_name``
+   * - V3
+     - characterise, validate and bench were silent for minutes.
+     - low
+     - Every cell session prints one line to stderr with library, cell, runs, cache hits and seconds.
+     - ``test_progress_line_per_session``
+   * - V4
+     - Outputs had no ``max_transition``, pg_pins no ``related_bias_pin`` or ``physical_connection``, and no test compared them with the kit.
+     - low
+     - The writer follows the kit's pg_pins, and outputs and inputs carry ``max_transition``.
+     - ``tests/test_conventions.py`` against the shipped cell of every committed sample
+   * - V5
+     - kit and liberty imported each other, and datasheet took ``run_name`` from ``__main__``.
+     - low
+     - The merge moved to ``shelfchar/merge.py`` and ``run_name`` to ``shelfchar/runner.py``.
+     - ``tests/test_imports.py`` (the package has no cycle; a planted one is found)
+   * - T2
+     - The CLK to Q energy is written less the CLK pin energy, and signoff's energy check might compare Q's tables with the whole supply energy.
+     - high
+     - The specified definition is kept. signoff's energy check allows a clock pin's own energy to be taken out, and its energy items of dfrtp_1 pass in both libraries, so no ``tool:`` row is needed. The pending reader still accepts a ``tool:`` energy row and fails on a delay, slew or reference row.
+     - ``signoff run`` (arcs, energy/Q and energy/CLK), the sum check in ``shelfchar/crosscheck.py``, ``tests/test_pending.py``
+   * - T3
+     - Extending a window until the output settles would turn a setup run just short of the boundary into an endless extension.
+     - high
+     - Only samples that carry a rebuild (delay, energy and pin samples) are extended. A sample without one fails on its first short window, which is what the constraint runs will use.
+     - ``test_window_without_rebuild_is_not_extended``
+   * - W1
+     - The hdll CDL gives the flip-flop pass devices as ``nfet_01v8`` at 0.36 um, below the narrowest bin (0.42 um), so ngspice stopped with "could not find a valid modelname" on every hdll flip-flop.
+     - high
+     - A narrower ``nfet_01v8`` takes ``special_nfet_01v8``, as in the hd netlist, and signoff is given the converted subcircuit of the hdll flip-flops.
+     - ``tests/test_netlist.py``, signoff logic and arcs on hdll dfrtp_1
+   * - W2
+     - With windows closing at 1% of the rail, the energy's leakage taken from the window's tail held the load's last charging current, and hd inv_8 rise_power missed 2 fJ by 5.3 times at 290 fF.
+     - high
+     - No tail leakage is taken off (the true leakage over a window is below 0.01 fJ), and a rising output is charged ``VDD * C * (v_end - v_start)``.
+     - validation of inv_8 energy, ``test_rising_output_energy_takes_off_the_charge_the_load_received``
+   * - W3
+     - The ramp basis missed 5% or 2 ps on dfrtp_1 CLK to Q (1.08 of the bound), on the clear arc (1.7) and on a21oi_2 transitions (2.6) at grid points the fit did not see, because a stage before the output driver bends the load dependence.
+     - high
+     - The adopted basis adds the driver's answer to its gate node's own ramp and an input-limited share. Combinational and clear arcs are fitted on the 7 by 7 lattice.
+     - ``reports/basis_study.md`` (``make bench``), held-out validation
+   * - W4
+     - Flip-flop leakage read as the mean supply current 45 ns into a held state came out 4 to 120 times the settled value, because nodes between two off transistors drain for microseconds.
+     - high
+     - Each state's leakage comes from an operating point started from the node voltages of its held run.
+     - signoff arcs leakage items, crosscheck leakage with a 1 ms hold
+   * - W5
+     - The clock-to-output energy, fitted as a whole and the CLK pin energy taken off afterwards, missed 2 fJ by 1.7 times at 650 ps, because the clock buffers' short circuit is no part of the output's crossover.
+     - medium
+     - The arc's energy is fitted net of the pin's measured energy at each fit point.
+     - validation of dfrtp_1 energy

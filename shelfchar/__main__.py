@@ -1,21 +1,14 @@
 import argparse
 import os
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 from . import cells as cell_specs
 from . import kit
+from .runner import run_name
 
 DEFAULT_CORNER = "tt_025C_1v80"
 DEFAULT_LIST = "cells/release1.list"
-
-
-def run_name():
-    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    from .runner import ngspice_version
-
-    return f"{stamp}, {ngspice_version()}"
 
 
 def built_cells(list_path):
@@ -40,7 +33,7 @@ def command_characterise(options):
 
 
 def command_merge(options):
-    from . import characterise, liberty, validate
+    from . import characterise, kitref, merge, validate
 
     for library in options.libraries:
         header = kit.read_header(library, options.corner)
@@ -54,12 +47,19 @@ def command_merge(options):
             (paths if verdicts[base]["passed"] else left_out).append(folder / f"{base}.lib")
         for path in left_out:
             print(f"shelfchar: {path.stem} misses its accuracy bound in {library} and is left out of the merge")
+        results = {path.stem: kitref.compare_file(path, library, options.corner) for path in paths}
+        kept, past = merge.within_kit_median(results)
+        for base, figures in past.items():
+            print(f"shelfchar: {base} takes the {library} median against the kit to "
+                  f"{figures['library_median'] * 100:.1f}% (its own {figures['median'] * 100:.1f}%), past "
+                  f"{merge.KIT_MEDIAN_BOUND * 100:g}%, and is left out of the merge")
+        paths = [path for path in paths if path.stem in kept]
         if not paths:
             raise SystemExit(f"shelfchar: no cell of {library} can be merged")
         target = Path(options.build) / "liberty" / f"{kit.library_name(library)}__{options.corner}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
         generator = f"shelfchar merge of {len(paths)} per-cell files, run {run_name()}"
-        target.write_text(liberty.merge(paths, header, generator=generator))
+        target.write_text(merge.merge(paths, header, generator=generator))
         print(f"shelfchar: wrote {target}")
 
 

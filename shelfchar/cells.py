@@ -122,15 +122,87 @@ class PinSpec:
     name: str
     direction: str
     function: str | None = None
+    clock: bool = False
 
 
 @dataclass(frozen=True)
 class ArcSpec:
+    """One timing arc and its sensitising side states.
+
+    A combinational, clear or preset arc has one state per entry, a tuple of
+    (pin, level) for the other inputs. An edge arc (rising_edge, falling_edge)
+    has one pair per entry: the states in which the edge makes the output rise
+    and fall.
+    """
+
     related_pin: str
     pin: str
     timing_type: str
     timing_sense: str
-    side_states: tuple  # each a tuple of (pin, level) for the other inputs
+    side_states: tuple
+
+
+@dataclass(frozen=True)
+class Asynchronous:
+    pin: str
+    asserted: int  # level at which the pin forces the state
+    forced: int  # stored value while it is asserted
+    kind: str  # clear or preset
+
+
+@dataclass(frozen=True)
+class Sequential:
+    kind: str  # ff
+    names: tuple  # stored value and its complement (IQ, IQ_N)
+    clocked_on: str
+    next_state: str
+    clear: str | None = None
+    preset: str | None = None
+
+    @property
+    def attributes(self):
+        """Liberty attributes in the kit's order."""
+        found = {}
+        for name in ("clear", "clocked_on", "next_state", "preset"):
+            if getattr(self, name) is not None:
+                found[name] = getattr(self, name)
+        return found
+
+    @property
+    def clock(self):
+        """Clock pin and its active edge."""
+        pin, level = _literal(self.clocked_on, "clocked_on")
+        return pin, "rise" if level else "fall"
+
+    @property
+    def asynchronous(self):
+        found = []
+        for kind, forced in (("clear", 0), ("preset", 1)):
+            text = getattr(self, kind)
+            if text is not None:
+                pin, level = _literal(text, kind)
+                found.append(Asynchronous(pin, level, forced, kind))
+        return found
+
+    def state_value(self, output_function):
+        """Output level as a function of the stored value (IQ or IQ_N)."""
+        function = Function(output_function)
+        if set(function.inputs) - set(self.names) or not function.inputs:
+            raise CellError(f"output function {output_function!r} must name only {' or '.join(self.names)}")
+        stored, inverted = self.names
+        return lambda value: function({stored: value, inverted: 1 - value})
+
+
+def _literal(text, what):
+    """Pin and asserted level of a single literal (CLK, !RESET_B)."""
+    function = Function(text)
+    if len(function.inputs) != 1:
+        raise CellError(f"{what} {text!r} must name exactly one pin")
+    pin = function.inputs[0]
+    high, low = function({pin: 1}), function({pin: 0})
+    if high == low:
+        raise CellError(f"{what} {text!r} does not depend on {pin}")
+    return pin, high
 
 
 @dataclass
@@ -138,6 +210,7 @@ class CellSpec:
     base: str
     pins: dict
     arcs: list = field(default_factory=list)
+    sequential: Sequential | None = None
 
     @property
     def inputs(self):
@@ -148,13 +221,72 @@ class CellSpec:
         return [name for name, pin in self.pins.items() if pin.direction == "output"]
 
     def leakage_states(self):
-        """Every input combination, as (when string, levels)."""
+        """Every input combination (and stored value), as (when string, levels, stored value or None)."""
         states = []
         for levels in itertools.product((0, 1), repeat=len(self.inputs)):
             values = dict(zip(self.inputs, levels))
-            when = "&".join(name if level else f"!{name}" for name, level in values.items())
-            states.append((when, values))
+            if self.sequential is None:
+                states.append((_when(values), values, None))
+                continue
+            for stored in (0, 1):
+                forced = [item for item in self.sequential.asynchronous if values[item.pin] == item.asserted]
+                if any(item.forced != stored for item in forced):
+                    continue
+                outputs = {name: self.sequential.state_value(self.pins[name].function)(stored) for name in self.outputs}
+                states.append((_when({**values, **outputs}), values, stored))
         return states
+
+    # SEQUENTIAL STATES
+    def data_inputs(self):
+        """Inputs other than the clock and the asynchronous pins."""
+        clock, _ = self.sequential.clock
+        others = {clock} | {item.pin for item in self.sequential.asynchronous}
+        return [name for name in self.inputs if name not in others]
+
+    def inactive(self):
+        return {item.pin: 1 - item.asserted for item in self.sequential.asynchronous}
+
+    def loading(self, value):
+        """Data levels that clock the stored value in, the first such assignment."""
+        found = self.next_states(value)
+        if not found:
+            raise CellError(f"{self.base}: no data inputs give next_state {value}")
+        return dict(found[0])
+
+    def next_states(self, value):
+        data = self.data_inputs()
+        function = Function(self.sequential.next_state)
+        found = []
+        for levels in itertools.product((0, 1), repeat=len(data)):
+            side = dict(zip(data, levels))
+            if function(side) == value:
+                found.append(tuple(sorted(side.items())))
+        return found
+
+    def pin_states(self, pin):
+        """States in which pin toggles and every output stays, as (side levels, stored value)."""
+        clock, _ = self.sequential.clock
+        asynchronous = {item.pin: item for item in self.sequential.asynchronous}
+        others = [name for name in self.inputs if name != pin and name not in asynchronous]
+        states = []
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            if pin in asynchronous:
+                states.append((tuple(sorted({**side, **self._other_inactive(pin)}.items())), asynchronous[pin].forced))
+                continue
+            side.update(self.inactive())
+            for stored in (0, 1):
+                if pin == clock and Function(self.sequential.next_state)(side) != stored:
+                    continue
+                states.append((tuple(sorted(side.items())), stored))
+        return states
+
+    def _other_inactive(self, pin):
+        return {name: level for name, level in self.inactive().items() if name != pin}
+
+
+def _when(values):
+    return "&".join(name if level else f"!{name}" for name, level in values.items())
 
 
 def combinational_arcs(pins):
@@ -182,6 +314,49 @@ def combinational_arcs(pins):
     return arcs
 
 
+def sequential_arcs(pins, sequential):
+    """Clock-to-output, clear and preset arcs of a flip-flop."""
+    spec = CellSpec("", pins, [], sequential)
+    clock, edge = sequential.clock
+    if clock not in spec.inputs:
+        raise CellError(f"clocked_on names {clock}, which is not an input")
+    for item in sequential.asynchronous:
+        if item.pin not in spec.inputs or item.pin == clock:
+            raise CellError(f"{item.kind} names {item.pin}, which is not a data input")
+    unknown = set(Function(sequential.next_state).inputs) - set(spec.data_inputs())
+    if unknown:
+        raise CellError(f"next_state names pins that are not data inputs: {', '.join(sorted(unknown))}")
+    rising, falling = spec.next_states(1), spec.next_states(0)
+    if not rising or not falling:
+        raise CellError(f"next_state {sequential.next_state!r} is constant")
+    count = max(len(rising), len(falling))
+    pairs = tuple((rising[number % len(rising)], falling[number % len(falling)]) for number in range(count))
+    inactive = tuple(sorted(spec.inactive().items()))
+    pairs = tuple((tuple(sorted(dict(rise + inactive).items())), tuple(sorted(dict(fall + inactive).items())))
+                  for rise, fall in pairs)
+
+    arcs = []
+    for output in spec.outputs:
+        value = sequential.state_value(pins[output].function)
+        inverted = value(1) == 0
+        timing_type = "rising_edge" if edge == "rise" else "falling_edge"
+        arc_pairs = tuple((fall, rise) for rise, fall in pairs) if inverted else pairs
+        arcs.append(ArcSpec(clock, output, timing_type, "non_unate", arc_pairs))
+        for item in sequential.asynchronous:
+            others = [name for name in spec.inputs if name != item.pin]
+            states = []
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                if any(side.get(other.pin) == other.asserted for other in sequential.asynchronous if other is not item):
+                    continue
+                states.append(tuple(sorted(side.items())))
+            # the output follows the forced value, so asserting the pin moves it one way only
+            moves_to = value(item.forced)
+            sense = "positive_unate" if moves_to == item.asserted else "negative_unate"
+            arcs.append(ArcSpec(item.pin, output, item.kind, sense, tuple(states)))
+    return arcs
+
+
 def read_cell(base, folder=None):
     path = Path(folder or CELLS) / f"{base}.toml"
     if not path.is_file():
@@ -195,10 +370,52 @@ def read_cell(base, folder=None):
         direction = entry.get("direction")
         if direction not in ("input", "output"):
             raise CellError(f"{path}: pin {name} needs direction input or output")
-        pins[name] = PinSpec(name, direction, entry.get("function"))
+        clock = entry.get("clock", False)
+        if not isinstance(clock, bool) or (clock and direction != "input"):
+            raise CellError(f"{path}: pin {name} has a clock flag that is not true or false on an input")
+        pins[name] = PinSpec(name, direction, entry.get("function"), clock)
     if not pins:
         raise CellError(f"{path}: no pins")
-    return CellSpec(base, pins, combinational_arcs(pins))
+    if "ff" not in data:
+        if any(pin.clock for pin in pins.values()):
+            raise CellError(f"{path}: a clock pin needs an ff group")
+        return CellSpec(base, pins, combinational_arcs(pins))
+    sequential = read_sequential(data["ff"], path)
+    clock, _ = sequential.clock
+    if not pins.get(clock, PinSpec("", "")).clock:
+        raise CellError(f"{path}: the clock {clock} needs clock = true")
+    if any(pin.clock and name != clock for name, pin in pins.items()):
+        raise CellError(f"{path}: only the clock {clock} may have clock = true")
+    try:
+        arcs = sequential_arcs(pins, sequential)
+    except CellError as error:
+        raise CellError(f"{path}: {error}") from None
+    return CellSpec(base, pins, arcs, sequential)
+
+
+def read_sequential(entry, path):
+    if not isinstance(entry, dict):
+        raise CellError(f"{path}: [ff] is not a table")
+    unknown = set(entry) - {"names", "clocked_on", "next_state", "clear", "preset"}
+    if unknown:
+        raise CellError(f"{path}: [ff] has unknown keys {', '.join(sorted(unknown))}")
+    names = entry.get("names")
+    if not (isinstance(names, list) and len(names) == 2 and all(isinstance(name, str) for name in names)):
+        raise CellError(f"{path}: [ff] names must be two state names")
+    for key in ("clocked_on", "next_state"):
+        if not isinstance(entry.get(key), str):
+            raise CellError(f"{path}: [ff] needs {key}")
+    for key in ("clear", "preset"):
+        if key in entry and not isinstance(entry[key], str):
+            raise CellError(f"{path}: [ff] {key} must be a string")
+    try:
+        sequential = Sequential("ff", tuple(names), entry["clocked_on"], entry["next_state"],
+                                entry.get("clear"), entry.get("preset"))
+        sequential.clock
+        sequential.asynchronous
+    except CellError as error:
+        raise CellError(f"{path}: {error}") from None
+    return sequential
 
 
 def read_list(path):

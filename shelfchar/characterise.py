@@ -1,4 +1,5 @@
 import json
+import multiprocessing
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -40,9 +41,27 @@ def grids(library, corner, base, grid_spec):
     return axes
 
 
+# SAMPLES OF ONE ARC STATE
+def render(bench, header, spec, arc, state, slew, load, settle):
+    """The sample of one arc in one side state (a pair of states for an edge arc)."""
+    if arc.timing_type == "combinational":
+        return sample.arc_sample(bench, header, arc.related_pin, arc.pin, arc.timing_sense, state, slew, load, settle)
+    if arc.timing_type in ("rising_edge", "falling_edge"):
+        return sample.edge_sample(bench, header, spec, arc, state, slew, load, settle)
+    if arc.timing_type in ("clear", "preset"):
+        return sample.asynchronous_sample(bench, header, spec, arc, state, slew, load, settle)
+    raise CharacteriseError(f"{bench.cell}: {arc.timing_type} arcs are not built yet")
+
+
+def drive_probes(bench, header, spec, slew, loads):
+    """Every delay arc in its first state at the smallest slew, at the lightest and the heaviest load."""
+    return [render(bench, header, spec, arc, arc.side_states[0], slew, load, sample.PROBE_SETTLE)
+            for arc in spec.arcs for load in loads]
+
+
 # SAMPLE PLAN
 @dataclass
-class CellJob:
+class CellPlan:
     library: str
     corner: str
     base: str
@@ -50,24 +69,107 @@ class CellJob:
     spec: object
     bench: object
     axes: dict
-    samples: list = field(default_factory=list)
-    roles: list = field(default_factory=list)  # one tuple per sample
 
-    def add(self, role, one):
-        self.roles.append(role)
-        self.samples.append(one)
+    def __len__(self):
+        runs = sum(len(arc.side_states) * (len(point_set(self.axes, plan.LATTICE[arc.timing_type])) + 1)
+                   for arc in self.spec.arcs)
+        pins = sum(len(self.spec.pin_states(pin)) for pin in self.spec.inputs) if self.spec.sequential else 0
+        return runs + pins * len(self.pin_slews()) + len(self.spec.leakage_states())
+
+    def probe_loads(self):
+        loads = self.axes["delay"][1]
+        return loads[0], loads[-1]
+
+    def probes(self):
+        return drive_probes(self.bench, self.header, self.spec, self.axes["delay"][0][0], self.probe_loads())
+
+    def pin_slews(self):
+        """Energy slews of the pin samples, with their purposes."""
+        slews = self.axes["energy"][0]
+        wanted = {}
+        for index in plan.pin_fit_points(len(slews)):
+            wanted.setdefault(slews[index], set()).add("energy_fit")
+        for index in plan.pin_check_points(len(slews)):
+            wanted.setdefault(slews[index], set()).add("energy_check")
+        for i, _ in plan.energy_check_points(len(slews), len(self.axes["energy"][1])):
+            wanted.setdefault(slews[i], set()).add("arc_check")
+        wanted.setdefault(capacitance_point(self.axes)[0], set()).add("capacitance")
+        return wanted
+
+    def build(self, probe_figures):
+        drive = sample.probe_drive(self.probe_loads(), probe_figures)
+        bench, header, spec = self.bench, self.header, self.spec
+        planned = []
+        for number, arc in enumerate(spec.arcs):
+            points = point_set(self.axes, plan.LATTICE[arc.timing_type])
+            if spec.sequential is None:
+                points.setdefault(capacitance_point(self.axes), set()).add("capacitance")
+            for state, side in enumerate(arc.side_states):
+                for (slew, load), purposes in sorted(points.items()):
+                    one = render(bench, header, spec, arc, side, slew, load, drive.settle(load))
+                    planned.append((("arc", number, state, slew, load, tuple(sorted(purposes))), one))
+        smallest = self.axes["delay"][1][0]
+        if spec.sequential is not None:
+            for pin in spec.inputs:
+                for state, side in enumerate(spec.pin_states(pin)):
+                    for slew, purposes in sorted(self.pin_slews().items()):
+                        one = sample.pin_sample(bench, header, spec, pin, side, slew, smallest, drive.settle(smallest))
+                        planned.append((("pin", pin, state, slew, tuple(sorted(purposes))), one))
+        for when, levels, stored in spec.leakage_states():
+            if stored is None:
+                planned.append((("leakage", when), sample.leakage_sample(bench, header, levels, smallest)))
+            else:
+                one = sample.held_sample(bench, header, spec, levels, stored, smallest, drive.settle(smallest))
+                planned.append((("held", when), one))
+        return drive, planned
+
+    def finish(self, found):
+        """The operating points of every stored state, started from the voltages its held run ended at."""
+        held = {role[1]: figures["nodes"] for role, figures in found if role[0] == "held"}
+        if not held:
+            return []
+        states = [(when, levels, held[when]) for when, levels, stored in self.spec.leakage_states()]
+        deck = sample.operating_points(self.bench, self.header, states, self.axes["delay"][1][0])
+        return [(("leakage_points",), deck)]
 
 
-def point_set(axes):
+@dataclass
+class SweepPlan:
+    """Arcs of one cell at chosen (arc, state, slew, load) points, with the cell's own drive probes."""
+
+    cell: CellPlan
+    items: list  # (arc number, state number, slew, load)
+
+    def __len__(self):
+        return len(self.items)
+
+    def probes(self):
+        return self.cell.probes()
+
+    def build(self, probe_figures):
+        drive = sample.probe_drive(self.cell.probe_loads(), probe_figures)
+        job = self.cell
+        planned = []
+        for number, state, slew, load in self.items:
+            arc = job.spec.arcs[number]
+            one = render(job.bench, job.header, job.spec, arc, arc.side_states[state], slew, load, drive.settle(load))
+            planned.append(((number, state, slew, load), one))
+        return drive, planned
+
+
+def point_set(axes, levels=5):
     """Every (slew, load) that the delay and energy designs simulate, with its purpose."""
     wanted = {}
     slews, loads = axes["delay"]
-    for i, j in plan.fit_points(len(slews), len(loads)):
+    for i, j in plan.fit_points(len(slews), len(loads), levels):
         wanted.setdefault((slews[i], loads[j]), set()).add("delay_fit")
     for i, j in plan.check_points(len(slews), len(loads)):
         wanted.setdefault((slews[i], loads[j]), set()).add("delay_check")
     slews, loads = axes["energy"]
-    for i, j in plan.energy_fit_points(len(slews), len(loads)):
+    delay_points = set(wanted)
+    for i, j in plan.energy_fit_points(len(slews), len(loads), dense=levels == 7):
+        if levels == 7 and (slews[i], loads[j]) not in delay_points:
+            continue
         wanted.setdefault((slews[i], loads[j]), set()).add("energy_fit")
     for i, j in plan.energy_check_points(len(slews), len(loads)):
         wanted.setdefault((slews[i], loads[j]), set()).add("energy_check")
@@ -85,50 +187,85 @@ def plan_cell(library, corner, base, grid_spec):
     spec = cell_specs.read_cell(base)
     test_bench = sample.bench(library, corner, spec, header)
     axes = grids(library, corner, base, grid_spec)
-    job = CellJob(library, corner, base, header, spec, test_bench, axes)
-    points = point_set(axes)
-    points.setdefault(capacitance_point(axes), set()).add("capacitance")
-    for number, arc in enumerate(spec.arcs):
-        for state, side in enumerate(arc.side_states):
-            for (slew, load), purposes in sorted(points.items()):
-                one = sample.arc_sample(test_bench, header, arc.related_pin, arc.pin, arc.timing_sense, side, slew, load)
-                job.add(("arc", number, state, slew, load, tuple(sorted(purposes))), one)
-    smallest = axes["delay"][1][0]
-    for when, levels in spec.leakage_states():
-        job.add(("leakage", when), sample.leakage_sample(test_bench, header, levels, smallest))
-    return job
+    return CellPlan(library, corner, base, header, spec, test_bench, axes)
 
 
 # FITS AND TABLES
-def arc_records(job, results):
+def arc_records(run):
     """Measured figures of each arc and side state, keyed by (slew, load)."""
     records = {}
-    for role, figures in zip(job.roles, results):
+    for role, figures in zip(run["roles"], run["figures"]):
         if role[0] != "arc":
             continue
         _, number, state, slew, load, purposes = role
-        arc = job.spec.arcs[number]
-        records.setdefault((number, state), {})[(slew, load)] = (
-            set(purposes), sample.edge_figures(figures, arc.timing_sense))
+        records.setdefault((number, state), {})[(slew, load)] = (set(purposes), sample.edge_figures(figures))
     return records
 
 
+def pin_records(run):
+    """Mean over the pin's states of each input edge's energy and charge, keyed by pin and slew."""
+    found = {}
+    for role, figures in zip(run["roles"], run["figures"]):
+        if role[0] != "pin":
+            continue
+        _, pin, _, slew, purposes = role
+        entry = found.setdefault(pin, {}).setdefault(slew, (set(purposes), []))
+        entry[1].append(sample.edge_figures(figures))
+    return {pin: {slew: (purposes, {name: float(np.mean([one[name] for one in states])) for name in states[0]})
+                  for slew, (purposes, states) in by_slew.items()}
+            for pin, by_slew in found.items()}
+
+
 def _fit_table(records, purpose, quantity, fitter):
-    chosen = [(slew, load, named[quantity]) for (slew, load), (purposes, named) in records.items() if purpose in purposes]
+    chosen = [(slew, load, named[quantity]) for (slew, load), (purposes, named) in records.items()
+              if purpose in purposes]
     if not chosen:
         raise CharacteriseError(f"no {purpose} samples for {quantity}")
     slews, loads, values = (np.array(column) for column in zip(*chosen))
     return fitter(slews, loads, values)
 
 
-def fit_arc(job, records):
-    """Delay, transition and energy fits of one side state, per output edge."""
+def arc_edges(records):
+    """Output edges that an arc's samples measured."""
+    first = next(iter(records.values()))[1]
+    return [edge for edge in EDGES if f"cell_{edge}" in first]
+
+
+def fit_arc(job, records, pin_energy=None, input_edges=None):
+    """Delay, transition and energy fits of one side state, per output edge.
+
+    With pin_energy (the related pin's mean energy per input edge, keyed by slew)
+    the energy is fitted net of the pin's own energy of the same edge and slew,
+    which is how the table is written.
+    """
     fits = {}
-    for edge in EDGES:
+    for edge in arc_edges(records):
         for table in (f"cell_{edge}", f"{edge}_transition"):
             fits[table] = _fit_table(records, "delay_fit", table,
                                      lambda s, c, v, name=table: fit.fit_table(name, s, c, v, job.header))
-        fits[f"{edge}_energy"] = _fit_table(records, "energy_fit", f"{edge}_energy", fit.fit_energy)
+        net = records
+        if pin_energy is not None:
+            net = {}
+            # only slews with pin samples serve, which on the dense lattice leaves out some kit levels
+            for (slew, load), (purposes, named) in records.items():
+                if "energy_fit" in purposes and slew in pin_energy:
+                    named = {**named, f"{edge}_energy": named[f"{edge}_energy"]
+                             - pin_energy[slew][f"{input_edges[edge]}_energy"]}
+                    net[(slew, load)] = (purposes, named)
+        fits[f"{edge}_energy"] = _fit_table(net, "energy_fit", f"{edge}_energy", fit.fit_energy)
+    return fits
+
+
+def fit_pin(by_slew):
+    """Energy fit per input edge of a pin, on the mean over its states."""
+    fits = {}
+    for edge in EDGES:
+        chosen = [(slew, named[f"{edge}_energy"]) for slew, (purposes, named) in by_slew.items()
+                  if "energy_fit" in purposes]
+        if not chosen:
+            raise CharacteriseError(f"no energy_fit samples for the {edge} edge of a pin")
+        slews, values = (np.array(column) for column in zip(*chosen))
+        fits[edge] = fit.fit_pin_energy(slews, values)
     return fits
 
 
@@ -137,6 +274,8 @@ def worst_state_tables(state_fits, slews, loads):
     grid_slews, grid_loads = np.meshgrid(np.array(slews), np.array(loads), indexing="ij")
     tables = {}
     for edge in EDGES:
+        if f"cell_{edge}" not in state_fits[0]:
+            continue
         delays = np.array([fits[f"cell_{edge}"](grid_slews, grid_loads) for fits in state_fits])
         transitions = np.array([fits[f"{edge}_transition"](grid_slews, grid_loads) for fits in state_fits])
         slowest = np.argmax(delays, axis=0)
@@ -149,11 +288,31 @@ def energy_tables(state_fits, slews, loads):
     """Energy of the arc, the mean over its side states."""
     grid_slews, grid_loads = np.meshgrid(np.array(slews), np.array(loads), indexing="ij")
     return {edge: np.mean([fits[f"{edge}_energy"](grid_slews, grid_loads) for fits in state_fits], axis=0)
-            for edge in EDGES}
+            for edge in EDGES if f"{edge}_energy" in state_fits[0]}
 
 
-def _table(values, slews, loads):
+def input_edge_of(job, arc):
+    """Input edge of the related pin that makes each output edge of an arc."""
+    spec = job.spec
+    if arc.timing_type in ("rising_edge", "falling_edge"):
+        _, active = spec.sequential.clock
+        return {"rise": active, "fall": active}
+    if arc.timing_type in ("clear", "preset"):
+        item = next(item for item in spec.sequential.asynchronous if item.pin == arc.related_pin)
+        edge = "rise" if item.asserted else "fall"
+        return {"rise": edge, "fall": edge}
+    return None
+
+
+def _table(values, slews, loads=None):
+    if loads is None:
+        return liberty.Table(list(slews), [float(value) for value in values])
     return liberty.Table(list(slews), [list(map(float, row)) for row in values], list(loads))
+
+
+def _fit_record(one):
+    name = getattr(one, "basis", None) or getattr(one, "form", None) or "pin_log"
+    return {"basis": name, **one.parameters}
 
 
 @dataclass
@@ -162,21 +321,37 @@ class CellResult:
     record: dict  # fit parameters and sample counts, for the datasheet
 
 
-def build_cell(job, results):
+def build_cell(job, run):
     header, spec = job.header, job.spec
     vdd = sample.vdd(header)
-    records = arc_records(job, results)
+    records = arc_records(run)
+    pins_measured = pin_records(run)
     delay_slews, delay_loads = job.axes["delay"]
     energy_slews, energy_loads = job.axes["energy"]
     cap_point = capacitance_point(job.axes)
-    pins = {name: liberty.Pin(name, pin.direction, function=pin.function) for name, pin in spec.pins.items()}
+    pins = {name: liberty.Pin(name, pin.direction, function=pin.function, clock=pin.clock)
+            for name, pin in spec.pins.items()}
     record = {"library": job.bench.library, "corner": job.corner, "cell": job.bench.cell, "arcs": [],
-              "samples": len(job.samples)}
+              "samples": len(run["figures"]) + len(run["probes"]), "drive": run["context"].record(), "pins": {}}
+
+    # input pin energy
+    pin_fits = {}
+    for name, by_slew in sorted(pins_measured.items()):
+        pin_fits[name] = fit_pin(by_slew)
+        pins[name].internal_power.append(liberty.InternalPower(
+            rise_power=_table(pin_fits[name]["rise"](energy_slews), energy_slews),
+            fall_power=_table(pin_fits[name]["fall"](energy_slews), energy_slews)))
+        record["pins"][name] = {edge: _fit_record(one) for edge, one in pin_fits[name].items()}
 
     # arcs
     charges = {}
     for number, arc in enumerate(spec.arcs):
-        state_fits = [fit_arc(job, records[(number, state)]) for state in range(len(arc.side_states))]
+        input_edges = input_edge_of(job, arc)
+        pin_energy = None
+        if input_edges is not None:
+            pin_energy = {slew: named for slew, (_, named) in pins_measured[arc.related_pin].items()}
+        state_fits = [fit_arc(job, records[(number, state)], pin_energy, input_edges)
+                      for state in range(len(arc.side_states))]
         tables = worst_state_tables(state_fits, delay_slews, delay_loads)
         timing = liberty.Timing(arc.related_pin, arc.timing_type, arc.timing_sense,
                                 {name: _table(values, delay_slews, delay_loads) for name, values in tables.items()})
@@ -184,17 +359,26 @@ def build_cell(job, results):
         energies = energy_tables(state_fits, energy_slews, energy_loads)
         pins[arc.pin].internal_power.append(liberty.InternalPower(
             related_pin=arc.related_pin,
-            rise_power=_table(energies["rise"], energy_slews, energy_loads),
-            fall_power=_table(energies["fall"], energy_slews, energy_loads)))
+            **{f"{edge}_power": _table(values, energy_slews, energy_loads) for edge, values in energies.items()}))
         for state, fits in enumerate(state_fits):
+            side = arc.side_states[state]
+            if arc.timing_type in ("rising_edge", "falling_edge"):
+                side = {"rise": dict(side[0]), "fall": dict(side[1])}
+            else:
+                side = dict(side)
             record["arcs"].append({
-                "related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
-                "side_state": dict(arc.side_states[state]),
-                "fits": {name: {"basis": getattr(one, "basis", None) or one.form, **one.parameters} for name, one in fits.items()},
+                "related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
+                "timing_sense": arc.timing_sense, "side_state": side,
+                "fits": {name: _fit_record(one) for name, one in fits.items()},
             })
-        for state in range(len(arc.side_states)):
-            purposes, named = records[(number, state)][cap_point]
-            charges.setdefault(arc.related_pin, []).append((named["rise_input_charge"], named["fall_input_charge"]))
+        if spec.sequential is None:
+            for state in range(len(arc.side_states)):
+                _, named = records[(number, state)][cap_point]
+                charges.setdefault(arc.related_pin, []).append((named["rise_input_charge"],
+                                                                named["fall_input_charge"]))
+    for name, by_slew in pins_measured.items():
+        _, named = by_slew[cap_point[0]]
+        charges[name] = [(named["rise_input_charge"], named["fall_input_charge"])]
 
     # pin capacitance from charge over swing
     for name in spec.inputs:
@@ -207,17 +391,24 @@ def build_cell(job, results):
         pin.max_transition = delay_slews[-1]
     for name in spec.outputs:
         pins[name].max_capacitance = delay_loads[-1]
+        pins[name].max_transition = delay_slews[-1]
 
     # leakage per state
     leakage = [liberty.Leakage(figures["power"], role[1])
-               for role, figures in zip(job.roles, results) if role[0] == "leakage"]
+               for role, figures in zip(run["roles"], run["figures"]) if role[0] == "leakage"]
+    for role, figures in zip(run["roles"], run["figures"]):
+        if role[0] == "leakage_points":
+            leakage += [liberty.Leakage(state["power"], state["when"]) for state in figures]
     if not leakage:
         raise CharacteriseError(f"{job.bench.cell}: no leakage state was simulated")
     record["leakage"] = {item.when: item.value for item in leakage}
     record["capacitance"] = {name: {"rise": pins[name].rise_capacitance, "fall": pins[name].fall_capacitance}
                              for name in spec.inputs}
+    sequential = None
+    if spec.sequential is not None:
+        sequential = liberty.Sequential(spec.sequential.kind, spec.sequential.names, spec.sequential.attributes)
     cell = liberty.Cell(job.bench.cell, kit.cell_area(job.library, job.base), list(pins.values()), leakage,
-                        float(np.mean([item.value for item in leakage])))
+                        float(np.mean([item.value for item in leakage])), sequential)
     return CellResult(cell, record)
 
 
@@ -233,13 +424,27 @@ def write_cell(job, result, build, generator):
     path.write_text(liberty.write_library(job.header, [result.cell], generator=generator))
     liberty.check_size(path)
     (folder / f"{job.base}.json").write_text(json.dumps(result.record, indent=1, sort_keys=True) + "\n")
+    netlists = netlist_folder(build, job.library)
+    netlists.mkdir(parents=True, exist_ok=True)
+    (netlists / f"{job.base}.sp").write_text(f"* {job.bench.cell} as shelfchar simulates it\n{job.bench.subckt}")
     return path
+
+
+def netlist_folder(build, library):
+    """Where the simulated subcircuit of each cell is written, for signoff to run the same circuit."""
+    return Path(build) / "netlists" / kit.library_name(library)
+
+
+def _build(job, run):
+    return build_cell(job, run)
 
 
 def characterise(libraries, corner, bases, grid_spec, workers, build, generator):
     jobs = [plan_cell(library, corner, base, grid_spec) for library in libraries for base in bases]
-    results = runner.run_jobs([(job.bench, job.samples) for job in jobs], workers=workers, root=build)
-    written = []
-    for job, figures in zip(jobs, results):
-        written.append(write_cell(job, build_cell(job, figures), build, generator))
-    return written
+    runs = runner.run_jobs([(job.bench, job) for job in jobs], workers=workers, root=build)
+
+    # the fits take seconds a table, so the cells are fitted side by side
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(max(1, min(workers or 1, len(jobs)))) as pool:
+        results = pool.starmap(_build, zip(jobs, runs))
+    return [write_cell(job, result, build, generator) for job, result in zip(jobs, results)]

@@ -3,10 +3,18 @@ import json
 import math
 from pathlib import Path
 
-from . import characterise, fit, kit
+from . import characterise, fit, kit, sample
+from .runner import run_name
 
 EDGES = {"rise": "pull-up", "fall": "pull-down"}
 REPORT_FOLDER = "crosscheck"
+
+# arcs by timing_type
+TIMING_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
+EDGE_ARCS = ("rising_edge", "falling_edge")
+EDGE_COUNTS = {"clear": 1, "preset": 1}  # output edges of an arc, where not both
+PIN_BASIS = "pin_log"
+PIN_TERMS = tuple(fit.PIN_READING)
 
 # display scale and unit of each checked figure
 UNITS = {
@@ -63,14 +71,116 @@ def _field(entry, name, kind, where):
 
 def fit_from_record(entry, share, where="fit"):
     """Rebuild the delay fit of one record entry."""
-    name = _field(entry, "basis", str, where)
-    if name not in fit.BASES:
-        raise DatasheetError(f"{where}: unknown basis {name!r}")
-    basis = fit.BASES[name]
+    basis = fit.BASES[_basis(entry, fit.BASES, where)]
     coefficients = tuple(_number(_field(entry, term, (int, float), where), f"{where} {term}") for term in basis.terms)
     searched = tuple(_number(_field(entry, term, (int, float), where), f"{where} {term}")
                      for term, _, _ in basis.searched)
-    return fit.DelayFit(name, (share,), coefficients, searched, -math.log(1 - share), math.nan)
+    return fit.DelayFit(basis.name, (share,), coefficients, searched, -math.log(1 - share), math.nan)
+
+
+def _basis(entry, known, where):
+    name = _field(entry, "basis", str, where)
+    if name not in known:
+        raise DatasheetError(f"{where}: unknown basis {name!r}")
+    return name
+
+
+def _parameters(entry, names, where):
+    return {name: _number(_field(entry, name, (int, float), where), f"{where} {name}") for name in names}
+
+
+def _levels(side, place):
+    if not isinstance(side, dict):
+        raise DatasheetError(f"{place}: side state is not a table of pin levels")
+    for pin, level in side.items():
+        if level not in (0, 1) or isinstance(level, bool):
+            raise DatasheetError(f"{place}: side state {pin}={level!r} is not 0 or 1")
+    return side
+
+
+def _side_state(arc, place):
+    """A dict of pin levels, or for an edge arc the states in which the edge makes the output rise and fall."""
+    side = _field(arc, "side_state", dict, place)
+    if arc["timing_type"] not in EDGE_ARCS:
+        return _levels(side, place)
+    if set(side) != set(EDGES):
+        raise DatasheetError(f"{place}: side state of a {arc['timing_type']} arc needs a rise and a fall state, "
+                             f"got {', '.join(sorted(map(str, side))) or 'none'}")
+    for edge in EDGES:
+        _levels(side[edge], f"{place} {edge} state")
+    return side
+
+
+def _arc_fits(arc, shares, place):
+    """Delay, transition and energy fits of the edges the arc makes."""
+    fits = _field(arc, "fits", dict, place)
+    unknown = sorted(set(fits) - {name for edge in EDGES for name in _tables(edge)})
+    if unknown:
+        raise DatasheetError(f"{place}: unknown fits {', '.join(unknown)}")
+    edges = [edge for edge in EDGES if any(name in fits for name in _tables(edge))]
+    wanted = EDGE_COUNTS.get(arc["timing_type"], 2)
+    if len(edges) != wanted:
+        raise DatasheetError(f"{place}: fits of {len(edges)} output edges, where a {arc['timing_type']} arc "
+                             f"makes {wanted}")
+    for edge in edges:
+        delay, transition, energy = _tables(edge)
+        entry = _field(fits, delay, dict, place)
+        r_eq = _number(_field(entry, "r_eq", (int, float), f"{place} {delay}"), f"{place} {delay} r_eq")
+        c_int = _number(_field(entry, "c_int", (int, float), f"{place} {delay}"), f"{place} {delay} c_int")
+        if r_eq <= 0:
+            raise DatasheetError(f"{place} {delay}: r_eq {r_eq} ohm is not positive")
+        rebuilt = fit_from_record(entry, shares[edge], f"{place} {delay}")
+        for name, stored, value in (("r_eq", r_eq, rebuilt.r_eq), ("c_int", c_int, rebuilt.c_int)):
+            if not math.isclose(stored, value, rel_tol=1e-9, abs_tol=1e-24):
+                raise DatasheetError(f"{place} {delay}: stored {name} {stored:.6g} disagrees with its "
+                                     f"parameters, which give {value:.6g}")
+        entry = _field(fits, transition, dict, place)
+        basis = fit.BASES[_basis(entry, fit.BASES, f"{place} {transition}")]
+        _parameters(entry, basis.terms + tuple(name for name, _, _ in basis.searched), f"{place} {transition}")
+        entry = _field(fits, energy, dict, place)
+        form = fit.ENERGY_FORMS[_basis(entry, fit.ENERGY_FORMS, f"{place} {energy}")]
+        _parameters(entry, form.terms + tuple(name for name, _, _ in form.searched), f"{place} {energy}")
+    return edges
+
+
+def _tables(edge):
+    return f"cell_{edge}", f"{edge}_transition", f"{edge}_energy"
+
+
+def arc_edges(arc):
+    """Output edges of a record arc, in EDGES order."""
+    return [edge for edge in EDGES if f"cell_{edge}" in arc["fits"]]
+
+
+def read_drive(record, where):
+    """Settle times of the drive probes, as the sample.Drive that the characterisation used."""
+    drive = _field(record, "drive", dict, where)
+    place = f"{where} drive"
+    found = {}
+    for name in ("loads", "settles"):
+        values = _field(drive, name, list, place)
+        if len(values) != 2:
+            raise DatasheetError(f"{place}: {name} holds {len(values)} values, expected the light and heavy probe")
+        found[name] = tuple(_number(value, f"{place} {name}") for value in values)
+    (light, heavy), settles = found["loads"], found["settles"]
+    if not 0 <= light < heavy:
+        raise DatasheetError(f"{place}: loads {light:.4g} and {heavy:.4g} F do not rise from zero or more")
+    if not all(settle > 0 for settle in settles):
+        raise DatasheetError(f"{place}: settle times {settles} are not all positive")
+    return sample.Drive(found["loads"], settles)
+
+
+def _pins(record, where):
+    pins = _field(record, "pins", dict, where)
+    for pin, entry in pins.items():
+        for edge in EDGES:
+            place = f"{where} pin {pin} {edge}"
+            one = _field(entry, edge, dict, f"{where} pin {pin}")
+            if _field(one, "basis", str, place) != PIN_BASIS:
+                raise DatasheetError(f"{place}: unknown basis {one['basis']!r}")
+            if _parameters(one, PIN_TERMS, place)["tau"] <= 0:
+                raise DatasheetError(f"{place}: tau {one['tau']} s is not positive")
+    return pins
 
 
 def read_record(path, shares):
@@ -91,6 +201,8 @@ def read_record(path, shares):
     for name in ("library", "corner", "cell"):
         _field(record, name, str, where)
     _number(_field(record, "samples", int, where), f"{where} samples")
+    read_drive(record, where)
+    pins = _pins(record, where)
 
     # arcs
     arcs = _field(record, "arcs", list, where)
@@ -98,25 +210,15 @@ def read_record(path, shares):
         raise DatasheetError(f"{where}: no arcs")
     for number, arc in enumerate(arcs):
         place = f"{where} arc {number}"
-        for name in ("related_pin", "pin", "timing_sense"):
+        for name in ("related_pin", "pin", "timing_sense", "timing_type"):
             _field(arc, name, str, place)
-        side = _field(arc, "side_state", dict, place)
-        for pin, level in side.items():
-            if level not in (0, 1) or isinstance(level, bool):
-                raise DatasheetError(f"{place}: side state {pin}={level!r} is not 0 or 1")
-        fits = _field(arc, "fits", dict, place)
-        for edge in EDGES:
-            table = f"cell_{edge}"
-            entry = _field(fits, table, dict, place)
-            r_eq = _number(_field(entry, "r_eq", (int, float), f"{place} {table}"), f"{place} {table} r_eq")
-            c_int = _number(_field(entry, "c_int", (int, float), f"{place} {table}"), f"{place} {table} c_int")
-            if r_eq <= 0:
-                raise DatasheetError(f"{place} {table}: r_eq {r_eq} ohm is not positive")
-            rebuilt = fit_from_record(entry, shares[edge], f"{place} {table}")
-            for name, stored, value in (("r_eq", r_eq, rebuilt.r_eq), ("c_int", c_int, rebuilt.c_int)):
-                if not math.isclose(stored, value, rel_tol=1e-9, abs_tol=1e-24):
-                    raise DatasheetError(f"{place} {table}: stored {name} {stored:.6g} disagrees with its "
-                                         f"parameters, which give {value:.6g}")
+        if arc["timing_type"] not in TIMING_TYPES:
+            raise DatasheetError(f"{place}: unknown timing_type {arc['timing_type']!r}")
+        _side_state(arc, place)
+        _arc_fits(arc, shares, place)
+        if arc["timing_type"] != "combinational" and arc["related_pin"] not in pins:
+            raise DatasheetError(f"{place}: no input pin energy of {arc['related_pin']}, which the "
+                                 f"{arc['timing_type']} arc's energy is written without")
 
     # leakage and capacitance
     leakage = _field(record, "leakage", dict, where)
@@ -129,7 +231,8 @@ def read_record(path, shares):
         raise DatasheetError(f"{where}: no pin capacitance")
     for pin, entry in capacitance.items():
         for edge in EDGES:
-            _number(_field(entry, edge, (int, float), f"{where} capacitance {pin}"), f"{where} capacitance {pin} {edge}")
+            place = f"{where} capacitance {pin}"
+            _number(_field(entry, edge, (int, float), place), f"{place} {edge}")
     return record
 
 
@@ -164,19 +267,56 @@ def read_checks(path, record_digest):
 
 
 # TEXT
-def _edge_label(side):
-    if not side:
-        return ""
-    return " with " + ", ".join(f"{pin}={level}" for pin, level in sorted(side.items()))
+def _levels_text(side):
+    return ", ".join(f"{pin}={level}" for pin, level in sorted(side.items()))
 
 
 def _arc_title(arc):
-    return f"{arc['related_pin']} to {arc['pin']}{_edge_label(arc['side_state'])}"
+    title = f"{arc['related_pin']} to {arc['pin']}"
+    if arc["timing_type"] != "combinational":
+        title += f", {arc['timing_type'].replace('_', ' ')}"
+    if arc["timing_type"] in EDGE_ARCS or not arc["side_state"]:
+        return title
+    return f"{title}, with {_levels_text(arc['side_state'])}"
 
 
 def _figure(value, figure):
     scale, _ = UNITS[figure]
     return f"{value / scale:.4g}"
+
+
+def _arc_text(arc, shares):
+    lines = [f"## Arc {_arc_title(arc)}", "", f"The arc is {arc['timing_sense'].replace('_', ' ')}."]
+    if arc["timing_type"] in EDGE_ARCS:
+        side = arc["side_state"]
+        lines[-1] += (f" {arc['pin']} rises with {_levels_text(side['rise']) or 'no side inputs'} and falls with "
+                      f"{_levels_text(side['fall']) or 'no side inputs'}.")
+    lines += ["", "| Output edge | Network | R_eq (kohm) | C_int (fF) | t0 (ps) | Basis |",
+              "| --- | --- | --- | --- | --- | --- |"]
+    for edge in arc_edges(arc):
+        entry = arc["fits"][f"cell_{edge}"]
+        unloaded = float(fit_from_record(entry, shares[edge]).step(0.0))
+        lines.append(f"| {edge} | {EDGES[edge]} | {_figure(entry['r_eq'], 'r_eq')} | "
+                     f"{_figure(entry['c_int'], 'c_int')} | {unloaded / 1e-12:.4g} | {entry['basis']} |")
+    return lines + [""]
+
+
+def _pins_text(pins):
+    lines = ["## Input pin energy", "",
+             "Each input pin has its own energy table, measured on edges that leave every output still and "
+             "averaged over the states of the other inputs and the stored value in which that holds. It is "
+             "fitted as E = internal + "
+             "short_circuit s ln(1 + s / tau), with s the input transition. The clock-to-output and clear "
+             "tables are written without the related pin's energy of the same edge, which a power tool adds "
+             "from this table.", "",
+             "| Pin | Input edge | Internal (fJ) | Short circuit (fJ/ns) | tau (ps) |",
+             "| --- | --- | --- | --- | --- |"]
+    for pin, entry in sorted(pins.items()):
+        for edge in EDGES:
+            one = entry[edge]
+            lines.append(f"| {pin} | {edge} | {one['internal'] / 1e-15:.4g} | {one['short_circuit'] / 1e-6:.4g} | "
+                         f"{one['tau'] / 1e-12:.4g} |")
+    return lines + [""]
 
 
 def _checks_text(report):
@@ -209,28 +349,29 @@ def _checks_text(report):
     return lines
 
 
-def render(record, first_line, source, report=None):
-    """Datasheet text of one record; source names the record relative to the build folder."""
+def render(record, shares, first_line, source, report=None):
+    """Datasheet text of one checked record; source names the record relative to the build folder."""
+    sequential = any(arc["timing_type"] != "combinational" for arc in record["arcs"])
     lines = [first_line, "", f"# {record['cell']}, {record['corner']}", ""]
     lines += [f"We characterised the cell in {record['library']} with ngspice ({record['samples']} samples) and "
               "fitted every delay table with the inverter step law t = 0.69 R_eq (C_int + C) plus slope terms. "
               "R_eq and C_int are read from the cell_rise fit for the pull-up network and from the cell_fall "
-              f"fit for the pull-down network, at an ideal input step. The figures come from `{source}`.", ""]
+              "fit for the pull-down network, at an ideal input step, and t0 is the step delay at zero load. "
+              f"The figures come from `{source}`.", ""]
+    if sequential:
+        lines += ["On a clock-to-output or clear arc, t0 also holds the internal stages ahead of the output "
+                  "driver, so C_int = t0 / (0.69 R_eq) is an equivalent capacitance that includes those stages.",
+                  ""]
 
-    # arcs
     for arc in record["arcs"]:
-        lines += [f"## Arc {_arc_title(arc)}", "",
-                  f"The arc is {arc['timing_sense'].replace('_', ' ')}.", "",
-                  "| Output edge | Network | R_eq (kohm) | C_int (fF) | Basis |", "| --- | --- | --- | --- | --- |"]
-        for edge, network in EDGES.items():
-            entry = arc["fits"][f"cell_{edge}"]
-            lines.append(f"| {edge} | {network} | {_figure(entry['r_eq'], 'r_eq')} | "
-                         f"{_figure(entry['c_int'], 'c_int')} | {entry['basis']} |")
-        lines.append("")
+        lines += _arc_text(arc, shares)
+    if record["pins"]:
+        lines += _pins_text(record["pins"])
 
     # leakage
-    lines += ["## Leakage", "", "Supply power with the inputs held, from an operating point.", "",
-              "| State | Leakage (pW) |", "| --- | --- |"]
+    held = ("Supply power in each state, averaged at the end of a hold after the stored value was clocked in."
+            if sequential else "Supply power with the inputs held, from an operating point.")
+    lines += ["## Leakage", "", held, "", "| State | Leakage (pW) |", "| --- | --- |"]
     lines += [f"| {when} | {_figure(value, 'leakage')} |" for when, value in record["leakage"].items()]
     lines.append("")
 
@@ -247,18 +388,17 @@ def render(record, first_line, source, report=None):
 
 # OUTPUT
 def write(library, corner, base, build):
-    from .__main__ import run_name
-
     header = kit.read_header(library, corner)
     path = record_path(build, library, corner, base)
-    record = read_record(path, output_shares(header))
+    shares = output_shares(header)
+    record = read_record(path, shares)
     expected = (kit.library_name(library), corner, kit.cell_name(library, base))
     found = (record["library"], record["corner"], record["cell"])
     if found != expected:
         raise DatasheetError(f"{path}: record is for {' '.join(found)}, expected {' '.join(expected)}")
     report = read_checks(report_path(build, library, corner, base), digest(path))
     source = path.relative_to(Path(build)).as_posix()
-    text = render(record, f"Generated by shelfchar datasheet, run {run_name()}.", source, report)
+    text = render(record, shares, f"Generated by shelfchar datasheet, run {run_name()}.", source, report)
     target = datasheet_path(build, library, base)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)

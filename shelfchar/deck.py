@@ -9,6 +9,7 @@ from string import Template
 TEMPLATE_FOLDER = Path(__file__).parent / "decks"
 DEFAULT_OPTIONS = (("gmin", 1e-12), ("reltol", 1e-3))
 OUTPUT_FILE = "sample.txt"
+STEP_COUNT_LIMIT = 200_000  # transient window over its largest step
 
 
 class DeckError(Exception):
@@ -75,10 +76,28 @@ class Sample:
     measure: str  # JSON
     options: tuple = DEFAULT_OPTIONS
     saves: tuple = field(default=())
+    settle: float = 0.0  # seconds each output is given to settle after an edge
+    rebuild: object = field(default=None, compare=False)  # settle -> the same sample with that window
 
     @property
     def request(self):
         return json.loads(self.measure)
+
+
+def check_steps(analysis, title, limit=STEP_COUNT_LIMIT):
+    """Refuse a transient whose window over its largest step passes the limit."""
+    words = analysis.split()
+    if not words or words[0].lower() != "tran":
+        return
+    try:
+        values = [float(word) for word in words[1:]]
+    except ValueError:
+        raise DeckError(f"deck {title!r}: cannot read the transient {analysis!r}") from None
+    if len(values) != 4 or values[3] <= 0 or values[1] <= 0:
+        raise DeckError(f"deck {title!r}: the transient {analysis!r} needs a stop time and a largest step")
+    count = values[1] / values[3]
+    if count > limit:
+        raise DeckError(f"deck {title!r}: the transient runs {count:.3g} largest steps, the limit is {limit}")
 
 
 @dataclass(frozen=True)
@@ -112,10 +131,7 @@ class Bench:
             inputs.append(f"Vin_{pin} {pin.lower()} 0 pwl({' '.join(number(value) for value in points)})")
         loads = [f"Cload_{pin} {pin.lower()} 0 {number(farads)}" for pin, farads in sample.loads]
         supplies = [f"Vsup_{port} {port.lower()} 0 {number(volts)}" for port, volts in self.supplies]
-        saves = [pin.lower() for pin in (*self.inputs, *self.outputs)]
-        saves += [f"i(vsup_{port.lower()})" for port, _ in self.supplies]
-        saves += [f"i(vin_{pin.lower()})" for pin in self.inputs]
-        saves += list(sample.saves)
+        saves = self.save_names(sample)
         text = template("cell").substitute(
             title=f"{self.library} {self.corner} {self.cell} {sample.title}",
             models_digest=models_digest(self.models, self.section),
@@ -140,6 +156,7 @@ class Bench:
 
     def deck(self, sample):
         """The sample as one complete batch deck, which is also its cache key's text."""
+        check_steps(sample.analysis, sample.title)
         names = " ".join(vector_names(self, sample))
         control = "\n".join([".control", self.option_command(sample), sample.analysis,
                              "set wr_singlescale", "set wr_vecnames", f"wrdata {OUTPUT_FILE} {names}", "quit", ".endc"])
@@ -149,8 +166,18 @@ class Bench:
         """Circuit lines for the session, without control; later samples reach it by alter."""
         return self.lines(sample, "")
 
+    def save_names(self, sample):
+        saves = [pin.lower() for pin in (*self.inputs, *self.outputs)]
+        saves += [f"i(vsup_{port.lower()})" for port, _ in self.supplies]
+        saves += [f"i(vin_{pin.lower()})" for pin in self.inputs]
+        return saves + list(sample.saves)
+
     def commands(self, sample):
+        check_steps(sample.analysis, sample.title)
         commands = [self.option_command(sample)]
+        if sample.saves:
+            # the session's circuit came from another sample, whose .save line did not name these vectors
+            commands.append("save time " + " ".join(self.save_names(sample)))
         for pin, points in sample.inputs:
             commands.append(f"alter @vin_{pin.lower()}[pwl] = [ {' '.join(number(value) for value in points)} ]")
         for pin, farads in sample.loads:

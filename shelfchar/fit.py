@@ -2,12 +2,13 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import minimize_scalar
+from scipy.optimize import minimize, minimize_scalar
 
 RELATIVE = 0.05  # share of the value allowed as error
 DELAY_FLOOR = 2e-12  # seconds, least error allowed on a delay or transition
 ENERGY_FLOOR = 1e-15  # joules, least error assumed in the energy weights
 SEARCH_POINTS = 41  # coarse grid of each one-dimensional search
+JOINT_POINTS = 17  # coarse grid per parameter of a joint search
 STEP_PROBE = 1e-12  # farads, second load at which the step law is read
 
 
@@ -86,6 +87,12 @@ def _ramp_columns(slews, loads, crossings, c_ramp, ratio):
     return np.column_stack([np.ones_like(slews), loads, slews, slow_input(slews, loads, c_ramp, ratio, crossings)])
 
 
+def _staged_columns(slews, loads, crossings, c_ramp, ratio, internal):
+    return np.column_stack([np.ones_like(slews), loads, slews, slow_input(slews, loads, c_ramp, ratio, crossings),
+                            slow_input(np.full_like(slews, internal), loads, c_ramp, ratio, crossings),
+                            slews * c_ramp / (loads + c_ramp)])
+
+
 @dataclass(frozen=True)
 class Basis:
     name: str
@@ -93,6 +100,7 @@ class Basis:
     terms: tuple  # linear coefficients, one per column
     searched: tuple  # nonlinear parameters as (name, low, high), each found on a log scale
     reading: dict  # physical reading of every parameter
+    joint: bool = False  # searched together on a coarse grid and refined, not one inside the other
 
     @property
     def size(self):
@@ -101,6 +109,7 @@ class Basis:
 
 C_RAMP = ("c_ramp", 1e-17, 1e-11)  # farads
 RATIO = ("ratio", 1.0, 1e7)  # seconds of slew per farad
+INTERNAL = ("s_internal", 1e-13, 3e-9)  # seconds
 
 READING = {
     "intrinsic": "step delay of the unloaded cell, 0.69 R_eq C_int",
@@ -112,6 +121,11 @@ READING = {
     "c_int": "C_int, inside the step law and the slow-input law",
     "c_ramp": "capacitance that the driver discharges under a slow ramp",
     "ratio": "slew per farad at which the ramp starts to outlast the step response",
+    "internal": "the output driver's answer to the ramp of its own gate node, which an earlier stage gives at every "
+                "input slew, the slow-input law of the same driver at the ramp s_internal",
+    "share": "input-limited part of the response, s c_ramp / (C + c_ramp): a light output node follows the input "
+             "through the gain region, and the share falls as the load takes over",
+    "s_internal": "transition of the output driver's gate node when the input is a step (zero for a one-stage cell)",
 }
 
 BASES = {
@@ -127,8 +141,12 @@ BASES = {
                         "c_ramp": READING["c_int"], "ratio": READING["ratio"]}),
     "ramp": Basis("ramp", _ramp_columns, ("intrinsic", "load", "ramp", "slow"), (C_RAMP, RATIO),
                   {name: READING[name] for name in ("intrinsic", "load", "ramp", "slow", "c_ramp", "ratio")}),
+    "staged": Basis("staged", _staged_columns, ("intrinsic", "load", "ramp", "slow", "internal", "share"),
+                    (C_RAMP, RATIO, INTERNAL),
+                    {name: READING[name] for name in ("intrinsic", "load", "ramp", "slow", "internal", "share",
+                                                      "c_ramp", "ratio", "s_internal")}, joint=True),
 }
-ADOPTED = "ramp"
+ADOPTED = "staged"
 
 
 # ENERGY FORMS
@@ -266,9 +284,10 @@ class DelayFit:
         return intercept / slope
 
     def _step_line(self):
-        # every basis has a step law that is a straight line in C
-        unloaded, loaded = self.step(np.array([0.0, STEP_PROBE]))
-        return float(unloaded), float((loaded - unloaded) / STEP_PROBE)
+        # The slope is read between two heavy loads, where a gate node's own ramp no longer shows,
+        # and the intercept is the unloaded step delay, as the step runs of the crosscheck read them.
+        unloaded, first, second = self.step(np.array([0.0, STEP_PROBE, 2 * STEP_PROBE]))
+        return float(unloaded), float((second - first) / STEP_PROBE)
 
     @property
     def parameters(self):
@@ -349,7 +368,13 @@ def fit_basis(name, slews, loads, values, crossings, factor):
     def solve(*searched):
         return _weighted_solve(basis.columns(slews, loads, crossings, *searched), values, weight)
 
-    searched = _search(lambda *point: solve(*point)[1], basis.searched)
+    if basis.joint:
+        def costs(points):
+            matrices = np.stack([basis.columns(slews, loads, crossings, *point) for point in points])
+            return _batch_residuals(matrices, values, weight)
+        searched = _joint_search(lambda *point: solve(*point)[1], basis.searched, costs)
+    else:
+        searched = _search(lambda *point: solve(*point)[1], basis.searched)
     coefficients, residual = solve(*searched)
     if not np.all(np.isfinite(coefficients)):
         raise FitError(f"basis {name} gave coefficients that are not finite")
@@ -381,6 +406,49 @@ def fit_energy(slews, loads, values, floor=ENERGY_FLOOR, form=ENERGY_ADOPTED):
     if not np.all(np.isfinite(coefficients)):
         raise FitError(f"energy form {form} gave coefficients that are not finite")
     return EnergyFit(tuple(float(c) for c in coefficients), residual, form, tuple(float(s) for s in searched))
+
+
+@dataclass(frozen=True)
+class PinEnergyFit:
+    """Energy of an input edge that leaves every output still, as a function of its slew."""
+
+    coefficients: tuple  # internal, short_circuit
+    tau: float  # seconds
+    residual: float
+
+    def __call__(self, slews):
+        slews = np.asarray(slews, float)
+        internal, short = self.coefficients
+        return internal + short * slews * np.log1p(slews / self.tau)
+
+    @property
+    def parameters(self):
+        return {"internal": self.coefficients[0], "short_circuit": self.coefficients[1], "tau": self.tau}
+
+
+PIN_READING = {
+    "internal": "energy of the capacitance switched inside the cell by the edge",
+    "short_circuit": "short-circuit energy of the input stages, s ln(1 + s / tau)",
+    "tau": "time constant of the first internal node, against which the ramp is compared",
+}
+TAU = ("tau", 1e-13, 1e-8)  # seconds
+PIN_LEVELS = 3  # least distinct slews in a pin energy fit
+
+
+def fit_pin_energy(slews, values, floor=ENERGY_FLOOR):
+    """internal + short_circuit s ln(1 + s / tau), tau by a one-dimensional search."""
+    slews, _, values = _samples(slews, np.zeros_like(np.asarray(slews, float)), values, 3)
+    if len(np.unique(slews)) < PIN_LEVELS:
+        raise FitError(f"pin energy samples need at least {PIN_LEVELS} distinct slews, got {len(np.unique(slews))}")
+    weight = weights(values, floor)
+
+    def solve(tau):
+        matrix = np.column_stack([np.ones_like(slews), slews * np.log1p(slews / tau)])
+        return _weighted_solve(matrix, values, weight, rank=2)
+
+    (tau,) = _search(lambda tau: solve(tau)[1], (TAU,))
+    coefficients, residual = solve(tau)
+    return PinEnergyFit(tuple(float(c) for c in coefficients), float(tau), residual)
 
 
 def _weighted_solve(matrix, values, weight, rank=None):
@@ -421,6 +489,45 @@ def _search(cost, ranges):
                             options={"xatol": 1e-4})
     chosen = found.x if found.fun <= costs[best] else grid[best]
     return (math.exp(chosen),) + profile(chosen)[1]
+
+
+def _batch_residuals(matrices, values, weight):
+    """Weighted residual sums of many design matrices at once, from their normal equations.
+
+    Only the coarse grid uses this. The point it picks is refined and solved again by lstsq.
+    """
+    scale = np.max(np.abs(matrices), axis=1, keepdims=True)
+    scale[scale == 0] = 1.0
+    weighted = matrices / scale * weight[None, :, None]
+    target = values * weight
+    normal = np.einsum("npi,npj->nij", weighted, weighted)
+    right = np.einsum("npi,p->ni", weighted, target)
+    normal += np.eye(normal.shape[1])[None] * 1e-12 * np.trace(normal, axis1=1, axis2=2)[:, None, None]
+    solution = np.linalg.solve(normal, right[..., None])[..., 0]
+    residual = np.einsum("npi,ni->np", weighted, solution) - target
+    found = np.einsum("np,np->n", residual, residual)
+    return np.where(np.isfinite(found), found, np.inf)
+
+
+def _joint_search(cost, ranges, costs=None):
+    """Best point of a coarse grid over every parameter on a log scale, refined by Nelder-Mead from there."""
+    grids = [np.linspace(math.log(low), math.log(high), JOINT_POINTS) for _, low, high in ranges]
+    mesh = np.meshgrid(*grids, indexing="ij")
+    points = np.column_stack([axis.ravel() for axis in mesh])
+    if costs is None:
+        costs = np.array([cost(*np.exp(point)) for point in points])
+    else:
+        costs = np.concatenate([costs(np.exp(part)) for part in np.array_split(points, max(1, len(points) // 2000))])
+    start = points[int(np.argmin(costs))]
+    lows = np.array([math.log(low) for _, low, _ in ranges])
+    highs = np.array([math.log(high) for _, _, high in ranges])
+
+    def bounded(logged):
+        return cost(*np.exp(np.clip(logged, lows, highs)))
+
+    found = minimize(bounded, start, method="Nelder-Mead", options={"xatol": 1e-3, "fatol": 1e-6, "maxiter": 400})
+    chosen = found.x if found.fun <= costs.min() else start
+    return tuple(float(value) for value in np.exp(np.clip(chosen, lows, highs)))
 
 
 # INPUT GUARDS

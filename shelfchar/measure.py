@@ -1,10 +1,15 @@
 import numpy as np
 
 SETTLED_SHARE = 0.01  # of the supply, at the end of a phase
+STILL_SHARE = 0.1  # of the supply, the most an output may move while it is meant to stay
 
 
 class MeasureError(Exception):
     pass
+
+
+class WindowError(MeasureError):
+    """The output had not finished its edge when the window closed; a longer window may cure it."""
 
 
 def crossings(time, wave, level, direction):
@@ -18,14 +23,27 @@ def crossings(time, wave, level, direction):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def crossing(time, wave, level, direction, start, stop, what):
+def crossing(time, wave, level, direction, start, stop, what, error=MeasureError):
     """The first crossing in [start, stop]; a crossing that never happens is an error."""
     found = crossings(time, wave, level, direction)
     found = found[(found >= start) & (found <= stop)]
     if found.size == 0:
         sense = "rising" if direction > 0 else "falling"
-        raise MeasureError(f"{what} never crosses {level:.4g} V {sense} between {start:.4g} s and {stop:.4g} s")
+        raise error(f"{what} never crosses {level:.4g} V {sense} between {start:.4g} s and {stop:.4g} s")
     return float(found[0])
+
+
+def settle_time(time, wave, rail, band, start, stop):
+    """Time from start until the wave stays within band of rail up to stop."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    inside = (time >= start) & (time <= stop)
+    away = np.nonzero(inside & (np.abs(wave - rail) > band))[0]
+    if away.size == 0:
+        return 0.0
+    last = away[-1]
+    if last + 1 >= time.size:
+        return float(time[last] - start)
+    return float(time[last + 1] - start)
 
 
 def integral(time, values, start, stop):
@@ -61,36 +79,108 @@ def edge(vectors, request, step, what):
     lower = vdd * thresholds[f"slew_lower_threshold_pct_{step['output']}"] / 100
     upper = vdd * thresholds[f"slew_upper_threshold_pct_{step['output']}"] / 100
     sense_in, sense_out = (1 if rising_in else -1), (1 if rising_out else -1)
+    output_name = f"{what} output {request['output']}"
     input_time = crossing(time, input_wave, input_level, sense_in, start, stop, f"{what} input {request['pin']}")
-    output_time = crossing(time, output_wave, output_level, sense_out, start, stop, f"{what} output {request['output']}")
+    output_time = crossing(time, output_wave, output_level, sense_out, start, stop, output_name, WindowError)
     first, second = (lower, upper) if rising_out else (upper, lower)
-    slew_start = crossing(time, output_wave, first, sense_out, start, stop, f"{what} output {request['output']}")
-    slew_stop = crossing(time, output_wave, second, sense_out, slew_start, stop, f"{what} output {request['output']}")
+    slew_start = crossing(time, output_wave, first, sense_out, start, stop, output_name, WindowError)
+    slew_stop = crossing(time, output_wave, second, sense_out, slew_start, stop, output_name, WindowError)
 
     # settling
     rail = vdd if rising_out else 0.0
     final = float(np.interp(stop, time, output_wave))
     if abs(final - rail) > SETTLED_SHARE * vdd:
-        raise MeasureError(f"{what} output {request['output']} has not settled by {stop:.4g} s ({final:.4g} V)")
+        raise WindowError(f"{output_name} has not settled by {stop:.4g} s ({final:.4g} V)")
 
-    # supply energy less leakage and the load's charge
-    power = sum(-vdd * vectors[f"vsup_{name.lower()}#branch"] for name in request["supplies"])
-    tail = stop - 0.05 * (stop - start)
-    leakage = mean_over(time, power, tail, stop)
-    energy = integral(time, power, start, stop) - leakage * (stop - start)
+    # supply energy less the charge that went into the load
+    energy, leakage = window_energy(vectors, request, start, stop)
     if rising_out:
-        energy -= request["load"] * vdd ** 2
+        moved = float(np.interp(stop, time, output_wave) - np.interp(start, time, output_wave))
+        energy -= request["load"] * vdd * moved
 
     # charge into the switching input
     charge = -integral(time, vectors[f"vin_{request['pin'].lower()}#branch"], start, stop)
 
     return {
+        "input": step["input"],
+        "output": step["output"],
         "delay": output_time - input_time,
         "transition": abs(slew_stop - slew_start) / request["slew_derate"],
         "energy": energy,
         "input_charge": charge,
         "leakage_after": leakage,
+        "settle": settle_time(time, output_wave, rail, SETTLED_SHARE * vdd, start, stop),
     }
+
+
+def window_energy(vectors, request, start, stop):
+    """Supply energy over a window, and the supply power at its end.
+
+    The power at the end is reported but not taken off as leakage. The window closes once the output is
+    within 1% of its rail, where the load is still charging, so that power is no leakage. The true leakage
+    of these cells (below 100 pW) over a window of at most 50 ns is below 0.01 fJ, which is left in.
+    """
+    time = vectors["time"]
+    power = sum(-request["vdd"] * vectors[f"vsup_{name.lower()}#branch"] for name in request["supplies"])
+    tail = stop - 0.05 * (stop - start)
+    return integral(time, power, start, stop), mean_over(time, power, tail, stop)
+
+
+def still(vectors, request, what):
+    """Energy and input charge of each edge of a pin that must leave every output where it was."""
+    time = vectors["time"]
+    vdd = request["vdd"]
+    found = []
+    for number, step in enumerate(request["edges"]):
+        start, stop = step["start"], step["stop"]
+        inside = (time >= start) & (time <= stop)
+        for output, level in request["levels"].items():
+            wave = vectors[output.lower()][inside]
+            moved = float(np.max(np.abs(wave - vdd * level))) if wave.size else 0.0
+            if moved > STILL_SHARE * vdd:
+                raise MeasureError(f"{what} edge {number}: output {output} moved {moved:.3g} V from its stored "
+                                   f"level {level}, so the pin does not leave it still")
+        energy, leakage = window_energy(vectors, request, start, stop)
+        charge = -integral(time, vectors[f"vin_{request['pin'].lower()}#branch"], start, stop)
+        found.append({"input": step["input"], "energy": energy, "input_charge": charge, "leakage_after": leakage})
+    return found
+
+
+def hold(vectors, request, what):
+    """Voltages of every node at the end of a held state, with the outputs at their stored levels."""
+    time = vectors["time"]
+    vdd = request["vdd"]
+    for output, level in request["levels"].items():
+        final = float(np.interp(request["stop"], time, vectors[output.lower()]))
+        if abs(final - vdd * level) > SETTLED_SHARE * vdd:
+            raise MeasureError(f"{what}: output {output} sits at {final:.4g} V, not at its stored level {level}")
+    nodes = {name: float(np.interp(request["stop"], time, vectors[name])) for name in request["nodes"]}
+    nodes.update({output.lower(): float(np.interp(request["stop"], time, vectors[output.lower()]))
+                  for output in request["levels"]})
+    return {"nodes": nodes}
+
+
+def operating_points(vectors, request, what):
+    """Supply power of every state of an operating-point deck, which must keep its outputs' levels."""
+    vdd = request["vdd"]
+    found = []
+    for number, state in enumerate(request["states"]):
+        for output, level in state["levels"].items():
+            key = f"x{number}.{output.lower()}"
+            if key not in vectors or len(vectors[key]) != 1:
+                raise MeasureError(f"{what}: no operating point voltage for {output} of state {state['when']}")
+            volts = float(vectors[key][0])
+            if abs(volts - vdd * level) > STILL_SHARE * vdd:
+                raise MeasureError(f"{what}: state {state['when']} lost its stored level, {output} sits at "
+                                   f"{volts:.4g} V in the operating point")
+        total = 0.0
+        for name, volts in request["supplies"].items():
+            key = f"v.x{number}.vsup_{name.lower()}#branch"
+            if key not in vectors or len(vectors[key]) != 1:
+                raise MeasureError(f"{what}: no operating point current for {name} of state {state['when']}")
+            total += -volts * float(vectors[key][0])
+        found.append({"when": state["when"], "power": total})
+    return found
 
 
 def arc(vectors, request, what):
@@ -108,7 +198,7 @@ def dc_power(vectors, request, what):
     return {"power": total}
 
 
-MEASURES = {"arc": arc, "dc": dc_power}
+MEASURES = {"arc": arc, "dc": dc_power, "still": still, "hold": hold, "operating_points": operating_points}
 
 
 def measure(vectors, request, what):

@@ -5,7 +5,12 @@ from pathlib import Path
 
 from . import kit
 
-DEVICE_MODELS = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt"}
+DEVICE_MODELS = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt",
+                 "special_nfet_01v8", "special_pfet_01v8_hvt"}
+# The hdll CDL gives its pass devices as nfet_01v8 at 0.36 um, below the narrowest bin of the combined
+# models, and ngspice finds no model for them. The hd netlist gives the same devices as
+# special_nfet_01v8, whose bins start at 0.36 um, so a narrower CDL device takes that model.
+NARROWEST = {"nfet_01v8": (0.42, "special_nfet_01v8")}  # microns
 KEPT_PARAMETERS = ("w", "l", "m", "mult", "sa", "sb", "sd", "nf", "ad", "as", "pd", "ps")
 DROPPED_PARAMETERS = ("topography", "area", "perim")
 
@@ -75,6 +80,13 @@ def convert_cdl_device(line):
         if key.lower() not in KEPT_PARAMETERS:
             raise NetlistError(f"unknown parameter {key!r} in: {line}")
         kept.append(f"{key}={value}")
+    if model in NARROWEST:
+        width = next((word.partition("=")[2] for word in rest if word.lower().startswith("w=")), None)
+        if width is None:
+            raise NetlistError(f"device without a width: {line}")
+        least, other = NARROWEST[model]
+        if parse_size(width) < least:
+            model = other
     return " ".join(["X" + name[1:], *nodes, "sky130_fd_pr__" + model, *kept])
 
 
@@ -102,11 +114,25 @@ def read_subckt(library, cell, path=None):
     for line in body:
         if line.startswith("*"):
             continue
-        devices.append(convert_cdl_device(line) if cdl else _check_spice_device(line))
+        device = convert_cdl_device(line) if cdl else _check_spice_device(line)
+        # Magic names internal nets with a trailing # (a_1270_413#), which ngspice reads as the mark of a
+        # branch current once such a net is saved or given a nodeset, so the # is spelt _h.
+        words = device.split()
+        devices.append(" ".join([words[0], *(word.replace("#", "_h") for word in words[1:5]), *words[5:]]))
     if not devices:
         raise NetlistError(f"subcircuit {name} in {path} has no devices")
     lines = (f".subckt {name} {' '.join(ports)}", *devices, f".ends {name}")
     return Subckt(name, ports, lines, path)
+
+
+def internal_nets(subckt):
+    """Nets of the subcircuit that are not its ports, in order of first use."""
+    found = []
+    for line in subckt.lines[1:-1]:
+        for net in line.split()[1:5]:
+            if net not in subckt.ports and net not in found:
+                found.append(net)
+    return found
 
 
 def device_count(subckt):

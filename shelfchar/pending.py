@@ -23,13 +23,28 @@ def rows(text):
     return found
 
 
+ROUGH_FIGURES = ("energy", "capacitance", "leakage")  # arcs items that signoff compares within a factor
+
+
 def accuracy_rows(found):
-    """Rows that name an accuracy check, which may never stand on the list."""
+    """Rows that name an accuracy check, which may never stand on the list.
+
+    A delay, slew or kit median row is one. An arcs item of energy, capacitance
+    or leakage of one named cell is none when its reason says that signoff
+    itself cannot serve (a reason that starts with tool:), because those
+    figures are held to the project's own bounds by its own checks.
+    """
     hits = []
     for key, reason in found:
-        name, check, *_ = key.split(":") + [""]
-        if check in ACCURACY_CHECKS or (name == "shelfchar" and check == "accuracy"):
+        name, check, item = (key.split(":") + ["", ""])[:3]
+        if name == "shelfchar" and check == "accuracy":
             hits.append((key, reason))
+        elif check in ACCURACY_CHECKS:
+            parts = item.split("/")
+            rough = (check == "arcs" and len(parts) >= 3 and "*" not in item and parts[2] in ROUGH_FIGURES
+                     and reason.startswith("tool:"))
+            if not rough:
+                hits.append((key, reason))
     return hits
 
 

@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 LEAST_DELAY_AXIS = 9
 LEAST_ENERGY_AXIS = 5
 
@@ -70,18 +72,35 @@ def check_points(n_slews, n_loads):
     return _disjoint(_distinct(points, n_slews, n_loads), base_fit_points(n_slews, n_loads))
 
 
-def fit_points(n_slews, n_loads):
-    """Simulated for the fit: the base points grown to the 5 by 5 lattice of their levels.
+LATTICE = {"combinational": 7, "rising_edge": 5, "falling_edge": 5, "clear": 7, "preset": 7}  # levels per axis
 
-    The lattice holds two of the check points on the default grid, and they stay
-    check points, so the default design has 23 points.
+
+def fit_points(n_slews, n_loads, levels=5):
+    """Simulated for the fit: the base points grown to a lattice of evenly spaced levels.
+
+    The 5 by 5 lattice holds the base design and two of the check points on the
+    default grid, which stay check points, so it has 23 points. The 7 by 7
+    lattice (every other level of the default grid) holds no check point.
     """
     base = base_fit_points(n_slews, n_loads)
     checks = set(check_points(n_slews, n_loads))
-    slew_levels = sorted({i for i, _ in base})
-    load_levels = sorted({j for _, j in base})
+    if levels == 5:
+        slew_levels = sorted({i for i, _ in base})
+        load_levels = sorted({j for _, j in base})
+    else:
+        slew_levels, load_levels = _levels(n_slews, levels, "slews"), _levels(n_loads, levels, "loads")
     lattice = [(i, j) for i in slew_levels for j in load_levels if (i, j) not in base and (i, j) not in checks]
-    return _disjoint(_distinct(base + lattice, n_slews, n_loads), checks)
+    points = [point for point in base if levels == 5 or (point[0] in slew_levels and point[1] in load_levels)]
+    return _disjoint(_distinct(points + lattice, n_slews, n_loads), checks)
+
+
+def _levels(count, levels, name):
+    if not 2 <= levels <= count:
+        raise PlanError(f"{name}: a lattice of {levels} levels does not fit {count} points")
+    found = sorted({round(position) for position in np.linspace(0, count - 1, levels)})
+    if len(found) != levels:
+        raise PlanError(f"{name}: {levels} distinct levels do not fit {count} points")
+    return found
 
 
 # ENERGY DESIGN
@@ -93,12 +112,17 @@ def _energy_levels(count, name):
     return last, last // 2
 
 
-def energy_fit_points(n_slews, n_loads):
-    """Corners, edge midpoints and centre of the kit index.
+def energy_fit_points(n_slews, n_loads, dense=False):
+    """Corners, edge midpoints and centre of the kit index, or every point but the check points when dense.
 
     On the default grid these sit on even indices of the delay grid, where the
-    delay fit points already give the energy, so they cost no extra run.
+    delay fit points already give the energy, so they cost no extra run. An
+    arc on the 7 by 7 delay lattice has every such point simulated, so its
+    energy is fitted on all of them.
     """
+    if dense:
+        checks = set(energy_check_points(n_slews, n_loads))
+        return [(i, j) for i in range(n_slews) for j in range(n_loads) if (i, j) not in checks]
     slew_last, slew_middle = _energy_levels(n_slews, "slews")
     load_last, load_middle = _energy_levels(n_loads, "loads")
     points = [
@@ -116,7 +140,34 @@ def energy_check_points(n_slews, n_loads):
         (1, load_last - 1), (slew_last - 1, 1), (slew_last - 1, load_last - 1),
         (slew_middle - 1, load_middle - 1),
     ]
-    return _disjoint(_distinct(points, n_slews, n_loads), energy_fit_points(n_slews, n_loads))
+    slew_last, slew_middle = _energy_levels(n_slews, "slews")
+    load_last, load_middle = _energy_levels(n_loads, "loads")
+    sparse = [(0, 0), (0, load_last), (slew_last, 0), (slew_last, load_last), (0, load_middle), (slew_middle, 0),
+              (slew_last, load_middle), (slew_middle, load_last), (slew_middle, load_middle)]
+    return _disjoint(_distinct(points, n_slews, n_loads), sparse)
+
+
+# INPUT PIN ENERGY DESIGN
+
+def pin_fit_points(n_slews):
+    """Both ends, the middle (where pin capacitance is read) and one interior level of a 7-point index."""
+    last, middle = _energy_levels(n_slews, "slews")
+    return _distinct_axis([0, middle - 1, middle, last], n_slews)
+
+
+def pin_check_points(n_slews):
+    last, middle = _energy_levels(n_slews, "slews")
+    points = _distinct_axis([1, last - 1], n_slews)
+    shared = sorted(set(points) & set(pin_fit_points(n_slews)))
+    if shared:
+        raise PlanError(f"slews {shared} are both fit and check points")
+    return points
+
+
+def _distinct_axis(points, count):
+    if any(not 0 <= point < count for point in points) or len(set(points)) != len(points):
+        raise PlanError(f"a {count}-point index is too small for distinct design points: {points}")
+    return points
 
 
 # GUARDS

@@ -33,25 +33,38 @@ def ngspice_version():
     return f"ngspice-{found.group(1)}"
 
 
+def run_name():
+    from datetime import datetime, timezone
+
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"{stamp}, {ngspice_version()}"
+
+
 # CACHE
 def cache_path(digest, cache=None):
     folder = Path(cache or BUILD / "cache")
     return folder / digest[:2] / f"{digest}.json"
 
 
-def cache_read(digest, cache=None, report=None):
-    """Stored figures, or None; a file that does not parse or carries another hash is reported and ignored."""
+def _stored(digest, cache=None, report=None):
+    """The stored entry, or None; a file that does not parse or carries another hash is reported and ignored."""
     path = cache_path(digest, cache)
     if not path.exists():
         return None
     try:
         stored = json.loads(path.read_text())
-        if not isinstance(stored, dict) or stored.get("hash") != digest or "figures" not in stored:
+        if not isinstance(stored, dict) or stored.get("hash") != digest or not ("figures" in stored or "window" in stored):
             raise ValueError("wrong hash or no figures")
-        return stored["figures"]
+        return stored
     except (ValueError, OSError) as error:
         print(f"shelfchar: cache file {path} is unusable ({error}), simulating again", file=report or sys.stderr)
         return None
+
+
+def cache_read(digest, cache=None, report=None):
+    """Stored figures, or None (also for a run that only recorded a window too short)."""
+    stored = _stored(digest, cache, report)
+    return None if stored is None or "figures" not in stored else stored["figures"]
 
 
 def cache_seconds(digest, cache=None):
@@ -63,13 +76,12 @@ def cache_seconds(digest, cache=None):
         return None
 
 
-def cache_write(digest, figures, cache=None, seconds=None):
-    path = cache_path(digest, cache)
+def _write(path, document):
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".", suffix=".tmp")
     try:
         with os.fdopen(handle, "w") as stream:
-            json.dump({"hash": digest, "figures": figures, "seconds": seconds}, stream)
+            json.dump(document, stream)
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
@@ -77,7 +89,19 @@ def cache_write(digest, figures, cache=None, seconds=None):
         raise
 
 
+def cache_write(digest, figures, cache=None, seconds=None):
+    _write(cache_path(digest, cache), {"hash": digest, "figures": figures, "seconds": seconds})
+
+
+def cache_window(digest, message, cache=None, seconds=None):
+    """Record that the deck's window was too short, so a later run goes straight to the longer one."""
+    _write(cache_path(digest, cache), {"hash": digest, "window": message, "seconds": seconds})
+
+
 # SESSION
+MAX_EXTENSIONS = 4  # a window too short is doubled at most this many times
+
+
 def names_for(bench, sample):
     names = decks.vector_names(bench, sample)
     return (["time"] if sample.analysis.split()[0].lower() == "tran" else []) + names
@@ -86,42 +110,133 @@ def names_for(bench, sample):
 def evaluate(bench, sample, vectors, folder):
     try:
         return measure.measure(vectors, sample.request, sample.title)
+    except measure.WindowError:
+        raise
     except measure.MeasureError as error:
         path = Path(folder) / f"failed_{decks.key(bench, sample)[:16]}.sp"
         path.write_text(bench.deck(sample))
         raise RunError(f"{error} (deck {path})") from None
 
 
-def run_bench(bench, samples, folder, cache=None):
-    """Figures for each sample; uncached samples run in one ngspice session in folder."""
-    folder = Path(folder).resolve()
-    cache = Path(cache or BUILD / "cache").resolve()
-    results, missing = [None] * len(samples), []
-    for index, sample in enumerate(samples):
-        digest = decks.key(bench, sample)
-        figures = cache_read(digest, cache)
-        if figures is None:
-            missing.append((index, digest))
-        else:
-            results[index] = figures
-    if not missing:
-        return results
+class _Runs:
+    """Samples of one bench through the cache, with one ngspice session opened on the first miss."""
 
-    with Session(folder) as session:
-        session.load(bench.base(samples[missing[0][0]]))
-        for index, digest in missing:
-            sample = samples[index]
-            started = time.process_time()
+    def __init__(self, bench, folder, cache):
+        self.bench = bench
+        self.folder = Path(folder).resolve()
+        self.cache = Path(cache or BUILD / "cache").resolve()
+        self.session = None
+        self.circuit = None
+        self.ran = self.cached = 0
+        self.seconds = 0.0
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
+    def _open(self, lines, circuit):
+        if self.session is None:
+            self.session = Session(self.folder)
+        if self.circuit != circuit:
+            self.session.load(lines)
+            self.circuit = circuit
+
+    def _simulate(self, sample, digest):
+        self._open(self.bench.base(sample), "base")
+        started = time.process_time()
+        try:
+            vectors = self.session.run(self.bench.commands(sample), names_for(self.bench, sample))
+        except SimulationError as error:
+            path = self.folder / f"failed_{digest[:16]}.sp"
+            path.write_text(self.bench.deck(sample))
+            raise RunError(f"{sample.title}: {error} (deck {path})") from None
+        finally:
+            spent = time.process_time() - started
+            self.seconds += spent
+            self.ran += 1
+        try:
+            figures = evaluate(self.bench, sample, vectors, self.folder)
+        except measure.WindowError as error:
+            cache_window(digest, str(error), self.cache, round(spent, 4))
+            raise
+        cache_write(digest, figures, self.cache, round(spent, 4))
+        return figures
+
+    def one(self, sample):
+        """Figures of a sample; a window that is too short is extended and the run repeated."""
+        for extension in range(MAX_EXTENSIONS + 1):
+            digest = decks.key(self.bench, sample)
+            stored = _stored(digest, self.cache)
             try:
-                vectors = session.run(bench.commands(sample), names_for(bench, sample))
-            except SimulationError as error:
-                path = folder / f"failed_{digest[:16]}.sp"
-                path.write_text(bench.deck(sample))
-                raise RunError(f"{sample.title}: {error} (deck {path})") from None
-            figures = evaluate(bench, sample, vectors, folder)
-            cache_write(digest, figures, cache, round(time.process_time() - started, 4))
-            results[index] = figures
-    return results
+                if stored is not None and "figures" in stored:
+                    self.cached += 1
+                    return stored["figures"]
+                if stored is not None:
+                    self.cached += 1
+                    raise measure.WindowError(stored["window"])
+                return self._simulate(sample, digest)
+            except measure.WindowError as error:
+                if sample.rebuild is None or extension == MAX_EXTENSIONS:
+                    path = self.folder / f"failed_{digest[:16]}.sp"
+                    self.folder.mkdir(parents=True, exist_ok=True)
+                    path.write_text(self.bench.deck(sample))
+                    raise RunError(f"{sample.title}: {error}, after {extension} extensions of its window "
+                                   f"(deck {path})") from None
+                sample = sample.rebuild(settle=2 * sample.settle)
+
+    def points(self, deck):
+        """Figures of an operating-point deck, which is a circuit of its own."""
+        digest = decks.text_digest(deck.text)
+        stored = _stored(digest, self.cache)
+        if stored is not None and "figures" in stored:
+            self.cached += 1
+            return stored["figures"]
+        self._open(list(deck.lines), digest)
+        started = time.process_time()
+        try:
+            vectors = self.session.run(["option gmin=1e-15 reltol=1e-3", "op"], list(deck.names))
+            figures = measure.measure(vectors, deck.request, deck.title)
+        except (SimulationError, measure.MeasureError) as error:
+            path = self.folder / f"failed_{digest[:16]}.sp"
+            path.write_text(deck.text)
+            raise RunError(f"{deck.title}: {error} (deck {path})") from None
+        finally:
+            self.ran += 1
+            self.seconds += time.process_time() - started
+        cache_write(digest, figures, self.cache, round(time.process_time() - started, 4))
+        return figures
+
+    def progress(self, started, stream=None):
+        print(f"shelfchar: {self.bench.library} {self.bench.cell.split('__')[-1]} {self.bench.corner}: "
+              f"{self.ran} runs, {self.cached} from the cache, {self.seconds:.1f} s simulating, "
+              f"{time.monotonic() - started:.1f} s in all", file=stream or sys.stderr, flush=True)
+
+
+def run_bench(bench, work, folder, cache=None):
+    """Figures of a list of samples, or the finished run of a sample plan, in one session.
+
+    A plan has probes(), whose figures build(probe_figures) turns into (context,
+    [(role, sample), ...]), and may have finish([(role, figures), ...]), which
+    gives (role, operating-point deck) pairs to run last. Its run comes back as a
+    dict of the context, the roles, the figures and the probe figures.
+    """
+    started = time.monotonic()
+    runs = _Runs(bench, folder, cache)
+    try:
+        if isinstance(work, (list, tuple)):
+            return [runs.one(sample) for sample in work]
+        probes = [runs.one(sample) for sample in work.probes()]
+        context, planned = work.build(probes)
+        roles = [role for role, _ in planned]
+        figures = [runs.one(sample) for _, sample in planned]
+        for role, deck in getattr(work, "finish", lambda found: [])(list(zip(roles, figures))):
+            roles.append(role)
+            figures.append(runs.points(deck))
+        return {"context": context, "roles": roles, "figures": figures, "probes": probes}
+    finally:
+        runs.close()
+        runs.progress(started)
 
 
 # STANDALONE REPLAY
@@ -159,14 +274,14 @@ def decks_init():
 # WORKER POOL
 def _work(job, root):
     """One session in a fresh process, so that libngspice starts clean for every cell."""
-    bench, samples = job
+    bench, work = job
     os.environ["OMP_NUM_THREADS"] = "1"
     folder = Path(root) / "run" / f"{bench.cell}__{bench.corner}"
-    return run_bench(bench, samples, folder, Path(root) / "cache")
+    return run_bench(bench, work, folder, Path(root) / "cache")
 
 
 def run_jobs(jobs, workers=None, root=None):
-    """Each job is (bench, samples) and owns one session and run folder; jobs run longest first."""
+    """Each job is (bench, samples or plan) and owns one session and run folder; jobs run longest first."""
     root = Path(root or BUILD).resolve()
     cells = [(bench.cell, bench.corner) for bench, _ in jobs]
     if len(set(cells)) != len(cells):

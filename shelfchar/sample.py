@@ -1,14 +1,23 @@
+import functools
 import json
+from dataclasses import dataclass
 
 from . import cells as cell_specs
 from . import deck as decks
-from . import kit, netlist, runner
+from . import kit, netlist
 
 START = 50e-12  # first edge, after the operating point
-SETTLE_FIXED = 2e-9
-SETTLE_PER_FARAD = 5e4  # seconds per farad of load, a 10 kohm driver held for five time constants
 STEP_SHARE = 20  # time steps per input ramp
-STEP_LEAST, STEP_MOST = 0.1e-12, 20e-12
+SETTLE_STEPS = 500  # time steps per settle window
+STEP_LEAST, STEP_MOST = 2e-12, 20e-12
+PREAMBLE_SLEW = 10e-12  # slew index of edges that only set up a state
+QUIET = 0.3e-9  # between a data or preamble edge and the next clock edge
+PIN_SETTLE = 1e-9  # after an input edge that leaves every output still
+PROBE_SETTLE = 1e-9  # first window of a drive probe, doubled until the output settles
+SETTLE_MARGIN = 1.5  # on the settle time that the drive probes measured
+SETTLE_FLOOR = 0.1e-9
+HOLD = 2e-9  # a stored state is held this long before its node voltages are read
+METHOD = 2  # of the measurement, in every request, so that a change of method misses the cache
 
 
 def bench(library, corner, cell, header=None):
@@ -49,51 +58,224 @@ def vdd(header):
     return header.voltage_map["VPWR"]
 
 
-def _step(ramp):
-    return min(max(ramp / STEP_SHARE, STEP_LEAST), STEP_MOST)
+def _step(ramp, settle=0.0):
+    return min(max(ramp / STEP_SHARE, settle / SETTLE_STEPS, STEP_LEAST), STEP_MOST)
 
 
-def arc_sample(bench, header, related, output, sense, side, slew, load, loads=None):
+def _flip(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+# DRIVE
+@dataclass(frozen=True)
+class Drive:
+    """Settle time of the cell's outputs, measured by the drive probes at two loads."""
+
+    loads: tuple  # farads, the lightest and heaviest probe
+    settles: tuple  # seconds from the probe's input edge until the output stays within its band
+
+    def settle(self, load):
+        (low, high), (light, heavy) = self.loads, self.settles
+        if high <= low:
+            raise ValueError(f"drive probe loads must rise, got {low} and {high}")
+        estimate = light + (heavy - light) * (load - low) / (high - low)
+        return SETTLE_MARGIN * max(estimate, light, 0.0) + SETTLE_FLOOR
+
+    def record(self):
+        return {"loads": list(self.loads), "settles": list(self.settles)}
+
+
+def probe_drive(loads, figures):
+    """Drive from probe figures: one list of measured edges per probe, at loads[0] or loads[1] alternately."""
+    settles = {load: 0.0 for load in loads}
+    for number, edges in enumerate(figures):
+        load = loads[number % 2]
+        settles[load] = max([settles[load]] + [edge["settle"] for edge in edges if "settle" in edge])
+    if not all(settle > 0 for settle in settles.values()):
+        raise ValueError("a drive probe measured no settle time")
+    return Drive(tuple(loads), tuple(settles[load] for load in loads))
+
+
+# TIMELINE
+class Timeline:
+    """Piecewise-linear input waveforms built from moves between levels."""
+
+    def __init__(self, inputs, supply, levels):
+        missing = set(inputs) - set(levels)
+        if missing:
+            raise cell_specs.CellError(f"no starting level for {', '.join(sorted(missing))}")
+        self.inputs, self.supply = tuple(inputs), supply
+        self.level = {pin: levels[pin] for pin in inputs}
+        self.points = {pin: [0.0, supply * levels[pin]] for pin in inputs}
+
+    def move(self, pin, start, ramp, level):
+        """Ramp pin to level from start; a pin already there does not move."""
+        if self.level[pin] == level:
+            return
+        if start <= self.points[pin][-2]:
+            raise cell_specs.CellError(f"{pin} is moved at {start:.4g} s, before its last point")
+        self.points[pin] += [start, self.supply * self.level[pin], start + ramp, self.supply * level]
+        self.level[pin] = level
+
+    def set(self, levels, start, ramp):
+        for pin, level in levels.items():
+            self.move(pin, start, ramp, level)
+
+    def waveforms(self):
+        return tuple((pin, tuple(self.points[pin])) for pin in self.inputs)
+
+
+def _loads(bench, output, load, others=None):
+    return tuple((pin, load if pin == output else (others or {}).get(pin, load)) for pin in bench.outputs)
+
+
+def _request(kind, header, bench, pin, output, load, edges):
+    return {
+        "type": kind, "method": METHOD, "pin": pin, "output": output, "vdd": vdd(header), "thresholds": thresholds(header),
+        "slew_derate": header.slew_derate, "load": load,
+        "supplies": [name for name, volts in bench.supplies if volts > 0], "edges": edges,
+    }
+
+
+def _sample(title, timeline, loads, request, stop, ramp, settle, rebuild, quiet=False):
+    step = _step(ramp, 0.0 if quiet else settle)
+    return decks.Sample(title, timeline.waveforms(), loads, f"tran {step:.6g} {stop + 2 * step:.9g} 0 {step:.6g}",
+                        json.dumps(request, sort_keys=True), settle=settle, rebuild=rebuild)
+
+
+def _state_text(side):
+    return " ".join(f"{pin}={level}" for pin, level in side)
+
+
+# COMBINATIONAL ARC
+def arc_sample(bench, header, related, output, sense, side, slew, load, settle, loads=None):
     """Related pin rises then falls; the output answers each edge by the arc's sense."""
-    supply = vdd(header)
-    rise, fall = header.ramp(slew, "rise"), header.ramp(slew, "fall")
-    settle = SETTLE_FIXED + SETTLE_PER_FARAD * load
-    first_end = START + rise + settle
-    second_end = first_end + fall + settle
-    waveforms = []
-    for pin in bench.inputs:
-        if pin == related:
-            points = (0, 0, START, 0, START + rise, supply, first_end, supply, first_end + fall, 0)
-        else:
-            level = supply if dict(side)[pin] else 0
-            points = (0, level)
-        waveforms.append((pin, points))
     answers = {"positive_unate": ("rise", "fall"), "negative_unate": ("fall", "rise")}
     if sense not in answers:
         raise cell_specs.CellError(f"{bench.cell}: {sense} arcs ({related} to {output}) are not built yet")
+    rise, fall = header.ramp(slew, "rise"), header.ramp(slew, "fall")
+    timeline = Timeline(bench.inputs, vdd(header), {**dict(side), related: 0})
+    first_end = START + rise + settle
+    second_end = first_end + fall + settle
+    timeline.move(related, START, rise, 1)
+    timeline.move(related, first_end, fall, 0)
     answer = answers[sense]
-    request = {
-        "type": "arc",
-        "pin": related,
-        "output": output,
-        "vdd": supply,
-        "thresholds": thresholds(header),
-        "slew_derate": header.slew_derate,
-        "load": load,
-        "supplies": [name for name, volts in bench.supplies if volts > 0],
-        "edges": [
-            {"input": "rise", "output": answer[0], "start": START, "stop": first_end},
-            {"input": "fall", "output": answer[1], "start": first_end, "stop": second_end},
-        ],
-    }
-    step = _step(min(rise, fall))
-    state = " ".join(f"{pin}={level}" for pin, level in side)
-    title = f"arc {related} to {output} {state} slew {slew:.6g} load {load:.6g}".replace("  ", " ")
-    loads = tuple((pin, load if pin == output else (loads or {}).get(pin, load)) for pin in bench.outputs)
-    return decks.Sample(title, tuple(waveforms), loads, f"tran {step:.6g} {second_end + 2 * step:.9g} 0 {step:.6g}",
-                        json.dumps(request, sort_keys=True))
+    edges = [{"input": "rise", "output": answer[0], "start": START, "stop": first_end},
+             {"input": "fall", "output": answer[1], "start": first_end, "stop": second_end}]
+    request = _request("arc", header, bench, related, output, load, edges)
+    title = f"arc {related} to {output} {_state_text(side)} slew {slew:.6g} load {load:.6g}".replace("  ", " ")
+    rebuild = functools.partial(arc_sample, bench, header, related, output, sense, side, slew, load, loads=loads)
+    return _sample(title, timeline, _loads(bench, output, load, loads), request, second_end, min(rise, fall), settle,
+                   rebuild)
 
 
+# FLIP-FLOP
+def _preamble(timeline, spec, header, settle):
+    """One active clock edge that stores what the starting levels load; returns when the state is settled."""
+    clock, active = spec.sequential.clock
+    ramp = header.ramp(PREAMBLE_SLEW, active)
+    timeline.move(clock, START, ramp, 1 if active == "rise" else 0)
+    return START + ramp + settle, ramp
+
+
+def _start_levels(spec, stored):
+    clock, active = spec.sequential.clock
+    return {**spec.loading(stored), **spec.inactive(), clock: 0 if active == "rise" else 1}
+
+
+def edge_sample(bench, header, spec, arc, pair, slew, load, settle):
+    """Two active clock edges: the output rises under the first state of the pair and falls under the second.
+
+    A preamble clocks in the value that holds the output low, so both measured edges must move it.
+    """
+    clock, active = spec.sequential.clock
+    value = spec.sequential.state_value(spec.pins[arc.pin].function)
+    stored = 0 if value(0) == 0 else 1
+    rest = 0 if active == "rise" else 1
+    ramp = header.ramp(slew, active)
+    timeline = Timeline(bench.inputs, vdd(header), _start_levels(spec, stored))
+    back, fast = _preamble(timeline, spec, header, settle)
+
+    timeline.move(clock, back, fast, rest)
+    first = back + fast + QUIET
+    timeline.set(dict(pair[0]), first, fast)
+    first_edge = first + fast + QUIET
+    timeline.move(clock, first_edge, ramp, 1 - rest)
+    first_end = first_edge + ramp + settle
+    timeline.move(clock, first_end, fast, rest)
+    second = first_end + fast + QUIET
+    timeline.set(dict(pair[1]), second, fast)
+    second_edge = second + fast + QUIET
+    timeline.move(clock, second_edge, ramp, 1 - rest)
+    second_end = second_edge + ramp + settle
+
+    edges = [{"input": active, "output": "rise", "start": first_edge, "stop": first_end},
+             {"input": active, "output": "fall", "start": second_edge, "stop": second_end}]
+    request = _request("arc", header, bench, clock, arc.pin, load, edges)
+    title = (f"{arc.timing_type} {clock} to {arc.pin} {_state_text(pair[0])} then {_state_text(pair[1])} "
+             f"slew {slew:.6g} load {load:.6g}")
+    rebuild = functools.partial(edge_sample, bench, header, spec, arc, pair, slew, load)
+    return _sample(title, timeline, _loads(bench, arc.pin, load), request, second_end, ramp, settle, rebuild)
+
+
+def asynchronous_sample(bench, header, spec, arc, side, slew, load, settle):
+    """The asynchronous pin asserts against a stored value that it must change."""
+    item = next(item for item in spec.sequential.asynchronous if item.pin == arc.related_pin)
+    forced = {"clear": 0, "preset": 1}[arc.timing_type]
+    value = spec.sequential.state_value(spec.pins[arc.pin].function)
+    stored = 1 - forced
+    edge = "rise" if item.asserted else "fall"
+    ramp = header.ramp(slew, edge)
+    timeline = Timeline(bench.inputs, vdd(header), _start_levels(spec, stored))
+    back, fast = _preamble(timeline, spec, header, settle)
+
+    timeline.set(dict(side), back, fast)
+    start = back + fast + QUIET
+    timeline.move(item.pin, start, ramp, item.asserted)
+    stop = start + ramp + settle
+
+    edges = [{"input": edge, "output": "rise" if value(forced) else "fall", "start": start, "stop": stop}]
+    request = _request("arc", header, bench, item.pin, arc.pin, load, edges)
+    title = f"{arc.timing_type} {item.pin} to {arc.pin} {_state_text(side)} slew {slew:.6g} load {load:.6g}"
+    rebuild = functools.partial(asynchronous_sample, bench, header, spec, arc, side, slew, load)
+    return _sample(title, timeline, _loads(bench, arc.pin, load), request, stop, ramp, settle, rebuild)
+
+
+def pin_sample(bench, header, spec, pin, state, slew, load, settle):
+    """The pin toggles away from its resting level and back while every output stays."""
+    side, stored = state
+    clock, active = spec.sequential.clock
+    asynchronous = {item.pin: item for item in spec.sequential.asynchronous}
+    if pin == clock:
+        resting = 0 if active == "rise" else 1
+    elif pin in asynchronous:
+        resting = 1 - asynchronous[pin].asserted
+    else:
+        resting = 0
+    first, second = ("rise", "fall") if resting == 0 else ("fall", "rise")
+    ramps = {edge: header.ramp(slew, edge) for edge in ("rise", "fall")}
+    timeline = Timeline(bench.inputs, vdd(header), _start_levels(spec, stored))
+    back, fast = _preamble(timeline, spec, header, settle)
+
+    timeline.set({**dict(side), pin: resting}, back, fast)
+    first_start = back + fast + QUIET
+    timeline.move(pin, first_start, ramps[first], 1 - resting)
+    first_end = first_start + ramps[first] + PIN_SETTLE
+    timeline.move(pin, first_end, ramps[second], resting)
+    second_end = first_end + ramps[second] + PIN_SETTLE
+
+    value = spec.sequential.state_value
+    levels = {output: value(spec.pins[output].function)(stored) for output in spec.outputs}
+    edges = [{"input": first, "start": first_start, "stop": first_end},
+             {"input": second, "start": first_end, "stop": second_end}]
+    request = {**_request("still", header, bench, pin, None, load, edges), "levels": levels}
+    title = f"pin {pin} {_state_text(side)} stored {stored} slew {slew:.6g}"
+    rebuild = functools.partial(pin_sample, bench, header, spec, pin, state, slew, load)
+    return _sample(title, timeline, _loads(bench, None, load), request, second_end, min(ramps.values()), settle,
+                   rebuild, quiet=True)
+
+
+# LEAKAGE
 def leakage_sample(bench, header, levels, load):
     supply = vdd(header)
     waveforms = tuple((pin, (0, supply if levels[pin] else 0)) for pin in bench.inputs)
@@ -103,26 +285,93 @@ def leakage_sample(bench, header, levels, load):
                         json.dumps(request, sort_keys=True), options=(("gmin", 1e-15), ("reltol", 1e-3)))
 
 
-def edge_figures(figures, sense):
-    """Map the two measured edges of an arc sample to Liberty names."""
-    first, second = figures
-    rising, falling = (first, second) if sense == "positive_unate" else (second, first)
-    return {
-        "cell_rise": rising["delay"], "rise_transition": rising["transition"], "rise_energy": rising["energy"],
-        "cell_fall": falling["delay"], "fall_transition": falling["transition"], "fall_energy": falling["energy"],
-        "rise_input_charge": first["input_charge"], "fall_input_charge": second["input_charge"],
-    }
+def internal_nets(bench):
+    """Vector names of the cell's internal nets inside the instance XDUT."""
+    found = []
+    for line in bench.subckt.splitlines()[1:-1]:
+        for net in line.split()[1:5]:
+            name = f"xdut.{net.lower()}"
+            if net not in bench.ports and name not in found:
+                found.append(name)
+    return found
 
 
-def arc_samples(library, corner, cell, points, jobs=1, arc=None):
-    """Figures of one arc (the cell's first by default) at (slew, load) points, through the cache."""
-    header = kit.read_header(library, corner)
-    spec = cell_specs.read_cell(cell)
-    arc = arc or spec.arcs[0]
-    test_bench = bench(library, corner, spec, header)
-    side = arc.side_states[0]
-    samples = [arc_sample(test_bench, header, arc.related_pin, arc.pin, arc.timing_sense, side, slew, load)
-               for slew, load in points]
-    results = runner.run_jobs([(test_bench, samples)], workers=jobs)[0]
-    return [{"slew": slew, "load": load, **edge_figures(figures, arc.timing_sense)}
-            for (slew, load), figures in zip(points, results)]
+def held_sample(bench, header, spec, levels, stored, load, settle):
+    """A stored state entered by the preamble and held, with every node's voltage at the end.
+
+    The leakage itself comes from an operating point that starts from these
+    voltages, because a transient average of a few picoamperes is lost in the
+    solver's own error.
+    """
+    timeline = Timeline(bench.inputs, vdd(header), _start_levels(spec, stored))
+    back, fast = _preamble(timeline, spec, header, settle)
+    timeline.set(dict(levels), back, fast)
+    stop = back + fast + HOLD
+    value = spec.sequential.state_value
+    nets = internal_nets(bench)
+    request = {"type": "hold", "method": METHOD, "vdd": vdd(header), "stop": stop, "nodes": nets,
+               "levels": {output: value(spec.pins[output].function)(stored) for output in spec.outputs}}
+    title = f"held {_state_text(sorted(levels.items()))} stored {stored}"
+    rebuild = functools.partial(held_sample, bench, header, spec, levels, stored, load)
+    return decks.Sample(title, timeline.waveforms(), _loads(bench, None, load),
+                        f"tran {fast / 10:.6g} {stop:.9g} 0 {HOLD / 100:.6g}", json.dumps(request, sort_keys=True),
+                        settle=settle, rebuild=rebuild, saves=tuple(nets))
+
+
+@dataclass(frozen=True)
+class OperatingPoints:
+    """One deck that holds every stored state as its own instance, each started from its held voltages."""
+
+    title: str
+    lines: tuple
+    names: tuple  # vectors to read
+    request: dict = None
+
+    @property
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def operating_points(bench, header, states, load):
+    """states: (when, levels, voltages of the outputs and internal nets) per stored state."""
+    supply = vdd(header)
+    lines = [f"* shelfchar {bench.library} {bench.corner} {bench.cell} leakage operating points",
+             f"* models {decks.models_digest(bench.models, bench.section)} netlist {bench.netlist_digest}",
+             f'.lib "{bench.models}" {bench.section}', f".temp {decks.number(bench.temperature)}",
+             *bench.subckt.rstrip("\n").splitlines()]
+    names, supplies = [], [name for name, volts in bench.supplies if volts > 0]
+    for number, (when, levels, voltages) in enumerate(states):
+        lines.append(f".subckt state{number}")
+        lines += [f"Vsup_{port} {port.lower()} 0 {decks.number(volts)}" for port, volts in bench.supplies]
+        lines += [f"Vin_{pin} {pin.lower()} 0 {decks.number(supply * levels[pin])}" for pin in bench.inputs]
+        lines += [f"Cload_{pin} {pin.lower()} 0 {decks.number(load)}" for pin in bench.outputs]
+        lines += [f"XDUT {' '.join(port.lower() for port in bench.ports)} {bench.cell}", ".ends", f"x{number} state{number}"]
+        lines += [f".nodeset v(x{number}.{node})={decks.number(volts)}" for node, volts in voltages.items()]
+        names += [f"v.x{number}.vsup_{port.lower()}#branch" for port in supplies]
+        names += [f"x{number}.{pin.lower()}" for pin in bench.outputs]
+    lines.append(".end")
+    request = {"type": "operating_points", "method": METHOD, "vdd": supply,
+               "supplies": {name: volts for name, volts in bench.supplies if volts > 0},
+               "states": [{"when": when, "levels": voltages_levels(voltages, bench, supply)}
+                          for when, _, voltages in states]}
+    return OperatingPoints(f"leakage operating points of {len(states)} states", tuple(lines), tuple(names), request)
+
+
+def voltages_levels(voltages, bench, supply):
+    """Output levels the held state reached, for the operating point to keep."""
+    return {pin: int(voltages[pin.lower()] > supply / 2) for pin in bench.outputs}
+
+
+# FIGURES
+def edge_figures(figures):
+    """Liberty names of the measured edges of an arc or pin sample."""
+    named = {}
+    for edge in figures:
+        if "output" in edge:
+            out = edge["output"]
+            named.update({f"cell_{out}": edge["delay"], f"{out}_transition": edge["transition"],
+                          f"{out}_energy": edge["energy"], "settle": max(named.get("settle", 0.0), edge["settle"])})
+        else:
+            named[f"{edge['input']}_energy"] = edge["energy"]
+        named[f"{edge['input']}_input_charge"] = edge["input_charge"]
+    return named

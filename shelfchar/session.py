@@ -94,7 +94,8 @@ class Session:
 
     def close(self):
         if Session._active is self:
-            self.command("remcirc", check=False)
+            if self.exited is None:
+                self.command("remcirc", check=False)
             Session._active = None
             os.chdir(self._previous)
 

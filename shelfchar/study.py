@@ -7,10 +7,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from dataclasses import dataclass
+
 import numpy as np
 
+from . import characterise, fit, plan, runner, sample, validate
 from . import deck as decks
-from . import fit, kit, plan, runner, sample, validate
 
 LIBRARIES = ("hdll", "hd")
 ENERGIES = ("rise_energy", "fall_energy")
@@ -23,23 +25,81 @@ class StudyError(Exception):
 
 # SWEEP
 
-def sweep(library, corner, cell, jobs):
-    """Every point of the 13 by 13 grid, simulated."""
-    header = kit.read_header(library, corner)
-    slews, loads = plan.delay_grid(*kit.kit_index(library, corner, cell))
+@dataclass(frozen=True)
+class Subject:
+    cell: str
+    related: str
+    pin: str
+    timing_type: str
+
+    @property
+    def title(self):
+        return f"{self.cell} {self.related} to {self.pin}"
+
+
+# inv_8 is the main study; the others are one arc of each new kind, in its slowest side state
+SUBJECTS = (
+    Subject("inv_8", "A", "Y", "combinational"),
+    Subject("a21oi_2", "B1", "Y", "combinational"),
+    Subject("a21oi_2", "A1", "Y", "combinational"),
+    Subject("dfrtp_1", "CLK", "Q", "rising_edge"),
+    Subject("dfrtp_1", "RESET_B", "Q", "clear"),
+)
+
+
+def _arc_number(job, subject):
+    for number, arc in enumerate(job.spec.arcs):
+        if (arc.related_pin, arc.pin, arc.timing_type) == (subject.related, subject.pin, subject.timing_type):
+            return number
+    raise StudyError(f"{subject.cell} has no {subject.timing_type} arc from {subject.related} to {subject.pin}")
+
+
+def _run(job, items, tag, build):
+    folder = Path(build) / "run" / f"study_{job.bench.cell}_{tag}"
+    return runner.run_bench(job.bench, characterise.SweepPlan(job, items), folder, Path(build) / "cache")
+
+
+def slowest_state(job, number, tag, build):
+    """The side state with the largest delays summed over the middle and the heaviest corner of the grid."""
+    arc = job.spec.arcs[number]
+    if len(arc.side_states) == 1:
+        return 0
+    slews, loads = job.axes["delay"]
+    corners = [(slews[len(slews) // 2], loads[len(loads) // 2]), (slews[-1], loads[-1])]
+    items = [(number, state, slew, load) for state in range(len(arc.side_states)) for slew, load in corners]
+    run = _run(job, items, f"{tag}_states", build)
+    totals = {}
+    for (_, state, _, _), figures in zip(run["roles"], run["figures"]):
+        totals[state] = totals.get(state, 0.0) + sum(edge["delay"] for edge in figures if "delay" in edge)
+    return max(sorted(totals), key=lambda state: totals[state])
+
+
+def sweep(library, corner, subject, build):
+    """Every point of the 13 by 13 grid of one arc in its slowest side state, simulated."""
+    job = characterise.plan_cell(library, corner, subject.cell, characterise.read_grid())
+    header = job.header
+    number = _arc_number(job, subject)
+    tag = f"{library}_{subject.related}_{subject.timing_type}"
+    state = slowest_state(job, number, tag, build)
+    slews, loads = job.axes["delay"]
     points = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
-    figures = sample.arc_samples(library, corner, cell, [(slews[i], loads[j]) for i, j in points], jobs=jobs)
+    run = _run(job, [(number, state, slews[i], loads[j]) for i, j in points], tag, build)
+    figures = [sample.edge_figures(found) for found in run["figures"]]
     if len(figures) != len(points):
         raise StudyError(f"{library}: {len(figures)} samples came back for {len(points)} points")
     tables = {}
     for name in fit.TABLES + ENERGIES:
+        if name not in figures[0]:
+            continue
         table = np.full((len(slews), len(loads)), np.nan)
         for (i, j), row in zip(points, figures):
             table[i, j] = row[name]
         if not np.all(np.isfinite(table)):
             raise StudyError(f"{library}: {name} has points that did not measure")
         tables[name] = table
-    return {"header": header, "slews": np.array(slews), "loads": np.array(loads), "tables": tables}
+    return {"header": header, "slews": np.array(slews), "loads": np.array(loads), "tables": tables,
+            "state": job.spec.arcs[number].side_states[state], "job": job, "drive": run["context"],
+            "items": [(number, state, slews[i], loads[j]) for i, j in points]}
 
 
 # JUDGING
@@ -87,8 +147,13 @@ def judge_energy(data, table, form):
     return found
 
 
-def study(sweeps):
-    designs = {"base": plan.base_fit_points(13, 13), "adopted": plan.fit_points(13, 13)}
+def designs_for(timing_type):
+    return {"base": plan.base_fit_points(13, 13), "lattice 5": plan.fit_points(13, 13, 5),
+            "adopted": plan.fit_points(13, 13, plan.LATTICE[timing_type])}
+
+
+def study(sweeps, timing_type="combinational"):
+    designs = designs_for(timing_type)
     results = {}
     for design, fits in designs.items():
         for name in sorted(fit.BASES, key=lambda key: fit.BASES[key].size):
@@ -131,7 +196,7 @@ def _points(points):
     return ", ".join(f"({i}, {j})" for i, j in points)
 
 
-def report(corner, cell, sweeps, designs, results, energy, stamp, version):
+def report(corner, cell, sweeps, designs, results, energy, stamp, version, others=()):
     base, adopted = designs["base"], designs["adopted"]
     checks = plan.check_points(13, 13)
     energy_checks = plan.energy_check_points(7, 7)
@@ -139,46 +204,49 @@ def report(corner, cell, sweeps, designs, results, energy, stamp, version):
     winner = smallest_passing(results, "adopted")
     winner_base = smallest_passing(results, "base")
     header_hdll, header_hd = sweeps["hdll"]["header"], sweeps["hd"]["header"]
-    base_worst = max(entry["worst"] for (design, name, *_), entry in results.items()
-                     if design == "base" and name == fit.ADOPTED)
-    adopted_worst = max(entry["worst"] for (design, name, *_), entry in results.items()
-                        if design == "adopted" and name == fit.ADOPTED)
+    worst = {design: max(entry["worst"] for (found, name, *_), entry in results.items()
+                         if found == design and name == fit.ADOPTED) for design in designs}
     lines = [
-        f"Generated by `python -m shelfchar.study` on {stamp} with {version}, {cell} A to Y at {corner}.",
+        f"Generated by `python -m shelfchar.study` on {stamp} with {version}, at {corner}.",
         "",
-        f"# Delay basis study for {cell}",
+        "# Delay basis study",
         "",
         "## Design",
         "",
         f"We swept the whole 13 by 13 grid of {cell} A to Y in both libraries through the project's own sampler, "
         "fitted each candidate basis on a sparse set of grid points, and judged it at every grid point that the fit "
         "did not see. The grid is the kit's 7 by 7 index with the geometric mean inserted in every interval. "
-        "Grid indices below are (slew, load), with 0 the smallest.",
+        "Grid indices below are (slew, load), with 0 the smallest. One arc of every other kind is studied the same "
+        "way further down.",
         "",
         f"- Base design, {len(base)} fit points: {_points(base)}.",
-        f"- Adopted design, {len(adopted)} fit points: the 5 by 5 lattice on levels 0, 3, 6, 9 and 12, which holds "
-        "the base design, less the two check points that lie on it.",
+        f"- 5 by 5 lattice, {len(designs['lattice 5'])} fit points: levels 0, 3, 6, 9 and 12, which holds the base "
+        "design, less the two check points that lie on it. Clock-to-output arcs use it.",
+        f"- 7 by 7 lattice, {len(plan.fit_points(13, 13, 7))} fit points: every other level (0, 2, ... 12). "
+        "Combinational, clear and preset arcs use it.",
         f"- Check points, simulated for validation only: {_points(checks)}.",
         f"- Energy is fitted on the kit index at {_points(plan.energy_fit_points(7, 7))} (even delay grid points, "
         f"so no extra runs) and checked at {_points(energy_checks)}.",
         "",
-        "The base design is the plan's. The product uses the 23-point lattice, which holds it, because the base "
-        "design leaves little margin for cells and corners not yet studied. In this run the adopted basis comes to "
-        f"{base_worst:.2f} of the bound on the base design and {adopted_worst:.2f} on the lattice, at 11 more runs "
-        "an arc and side state.",
+        f"The adopted basis comes to {worst['base']:.2f} of the bound on the base design, {worst['lattice 5']:.2f} "
+        f"on the 5 by 5 lattice and {worst['adopted']:.2f} on the {cell} design in this run.",
         "",
-        "The bound is 5% or 2 ps, whichever is larger, at every grid point that the fit did not see, on each of the "
-        "eight tables. A figure below is the worst error divided by its bound, so anything above 1.00 misses it "
+        "The bound is 5% or 2 ps, whichever is larger, at every grid point that the fit did not see, on each table. "
+        "A figure below is the worst error divided by its bound, so anything above 1.00 misses it "
         f"(shown bold). Thresholds and derate come from each library's header (derate {header_hdll.slew_derate:g} "
         f"in hdll and {header_hd.slew_derate:g} in hd).",
         "",
-        "| Runs per library | Fit | Check | Energy check | Total |",
+        "| Runs per library and side state | Fit | Check | Energy check | Total |",
         "|---|---|---|---|---|",
-        f"| adopted design | {len(adopted)} | {len(checks)} | {energy_runs} | {len(adopted) + len(checks) + energy_runs} |",
-        f"| base design | {len(base)} | {len(checks)} | {energy_runs} | {len(base) + len(checks) + energy_runs} |",
+    ]
+    for design in designs:
+        fits = set(designs[design])
+        extra = len({(2 * i, 2 * j) for i, j in energy_checks} - fits)
+        lines.append(f"| {design} | {len(fits)} | {len(checks)} | {extra} | {len(fits) + len(checks) + extra} |")
+    lines += [
         "| full sweep (this study) | 169 | | | 169 |",
         "",
-        "## Candidate bases",
+        f"## Candidate bases on {cell}",
         "",
     ]
     columns = [(library, table) for library in LIBRARIES for table in fit.TABLES]
@@ -187,7 +255,7 @@ def report(corner, cell, sweeps, designs, results, energy, stamp, version):
         "|---|---|---|" + "---|" * len(columns),
     ]
     for name in sorted(fit.BASES, key=lambda key: fit.BASES[key].size):
-        for design in ("base", "adopted"):
+        for design in designs:
             cells = " | ".join(_ratio(results[design, name, library, table]["worst"]) for library, table in columns)
             lines.append(f"| {name} | {fit.BASES[name].size} | {design} | {cells} |")
     lines += [
@@ -198,25 +266,35 @@ def report(corner, cell, sweeps, designs, results, energy, stamp, version):
         "- linear: the step law plus a term linear in the slew.",
         "- sqrt: 0.69 R_eq (C_int + C), a linear slew term and sqrt(s (C_int + C)), with C_int searched.",
         "- ramp_tied: the ramp response below with its intercept tied to C_int.",
-        "- ramp: the adopted form below.",
+        "- ramp: the step law, a linear slew term and the slow-input hinge H(s, C).",
+        "- staged: the adopted form below.",
         "",
-        f"With the adopted design the smallest basis that meets the bound on all eight tables is "
-        f"{winner or 'none'}, and with the base design it is {winner_base or 'none'}. "
-        + (f"The code adopts {fit.ADOPTED}." if winner == fit.ADOPTED else
-           f"The code adopts {fit.ADOPTED}, which this run does not confirm."),
+        f"With the {cell} design the smallest basis that meets the bound on all eight tables is "
+        f"{winner or 'none'}, and with the base design it is {winner_base or 'none'}. The other arc kinds below "
+        "decide between bases that pass here.",
         "",
         "## Adopted basis",
         "",
-        "    t(s, C) = intrinsic + load * C + ramp * s + slow * H(s, C)",
+        "    t(s, C) = intrinsic + load * C + ramp * s + slow * H(s, C) + internal * H(s_internal, C)",
+        "              + share * s c_ramp / (C + c_ramp)",
         "",
         "H is the change of a crossing time once the input ramp outlasts the step response of a velocity-saturated "
         "driver whose current grows with the ramp. For a crossing at the share f of the output swing it is "
         "-(max(0, sqrt(s) - sqrt(2 f ratio (c_ramp + C))))^2, which takes the crossing from the step law to the "
         "slow-input law sqrt(s (c_ramp + C)) past the hinge. A delay has one crossing (f = 0.5). A transition is "
-        "the difference of its two crossings (f = 0.2 and 0.8 here), so its H is the difference of two hinges. "
-        "The same form serves delay and transition with their own coefficients. c_ramp and ratio are found by "
-        "nested one-dimensional searches on a log scale and the four coefficients by weighted least squares, with "
-        "weights 1 / max(0.05 |t|, 2 ps).",
+        "the difference of its two crossings (f = 0.2 and 0.8 here), so its H is the difference of two hinges.",
+        "",
+        "A cell with a stage before its output driver (the flip-flop's clock-to-Q and clear paths) drives that "
+        "driver's gate with a ramp of its own even when the input is a step. The driver answers it with the same "
+        "hinge at s_internal, which bends the load dependence at light loads: the delay rises steeply with the "
+        "first femtofarads and settles to the slope 0.69 R_eq only at heavier loads. A light output node also "
+        "follows the input through the gain region, which the share term carries and which fades as the load "
+        "takes over. For a one-stage cell both terms tend to zero.",
+        "",
+        "The same form serves delay and transition with their own coefficients. c_ramp, ratio and s_internal are "
+        f"found together on a {fit.JOINT_POINTS} by {fit.JOINT_POINTS} by {fit.JOINT_POINTS} grid on a log scale "
+        "and refined by a Nelder-Mead search from its best point. The six coefficients come from weighted least "
+        "squares, with weights 1 / max(0.05 |t|, 2 ps).",
         "",
         "| Term | Physical reading |",
         "|---|---|",
@@ -225,11 +303,13 @@ def report(corner, cell, sweeps, designs, results, energy, stamp, version):
         lines.append(f"| {term} | {reading} |")
     lines += [
         "",
-        "R_eq and C_int are read from the step law (the fit at zero slew), R_eq = load / 0.69 and "
-        "C_int = intrinsic / load for a delay. A transition fit reads R_eq with ln 4 divided by the derate in "
-        "place of 0.69.",
+        "R_eq is read from the slope of the step law (the fit at zero slew) between 1 and 2 pF, where the gate "
+        "node's own ramp no longer shows, and C_int from the unloaded step delay, C_int = t(0, 0) / (0.69 R_eq). "
+        "For a one-stage cell that is intrinsic / load. A transition fit reads R_eq with ln 4 divided by the "
+        "derate in place of 0.69.",
         "",
-        "| Library | Table | Worst, adopted design | At | Worst at check points | Worst, base design | At | R_eq (ohm) | C_int (fF) |",
+        f"| Library | Table | Worst, {cell} design | At | Worst at check points | Worst, base design | At | "
+        "R_eq (ohm) | C_int (fF) |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for library, table in columns:
@@ -245,14 +325,85 @@ def report(corner, cell, sweeps, designs, results, energy, stamp, version):
         f"by {min(step_checks):.1f} to {max(step_checks):.1f} times.",
         "",
     ]
+    lines += others_section(others)
     lines += energy_section(sweeps, results, energy)
     lines += [
         "",
         "## Notes",
         "",
     ]
-    lines += notes(results, energy)
+    lines += notes(results, energy, others)
     return "\n".join(lines) + "\n"
+
+
+OTHER_BASES = ("ramp", "staged")
+
+
+def study_other(subject, sweeps):
+    """Every candidate basis on the subject's own design and the adopted one on the 5 by 5 lattice too."""
+    designs = designs_for(subject.timing_type)
+    results = {}
+    for library, data in sweeps.items():
+        for table in fit.TABLES:
+            if table not in data["tables"]:
+                continue
+            for name in OTHER_BASES:
+                results["adopted", name, library, table] = judge(data, table, name, designs["adopted"])
+            results["lattice 5", fit.ADOPTED, library, table] = judge(data, table, fit.ADOPTED, designs["lattice 5"])
+        for table in ENERGIES:
+            if table in data["tables"]:
+                results["energy", library, table] = judge_energy(data, table, fit.ENERGY_ADOPTED)
+    return results
+
+
+def others_section(others):
+    if not others:
+        return []
+    lines = [
+        "## Other arc kinds",
+        "",
+        "Each arc below was swept over the whole grid in its slowest side state (the largest delay summed over the "
+        "middle and the heaviest corner of the grid) and judged as above at every grid point that its design does "
+        f"not fit. Its design is the lattice that its class uses ({', '.join(f'{kind} {levels} by {levels}' for kind, levels in plan.LATTICE.items())}). "
+        "The last columns give the adopted basis on the 5 by 5 lattice, and the energy form's worst error at the "
+        "unseen kit points, in fJ.",
+        "",
+        "| Arc | State | Library | Table | " + " | ".join(f"{name}" for name in OTHER_BASES)
+        + " | At (staged) | Check points (staged) | staged on 5 by 5 | R_eq (ohm) | C_int (fF) |",
+        "|---|---|---|---|" + "---|" * len(OTHER_BASES) + "---|---|---|---|---|",
+    ]
+    for subject, sweeps, results in others:
+        for library, data in sweeps.items():
+            state = _state_text(data["state"])
+            for table in fit.TABLES:
+                if table not in data["tables"]:
+                    continue
+                found = [results["adopted", name, library, table] for name in OTHER_BASES]
+                adopted = results["adopted", fit.ADOPTED, library, table]
+                small = results["lattice 5", fit.ADOPTED, library, table]
+                lines.append(f"| {subject.title} ({subject.timing_type}) | {state} | {library} | {table} | "
+                             + " | ".join(_ratio(entry["worst"]) for entry in found)
+                             + f" | {adopted['where']} | {adopted['check']:.2f} | {_ratio(small['worst'])} | "
+                             f"{adopted['model'].r_eq:.0f} | {adopted['model'].c_int * 1e15:.2f} |")
+            for table in ENERGIES:
+                if ("energy", library, table) in results:
+                    entry = results["energy", library, table]
+                    lines.append(f"| {subject.title} ({subject.timing_type}) | {state} | {library} | {table} | | | "
+                                 f"{entry['unseen_where']} | {entry['check'] * 1e15:.2f} fJ | "
+                                 f"{_fj(entry['unseen'])} fJ | | |")
+    lines += [
+        "",
+        "The energy of a clocked or asynchronous arc is judged here as the whole supply energy of the edge. The "
+        "written table is that less the related pin's own energy, which is fitted on its own.",
+        "",
+    ]
+    return lines
+
+
+def _state_text(state):
+    if state and isinstance(state[0][0], tuple):
+        return " then ".join(" ".join(f"{pin}={level}" for pin, level in part) for part in state)
+    return " ".join(f"{pin}={level}" for pin, level in state) or "none"
 
 
 def _fj(value):
@@ -345,14 +496,22 @@ def energy_section(sweeps, results, energy):
     return lines
 
 
-def notes(results, energy):
+def notes(results, energy, others=()):
     found = []
     for library in LIBRARIES:
         for table in fit.TABLES:
             entry = results["adopted", fit.ADOPTED, library, table]
             if entry["worst"] > 1.0:
-                found.append(f"- The adopted basis misses the bound on {library} {table} "
+                found.append(f"- The adopted basis misses the bound on inv_8 {library} {table} "
                              f"({entry['worst']:.2f} of the bound at {entry['where']}).")
+    for subject, sweeps, found_results in others:
+        for library, data in sweeps.items():
+            for table in fit.TABLES:
+                entry = found_results.get(("adopted", fit.ADOPTED, library, table))
+                if entry is not None and entry["worst"] > 1.0:
+                    found.append(f"- The adopted basis misses the bound on {subject.title} {library} {table} "
+                                 f"({entry['worst']:.2f} of the bound at {entry['where']}, "
+                                 f"{entry['check']:.2f} at the check points).")
     hidden = [(library, table) for library in LIBRARIES for table in fit.TABLES for name in fit.BASES
               if results["adopted", name, library, table]["worst"] > 1.0
               and results["adopted", name, library, table]["check"] <= 1.0]
@@ -364,20 +523,59 @@ def notes(results, energy):
         for table in ENERGIES:
             entry = energy[fit.ENERGY_ADOPTED, library, table]
             if entry["unseen"] > validate.ENERGY_BOUND:
-                found.append(f"- The adopted energy form misses the bound on {library} {table} "
+                found.append(f"- The adopted energy form misses the bound on inv_8 {library} {table} "
                              f"({entry['unseen'] * 1e15:.2f} fJ at {entry['unseen_where']}).")
+    for subject, sweeps, found_results in others:
+        for library in sweeps:
+            for table in ENERGIES:
+                entry = found_results.get(("energy", library, table))
+                if entry is not None and entry["unseen"] > validate.ENERGY_BOUND:
+                    found.append(f"- The adopted energy form misses the bound on {subject.title} {library} {table} "
+                                 f"({entry['unseen'] * 1e15:.2f} fJ at {entry['unseen_where']}, "
+                                 f"{entry['check'] * 1e15:.2f} fJ at the check points).")
     hidden = sorted({form for (form, library, table), entry in energy.items()
                      if entry["unseen"] > validate.ENERGY_BOUND >= entry["check"]})
     if hidden:
         found.append(f"- The four energy check points do not see every miss. Some forms ({', '.join(hidden)}) miss "
                      "the bound between them and pass at all four.")
-    found.append("- The time step of the sampler was not varied in this run.")
-    found.append("- The logarithm in the short-circuit term is the shape that followed this sweep, and only its "
-                 "two limits have a physical reading. The energy forms were judged on this one cell.")
+    found.append("- The largest time step of the sampler (a twentieth of the input ramp, at least 2 ps and at "
+                 "most 20 ps, or a five-hundredth of the settle window) was not varied in this run.")
+    found.append("- The logarithm in the short-circuit term is the shape that followed the inv_8 sweep, and only "
+                 "its two limits have a physical reading.")
     return found
 
 
 # BUDGET
+
+def budget(subject, data, build):
+    """Runs and core seconds of the sparse design against the full sweep, from the cached sample times."""
+    job = data["job"]
+    seconds = {}
+    for (number, state, slew, load) in data["items"]:
+        one = characterise.render(job.bench, job.header, job.spec, job.spec.arcs[number],
+                                  job.spec.arcs[number].side_states[state], slew, load, data["drive"].settle(load))
+        seconds[slew, load] = _settled_seconds(job.bench, one, build)
+    slews, loads = job.axes["delay"]
+    sparse = set(plan.fit_points(13, 13, plan.LATTICE[subject.timing_type])) | set(plan.check_points(13, 13))
+    sparse |= {(2 * i, 2 * j) for i, j in plan.energy_check_points(7, 7)}
+    sparse_seconds = sum(seconds[slews[i], loads[j]] for i, j in sparse)
+    return {"sparse_runs": len(sparse), "sparse_seconds": sparse_seconds,
+            "full_runs": len(seconds), "full_seconds": sum(seconds.values())}
+
+
+def _settled_seconds(bench, one, build):
+    """Process seconds of a sample and of every shorter window that was tried first."""
+    total = 0.0
+    for _ in range(runner.MAX_EXTENSIONS + 1):
+        stored = runner.cache_seconds(decks.key(bench, one), Path(build) / "cache")
+        if stored is None:
+            raise StudyError(f"the cache holds no run time for {one.title}")
+        total += stored
+        if runner.cache_read(decks.key(bench, one), Path(build) / "cache") is not None:
+            return total
+        one = one.rebuild(settle=2 * one.settle)
+    raise StudyError(f"{one.title} never settled")
+
 
 def _load_seconds(test_bench, first, folder):
     from .session import Session
@@ -385,44 +583,52 @@ def _load_seconds(test_bench, first, folder):
     started = time.process_time()
     with Session(folder) as session:
         session.load(test_bench.base(first))
+        session.run(test_bench.commands(first), runner.names_for(test_bench, first))
     return time.process_time() - started
 
 
-def budget(library, corner, cell, designs, build):
-    """Runs and core seconds of the sparse design against the full sweep, from the cached sample times."""
-    header = kit.read_header(library, corner)
-    test_bench = sample.bench(library, corner, cell, header)
-    slews, loads = plan.delay_grid(*kit.kit_index(library, corner, cell))
-    seconds = {}
-    for i in range(len(slews)):
-        for j in range(len(loads)):
-            one = sample.arc_sample(test_bench, header, "A", "Y", "negative_unate", (), slews[i], loads[j])
-            stored = runner.cache_seconds(decks.key(test_bench, one), Path(build) / "cache")
-            if stored is None:
-                raise StudyError(f"{library}: the cache holds no run time for grid point ({i}, {j})")
-            seconds[i, j] = stored
-    sparse = set(designs["adopted"]) | set(plan.check_points(len(slews), len(loads)))
-    sparse |= {(2 * i, 2 * j) for i, j in plan.energy_check_points(7, 7)}
-    first = sample.arc_sample(test_bench, header, "A", "Y", "negative_unate", (), slews[0], loads[0])
+def model_load(library, corner, build):
+    """Core seconds of a session's model load and first run, once per library."""
+    job = characterise.plan_cell(library, corner, "inv_8", characterise.read_grid())
+    first = job.probes()[0]
     context = multiprocessing.get_context("spawn")
     with context.Pool(1) as pool:
-        load = pool.apply(_load_seconds, (test_bench, first, Path(build) / "run" / f"budget_{library}"))
-    return {"sparse_runs": len(sparse), "sparse_seconds": sum(seconds[point] for point in sparse),
-            "full_runs": len(seconds), "full_seconds": sum(seconds.values()), "load_seconds": load}
+        return pool.apply(_load_seconds, (job.bench, first, Path(build) / "run" / f"budget_{library}"))
 
 
-def budget_text(budgets):
-    lines = ["One run gives all six tables of the arc (cell_rise, cell_fall, rise_transition, fall_transition, "
-             "rise_power and fall_power), so every table of a library costs the same runs. Core seconds are the "
-             "process time of each run, from the cache, and one model load is added for each session.",
+def budget_text(budgets, loads):
+    lines = ["One run gives every table of the arc in that side state, so every table of a library costs the same "
+             "runs. Core seconds are the process time of each run, from the cache, with every shorter window "
+             "that was tried first, and one model load for each session.",
              "",
-             "| Library | Sparse runs | Sparse core s | Full runs | Full core s | Model load s |",
-             "|---|---|---|---|---|---|"]
-    for library, entry in budgets.items():
-        lines.append(f"| {library} | {entry['sparse_runs']} | {entry['sparse_seconds'] + entry['load_seconds']:.1f} "
-                     f"| {entry['full_runs']} | {entry['full_seconds'] + entry['load_seconds']:.1f} "
-                     f"| {entry['load_seconds']:.1f} |")
+             "| Arc | Library | Sparse runs | Sparse core s | Full runs | Full core s | Model load s |",
+             "|---|---|---|---|---|---|---|"]
+    for (subject, library), entry in budgets.items():
+        lines.append(f"| {subject.title} ({subject.timing_type}) | {library} | {entry['sparse_runs']} | "
+                     f"{entry['sparse_seconds'] + loads[library]:.1f} | {entry['full_runs']} | "
+                     f"{entry['full_seconds'] + loads[library]:.1f} | {loads[library]:.1f} |")
     return "\n".join(lines)
+
+
+def sample_seconds(library, corner, base, build):
+    """Sum, median and largest process seconds of a cell's characterisation samples, from the cache."""
+    job = characterise.plan_cell(library, corner, base, characterise.read_grid())
+    probes = []
+    for one in job.probes():
+        probes.append(_cached_figures(job.bench, one, build))
+    _, planned = job.build(probes)
+    seconds = [_settled_seconds(job.bench, one, build) for _, one in planned]
+    return {"samples": len(seconds), "sum": float(np.sum(seconds)), "median": float(np.median(seconds)),
+            "largest": float(np.max(seconds))}
+
+
+def _cached_figures(bench, one, build):
+    for _ in range(runner.MAX_EXTENSIONS + 1):
+        found = runner.cache_read(decks.key(bench, one), Path(build) / "cache")
+        if found is not None:
+            return found
+        one = one.rebuild(settle=2 * one.settle)
+    raise StudyError(f"the cache holds no figures for {one.title}, run make first")
 
 
 # COMMAND
@@ -431,7 +637,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m shelfchar.study")
     parser.add_argument("--build", default=os.environ.get("SHELFCHAR_BUILD", "build"))
     parser.add_argument("--corner", default="tt_025C_1v80")
-    parser.add_argument("--cell", default="inv_8")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--output", type=Path, default=REPORT)
     arguments = parser.parse_args(argv)
@@ -441,27 +646,50 @@ def main(argv=None):
 
     version = runner.ngspice_version()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    workers = 2 if arguments.jobs > 1 else 1
-    with ThreadPoolExecutor(workers) as pool:
-        futures = {library: pool.submit(sweep, library, arguments.corner, arguments.cell, 1)
-                   for library in LIBRARIES}
-        sweeps = {library: future.result() for library, future in futures.items()}
-    for library, data in sweeps.items():
-        if data["tables"]["cell_rise"].shape != (13, 13):
-            raise StudyError(f"{library}: the study needs a 13 by 13 grid, got {data['tables']['cell_rise'].shape}")
+    work = [(subject, library) for subject in SUBJECTS for library in LIBRARIES]
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(max(1, arguments.jobs), maxtasksperchild=1) as pool:
+        handles = {key: pool.apply_async(sweep, (key[1], arguments.corner, key[0], arguments.build)) for key in work}
+        sweeps = {key: handle.get() for key, handle in handles.items()}
+    for (subject, library), data in sweeps.items():
+        shape = next(iter(data["tables"].values())).shape
+        if shape != (13, 13):
+            raise StudyError(f"{subject.title} {library}: the study needs a 13 by 13 grid, got {shape}")
 
-    designs, results, energy = study(sweeps)
-    text = report(arguments.corner, arguments.cell, sweeps, designs, results, energy, stamp, version)
+    main_subject = SUBJECTS[0]
+    main_sweeps = {library: sweeps[main_subject, library] for library in LIBRARIES}
+    designs, results, energy = study(main_sweeps, main_subject.timing_type)
+    others = []
+    for subject in SUBJECTS[1:]:
+        found = {library: sweeps[subject, library] for library in LIBRARIES}
+        others.append((subject, found, study_other(subject, found)))
+    text = report(arguments.corner, main_subject.cell, main_sweeps, designs, results, energy, stamp, version, others)
+
+    loads = {library: model_load(library, arguments.corner, arguments.build) for library in LIBRARIES}
+    budgets = {(subject, library): budget(subject, sweeps[subject, library], arguments.build) for subject, library in work}
+    seconds = {}
+    for library in LIBRARIES:
+        for base in ("inv_8", "a21oi_2", "dfrtp_1"):
+            seconds[library, base] = sample_seconds(library, arguments.corner, base, arguments.build)
+    lines = ["", "## Budget", "", budget_text(budgets, loads), "",
+             "Characterisation samples of each cell (every arc, pin and leakage run of `make`), from the cache:", "",
+             "| Library | Cell | Samples | Sum of core s | Median core s | Largest core s |", "|---|---|---|---|---|---|"]
+    for (library, base), entry in seconds.items():
+        lines.append(f"| {library} | {base} | {entry['samples']} | {entry['sum']:.1f} | {entry['median']:.3f} | "
+                     f"{entry['largest']:.2f} |")
+    text += "\n".join(lines) + "\n"
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     arguments.output.write_text(text)
-    misses = [f"{library} {table}" for library in LIBRARIES for table in fit.TABLES
-              if results["adopted", fit.ADOPTED, library, table]["worst"] > 1.0]
-    misses += [f"{library} {table}" for library in LIBRARIES for table in ENERGIES
-               if energy[fit.ENERGY_ADOPTED, library, table]["unseen"] > validate.ENERGY_BOUND]
     print(f"wrote {arguments.output}")
-    budgets = {library: budget(library, arguments.corner, arguments.cell, designs, arguments.build)
-               for library in LIBRARIES}
-    print(budget_text(budgets))
+    print("\n".join(lines))
+
+    misses = [f"inv_8 {library} {table}" for library in LIBRARIES for table in fit.TABLES
+              if results["adopted", fit.ADOPTED, library, table]["worst"] > 1.0]
+    misses += [f"inv_8 {library} {table}" for library in LIBRARIES for table in ENERGIES
+               if energy[fit.ENERGY_ADOPTED, library, table]["unseen"] > validate.ENERGY_BOUND]
+    for subject, found, found_results in others:
+        misses += [f"{subject.title} {key[2]} {key[3]}" for key, entry in found_results.items()
+                   if key[0] == "adopted" and key[1] == fit.ADOPTED and entry["worst"] > 1.0]
     if misses:
         print(f"the adopted fits miss the bound on {', '.join(misses)}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cell_specs
-from . import characterise, kit, liberty, plan, runner, sample
+from . import characterise, kit, kitref, liberty, plan, runner, sample
 
 DELAY_SHARE = 0.05  # of the simulated value
 DELAY_FLOOR = 2e-12  # seconds
@@ -22,6 +22,10 @@ CLASS_OF = {table: name for name, tables in CLASSES.items() for table in tables}
 TITLES = {"delay": "Delay", "transition": "Transition", "energy": "Internal energy"}
 UNITS = {"delay": ("ps", 1e-12), "transition": ("ps", 1e-12), "energy": ("fJ", 1e-15)}
 SENSES = ("positive_unate", "negative_unate")
+ARC_CLASSES = {"combinational": "combinational", "rising_edge": "clock-to-output", "falling_edge": "clock-to-output",
+               "clear": "clear and preset", "preset": "clear and preset", "input_pin": "input pin"}
+EDGE_TYPES = ("rising_edge", "falling_edge")
+ASYNCHRONOUS_TYPES = ("clear", "preset")
 RELEASE_LIST = cell_specs.CELLS / "release1.list"
 
 
@@ -70,10 +74,15 @@ class Point:
     load: float  # farads, as written in the file
     value: float  # table entry
     simulated: float
+    timing_type: str = "combinational"  # of the arc, or input_pin for an input pin's own energy
 
     @property
     def kind(self):
         return CLASS_OF[self.table]
+
+    @property
+    def arc_class(self):
+        return ARC_CLASSES[self.timing_type]
 
     @property
     def error(self):
@@ -85,12 +94,13 @@ class Point:
 
     @property
     def place(self):
-        return self.cell, self.table, self.related, self.pin, self.row, self.column
+        return self.cell, self.table, self.related, self.pin, self.timing_type, self.row, self.column
 
     def describe(self):
         unit, scale = UNITS[self.kind]
         return {
             "cell": self.cell, "table": self.table, "related_pin": self.related, "pin": self.pin,
+            "timing_type": self.timing_type,
             "row": self.row, "column": self.column, "slew_ps": self.slew / 1e-12, "load_ff": self.load / 1e-15,
             "unit": unit, "table_value": self.value / scale, "simulated": self.simulated / scale,
             "error": self.error / scale, "ratio": self.ratio,
@@ -160,9 +170,12 @@ def judge_cell(points):
 # WHAT THE FILE CLAIMS
 @dataclass(frozen=True)
 class Probe:
+    """One simulation the file's claims need: an arc in one side state, or an input pin's own edges."""
+
     related: str
-    pin: str
-    sense: str
+    pin: str | None
+    timing_type: str  # of the arc, or input_pin
+    sense: str | None
     side: tuple
     slew: float
     load: float
@@ -179,6 +192,9 @@ class Entry:
     load: float
     value: float
     probes: tuple  # one per side state
+    timing_type: str = "combinational"
+    less: tuple = ()  # input pin probes whose mean energy the entry is written without
+    input_edge: str | None = None  # edge of the related pin whose energy is taken off
 
 
 @dataclass
@@ -192,6 +208,8 @@ class CellFile:
     spec: object
     entries: list = field(default_factory=list)
     probes: list = field(default_factory=list)
+    arcs: dict = field(default_factory=dict)  # (related, pin, timing_type) to the arc as the file claims it
+    smallest_load: float | None = None  # of the delay tables, where input pin samples load the outputs
     _numbers: dict = field(default_factory=dict, repr=False)
 
     def _probe(self, probe):
@@ -200,12 +218,25 @@ class CellFile:
             self.probes.append(probe)
         return self._numbers[probe]
 
-    def add(self, kind, arc, table, row, column):
+    def arc_probes(self, arc, slew, load):
+        return tuple(self._probe(Probe(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense, side, slew, load))
+                     for side in arc.side_states)
+
+    def pin_probes(self, pin, slew):
+        load = self.smallest_load
+        return tuple(self._probe(Probe(pin, None, "input_pin", None, state, slew, load))
+                     for state in self.spec.pin_states(pin))
+
+    def add(self, kind, arc, table, row, column, less=(), input_edge=None):
         slew, load = float(table.index_1[row]), float(table.index_2[column])
-        numbers = tuple(self._probe(Probe(arc.related_pin, arc.pin, arc.timing_sense, side, slew, load))
-                        for side in arc.side_states)
         self.entries.append(Entry(kind, arc.related_pin, arc.pin, row, column, slew, load,
-                                  float(table.values[row, column]), numbers))
+                                  float(table.values[row, column]), self.arc_probes(arc, slew, load),
+                                  arc.timing_type, less, input_edge))
+
+    def add_pin(self, kind, pin, table, row):
+        slew = float(table.index_1[row])
+        self.entries.append(Entry(kind, pin, pin, row, 0, slew, 0.0, float(table.values[row]),
+                                  self.pin_probes(pin, slew), "input_pin"))
 
 
 def file_digest(path=None, data=None):
@@ -233,7 +264,7 @@ def read_cell_file(path, library, corner, base, header=None):
     if [cell.name for cell in found] != [name]:
         raise ValidationError(f"{path}: expected the one cell {name}, found {[cell.name for cell in found]}")
     cell = found[0]
-    for kind in ("bus", "bundle"):
+    for kind in ("bus", "bundle", "latch", "statetable"):
         if cell.find(kind):
             raise ValidationError(f"{path}: {kind} groups are not checked by this validation")
     try:
@@ -244,7 +275,8 @@ def read_cell_file(path, library, corner, base, header=None):
     return cell_file
 
 
-def _claims(cell, library, corner, base, header):
+def _spec(cell, base):
+    """The cell as its pin groups and ff group describe it."""
     pins = {}
     for group in cell.find("pin"):
         direction = group.attribute("direction")
@@ -252,100 +284,227 @@ def _claims(cell, library, corner, base, header):
             raise liberty.LibertyError(f"line {group.line}: pin {group.name} has direction {direction!r}")
         if group.name in pins:
             raise liberty.LibertyError(f"line {group.line}: pin {group.name} is given twice")
-        pins[group.name] = cell_specs.PinSpec(group.name, direction, group.attributes.get("function"))
-    arcs = {(arc.related_pin, arc.pin): arc for arc in cell_specs.combinational_arcs(pins)}
-    claims = CellFile(library, corner, base, None, "", header, cell_specs.CellSpec(base, pins, list(arcs.values())))
-
-    timed, powered = set(), set()
-    for group in cell.find("pin"):
-        for timing in group.find("timing"):
-            kind = timing.attribute("timing_type")
-            if kind != "combinational":
-                raise liberty.LibertyError(f"line {timing.line}: timing_type {kind} is not one this validation knows")
-            arc = _arc(arcs, timing, group, pins)
-            sense = timing.attribute("timing_sense")
-            if sense != arc.timing_sense:
-                raise liberty.LibertyError(f"line {timing.line}: timing_sense {sense} disagrees with the function, "
-                                           f"which gives {arc.timing_sense}")
-            if arc.timing_sense not in SENSES:
-                raise liberty.LibertyError(f"line {timing.line}: a {arc.timing_sense} arc cannot be simulated")
-            if (arc.related_pin, arc.pin) in timed:
-                raise liberty.LibertyError(f"line {timing.line}: a second timing group from {arc.related_pin}")
-            timed.add((arc.related_pin, arc.pin))
-            for kind, table in _tables(timing, liberty.DELAY_TABLES, header).items():
-                for row, column in plan.check_points(len(table.index_1), len(table.index_2)):
-                    claims.add(kind, arc, table, row, column)
-
-        for power in group.find("internal_power"):
-            if "when" in power.attributes:
-                raise liberty.LibertyError(f"line {power.line}: internal_power with a when condition is not checked")
-            arc = _arc(arcs, power, group, pins)
-            if arc.timing_sense not in SENSES:
-                raise liberty.LibertyError(f"line {power.line}: a {arc.timing_sense} arc cannot be simulated")
-            if (arc.related_pin, arc.pin) in powered:
-                raise liberty.LibertyError(f"line {power.line}: a second internal_power group from {arc.related_pin}")
-            powered.add((arc.related_pin, arc.pin))
-            for kind, table in _tables(power, liberty.POWER_TABLES, header).items():
-                for row, column in plan.energy_check_points(len(table.index_1), len(table.index_2)):
-                    claims.add(kind, arc, table, row, column)
-
-    for what, covered in (("timing", timed), ("internal_power", powered)):
-        for related, pin in sorted(set(arcs) - covered):
-            raise liberty.LibertyError(f"the function of {pin} depends on {related}, but there is no {what} group")
-    if not claims.entries:
-        raise liberty.LibertyError(f"cell {cell.name} has no arc to check")
-    return claims
+        clock = group.attributes.get("clock", "false")
+        if clock not in ("true", "false"):
+            raise liberty.LibertyError(f"line {group.line}: pin {group.name} has clock {clock!r}")
+        pins[group.name] = cell_specs.PinSpec(group.name, direction, group.attributes.get("function"), clock == "true")
+    groups = cell.find("ff")
+    if not groups:
+        return cell_specs.CellSpec(base, pins, cell_specs.combinational_arcs(pins))
+    if len(groups) != 1 or len(groups[0].args) != 2:
+        raise liberty.LibertyError(f"line {cell.line}: the cell needs one ff group with two state names")
+    group = groups[0]
+    unknown = set(group.attributes) - {"clocked_on", "next_state", "clear", "preset"}
+    if unknown:
+        raise liberty.LibertyError(f"line {group.line}: ff attributes {sorted(unknown)} are not checked")
+    sequential = cell_specs.Sequential("ff", tuple(group.args), group.attribute("clocked_on"),
+                                       group.attribute("next_state"), group.attributes.get("clear"),
+                                       group.attributes.get("preset"))
+    return cell_specs.CellSpec(base, pins, cell_specs.sequential_arcs(pins, sequential), sequential)
 
 
-def _arc(arcs, group, pin, pins):
-    related = group.attribute("related_pin")
-    arc = arcs.get((related, pin.name))
+def _claimed_arc(spec, arcs, timing, pin):
+    """The arc of a timing group as the file claims it, checked against the cell's function."""
+    related = timing.attribute("related_pin")
+    kind = timing.attribute("timing_type")
+    sense = timing.attributes.get("timing_sense")
+    if kind in ASYNCHRONOUS_TYPES and spec.sequential is not None:
+        # A clear or preset claim is simulated as claimed on any asynchronous pin, so a label that the
+        # function does not support shows as an output edge that never comes, at the table's values.
+        known = {item.pin: item for item in spec.sequential.asynchronous}
+        if related not in known:
+            raise liberty.LibertyError(f"line {timing.line}: {kind} from {related}, which is no clear or preset pin")
+        model = next(arc for arc in spec.arcs if arc.related_pin == related and arc.pin == pin.name)
+        return cell_specs.ArcSpec(related, pin.name, kind, sense, model.side_states)
+    if kind not in ("combinational", *EDGE_TYPES):
+        raise liberty.LibertyError(f"line {timing.line}: timing_type {kind} is not one this validation knows")
+    arc = arcs.get((related, pin.name, kind))
     if arc is None:
-        function = pins[pin.name].function
-        raise liberty.LibertyError(f"line {group.line}: pin {pin.name} (function {function!r}) "
-                                   f"has no combinational arc from {related}")
+        function = pin.attributes.get("function")
+        raise liberty.LibertyError(f"line {timing.line}: pin {pin.name} (function {function!r}) "
+                                   f"has no {kind} arc from {related}")
+    if sense != arc.timing_sense:
+        raise liberty.LibertyError(f"line {timing.line}: timing_sense {sense} disagrees with the function, "
+                                   f"which gives {arc.timing_sense}")
+    if kind == "combinational" and arc.timing_sense not in SENSES:
+        raise liberty.LibertyError(f"line {timing.line}: a {arc.timing_sense} arc cannot be simulated")
     return arc
 
 
-def _tables(group, kinds, header):
+def claimed_edges(spec, arc):
+    """Output edges an arc claims to make, and the related pin's edge for each."""
+    if arc.timing_type == "combinational":
+        return {"rise": None, "fall": None}
+    if arc.timing_type in EDGE_TYPES:
+        _, active = spec.sequential.clock
+        return {"rise": active, "fall": active}
+    item = next(item for item in spec.sequential.asynchronous if item.pin == arc.related_pin)
+    edge = "rise" if item.asserted else "fall"
+    forced = 0 if arc.timing_type == "clear" else 1
+    value = spec.sequential.state_value(spec.pins[arc.pin].function)
+    return {"rise" if value(forced) else "fall": edge}
+
+
+def _claims(cell, library, corner, base, header):
+    spec = _spec(cell, base)
+    claims = CellFile(library, corner, base, None, "", header, spec)
+    arcs = {(arc.related_pin, arc.pin, arc.timing_type): arc for arc in spec.arcs}
+    groups = {group.name: group for group in cell.find("pin")}
+
+    # delay and transition
+    timed = {}
+    for group in groups.values():
+        for timing in group.find("timing"):
+            arc = _claimed_arc(spec, arcs, timing, group)
+            if (arc.related_pin, arc.pin) in timed:
+                raise liberty.LibertyError(f"line {timing.line}: a second timing group from {arc.related_pin}")
+            timed[(arc.related_pin, arc.pin)] = arc
+            edges = claimed_edges(spec, arc)
+            kinds = tuple(f"{name}_{edge}" if name == "cell" else f"{edge}_{name}"
+                          for edge in edges for name in ("cell", "transition"))
+            for kind, table in _tables(timing, kinds, header, liberty.DELAY_TABLES).items():
+                claims.smallest_load = float(table.index_2[0])
+                for row, column in plan.check_points(len(table.index_1), len(table.index_2)):
+                    claims.add(kind, arc, table, row, column)
+
+    # internal energy of the arcs, less the related pin's own energy
+    powered = set()
+    for group in groups.values():
+        for power in group.find("internal_power"):
+            if "when" in power.attributes:
+                raise liberty.LibertyError(f"line {power.line}: internal_power with a when condition is not checked")
+            related = power.attributes.get("related_pin")
+            if related is None:
+                continue
+            arc = timed.get((related, group.name))
+            if arc is None:
+                raise liberty.LibertyError(f"line {power.line}: internal_power of {group.name} from {related}, "
+                                           "which has no timing group")
+            if (related, group.name) in powered:
+                raise liberty.LibertyError(f"line {power.line}: a second internal_power group from {related}")
+            powered.add((related, group.name))
+            edges = claimed_edges(spec, arc)
+            kinds = tuple(f"{edge}_power" for edge in edges)
+            for kind, table in _tables(power, kinds, header, liberty.POWER_TABLES).items():
+                edge = kind.split("_")[0]
+                for row, column in plan.energy_check_points(len(table.index_1), len(table.index_2)):
+                    less = ()
+                    if edges[edge] is not None:
+                        less = claims.pin_probes(related, float(table.index_1[row]))
+                    claims.add(kind, arc, table, row, column, less, edges[edge])
+
+    # input pin energy
+    pinned = set()
+    for group in groups.values():
+        for power in group.find("internal_power"):
+            if "related_pin" in power.attributes:
+                continue
+            if spec.sequential is None or spec.pins[group.name].direction != "input":
+                raise liberty.LibertyError(f"line {power.line}: internal_power without related_pin on {group.name}")
+            if group.name in pinned:
+                raise liberty.LibertyError(f"line {power.line}: a second internal_power group on {group.name}")
+            pinned.add(group.name)
+            for kind, table in _tables(power, liberty.POWER_TABLES, header, liberty.POWER_TABLES, 1).items():
+                for row in plan.pin_check_points(len(table.index_1)):
+                    claims.add_pin(kind, group.name, table, row)
+
+    # coverage
+    for arc in spec.arcs:
+        if not any((arc.related_pin, arc.pin) == key for key in timed):
+            raise liberty.LibertyError(f"the function of {arc.pin} depends on {arc.related_pin}, "
+                                       "but there is no timing group")
+        if (arc.related_pin, arc.pin) not in powered:
+            raise liberty.LibertyError(f"the function of {arc.pin} depends on {arc.related_pin}, "
+                                       "but there is no internal_power group")
+    if spec.sequential is not None:
+        for name in sorted(set(spec.inputs) - pinned):
+            raise liberty.LibertyError(f"input {name} of a sequential cell has no internal_power group of its own")
+    if not claims.entries:
+        raise liberty.LibertyError(f"cell {cell.name} has no arc to check")
+    claims.arcs = {(arc.related_pin, arc.pin, arc.timing_type): arc for arc in timed.values()}
+    return claims
+
+
+def _tables(group, kinds, header, allowed, dimensions=2):
     for inner in group.groups:
-        if inner.kind not in kinds:
+        if inner.kind not in allowed:
             raise liberty.LibertyError(f"line {inner.line}: {inner.kind} in {group.kind} is not checked")
+        if inner.kind not in kinds:
+            raise liberty.LibertyError(f"line {inner.line}: {inner.kind} in {group.kind} is an edge the arc "
+                                       "does not make")
     tables = {}
     for kind in kinds:
         found = group.find(kind)
         if len(found) != 1:
             raise liberty.LibertyError(f"line {group.line}: {group.kind} has {len(found)} {kind} tables, expected one")
         table = liberty.read_table(found[0], header)
-        if table.index_2 is None:
-            raise liberty.LibertyError(f"line {found[0].line}: {kind} has no index_2")
+        if table.dimensions != dimensions:
+            raise liberty.LibertyError(f"line {found[0].line}: {kind} has {table.dimensions} indices, "
+                                       f"expected {dimensions}")
         tables[kind] = table
     return tables
 
 
 # SIMULATION
+@dataclass
+class ValidationPlan:
+    """Samples of one cell file's probes, with windows from the cell's own drive."""
+
+    cell_file: object
+    bench: object
+
+    def __len__(self):
+        return len(self.cell_file.probes)
+
+    def probe_loads(self):
+        loads = sorted({probe.load for probe in self.cell_file.probes if probe.timing_type != "input_pin"})
+        return loads[0], max(loads[-1], loads[0] * 2)
+
+    def probes(self):
+        cell_file = self.cell_file
+        slew = min(probe.slew for probe in cell_file.probes)
+        return characterise.drive_probes(self.bench, cell_file.header, cell_file.spec, slew, self.probe_loads())
+
+    def build(self, probe_figures):
+        drive = sample.probe_drive(self.probe_loads(), probe_figures)
+        cell_file = self.cell_file
+        header, spec = cell_file.header, cell_file.spec
+        planned = []
+        for number, probe in enumerate(cell_file.probes):
+            settle = drive.settle(probe.load)
+            if probe.timing_type == "input_pin":
+                one = sample.pin_sample(self.bench, header, spec, probe.related, probe.side, probe.slew, probe.load,
+                                        settle)
+            else:
+                arc = cell_file.arcs[(probe.related, probe.pin, probe.timing_type)]
+                one = characterise.render(self.bench, header, spec, arc, probe.side, probe.slew, probe.load, settle)
+            planned.append((number, one))
+        return drive, planned
+
+
 def simulate_files(cell_files, build, jobs):
     """Edge figures of every probe, one run_jobs job per cell file."""
     work = []
     for cell_file in cell_files:
         test_bench = sample.bench(cell_file.library, cell_file.corner, cell_file.spec, cell_file.header)
-        samples = [sample.arc_sample(test_bench, cell_file.header, probe.related, probe.pin, probe.sense,
-                                     probe.side, probe.slew, probe.load)
-                   for probe in cell_file.probes]
-        work.append((test_bench, samples))
-    results = runner.run_jobs(work, workers=jobs, root=build)
-    return [[sample.edge_figures(figures, probe.sense) for probe, figures in zip(cell_file.probes, found)]
-            for cell_file, found in zip(cell_files, results)]
+        work.append((test_bench, ValidationPlan(cell_file, test_bench)))
+    runs = runner.run_jobs(work, workers=jobs, root=build)
+    return [[sample.edge_figures(figures) for figures in run["figures"]] for run in runs]
 
 
-def simulated_value(table, states):
-    """Slowest side state for a delay, that state's transition, the mean over states for energy."""
+def simulated_value(table, states, less=(), input_edge=None):
+    """Slowest side state for a delay, that state's transition, and for energy the mean over the states less
+    the mean energy of the related pin's own edge."""
     if not states:
         raise ValidationError(f"{table}: no side state was simulated")
     edge = "rise" if "rise" in table else "fall"
     try:
         if table in liberty.POWER_TABLES:
-            return statistics.fmean(_finite(state[f"{edge}_energy"], f"{edge}_energy") for state in states)
+            value = statistics.fmean(_finite(state[f"{edge}_energy"], f"{edge}_energy") for state in states)
+            if less:
+                value -= statistics.fmean(_finite(state[f"{input_edge}_energy"], f"{input_edge}_energy")
+                                          for state in less)
+            return value
         delays = [_finite(state[f"cell_{edge}"], f"cell_{edge}") for state in states]
         slowest = delays.index(max(delays))
         return _finite(states[slowest][table], table)
@@ -359,7 +518,9 @@ def compare(cell_file, figures):
                               f"for {len(cell_file.probes)} simulations")
     return [Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
                   entry.slew, entry.load, entry.value,
-                  simulated_value(entry.table, [figures[number] for number in entry.probes]))
+                  simulated_value(entry.table, [figures[number] for number in entry.probes],
+                                  [figures[number] for number in entry.less], entry.input_edge),
+                  entry.timing_type)
             for entry in cell_file.entries]
 
 
@@ -416,8 +577,10 @@ def _quantity(value, unit):
 
 
 def _where(described):
-    return (f"{described['cell']} {described['table']} at {described['slew_ps']:.4g} ps, "
-            f"{described['load_ff']:.4g} fF")
+    if described.get("timing_type") == "input_pin":
+        return f"{described['cell']} {described['pin']} {described['table']} at {described['slew_ps']:.4g} ps"
+    return (f"{described['cell']} {described['related_pin']} to {described['pin']} {described['table']} at "
+            f"{described['slew_ps']:.4g} ps, {described['load_ff']:.4g} fF")
 
 
 def _bin_label(number):
@@ -426,10 +589,32 @@ def _bin_label(number):
     return f"{number / BINS:.1f} to {(number + 1) / BINS:.1f}"
 
 
+def _class_row(title, points, unit):
+    slowest = min(points, key=lambda point: (-point["ratio"], _order(point)))
+    misses = sum(point["ratio"] > 1 for point in points)
+    return (f"| {title} | {len(points)} | {misses} | {_share(slowest['ratio'])} | "
+            f"{_quantity(slowest['error'], unit)} | {_where(slowest)} | "
+            f"{_share(statistics.median(point['ratio'] for point in points))} | "
+            f"{_quantity(statistics.median(point['error'] for point in points), unit)} |")
+
+
+def _histogram_lines(title, points):
+    counts = histogram(point["ratio"] for point in points)
+    lines = [f"{title} ({len(points)} points):", "", "```"]
+    lines += [f"{_bin_label(number):>10}  {count:4d}  {'#' * count}".rstrip() for number, count in enumerate(counts)]
+    return lines + ["```", ""]
+
+
+def _percent(value):
+    return "none compared" if value is None else f"{value * 100:.1f}%"
+
+
 def report_text(library, corner, run, verdicts, others):
     full = kit.library_name(library)
-    pooled = {kind: [point for one in verdicts.values() for point in one["points"]
-                     if CLASS_OF[point["table"]] == kind] for kind in CLASSES}
+    every = [point for one in verdicts.values() for point in one["points"]]
+    pooled = {kind: [point for point in every if CLASS_OF[point["table"]] == kind] for kind in CLASSES}
+    arc_classes = [name for name in dict.fromkeys(ARC_CLASSES.values())
+                   if any(ARC_CLASSES[point["timing_type"]] == name for point in every)]
     lines = [
         f"Generated by python -m shelfchar validate, run {run}.",
         "",
@@ -437,9 +622,12 @@ def report_text(library, corner, run, verdicts, others):
         "",
         "We read every per-cell Liberty file back, simulate the cell again at the check points of each table "
         "and compare the table entry with the simulation. The check points come from the sample plan, and the fit "
-        "of a table never uses its own check points. Each point is simulated at the index values as written in the file, in every side state "
-        "that the pin function sensitises. A delay entry is compared with the slowest state and a transition entry "
-        "with the transition of that same state. An energy entry is compared with the mean over the states.",
+        "of a table never uses its own check points. Each point is simulated at the index values as written in the "
+        "file, in every side state that the cell's function sensitises, with the timing type and edges that the "
+        "file claims. A delay entry is compared with the slowest state and a transition entry with the transition "
+        "of that same state. An energy entry is compared with the mean over the states. The energy of a clocked "
+        "or asynchronous arc is compared less the mean energy of the related pin's own edge at that slew, as it "
+        "is written.",
         "",
         "| Class | Tables | Bound per point |",
         "|---|---|---|",
@@ -466,29 +654,41 @@ def report_text(library, corner, run, verdicts, others):
             lines.append(f"| {TITLES[kind]} | 0 | | | | | | |")
             continue
         unit = UNITS[kind][0]
-        slowest = min(points, key=lambda point: (-point["ratio"], _order(point)))
+        lines.append(_class_row(TITLES[kind], points, unit))
         biggest = min(points, key=lambda point: (-point["error"], _order(point)))
-        misses = sum(point["ratio"] > 1 for point in points)
-        lines.append(
-            f"| {TITLES[kind]} | {len(points)} | {misses} | {_share(slowest['ratio'])} | "
-            f"{_quantity(slowest['error'], unit)} | {_where(slowest)} | "
-            f"{_share(statistics.median(point['ratio'] for point in points))} | "
-            f"{_quantity(statistics.median(point['error'] for point in points), unit)} |")
         largest.append(f"- {TITLES[kind]}: {_quantity(biggest['error'], unit)} "
                        f"(share {_share(biggest['ratio'])}) at {_where(biggest)}.")
     if largest:
         lines += ["", "The largest absolute error of each class, which can sit at another point than the worst share:", ""]
         lines += largest
 
+    lines += ["", "## Results by arc class", "",
+              "| Arc class | Class | Points | Misses | Worst share | Error at worst share | Point | Median share | "
+              "Median error |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for name in arc_classes:
+        for kind in CLASSES:
+            points = [point for point in pooled[kind] if ARC_CLASSES[point["timing_type"]] == name]
+            if points:
+                lines.append(f"| {name} " + _class_row(TITLES[kind], points, UNITS[kind][0]))
+
     lines += ["", "## Cells", "",
-              "| Cell | " + " | ".join(f"{TITLES[kind]} worst share" for kind in CLASSES) + " | Verdict |",
-              "|---|" + "---|" * len(CLASSES) + "---|"]
+              "| Cell | " + " | ".join(f"{TITLES[kind]} worst share" for kind in CLASSES)
+              + " | Verdict | Kit median | Kit delay | Kit transition |",
+              "|---|" + "---|" * len(CLASSES) + "---|---|---|---|"]
     for base in sorted(verdicts):
         one = verdicts[base]
         shares = [_share(one["classes"][kind]["worst_ratio"]) if kind in one["classes"] else "not checked"
                   for kind in CLASSES]
-        lines.append(f"| {base} | " + " | ".join(shares) + f" | {'pass' if one['passed'] else 'miss'} |")
-    lines += ["", "A cell with a miss in any class is left out of the merged library.", ""]
+        medians = one.get("kit", {})
+        kit_cells = [_percent(medians.get(name, {}).get("median_abs")) if medians else "not compared"
+                     for name in ("overall", "delay", "transition")]
+        lines.append(f"| {base} | " + " | ".join(shares) + f" | {'pass' if one['passed'] else 'miss'} | "
+                     + " | ".join(kit_cells) + " |")
+    lines += ["", "A cell with a miss in any class is left out of the merged library. The kit median is the median "
+              "of |ours - kit| / |kit| over every grid point of the kit's delay and transition tables of the cell, "
+              "with our table read there by bilinear interpolation. The shipped tables come from extracted "
+              "layout and ours from the plain netlist, so ours are expected to be faster.", ""]
     if others:
         lines.append("The other cells of the release list were not validated in this run: "
                      + ", ".join(f"{base} ({reason})" for base, reason in others) + ".")
@@ -498,10 +698,11 @@ def report_text(library, corner, run, verdicts, others):
     lines += ["", "## Error histograms", "",
               "Count of check points per tenth of the bound, as a share of the bound.", ""]
     for kind in CLASSES:
-        counts = histogram(point["ratio"] for point in pooled[kind])
-        lines += [f"{TITLES[kind]} ({len(pooled[kind])} points):", "", "```"]
-        lines += [f"{_bin_label(number):>10}  {count:4d}  {'#' * count}".rstrip() for number, count in enumerate(counts)]
-        lines += ["```", ""]
+        lines += _histogram_lines(TITLES[kind], pooled[kind])
+    lines += ["By arc class, over every figure class:", ""]
+    for name in arc_classes:
+        lines += _histogram_lines(name[0].upper() + name[1:],
+                                  [point for point in every if ARC_CLASSES[point["timing_type"]] == name])
 
     lines += [
         "## Not checked",
@@ -509,8 +710,9 @@ def report_text(library, corner, run, verdicts, others):
         "- Table entries away from the check points, including the fit points.",
         "- Leakage power, pin capacitance, max_transition, max_capacitance and area.",
         "- Energy per side state. The table holds the mean over the states and only the mean is compared.",
-        "- Timing types other than combinational, non-unate arcs and internal_power with a when condition. "
-        "A file that holds any of them fails the run.",
+        "- Setup, hold, recovery, removal and pulse width, which no cell carries yet.",
+        "- Non-unate combinational arcs and internal_power with a when condition. A file that holds any of them "
+        "fails the run.",
         f"- Corners other than {corner}.",
         "",
     ]
@@ -519,7 +721,7 @@ def report_text(library, corner, run, verdicts, others):
 
 def _order(described):
     return (described["cell"], described["table"], described["related_pin"], described["pin"],
-            described["row"], described["column"])
+            described.get("timing_type", ""), described["row"], described["column"])
 
 
 def _others(bases):
@@ -551,7 +753,17 @@ def validate_files(cell_files, simulate):
     return verdicts
 
 
-def main(libraries, corner, bases, build, jobs, reports_folder, run, simulate=None):
+def kit_medians(cell_file):
+    """Median error of the file's delay and transition tables against the kit's, per class and overall."""
+    try:
+        summary = kitref.compare_file(cell_file.path, cell_file.library, cell_file.corner).summary()
+    except (kitref.KitRefError, kit.KitError, liberty.LibertyError) as error:
+        raise ValidationError(f"{cell_file.path}: no comparison with the kit: {error}") from None
+    return {name: {"median_abs": entry["median_abs"], "median_signed": entry["median_signed"],
+                   "points": entry["points"]} for name, entry in summary.items()}
+
+
+def main(libraries, corner, bases, build, jobs, reports_folder, run, simulate=None, compare_kit=True):
     if not bases:
         raise ValidationError("no cells to validate")
     if simulate is None:
@@ -565,6 +777,9 @@ def main(libraries, corner, bases, build, jobs, reports_folder, run, simulate=No
         folder = characterise.cell_folder(build, library, corner)
         cell_files += [read_cell_file(folder / f"{base}.lib", library, corner, base, header) for base in bases]
     verdicts = validate_files(cell_files, simulate)
+    if compare_kit:
+        for cell_file, one in zip(cell_files, verdicts):
+            one["kit"] = kit_medians(cell_file)
 
     missed = []
     others = _others(bases)

@@ -119,3 +119,123 @@ def test_function_of_unknown_pin_raises():
 def test_garbled_description_raises():
     with pytest.raises(CellError, match="cells_garbled"):
         cells.read_cell("cells_garbled", CASES)
+
+
+# FLIP-FLOP
+
+def test_dfrtp_arcs():
+    spec = cells.read_cell("dfrtp_1")
+    clock, clear = spec.arcs
+    assert (clock.related_pin, clock.pin, clock.timing_type, clock.timing_sense) == ("CLK", "Q", "rising_edge", "non_unate")
+    assert clock.side_states == (((("D", 1), ("RESET_B", 1)), (("D", 0), ("RESET_B", 1))),)
+    assert (clear.related_pin, clear.timing_type, clear.timing_sense) == ("RESET_B", "clear", "positive_unate")
+    assert clear.side_states == tuple(((("CLK", c), ("D", d))) for c in (0, 1) for d in (0, 1))
+    assert spec.pins["CLK"].clock and not spec.pins["D"].clock
+    assert spec.sequential.attributes == {"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"}
+
+
+def test_dfrtp_leakage_states_follow_the_kit():
+    states = cells.read_cell("dfrtp_1").leakage_states()
+    assert len(states) == 12
+    whens = {when for when, _, _ in states}
+    assert "!CLK&!D&!RESET_B&!Q" in whens and "CLK&D&RESET_B&Q" in whens
+    # a cleared flip-flop never holds a 1
+    assert not any(levels["RESET_B"] == 0 and stored == 1 for _, levels, stored in states)
+
+
+def test_pin_states_leave_the_output_still():
+    spec = cells.read_cell("dfrtp_1")
+    assert spec.pin_states("CLK") == [((("D", 0), ("RESET_B", 1)), 0), ((("D", 1), ("RESET_B", 1)), 1)]
+    assert len(spec.pin_states("D")) == 4
+    assert all(stored == 0 for _, stored in spec.pin_states("RESET_B"))
+
+
+def flop_pins(clock=True, output="IQ"):
+    return {"CK": PinSpec("CK", "input", clock=clock), "D": PinSpec("D", "input"), "SB": PinSpec("SB", "input"),
+            "Q": PinSpec("Q", "output", output)}
+
+
+def test_preset_and_inverted_output():
+    sequential = cells.Sequential("ff", ("IQ", "IQ_N"), "CK", "D", preset="!SB")
+    preset = [arc for arc in cells.sequential_arcs(flop_pins(), sequential) if arc.timing_type == "preset"][0]
+    assert preset.timing_sense == "negative_unate"
+    inverted = cells.sequential_arcs(flop_pins(output="IQ_N"), sequential)
+    clock = [arc for arc in inverted if arc.timing_type == "rising_edge"][0]
+    # QN rises when D = 0 is clocked in
+    assert dict(clock.side_states[0][0])["D"] == 0
+    preset = [arc for arc in inverted if arc.timing_type == "preset"][0]
+    assert preset.timing_sense == "positive_unate"
+
+
+def test_falling_clock():
+    sequential = cells.Sequential("ff", ("IQ", "IQ_N"), "!CK", "D")
+    assert cells.sequential_arcs(flop_pins(), sequential)[0].timing_type == "falling_edge"
+
+
+@pytest.mark.parametrize("sequential, message", [
+    (cells.Sequential("ff", ("IQ", "IQ_N"), "CLK", "D"), "not an input"),
+    (cells.Sequential("ff", ("IQ", "IQ_N"), "CK", "X"), "not data inputs"),
+    (cells.Sequential("ff", ("IQ", "IQ_N"), "CK", "D", clear="!CK"), "not a data input"),
+    (cells.Sequential("ff", ("IQ", "IQ_N"), "CK", "D&!D"), "constant"),
+    (cells.Sequential("ff", ("IQ", "IQ_N"), "CK&D", "D"), "exactly one pin"),
+])
+def test_bad_flip_flop_raises(sequential, message):
+    with pytest.raises(CellError, match=message):
+        cells.sequential_arcs(flop_pins(), sequential)
+
+
+def test_output_function_must_name_the_state():
+    sequential = cells.Sequential("ff", ("IQ", "IQ_N"), "CK", "D")
+    with pytest.raises(CellError, match="must name only"):
+        cells.sequential_arcs(flop_pins(output="D"), sequential)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[ff]\nnames = ["IQ"]\nclocked_on = "CK"\nnext_state = "D"\n', "two state names"),
+    ('[ff]\nnames = ["IQ", "IQ_N"]\nnext_state = "D"\n', "needs clocked_on"),
+    ('[ff]\nnames = ["IQ", "IQ_N"]\nclocked_on = "CK"\nnext_state = "D"\nenable = "G"\n', "unknown keys"),
+    ('[ff]\nnames = ["IQ", "IQ_N"]\nclocked_on = "CK"\nnext_state = "D"\nclear = 1\n', "must be a string"),
+])
+def test_garbled_ff_group_raises(tmp_path, text, message):
+    pins = ('[pins.CK]\ndirection = "input"\nclock = true\n[pins.D]\ndirection = "input"\n'
+            '[pins.Q]\ndirection = "output"\nfunction = "IQ"\n')
+    (tmp_path / "flop.toml").write_text(pins + text)
+    with pytest.raises(CellError, match=message):
+        cells.read_cell("flop", tmp_path)
+
+
+@pytest.mark.parametrize("pins, message", [
+    ('[pins.CK]\ndirection = "input"\n', "needs clock = true"),
+    ('[pins.CK]\ndirection = "input"\nclock = true\n[pins.E]\ndirection = "input"\nclock = true\n', "only the clock"),
+    ('[pins.CK]\ndirection = "input"\nclock = "yes"\n', "clock flag"),
+])
+def test_clock_flag_must_match_the_ff_group(tmp_path, pins, message):
+    text = (pins + '[pins.D]\ndirection = "input"\n[pins.Q]\ndirection = "output"\nfunction = "IQ"\n'
+            '[ff]\nnames = ["IQ", "IQ_N"]\nclocked_on = "CK"\nnext_state = "D"\n')
+    (tmp_path / "flop.toml").write_text(text)
+    with pytest.raises(CellError, match=message):
+        cells.read_cell("flop", tmp_path)
+
+
+def test_clock_without_ff_group_raises(tmp_path):
+    (tmp_path / "gate.toml").write_text('[pins.A]\ndirection = "input"\nclock = true\n'
+                                        '[pins.Y]\ndirection = "output"\nfunction = "!A"\n')
+    with pytest.raises(CellError, match="needs an ff group"):
+        cells.read_cell("gate", tmp_path)
+
+
+# DESCRIPTIONS AGAINST THE NETLISTS
+
+# cells of the list without a description stand in signoff/pending
+DESCRIBED = [base for base in cells.read_list(cells.CELLS / "release1.list") if (cells.CELLS / f"{base}.toml").is_file()]
+
+
+@pytest.mark.parametrize("library", ["hdll", "hd"])
+@pytest.mark.parametrize("base", DESCRIBED)
+def test_every_netlist_port_is_described(library, base):
+    from shelfchar import netlist
+
+    spec = cells.read_cell(base)
+    ports = netlist.read_subckt(library, base).ports
+    signals = [port for port in ports if port not in cells.SUPPLY_PORTS]
+    assert sorted(signals) == sorted(spec.pins)

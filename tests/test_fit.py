@@ -85,12 +85,79 @@ def test_every_basis_names_a_reading_for_every_parameter():
 
 # REFUSED INPUT
 
-def test_too_few_samples():
-    slews, loads = points(plan.base_fit_points(13, 13)[:5])
-    with pytest.raises(fit.FitError, match="cannot fit 6"):
-        fit.fit_delay(slews, loads, made("ramp", (0.5,), DELAY, slews, loads))
-    six_slews, six_loads = points(plan.base_fit_points(13, 13)[:6])
-    fit.fit_delay(six_slews, six_loads, made("ramp", (0.5,), DELAY, six_slews, six_loads))
+@pytest.mark.parametrize("basis, size", [("ramp", 6), ("staged", 9)])
+def test_too_few_samples(basis, size):
+    slews, loads = points(plan.base_fit_points(13, 13)[:size - 1])
+    with pytest.raises(fit.FitError, match=f"cannot fit {size}"):
+        fit.fit_delay(slews, loads, made("ramp", (0.5,), DELAY, slews, loads), basis=basis)
+    enough_slews, enough_loads = points(plan.base_fit_points(13, 13)[:size])
+    fit.fit_delay(enough_slews, enough_loads, made("ramp", (0.5,), DELAY, enough_slews, enough_loads), basis=basis)
+
+
+# STAGED BASIS
+
+STAGED = {**DELAY, "internal": 0.3, "share": 0.05, "s_internal": 80e-12}
+
+
+def test_staged_basis_recovers_a_gate_node_ramp():
+    slews, loads = points(plan.fit_points(13, 13))
+    model = fit.fit_delay(slews, loads, made("staged", (0.5,), STAGED, slews, loads))
+    every_slew, every_load = every_point()
+    truth = made("staged", (0.5,), STAGED, every_slew, every_load)
+    assert np.max(fit.error_ratio(model(every_slew, every_load), truth)) < 0.05
+    # the load slope reads at heavy loads, where the gate node's ramp no longer shows
+    assert model.r_eq == pytest.approx(700.0 / math.log(2.0), rel=1e-2)
+
+
+def test_ramp_basis_misses_what_the_staged_one_fits():
+    slews, loads = points(plan.fit_points(13, 13))
+    values = made("staged", (0.5,), STAGED, slews, loads)
+    check_slews, check_loads = every_point()
+    truth = made("staged", (0.5,), STAGED, check_slews, check_loads)
+    ramp = fit.fit_delay(slews, loads, values, basis="ramp")
+    staged = fit.fit_delay(slews, loads, values, basis="staged")
+    assert np.max(fit.error_ratio(staged(check_slews, check_loads), truth)) < \
+        np.max(fit.error_ratio(ramp(check_slews, check_loads), truth))
+
+
+def test_joint_search_is_repeatable():
+    slews, loads = points(plan.fit_points(13, 13))
+    values = made("staged", (0.5,), STAGED, slews, loads)
+    first = fit.fit_delay(slews, loads, values)
+    second = fit.fit_delay(slews, loads, values)
+    assert first.searched == second.searched and first.coefficients == second.coefficients
+
+
+def test_batch_residuals_agree_with_lstsq():
+    slews, loads = points(plan.fit_points(13, 13))
+    values = made("staged", (0.5,), STAGED, slews, loads) * (1 + 0.01 * np.sin(np.arange(len(slews))))
+    weight = fit.weights(values, fit.DELAY_FLOOR)
+    basis = fit.BASES["staged"]
+    grid = [(3e-15, 1000.0, 50e-12), (5e-15, 2500.0, 80e-12)]
+    batch = fit._batch_residuals(np.stack([basis.columns(slews, loads, (0.5,), *point) for point in grid]),
+                                 values, weight)
+    single = [fit._weighted_solve(basis.columns(slews, loads, (0.5,), *point), values, weight)[1] for point in grid]
+    assert batch == pytest.approx(single, rel=1e-4, abs=1e-12)
+
+
+# PIN ENERGY
+
+def test_pin_energy_fit_recovers_its_form():
+    slews = np.array(SLEWS[::2])
+    truth = 4e-15 + 6e-6 * slews * np.log1p(slews / 2e-10)
+    model = fit.fit_pin_energy(slews[[0, 2, 3, 6]], truth[[0, 2, 3, 6]])
+    assert model(slews) == pytest.approx(truth, rel=1e-3, abs=1e-18)
+    assert model.parameters["tau"] == pytest.approx(2e-10, rel=1e-2)
+
+
+@pytest.mark.parametrize("slews, values", [
+    ([1e-11, 1e-11, 2e-11], [1e-15, 1e-15, 2e-15]),
+    ([1e-11, 2e-11], [1e-15, 2e-15]),
+    ([1e-11, 2e-11, 3e-11], [1e-15, float("nan"), 2e-15]),
+])
+def test_pin_energy_refuses_too_little_or_garbled_input(slews, values):
+    with pytest.raises(fit.FitError):
+        fit.fit_pin_energy(slews, values)
 
 
 @pytest.mark.parametrize("bad", [float("nan"), float("inf"), "slow"])

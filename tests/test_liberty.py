@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shelfchar import kit, liberty, readcheck
+from shelfchar import kit, liberty, merge, readcheck
 
 CORNER = "tt_025C_1v80"
 CASES = Path(__file__).parent / "cases"
@@ -126,8 +126,11 @@ def test_round_trip(library):
     assert set(leakage) == {"A", "!A"}
     for item in cell.leakage:
         assert_close(leakage[item.when], item.value)
-    assert {pg_pin.name: pg_pin.attribute("pg_type") for pg_pin in found.find("pg_pin")} == {
-        "VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    assert {pg_pin.name: pg_pin.attributes for pg_pin in found.find("pg_pin")} == {
+        "VPWR": {"pg_type": "primary_power", "related_bias_pin": "VPB", "voltage_name": "VPWR"},
+        "VGND": {"pg_type": "primary_ground", "related_bias_pin": "VNB", "voltage_name": "VGND"},
+        "VPB": {"pg_type": "nwell", "physical_connection": "device_layer", "voltage_name": "VPB"},
+        "VNB": {"pg_type": "pwell", "physical_connection": "device_layer", "voltage_name": "VNB"}}
 
     data = found.group("pin", "A")
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
@@ -197,7 +200,7 @@ def written(request, tmp_path):
     cells = [inverter(library), flip_flop(library)]
     paths = [write(tmp_path / f"{cell.name}.lib", liberty.write_library(header, [cell], generator="pytest"))
              for cell in cells]
-    merged = write(tmp_path / f"{header.name}.lib", liberty.merge(paths, header, generator="pytest merge"))
+    merged = write(tmp_path / f"{header.name}.lib", merge.merge(paths, header, generator="pytest merge"))
     return library, header, cells, paths, merged
 
 
@@ -303,7 +306,7 @@ def test_merge_refuses_disagreeing_header(written, tmp_path):
     other = dataclasses.replace(header, slew_derate=header.slew_derate + 0.05)
     odd = write(tmp_path / "odd.lib", liberty.write_library(other, [inverter(library, "inv_4")]))
     with pytest.raises(liberty.LibertyError, match="slew_derate") as error:
-        liberty.merge([paths[0], odd], header)
+        merge.merge([paths[0], odd], header)
     assert "odd.lib" in str(error.value)
 
 
@@ -312,17 +315,17 @@ def test_merge_refuses_other_library(tmp_path):
     hdll = kit.read_header("hdll", CORNER)
     path = write(tmp_path / "hd_inv.lib", liberty.write_library(hd, [inverter("hd")]))
     with pytest.raises(liberty.LibertyError, match="slew_derate"):
-        liberty.merge([path], hdll)
+        merge.merge([path], hdll)
 
 
 def test_merge_refuses_duplicate_and_missing(written, tmp_path):
     _, header, _, paths, _ = written
     with pytest.raises(liberty.LibertyError, match="already"):
-        liberty.merge([paths[0], paths[0]], header)
+        merge.merge([paths[0], paths[0]], header)
     with pytest.raises(liberty.LibertyError, match="absent.lib"):
-        liberty.merge([paths[0], tmp_path / "absent.lib"], header)
+        merge.merge([paths[0], tmp_path / "absent.lib"], header)
     with pytest.raises(liberty.LibertyError, match="nothing"):
-        liberty.merge([], header)
+        merge.merge([], header)
 
 
 def test_merge_refuses_garbled_file(written):
@@ -330,7 +333,7 @@ def test_merge_refuses_garbled_file(written):
     text = paths[0].read_text()
     cut = text[:text.rindex("}")]
     with pytest.raises(liberty.LibertyError, match="not closed"):
-        liberty.merge([paths[1], cut], header)
+        merge.merge([paths[1], cut], header)
 
 
 # FILE SIZE
@@ -446,4 +449,8 @@ def test_writer_refusals():
     other = inverter("hdll")
     other.pg_pins = [liberty.PgPin("KAPWR", "primary_power"), liberty.PgPin("VGND", "primary_ground")]
     with pytest.raises(liberty.LibertyError, match="KAPWR"):
+        liberty.write_library(header, [other])
+    other.pg_pins = [liberty.PgPin("VPWR", "primary_power", related_bias_pin="VPB"),
+                     liberty.PgPin("VGND", "primary_ground")]
+    with pytest.raises(liberty.LibertyError, match="related_bias_pin VPB"):
         liberty.write_library(header, [other])

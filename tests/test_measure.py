@@ -117,3 +117,109 @@ def test_edge_that_has_not_settled_is_an_error():
 def test_unknown_measurement_is_an_error():
     with pytest.raises(measure.MeasureError, match="unknown measurement"):
         measure.measure({}, {"type": "noise"}, "sample")
+
+
+def test_window_errors_are_the_ones_a_longer_window_can_cure():
+    with pytest.raises(measure.WindowError, match="not settled"):
+        measure.measure(edge_vectors(5.1e-9), edge_request(), "ramp")
+    request = edge_request()
+    request["edges"][0]["stop"] = 1.9e-9
+    with pytest.raises(measure.WindowError, match="never crosses"):
+        measure.measure(edge_vectors(2.5e-9), request, "ramp")
+    # an input that never moves is no window problem
+    request = edge_request()
+    request["edges"][0]["input"] = "fall"
+    with pytest.raises(measure.MeasureError) as error:
+        measure.measure(edge_vectors(2.5e-9), request, "ramp")
+    assert not isinstance(error.value, measure.WindowError)
+
+
+# SETTLING
+
+@pytest.mark.parametrize("band, expected", [(0.1, 2.0), (0.35, 1.0), (2.5, 0.0)])
+def test_settle_time(band, expected):
+    wave = [0.0, 1.5, 1.75, 1.8]
+    assert measure.settle_time(TIME, wave, 1.8, band, 0.0, 3.0) == pytest.approx(expected)
+
+
+def test_settle_time_counts_the_last_excursion():
+    # back out of the band after entering it: the later excursion counts, whichever comes first
+    assert measure.settle_time([0, 1, 2, 3, 4], [0.0, 1.8, 1.0, 1.8, 1.8], 1.8, 0.1, 0.0, 4.0) == pytest.approx(3.0)
+    assert measure.settle_time([0, 1, 2, 3, 4], [1.0, 1.8, 1.8, 0.0, 1.8], 1.8, 0.1, 0.0, 4.0) == pytest.approx(4.0)
+
+
+# ENERGY
+
+def supply_vectors(current, output):
+    time = np.linspace(0.0, 5e-9, 5001)
+    return {"time": time, "a": np.interp(time, [1e-9, 1.1e-9], [0.0, 1.8]),
+            "y": np.interp(time, [1.05e-9, 2e-9], output), "vsup_vpwr#branch": np.full_like(time, -current),
+            "vin_a#branch": np.zeros_like(time)}
+
+
+def test_rising_output_energy_takes_off_the_charge_the_load_received():
+    request = edge_request()
+    request["edges"][0]["output"] = "rise"
+    request["load"] = 10e-15
+    # a constant 1 uA for 5 ns is 9 fJ from the supply; the load rose 1.8 V, so 32.4 fJ went into it
+    [figures] = measure.measure(supply_vectors(1e-6, [0.0, 1.8]), request, "ramp")
+    assert figures["energy"] == pytest.approx(1e-6 * 1.8 * 5e-9 - 10e-15 * 1.8 * 1.8, rel=1e-6)
+    # a falling output gives the supply nothing back
+    [figures] = measure.measure(supply_vectors(1e-6, [1.8, 0.0]), edge_request() | {"load": 10e-15}, "ramp")
+    assert figures["energy"] == pytest.approx(1e-6 * 1.8 * 5e-9, rel=1e-6)
+
+
+def still_request(levels):
+    return {"type": "still", "pin": "A", "vdd": 1.8, "supplies": ["VPWR"], "levels": levels,
+            "edges": [{"input": "rise", "start": 0.0, "stop": 2.5e-9}, {"input": "fall", "start": 2.5e-9, "stop": 5e-9}]}
+
+
+@pytest.mark.parametrize("moved, passes", [(0.17, True), (0.19, False)])
+def test_pin_edge_must_leave_the_output_still(moved, passes):
+    vectors = supply_vectors(1e-6, [1.8, 1.8 - moved])
+    if passes:
+        rise, fall = measure.measure(vectors, still_request({"Y": 1}), "pin")
+        assert rise["energy"] == pytest.approx(1e-6 * 1.8 * 2.5e-9, rel=1e-6)
+        assert (rise["input"], fall["input"]) == ("rise", "fall")
+    else:
+        with pytest.raises(measure.MeasureError, match="does not leave it still"):
+            measure.measure(vectors, still_request({"Y": 1}), "pin")
+    with pytest.raises(measure.MeasureError, match="stored level 0"):
+        measure.measure(vectors, still_request({"Y": 0}), "pin")
+
+
+def hold_request(level):
+    return {"type": "hold", "vdd": 1.8, "levels": {"Y": level}, "nodes": ["a"], "stop": 5e-9}
+
+
+def test_held_state_gives_its_node_voltages_and_keeps_its_level():
+    vectors = supply_vectors(2e-12, [1.8, 1.8])
+    assert measure.measure(vectors, hold_request(1), "hold")["nodes"] == {"a": pytest.approx(1.8), "y": pytest.approx(1.8)}
+    with pytest.raises(measure.MeasureError, match="not at its stored level"):
+        measure.measure(vectors, hold_request(0), "hold")
+
+
+def points_request(levels):
+    return {"type": "operating_points", "vdd": 1.8, "supplies": {"VPWR": 1.8, "VPB": 1.8},
+            "states": [{"when": "A", "levels": {"Y": levels[0]}}, {"when": "!A", "levels": {"Y": levels[1]}}]}
+
+
+def points_vectors():
+    return {"v.x0.vsup_vpwr#branch": np.array([-10e-12]), "v.x0.vsup_vpb#branch": np.array([-1e-12]),
+            "x0.y": np.array([0.01]), "v.x1.vsup_vpwr#branch": np.array([-3e-12]),
+            "v.x1.vsup_vpb#branch": np.array([0.0]), "x1.y": np.array([1.79])}
+
+
+def test_operating_points_give_each_state_its_power():
+    first, second = measure.measure(points_vectors(), points_request((0, 1)), "leakage")
+    assert (first["when"], second["when"]) == ("A", "!A")
+    assert first["power"] == pytest.approx(1.8 * 11e-12) and second["power"] == pytest.approx(1.8 * 3e-12)
+
+
+def test_operating_point_that_loses_its_state_fails():
+    with pytest.raises(measure.MeasureError, match="lost its stored level"):
+        measure.measure(points_vectors(), points_request((1, 1)), "leakage")
+    vectors = points_vectors()
+    del vectors["v.x1.vsup_vpb#branch"]
+    with pytest.raises(measure.MeasureError, match="no operating point current"):
+        measure.measure(vectors, points_request((0, 1)), "leakage")

@@ -69,6 +69,40 @@ def test_cdl_device_converts():
         "XMIN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 m=8 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28"
 
 
+@pytest.mark.parametrize("width, model", [("0.36", "special_nfet_01v8"), ("0.419", "special_nfet_01v8"),
+                                          ("0.42", "nfet_01v8"), ("0.65", "nfet_01v8")])
+def test_narrow_cdl_nfet_takes_the_special_model(width, model):
+    line = f"MI42 db clkneg M0 VNB nfet_01v8 m=1 w={width} l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28"
+    assert netlist.convert_cdl_device(line).split()[5] == f"sky130_fd_pr__{model}"
+    wide_pfet = f"MI43 db clkpos M0 VPB pfet_01v8_hvt m=1 w={width} l=0.18"
+    assert netlist.convert_cdl_device(wide_pfet).split()[5] == "sky130_fd_pr__pfet_01v8_hvt"
+
+
+def test_cdl_nfet_without_a_width_raises():
+    with pytest.raises(NetlistError, match="without a width"):
+        netlist.convert_cdl_device("MI42 db clkneg M0 VNB nfet_01v8 m=1 l=0.15")
+
+
+def test_narrowest_width_matches_the_model_file():
+    """The narrowest bin of the combined nfet_01v8 model, read from the kit."""
+    import re
+
+    from shelfchar import kit
+
+    text = (kit.models_path().parent / "continuous" / "models_fet.spice").read_text()
+    start = text.index(".subckt  sky130_fd_pr__nfet_01v8 ")
+    end = text.index(".ends", start)
+    widths = [float(found) for found in re.findall(r"\bwmin\s*=\s*([0-9.eE+-]+)", text[start:end])]
+    assert min(widths) * 1e6 == pytest.approx(netlist.NARROWEST["nfet_01v8"][0], rel=1e-6)
+
+
+def test_hash_in_a_net_name_is_spelt_out():
+    subckt = netlist.read_subckt("hd", "dfrtp_1")
+    assert "#" not in subckt.text
+    assert "a_1270_413_h" in netlist.internal_nets(subckt)
+    assert not set(netlist.internal_nets(subckt)) & set(subckt.ports)
+
+
 @pytest.mark.parametrize("line", [
     "MMIN1 Y A VGND VNB nfet_madeup w=0.65 l=0.15",
     "RR1 Y VGND 10k",

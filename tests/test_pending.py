@@ -34,3 +34,22 @@ def test_main_fails_on_missing_file_and_accuracy_row(tmp_path):
     assert pending.main([str(listed)]) == 1
     listed.write_text("shelfchar:feature:compare  not built yet\n")
     assert pending.main([str(listed)]) == 0
+
+
+ENERGY = "hdll:arcs:sky130_fd_sc_hdll__dfrtp_1/tt/energy/Q"
+
+
+@pytest.mark.parametrize("key, reason, gate", [
+    (ENERGY, "tool: signoff compares Q with the whole supply energy", False),
+    (ENERGY, "misses by 40%", True),
+    ("hdll:arcs:sky130_fd_sc_hdll__dfrtp_1/tt/capacitance/CLK", "tool: charge read differently", False),
+    ("hd:arcs:sky130_fd_sc_hd__dfrtp_1/tt/leakage/mean", "tool: states weighted differently", False),
+    ("hdll:arcs:sky130_fd_sc_hdll__dfrtp_1/tt/delay/CLK-Q/rise", "tool: whatever it says", True),
+    ("hdll:arcs:sky130_fd_sc_hdll__dfrtp_1/tt/slew/CLK-Q/fall", "tool: whatever it says", True),
+    ("hdll:arcs:sky130_fd_sc_hdll__dfrtp_1/tt/energy*", "tool: a wildcard may hide a delay", True),
+    ("hdll:arcs:energy", "tool: no cell named", True),
+    ("hd:reference:tt/plain", "tool: the median", True),
+])
+def test_only_rough_tool_rows_of_arcs_are_no_gate(key, reason, gate):
+    found = pending.rows(f"{key}  {reason}\n")
+    assert (pending.accuracy_rows(found) != []) is gate

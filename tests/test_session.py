@@ -15,6 +15,7 @@ from shelfchar import cells, deck, kit, measure, runner, sample
 CORNER = "tt_025C_1v80"
 FAST = (10e-12, 0.5e-15)
 AGREEMENT = 1e-3
+SETTLE = 5e-9  # ample for inv_8 at its largest load
 
 
 def inverter(library):
@@ -23,10 +24,10 @@ def inverter(library):
     return header, sample.bench(library, CORNER, spec, header), spec.arcs[0]
 
 
-def arc_sample(library, slew, load, sense=None):
+def arc_sample(library, slew, load, sense=None, settle=SETTLE):
     header, bench, arc = inverter(library)
     return bench, sample.arc_sample(bench, header, arc.related_pin, arc.pin, sense or arc.timing_sense,
-                                    arc.side_states[0], slew, load)
+                                    arc.side_states[0], slew, load, settle)
 
 
 def written_vectors(folder):
@@ -73,7 +74,7 @@ def hd_runs(tmp_path_factory):
     _, loads = kit.kit_index("hd", CORNER, "inv_8")
     points = [FAST, (1.5e-9, max(loads))]
     samples = [sample.arc_sample(bench, header, arc.related_pin, arc.pin, arc.timing_sense, arc.side_states[0],
-                                 slew, load) for slew, load in points]
+                                 slew, load, SETTLE) for slew, load in points]
     cache = root / "cache"
     figures = runner.run_bench(bench, samples, root / "session", cache)
     replays, vectors = [], []
@@ -135,24 +136,54 @@ def test_ramp_round_trip_hdll(tmp_path):
 
 @pytest.mark.spice
 def test_output_edge_in_wrong_direction_names_the_deck(tmp_path):
-    bench, item = arc_sample("hd", *FAST, sense="positive_unate")
+    bench, item = arc_sample("hd", *FAST, sense="positive_unate", settle=0.2e-9)
     with pytest.raises(runner.RunError, match="never crosses") as error:
         runner.run_bench(bench, [item], tmp_path / "run", tmp_path / "cache")
+    assert f"after {runner.MAX_EXTENSIONS} extensions" in str(error.value)
     path = deck_in_message(error.value)
     assert path.is_file()
-    assert path.read_text() == bench.deck(item)
-    assert not runner.cache_path(deck.key(bench, item), tmp_path / "cache").exists()
+    assert path.read_text() == bench.deck(item.rebuild(settle=item.settle * 2 ** runner.MAX_EXTENSIONS))
+    assert runner.cache_read(deck.key(bench, item), tmp_path / "cache") is None
 
 
 @pytest.mark.spice
-def test_window_too_short_for_the_output_names_the_deck(hd_runs, tmp_path):
+def test_window_too_short_for_the_output_is_extended(hd_runs, tmp_path):
     item = hd_runs.samples[0]
     request = item.request
     rise = request["edges"][0]
     rise["stop"] = rise["start"] + 0.6 * hd_runs.header.ramp(FAST[0], "rise")
     short = dataclasses.replace(item, measure=json.dumps(request, sort_keys=True))
-    with pytest.raises(runner.RunError, match="output Y never crosses") as error:
+    with pytest.raises(measure.WindowError, match="output Y never crosses"):
         runner.evaluate(hd_runs.bench, short, hd_runs.vectors[0], tmp_path)
+
+    # too short by a factor of 2 to 4: extended twice, each short run kept as a marker
+    _, light = arc_sample("hd", *FAST, settle=SETTLE)
+    tight = light.rebuild(settle=measure_settle(hd_runs) / 3)
+    cache = tmp_path / "cache"
+    figures = runner.run_bench(hd_runs.bench, [tight], tmp_path / "run", cache)[0]
+    assert figures[0]["delay"] == pytest.approx(hd_runs.figures[0][0]["delay"], rel=AGREEMENT)
+    markers = [path for path in Path(cache).rglob("*.json") if "window" in json.loads(path.read_text())]
+    assert 1 <= len(markers) <= 2
+
+    # a second run reads the markers and starts no session
+    def refuse(folder):
+        raise AssertionError("a recorded short window started ngspice")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(runner, "Session", refuse)
+        assert runner.run_bench(hd_runs.bench, [tight], tmp_path / "again", cache)[0] == figures
+
+
+def measure_settle(runs):
+    """Settle time of the light sample, from its own figures."""
+    return max(edge["settle"] for edge in runs.figures[0])
+
+
+@pytest.mark.spice
+def test_window_without_rebuild_is_not_extended(hd_runs, tmp_path):
+    _, light = arc_sample("hd", *FAST, settle=SETTLE)
+    short = dataclasses.replace(light.rebuild(settle=measure_settle(hd_runs) / 3), rebuild=None)
+    with pytest.raises(runner.RunError, match="after 0 extensions") as error:
+        runner.run_bench(hd_runs.bench, [short], tmp_path / "run", tmp_path / "cache")
     assert deck_in_message(error.value).is_file()
 
 
@@ -160,10 +191,45 @@ def test_window_too_short_for_the_output_names_the_deck(hd_runs, tmp_path):
 def test_garbled_analysis_is_an_error(tmp_path):
     bench, item = arc_sample("hd", *FAST)
     garbled = dataclasses.replace(item, analysis="tran 0 -1")
-    with pytest.raises((runner.RunError, runner.SimulationError)) as error:
+    with pytest.raises(deck.DeckError, match=re.escape(item.title)):
         runner.run_bench(bench, [garbled], tmp_path / "run", tmp_path / "cache")
-    assert deck_in_message(error.value).is_file()
     assert cache_files(tmp_path / "cache") == []
+
+
+# STEP COUNT
+
+@pytest.mark.parametrize("stop, passes", [(deck.STEP_COUNT_LIMIT * 1e-12 * 1.001, False),
+                                           (deck.STEP_COUNT_LIMIT * 1e-12 * 0.999, True)])
+def test_step_count_limit(stop, passes):
+    analysis = f"tran 1e-12 {stop:.9g} 0 1e-12"
+    if passes:
+        deck.check_steps(analysis, "probe")
+    else:
+        with pytest.raises(deck.DeckError, match="probe"):
+            deck.check_steps(analysis, "probe")
+
+
+@pytest.mark.parametrize("analysis", ["tran 1e-12 1e-9", "tran 1e-12 1e-9 0 0", "tran 1e-12 fast 0 1e-12"])
+def test_garbled_transient_is_refused(analysis):
+    with pytest.raises(deck.DeckError):
+        deck.check_steps(analysis, "probe")
+
+
+def test_ramp_in_the_wrong_unit_is_refused_by_name():
+    bench, item = arc_sample("hd", 10e-3, 0.5e-15)
+    for render in (bench.deck, bench.commands):
+        with pytest.raises(deck.DeckError, match=re.escape(item.title)):
+            render(item)
+    deck.check_steps("op", "leakage")
+
+
+def test_progress_line_per_session(tmp_path, capsys):
+    bench, item = arc_sample("hd", *FAST)
+    digest = deck.key(bench, item)
+    runner.cache_write(digest, [{"delay": 1e-11}], tmp_path / "cache")
+    assert runner.run_bench(bench, [item], tmp_path / "run", tmp_path / "cache") == [[{"delay": 1e-11}]][0:1]
+    line = capsys.readouterr().err.strip().splitlines()[-1]
+    assert line.startswith("shelfchar: sky130_fd_sc_hd inv_8 tt_025C_1v80: 0 runs, 1 from the cache")
 
 
 # CACHE FILES

@@ -1,0 +1,43 @@
+library ("demo__tt_025C_1v80") {
+    cell ("demo__dfxtp_1") {
+        area : 20.0192;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("CLK") {
+            capacitance : 0.0017;
+            clock : "true";
+            direction : "input";
+            max_transition : 1.5;
+        }
+        pin ("D") {
+            capacitance : 0.0018;
+            clock : "false";
+            direction : "input";
+            max_transition : 1.5;
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.33;
+            max_transition : 1.5;
+        }
+    }
+}

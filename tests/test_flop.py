@@ -1,0 +1,123 @@
+import pytest
+
+from shelfchar import cells, characterise, kit, runner, sample
+
+CORNER = "tt_025C_1v80"
+
+
+# TIMELINE
+
+def test_timeline_moves_and_refuses_a_move_into_the_past():
+    timeline = sample.Timeline(("A", "B"), 1.8, {"A": 0, "B": 1})
+    timeline.move("A", 1e-9, 1e-10, 1)
+    timeline.move("B", 1e-9, 1e-10, 1)  # already there, so no point is added
+    timeline.set({"A": 0, "B": 0}, 2e-9, 1e-10)
+    waveforms = dict(timeline.waveforms())
+    assert waveforms["A"] == pytest.approx((0.0, 0.0, 1e-9, 0.0, 1.1e-9, 1.8, 2e-9, 1.8, 2.1e-9, 0.0))
+    assert waveforms["B"] == pytest.approx((0.0, 1.8, 2e-9, 1.8, 2.1e-9, 0.0))
+    with pytest.raises(cells.CellError, match="before its last point"):
+        timeline.move("A", 1.5e-9, 1e-10, 1)
+    with pytest.raises(cells.CellError, match="no starting level"):
+        sample.Timeline(("A", "B"), 1.8, {"A": 0})
+
+
+# DRIVE
+
+def test_drive_window_grows_with_load_and_keeps_a_floor():
+    drive = sample.Drive((1e-15, 101e-15), (0.2e-9, 2.2e-9))
+    assert drive.settle(1e-15) == pytest.approx(sample.SETTLE_MARGIN * 0.2e-9 + sample.SETTLE_FLOOR)
+    assert drive.settle(51e-15) == pytest.approx(sample.SETTLE_MARGIN * 1.2e-9 + sample.SETTLE_FLOOR)
+    # below the lightest probe the window never shrinks under the light probe's settle time
+    assert drive.settle(0.0) == pytest.approx(drive.settle(1e-15))
+    with pytest.raises(ValueError):
+        sample.Drive((1e-15, 1e-15), (1e-10, 1e-10)).settle(1e-15)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_probe_drive_takes_the_slowest_probe_at_each_load(order):
+    slow, fast = [{"settle": 3e-10}], [{"settle": 1e-10}]
+    pair = {1: slow, 2: fast}
+    figures = [pair[order[0]], [{"settle": 9e-10}], pair[order[1]], [{"settle": 8e-10}]]
+    drive = sample.probe_drive((1e-15, 1e-13), figures)
+    assert drive.settles == (3e-10, 9e-10)
+
+
+def test_probe_without_a_settle_time_fails():
+    with pytest.raises(ValueError):
+        sample.probe_drive((1e-15, 1e-13), [[{"delay": 1e-10}], [{"delay": 1e-10}]])
+
+
+# ONE SESSION OF DFRTP_1
+
+@pytest.fixture(scope="module")
+def flop_runs(tmp_path_factory):
+    root = tmp_path_factory.mktemp("flop")
+    job = characterise.plan_cell("hdll", CORNER, "dfrtp_1", characterise.read_grid())
+    slews, loads = job.axes["delay"]
+    spec, bench, header = job.spec, job.bench, job.header
+    clock, clear = spec.arcs
+    settle = 1e-9
+    samples = [
+        characterise.render(bench, header, spec, clock, clock.side_states[0], slews[0], loads[0], settle),
+        characterise.render(bench, header, spec, clear, clear.side_states[-1], slews[0], loads[0], settle),
+        sample.pin_sample(bench, header, spec, "CLK", spec.pin_states("CLK")[1], slews[0], loads[0], settle),
+        sample.pin_sample(bench, header, spec, "RESET_B", spec.pin_states("RESET_B")[0], slews[0], loads[0], settle),
+        sample.held_leakage_sample(bench, header, spec, {"CLK": 0, "D": 0, "RESET_B": 1}, 1, loads[0], settle),
+        sample.held_leakage_sample(bench, header, spec, {"CLK": 0, "D": 0, "RESET_B": 1}, 0, loads[0], settle),
+    ]
+    figures = runner.run_bench(bench, samples, root / "session", root / "cache")
+    return bench, samples, figures, root
+
+
+@pytest.mark.spice
+def test_clock_edges_move_q_both_ways(flop_runs):
+    _, _, figures, _ = flop_runs
+    rise, fall = figures[0]
+    assert (rise["output"], fall["output"]) == ("rise", "fall")
+    assert 50e-12 < rise["delay"] < 1e-9 and 50e-12 < fall["delay"] < 1e-9
+    assert 0 < rise["settle"] < 1e-9
+
+
+@pytest.mark.spice
+def test_clear_pulls_a_stored_one_down(flop_runs):
+    _, _, figures, _ = flop_runs
+    [edge] = figures[1]
+    assert (edge["input"], edge["output"]) == ("fall", "fall")
+    assert 20e-12 < edge["delay"] < 1e-9
+
+
+@pytest.mark.spice
+def test_pin_edges_leave_q_still_and_draw_energy(flop_runs):
+    _, _, figures, _ = flop_runs
+    for found in figures[2:4]:
+        assert [edge["input"] for edge in found] in (["rise", "fall"], ["fall", "rise"])
+        # one edge can hand charge back to the supply, but a full cycle draws energy
+        assert 0 < sum(edge["energy"] for edge in found) < 100e-15
+
+
+@pytest.mark.spice
+def test_held_states_leak_picowatts(flop_runs):
+    _, _, figures, _ = flop_runs
+    for found in figures[4:6]:
+        assert 1e-13 < found["power"] < 1e-9
+
+
+@pytest.mark.spice
+def test_session_agrees_with_a_standalone_deck(flop_runs):
+    bench, samples, figures, root = flop_runs
+    replayed = runner.replay(bench, samples[0], root / "replay")
+    for session_edge, replay_edge in zip(figures[0], replayed, strict=True):
+        for name in ("delay", "transition", "energy"):
+            assert replay_edge[name] == pytest.approx(session_edge[name], rel=1e-3), name
+
+
+@pytest.mark.spice
+def test_pin_that_moves_q_is_refused(flop_runs, tmp_path):
+    bench, _, _, _ = flop_runs
+    job = characterise.plan_cell("hdll", CORNER, "dfrtp_1", characterise.read_grid())
+    slews, loads = job.axes["delay"]
+    # D = 1 with a stored 0: the clock edge captures it, so the clock is no quiet pin here
+    wrong = sample.pin_sample(bench, job.header, job.spec, "CLK", ((("D", 1), ("RESET_B", 1)), 0), slews[0],
+                              loads[0], 1e-9)
+    with pytest.raises(runner.RunError, match="does not leave it still"):
+        runner.run_bench(bench, [wrong], tmp_path / "run", tmp_path / "cache")

@@ -1,6 +1,8 @@
 # Characterisation method
 
-We characterise each cell from the kit's own netlist with the kit's combined device models (`libs.tech/combined/sky130.lib.spice`, the section named by the corner's prefix). The hd netlist is used as written. The hdll CDL is converted so that every transistor becomes an instance of its `sky130_fd_pr__` subcircuit, with `topography`, `area` and `perim` dropped and the sizes left in microns. This is the circuit that `signoff` simulates too.
+We characterise each cell from the kit's own netlist with the kit's combined device models (`libs.tech/combined/sky130.lib.spice`, the section named by the corner's prefix). The hd netlist is used as written, except that Magic's internal net names lose their trailing `#` (spelt `_h`), because ngspice reads `#` as the mark of a branch current once such a net is saved. The hdll CDL is converted so that every transistor becomes an instance of its `sky130_fd_pr__` subcircuit, with `topography`, `area` and `perim` dropped and the sizes left in microns.
+
+The hdll CDL gives the pass devices of its flip-flops and latches as `nfet_01v8` at 0.36 um, and the narrowest bin of that model in the combined file is 0.42 um, so ngspice finds no model for them. The hd netlist gives the same devices as `special_nfet_01v8`, whose bins start at 0.36 um, and the conversion does the same for any narrower `nfet_01v8`. The converted subcircuit of every cell is written to `build/netlists/<library>/<cell>.sp`, and `signoff/hdll.toml` points signoff at it for each hdll cell that needs the change, so both simulate the same circuit. The kit's own CDL cannot be simulated as it stands, which is a finding on the kit.
 
 ## Stimulus and measurement
 
@@ -10,33 +12,64 @@ Thresholds, derate, units, supplies and operating conditions come from the heade
 - Delay runs from the input crossing `input_threshold_pct_*` to the output crossing `output_threshold_pct_*`.
 - Transition is the time between the output's slew thresholds divided by the derate.
 - The load is an ideal capacitor on the output.
-- Internal energy of an output edge is the supply energy from VPWR and VPB over the edge's window, less the leakage over the window (the supply power at its settled end), less `C * VDD^2` when the output rises.
+- Internal energy of an output edge is the energy drawn from VPWR and VPB over the edge's window, less `VDD * C * (v_end - v_start)` of the output when it rises, which is the charge that went into the load.
 - Pin capacitance is the charge into the pin over its swing, at the middle slew and load of the kit's index, for each edge.
-- Leakage is the supply power at the DC operating point of each input state with `gmin` at 1e-15, and `cell_leakage_power` is the mean over the states.
+- Leakage is the supply power at the DC operating point of each state with `gmin` at 1e-15, and `cell_leakage_power` is the mean over the states.
 
-One arc sample is one transient in which the related pin rises, the cell settles, and the pin falls. It gives both output edges. Every sample is one complete batch deck rendered from `shelfchar/decks/cell.sp`. The deck's text, which carries a digest of the model files and the netlist, is hashed with SHA-256 and the hash keys a small JSON cache file of the measured figures. A cell's uncached samples run in one libngspice session, where the circuit is loaded once and each sample sets its sources, load and options by `alter` and `option`. Integration is gear with `reltol=1e-3`, `trtol=0.15` and a maximum step of a twentieth of the input ramp (between 0.1 and 20 ps). With the default `trtol` of 7, ngspice failed on some runs with "timestep too small" at the final time point, and a quarter of the maximum step moved transitions by up to 2%. With 0.15 a quarter of the step moves delays and transitions by at most 0.5% (hdll inv_8, eight points).
+No leakage is taken off the energy of a window. Each window closes once the output is within 1% of its rail, while the load is still charging, so the supply power at its end is no leakage and taking it off would be wrong by several fJ at heavy loads. The cells leak below 100 pW, which over a window of at most 50 ns is below 0.01 fJ.
+
+Every sample is one complete batch deck rendered from `shelfchar/decks/cell.sp`. The deck's text, which carries a digest of the model files and the netlist and a method number for the measurement, is hashed with SHA-256 and the hash keys a small JSON cache file of the measured figures. A cell's uncached samples run in one libngspice session, where the circuit is loaded once and each sample sets its sources, load and options by `alter` and `option`. Integration is gear with `reltol=1e-3` and `trtol=0.15`.
+
+### Windows and time steps
+
+Each window is sized from the cell's own drive. Before its samples, a cell session runs drive probes: every delay arc in its first side state at the smallest slew, at the lightest and the heaviest load, each starting with a 1 ns window that is doubled until the output settles. The settle time of a sample at load C is then the probes' settle time interpolated in C, times 1.5, plus 0.1 ns. A sample whose output has not finished its edge when the window closes (it never crosses a threshold, or it is not within 1% of its rail) is run again with the window doubled, at most four times, and then the sample is an error that names its deck. Every window that was too short is kept in the cache as such, so a later run goes straight to the longer one. No figure is ever written from an unsettled run.
+
+The largest time step is a twentieth of the measured input ramp or a five-hundredth of the settle window, whichever is larger, and at least 2 ps and at most 20 ps. A transient whose stop time over its largest step passes 200,000 is refused with the name of its deck. Against a step of a twentieth of the ramp (0.63 ps and 0.83 ps at the 10 ps index), a 2 ps step moved delays by at most 0.05 ps and transitions by at most 0.1 ps on hdll dfrtp_1 CLK to Q, hd inv_8 and hd a21oi_2 B1 at the four corners of the grid (a probe run with `ngspice-45`, not kept as a report).
+
+### Flip-flop testbench
+
+A stored value is set by a preamble in the same transient: the data inputs start at levels that load the wanted value, the asynchronous pins start released, and one active clock edge (at the 10 ps index) stores it. Every later data or preamble edge is followed by 0.3 ns of quiet before the next clock edge.
+
+| Sample | Sequence after the preamble | Measured |
+|---|---|---|
+| clock to output | data to the state that makes Q rise, clock edge, clock back, data to the state that makes Q fall, clock edge | both Q edges |
+| clear or preset | side state set, then the asynchronous pin asserts against a stored value that it must change | the forced Q edge |
+| input pin | side state set, the pin toggles away from its resting level and back | energy and charge of both edges; Q must stay within 10% of its rail |
+| held state | the state's levels, held 2 ns | every node's voltage |
+
+The side states of each arc come from the ff group. The clock-to-output arc pairs every data state that loads a 1 with one that loads a 0. A clear or preset arc is sampled in every combination of the other inputs with the other asynchronous pins released. An input pin's own energy is the mean over the states that leave every output still: for the clock, the states in which next_state equals the stored value; for a data pin, either clock level and stored value; for an asynchronous pin, the forced value.
+
+The leakage of a stored state is not read from a transient. A node between two transistors that are both off drains for microseconds, and a transient average of a few picoamperes is lost in the solver's own error. Each state is entered and held in a transient, and its node voltages at the end start an operating point of that state, one instance per state in a single deck with `.nodeset` on every internal net. An operating point whose outputs leave their stored levels is an error.
 
 ## Tables from sparse samples
 
 Delay and transition tables use the kit's index for the cell with the geometric mean inserted in every interval, 13 by 13. Energy tables stay on the kit's 7 by 7 index. The sample design and the delay basis come from the study in `reports/basis_study.md`. Validation points are fixed by `shelfchar/plan.py` and are never fitted.
 
-Where an arc has several sensitising side states, each state is fitted, and the written delay at each grid point is that of the slowest state, with that state's transition.
+| Arc class | Delay and transition fit points | Energy fit points |
+|---|---|---|
+| combinational | 7 by 7 lattice (every other grid level), 49 | every kit point but the 4 check points |
+| clock to output | 5 by 5 lattice, 23 | 9 (corners, edge middles, centre) |
+| clear and preset | 7 by 7 lattice, 49 | every kit point with an input pin sample, less the check points |
+
+Where an arc has several sensitising side states, each state is fitted, and the written delay at each grid point is that of the slowest state, with that state's transition. Energy is the mean over the states.
+
+The energy of a clocked or asynchronous arc is fitted and written less the related pin's own energy of the same input edge and slew, because a power tool adds the pin table at every pin edge and the output table at every edge that switches Q. The input pin tables are one-dimensional in the pin's transition, fitted as `internal + short_circuit * s * ln(1 + s / tau)` on four of the seven kit slews and checked at two others.
 
 ## Checks of our own
 
 | Check | Bound | Code |
 |---|---|---|
 | delay and transition at the validation points, read from the written per-cell file | 5% or 2 ps, the worst point | `shelfchar/validate.py` |
-| internal energy at the validation points | 2 fJ per edge, absolute | `shelfchar/validate.py` |
+| internal energy (arcs and input pins) at the validation points | 2 fJ per edge, absolute | `shelfchar/validate.py` |
 | R_eq per edge against two step-input runs at the two largest kit loads | 20% | `shelfchar/crosscheck.py` |
 | C_int per edge against the unloaded step delay over 0.69 R_eq from the same runs | 30% | `shelfchar/crosscheck.py` |
-| internal energy at one point against ngspice's own `meas ... integ` of the same deck | 10% or 2 fJ | `shelfchar/crosscheck.py` |
+| internal energy at one point against ngspice's own `meas ... integ` of the same deck, the output table plus the related pin's table for a clocked or asynchronous arc | 10% or 2 fJ, and 2 fJ for the sums | `shelfchar/crosscheck.py` |
 | leakage of each state against the supply current after a long transient | 10% | `shelfchar/crosscheck.py` |
 | every per-cell Liberty file read by OpenSTA | no warning, error or crash | `shelfchar/readcheck.py` |
+| library median against the kit's delay and transition tables | 25% (plain netlists) | `shelfchar/merge.py` and signoff reference |
 
-A cell that misses the validation bound is left out of the merged library and is listed by name in `signoff/pending` with its measured error.
+A cell that misses the validation bound is left out of the merged library and is listed by name in `signoff/pending` with its measured error. So is a cell that takes its library's median against the kit past 25%. The cell with the largest median of its own leaves first.
 
 ## Rules for parts not built yet
 
-- Input pin energy is measured on a transition of the pin that leaves the output still (CLK with D equal to Q). The output arc's energy for the same edge and slew then has the pin's energy subtracted, because a power tool adds the pin table at every clock edge and the output table at every edge that switches Q. The sum of both tables is checked against one simulated clock edge that switches Q.
 - The hdll against hd comparison evaluates both libraries at equal physical input ramps and loads. Each output transition, ours and the kit's, is multiplied by its own library's `slew_derate_from_library` before the ratio is taken, so that the ratios compare physical transition times. Its test uses two headers with unequal derates.
