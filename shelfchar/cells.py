@@ -281,6 +281,17 @@ class CellSpec:
                 states.append((tuple(sorted(side.items())), stored))
         return states
 
+    def input_edges(self, arc):
+        """Edge of the related pin that makes each output edge of a sequential arc; None for a combinational one."""
+        if arc.timing_type in ("rising_edge", "falling_edge"):
+            _, active = self.sequential.clock
+            return {"rise": active, "fall": active}
+        if arc.timing_type in ("clear", "preset"):
+            item = next(item for item in self.sequential.asynchronous if item.pin == arc.related_pin)
+            edge = "rise" if item.asserted else "fall"
+            return {"rise": edge, "fall": edge}
+        return None
+
     def _other_inactive(self, pin):
         return {name: level for name, level in self.inactive().items() if name != pin}
 

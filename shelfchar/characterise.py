@@ -291,19 +291,6 @@ def energy_tables(state_fits, slews, loads):
             for edge in EDGES if f"{edge}_energy" in state_fits[0]}
 
 
-def input_edge_of(job, arc):
-    """Input edge of the related pin that makes each output edge of an arc."""
-    spec = job.spec
-    if arc.timing_type in ("rising_edge", "falling_edge"):
-        _, active = spec.sequential.clock
-        return {"rise": active, "fall": active}
-    if arc.timing_type in ("clear", "preset"):
-        item = next(item for item in spec.sequential.asynchronous if item.pin == arc.related_pin)
-        edge = "rise" if item.asserted else "fall"
-        return {"rise": edge, "fall": edge}
-    return None
-
-
 def _table(values, slews, loads=None):
     if loads is None:
         return liberty.Table(list(slews), [float(value) for value in values])
@@ -346,7 +333,7 @@ def build_cell(job, run):
     # arcs
     charges = {}
     for number, arc in enumerate(spec.arcs):
-        input_edges = input_edge_of(job, arc)
+        input_edges = spec.input_edges(arc)
         pin_energy = None
         if input_edges is not None:
             pin_energy = {slew: named for slew, (_, named) in pins_measured[arc.related_pin].items()}

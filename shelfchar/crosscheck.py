@@ -272,18 +272,6 @@ def arc_where(arc, state, edge):
     return f"{arc.related_pin} to {arc.pin}{kind}{levels}, {edge}"
 
 
-def input_edges(spec, arc):
-    """Edge of the related pin that makes each output edge of an arc."""
-    if is_edge_arc(arc):
-        _, active = spec.sequential.clock
-        return {"rise": active, "fall": active}
-    if arc.timing_type in ("clear", "preset"):
-        item = next(item for item in spec.sequential.asynchronous if item.pin == arc.related_pin)
-        edge = "rise" if item.asserted else "fall"
-        return {"rise": edge, "fall": edge}
-    return None
-
-
 def characterised_sample(setup, one):
     """The sample as the characterisation last ran it: a window that its cache marks as too short is doubled."""
     for _ in range(runner.MAX_EXTENSIONS):
@@ -648,7 +636,7 @@ def energy_checks(setup, points, written, values, windows, volts):
             raise CrosscheckError(f"arc {arc.related_pin} to {arc.pin}: the samples make {sorted(second)} edges, "
                                   f"the written energy has {sorted(written[number])}")
         point = f"slew {slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF"
-        edges = input_edges(setup.spec, arc)
+        edges = setup.spec.input_edges(arc)
         kind = "" if arc.timing_type == "combinational" else f" {arc.timing_type}"
         tables = pin_tables(setup, arc.related_pin) if edges else None
         for edge in ("rise", "fall"):

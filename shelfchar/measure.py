@@ -173,14 +173,20 @@ def operating_points(vectors, request, what):
             if abs(volts - vdd * level) > STILL_SHARE * vdd:
                 raise MeasureError(f"{what}: state {state['when']} lost its stored level, {output} sits at "
                                    f"{volts:.4g} V in the operating point")
-        total = 0.0
-        for name, volts in request["supplies"].items():
-            key = f"v.x{number}.vsup_{name.lower()}#branch"
-            if key not in vectors or len(vectors[key]) != 1:
-                raise MeasureError(f"{what}: no operating point current for {name} of state {state['when']}")
-            total += -volts * float(vectors[key][0])
+        total = supply_power(vectors, request["supplies"], f"v.x{number}.", f"{what} state {state['when']}")
         found.append({"when": state["when"], "power": total})
     return found
+
+
+def supply_power(vectors, supplies, prefix, what):
+    """Power delivered by the named supplies at an operating point."""
+    total = 0.0
+    for name, volts in supplies.items():
+        key = f"{prefix}vsup_{name.lower()}#branch"
+        if key not in vectors or len(vectors[key]) != 1:
+            raise MeasureError(f"{what}: no operating point current for {name}")
+        total += -volts * float(vectors[key][0])
+    return total
 
 
 def arc(vectors, request, what):
@@ -189,13 +195,7 @@ def arc(vectors, request, what):
 
 def dc_power(vectors, request, what):
     """Supply power at a DC operating point, VPWR and the wells."""
-    total = 0.0
-    for name, volts in request["supplies"].items():
-        key = f"vsup_{name.lower()}#branch"
-        if key not in vectors or len(vectors[key]) != 1:
-            raise MeasureError(f"{what}: no operating point current for {name}")
-        total += -volts * float(vectors[key][0])
-    return {"power": total}
+    return {"power": supply_power(vectors, request["supplies"], "", what)}
 
 
 MEASURES = {"arc": arc, "dc": dc_power, "still": still, "hold": hold, "operating_points": operating_points}

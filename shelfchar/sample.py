@@ -196,26 +196,20 @@ def edge_sample(bench, header, spec, arc, pair, slew, load, settle):
     timeline = Timeline(bench.inputs, vdd(header), _start_levels(spec, stored))
     back, fast = _preamble(timeline, spec, header, settle)
 
-    timeline.move(clock, back, fast, rest)
-    first = back + fast + QUIET
-    timeline.set(dict(pair[0]), first, fast)
-    first_edge = first + fast + QUIET
-    timeline.move(clock, first_edge, ramp, 1 - rest)
-    first_end = first_edge + ramp + settle
-    timeline.move(clock, first_end, fast, rest)
-    second = first_end + fast + QUIET
-    timeline.set(dict(pair[1]), second, fast)
-    second_edge = second + fast + QUIET
-    timeline.move(clock, second_edge, ramp, 1 - rest)
-    second_end = second_edge + ramp + settle
-
-    edges = [{"input": active, "output": "rise", "start": first_edge, "stop": first_end},
-             {"input": active, "output": "fall", "start": second_edge, "stop": second_end}]
+    edges, end = [], back
+    for output, state in zip(("rise", "fall"), pair):
+        timeline.move(clock, end, fast, rest)
+        data = end + fast + QUIET
+        timeline.set(dict(state), data, fast)
+        start = data + fast + QUIET
+        timeline.move(clock, start, ramp, 1 - rest)
+        end = start + ramp + settle
+        edges.append({"input": active, "output": output, "start": start, "stop": end})
     request = _request("arc", header, bench, clock, arc.pin, load, edges)
     title = (f"{arc.timing_type} {clock} to {arc.pin} {_state_text(pair[0])} then {_state_text(pair[1])} "
              f"slew {slew:.6g} load {load:.6g}")
     rebuild = functools.partial(edge_sample, bench, header, spec, arc, pair, slew, load)
-    return _sample(title, timeline, _loads(bench, arc.pin, load), request, second_end, ramp, settle, rebuild)
+    return _sample(title, timeline, _loads(bench, arc.pin, load), request, end, ramp, settle, rebuild)
 
 
 def asynchronous_sample(bench, header, spec, arc, side, slew, load, settle):

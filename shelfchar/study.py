@@ -123,11 +123,11 @@ def judge(data, table, basis, fits):
     return {"model": model, "worst": worst_unseen, "where": unseen[where], "check": worst_check}
 
 
-def judge_energy(data, table, form):
+def judge_energy(data, table, form, dense=False):
     """Worst absolute error of one energy form over the unseen points of the kit index and over the check points."""
     kit_slews, kit_loads = data["slews"][::2], data["loads"][::2]
     values = data["tables"][table][::2, ::2]
-    fits = plan.energy_fit_points(len(kit_slews), len(kit_loads))
+    fits = plan.energy_fit_points(len(kit_slews), len(kit_loads), dense)
     checks = plan.energy_check_points(len(kit_slews), len(kit_loads))
     unseen = [(i, j) for i in range(len(kit_slews)) for j in range(len(kit_loads)) if (i, j) not in set(fits)]
 
@@ -160,7 +160,8 @@ def study(sweeps, timing_type="combinational"):
             for library, data in sweeps.items():
                 for table in fit.TABLES:
                     results[design, name, library, table] = judge(data, table, name, fits)
-    energy = {(form, library, table): judge_energy(data, table, form)
+    dense = plan.LATTICE[timing_type] == 7
+    energy = {(form, library, table): judge_energy(data, table, form, dense)
               for form in _by_size(fit.ENERGY_FORMS) for library, data in sweeps.items() for table in ENERGIES}
     return designs, results, energy
 
@@ -225,7 +226,8 @@ def report(corner, cell, sweeps, designs, results, energy, stamp, version, other
         f"- 7 by 7 lattice, {len(plan.fit_points(13, 13, 7))} fit points: every other level (0, 2, ... 12). "
         "Combinational, clear and preset arcs use it.",
         f"- Check points, simulated for validation only: {_points(checks)}.",
-        f"- Energy is fitted on the kit index at {_points(plan.energy_fit_points(7, 7))} (even delay grid points, "
+        f"- Energy is fitted on the kit index at every point but its check points for arcs on the 7 by 7 lattice, "
+        f"and at {_points(plan.energy_fit_points(7, 7))} for the others (even delay grid points, "
         f"so no extra runs) and checked at {_points(energy_checks)}.",
         "",
         f"The adopted basis comes to {worst['base']:.2f} of the bound on the base design, {worst['lattice 5']:.2f} "
@@ -352,7 +354,8 @@ def study_other(subject, sweeps):
             results["lattice 5", fit.ADOPTED, library, table] = judge(data, table, fit.ADOPTED, designs["lattice 5"])
         for table in ENERGIES:
             if table in data["tables"]:
-                results["energy", library, table] = judge_energy(data, table, fit.ENERGY_ADOPTED)
+                results["energy", library, table] = judge_energy(data, table, fit.ENERGY_ADOPTED,
+                                                                 plan.LATTICE[subject.timing_type] == 7)
     return results
 
 
@@ -388,13 +391,17 @@ def others_section(others):
             for table in ENERGIES:
                 if ("energy", library, table) in results:
                     entry = results["energy", library, table]
-                    lines.append(f"| {subject.title} ({subject.timing_type}) | {state} | {library} | {table} | | | "
-                                 f"{entry['unseen_where']} | {entry['check'] * 1e15:.2f} fJ | "
+                    whole = " (whole)" if subject.timing_type != "combinational" else ""
+                    lines.append(f"| {subject.title} ({subject.timing_type}) | {state} | {library} | {table}{whole} "
+                                 f"| | | {entry['unseen_where']} | {entry['check'] * 1e15:.2f} fJ | "
                                  f"{_fj(entry['unseen'])} fJ | | |")
     lines += [
         "",
-        "The energy of a clocked or asynchronous arc is judged here as the whole supply energy of the edge. The "
-        "written table is that less the related pin's own energy, which is fitted on its own.",
+        "The energy of a clocked or asynchronous arc (marked whole) is judged here as the whole supply energy of the "
+        "edge, which the characteriser does not write. Its written table is fitted net of the related pin's own "
+        "energy at each fit point, and that net table is judged only by the held-out validation, because this "
+        "sweep runs no pin samples. The whole energy misses the bound below, which is why it is not the fitted "
+        "quantity.",
         "",
     ]
     return lines
@@ -426,13 +433,13 @@ def energy_section(sweeps, results, energy):
     forms = _by_size(fit.ENERGY_FORMS)
     winner = smallest_passing_energy(energy)
     columns = [(library, table) for library in LIBRARIES for table in ENERGIES]
-    fitted = len(plan.energy_fit_points(7, 7))
+    fitted = len(plan.energy_fit_points(7, 7, True))
     lines = [
         "## Energy",
         "",
         f"Internal energy is fitted per output edge on the kit's 7 by 7 index at the {fitted} energy fit points "
-        f"and judged at the other {7 * 7 - fitted} points of that index, which include the "
-        f"{len(plan.energy_check_points(7, 7))} check points. The bound is {bound:g} fJ per edge, absolute, the "
+        f"that a combinational arc simulates anyway and judged at the other {7 * 7 - fitted} points of that index, "
+        "which are its check points. The bound is {bound:g} fJ per edge, absolute, the "
         "same as in the own validation. Every form is fitted by weighted least squares with weights "
         f"1 / max(0.05 |E|, {fit.ENERGY_FLOOR * 1e15:g} fJ), and its searched parameters by nested "
         "one-dimensional searches on a log scale, as for the delay.",
@@ -529,6 +536,8 @@ def notes(results, energy, others=()):
         for library in sweeps:
             for table in ENERGIES:
                 entry = found_results.get(("energy", library, table))
+                if subject.timing_type != "combinational":
+                    continue
                 if entry is not None and entry["unseen"] > validate.ENERGY_BOUND:
                     found.append(f"- The adopted energy form misses the bound on {subject.title} {library} {table} "
                                  f"({entry['unseen'] * 1e15:.2f} fJ at {entry['unseen_where']}, "

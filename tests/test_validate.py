@@ -328,3 +328,134 @@ def test_read_verdicts_of_a_changed_file_fails(tmp_path):
     path.unlink()
     with pytest.raises(validate.ValidationError):
         validate.read_verdicts(tmp_path / "build", "hd", CORNER)
+
+
+# FLIP-FLOP
+
+FLOP = CASES / "validate_dfrtp_1.lib"
+EDGE_OF = {"clear": "fall", "rising_edge": "rise"}
+
+
+def flop_groups(path):
+    header = kit.read_header("hd", CORNER)
+    cell = liberty.parse(Path(path).read_text()).group("cell")
+    timing, power, own = {}, {}, {}
+    for pin in cell.find("pin"):
+        for group in pin.find("timing"):
+            timing[group.attribute("related_pin")] = {inner.kind: liberty.read_table(inner, header)
+                                                     for inner in group.groups}
+        for group in pin.find("internal_power"):
+            tables = {inner.kind: liberty.read_table(inner, header) for inner in group.groups}
+            if "related_pin" in group.attributes:
+                power[group.attribute("related_pin")] = tables
+            else:
+                own[pin.name] = tables
+    return timing, power, own
+
+
+def at_slew(table, slew):
+    rows = np.flatnonzero(np.isclose(table.index_1, slew, rtol=1e-9, atol=0))
+    return float(table.values[rows[0]]) if rows.size else 0.0
+
+
+def simulate_flop(path):
+    """Stands in for ngspice on dfrtp_1: each probe gets the untouched file's values, energy with the pin's own added."""
+    timing, power, own = flop_groups(path)
+
+    def simulate(cell_files):
+        found = []
+        for cell_file in cell_files:
+            figures = []
+            for probe in cell_file.probes:
+                if probe.timing_type == "input_pin":
+                    figures.append({f"{edge}_energy": at_slew(own[probe.related][f"{edge}_power"], probe.slew)
+                                    for edge in ("rise", "fall")})
+                    continue
+                tables = timing[probe.related]
+                named = {kind: at(table, probe.slew, probe.load) for kind, table in tables.items()}
+                input_edge = EDGE_OF[probe.timing_type]
+                for kind, table in power[probe.related].items():
+                    edge = kind.split("_")[0]
+                    named[f"{edge}_energy"] = (at(table, probe.slew, probe.load)
+                                               + at_slew(own[probe.related][f"{input_edge}_power"], probe.slew))
+                figures.append(named)
+            found.append(figures)
+        return found
+    return simulate
+
+
+def run_flop(build, reports, simulate):
+    return validate.main(["hd"], CORNER, ["dfrtp_1"], build, 1, reports, "2000-01-01 00:00 UTC, ngspice test",
+                         simulate=simulate, compare_kit=False)
+
+
+def test_flip_flop_file_passes(tmp_path):
+    place(tmp_path / "build", FLOP, base="dfrtp_1")
+    assert run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP)) == []
+    verdict = validate.read_verdicts(tmp_path / "build", "hd", CORNER)["dfrtp_1"]
+    assert verdict["passed"] and all(entry["worst_ratio"] < 1e-9 for entry in verdict["classes"].values())
+    kinds = {(point["timing_type"], point["table"]) for point in verdict["points"]}
+    assert ("clear", "cell_fall") in kinds and ("clear", "cell_rise") not in kinds
+    assert ("rising_edge", "rise_power") in kinds and ("input_pin", "fall_power") in kinds
+    report = (tmp_path / "reports" / f"accuracy_sky130_fd_sc_hd_{CORNER}.md").read_text()
+    for name in ("clock-to-output", "clear and preset", "input pin"):
+        assert f"| {name} |" in report
+
+
+@pytest.mark.parametrize("related, kind, section, passes", [
+    ("RESET_B", "cell_fall", "timing", False),
+    ("CLK", "rise_transition", "timing", False),
+    ("CLK", "fall_power", "power", False),
+    ("CLK", "rise_power", "own", False),
+])
+def test_moved_flip_flop_entry_misses(tmp_path, related, kind, section, passes):
+    text = FLOP.read_text()
+    timing, power, own = flop_groups(FLOP)
+    table = {"timing": timing, "power": power, "own": own}[section][related][kind]
+    # find the group of that related pin (or own pin) and scale its first check point
+    if section == "own":
+        row = plan.pin_check_points(len(table.index_1))[0]
+        anchor = f'pin ("{related}")'
+    else:
+        checks = (plan.energy_check_points if kind in liberty.POWER_TABLES else plan.check_points)(
+            len(table.index_1), len(table.index_2))
+        row, column = max(checks, key=lambda place: abs(table.values[place]))
+        anchor = f'related_pin : "{related}"'
+    start = text.index(anchor)
+    if section == "power":
+        start = text.rindex("internal_power", 0, start)
+    elif section == "timing":
+        start = text.index(anchor, text.index("timing ()", text.index('pin ("Q")')))
+        start = text.rindex("timing ()", 0, start)
+    head, tail = text[:start], text[start:]
+    if section == "own":
+        lines = tail.split("\n")
+        first = next(number for number, line in enumerate(lines) if line.strip().startswith(f"{kind} ("))
+        values = next(number for number in range(first, len(lines)) if lines[number].strip().startswith("values ("))
+        before, row_text, after = lines[values].split('"')
+        entries = row_text.split(", ")
+        entries[row] = liberty.number(float(entries[row]) + 0.0025)
+        lines[values] = '"'.join([before, ", ".join(entries), after])
+        tail = "\n".join(lines)
+    else:
+        factor, offset = (1.06, 0.0) if section == "timing" else (1.0, 0.0025)
+        tail = move_entry(tail, kind, row, column, factor, offset)
+    place(tmp_path / "build", head + tail, base="dfrtp_1")
+    missed = run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP))
+    assert (missed == []) is passes
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('timing_sense : "non_unate";', 'timing_sense : "positive_unate";'), "disagrees"),
+    (lambda text: text.replace('clocked_on : "CLK";', ""), "no clocked_on"),
+    (lambda text: text.replace('clock : "true";', 'clock : "yes";'), "clock 'yes'"),
+    (lambda text: drop_group(text.split('pin ("D")')[0], "internal_power") + 'pin ("D")'
+     + text.split('pin ("D")', 1)[1], "of its own"),
+    # RESET_B claimed as a preset: the claim is simulated as a rising Q, which the file's fall tables do not hold
+    (lambda text: text.replace('timing_type : "clear";', 'timing_type : "preset";'), "an edge the arc does not make"),
+])
+def test_garbled_flip_flop_file_fails(tmp_path, change, message):
+    place(tmp_path / "build", change(FLOP.read_text()), base="dfrtp_1")
+    simulate = simulate_flop(FLOP)
+    with pytest.raises(validate.ValidationError, match=message):
+        run_flop(tmp_path / "build", tmp_path / "reports", simulate)
