@@ -374,7 +374,7 @@ def agreeing(prepared):
         if isinstance(owner, int):
             arc, slew, _ = prepared.points[owner]
             energy = prepared.written_energy[owner][edge["output"]]
-            edges = crosscheck.input_edges(spec, arc)
+            edges = spec.input_edges(arc)
             if edges:
                 energy += crosscheck.value_at(crosscheck.pin_tables(setup, arc.related_pin)[edges[edge["output"]]],
                                               slew, "pin")
@@ -475,7 +475,7 @@ def test_flip_flop_energy_at_the_tolerance(flip_flop, owner, edge, where, sign, 
 def test_output_energy_checked_without_its_pin_energy_fails(flip_flop, owner, edge):
     """A table written with the pin's energy left in, or a check that forgot to add it, is caught."""
     arc, slew, _ = flip_flop.points[owner]
-    input_edge = crosscheck.input_edges(flip_flop.setup.spec, arc)[edge]
+    input_edge = flip_flop.setup.spec.input_edges(arc)[edge]
     pin = crosscheck.value_at(crosscheck.pin_tables(flip_flop.setup, arc.related_pin)[input_edge], slew, "pin")
     assert abs(pin) > crosscheck.TOLERANCES["energy"].floor
     checks = flip_flop.finish(shifted_energy(flip_flop, agreeing(flip_flop), owner, edge, -pin))
