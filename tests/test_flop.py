@@ -62,11 +62,18 @@ def flop_runs(tmp_path_factory):
         characterise.render(bench, header, spec, clear, clear.side_states[-1], slews[0], loads[0], settle),
         sample.pin_sample(bench, header, spec, "CLK", spec.pin_states("CLK")[1], slews[0], loads[0], settle),
         sample.pin_sample(bench, header, spec, "RESET_B", spec.pin_states("RESET_B")[0], slews[0], loads[0], settle),
-        sample.held_leakage_sample(bench, header, spec, {"CLK": 0, "D": 0, "RESET_B": 1}, 1, loads[0], settle),
-        sample.held_leakage_sample(bench, header, spec, {"CLK": 0, "D": 0, "RESET_B": 1}, 0, loads[0], settle),
+        sample.held_sample(bench, header, spec, {"CLK": 0, "D": 0, "RESET_B": 1}, 1, loads[0], settle),
+        sample.held_sample(bench, header, spec, {"CLK": 0, "D": 0, "RESET_B": 1}, 0, loads[0], settle),
     ]
     figures = runner.run_bench(bench, samples, root / "session", root / "cache")
-    return bench, samples, figures, root
+    states = [(when, {"CLK": 0, "D": 0, "RESET_B": 1}, found["nodes"])
+              for when, found in zip(("!CLK&!D&RESET_B&Q", "!CLK&!D&RESET_B&!Q"), figures[4:6])]
+    runs = runner._Runs(bench, root / "points", root / "cache")
+    try:
+        leakage = runs.points(sample.operating_points(bench, header, states, loads[0]))
+    finally:
+        runs.close()
+    return bench, samples, figures + [leakage], root
 
 
 @pytest.mark.spice
@@ -96,10 +103,15 @@ def test_pin_edges_leave_q_still_and_draw_energy(flop_runs):
 
 
 @pytest.mark.spice
-def test_held_states_leak_picowatts(flop_runs):
+def test_held_states_keep_their_value_and_leak_picowatts(flop_runs):
     _, _, figures, _ = flop_runs
-    for found in figures[4:6]:
-        assert 1e-13 < found["power"] < 1e-9
+    assert figures[4]["nodes"]["q"] > 1.7 and figures[5]["nodes"]["q"] < 0.1
+    stored_one, stored_zero = figures[6]
+    assert (stored_one["when"], stored_zero["when"]) == ("!CLK&!D&RESET_B&Q", "!CLK&!D&RESET_B&!Q")
+    for state in (stored_one, stored_zero):
+        assert 1e-12 < state["power"] < 1e-10
+    # the two stored values leak differently, so the operating point did not fall into one state for both
+    assert stored_one["power"] != pytest.approx(stored_zero["power"], rel=0.02)
 
 
 @pytest.mark.spice
