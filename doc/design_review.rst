@@ -112,7 +112,7 @@ A review of the landed inv_8 work found the first five cases below, and the plan
      - Settle windows assumed a 10 kohm driver, so one hd inv_8 sample at the largest load took 9.5 s of the cell's 24.4 s of sample time, 87 times the median sample.
      - medium
      - Windows are sized from drive probes of the cell itself (settle time at the lightest and heaviest load, interpolated, times 1.5). A window too short is doubled and the run repeated, at most four times, and never written from. Short windows stay in the cache as such.
-     - ``tests/test_session.py`` (extended window, a sample without rebuild, the limit), the sample seconds per cell in ``make bench``
+     - ``tests/test_session.py`` (extended window, a sample without rebuild, the limit), the sample seconds per cell in ``make bench``. The goal of at most twice hdll's sample time for hd inv_8 is not met: the run behind ``reports/basis_study.md`` gives 4.9 s against 1.2 s (4.1 times, from 5.2). At equal step counts an hd step costs about 3.5 times an hdll one, because the hd netlist has 16 transistors where the hdll CDL has 2 with m=8, and no window can change that.
    * - V2
      - A sample with a slew in the wrong unit (a 10 ms ramp) ran for 11 minutes until stopped.
      - medium
@@ -168,3 +168,48 @@ A review of the landed inv_8 work found the first five cases below, and the plan
      - medium
      - The arc's energy is fitted net of the pin's measured energy at each fit point.
      - validation of dfrtp_1 energy
+
+Review of the changed method
+----------------------------
+
+The method above changed the plan's windows, energy, basis, designs, leakage and merge rule, so it was reviewed again by a reviewer who had no part in it, with the specification, the plan, ``doc/method.md`` and the code. The reviewer replayed the project's own decks and recomputed budgets from the cache.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The 0.3 ns quiet time between a data edge and the next clock edge is shorter than the setup of sdfrtp_1 at hdll ss_n40C_1v44 (the kit gives 1914 ps for SCD falling), so Q never falls and the cell session errors. At tt it already pushes sdfrtp_1 CLK to Q out by 2.55 ps.
+     - high
+     - None in this work: on dfrtp_1 at tt, 0.3 ns and 3 ns of quiet differ by at most 0.2 ps (0.1%) at the 10 ps and 1.5 ns slews in both libraries. The quiet time must grow with the cell's setup before sdfrtp_1 and the ss corner are built.
+     - ``shelfchar:feature:constraints`` and the sdfrtp_1 rows of ``signoff/pending``
+   * - X2
+     - The table holds the slowest state's delay and that state's transition. On hd dfrtp_1 RESET_B to Q at 988 ps and 15.23 fF the two states' delays differ by 0.8 ps, and the other state's transition is 11% larger than the written one.
+     - medium
+     - None: the rule is the plan's and the issue's, and signoff judges the delay of the slowest side state. A timing tool that takes the transition as the worst over states would want the largest one.
+     - recorded here
+   * - X3
+     - The clear arc's energy is the mean over its side states, and every single state lies 4.5 to 5.0 fJ from it, against the 2 fJ bound.
+     - medium
+     - None in this work: the plan writes the mean, and validation compares the mean. State-dependent internal power with ``when`` is the remedy.
+     - ``shelfchar:feature:state_energy`` in ``signoff/pending``
+   * - X4
+     - The 9-point energy design of the clock-to-output arc missed 2 fJ by 1.2 times at 650 ps and 0.5 fF (hdll dfrtp_1 fall_power, 2.37 fJ), between the four check points.
+     - medium
+     - Every arc fits its energy on all kit points but the check points.
+     - validation of dfrtp_1 energy, ``reports/basis_study.md``
+   * - X5
+     - dlrtp_1 does not fit the flip-flop testbench: a transparent latch moves Q in held states, in clear side states with GATE high and in D's pin samples.
+     - medium
+     - None in this work: the latch needs its own preamble and states.
+     - ``shelfchar:feature:latch_group``
+   * - X6
+     - Measured flip-flop runs cost 0.15 to 0.98 s, so the remaining cells and their bisection come to about 5,900 core seconds, about 49 minutes on two cores before validation, crosscheck, signoff and the unit tests.
+     - medium
+     - None in this work: the clear arc's side states that do not change its figures (D on dfrtp_1 moves the delay by 0.1 ps) and the real cost of a bisection run must be measured before the next cells.
+     - CI time under ``taskset -c 0,1`` in the closing note of this work

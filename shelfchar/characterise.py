@@ -165,11 +165,10 @@ def point_set(axes, levels=5):
         wanted.setdefault((slews[i], loads[j]), set()).add("delay_fit")
     for i, j in plan.check_points(len(slews), len(loads)):
         wanted.setdefault((slews[i], loads[j]), set()).add("delay_check")
+    # Energy is fitted on every kit point but its check points. The 7 by 7 delay lattice holds them all on the
+    # default grid; a 5 by 5 arc pays 36 runs more, because the 9-point design missed 2 fJ between its points.
     slews, loads = axes["energy"]
-    delay_points = set(wanted)
-    for i, j in plan.energy_fit_points(len(slews), len(loads), dense=levels == 7):
-        if levels == 7 and (slews[i], loads[j]) not in delay_points:
-            continue
+    for i, j in plan.energy_fit_points(len(slews), len(loads), dense=True):
         wanted.setdefault((slews[i], loads[j]), set()).add("energy_fit")
     for i, j in plan.energy_check_points(len(slews), len(loads)):
         wanted.setdefault((slews[i], loads[j]), set()).add("energy_check")

@@ -160,8 +160,7 @@ def study(sweeps, timing_type="combinational"):
             for library, data in sweeps.items():
                 for table in fit.TABLES:
                     results[design, name, library, table] = judge(data, table, name, fits)
-    dense = plan.LATTICE[timing_type] == 7
-    energy = {(form, library, table): judge_energy(data, table, form, dense)
+    energy = {(form, library, table): judge_energy(data, table, form, True)
               for form in _by_size(fit.ENERGY_FORMS) for library, data in sweeps.items() for table in ENERGIES}
     return designs, results, energy
 
@@ -226,9 +225,8 @@ def report(corner, cell, sweeps, designs, results, energy, stamp, version, other
         f"- 7 by 7 lattice, {len(plan.fit_points(13, 13, 7))} fit points: every other level (0, 2, ... 12). "
         "Combinational, clear and preset arcs use it.",
         f"- Check points, simulated for validation only: {_points(checks)}.",
-        f"- Energy is fitted on the kit index at every point but its check points for arcs on the 7 by 7 lattice, "
-        f"and at {_points(plan.energy_fit_points(7, 7))} for the others (even delay grid points, "
-        f"so no extra runs) and checked at {_points(energy_checks)}.",
+        f"- Energy is fitted on every point of the kit index (the even delay grid points) but its check points, "
+        f"{_points(energy_checks)}.",
         "",
         f"The adopted basis comes to {worst['base']:.2f} of the bound on the base design, {worst['lattice 5']:.2f} "
         f"on the 5 by 5 lattice and {worst['adopted']:.2f} on the {cell} design in this run.",
@@ -238,12 +236,12 @@ def report(corner, cell, sweeps, designs, results, energy, stamp, version, other
         f"(shown bold). Thresholds and derate come from each library's header (derate {header_hdll.slew_derate:g} "
         f"in hdll and {header_hd.slew_derate:g} in hd).",
         "",
-        "| Runs per library and side state | Fit | Check | Energy check | Total |",
+        "| Runs per library and side state | Fit | Check | Energy only | Total |",
         "|---|---|---|---|---|",
     ]
     for design in designs:
         fits = set(designs[design])
-        extra = len({(2 * i, 2 * j) for i, j in energy_checks} - fits)
+        extra = len({(2 * i, 2 * j) for i in range(7) for j in range(7)} - fits - set(checks))
         lines.append(f"| {design} | {len(fits)} | {len(checks)} | {extra} | {len(fits) + len(checks) + extra} |")
     lines += [
         "| full sweep (this study) | 169 | | | 169 |",
@@ -354,8 +352,7 @@ def study_other(subject, sweeps):
             results["lattice 5", fit.ADOPTED, library, table] = judge(data, table, fit.ADOPTED, designs["lattice 5"])
         for table in ENERGIES:
             if table in data["tables"]:
-                results["energy", library, table] = judge_energy(data, table, fit.ENERGY_ADOPTED,
-                                                                 plan.LATTICE[subject.timing_type] == 7)
+                results["energy", library, table] = judge_energy(data, table, fit.ENERGY_ADOPTED, True)
     return results
 
 
@@ -400,8 +397,7 @@ def others_section(others):
         "The energy of a clocked or asynchronous arc (marked whole) is judged here as the whole supply energy of the "
         "edge, which the characteriser does not write. Its written table is fitted net of the related pin's own "
         "energy at each fit point, and that net table is judged only by the held-out validation, because this "
-        "sweep runs no pin samples. The whole energy misses the bound below, which is why it is not the fitted "
-        "quantity.",
+        "sweep runs no pin samples.",
         "",
     ]
     return lines
@@ -438,7 +434,7 @@ def energy_section(sweeps, results, energy):
         "## Energy",
         "",
         f"Internal energy is fitted per output edge on the kit's 7 by 7 index at the {fitted} energy fit points "
-        f"that a combinational arc simulates anyway and judged at the other {7 * 7 - fitted} points of that index, "
+        f"and judged at the other {7 * 7 - fitted} points of that index, "
         "which are its check points. The bound is {bound:g} fJ per edge, absolute, the "
         "same as in the own validation. Every form is fitted by weighted least squares with weights "
         f"1 / max(0.05 |E|, {fit.ENERGY_FLOOR * 1e15:g} fJ), and its searched parameters by nested "
@@ -566,7 +562,7 @@ def budget(subject, data, build):
         seconds[slew, load] = _settled_seconds(job.bench, one, build)
     slews, loads = job.axes["delay"]
     sparse = set(plan.fit_points(13, 13, plan.LATTICE[subject.timing_type])) | set(plan.check_points(13, 13))
-    sparse |= {(2 * i, 2 * j) for i, j in plan.energy_check_points(7, 7)}
+    sparse |= {(2 * i, 2 * j) for i in range(7) for j in range(7)}
     sparse_seconds = sum(seconds[slews[i], loads[j]] for i, j in sparse)
     return {"sparse_runs": len(sparse), "sparse_seconds": sparse_seconds,
             "full_runs": len(seconds), "full_seconds": sum(seconds.values())}

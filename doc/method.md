@@ -47,9 +47,11 @@ Delay and transition tables use the kit's index for the cell with the geometric 
 
 | Arc class | Delay and transition fit points | Energy fit points |
 |---|---|---|
-| combinational | 7 by 7 lattice (every other grid level), 49 | every kit point but the 4 check points |
-| clock to output | 5 by 5 lattice, 23 | 9 (corners, edge middles, centre) |
-| clear and preset | 7 by 7 lattice, 49 | every kit point with an input pin sample, less the check points |
+| combinational | 7 by 7 lattice (every other grid level), 49 | every kit point but the 4 check points, 45 |
+| clock to output | 5 by 5 lattice, 23 | every kit point but the check points at a slew with input pin samples (kit slews 0, 1, 2, 3, 5 and 6), 38, with 36 runs more than the delay lattice |
+| clear and preset | 7 by 7 lattice, 49 | as for clock to output, 38 |
+
+The energy of a clock-to-output arc was first fitted on 9 kit points, and the written hdll dfrtp_1 fall_power missed by 2.4 fJ at 650 ps and 0.5 fF, between the four check points, so every arc now fits its energy on all the kit points.
 
 Where an arc has several sensitising side states, each state is fitted, and the written delay at each grid point is that of the slowest state, with that state's transition. Energy is the mean over the states.
 
