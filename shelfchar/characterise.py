@@ -421,10 +421,6 @@ def netlist_folder(build, library):
     return Path(build) / "netlists" / kit.library_name(library)
 
 
-def _build(job, run):
-    return build_cell(job, run)
-
-
 def characterise(libraries, corner, bases, grid_spec, workers, build, generator):
     jobs = [plan_cell(library, corner, base, grid_spec) for library in libraries for base in bases]
     runs = runner.run_jobs([(job.bench, job) for job in jobs], workers=workers, root=build)
@@ -432,5 +428,5 @@ def characterise(libraries, corner, bases, grid_spec, workers, build, generator)
     # the fits take seconds a table, so the cells are fitted side by side
     context = multiprocessing.get_context("spawn")
     with context.Pool(max(1, min(workers or 1, len(jobs)))) as pool:
-        results = pool.starmap(_build, zip(jobs, runs))
+        results = pool.starmap(build_cell, zip(jobs, runs))
     return [write_cell(job, result, build, generator) for job, result in zip(jobs, results)]

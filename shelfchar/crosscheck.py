@@ -274,16 +274,7 @@ def arc_where(arc, state, edge):
 
 def characterised_sample(setup, one):
     """The sample as the characterisation last ran it: a window that its cache marks as too short is doubled."""
-    for _ in range(runner.MAX_EXTENSIONS):
-        path = runner.cache_path(decks.key(setup.bench, one), setup.build / "cache")
-        try:
-            stored = json.loads(path.read_text())
-        except (OSError, ValueError):
-            return one
-        if not isinstance(stored, dict) or "window" not in stored or one.rebuild is None:
-            return one
-        one = one.rebuild(settle=2 * one.settle)
-    return one
+    return runner.cached_tries(setup.bench, one, setup.build / "cache")[0]
 
 
 # R_EQ AND C_INT

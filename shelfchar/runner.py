@@ -102,6 +102,26 @@ def cache_window(digest, message, cache=None, seconds=None):
 MAX_EXTENSIONS = 4  # a window too short is doubled at most this many times
 
 
+def cached_tries(bench, sample, cache=None):
+    """A sample's runs as the cache records them, following every window recorded as too short.
+
+    Returns the sample as it last ran, its figures (None where the cache holds none)
+    and the stored seconds of every try, shorter windows first.
+    """
+    seconds = []
+    for _ in range(MAX_EXTENSIONS + 1):
+        stored = _stored(decks.key(bench, sample), cache)
+        if stored is None:
+            break
+        seconds.append(stored.get("seconds"))
+        if "figures" in stored:
+            return sample, stored["figures"], seconds
+        if sample.rebuild is None:
+            break
+        sample = sample.rebuild(settle=2 * sample.settle)
+    return sample, None, seconds
+
+
 def names_for(bench, sample):
     names = decks.vector_names(bench, sample)
     return (["time"] if sample.analysis.split()[0].lower() == "tran" else []) + names

@@ -333,6 +333,12 @@ def operating_points(bench, header, states, load):
              f"* models {decks.models_digest(bench.models, bench.section)} netlist {bench.netlist_digest}",
              f'.lib "{bench.models}" {bench.section}', f".temp {decks.number(bench.temperature)}",
              *bench.subckt.rstrip("\n").splitlines()]
+    request = {"type": "operating_points", "method": METHOD, "vdd": supply,
+               "supplies": {name: volts for name, volts in bench.supplies if volts > 0},
+               "states": [{"when": when, "levels": voltages_levels(voltages, bench, supply)}
+                          for when, _, voltages in states]}
+    # the request is part of the text, so the cache key follows a change of measurement
+    lines.append(f"* measure {json.dumps(request, sort_keys=True)}")
     names, supplies = [], [name for name, volts in bench.supplies if volts > 0]
     for number, (when, levels, voltages) in enumerate(states):
         lines.append(f".subckt state{number}")
@@ -344,10 +350,6 @@ def operating_points(bench, header, states, load):
         names += [f"v.x{number}.vsup_{port.lower()}#branch" for port in supplies]
         names += [f"x{number}.{pin.lower()}" for pin in bench.outputs]
     lines.append(".end")
-    request = {"type": "operating_points", "method": METHOD, "vdd": supply,
-               "supplies": {name: volts for name, volts in bench.supplies if volts > 0},
-               "states": [{"when": when, "levels": voltages_levels(voltages, bench, supply)}
-                          for when, _, voltages in states]}
     return OperatingPoints(f"leakage operating points of {len(states)} states", tuple(lines), tuple(names), request)
 
 

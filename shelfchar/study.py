@@ -570,16 +570,10 @@ def budget(subject, data, build):
 
 def _settled_seconds(bench, one, build):
     """Process seconds of a sample and of every shorter window that was tried first."""
-    total = 0.0
-    for _ in range(runner.MAX_EXTENSIONS + 1):
-        stored = runner.cache_seconds(decks.key(bench, one), Path(build) / "cache")
-        if stored is None:
-            raise StudyError(f"the cache holds no run time for {one.title}")
-        total += stored
-        if runner.cache_read(decks.key(bench, one), Path(build) / "cache") is not None:
-            return total
-        one = one.rebuild(settle=2 * one.settle)
-    raise StudyError(f"{one.title} never settled")
+    _, figures, seconds = runner.cached_tries(bench, one, Path(build) / "cache")
+    if figures is None or not seconds or None in seconds:
+        raise StudyError(f"the cache holds no settled run with its time for {one.title}")
+    return float(sum(seconds))
 
 
 def _load_seconds(test_bench, first, folder):
@@ -628,12 +622,10 @@ def sample_seconds(library, corner, base, build):
 
 
 def _cached_figures(bench, one, build):
-    for _ in range(runner.MAX_EXTENSIONS + 1):
-        found = runner.cache_read(decks.key(bench, one), Path(build) / "cache")
-        if found is not None:
-            return found
-        one = one.rebuild(settle=2 * one.settle)
-    raise StudyError(f"the cache holds no figures for {one.title}, run make first")
+    _, figures, _ = runner.cached_tries(bench, one, Path(build) / "cache")
+    if figures is None:
+        raise StudyError(f"the cache holds no figures for {one.title}, run make first")
+    return figures
 
 
 # COMMAND

@@ -18,7 +18,7 @@ OUR_UNITS = SimpleNamespace(time_unit=1e-9, capacitive_load_unit=1e-12, energy_u
 KIT_UNITS = SimpleNamespace(time_unit=1e-12, capacitive_load_unit=1e-15, energy_unit=1e-27)
 PS = 1e-12
 
-# bilinear values of our buf_1 cell_rise at the kit's grid, worked by hand (ps)
+# bilinear values of our buf_1 cell_rise at the kit's grid, from its four neighbouring entries (ps)
 BUF_RISE = [[20, 27.5, 72.5], [25, 34.375, 84.375], [160, 191.875, 283.125]]
 
 

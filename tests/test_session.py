@@ -297,3 +297,18 @@ def test_failed_cache_write_leaves_no_file(tmp_path):
         runner.cache_write(digest, [{"delay": {1e-11}}], tmp_path)
     assert not runner.cache_path(digest, tmp_path).exists()
     assert cache_files(tmp_path) == []
+
+
+def test_cached_tries_follow_the_recorded_windows(tmp_path):
+    bench, item = arc_sample("hd", *FAST, settle=1e-10)
+    assert runner.cached_tries(bench, item, tmp_path) == (item, None, [])
+    runner.cache_window(deck.key(bench, item), "too short", tmp_path, seconds=0.5)
+    longer = item.rebuild(settle=2e-10)
+    assert runner.cached_tries(bench, item, tmp_path)[1:] == (None, [0.5])
+    runner.cache_write(deck.key(bench, longer), [{"delay": 1e-11}], tmp_path, seconds=0.25)
+    found, figures, seconds = runner.cached_tries(bench, item, tmp_path)
+    assert deck.key(bench, found) == deck.key(bench, longer)
+    assert figures == [{"delay": 1e-11}] and seconds == [0.5, 0.25]
+    # a sample that cannot be rebuilt stops at its own short window
+    fixed = dataclasses.replace(item, rebuild=None)
+    assert runner.cached_tries(bench, fixed, tmp_path)[1] is None
