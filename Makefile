@@ -47,3 +47,4 @@ test: unit all crosscheck readcheck signoff
 
 bench: $(VENV)/installed
 	$(PYTHON) -m shelfchar.study --build $(BUILD) --jobs $(JOBS)
+	$(PYTHON) -m shelfchar.constraint_study --build $(BUILD) --jobs $(JOBS)

@@ -18,13 +18,13 @@ First review
    * - R1
      - A quadratic in log slew through the fitted levels of the kit's hdll dfrtp_1 recovery row (-246, -150 and +41 ps) gives -313 ps at the inserted 70.7 ps point where the row gives -234 ps, so every constraint class misses 3 ps.
      - high
-     - Constraints are fitted as a bilinear surface in linear slew, with a bend term only if the dfrtp_1 study needs it, on fit points at kit and inserted levels.
-     - not built yet: ``shelfchar:feature:constraints``
+     - Constraints are fitted as a bilinear surface in linear slew, with a bend term only if the dfrtp_1 study needs it, on fit points at kit and inserted levels. The study found that no smooth surface serves (see T1), and the written form holds a value at each grid level of either transition with four coupling terms, on 15 fit points.
+     - ``reports/constraint_study.md`` (``make bench``, both libraries, every point of every dfrtp_1 table bisected) and the held-out constraint validation in ``reports/accuracy_*.md``
    * - R2
      - A full-swing pulse cannot be narrower than its ramp (1.875 ns at the 1.5 ns hdll index), so every drawable width passes and the pulse-width bracket never forms.
      - high
      - Pulses are triangles at the index's ramp rate that need not reach the far rail. Zero width is the failing end.
-     - not built yet: ``shelfchar:feature:constraints``
+     - the pulse widths of ``reports/constraint_study.md``, bisected at 1.5 ns in both libraries (hdll CLK high 259 ps where the ramp is 1875 ps), and ``tests/test_bisect.py`` (a zero width touches the threshold without crossing it, a narrow pulse is a triangle, a wide one a trapezoid). No pulse-width table is written yet: ``shelfchar:arc:dfrtp_1/min_pulse_width``
    * - R3
      - The latch dlrtp_1 has no clock-to-Q at the closing edge, so setup_falling, hold_falling and recovery_falling never bracket against a clock-to-Q reference.
      - high
@@ -34,7 +34,7 @@ First review
      - Confirming each final bracket as its own deck either hits the cache or pays the 8 s model load about 1,600 times, about two hours on two cores.
      - high
      - Both ends are confirmed in the same session with reltol ten times smaller and a 1 ps maximum step, which makes them distinct decks. The budget was recomputed.
-     - not built yet: ``shelfchar:feature:constraints``. Per-sample options are set in the session (``deck.Sample.options``) and ``tests/test_session.py`` replays session samples as standalone decks.
+     - ``shelfchar/bisect.py`` runs the reference and both ends again at reltol 1e-4 and a 1 ps step in the cell's session, whose decks differ from the normal ones in their options. The bisection cost per table is in ``reports/constraint_study.md`` and the CI time under ``taskset -c 0,1`` in the closing note of the constraint work.
    * - R5
      - The fast-regime inverter model is a straight line in load at slow inputs, while the kit's hd inv_8 row at 1.5 ns has a load slope falling from 6.8 to 0.7 ps/fF. A fit of that form missed 5% or 2 ps by five to twelve times.
      - high
@@ -97,7 +97,7 @@ Second review
 Review of the inv_8 work
 ------------------------
 
-A review of the landed inv_8 work found the first five cases below, and the plan's review of the sequential work found T2 and T3. The rest were found while dfrtp_1 and a21oi_2 were built, each with a failing run.
+A review of the landed inv_8 work found the first five cases below, and the plan's review of the sequential work found T1 to T5. The W cases were found while dfrtp_1 and a21oi_2 were built, each with a failing run.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,22 @@ A review of the landed inv_8 work found the first five cases below, and the plan
      - Extending a window until the output settles would turn a setup run just short of the boundary into an endless extension.
      - high
      - Only samples that carry a rebuild (delay, energy and pin samples) are extended. A sample without one fails on its first short window, which is what the constraint runs will use.
-     - ``test_window_without_rebuild_is_not_extended``
+     - ``test_window_without_rebuild_is_not_extended``; constraint runs carry no rebuild, their window is the last input crossing plus five reference delays, and ``passes`` fails an unsettled Q (``tests/test_bisect.py``, settle band at 9.9% and 10.1%)
+   * - T1
+     - Along CLK transition the kit's hdll dfrtp_1 recovery column reads -245.8, -368.0 and -481.5 ps, so no bilinear surface comes within 22.4 ps of it, and the hd setup and hold tables bend along both axes.
+     - high
+     - The form is chosen by a study on a full 5 by 5 bisection of dfrtp_1 in both libraries. No smooth form of up to nine terms came within 3 ps on 9 or 13 fit points (the best missed by 18.8 ps), because our tables bend hard between the kit's 10 and 500 ps levels. A value at each grid level of either transition with four smooth coupling terms, on 15 fit points, came within 2.54 ps.
+     - ``reports/constraint_study.md``, held-out constraint validation
+   * - T4
+     - Confirming a 0.5 ps bracket at a tighter tolerance moves clock-to-Q by about 1 ps, so one end often flips, and a 1 ps step is coarser than the normal step at the 10 ps index.
+     - high
+     - Normal constraint runs take a 20 ps largest step, so the confirmation's 1 ps is the finer one. The reference and both ends are run again at the tight setting, and a bracket that does not fail and pass there is formed and halved once more at that setting before the point is an error.
+     - ``tests/test_bisect.py`` (the tight boundary moved by 3 ps either way, a tight setting that never agrees), the tight runs and new brackets per table in ``reports/constraint_study.md``
+   * - T5
+     - A second-method scan within 1 ps of the written (fitted) value fails a correct build whose fit residual is 2 ps, inside the 3 ps bound.
+     - medium
+     - The scan is compared with the bisected passing end at that point, in 0.25 ps steps across 4 ps, and must change from fail to pass once within 0.5 ps of it.
+     - the scan at the first held-out point of each kind in ``reports/accuracy_*.md``, ``test_scan_verdict``
    * - W1
      - The hdll CDL gives the flip-flop pass devices as ``nfet_01v8`` at 0.36 um, below the narrowest bin (0.42 um), so ngspice stopped with "could not find a valid modelname" on every hdll flip-flop.
      - high

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+from . import bisect
 from . import cells as cell_specs
-from . import fit, kit, liberty, plan, runner, sample
+from . import fit, kit, kitref, liberty, plan, runner, sample
 
 GRIDS = Path(__file__).resolve().parent.parent / "grids"
 EDGES = ("rise", "fall")
@@ -23,14 +24,14 @@ def read_grid(path=None):
     if not path.is_file():
         raise CharacteriseError(f"no grid spec {path}")
     data = tomllib.loads(path.read_text())
-    for table in ("delay", "energy"):
+    for table in ("delay", "energy", "constraint"):
         entry = data.get(table)
         if not isinstance(entry, dict) or entry.get("index") != "kit" or not isinstance(entry.get("insert"), bool):
             raise CharacteriseError(f"{path}: [{table}] needs index = \"kit\" and insert = true or false")
     return data
 
 
-def grids(library, corner, base, grid_spec):
+def grids(library, corner, base, grid_spec, constraints=False):
     kit_slews, kit_loads = kit.kit_index(library, corner, base)
     axes = {}
     for table in ("delay", "energy"):
@@ -38,6 +39,12 @@ def grids(library, corner, base, grid_spec):
             axes[table] = plan.delay_grid(kit_slews, kit_loads)
         else:
             axes[table] = (list(kit_slews), list(kit_loads))
+    if not constraints:
+        return axes
+    related, constrained = kitref.constraint_index(library, corner, base)
+    if grid_spec["constraint"]["insert"]:
+        related, constrained = plan.insert_midpoints(related, "related"), plan.insert_midpoints(constrained, "constrained")
+    axes["constraint"] = (list(related), list(constrained))
     return axes
 
 
@@ -157,6 +164,106 @@ class SweepPlan:
         return drive, planned
 
 
+# CONSTRAINT JOBS
+PARTS = (("setup", "setup_"), ("hold", "hold_"), ("recovery", "recovery_"), ("removal", "removal_"),
+         ("pulse", "min_pulse_width"))
+
+
+def constraint_part(timing_type):
+    for part, prefix in PARTS:
+        if timing_type.startswith(prefix):
+            return part
+    raise CharacteriseError(f"{timing_type} is not a constraint this characteriser bisects")
+
+
+def constraint_points(job, constraint, table, state, indices):
+    """Points of one constraint table at grid indices: (i, j) pairs, or single indices of a pulse width."""
+    related, constrained = job.axes["constraint"]
+    if constraint.two_axis:
+        return tuple(bisect.Point(constraint, table, state, related[i], constrained[j]) for i, j in indices)
+    return tuple(bisect.Point(constraint, table, state, related[i], related[i]) for i in indices)
+
+
+def constraint_jobs(job, design=None, pulse=None, forms=None, scans=None):
+    """Bisection jobs of one cell, one session per kind of constraint.
+
+    design and pulse give the grid indices to bisect (by default the fit design);
+    scans maps a part to the table key and point index whose bisected value it scans around.
+    """
+    design = design or plan.constraint_fit_points()
+    pulse = pulse or plan.pulse_fit_points()
+    forms = forms if forms is not None else {"two_axis": fit.CONSTRAINT_PREDICTOR, "pulse": fit.PULSE_PREDICTOR}
+    groups = {}
+    for number, constraint in enumerate(bisect.constraints(job.spec)):
+        part = constraint_part(constraint.timing_type)
+        for table, states in constraint.tables:
+            for index, state in enumerate(states):
+                points = constraint_points(job, constraint, table, state, design if constraint.two_axis else pulse)
+                groups.setdefault(part, []).append(((number, table, index), points))
+    jobs = []
+    for part, tables in groups.items():
+        chosen = ()
+        if scans and part in scans:
+            key, position = scans[part]
+            points = dict(tables)[key]
+            chosen = ((key, points[position], None),)
+        jobs.append(bisect.Job(job.bench, job.header, job.spec, job.axes["delay"][1][0], tuple(tables), part,
+                               forms, chosen))
+    return jobs
+
+
+def constraint_traces(runs):
+    """Traces of every bisected point, keyed by (constraint number, table, state number)."""
+    found = {}
+    for run in runs:
+        for key, traces in run["traces"].items():
+            found.setdefault(key, []).extend(traces)
+    return found
+
+
+def constraint_timings(job, traces, record):
+    """Constraint timing groups, per constrained pin, from the fitted tables; the largest state is written."""
+    related, constrained = job.axes["constraint"]
+    grid_related, grid_constrained = np.meshgrid(np.array(related), np.array(constrained), indexing="ij")
+    timings = {}
+    for number, constraint in enumerate(bisect.constraints(job.spec)):
+        tables = {}
+        for table, states in constraint.tables:
+            per_state = []
+            for index, state in enumerate(states):
+                found = traces.get((number, table, index))
+                if not found:
+                    raise CharacteriseError(f"{job.bench.cell}: {constraint.name} {table} was not bisected")
+                x = [trace.point.related_slew for trace in found]
+                values = [trace.value for trace in found]
+                entry = {"timing_type": constraint.timing_type, "pin": constraint.pin,
+                         "related_pin": constraint.related_pin, "table": table, "side_state": dict(state),
+                         "points": [trace.record() for trace in found]}
+                record.append(entry)
+                if constraint.two_axis:
+                    y = [trace.point.constrained_slew for trace in found]
+                    fitted = fit.fit_constraint(x, y, values, fit.CONSTRAINT_ADOPTED,
+                                                levels=(related, constrained))
+                    per_state.append(fitted(grid_related, grid_constrained))
+                elif fit.PULSE_ADOPTED is not None:
+                    fitted = fit.fit_constraint(x, None, values, fit.PULSE_ADOPTED)
+                    per_state.append(fitted(np.array(related)))
+                else:
+                    # bisected for the record and the kit comparison, and left out of the file
+                    entry["written"] = False
+                    continue
+                entry.update({"form": fitted.form, "fit": fitted.parameters, "written": True})
+            if not per_state:
+                continue
+            values = np.max(np.array(per_state), axis=0)
+            tables[table] = _table(values, related, constrained if constraint.two_axis else None)
+        if not tables:
+            continue
+        timing = liberty.Timing(constraint.related_pin, constraint.timing_type, None, tables)
+        timings.setdefault(constraint.pin, []).append(timing)
+    return timings
+
+
 def point_set(axes, levels=5):
     """Every (slew, load) that the delay and energy designs simulate, with its purpose."""
     wanted = {}
@@ -185,7 +292,7 @@ def plan_cell(library, corner, base, grid_spec):
     header = kit.read_header(library, corner)
     spec = cell_specs.read_cell(base)
     test_bench = sample.bench(library, corner, spec, header)
-    axes = grids(library, corner, base, grid_spec)
+    axes = grids(library, corner, base, grid_spec, constraints=spec.sequential is not None)
     return CellPlan(library, corner, base, header, spec, test_bench, axes)
 
 
@@ -307,7 +414,7 @@ class CellResult:
     record: dict  # fit parameters and sample counts, for the datasheet
 
 
-def build_cell(job, run):
+def build_cell(job, run, constraint_runs=()):
     header, spec = job.header, job.spec
     vdd = sample.vdd(header)
     records = arc_records(run)
@@ -390,6 +497,12 @@ def build_cell(job, run):
     record["leakage"] = {item.when: item.value for item in leakage}
     record["capacitance"] = {name: {"rise": pins[name].rise_capacitance, "fall": pins[name].fall_capacitance}
                              for name in spec.inputs}
+    # constraints
+    if constraint_runs:
+        record["constraints"] = []
+        for name, timings in constraint_timings(job, constraint_traces(constraint_runs), record["constraints"]).items():
+            pins[name].timings.extend(timings)
+
     sequential = None
     if spec.sequential is not None:
         sequential = liberty.Sequential(spec.sequential.kind, spec.sequential.names, spec.sequential.attributes)
@@ -423,10 +536,18 @@ def netlist_folder(build, library):
 
 def characterise(libraries, corner, bases, grid_spec, workers, build, generator):
     jobs = [plan_cell(library, corner, base, grid_spec) for library in libraries for base in bases]
-    runs = runner.run_jobs([(job.bench, job) for job in jobs], workers=workers, root=build)
+    work = [(job.bench, job) for job in jobs]
+    owners = []
+    for number, job in enumerate(jobs):
+        for part in constraint_jobs(job):
+            work.append((job.bench, part))
+            owners.append(number)
+    done = runner.run_jobs(work, workers=workers, root=build)
+    runs, extra = done[:len(jobs)], done[len(jobs):]
+    constraint_runs = [[one for owner, one in zip(owners, extra) if owner == number] for number in range(len(jobs))]
 
     # the fits take seconds a table, so the cells are fitted side by side
     context = multiprocessing.get_context("spawn")
     with context.Pool(max(1, min(workers or 1, len(jobs)))) as pool:
-        results = pool.starmap(build_cell, zip(jobs, runs))
+        results = pool.starmap(build_cell, zip(jobs, runs, constraint_runs))
     return [write_cell(job, result, build, generator) for job, result in zip(jobs, results)]

@@ -557,3 +557,170 @@ def _samples(slews, loads, values, parameters):
 def _share(value, name):
     if not (isinstance(value, (int, float)) and 0 < value < 1):
         raise FitError(f"{name} must be a share of the swing between 0 and 1, got {value!r}")
+
+
+# CONSTRAINT FORMS
+# A constraint table is a smooth surface in the related pin's transition x and the constrained pin's
+# transition y (seconds). Each form is linear in its coefficients; the candidates may bend along either
+# axis through the square root or the logarithm of a transition. The form study in `make bench` judges
+# them on a full bisected grid and the adopted one is named below.
+CONSTRAINT_SLEW_UNIT = 1e-9  # seconds: transitions are scaled to this before the terms are formed
+CONSTRAINT_LOG_FLOOR = 1e-12  # seconds, added inside each logarithm
+
+
+def _u(values):
+    return np.asarray(values, float) / CONSTRAINT_SLEW_UNIT
+
+
+def _log(values):
+    return np.log(_u(values) + CONSTRAINT_LOG_FLOOR / CONSTRAINT_SLEW_UNIT)
+
+
+CONSTRAINT_TERMS = {
+    "1": lambda x, y: np.ones_like(_u(x)),
+    "x": lambda x, y: _u(x), "y": lambda x, y: _u(y), "xy": lambda x, y: _u(x) * _u(y),
+    "rx": lambda x, y: np.sqrt(_u(x)), "ry": lambda x, y: np.sqrt(_u(y)),
+    "rxry": lambda x, y: np.sqrt(_u(x) * _u(y)), "rxy": lambda x, y: np.sqrt(_u(x)) * _u(y),
+    "xry": lambda x, y: _u(x) * np.sqrt(_u(y)),
+    "lx": lambda x, y: _log(x), "ly": lambda x, y: _log(y), "lxly": lambda x, y: _log(x) * _log(y),
+    "lxy": lambda x, y: _log(x) * _u(y), "xly": lambda x, y: _u(x) * _log(y),
+    "xx": lambda x, y: _u(x) ** 2, "yy": lambda x, y: _u(y) ** 2,
+}
+
+CONSTRAINT_FORMS = {
+    "bilinear": ("1", "x", "y", "xy"),
+    "root_clock": ("1", "rx", "y", "rxy"),
+    "log_clock": ("1", "lx", "y", "lxy"),
+    "root_both": ("1", "rx", "ry", "rxry"),
+    "log_both": ("1", "lx", "ly", "lxly"),
+    "root_quadratic_clock": ("1", "rx", "x", "y", "rxy", "xy"),
+    "root_quadratic_both": ("1", "rx", "x", "ry", "y", "rxry"),
+    "root_biquadratic": ("1", "rx", "x", "ry", "y", "rxry", "xry", "rxy", "xy"),
+    "quadratic": ("1", "x", "y", "xy", "xx", "yy"),
+}
+# A separable form takes the constraint as a value at each grid level of either transition plus a smooth
+# coupling, because a data path delay less a clock path delay is close to a sum of two one-axis curves whose
+# bends fall between the kit's levels. It is evaluated at grid levels only.
+SEPARABLE_FORMS = {
+    "levels": (),
+    "levels_coupled_1": ("xy",),
+    "levels_coupled_2": ("xry", "rxy"),
+    "levels_coupled_3": ("xy", "xry", "rxy"),
+    "levels_coupled_4": ("xy", "rxry", "xry", "rxy"),
+}
+CONSTRAINT_ADOPTED = "levels_coupled_4"  # by the form study, see doc/method.md
+CONSTRAINT_PREDICTOR = "root_quadratic_both"  # only centres the first bracket of a point
+
+PULSE_FORMS = {
+    "linear": ("1", "x"),
+    "root": ("1", "rx", "x"),
+    "log": ("1", "lx", "x"),
+}
+PULSE_ADOPTED = None  # no form met 3 ps in the form study, so pulse widths are not written
+PULSE_PREDICTOR = "root"
+
+
+@dataclass
+class ConstraintFit:
+    form: str
+    terms: tuple
+    coefficients: np.ndarray
+
+    def __call__(self, related, constrained=None):
+        related = np.asarray(related, float)
+        constrained = related if constrained is None else np.asarray(constrained, float)
+        columns = [CONSTRAINT_TERMS[term](related, constrained) for term in self.terms]
+        return sum(coefficient * column for coefficient, column in zip(self.coefficients, columns))
+
+    @property
+    def parameters(self):
+        return {term: float(value) for term, value in zip(self.terms, self.coefficients)}
+
+
+@dataclass
+class SeparableFit:
+    form: str
+    levels: tuple  # (related levels, constrained levels), seconds
+    terms: tuple
+    coefficients: np.ndarray  # constant, related levels 1.., constrained levels 1.., coupling terms
+
+    def _index(self, values, axis):
+        values = np.asarray(values, float)
+        levels = np.asarray(self.levels[axis])
+        index = np.abs(values[..., None] - levels).argmin(axis=-1)
+        if not np.allclose(levels[index], values, rtol=1e-6, atol=0):
+            raise FitError(f"form {self.form} is known at the grid levels only")
+        return index
+
+    def __call__(self, related, constrained):
+        related, constrained = np.asarray(related, float), np.asarray(constrained, float)
+        i, j = self._index(related, 0), self._index(constrained, 1)
+        count_i, count_j = len(self.levels[0]), len(self.levels[1])
+        main_i = np.concatenate(([0.0], self.coefficients[1:count_i]))
+        main_j = np.concatenate(([0.0], self.coefficients[count_i:count_i + count_j - 1]))
+        coupling = self.coefficients[count_i + count_j - 1:]
+        value = self.coefficients[0] + main_i[i] + main_j[j]
+        for coefficient, term in zip(coupling, self.terms):
+            value = value + coefficient * CONSTRAINT_TERMS[term](related, constrained)
+        return value
+
+    @property
+    def parameters(self):
+        names = (["constant"] + [f"related_{number}" for number in range(1, len(self.levels[0]))]
+                 + [f"constrained_{number}" for number in range(1, len(self.levels[1]))] + list(self.terms))
+        return {name: float(value) for name, value in zip(names, self.coefficients)}
+
+
+def _fit_separable(related, constrained, values, form, levels):
+    if levels is None:
+        raise FitError(f"form {form} needs the grid levels of both transitions")
+    terms = SEPARABLE_FORMS[form]
+    shell = SeparableFit(form, tuple(tuple(float(v) for v in axis) for axis in levels), terms, np.zeros(1))
+    i, j = shell._index(related, 0), shell._index(constrained, 1)
+    count_i, count_j = len(levels[0]), len(levels[1])
+    columns = [np.ones_like(related)]
+    columns += [(i == number).astype(float) for number in range(1, count_i)]
+    columns += [(j == number).astype(float) for number in range(1, count_j)]
+    columns += [CONSTRAINT_TERMS[term](related, constrained) for term in terms]
+    matrix = np.column_stack(columns)
+    if len(set(zip(i.tolist(), j.tolist()))) < matrix.shape[1]:
+        raise FitError(f"form {form} has {matrix.shape[1]} terms and fewer distinct points")
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    if rank < matrix.shape[1]:
+        raise FitError(f"form {form} is not determined by these points (rank {rank} of {matrix.shape[1]}): "
+                       "every level of both transitions needs a point")
+    shell.coefficients = coefficients
+    return shell
+
+
+def fit_constraint(related, constrained, values, form, forms=None, levels=None):
+    """Least squares of a constraint form through bisected points; fewer distinct points than terms is an error.
+
+    constrained is None for a one-axis (pulse width) table.
+    """
+    if constrained is not None and form in SEPARABLE_FORMS and forms is None:
+        related = _finite(related, "related transitions").ravel()
+        constrained = _finite(constrained, "constrained transitions").ravel()
+        values = _finite(values, "constraint values").ravel()
+        if not (related.size == constrained.size == values.size):
+            raise FitError("constraint points and values differ in number")
+        return _fit_separable(related, constrained, values, form, levels)
+    forms = forms or (PULSE_FORMS if constrained is None else CONSTRAINT_FORMS)
+    if form not in forms:
+        raise FitError(f"unknown constraint form {form!r}")
+    terms = forms[form]
+    related = _finite(related, "related transitions").ravel()
+    values = _finite(values, "constraint values").ravel()
+    other = related if constrained is None else _finite(constrained, "constrained transitions").ravel()
+    if not (related.size == other.size == values.size):
+        raise FitError("constraint points and values differ in number")
+    if np.any(related <= 0) or np.any(other <= 0):
+        raise FitError("constraint transitions must be positive")
+    distinct = len(set(zip(related.tolist(), other.tolist())))
+    if distinct < len(terms):
+        raise FitError(f"form {form} has {len(terms)} terms and only {distinct} distinct points")
+    matrix = np.column_stack([CONSTRAINT_TERMS[term](related, other) for term in terms])
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    if rank < len(terms):
+        raise FitError(f"form {form} is not determined by these points (rank {rank} of {len(terms)})")
+    return ConstraintFit(form, terms, coefficients)

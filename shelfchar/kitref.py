@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import statistics
 import sys
@@ -114,6 +115,22 @@ def kit_cell(library, corner, name, root=None):
     except kit.KitError as error:
         raise KitRefError(str(error)) from None
     return read_kit_cell(header.path, kit.cell_name(library, name)), header
+
+
+def constraint_index(library, corner, name, root=None):
+    """Related and constrained transitions (seconds) of the kit's first two-axis constraint table of a cell."""
+    cell, header = kit_cell(library, corner, name, root)
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            for kind in liberty.CONSTRAINT_TABLES:
+                for group in timing.find(kind):
+                    try:
+                        related, constrained = liberty.read_index(group, header)
+                    except liberty.LibertyError as error:
+                        raise KitRefError(f"{header.path}: {name}: {error}") from None
+                    if constrained is not None:
+                        return list(related), list(constrained)
+    raise KitRefError(f"{header.path}: {name} has no two-axis constraint table")
 
 
 # INTERPOLATION
@@ -363,7 +380,8 @@ def read_own_file(path, library, corner, model_section=""):
     return cells[0], header
 
 
-def compare_file(path, library, corner, root=None):
+def _own_and_kit(path, library, corner, root):
+    """Our cell and header from a per-cell file, with the kit's cell of the same name and its header."""
     try:
         kit_header = kit.read_header(library, corner, root)
     except kit.KitError as error:
@@ -372,6 +390,11 @@ def compare_file(path, library, corner, root=None):
     if not ours.name.startswith(f"{kit_header.library}__"):
         raise KitRefError(f"{path}: {ours.name} is not a {kit_header.library} cell")
     theirs = read_kit_cell(kit_header.path, ours.name)
+    return ours, header, theirs, kit_header
+
+
+def compare_file(path, library, corner, root=None):
+    ours, header, theirs, kit_header = _own_and_kit(path, library, corner, root)
     try:
         return compare_cells(ours, header, theirs, kit_header)
     except KitRefError as error:
@@ -407,6 +430,234 @@ def pool(results):
               for kind in CLASSES if any(point.kind == kind for point in points)}
     pooled["overall"] = summarise(point for point in points if point.kind in OVERALL)
     return pooled
+
+
+# CONSTRAINT TABLES
+
+CONSTRAINT_TYPES = (
+    "setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+    "setup_falling", "hold_falling", "recovery_falling", "removal_falling",
+    "min_pulse_width",
+)
+RAMP_FLOOR = 0.01  # relative to the ramp time
+PULSE_EDGES = {"rise_constraint": "rise", "fall_constraint": "fall"}  # edge that starts the pulse
+
+
+@dataclass(frozen=True)
+class ConstraintRow:
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    table: str | None  # None only for a one-sided group without tables
+    row: int | None = None  # position in the kit's table
+    column: int | None = None
+    related: float | None = None  # related pin transition, seconds
+    constrained: float | None = None  # constrained pin transition, seconds, None for a pulse width
+    ours: float | None = None  # seconds
+    kit: float | None = None
+    ramp_floor: bool = False  # kit pulse width within RAMP_FLOOR of the full ramp time
+    missing_from: str | None = None  # "ours" or "kit" for a table only one side holds
+
+    @property
+    def difference(self):
+        if self.ours is None or self.kit is None:
+            return None
+        return self.ours - self.kit
+
+
+def _constraint_groups(cell, where):
+    found = {}
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            timing_type = timing.attributes.get("timing_type")
+            if timing_type not in CONSTRAINT_TYPES:
+                continue
+            related = timing.attributes.get("related_pin")
+            if related is None:
+                raise KitRefError(f"{where}: line {timing.line}: {timing_type} group of pin {pin.name} "
+                                  f"has no related_pin")
+            key = (pin.name, related, timing_type)
+            if key in found:
+                raise KitRefError(f"{where}: two {timing_type} groups of pin {pin.name} related to {related}")
+            found[key] = timing
+    return found
+
+
+def _constraint_order(key):
+    pin, related, timing_type = key
+    return pin, CONSTRAINT_TYPES.index(timing_type), related
+
+
+def _constraint_table(timing, kind, where):
+    if timing is None:
+        return None
+    found = timing.find(kind)
+    if len(found) > 1:
+        raise KitRefError(f"{where}: more than one {kind} table in a timing group")
+    return found[0] if found else None
+
+
+def _read_constraint(group, header, where):
+    try:
+        return liberty.read_table(group, header)
+    except liberty.LibertyError as error:
+        raise KitRefError(f"{where}: {error}") from None
+
+
+def constraint_rows(ours, our_header, theirs, kit_header):
+    """Our constraint at each grid point of the kit's constraint tables, and the tables one side lacks."""
+    mine = _constraint_groups(ours, ours.name)
+    kits = _constraint_groups(theirs, f"{theirs.name} in the kit")
+    rows = []
+    for key in sorted(mine.keys() | kits.keys(), key=_constraint_order):
+        pin, related, timing_type = key
+        label = (ours.name, pin, related, timing_type)
+        before = len(rows)
+        for kind in liberty.CONSTRAINT_TABLES:
+            where = f"{ours.name} {related}->{pin} {timing_type} {kind}"
+            our_group = _constraint_table(mine.get(key), kind, where)
+            kit_group = _constraint_table(kits.get(key), kind, where)
+            if our_group is None and kit_group is None:
+                continue
+            if our_group is None or kit_group is None:
+                rows.append(ConstraintRow(*label, kind, missing_from="ours" if our_group is None else "kit"))
+                continue
+
+            table = _read_constraint(our_group, our_header, ours.name)
+            reference = _read_constraint(kit_group, kit_header, f"{theirs.name} in the kit")
+            if (reference.index_2 is None) != (table.index_2 is None):
+                raise KitRefError(f"{where}: ours and the kit's table differ in dimensions")
+
+            for position, kit_value in np.ndenumerate(reference.values):
+                row = position[0]
+                column = position[1] if len(position) > 1 else 0
+                index_1 = float(reference.index_1[row])
+                index_2 = None if reference.index_2 is None else float(reference.index_2[column])
+                try:
+                    value = interpolate(table, index_1, index_2)
+                except KitRefError as error:
+                    raise KitRefError(f"{where}: {error}") from None
+                floor = False
+                if timing_type == "min_pulse_width":
+                    ramp = kit_header.ramp(index_1, PULSE_EDGES[kind])
+                    floor = abs(float(kit_value) - ramp) <= RAMP_FLOOR * ramp
+                rows.append(ConstraintRow(*label, kind, row, column, index_1, index_2, value, float(kit_value),
+                                          floor))
+
+        if len(rows) == before and not (key in mine and key in kits):
+            rows.append(ConstraintRow(*label, None, missing_from="ours" if key in kits else "kit"))
+    return rows
+
+
+def constraint_file(path, library, corner, root=None):
+    ours, header, theirs, kit_header = _own_and_kit(path, library, corner, root)
+    try:
+        return constraint_rows(ours, header, theirs, kit_header)
+    except KitRefError as error:
+        raise KitRefError(f"{path}: {error}") from None
+
+
+def bisected_rows(path, library, corner, bisected, root=None):
+    """Rows of constraints that our file leaves out but were bisected at the kit's own transitions.
+
+    bisected maps (pin, related_pin, timing_type, table) to {transition: value}, in seconds.
+    """
+    ours, _, theirs, kit_header = _own_and_kit(path, library, corner, root)
+    kits = _constraint_groups(theirs, f"{theirs.name} in the kit")
+    rows = []
+    for (pin, related, timing_type, kind), values in sorted(bisected.items()):
+        where = f"{ours.name} {related}->{pin} {timing_type} {kind}"
+        kit_group = _constraint_table(kits.get((pin, related, timing_type)), kind, where)
+        if kit_group is None:
+            continue
+        reference = _read_constraint(kit_group, kit_header, f"{theirs.name} in the kit")
+        if reference.index_2 is not None:
+            raise KitRefError(f"{where}: only one-axis tables are compared from the bisection record")
+        for row, index_1 in enumerate(reference.index_1):
+            found = [value for transition, value in values.items() if math.isclose(transition, index_1, rel_tol=1e-6)]
+            if not found:
+                continue
+            kit_value = float(reference.values[row])
+            floor = False
+            if timing_type == "min_pulse_width":
+                ramp = kit_header.ramp(float(index_1), PULSE_EDGES[kind])
+                floor = abs(kit_value - ramp) <= RAMP_FLOOR * ramp
+            rows.append(ConstraintRow(ours.name, pin, related, timing_type, kind, row, 0, float(index_1), None,
+                                      found[0], kit_value, floor))
+    return rows
+
+
+def _picoseconds(value, signed=False):
+    if value is None:
+        return ""
+    text = f"{value / 1e-12:{'+' if signed else ''}.1f}"
+    return "0.0" if text in ("+0.0", "-0.0") else text
+
+
+def _transition(value):
+    return "" if value is None else f"{value / 1e-12:.4g}"
+
+
+def _count(number, one, several, start=False):
+    if number == 0:
+        return f"{'No' if start else 'no'} {one}"
+    return f"{number} {one if number == 1 else several}"
+
+
+def _note(row):
+    if row.missing_from == "kit":
+        return "not in the kit"
+    if row.missing_from == "ours":
+        return "not in our file"
+    return "on the kit's ramp floor" if row.ramp_floor else ""
+
+
+def constraint_report(rows, library):
+    """Markdown note on one library's constraint rows, one table per cell."""
+    try:
+        name = kit.library_name(library)
+    except kit.KitError as error:
+        raise KitRefError(str(error)) from None
+    rows = list(rows)
+    compared = [row for row in rows if row.missing_from is None]
+    one_sided = len(rows) - len(compared)
+    floors = sum(row.ramp_floor for row in compared)
+
+    lines = [f"## Constraint tables of {name} against the kit", "",
+             "We compare our setup, hold, recovery, removal and minimum pulse width tables with the kit's "
+             "shipped tables at the kit's own grid points. Our value at each point is interpolated from our "
+             "table at the kit's related and constrained pin transitions, and the difference is ours minus "
+             "the kit's, in picoseconds rounded to 0.1 ps. A positive difference means that we ask for the "
+             "larger margin. "
+             f"A kit pulse width within {RAMP_FLOOR * 100:g} % of the full rail-to-rail ramp time of its "
+             "transition is marked as on the ramp floor, because there the kit's value follows the input "
+             "ramp and tells little about the cell.", ""]
+    if compared:
+        differences = [row.difference for row in compared]
+        lines.append(f"We compared {len(compared)} points, and the differences range from "
+                     f"{_picoseconds(min(differences), True)} ps to {_picoseconds(max(differences), True)} ps. "
+                     f"{_count(floors, 'kit value lies', 'kit values lie', True)} on the ramp floor, and "
+                     f"{_count(one_sided, 'table is', 'tables are')} held by one side only.")
+    elif rows:
+        lines.append(f"No table is held by both sides, and {_count(one_sided, 'table is', 'tables are')} "
+                     "held by one side only.")
+    else:
+        lines.append("Neither side has a constraint table.")
+
+    for cell in dict.fromkeys(row.cell for row in rows):
+        lines += ["", f"### {cell}", "",
+                  "| Pin | Timing type | Related pin | Table | Related transition (ps) "
+                  "| Constrained transition (ps) | Ours (ps) | Kit (ps) | Ours minus kit (ps) | Note |",
+                  "|---|---|---|---|---:|---:|---:|---:|---:|---|"]
+        for row in rows:
+            if row.cell != cell:
+                continue
+            cells = (row.pin, row.timing_type, row.related_pin, row.table or "", _transition(row.related),
+                     _transition(row.constrained), _picoseconds(row.ours), _picoseconds(row.kit),
+                     _picoseconds(row.difference, True), _note(row))
+            lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
 
 
 # COMMAND LINE

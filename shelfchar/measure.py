@@ -198,7 +198,46 @@ def dc_power(vectors, request, what):
     return {"power": supply_power(vectors, request["supplies"], "", what)}
 
 
-MEASURES = {"arc": arc, "dc": dc_power, "still": still, "hold": hold, "operating_points": operating_points}
+def check(vectors, request, what):
+    """Figures of one constraint run; a run that ends before its window closes is an error.
+
+    "delay" is from the measured input edge to Q's threshold crossing toward the expected
+    value (None where it never crosses), "crossings" counts Q's threshold crossings from the
+    watch time to the window's end, and "final" is Q at that end.
+    """
+    time = np.asarray(vectors["time"], float)
+    wave = np.asarray(vectors[request["output"].lower()], float)
+    vdd, expected = request["vdd"], request["expected"]
+    start, stop, edge = request["watch"], request["stop"], request["edge"]
+    if time.size < 2 or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"{what}: the run ends at {time[-1]:.4g} s, before its window closes at {stop:.4g} s")
+    before = float(np.interp(start, time, wave))
+    if abs(before - vdd * request["before"]) > STILL_SHARE * vdd:
+        raise MeasureError(f"{what}: Q sits at {before:.4g} V when the measured edges begin, not at "
+                           f"{request['before']}, so the preamble did not set the state")
+    toward = "rise" if expected else "fall"
+    level = vdd * request["thresholds"][f"output_threshold_pct_{toward}"] / 100
+    up, down = crossings(time, wave, level, 1), crossings(time, wave, level, -1)
+    up, down = up[(up >= start) & (up <= stop)], down[(down >= start) & (down <= stop)]
+    found = up if expected else down
+    return {"delay": float(found[0] - edge) if found.size else None, "crossings": int(up.size + down.size),
+            "final": float(np.interp(stop, time, wave)), "expected": expected}
+
+
+def reference(vectors, request, what):
+    """Delay of a constraint's reference run; Q must cross and settle within 1% of its rail, else the window
+    is too short."""
+    figures = check(vectors, request, what)
+    vdd = request["vdd"]
+    if figures["delay"] is None or abs(figures["final"] - vdd * figures["expected"]) > SETTLED_SHARE * vdd:
+        raise WindowError(f"{what}: Q has not reached and settled at {figures['expected']} by {request['stop']:.4g} s")
+    if figures["delay"] <= 0:
+        raise MeasureError(f"{what}: Q crossed before the measured edge, so the reference delay is not positive")
+    return figures
+
+
+MEASURES = {"arc": arc, "dc": dc_power, "still": still, "hold": hold, "operating_points": operating_points,
+            "check": check, "reference": reference}
 
 
 def measure(vectors, request, what):

@@ -186,3 +186,41 @@ def _disjoint(points, others):
     if shared:
         raise PlanError(f"points {shared} are both fit and check points")
     return points
+
+
+# CONSTRAINT DESIGN
+# Constraint tables are 5 by 5 (the kit's three transitions and a log midpoint in each interval), indexed by
+# (related pin transition, constrained pin transition). The fit design is chosen by the form study; four
+# interior points are bisected for validation only. Pulse widths are 5 points in the pin's own transition.
+CONSTRAINT_SIZE = 5
+CONSTRAINT_DESIGNS = {
+    "kit_levels": ((0, 0), (0, 4), (4, 0), (4, 4), (2, 2), (0, 2), (2, 0), (4, 2), (2, 4)),
+    "kit_levels_and_edges": ((0, 0), (0, 4), (4, 0), (4, 4), (2, 2), (0, 2), (2, 0), (4, 2), (2, 4),
+                             (1, 0), (0, 1), (3, 4), (4, 3)),
+    "kit_levels_and_lines": ((0, 0), (1, 0), (2, 0), (3, 0), (4, 0), (0, 1), (0, 2), (0, 3), (0, 4),
+                             (2, 2), (2, 4), (4, 2), (4, 4), (4, 1), (1, 4)),
+}
+CONSTRAINT_DESIGN = "kit_levels_and_lines"  # by the form study
+PULSE_FIT = (0, 4, 2)
+PULSE_CHECK = (1, 3)
+
+
+def constraint_check_points(size=CONSTRAINT_SIZE):
+    """Interior points between the kit's levels, bisected for validation only."""
+    if size != CONSTRAINT_SIZE:
+        raise PlanError(f"constraint tables are {CONSTRAINT_SIZE} by {CONSTRAINT_SIZE}, not {size}")
+    return [(1, 1), (1, 3), (3, 1), (3, 3)]
+
+
+def constraint_fit_points(design=None, size=CONSTRAINT_SIZE):
+    points = list(CONSTRAINT_DESIGNS[design or CONSTRAINT_DESIGN])
+    _distinct(points, size, size)
+    return _disjoint(points, constraint_check_points(size))
+
+
+def pulse_fit_points(size=CONSTRAINT_SIZE):
+    return _disjoint(_distinct_axis(list(PULSE_FIT), size), PULSE_CHECK)
+
+
+def pulse_check_points(size=CONSTRAINT_SIZE):
+    return _distinct_axis(list(PULSE_CHECK), size)

@@ -228,7 +228,8 @@ class _Runs:
         return figures
 
     def progress(self, started, stream=None):
-        print(f"shelfchar: {self.bench.library} {self.bench.cell.split('__')[-1]} {self.bench.corner}: "
+        part = f" {self.part}" if getattr(self, "part", None) else ""
+        print(f"shelfchar: {self.bench.library} {self.bench.cell.split('__')[-1]} {self.bench.corner}{part}: "
               f"{self.ran} runs, {self.cached} from the cache, {self.seconds:.1f} s simulating, "
               f"{time.monotonic() - started:.1f} s in all", file=stream or sys.stderr, flush=True)
 
@@ -243,9 +244,13 @@ def run_bench(bench, work, folder, cache=None):
     """
     started = time.monotonic()
     runs = _Runs(bench, folder, cache)
+    runs.part = getattr(work, "part", None)
     try:
         if isinstance(work, (list, tuple)):
             return [runs.one(sample) for sample in work]
+        if hasattr(work, "run"):
+            # an adaptive plan, such as a bisection, chooses each run from the ones before
+            return work.run(runs)
         probes = [runs.one(sample) for sample in work.probes()]
         context, planned = work.build(probes)
         roles = [role for role, _ in planned]
@@ -296,16 +301,22 @@ def _work(job, root):
     """One session in a fresh process, so that libngspice starts clean for every cell."""
     bench, work = job
     os.environ["OMP_NUM_THREADS"] = "1"
-    folder = Path(root) / "run" / f"{bench.cell}__{bench.corner}"
+    folder = Path(root) / "run" / job_name(bench, work)
     return run_bench(bench, work, folder, Path(root) / "cache")
+
+
+def job_name(bench, work):
+    """Run folder of a job: the cell and corner, and the part of the cell's work where it has several."""
+    part = getattr(work, "part", None)
+    return f"{bench.cell}__{bench.corner}" + (f"__{part}" if part else "")
 
 
 def run_jobs(jobs, workers=None, root=None):
     """Each job is (bench, samples or plan) and owns one session and run folder; jobs run longest first."""
     root = Path(root or BUILD).resolve()
-    cells = [(bench.cell, bench.corner) for bench, _ in jobs]
-    if len(set(cells)) != len(cells):
-        raise RunError("two jobs of one cell and corner would share a run folder")
+    names = [job_name(bench, work) for bench, work in jobs]
+    if len(set(names)) != len(names):
+        raise RunError("two jobs would share a run folder")
     workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
     order = sorted(range(len(jobs)), key=lambda index: -len(jobs[index][1]))
     results = [None] * len(jobs)

@@ -117,6 +117,17 @@ class Timeline:
         self.points[pin] += [start, self.supply * self.level[pin], start + ramp, self.supply * level]
         self.level[pin] = level
 
+    def path(self, pin, points):
+        """Piecewise-linear moves through (time, share of the supply) points; the pin ends at a rail."""
+        for time, share in points:
+            if time <= self.points[pin][-2]:
+                raise cell_specs.CellError(f"{pin} is moved at {time:.4g} s, before its last point")
+            self.points[pin] += [time, self.supply * share]
+        last = points[-1][1]
+        if last not in (0, 1):
+            raise cell_specs.CellError(f"{pin} ends a path at {last} of the supply, not at a rail")
+        self.level[pin] = last
+
     def set(self, levels, start, ramp):
         for pin, level in levels.items():
             self.move(pin, start, ramp, level)

@@ -5,25 +5,34 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import bisect
 from . import cells as cell_specs
-from . import characterise, kit, kitref, liberty, plan, runner, sample
+from . import characterise, fit, kit, kitref, liberty, plan, runner, sample
 
 DELAY_SHARE = 0.05  # of the simulated value
 DELAY_FLOOR = 2e-12  # seconds
 ENERGY_BOUND = 2e-15  # joules per edge
+CONSTRAINT_BOUND = 3e-12  # seconds, setup, hold, recovery, removal and pulse width
+SCAN_BOUND = 0.5e-12  # seconds, the scanned boundary from the bisected passing end
 BINS = 10  # histogram bins up to the bound, one more for misses
 
 CLASSES = {
     "delay": ("cell_rise", "cell_fall"),
     "transition": ("rise_transition", "fall_transition"),
     "energy": ("rise_power", "fall_power"),
+    "constraint": ("rise_constraint", "fall_constraint"),
 }
 CLASS_OF = {table: name for name, tables in CLASSES.items() for table in tables}
-TITLES = {"delay": "Delay", "transition": "Transition", "energy": "Internal energy"}
-UNITS = {"delay": ("ps", 1e-12), "transition": ("ps", 1e-12), "energy": ("fJ", 1e-15)}
+TITLES = {"delay": "Delay", "transition": "Transition", "energy": "Internal energy",
+          "constraint": "Setup, hold, recovery, removal and pulse width"}
+UNITS = {"delay": ("ps", 1e-12), "transition": ("ps", 1e-12), "energy": ("fJ", 1e-15), "constraint": ("ps", 1e-12)}
 SENSES = ("positive_unate", "negative_unate")
 ARC_CLASSES = {"combinational": "combinational", "rising_edge": "clock-to-output", "falling_edge": "clock-to-output",
-               "clear": "clear and preset", "preset": "clear and preset", "input_pin": "input pin"}
+               "clear": "clear and preset", "preset": "clear and preset", "input_pin": "input pin",
+               **{kind: "constraint" for kind in ("setup_rising", "setup_falling", "hold_rising", "hold_falling",
+                                                  "recovery_rising", "recovery_falling", "removal_rising",
+                                                  "removal_falling", "min_pulse_width")}}
+CONSTRAINT_TYPES = tuple(kind for kind, name in ARC_CLASSES.items() if name == "constraint")
 EDGE_TYPES = ("rising_edge", "falling_edge")
 ASYNCHRONOUS_TYPES = ("clear", "preset")
 RELEASE_LIST = cell_specs.CELLS / "release1.list"
@@ -55,10 +64,15 @@ def energy_ratio(table, simulated):
     return abs(table - simulated) / ENERGY_BOUND
 
 
+def constraint_ratio(table, simulated):
+    table, simulated = _finite(table, "table value"), _finite(simulated, "simulated value")
+    return abs(table - simulated) / CONSTRAINT_BOUND
+
+
 def error_ratio(table_name, table, simulated):
     if table_name not in CLASS_OF:
         raise ValidationError(f"{table_name} is not a table this validation checks")
-    judge = energy_ratio if CLASS_OF[table_name] == "energy" else delay_ratio
+    judge = {"energy": energy_ratio, "constraint": constraint_ratio}.get(CLASS_OF[table_name], delay_ratio)
     return judge(table, simulated)
 
 
@@ -98,6 +112,14 @@ class Point:
 
     def describe(self):
         unit, scale = UNITS[self.kind]
+        if self.kind == "constraint":
+            return {
+                "cell": self.cell, "table": self.table, "related_pin": self.related, "pin": self.pin,
+                "timing_type": self.timing_type, "row": self.row, "column": self.column,
+                "related_ps": self.slew / 1e-12, "constrained_ps": self.load / 1e-12, "unit": unit,
+                "table_value": self.value / scale, "simulated": self.simulated / scale,
+                "error": self.error / scale, "ratio": self.ratio,
+            }
         return {
             "cell": self.cell, "table": self.table, "related_pin": self.related, "pin": self.pin,
             "timing_type": self.timing_type,
@@ -197,6 +219,22 @@ class Entry:
     input_edge: str | None = None  # edge of the related pin whose energy is taken off
 
 
+@dataclass(frozen=True)
+class ConstraintEntry:
+    """A constraint table entry at a held-out point, with one bisection point per side state."""
+
+    table: str
+    related: str
+    pin: str
+    timing_type: str
+    row: int
+    column: int
+    related_slew: float
+    constrained_slew: float
+    value: float
+    points: tuple  # bisect.Point per side state
+
+
 @dataclass
 class CellFile:
     library: str  # full name
@@ -210,6 +248,7 @@ class CellFile:
     probes: list = field(default_factory=list)
     arcs: dict = field(default_factory=dict)  # (related, pin, timing_type) to the arc as the file claims it
     smallest_load: float | None = None  # of the delay tables, where input pin samples load the outputs
+    constraints: list = field(default_factory=list)
     _numbers: dict = field(default_factory=dict, repr=False)
 
     def _probe(self, probe):
@@ -351,10 +390,24 @@ def _claims(cell, library, corner, base, header):
     arcs = {(arc.related_pin, arc.pin, arc.timing_type): arc for arc in spec.arcs}
     groups = {group.name: group for group in cell.find("pin")}
 
+    # constraints
+    claimed = set()
+    for group in groups.values():
+        for timing in group.find("timing"):
+            if timing.attributes.get("timing_type") in CONSTRAINT_TYPES:
+                claimed.add(_claim_constraint(claims, spec, timing, group, header))
+    missing = [constraint.name for constraint in bisect.constraints(spec)
+               if (constraint.timing_type, constraint.pin, constraint.related_pin) not in claimed
+               and (constraint.two_axis or fit.PULSE_ADOPTED is not None)]
+    if missing:
+        raise liberty.LibertyError(f"the cell has no timing group for {', '.join(missing)}")
+
     # delay and transition
     timed = {}
     for group in groups.values():
         for timing in group.find("timing"):
+            if timing.attributes.get("timing_type") in CONSTRAINT_TYPES:
+                continue
             arc = _claimed_arc(spec, arcs, timing, group)
             if (arc.related_pin, arc.pin) in timed:
                 raise liberty.LibertyError(f"line {timing.line}: a second timing group from {arc.related_pin}")
@@ -425,6 +478,44 @@ def _claims(cell, library, corner, base, header):
     return claims
 
 
+def _claim_constraint(claims, spec, timing, pin, header):
+    """Held-out entries of a constraint group, simulated by the criterion of the type the file claims."""
+    related = timing.attribute("related_pin")
+    kind = timing.attribute("timing_type")
+    if spec.sequential is None:
+        raise liberty.LibertyError(f"line {timing.line}: {kind} on a cell with no ff group")
+    model = next((constraint for constraint in bisect.constraints(spec)
+                  if (constraint.timing_type, constraint.pin, constraint.related_pin) == (kind, pin.name, related)),
+                 None)
+    if model is None:
+        raise liberty.LibertyError(f"line {timing.line}: {kind} of {pin.name} from {related} is not a constraint "
+                                   "of this cell's function")
+    states = dict(model.tables)
+    for table in timing.groups:
+        if table.kind not in liberty.CONSTRAINT_TABLES:
+            raise liberty.LibertyError(f"line {table.line}: {table.kind} in a {kind} group is not checked")
+        if table.kind not in states:
+            raise liberty.LibertyError(f"line {table.line}: {table.kind} is an edge that {kind} of {pin.name} "
+                                       "does not have")
+    for name, table in _tables(timing, tuple(states), header, liberty.CONSTRAINT_TABLES,
+                               2 if model.two_axis else 1).items():
+        if model.two_axis:
+            places = plan.constraint_check_points(len(table.index_1))
+            if len(table.index_2) != plan.CONSTRAINT_SIZE:
+                raise liberty.LibertyError(f"line {timing.line}: {name} has {len(table.index_2)} constrained "
+                                           f"transitions, expected {plan.CONSTRAINT_SIZE}")
+        else:
+            places = [(row, None) for row in plan.pulse_check_points(len(table.index_1))]
+        for row, column in places:
+            related_slew = float(table.index_1[row])
+            constrained_slew = related_slew if column is None else float(table.index_2[column])
+            value = float(table.values[row] if column is None else table.values[row, column])
+            points = tuple(bisect.Point(model, name, state, related_slew, constrained_slew) for state in states[name])
+            claims.constraints.append(ConstraintEntry(name, related, pin.name, kind, row, column if column is not None
+                                                      else 0, related_slew, constrained_slew, value, points))
+    return kind, pin.name, related
+
+
 def _tables(group, kinds, header, allowed, dimensions=2):
     for inner in group.groups:
         if inner.kind not in allowed:
@@ -482,14 +573,48 @@ class ValidationPlan:
         return drive, planned
 
 
+def constraint_jobs(cell_file, test_bench):
+    """Bisection jobs of a file's held-out constraint entries, one session per kind, with one scan each.
+
+    Each entry is predicted by its own table value. The first point of each kind is also scanned
+    around its bisected passing end, as a second method.
+    """
+    groups = {}
+    for number, entry in enumerate(cell_file.constraints):
+        part = "check_" + characterise.constraint_part(entry.timing_type)
+        groups.setdefault(part, []).append(((number,), entry.points, entry.value))
+    jobs = []
+    for part, tables in groups.items():
+        predictions = {point: value for _, points, value in tables for point in points}
+        key, points, _ = tables[0]
+        jobs.append(bisect.Job(test_bench, cell_file.header, cell_file.spec, cell_file.smallest_load,
+                               tuple((key, points) for key, points, _ in tables), part,
+                               predictions=predictions, scans=((key, points[0], None),)))
+    return jobs
+
+
 def simulate_files(cell_files, build, jobs):
-    """Edge figures of every probe, one run_jobs job per cell file."""
-    work = []
-    for cell_file in cell_files:
+    """Edge figures of every probe, one run_jobs job per cell file, and the constraint bisections."""
+    work, owners = [], []
+    for number, cell_file in enumerate(cell_files):
         test_bench = sample.bench(cell_file.library, cell_file.corner, cell_file.spec, cell_file.header)
         work.append((test_bench, ValidationPlan(cell_file, test_bench)))
+        owners.append((number, "arcs"))
+        for job in constraint_jobs(cell_file, test_bench):
+            work.append((test_bench, job))
+            owners.append((number, "constraints"))
     runs = runner.run_jobs(work, workers=jobs, root=build)
-    return [[sample.edge_figures(figures) for figures in run["figures"]] for run in runs]
+    found = []
+    for number in range(len(cell_files)):
+        arcs = next(run for (owner, kind), run in zip(owners, runs) if owner == number and kind == "arcs")
+        figures = [sample.edge_figures(one) for one in arcs["figures"]]
+        traces, scans = {}, []
+        for (owner, kind), run in zip(owners, runs):
+            if owner == number and kind == "constraints":
+                traces.update({key[0]: found_traces for key, found_traces in run["traces"].items()})
+                scans += run["scans"]
+        found.append({"figures": figures, "traces": traces, "scans": scans})
+    return found
 
 
 def simulated_value(table, states, less=(), input_edge=None):
@@ -510,6 +635,38 @@ def simulated_value(table, states, less=(), input_edge=None):
         return _finite(states[slowest][table], table)
     except KeyError as error:
         raise ValidationError(f"{table}: the simulation gave no {error.args[0]}") from None
+
+
+def compare_constraints(cell_file, traces):
+    """Points of the constraint entries: the table value against the largest bisected state."""
+    points = []
+    for number, entry in enumerate(cell_file.constraints):
+        found = traces.get(number)
+        if not found or len(found) != len(entry.points):
+            raise ValidationError(f"{cell_file.library} {cell_file.base}: {entry.pin} {entry.timing_type} "
+                                  f"{entry.table} was not bisected in every state")
+        simulated = max(_finite(trace.value, "bisected value") for trace in found)
+        points.append(Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
+                            entry.related_slew, entry.constrained_slew, entry.value, simulated, entry.timing_type))
+    return points
+
+
+def scan_verdicts(scans, traces=None):
+    """Each scan's boundary against its bisected passing end; a scan that does not change once misses."""
+    found = []
+    for scan in scans:
+        entry = {"point": scan["point"], "centre_ps": scan["centre"] / 1e-12,
+                 "pattern": "".join("P" if passed else "F" for _, passed in scan["results"])}
+        try:
+            boundary = bisect.scan_boundary(scan["results"])
+        except bisect.BisectError as error:
+            entry.update({"passed": False, "reason": str(error)})
+        else:
+            distance = abs(boundary - scan["centre"])
+            entry.update({"boundary_ps": boundary / 1e-12, "distance_ps": distance / 1e-12,
+                          "passed": distance <= SCAN_BOUND})
+        found.append(entry)
+    return found
 
 
 def compare(cell_file, figures):
@@ -535,7 +692,7 @@ def write_verdicts(build, library, corner, run, verdicts):
     document = {
         "library": kit.library_name(library), "corner": corner, "run": run,
         "bounds": {"delay_share": DELAY_SHARE, "delay_floor_ps": DELAY_FLOOR / 1e-12,
-                   "energy_fj": ENERGY_BOUND / 1e-15},
+                   "energy_fj": ENERGY_BOUND / 1e-15, "constraint_ps": CONSTRAINT_BOUND / 1e-12},
         "cells": verdicts,
     }
     path.write_text(json.dumps(document, indent=1, sort_keys=True) + "\n")
@@ -577,6 +734,10 @@ def _quantity(value, unit):
 
 
 def _where(described):
+    if "related_ps" in described:
+        return (f"{described['cell']} {described['pin']} {described['timing_type']} {described['table']} at "
+                f"{described['related_ps']:.4g} ps {described['related_pin']}, {described['constrained_ps']:.4g} ps "
+                f"{described['pin']}")
     if described.get("timing_type") == "input_pin":
         return f"{described['cell']} {described['pin']} {described['table']} at {described['slew_ps']:.4g} ps"
     return (f"{described['cell']} {described['related_pin']} to {described['pin']} {described['table']} at "
@@ -627,14 +788,17 @@ def report_text(library, corner, run, verdicts, others):
         "file claims. A delay entry is compared with the slowest state and a transition entry with the transition "
         "of that same state. An energy entry is compared with the mean over the states. The energy of a clocked "
         "or asynchronous arc is compared less the mean energy of the related pin's own edge at that slew, as it "
-        "is written.",
+        "is written. A constraint entry (setup, hold, recovery, removal or pulse width) at a held-out point is "
+        "bisected again with the criterion of the timing type that the file claims, in every sensitising state, "
+        "and compared with the largest state.",
         "",
         "| Class | Tables | Bound per point |",
         "|---|---|---|",
     ]
     relative = (f"{DELAY_SHARE * 100:g} % of the simulated value or {DELAY_FLOOR / 1e-12:g} ps, "
                 "whichever is larger")
-    bounds = {"delay": relative, "transition": relative, "energy": f"{ENERGY_BOUND / 1e-15:g} fJ per edge"}
+    bounds = {"delay": relative, "transition": relative, "energy": f"{ENERGY_BOUND / 1e-15:g} fJ per edge",
+              "constraint": f"{CONSTRAINT_BOUND / 1e-12:g} ps"}
     for kind, tables in CLASSES.items():
         lines.append(f"| {TITLES[kind]} | {', '.join(tables)} | {bounds[kind]} |")
     lines += [
@@ -704,13 +868,29 @@ def report_text(library, corner, run, verdicts, others):
         lines += _histogram_lines(name[0].upper() + name[1:],
                                   [point for point in every if ARC_CLASSES[point["timing_type"]] == name])
 
+    scans = [(base, scan) for base, one in sorted(verdicts.items()) for scan in one.get("scans", [])]
+    if scans:
+        lines += ["## Second method for constraints", "",
+                  f"At the first held-out point of each kind the skew was scanned in 0.25 ps steps across 4 ps around "
+                  f"the bisected passing end, at the confirmation setting. The boundary is halfway between the last "
+                  f"failing and the first passing skew, and must lie within {SCAN_BOUND / 1e-12:g} ps of the "
+                  f"bisected end.", "",
+                  "| Cell | Point | Bisected, ps | Scanned boundary, ps | Distance, ps | Pattern | Verdict |",
+                  "|---|---|---|---|---|---|---|"]
+        for base, scan in scans:
+            boundary = f"{scan['boundary_ps']:.2f}" if "boundary_ps" in scan else "none"
+            distance = f"{scan['distance_ps']:.2f}" if "distance_ps" in scan else scan.get("reason", "")
+            lines.append(f"| {base} | {scan['point']} | {scan['centre_ps']:.2f} | {boundary} | {distance} | "
+                         f"`{scan['pattern']}` | {'pass' if scan['passed'] else 'miss'} |")
+        lines.append("")
     lines += [
         "## Not checked",
         "",
         "- Table entries away from the check points, including the fit points.",
         "- Leakage power, pin capacitance, max_transition, max_capacitance and area.",
         "- Energy per side state. The table holds the mean over the states and only the mean is compared.",
-        "- Setup, hold, recovery, removal and pulse width, which no cell carries yet.",
+        "- Constraint entries away from the held-out points, which are four interior points of each two-axis "
+        "table and the two inserted transitions of each pulse width.",
         "- Non-unate combinational arcs and internal_power with a when condition. A file that holds any of them "
         "fails the run.",
         f"- Corners other than {corner}.",
@@ -746,8 +926,18 @@ def validate_files(cell_files, simulate):
     if len(results) != len(cell_files):
         raise ValidationError(f"{len(results)} simulation results for {len(cell_files)} cell files")
     verdicts = []
-    for cell_file, figures in zip(cell_files, results):
-        one = judge_cell(compare(cell_file, figures))
+    for cell_file, result in zip(cell_files, results):
+        if isinstance(result, dict):
+            points = compare(cell_file, result["figures"]) + compare_constraints(cell_file, result["traces"])
+            scans = scan_verdicts(result["scans"])
+        else:
+            if cell_file.constraints:
+                raise ValidationError(f"{cell_file.base}: constraint entries were not simulated")
+            points, scans = compare(cell_file, result), []
+        one = judge_cell(points)
+        if scans:
+            one["scans"] = scans
+            one["passed"] = one["passed"] and all(scan["passed"] for scan in scans)
         one["digest"] = cell_file.digest
         verdicts.append(one)
     return verdicts
@@ -761,6 +951,28 @@ def kit_medians(cell_file):
         raise ValidationError(f"{cell_file.path}: no comparison with the kit: {error}") from None
     return {name: {"median_abs": entry["median_abs"], "median_signed": entry["median_signed"],
                    "points": entry["points"]} for name, entry in summary.items()}
+
+
+def kit_constraints(cell_file, record_path):
+    """Our constraints beside the kit's at its own grid points: the written tables, and the bisected pulse
+    widths of the cell's record where no table is written."""
+    try:
+        rows = [row for row in kitref.constraint_file(cell_file.path, cell_file.library, cell_file.corner)
+                if not (row.timing_type == "min_pulse_width" and row.missing_from == "ours")]
+        record = json.loads(Path(record_path).read_text())
+        bisected = {}
+        for entry in record.get("constraints", []):
+            if entry.get("written", True):
+                continue
+            key = (entry["pin"], entry["related_pin"], entry["timing_type"], entry["table"])
+            found = bisected.setdefault(key, {})
+            for point in entry["points"]:
+                transition = float(point["point"].split(" at ")[-1].split(" ps")[0]) * 1e-12
+                found[transition] = max(found.get(transition, -math.inf), point["value"])
+        rows += kitref.bisected_rows(cell_file.path, cell_file.library, cell_file.corner, bisected)
+    except (kitref.KitRefError, kit.KitError, liberty.LibertyError, OSError, ValueError, KeyError) as error:
+        raise ValidationError(f"{cell_file.path}: no constraint comparison with the kit: {error}") from None
+    return rows
 
 
 def main(libraries, corner, bases, build, jobs, reports_folder, run, simulate=None, compare_kit=True):
@@ -789,9 +1001,22 @@ def main(libraries, corner, bases, build, jobs, reports_folder, run, simulate=No
         print(f"shelfchar: wrote {write_verdicts(build, full, corner, run, mine)}")
         path = report_path(reports_folder, full, corner)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(report_text(full, corner, run, mine, others))
+        text = report_text(full, corner, run, mine, others)
+        rows = []
+        if compare_kit:
+            for cell_file in cell_files:
+                if cell_file.library == full and cell_file.spec.sequential is not None:
+                    rows += kit_constraints(cell_file, cell_file.path.with_suffix(".json"))
+        if rows:
+            text += "\n" + kitref.constraint_report(rows, full)
+        path.write_text(text)
         print(f"shelfchar: wrote {path}")
         for base, one in sorted(mine.items()):
+            for scan in one.get("scans", []):
+                if not scan["passed"]:
+                    line = f"{full} {base}: the scan at {scan['point']} misses the bisected end"
+                    print(f"shelfchar: {line}")
+                    missed.append(line)
             for kind, summary in one["classes"].items():
                 if not summary["passed"]:
                     line = (f"{full} {base}: {kind} misses its bound, share {summary['worst_ratio']:.2f} "

@@ -279,3 +279,189 @@ def test_command_line(capsys, tmp_path):
     assert kitref.main(["--library", "hd", "--corner", CORNER, files[0], str(renamed)]) == 2
     error = capsys.readouterr().err
     assert "no cell sky130_fd_sc_hd__inv_99" in error and str(kit.find_liberty("hd", CORNER)) in error
+
+
+# CONSTRAINT TABLES
+
+CONSTRAINT_OURS = CASES / "kitref_constraint_ours.lib"
+CONSTRAINT_KIT = CASES / "kitref_constraint_kit.lib"
+NS = 1e-9
+
+
+def constraint_inputs():
+    ours, our_header = kitref.read_own_file(CONSTRAINT_OURS, "hdll", CORNER)
+    kit_header = kit.header_from_group(liberty.parse(CONSTRAINT_KIT.read_text()), "hdll", CORNER,
+                                       CONSTRAINT_KIT, "tt")
+    return ours, our_header, kitref.read_kit_cell(CONSTRAINT_KIT, "lib__dfrtp_1"), kit_header
+
+
+def constraint_rows(ours=None, theirs=None):
+    mine, our_header, kits, kit_header = constraint_inputs()
+    return kitref.constraint_rows(ours or mine, our_header, theirs or kits, kit_header)
+
+
+def grid(rows, pin, timing_type, table):
+    """Compared rows of one table, by the kit's row and column."""
+    found = {(row.row, row.column): row for row in rows
+             if (row.pin, row.timing_type, row.table) == (pin, timing_type, table) and row.missing_from is None}
+    assert found
+    return found
+
+
+def drop_constraints(cell):
+    for pin in cell.find("pin"):
+        pin.groups = [group for group in pin.groups
+                      if group.kind != "timing" or group.attributes.get("timing_type") not in kitref.CONSTRAINT_TYPES]
+    return cell
+
+
+def test_setup_on_the_kit_grid_with_signed_differences():
+    setup = grid(constraint_rows(), "D", "setup_rising", "rise_constraint")
+    assert len(setup) == 9
+    corner = setup[(0, 2)]
+    assert (corner.related_pin, corner.related, corner.constrained) == ("CLK", 10 * PS, 1500 * PS)
+    # corners of our 5 by 5 table all differ, so a transposed index would show here
+    ours = [[60, 160, 250], [0, 90, 180], [-30, 55, 120]]
+    theirs = [[50, 170, 240], [5, 90, 160], [-30, 60, 130]]
+    for (row, column), found in setup.items():
+        assert found.ours == pytest.approx(ours[row][column] * PS, abs=1e-18)
+        assert found.kit == pytest.approx(theirs[row][column] * PS, abs=1e-18)
+        assert found.difference == pytest.approx((ours[row][column] - theirs[row][column]) * PS, abs=1e-18)
+        assert not found.ramp_floor
+    assert setup[(0, 0)].difference > 0  # ours above the kit
+    assert setup[(0, 1)].difference < 0  # ours below the kit
+
+
+def test_hold_interpolated_off_our_grid_by_hand():
+    hold = grid(constraint_rows(), "D", "hold_rising", "rise_constraint")
+    # 0.5 ns lies a fifth of the way from our 0.4 ns row to our 0.9 ns row
+    assert hold[(1, 1)].ours == pytest.approx((0.8 * -100 + 0.2 * -50) * PS, rel=1e-9)
+    assert hold[(1, 1)].difference == pytest.approx(-10 * PS, rel=1e-9)
+    assert hold[(1, 0)].ours == pytest.approx((0.8 * 10 + 0.2 * 30) * PS, rel=1e-9)
+
+
+def test_pulse_width_on_the_ramp_floor():
+    rows = constraint_rows()
+    kit_header = constraint_inputs()[3]
+    assert kit_header.ramp(500 * PS, "rise") == pytest.approx(625 * PS)
+    assert kit_header.ramp(500 * PS, "fall") == pytest.approx(468.75 * PS)  # the case's fall span is 10 to 90 %
+    rise = grid(rows, "CLK", "min_pulse_width", "rise_constraint")
+    fall = grid(rows, "CLK", "min_pulse_width", "fall_constraint")
+    assert [row.related for row in rise.values()] == [10 * PS, 500 * PS, 1500 * PS]
+    assert all(row.constrained is None for row in rise.values())
+    # 631.2 ps is 6.2 ps over a 625 ps ramp, 1856.2 ps is 18.8 ps under 1875 ps
+    assert [row.ramp_floor for row in rise.values()] == [False, True, False]
+    # 627 ps would sit on the rising ramp but is far from the falling one, 1420.2 ps is 13.95 ps over 1406.25 ps
+    assert [row.ramp_floor for row in fall.values()] == [False, False, True]
+    assert rise[(1, 0)].difference == pytest.approx(8.8 * PS, rel=1e-9)
+    assert fall[(1, 0)].difference == pytest.approx(-27 * PS, rel=1e-9)
+
+
+def test_constraint_groups_missing_on_either_side():
+    rows = constraint_rows()
+    assert [(row.pin, row.timing_type, row.table, row.missing_from) for row in rows if row.missing_from] == [
+        ("D", "setup_rising", "fall_constraint", "kit"),
+        ("RESET_B", "recovery_rising", "rise_constraint", "ours"),
+        ("RESET_B", "removal_rising", "rise_constraint", "kit"),
+    ]
+    for row in rows:
+        if row.missing_from:
+            assert row.ours is row.kit is row.difference is None and not row.ramp_floor
+
+    ours = constraint_inputs()[0]
+    removal = ours.group("pin", "RESET_B").group("timing")
+    removal.groups = []
+    found = [row for row in constraint_rows(ours=ours) if row.timing_type == "removal_rising"]
+    assert [(row.table, row.missing_from) for row in found] == [(None, "kit")]
+
+
+def test_garbled_constraint_table_fails():
+    def garble(cell):
+        table = cell.group("pin", "D").find("timing")[0].group("rise_constraint")
+        name, rows = table.complex_attributes[-1]
+        assert name == "values"
+        rows[1] = rows[1].rsplit(",", 1)[0]
+        return cell
+
+    _, _, theirs, _ = constraint_inputs()
+    with pytest.raises(kitref.KitRefError, match="lib__dfrtp_1 in the kit: .*row 2 has 2 values"):
+        constraint_rows(theirs=garble(theirs))
+    ours = constraint_inputs()[0]
+    with pytest.raises(kitref.KitRefError, match="row 2 has 4 values"):
+        constraint_rows(ours=garble(ours))
+
+
+def test_two_groups_of_one_constraint_fail():
+    ours = constraint_inputs()[0]
+    pin = ours.group("pin", "D")
+    pin.groups.append(copy.deepcopy(pin.find("timing")[0]))
+    with pytest.raises(kitref.KitRefError, match="two setup_rising groups of pin D"):
+        constraint_rows(ours=ours)
+
+
+def test_constraint_report():
+    text = kitref.constraint_report(constraint_rows(), "hdll")
+    lines = text.splitlines()
+    assert lines[0] == "## Constraint tables of sky130_fd_sc_hdll against the kit"
+    assert "We compared 24 points, and the differences range from -27.0 ps to +79.8 ps." in text
+    assert "2 kit values lie on the ramp floor, and 3 tables are held by one side only." in text
+    assert "### lib__dfrtp_1" in lines
+    for line in [
+        "| D | setup_rising | CLK | rise_constraint | 10 | 10 | 60.0 | 50.0 | +10.0 |  |",
+        "| D | setup_rising | CLK | rise_constraint | 10 | 500 | 160.0 | 170.0 | -10.0 |  |",
+        "| D | setup_rising | CLK | rise_constraint | 500 | 500 | 90.0 | 90.0 | 0.0 |  |",
+        "| CLK | min_pulse_width | CLK | rise_constraint | 500 |  | 640.0 | 631.2 | +8.8 | on the kit's ramp floor |",
+        "| D | setup_rising | CLK | fall_constraint |  |  |  |  |  | not in the kit |",
+        "| RESET_B | recovery_rising | CLK | rise_constraint |  |  |  |  |  | not in our file |",
+    ]:
+        assert line in lines
+    assert len([line for line in lines if line.startswith("| ")]) == 1 + 27
+    assert "Neither side has a constraint table." in kitref.constraint_report([], "hd")
+
+
+def test_kit_median_ignores_constraint_tables():
+    cases = [(own_cell("lib__dff_1"), OUR_UNITS, kit_cell("lib__dff_1"), KIT_UNITS)]
+    shipped, header = kitref.kit_cell("hdll", CORNER, "dfrtp_1")
+    cases.append((shipped, header, copy.deepcopy(shipped), header))
+    for ours, our_header, theirs, kit_header in cases:
+        full = kitref.compare_cells(ours, our_header, theirs, kit_header)
+        bare = kitref.compare_cells(drop_constraints(copy.deepcopy(ours)), our_header,
+                                    drop_constraints(copy.deepcopy(theirs)), kit_header)
+        assert any(point.kind == "constraint" for point in full.points)
+        assert [point for point in full.points if point.kind in kitref.OVERALL] == bare.points
+        assert full.summary()["overall"] == bare.summary()["overall"]
+
+
+@pytest.mark.parametrize("library, ramp", [("hdll", 0.625), ("hd", 0.8333333)])
+def test_shipped_dfrtp_1_against_itself(library, ramp):
+    shipped, header = kitref.kit_cell(library, CORNER, "dfrtp_1")
+    rows = kitref.constraint_rows(shipped, header, copy.deepcopy(shipped), header)
+    assert len(rows) == 2 * 3 + 4 * 9 + 2 * 9 + 3
+    assert all(row.missing_from is None and row.difference == 0 for row in rows)
+    floors = [(row.pin, row.table, row.related) for row in rows if row.ramp_floor]
+    assert floors == [("CLK", "rise_constraint", 5e-10), ("CLK", "rise_constraint", 1.5e-9),
+                      ("CLK", "fall_constraint", 5e-10), ("CLK", "fall_constraint", 1.5e-9),
+                      ("RESET_B", "fall_constraint", 5e-10), ("RESET_B", "fall_constraint", 1.5e-9)]
+    assert header.ramp(0.5 * NS, "rise") == pytest.approx(ramp * NS, rel=1e-6)
+    if library == "hdll":
+        pulse = grid(rows, "CLK", "min_pulse_width", "rise_constraint")
+        assert [row.kit / NS for row in pulse.values()] == pytest.approx([0.1278139, 0.627, 1.877])
+
+
+def test_constraint_file_against_the_shipped_cell(tmp_path):
+    name = "sky130_fd_sc_hdll__dfrtp_1"
+    with kit._open(kit.find_liberty("hdll", CORNER)) as source:
+        text = source.read()
+    start = text.index(f'cell ("{name}")')
+    cell = text[start:start + kitref._Braces().feed(text[start:])]
+    header = CONSTRAINT_OURS.read_text().split('    cell ("')[0]
+    path = tmp_path / "dfrtp_1.lib"
+    path.write_text(f"{header}    {cell}\n}}\n")
+
+    rows = kitref.constraint_file(path, "hdll", CORNER)
+    shipped, kit_header = kitref.kit_cell("hdll", CORNER, "dfrtp_1")
+    assert rows == kitref.constraint_rows(shipped, kit_header, copy.deepcopy(shipped), kit_header)
+    assert "the differences range from 0.0 ps to 0.0 ps." in kitref.constraint_report(rows, "hdll")
+
+    with pytest.raises(kitref.KitRefError, match="lib__dfrtp_1 is not a sky130_fd_sc_hdll cell"):
+        kitref.constraint_file(CONSTRAINT_OURS, "hdll", CORNER)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shelfchar import kit, liberty, plan, validate
+from shelfchar import bisect, kit, liberty, plan, validate
 
 CORNER = "tt_025C_1v80"
 CASES = Path(__file__).parent / "cases"
@@ -342,6 +342,8 @@ def flop_groups(path):
     timing, power, own = {}, {}, {}
     for pin in cell.find("pin"):
         for group in pin.find("timing"):
+            if group.attribute("timing_type") in validate.CONSTRAINT_TYPES:
+                continue
             timing[group.attribute("related_pin")] = {inner.kind: liberty.read_table(inner, header)
                                                      for inner in group.groups}
         for group in pin.find("internal_power"):
@@ -361,6 +363,7 @@ def at_slew(table, slew):
 def simulate_flop(path):
     """Stands in for ngspice on dfrtp_1: each probe gets the untouched file's values, energy with the pin's own added."""
     timing, power, own = flop_groups(path)
+    constraints = flop_constraints(path)
 
     def simulate(cell_files):
         found = []
@@ -379,9 +382,28 @@ def simulate_flop(path):
                     named[f"{edge}_energy"] = (at(table, probe.slew, probe.load)
                                                + at_slew(own[probe.related][f"{input_edge}_power"], probe.slew))
                 figures.append(named)
-            found.append(figures)
+            traces = {number: [bisect.Trace(point, value=constraints[entry.pin, entry.timing_type, entry.table]
+                                            [entry.row, entry.column]) for point in entry.points]
+                      for number, entry in enumerate(cell_file.constraints)}
+            scans = [{"point": "D setup_rising", "centre": 50 * PS,
+                      "results": [(50 * PS + step * 0.25 * PS, step >= 0) for step in range(-8, 9)]}]
+            found.append({"figures": figures, "traces": traces, "scans": scans})
         return found
     return simulate
+
+
+def flop_constraints(path):
+    """Constraint tables of the file, by pin, timing type and table."""
+    header = kit.read_header("hd", CORNER)
+    cell = liberty.parse(Path(path).read_text()).group("cell")
+    found = {}
+    for pin in cell.find("pin"):
+        for group in pin.find("timing"):
+            if group.attribute("timing_type") in validate.CONSTRAINT_TYPES:
+                for inner in group.groups:
+                    found[pin.name, group.attribute("timing_type"), inner.kind] = liberty.read_table(inner,
+                                                                                                      header).values
+    return found
 
 
 def run_flop(build, reports, simulate):
@@ -423,7 +445,7 @@ def test_moved_flip_flop_entry_misses(tmp_path, related, kind, section, passes):
         anchor = f'related_pin : "{related}"'
     start = text.index(anchor)
     if section == "power":
-        start = text.rindex("internal_power", 0, start)
+        start = text.rindex("internal_power", 0, text.index(anchor, text.index('pin ("Q")')))
     elif section == "timing":
         start = text.index(anchor, text.index("timing ()", text.index('pin ("Q")')))
         start = text.rindex("timing ()", 0, start)
@@ -459,3 +481,68 @@ def test_garbled_flip_flop_file_fails(tmp_path, change, message):
     simulate = simulate_flop(FLOP)
     with pytest.raises(validate.ValidationError, match=message):
         run_flop(tmp_path / "build", tmp_path / "reports", simulate)
+
+
+# CONSTRAINTS
+def constraint_group_span(text, pin, timing_type):
+    start = text.index(f'timing_type : "{timing_type}";', text.index(f'pin ("{pin}")'))
+    return text.rindex("timing ()", 0, start), start
+
+
+@pytest.mark.parametrize("offset_ps, passes", [(2.9, True), (3.1, False), (-3.1, False)])
+def test_moved_constraint_entry_against_the_bound(tmp_path, offset_ps, passes):
+    text = FLOP.read_text()
+    start, _ = constraint_group_span(text, "D", "setup_rising")
+    row, column = plan.constraint_check_points()[0]
+    head, tail = text[:start], text[start:]
+    tail = move_entry(tail, "fall_constraint", row, column, 1.0, offset_ps * 1e-3)
+    place(tmp_path / "build", head + tail, base="dfrtp_1")
+    missed = run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP))
+    assert (missed == []) is passes
+    if not passes:
+        assert any("constraint misses its bound" in line for line in missed)
+
+
+def test_recovery_and_removal_exchanged_miss(tmp_path):
+    text = FLOP.read_text().replace('"recovery_rising"', '"swap"').replace('"removal_rising"', '"recovery_rising"')
+    place(tmp_path / "build", text.replace('"swap"', '"removal_rising"'), base="dfrtp_1")
+    missed = run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP))
+    assert any("constraint misses its bound" in line for line in missed)
+
+
+def test_constraint_report_and_verdict(tmp_path):
+    place(tmp_path / "build", FLOP, base="dfrtp_1")
+    assert run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP)) == []
+    verdict = validate.read_verdicts(tmp_path / "build", "hd", CORNER)["dfrtp_1"]
+    kinds = {point["timing_type"] for point in verdict["points"] if point["table"].endswith("_constraint")}
+    assert kinds == {"setup_rising", "hold_rising", "recovery_rising", "removal_rising"}
+    assert verdict["scans"][0]["passed"] and verdict["scans"][0]["distance_ps"] == pytest.approx(0.125)
+    report = (tmp_path / "reports" / f"accuracy_sky130_fd_sc_hd_{CORNER}.md").read_text()
+    assert "| constraint |" in report and "Second method for constraints" in report
+
+
+@pytest.mark.parametrize("results, passes", [
+    ([(step * 0.25 * PS, step >= 2) for step in range(-8, 9)], True),   # boundary 0.375 ps away
+    ([(step * 0.25 * PS, step >= 3) for step in range(-8, 9)], False),  # 0.625 ps away
+    ([(step * 0.25 * PS, step <= -3) for step in range(-8, 9)], False),  # passes below, fails above
+    ([(step * 0.25 * PS, True) for step in range(-8, 9)], False),       # never fails
+])
+def test_scan_verdict(results, passes):
+    found = validate.scan_verdicts([{"point": "p", "centre": 0.0, "results": results}])
+    assert found[0]["passed"] is passes
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('related_pin : "CLK";\n                timing_type : "recovery_rising";',
+                               'related_pin : "D";\n                timing_type : "recovery_rising";'),
+     "not a constraint of this cell"),
+    (lambda text: text.replace('timing_type : "removal_rising";', 'timing_type : "setup_rising";'),
+     "not a constraint of this cell"),
+    (lambda text: text.replace('timing_type : "hold_rising";', 'timing_type : "clear";'), "no timing group for D hold_rising"),
+])
+def test_garbled_constraint_group_fails(tmp_path, change, message):
+    changed = change(FLOP.read_text())
+    assert changed != FLOP.read_text()
+    place(tmp_path / "build", changed, base="dfrtp_1")
+    with pytest.raises(validate.ValidationError, match=message):
+        run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP))

@@ -1,0 +1,611 @@
+"""Constraints by bisection: setup, hold, recovery, removal and minimum pulse width of a flip-flop.
+
+A constraint is the smallest skew between two edges at which the cell still works
+(architecture, section Constraints by bisection). Every skew here is signed so that
+a larger skew is safer: setup is clock minus data, hold is data minus clock,
+recovery is clock minus release, removal is release minus clock, and a pulse width
+is the width itself. Each run is judged pass or fail from its waveform by
+`passes`, against a reference delay measured at the same slews and load with the
+skew 5 ns on the passing side.
+"""
+
+import functools
+import json
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import cells as cell_specs
+from . import deck as decks
+from . import sample
+
+# CRITERION
+PUSHOUT = 1.10  # clock-to-Q may grow to this share of the unpushed reference
+SETTLE_BAND = 0.10  # of the supply: Q must end this close to its rail
+WINDOW_DELAYS = 5  # a run's window: its last input edge plus this many reference delays
+REFERENCE_SKEW = 5e-9  # the reference run's skew, on the passing side
+REFERENCE_SETTLE = 2e-9  # first window of a reference run after its last edge, doubled until Q settles
+
+# BISECTION
+HALF_BRACKET = 50e-12  # either side of a prediction
+WIDE_BRACKET = (-1e-9, 2e-9)  # where there is no prediction yet
+DOUBLINGS = 8  # most times a bracket that does not pass and fail is doubled
+RESOLUTION = 0.5e-12  # the bracket is halved until it is at most this wide
+REFORMS = 1  # times the bracket is formed again at the confirmation setting, at most
+TIGHT_RELTOL_SHARE = 10  # confirmation runs at reltol over this
+TIGHT_STEP = 1e-12  # and a largest step of min(this, half the normal step)
+NORMAL_STEP = sample.STEP_MOST  # largest step of a normal constraint run; the breakpoints of every edge and
+# the solver's truncation error set the steps where anything moves
+PREAMBLE_SETTLE = 0.5e-9  # after the preamble's clock edge and after an asynchronous pin asserts
+
+# kinds of check: what the run varies and how it is judged
+CAPTURE = "capture"  # Q takes the new value in time and settles (setup, hold, recovery, clock pulses)
+KEEP = "keep"  # Q never crosses the output threshold and settles at its old value (removal)
+FORCE = "force"  # Q is forced by the asynchronous pin and stays there (asynchronous pulse)
+
+KINDS = {
+    "setup_rising": CAPTURE, "setup_falling": CAPTURE, "hold_rising": CAPTURE, "hold_falling": CAPTURE,
+    "recovery_rising": CAPTURE, "recovery_falling": CAPTURE, "removal_rising": KEEP, "removal_falling": KEEP,
+}
+TWO_AXIS = tuple(KINDS)
+
+
+class BisectError(Exception):
+    pass
+
+
+def passes(kind, figures, reference, vdd):
+    """Whether a constraint run works, from its measured figures and the unpushed reference delay.
+
+    figures: "delay" (seconds from the measured input edge to Q's threshold crossing toward
+    the expected value, None where it never crosses), "crossings" (threshold crossings of
+    Q in the window), "final" (volts at the window's end) and "expected" (0 or 1).
+    """
+    for name in ("delay", "crossings", "final", "expected"):
+        if name not in figures:
+            raise BisectError(f"run figures lack {name}")
+    if not (isinstance(reference, (int, float)) and math.isfinite(reference) and reference > 0):
+        raise BisectError(f"reference delay {reference!r} is not a positive time")
+    settled = abs(figures["final"] - vdd * figures["expected"]) <= SETTLE_BAND * vdd
+    if kind == CAPTURE:
+        return figures["delay"] is not None and settled and figures["delay"] <= PUSHOUT * reference
+    if kind == KEEP:
+        return figures["crossings"] == 0 and settled
+    if kind == FORCE:
+        return figures["delay"] is not None and settled
+    raise BisectError(f"unknown kind of check {kind!r}")
+
+
+
+
+# CONSTRAINTS OF A CELL
+@dataclass(frozen=True)
+class Constraint:
+    """One constraint timing group: its type, the constrained and related pins, and each table's states.
+
+    tables maps the Liberty table (rise_constraint, fall_constraint) to the sensitising side states
+    of the constrained edge; the largest value over them is written.
+    """
+
+    timing_type: str  # setup_rising, hold_rising, recovery_rising, removal_rising or min_pulse_width
+    pin: str
+    related_pin: str
+    tables: tuple  # ((table name, (side state, ...)), ...), a side state being ((pin, level), ...)
+    check: str = CAPTURE  # how a run is judged
+
+    @property
+    def two_axis(self):
+        return self.timing_type != "min_pulse_width"
+
+    @property
+    def name(self):
+        return f"{self.pin} {self.timing_type}" + ("" if self.pin == self.related_pin else f" {self.related_pin}")
+
+
+def _edge(table):
+    return "rise" if table == "rise_constraint" else "fall"
+
+
+def constraints(spec):
+    """Every constraint of a flip-flop, from its ff group."""
+    if spec.sequential is None:
+        return []
+    clock, active = spec.sequential.clock
+    suffix = "rising" if active == "rise" else "falling"
+    asynchronous = spec.sequential.asynchronous
+    inactive = tuple(sorted(spec.inactive().items()))
+    function = cell_specs.Function(spec.sequential.next_state)
+    found = []
+    for pin in spec.data_inputs():
+        others = [name for name in spec.data_inputs() if name != pin]
+        states = []
+        for levels in _levels(len(others)):
+            side = dict(zip(others, levels))
+            if function({**side, pin: 0}) != function({**side, pin: 1}):
+                states.append(tuple(sorted({**side, **dict(inactive)}.items())))
+        if not states:
+            continue
+        tables = (("rise_constraint", tuple(states)), ("fall_constraint", tuple(states)))
+        found.append(Constraint(f"setup_{suffix}", pin, clock, tables))
+        found.append(Constraint(f"hold_{suffix}", pin, clock, tables))
+    for item in asynchronous:
+        release = "fall" if item.asserted else "rise"
+        others = {other.pin: 1 - other.asserted for other in asynchronous if other is not item}
+        captures = tuple(tuple(sorted({**dict(state), **others}.items()))
+                         for state in spec.next_states(1 - item.forced))
+        table = (("rise_constraint" if release == "rise" else "fall_constraint", captures),)
+        found.append(Constraint(f"recovery_{suffix}", item.pin, clock, table))
+        found.append(Constraint(f"removal_{suffix}", item.pin, clock, table, KEEP))
+    pulses = tuple(tuple(sorted({**dict(state), **dict(inactive)}.items())) for state in spec.next_states(1)[:1])
+    found.append(Constraint("min_pulse_width", clock, clock,
+                            (("rise_constraint", pulses), ("fall_constraint", pulses))))
+    for item in asynchronous:
+        others = {other.pin: 1 - other.asserted for other in asynchronous if other is not item}
+        state = tuple(sorted({**dict(spec.next_states(1 - item.forced)[0]), **others}.items()))
+        asserting = "rise_constraint" if item.asserted else "fall_constraint"
+        found.append(Constraint("min_pulse_width", item.pin, item.pin, ((asserting, (state,)),), FORCE))
+    return found
+
+
+def _levels(count):
+    import itertools
+    return list(itertools.product((0, 1), repeat=count))
+
+
+# DECKS
+@dataclass(frozen=True)
+class Setting:
+    """Solver setting of a run: the normal one, or the tight one of the confirmation stage."""
+
+    tight: bool = False
+
+    def options(self):
+        reltol = dict(decks.DEFAULT_OPTIONS)["reltol"]
+        return (("gmin", dict(decks.DEFAULT_OPTIONS)["gmin"]),
+                ("reltol", reltol / TIGHT_RELTOL_SHARE if self.tight else reltol))
+
+    def step(self):
+        return min(TIGHT_STEP, NORMAL_STEP / 2) if self.tight else NORMAL_STEP
+
+
+NORMAL, TIGHT = Setting(False), Setting(True)
+
+
+def crossing_offset(header, ramp, edge):
+    """Time from an edge's start to its input-threshold crossing."""
+    share = getattr(header, f"input_threshold_pct_{edge}") / 100
+    return ramp * (share if edge == "rise" else 1 - share)
+
+
+@dataclass(frozen=True)
+class Point:
+    """One constraint table entry to bisect: the table, its side state and both transitions."""
+
+    constraint: Constraint
+    table: str
+    state: tuple
+    related_slew: float
+    constrained_slew: float
+
+    def text(self):
+        slews = f"{self.related_slew * 1e12:.4g} ps" + (
+            f" by {self.constrained_slew * 1e12:.4g} ps" if self.constraint.two_axis else "")
+        state = " ".join(f"{pin}={level}" for pin, level in self.state)
+        return f"{self.constraint.name} {self.table} {state} at {slews}".replace("  ", " ")
+
+
+def _pulse(timeline, pin, crossing, width, rest, ramps, threshold, supply):
+    """A pulse away from rest whose two threshold crossings lie width apart, at the ramps' rates.
+
+    A width shorter than the ramps allow gives a triangle that does not reach the far rail;
+    a width of zero touches the threshold and does not cross it.
+    """
+    away = 1 - rest
+    first, second = ("rise", "fall") if rest == 0 else ("fall", "rise")
+    rate_out, rate_back = supply / ramps[first], supply / ramps[second]
+    level = threshold if rest == 0 else supply - threshold  # distance from the resting rail to the threshold
+    begin = crossing - level / rate_out
+    end = crossing + width + level / rate_back
+    peak_time = (rate_out * crossing + rate_back * (crossing + width)) / (rate_out + rate_back)
+    height = level + rate_out * (peak_time - crossing)
+    if height >= supply:
+        top, down = crossing + (supply - level) / rate_out, crossing + width - (supply - level) / rate_back
+        path = [(begin, rest), (top, away), (down, away), (end, rest)] if down > top else \
+            [(begin, rest), (top, away), (end, rest)]
+    else:
+        share = height / supply
+        path = [(begin, rest), (peak_time, share if rest == 0 else 1 - share), (end, rest)]
+    timeline.path(pin, path)
+    return end
+
+
+def check_sample(bench, header, spec, point, skew, load, reference=None, setting=NORMAL, settle=None):
+    """The run of one point at one skew.
+
+    With reference (seconds) the window is fixed: the last input crossing plus five
+    reference delays. Without it the run is the reference itself, whose window is the
+    last crossing plus settle and is extended until Q settles.
+    """
+    constraint = point.constraint
+    kind = constraint.timing_type
+    clock, active = spec.sequential.clock
+    supply = sample.vdd(header)
+    rest = 0 if active == "rise" else 1
+    state = dict(point.state)
+    function = cell_specs.Function(spec.sequential.next_state)
+    value_of = spec.sequential.state_value(spec.pins[spec.outputs[0]].function)
+    output = spec.outputs[0]
+    edge = _edge(point.table)
+    related = header.ramp(point.related_slew, active)
+    fast_rise, fast_fall = header.ramp(sample.PREAMBLE_SLEW, "rise"), header.ramp(sample.PREAMBLE_SLEW, "fall")
+    asynchronous = {item.pin: item for item in spec.sequential.asynchronous}
+
+    if kind == "min_pulse_width" and constraint.pin in asynchronous:
+        item = asynchronous[constraint.pin]
+        stored = 1 - item.forced
+        levels = {**spec.loading(stored), **spec.inactive(), clock: rest, **state}
+    elif kind == "min_pulse_width":
+        captured = function(state)
+        stored = 1 - captured
+        levels = {**spec.loading(stored), **spec.inactive(), clock: rest}
+    elif constraint.pin in asynchronous:
+        item = asynchronous[constraint.pin]
+        stored = 1 - item.forced  # asserting the pin changes Q, so the clear is seen
+        levels = {**spec.loading(stored), **spec.inactive(), clock: rest}
+    else:
+        stored = None
+        levels = None
+    # setup and hold: the data edge of the table decides what is captured
+    if kind.startswith(("setup", "hold")):
+        after = 1 if edge == "rise" else 0  # data level after the constrained edge
+        before = 1 - after
+        captured = function({**state, constraint.pin: after if kind.startswith("setup") else before})
+        stored = 1 - captured
+        levels = {**spec.loading(stored), **spec.inactive(), clock: rest}
+
+    timeline = sample.Timeline(bench.inputs, supply, levels)
+    settle_back = PREAMBLE_SETTLE
+    back, fast = sample._preamble(timeline, spec, header, settle_back)
+    timeline.move(clock, back, fast, rest)
+    ready = back + fast + sample.QUIET
+    watch = ready
+    crossings_at = []
+
+    def place(pin, crossing, ramp, level, edge_name):
+        timeline.move(pin, crossing - crossing_offset(header, ramp, edge_name), ramp, level)
+        crossings_at.append(crossing)
+
+    constrained = header.ramp(point.constrained_slew, edge)
+    if kind.startswith(("setup", "hold")):
+        # the side state and the data level before the constrained edge, then the two measured edges
+        timeline.set({**state, constraint.pin: before}, ready, fast)
+        ready = ready + fast + sample.QUIET
+        lead_clock = crossing_offset(header, related, active)
+        lead_data = crossing_offset(header, constrained, edge)
+        if kind.startswith("setup"):
+            clock_at = ready + max(lead_clock, skew + lead_data)
+            data_at = clock_at - skew
+        else:
+            clock_at = ready + max(lead_clock, lead_data - skew)
+            data_at = clock_at + skew
+        events = sorted([(clock_at, clock, related, 1 - rest, active),
+                         (data_at, constraint.pin, constrained, after, edge)])
+        watch = ready
+        measured, expected = clock_at, value_of(captured)
+    elif kind.startswith(("recovery", "removal")):
+        item = asynchronous[constraint.pin]
+        timeline.set({item.pin: item.asserted, **state}, ready, fast)
+        ready = ready + fast + sample.QUIET + settle_back
+        release_edge = "rise" if item.asserted == 0 else "fall"
+        lead_clock = crossing_offset(header, related, active)
+        lead_release = crossing_offset(header, constrained, release_edge)
+        if kind.startswith("recovery"):
+            clock_at = ready + max(lead_clock, skew + lead_release)
+            release_at = clock_at - skew
+        else:
+            clock_at = ready + max(lead_clock, lead_release - skew)
+            release_at = clock_at + skew
+        events = sorted([(clock_at, clock, related, 1 - rest, active),
+                         (release_at, item.pin, constrained, 1 - item.asserted, release_edge)])
+        watch = ready
+        captured = function(state)
+        if kind.startswith("recovery") or reference is None:
+            measured, expected = clock_at, value_of(captured)
+        else:
+            measured, expected = clock_at, value_of(item.forced)
+        if kind.startswith("removal") and reference is None:
+            raise BisectError("removal has no reference run of its own; its window takes recovery's reference")
+    elif kind == "min_pulse_width" and constraint.pin in asynchronous:
+        item = asynchronous[constraint.pin]
+        ramps = {"rise": header.ramp(point.related_slew, "rise"), "fall": header.ramp(point.related_slew, "fall")}
+        first = "fall" if item.asserted == 0 else "rise"
+        lead = crossing_offset(header, ramps[first], first)
+        crossing = ready + lead
+        threshold = supply * getattr(header, f"input_threshold_pct_{first}") / 100
+        _pulse(timeline, item.pin, crossing, max(skew, 0.0), 1 - item.asserted, ramps, threshold, supply)
+        crossings_at += [crossing, crossing + max(skew, 0.0)]
+        events, watch = [], ready
+        measured, expected = crossing, value_of(item.forced)
+    else:
+        # a clock pulse: high (rise_constraint) captures at its first edge, low at its second
+        ramps = {"rise": header.ramp(point.related_slew, "rise"), "fall": header.ramp(point.related_slew, "fall")}
+        high = point.table == "rise_constraint"
+        if high == (rest == 0):
+            pulse_rest = rest
+        else:
+            # the clock goes to its far level while D still holds the stored value, so that the pulse
+            # toward rest ends in the active edge
+            timeline.move(clock, ready, fast_rise if rest == 0 else fast_fall, 1 - rest)
+            ready = ready + fast + sample.QUIET
+            pulse_rest = 1 - rest
+        timeline.set(state, ready, fast)
+        ready = ready + fast + sample.QUIET
+        first = "rise" if pulse_rest == 0 else "fall"
+        lead = crossing_offset(header, ramps[first], first)
+        crossing = ready + lead
+        threshold = supply * getattr(header, f"input_threshold_pct_{first}") / 100
+        _pulse(timeline, clock, crossing, max(skew, 0.0), pulse_rest, ramps, threshold, supply)
+        crossings_at += [crossing, crossing + max(skew, 0.0)]
+        events, watch = [], ready
+        measured = crossing if first == active else crossing + max(skew, 0.0)
+        expected = value_of(captured)
+
+    if kind.startswith(("recovery", "removal")):
+        before_value = value_of(asynchronous[constraint.pin].forced)
+    else:
+        before_value = value_of(stored)
+    for at, pin, ramp, level, edge_name in events:
+        place(pin, at, ramp, level, edge_name)
+    last = max(crossings_at)
+    window = WINDOW_DELAYS * reference if reference is not None else settle or REFERENCE_SETTLE
+    stop = last + window
+    step = setting.step()
+    request = {"type": "check" if reference is not None else "reference", "method": sample.METHOD,
+               "output": output, "vdd": supply, "thresholds": sample.thresholds(header), "watch": watch,
+               "edge": measured, "stop": stop, "expected": expected, "before": before_value}
+    what = "reference" if reference is None else f"skew {skew * 1e12:.6g} ps"
+    title = f"{point.text()} {what}{' tight' if setting.tight else ''} load {load:.6g}"
+    rebuild = None
+    if reference is None:
+        rebuild = functools.partial(_rebuild_reference, bench, header, spec, point, skew, load, setting)
+    return decks.Sample(title, timeline.waveforms(), tuple((pin, load) for pin in bench.outputs),
+                        f"tran {step:.6g} {stop + 2 * step:.9g} 0 {step:.6g}", json.dumps(request, sort_keys=True),
+                        options=setting.options(), settle=window, rebuild=rebuild)
+
+
+def _rebuild_reference(bench, header, spec, point, skew, load, setting, settle):
+    return check_sample(bench, header, spec, point, skew, load, None, setting, settle)
+
+
+def reference_point(point):
+    """The point whose reference run serves this one: removal takes recovery's capture."""
+    constraint = point.constraint
+    if constraint.timing_type.startswith("removal"):
+        kind = constraint.timing_type.replace("removal", "recovery")
+        constraint = Constraint(kind, constraint.pin, constraint.related_pin, constraint.tables, CAPTURE)
+        return Point(constraint, point.table, point.state, point.related_slew, point.constrained_slew)
+    return point
+
+
+# BISECTION
+@dataclass
+class Trace:
+    """What one bisection ran: each (skew, setting, passed), the references and the result."""
+
+    point: Point
+    runs: list = field(default_factory=list)
+    references: dict = field(default_factory=dict)
+    value: float | None = None
+    bracket: tuple | None = None
+    reforms: int = 0
+    simulated: int = 0
+    from_cache: int = 0
+    seconds: float = 0.0
+
+    def record(self):
+        return {"point": self.point.text(), "value": self.value, "bracket": list(self.bracket or ()),
+                "runs": len(self.runs), "tight_runs": sum(1 for _, tight, _ in self.runs if tight),
+                "references": self.references, "reforms": self.reforms, "simulated": self.simulated,
+                "from_cache": self.from_cache, "seconds": round(self.seconds, 3)}
+
+
+def bisect(run, prediction=None, floor=None, what="point"):
+    """The smallest passing skew, to RESOLUTION, confirmed at the tight setting.
+
+    run(skew, setting) gives whether a run passes; floor is a skew that always fails
+    (zero pulse width), which the bracket never goes below.
+    Returns (passing end, failing end, reforms).
+    """
+    results = {}
+
+    def judge(skew, setting):
+        key = (round(skew * 1e15), setting.tight)
+        if key not in results:
+            results[key] = bool(run(skew, setting))
+        return results[key]
+
+    def form(low, high, setting):
+        if floor is not None and low < floor:
+            low, high = floor, max(high, floor + 2 * HALF_BRACKET)
+        low_passes, high_passes = judge(low, setting), judge(high, setting)
+        for doubling in range(DOUBLINGS + 1):
+            if high_passes and not low_passes:
+                return low, high
+            if low_passes and not high_passes:
+                raise BisectError(f"{what}: passes at {low * 1e12:.4g} ps and fails at {high * 1e12:.4g} ps")
+            if doubling == DOUBLINGS:
+                break
+            width = 2 * (high - low)
+            if low_passes:
+                if floor is not None and low <= floor:
+                    raise BisectError(f"{what}: passes at the failing floor {floor * 1e12:.4g} ps")
+                high, low = low, low - width
+                if floor is not None:
+                    low = max(low, floor)
+                low_passes = judge(low, setting)
+            else:
+                low, high = high, high + width
+                high_passes = judge(high, setting)
+        raise BisectError(f"{what}: no bracket passes at one end and fails at the other after {DOUBLINGS} "
+                          f"doublings ({low * 1e12:.6g} to {high * 1e12:.6g} ps)")
+
+    def halve(low, high, setting):
+        while high - low > RESOLUTION:
+            middle = (low + high) / 2
+            if judge(middle, setting):
+                high = middle
+            else:
+                low = middle
+        return low, high
+
+    if prediction is None:
+        low, high = WIDE_BRACKET
+    else:
+        low, high = prediction - HALF_BRACKET, prediction + HALF_BRACKET
+    low, high = halve(*form(low, high, NORMAL), NORMAL)
+    if judge(high, TIGHT) and not judge(low, TIGHT):
+        return high, low, 0
+
+    # both ends of a bracket formed at the tight setting are tight runs, so one new bracket settles it
+    try:
+        low, high = halve(*form(low, high, TIGHT), TIGHT)
+    except BisectError as error:
+        raise BisectError(f"at the tight setting, {error}") from None
+    return high, low, REFORMS
+
+
+def scan(run, centre, half=2e-12, step=0.25e-12, setting=TIGHT):
+    """Pass or fail at every step across centre +- half: the second method's look at one boundary."""
+    count = int(round(2 * half / step))
+    skews = [centre - half + number * step for number in range(count + 1)]
+    return [(skew, bool(run(skew, setting))) for skew in skews]
+
+
+def scan_boundary(results):
+    """The skew halfway between the last fail and the first pass of a scan, which must change once."""
+    if not results:
+        raise BisectError("the scan is empty")
+    flags = [passed for _, passed in results]
+    changes = sum(1 for first, second in zip(flags, flags[1:]) if first != second)
+    if changes != 1 or flags[0] or not flags[-1]:
+        pattern = "".join("P" if flag else "F" for flag in flags)
+        raise BisectError(f"the scan does not go from fail to pass once ({pattern})")
+    index = flags.index(True)
+    return (results[index - 1][0] + results[index][0]) / 2
+
+
+# PREDICTION
+def predict(done, point, form=None):
+    """Prediction of a point from the points of its table bisected so far, or None for the first.
+
+    With as many points as the form has terms, the form's fit; before that, the nearest point's
+    value, nearness taken in the logarithm of each transition.
+    """
+    from . import fit
+
+    if not done:
+        return None
+    if form is not None:
+        forms = fit.CONSTRAINT_FORMS if point.constraint.two_axis else fit.PULSE_FORMS
+        related = [one.related_slew for one, _ in done]
+        values = [value for _, value in done]
+        if len(set((one.related_slew, one.constrained_slew) for one, _ in done)) >= len(forms[form]):
+            constrained = [one.constrained_slew for one, _ in done] if point.constraint.two_axis else None
+            try:
+                fitted = fit.fit_constraint(related, constrained, values, form)
+            except fit.FitError:
+                fitted = None
+            if fitted is not None:
+                other = point.constrained_slew if point.constraint.two_axis else None
+                return float(fitted(point.related_slew, other))
+
+    def distance(one):
+        return (math.log(one.related_slew / point.related_slew) ** 2
+                + math.log(one.constrained_slew / point.constrained_slew) ** 2)
+
+    return min(done, key=lambda item: distance(item[0]))[1]
+
+
+# ONE POINT IN A SESSION
+def bisect_point(runs, bench, header, spec, point, load, prediction=None):
+    """Bisect one point with the runner's session; returns its Trace."""
+    trace = Trace(point)
+    vdd = sample.vdd(header)
+    ran, cached, seconds = runs.ran, runs.cached, runs.seconds
+
+    def reference(setting):
+        key = "tight" if setting.tight else "normal"
+        if key not in trace.references:
+            one = check_sample(bench, header, spec, reference_point(point), REFERENCE_SKEW, load, None, setting)
+            trace.references[key] = runs.one(one)["delay"]
+        return trace.references[key]
+
+    def run(skew, setting):
+        delay = reference(setting)
+        figures = runs.one(check_sample(bench, header, spec, point, skew, load, delay, setting))
+        passed = passes(point.constraint.check, figures, delay, vdd)
+        trace.runs.append((skew, setting.tight, passed))
+        return passed
+
+    floor = 0.0 if point.constraint.timing_type == "min_pulse_width" else None
+    value, failing, trace.reforms = bisect(run, prediction, floor, point.text())
+    trace.value, trace.bracket = value, (failing, value)
+    trace.simulated, trace.from_cache = runs.ran - ran, runs.cached - cached
+    trace.seconds = runs.seconds - seconds
+    return trace
+
+
+def scan_point(runs, bench, header, spec, point, load, centre):
+    """The second method at one point: pass or fail every 0.25 ps across 4 ps around centre, tight."""
+    vdd = sample.vdd(header)
+    delay = runs.one(check_sample(bench, header, spec, reference_point(point), REFERENCE_SKEW, load, None,
+                                  TIGHT))["delay"]
+
+    def run(skew, setting):
+        figures = runs.one(check_sample(bench, header, spec, point, skew, load, delay, setting))
+        return passes(point.constraint.check, figures, delay, vdd)
+
+    return scan(run, centre)
+
+
+@dataclass
+class Job:
+    """Bisections of one cell in one session: tables of points in order, and optional scans.
+
+    tables: ((key, (Point, ...)), ...); each table's points are bisected in order and predicted
+    from the ones before by form (or by the nearest point until the form is determined).
+    scans: ((key, Point, centre or None), ...); a centre of None scans around the bisected value of
+    that point, which must be in a table of this job.
+    """
+
+    bench: object
+    header: object
+    spec: object
+    load: float
+    tables: tuple
+    part: str
+    forms: dict = field(default_factory=dict)  # "two_axis" and "pulse" form names for prediction
+    scans: tuple = ()
+    predictions: dict = field(default_factory=dict)  # Point to a value given from outside, such as a table's
+
+    def __len__(self):
+        return 14 * sum(len(points) for _, points in self.tables) + 18 * len(self.scans)
+
+    def run(self, runs):
+        traces = {}
+        for key, points in self.tables:
+            done = []
+            for point in points:
+                form = self.forms.get("two_axis" if point.constraint.two_axis else "pulse")
+                prediction = self.predictions[point] if point in self.predictions else predict(done, point, form)
+                trace = bisect_point(runs, self.bench, self.header, self.spec, point, self.load, prediction)
+                done.append((point, trace.value))
+                traces.setdefault(key, []).append(trace)
+        scans = []
+        for key, point, centre in self.scans:
+            if centre is None:
+                centre = next(trace.value for trace in traces[key] if trace.point == point)
+            found = scan_point(runs, self.bench, self.header, self.spec, point, self.load, centre)
+            scans.append({"key": key, "point": point.text(), "centre": centre, "results": found})
+        return {"traces": traces, "scans": scans}

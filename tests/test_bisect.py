@@ -1,0 +1,613 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from shelfchar import bisect, cells, characterise, fit, measure, plan, sample
+
+CORNER = "tt_025C_1v80"
+VDD = 1.8
+REFERENCE = 200e-12
+EDGE = 123.4e-12  # boundary of the fake cell
+TRANSITIONS = [10e-12, 70.71e-12, 500e-12, 866.03e-12, 1500e-12]
+NAME = "D setup_rising CLK rise_constraint RESET_B=1 at 10 ps by 10 ps"
+
+
+def figures(delay=REFERENCE, crossings=1, final=VDD, expected=1):
+    return {"delay": delay, "crossings": crossings, "final": final, "expected": expected}
+
+
+def boundary(normal, tight=None, log=None):
+    """A fake cell that passes from normal up, or from tight up at the tight setting."""
+    def run(skew, setting):
+        if log is not None:
+            log.append((skew, setting.tight))
+        return skew >= (tight if setting.tight and tight is not None else normal)
+    return run
+
+
+# CRITERION
+
+@pytest.mark.parametrize("share, passed", [(1.09, True), (1.11, False)])
+def test_pushout_allowance_at_109_and_111_percent(share, passed):
+    assert bisect.passes(bisect.CAPTURE, figures(delay=share * REFERENCE), REFERENCE, VDD) == passed
+
+
+@pytest.mark.parametrize("kind", [bisect.CAPTURE, bisect.KEEP, bisect.FORCE])
+@pytest.mark.parametrize("expected", [0, 1])
+@pytest.mark.parametrize("distance, passed", [(0.099, True), (0.101, False)])
+def test_settle_band_at_ten_percent_of_the_rail(kind, expected, distance, passed):
+    final = VDD * expected + (distance if expected == 0 else -distance) * VDD
+    run = figures(final=final, expected=expected, crossings=0 if kind == bisect.KEEP else 1)
+    assert bisect.passes(kind, run, REFERENCE, VDD) == passed
+
+
+def test_each_kind_of_check_judges_its_own_figures():
+    assert not bisect.passes(bisect.CAPTURE, figures(delay=None), REFERENCE, VDD)
+    assert bisect.passes(bisect.KEEP, figures(delay=None, crossings=0), REFERENCE, VDD)
+    assert not bisect.passes(bisect.KEEP, figures(delay=None, crossings=2), REFERENCE, VDD)
+    # a forced Q has no pushout allowance, only a crossing and a settled end
+    assert bisect.passes(bisect.FORCE, figures(delay=5 * REFERENCE), REFERENCE, VDD)
+    assert not bisect.passes(bisect.FORCE, figures(delay=None), REFERENCE, VDD)
+
+
+@pytest.mark.parametrize("missing", ["delay", "crossings", "final", "expected"])
+def test_criterion_refuses_a_missing_figure(missing):
+    run = figures()
+    del run[missing]
+    with pytest.raises(bisect.BisectError, match=missing):
+        bisect.passes(bisect.CAPTURE, run, REFERENCE, VDD)
+
+
+@pytest.mark.parametrize("reference", [0.0, -1e-12, float("nan"), float("inf"), None, "200p"])
+def test_criterion_refuses_a_reference_that_is_no_positive_time(reference):
+    with pytest.raises(bisect.BisectError, match="reference"):
+        bisect.passes(bisect.CAPTURE, figures(), reference, VDD)
+
+
+def test_criterion_refuses_an_unknown_kind():
+    with pytest.raises(bisect.BisectError, match="unknown kind"):
+        bisect.passes("glitch", figures(), REFERENCE, VDD)
+
+
+# BISECTION
+
+@pytest.mark.parametrize("prediction", [None, EDGE - 30e-12, EDGE + 30e-12])
+def test_bisection_ends_on_a_confirmed_bracket_half_a_picosecond_wide(prediction):
+    runs = []
+    passing, failing, reforms = bisect.bisect(boundary(EDGE, log=runs), prediction)
+    assert failing < EDGE <= passing
+    assert passing - failing <= bisect.RESOLUTION
+    assert reforms == 0
+    assert (passing, True) in runs and (failing, True) in runs
+
+
+def reach(doublings):
+    """Far end of a bracket around a prediction of zero after so many doublings toward the failing side."""
+    width, end = 2 * bisect.HALF_BRACKET, bisect.HALF_BRACKET
+    for _ in range(doublings):
+        width *= 2
+        end += width
+    return end
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bracket_forms_after_eight_doublings(sign):
+    edge, runs = sign * (reach(bisect.DOUBLINGS) - 1e-12), []
+    passing, failing, _ = bisect.bisect(boundary(edge, log=runs), 0.0, what=NAME)
+    assert failing < edge <= passing
+    assert passing - failing <= bisect.RESOLUTION
+    assert max(sign * skew for skew, _ in runs) == pytest.approx(reach(bisect.DOUBLINGS))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bracket_that_needs_nine_doublings_is_an_error(sign):
+    edge = sign * (reach(bisect.DOUBLINGS) + 1e-12)
+    with pytest.raises(bisect.BisectError, match=re.escape(NAME) + ".* after 8 doublings"):
+        bisect.bisect(boundary(edge), 0.0, what=NAME)
+
+
+@pytest.mark.parametrize("prediction", [None, 30e-12])
+def test_pulse_width_bracket_never_goes_below_the_floor(prediction):
+    runs = []
+    passing, failing, _ = bisect.bisect(boundary(80e-12, log=runs), prediction, floor=0.0)
+    assert failing < 80e-12 <= passing
+    assert min(skew for skew, _ in runs) == 0.0
+
+
+def test_pulse_prediction_below_the_floor_keeps_the_bracket_on_it():
+    runs = []
+    passing, failing, _ = bisect.bisect(boundary(80e-12, log=runs), -200e-12, floor=0.0)
+    assert failing < 80e-12 <= passing
+    assert min(skew for skew, _ in runs) >= 0.0
+
+
+@pytest.mark.parametrize("prediction", [None, 30e-12])
+def test_floor_that_passes_is_an_error(prediction):
+    with pytest.raises(bisect.BisectError, match="CLK min_pulse_width: passes at the failing floor"):
+        bisect.bisect(boundary(-1e-9), prediction, floor=0.0, what="CLK min_pulse_width")
+
+
+@pytest.mark.parametrize("prediction", [None, EDGE])
+def test_bracket_that_passes_low_and_fails_high_is_an_error(prediction):
+    def inverted(skew, setting):
+        return skew < EDGE
+    with pytest.raises(bisect.BisectError, match=re.escape(NAME) + ": passes at .* and fails at"):
+        bisect.bisect(inverted, prediction, what=NAME)
+
+
+@pytest.mark.parametrize("shift", [3e-12, -3e-12])
+def test_confirmation_forms_the_bracket_again_where_the_tight_setting_moves_it(shift):
+    runs = []
+    passing, failing, reforms = bisect.bisect(boundary(EDGE, EDGE + shift, runs), EDGE)
+    assert failing < EDGE + shift <= passing
+    assert passing - failing <= bisect.RESOLUTION
+    assert reforms == 1
+    assert (passing, True) in runs and (failing, True) in runs
+
+
+@pytest.mark.parametrize("tight", [False, True])
+def test_confirmation_that_never_agrees_is_an_error(tight):
+    def run(skew, setting):
+        return tight if setting.tight else skew >= EDGE
+    with pytest.raises(bisect.BisectError, match=re.escape(NAME)):
+        bisect.bisect(run, EDGE, what=NAME)
+
+
+@pytest.mark.parametrize("tight", [False, True])
+def test_confirmation_that_never_agrees_is_an_error_of_the_tight_setting(tight):
+    def run(skew, setting):
+        return tight if setting.tight else skew >= EDGE
+    with pytest.raises(bisect.BisectError, match=f"at the tight setting, {NAME}"):
+        bisect.bisect(run, EDGE, what=NAME)
+
+
+def test_tight_setting_divides_reltol_and_caps_the_step():
+    normal, tight = dict(bisect.NORMAL.options()), dict(bisect.TIGHT.options())
+    assert tight["reltol"] == pytest.approx(normal["reltol"] / 10)
+    assert tight["gmin"] == normal["gmin"]
+    assert bisect.NORMAL.step() == sample.STEP_MOST
+    assert bisect.TIGHT.step() == pytest.approx(min(1e-12, sample.STEP_MOST / 2))
+
+
+# SCAN
+
+def test_scan_steps_across_the_centre_at_the_tight_setting():
+    runs = []
+    found = bisect.scan(boundary(100.1e-12, log=runs), 100e-12)
+    assert len(found) == 17
+    assert found[0][0] == pytest.approx(98e-12) and found[-1][0] == pytest.approx(102e-12)
+    assert all(tight for _, tight in runs)
+    assert bisect.scan_boundary(found) == pytest.approx(100.125e-12)
+
+
+def flagged(pattern):
+    return [(float(number), flag == "P") for number, flag in enumerate(pattern)]
+
+
+@pytest.mark.parametrize("pattern, middle", [("FPPP", 0.5), ("FFFP", 2.5)])
+def test_scan_boundary_at_either_end(pattern, middle):
+    assert bisect.scan_boundary(flagged(pattern)) == middle
+
+
+@pytest.mark.parametrize("pattern", ["", "FFFF", "PPPP", "PPFF", "FPPF", "FPFP"])
+def test_scan_that_does_not_change_once_from_fail_to_pass_is_an_error(pattern):
+    with pytest.raises(bisect.BisectError):
+        bisect.scan_boundary(flagged(pattern))
+
+
+# PREDICTION
+
+SETUP = bisect.Constraint("setup_rising", "D", "CLK", (("rise_constraint", ((("RESET_B", 1),),)),))
+PULSE = bisect.Constraint("min_pulse_width", "CLK", "CLK", (("rise_constraint", ((("D", 1), ("RESET_B", 1)),)),))
+
+
+def point(related, constrained=None, constraint=SETUP):
+    return bisect.Point(constraint, "rise_constraint", constraint.tables[0][1][0], related,
+                        related if constrained is None else constrained)
+
+
+def bilinear(x, y):
+    return -50e-12 + 30e-12 * x / 1e-9 + 20e-12 * y / 1e-9 + 5e-12 * x * y / 1e-18
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_prediction_takes_the_nearest_point_in_log_transition(order):
+    target = point(70.71e-12, 500e-12)
+    done = [(point(10e-12, 500e-12), -80e-12), (point(866.03e-12, 500e-12), 40e-12)]
+    assert bisect.predict(done[::order], target) == -80e-12
+    done = [(point(70.71e-12, 866.03e-12), 5e-12), (point(70.71e-12, 10e-12), 9e-12)]
+    assert bisect.predict(done[::order], target) == 5e-12
+
+
+def test_first_point_has_no_prediction():
+    assert bisect.predict([], point(10e-12, 10e-12), "bilinear") is None
+
+
+def test_prediction_follows_the_form_once_it_is_determined():
+    corners = [point(x, y) for x in (10e-12, 1500e-12) for y in (10e-12, 1500e-12)]
+    done = [(one, bilinear(one.related_slew, one.constrained_slew)) for one in corners]
+    target = point(500e-12, 70.71e-12)
+    assert bisect.predict(done, target, "bilinear") == pytest.approx(bilinear(500e-12, 70.71e-12), abs=1e-15)
+    # three points do not determine the form, so the nearest one is taken
+    assert bisect.predict(done[:3], target, "bilinear") == done[2][1]
+    # four points in one row leave the form undetermined
+    row = [(point(x, 10e-12), bilinear(x, 10e-12)) for x in TRANSITIONS[:4]]
+    assert bisect.predict(row, point(1500e-12, 70.71e-12), "bilinear") == row[3][1]
+
+
+def test_pulse_prediction_follows_its_one_axis_form():
+    def width(x):
+        return 90e-12 + 40e-12 * math.sqrt(x / 1e-9) + 60e-12 * x / 1e-9
+    done = [(point(x, constraint=PULSE), width(x)) for x in (10e-12, 1500e-12, 500e-12)]
+    assert bisect.predict(done, point(70.71e-12, constraint=PULSE), "root") == pytest.approx(width(70.71e-12),
+                                                                                           abs=1e-15)
+
+
+# CONSTRAINT FORMS
+
+COEFFICIENTS = {"1": 40e-12, "x": 90e-12, "y": -35e-12, "xy": 12e-12, "rx": -60e-12, "ry": 25e-12,
+                "rxry": 18e-12, "rxy": -22e-12, "xry": 9e-12, "lx": -14e-12, "ly": 6e-12, "lxly": 2e-12,
+                "lxy": -7e-12, "xly": 4e-12, "xx": 11e-12, "yy": -13e-12}
+
+
+def term(name, x, y):
+    x, y = x / 1e-9, y / 1e-9
+    floor = fit.CONSTRAINT_LOG_FLOOR / fit.CONSTRAINT_SLEW_UNIT
+    lx, ly = math.log(x + floor), math.log(y + floor)
+    return {"1": 1.0, "x": x, "y": y, "xy": x * y, "rx": math.sqrt(x), "ry": math.sqrt(y),
+            "rxry": math.sqrt(x * y), "rxy": math.sqrt(x) * y, "xry": x * math.sqrt(y), "lx": lx, "ly": ly,
+            "lxly": lx * ly, "lxy": lx * y, "xly": x * ly, "xx": x * x, "yy": y * y}[name]
+
+
+def surface(terms, x, y):
+    return sum(COEFFICIENTS[name] * term(name, x, y) for name in terms)
+
+
+OFF_GRID = [(1200e-12, 1200e-12), (30e-12, 1200e-12), (1200e-12, 30e-12), (250e-12, 700e-12)]
+
+
+@pytest.mark.parametrize("form", sorted(fit.CONSTRAINT_FORMS))
+def test_constraint_fit_recovers_each_form(form):
+    terms = fit.CONSTRAINT_FORMS[form]
+    corners = [surface(terms, x, y) for x in (10e-12, 1500e-12) for y in (10e-12, 1500e-12)]
+    assert len({round(value * 1e15) for value in corners}) == 4
+
+    design = plan.constraint_fit_points()
+    related = [TRANSITIONS[i] for i, _ in design]
+    constrained = [TRANSITIONS[j] for _, j in design]
+    model = fit.fit_constraint(related, constrained, [surface(terms, x, y) for x, y in zip(related, constrained)],
+                               form)
+    assert model.parameters == pytest.approx({name: COEFFICIENTS[name] for name in terms}, rel=1e-6, abs=1e-18)
+    every = [(x, y) for x in TRANSITIONS for y in TRANSITIONS] + OFF_GRID
+    for x, y in every:
+        assert float(model(x, y)) == pytest.approx(surface(terms, x, y), abs=1e-15)
+
+
+@pytest.mark.parametrize("form", sorted(fit.PULSE_FORMS))
+def test_pulse_fit_recovers_each_form(form):
+    terms = fit.PULSE_FORMS[form]
+    related = [TRANSITIONS[i] for i in plan.pulse_fit_points()]
+    model = fit.fit_constraint(related, None, [surface(terms, x, x) for x in related], form)
+    for x in [TRANSITIONS[i] for i in plan.pulse_check_points()] + [30e-12, 1200e-12]:
+        assert float(model(x)) == pytest.approx(surface(terms, x, x), abs=1e-15)
+
+
+def test_constraint_fit_needs_as_many_distinct_points_as_terms():
+    related, constrained = [10e-12, 500e-12, 1500e-12] * 2, [10e-12, 500e-12, 10e-12] * 2
+    with pytest.raises(fit.FitError, match="distinct"):
+        fit.fit_constraint(related, constrained, [1e-12] * 6, "bilinear")
+    with pytest.raises(fit.FitError, match="distinct"):
+        fit.fit_constraint([10e-12, 500e-12] * 2, None, [1e-12] * 4, "root")
+    with pytest.raises(fit.FitError, match="not determined"):
+        fit.fit_constraint(TRANSITIONS, [10e-12] * 5, [1e-12] * 5, "bilinear")
+
+
+@pytest.mark.parametrize("form, constrained", [("cubic", TRANSITIONS), ("root", TRANSITIONS), ("bilinear", None)])
+def test_constraint_fit_refuses_an_unknown_form(form, constrained):
+    with pytest.raises(fit.FitError, match="unknown constraint form"):
+        fit.fit_constraint(TRANSITIONS, constrained, [1e-12] * 5, form)
+
+
+@pytest.mark.parametrize("related, constrained", [
+    ([0.0] + TRANSITIONS[1:], TRANSITIONS),
+    (TRANSITIONS, [-10e-12] + TRANSITIONS[1:]),
+    ([-10e-12] + TRANSITIONS[1:], None),
+])
+def test_constraint_fit_refuses_non_positive_transitions(related, constrained):
+    form = "linear" if constrained is None else "bilinear"
+    with pytest.raises(fit.FitError, match="positive"):
+        fit.fit_constraint(related, constrained, [1e-12] * 5, form)
+
+
+# CONSTRAINT DESIGN
+
+def test_constraint_designs_lie_on_the_grid_apart_from_the_check_points():
+    checks = plan.constraint_check_points()
+    assert checks == [(1, 1), (1, 3), (3, 1), (3, 3)]
+    for design in plan.CONSTRAINT_DESIGNS:
+        fits = plan.constraint_fit_points(design)
+        assert not set(fits) & set(checks)
+        assert {(0, 0), (0, 4), (4, 0), (4, 4)} <= set(fits)
+    assert sorted(plan.pulse_fit_points() + plan.pulse_check_points()) == [0, 1, 2, 3, 4]
+
+
+def test_constraint_design_refuses_another_size():
+    with pytest.raises(plan.PlanError):
+        plan.constraint_check_points(7)
+    with pytest.raises(plan.PlanError):
+        plan.constraint_fit_points(size=3)
+    with pytest.raises(plan.PlanError):
+        plan.pulse_fit_points(size=3)
+
+
+# MEASUREMENT
+
+THRESHOLDS = {"output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0}
+
+
+def request(kind="check", expected=1, before=0, edge=2e-9, stop=4e-9):
+    return {"type": kind, "output": "Q", "vdd": VDD, "thresholds": THRESHOLDS, "watch": 1e-9, "edge": edge,
+            "stop": stop, "expected": expected, "before": before}
+
+
+def wave(times, volts):
+    return {"time": np.array(times), "q": np.array(volts)}
+
+
+RISE = wave([0.0, 2.1e-9, 2.3e-9, 4e-9], [0.0, 0.0, VDD, VDD])
+GLITCH = wave([0.0, 2.1e-9, 2.3e-9, 2.5e-9, 2.7e-9, 4e-9], [0.0, 0.0, VDD, VDD, 0.0, 0.0])
+
+
+def test_check_reads_delay_crossings_and_final_level():
+    found = measure.measure(RISE, request(), "run")
+    assert found == {"delay": pytest.approx(0.2e-9), "crossings": 1, "final": VDD, "expected": 1}
+    found = measure.measure(GLITCH, request(expected=0), "run")
+    assert found == {"delay": pytest.approx(0.6e-9), "crossings": 2, "final": 0.0, "expected": 0}
+    found = measure.check(wave([0.0, 4e-9], [0.0, 0.0]), request(), "run")
+    assert found["delay"] is None and found["crossings"] == 0
+
+
+def test_check_refuses_a_run_that_ends_before_its_window_closes():
+    with pytest.raises(measure.MeasureError, match="before its window closes"):
+        measure.check(wave([0.0, 2.1e-9, 2.3e-9, 3.9e-9], [0.0, 0.0, VDD, VDD]), request(), "run")
+
+
+def test_check_refuses_a_state_the_preamble_did_not_set():
+    with pytest.raises(measure.MeasureError, match="preamble"):
+        measure.check(RISE, request(before=1), "run")
+
+
+def test_reference_gives_the_delay_of_a_settled_run():
+    assert measure.measure(RISE, request("reference"), "run")["delay"] == pytest.approx(0.2e-9)
+
+
+@pytest.mark.parametrize("volts", [[0.0, 0.0, 0.8, 0.8], [0.0, 0.0, VDD, 0.97 * VDD]])
+def test_reference_where_q_never_settles_asks_for_a_longer_window(volts):
+    with pytest.raises(measure.WindowError):
+        measure.reference(wave([0.0, 2.1e-9, 2.3e-9, 4e-9], volts), request("reference"), "run")
+
+
+def test_reference_that_crosses_before_the_edge_is_an_error():
+    with pytest.raises(measure.MeasureError, match="before the measured edge") as error:
+        measure.reference(RISE, request("reference", edge=2.5e-9), "run")
+    assert not isinstance(error.value, measure.WindowError)
+
+
+# PULSES
+
+def test_path_sets_the_points_and_the_level():
+    timeline = sample.Timeline(("CLK",), VDD, {"CLK": 0})
+    timeline.path("CLK", [(1e-9, 0), (1.1e-9, 0.5), (1.2e-9, 1)])
+    timeline.move("CLK", 2e-9, 0.1e-9, 0)
+    assert dict(timeline.waveforms())["CLK"] == pytest.approx(
+        (0.0, 0.0, 1e-9, 0.0, 1.1e-9, 0.9, 1.2e-9, VDD, 2e-9, VDD, 2.1e-9, 0.0))
+
+
+@pytest.mark.parametrize("points", [[(1e-9, 0), (2e-9, 1), (1.5e-9, 0)], [(1e-9, 0), (1e-9, 1)], [(0.0, 1)]])
+def test_path_refuses_going_back_in_time(points):
+    timeline = sample.Timeline(("CLK",), VDD, {"CLK": 0})
+    with pytest.raises(cells.CellError, match="before its last point"):
+        timeline.path("CLK", points)
+
+
+def test_path_refuses_ending_off_a_rail():
+    timeline = sample.Timeline(("CLK",), VDD, {"CLK": 0})
+    with pytest.raises(cells.CellError, match="not at a rail"):
+        timeline.path("CLK", [(1e-9, 0), (1.1e-9, 0.5)])
+
+
+def pulse(width, rest, ramps, threshold=0.9):
+    timeline = sample.Timeline(("CLK",), VDD, {"CLK": rest})
+    end = bisect._pulse(timeline, "CLK", 1e-9, width, rest, ramps, threshold, VDD)
+    points = dict(timeline.waveforms())["CLK"]
+    return np.array(points[0::2]), np.array(points[1::2]), end
+
+
+RAMPS = [{"rise": 100e-12, "fall": 60e-12}, {"rise": 60e-12, "fall": 100e-12}]
+
+
+@pytest.mark.parametrize("ramps", RAMPS)
+@pytest.mark.parametrize("rest", [0, 1])
+@pytest.mark.parametrize("threshold", [0.9, 0.6])
+@pytest.mark.parametrize("width, trapezoid", [(40e-12, False), (300e-12, True)])
+def test_pulse_crosses_the_threshold_width_apart(ramps, rest, threshold, width, trapezoid):
+    time, volts, end = pulse(width, rest, ramps, threshold)
+    away = 1 if rest == 0 else -1
+    assert measure.crossings(time, volts, threshold, away) == pytest.approx([1e-9], abs=1e-18)
+    assert measure.crossings(time, volts, threshold, -away) == pytest.approx([1e-9 + width], abs=1e-18)
+
+    # edges at the ramps' rates, ending back at rest
+    first, second = ("rise", "fall") if rest == 0 else ("fall", "rise")
+    slopes = np.diff(volts) / np.diff(time)
+    assert abs(slopes[1]) == pytest.approx(VDD / ramps[first])
+    assert abs(slopes[-1]) == pytest.approx(VDD / ramps[second])
+    assert volts[-1] == VDD * rest and end == time[-1]
+
+    height = np.abs(volts - VDD * rest)
+    if trapezoid:
+        assert np.sum(height == VDD) == 2
+    else:
+        assert height.max() < VDD and len(time) == 4
+
+
+@pytest.mark.parametrize("rest", [0, 1])
+def test_zero_width_pulse_touches_the_threshold_without_crossing(rest):
+    _, volts, _ = pulse(0.0, rest, RAMPS[0])
+    side = volts - 0.9 if rest == 0 else 0.9 - volts
+    assert side.max() == 0.0
+
+
+# RUNS OF DFRTP_1
+
+@pytest.fixture(scope="module")
+def flop():
+    job = characterise.plan_cell("hdll", CORNER, "dfrtp_1", characterise.read_grid())
+    return job.bench, job.header, job.spec
+
+
+def named(spec, timing_type, pin):
+    return next(one for one in bisect.constraints(spec) if one.timing_type == timing_type and one.pin == pin)
+
+
+def input_crossings(run, header, pin, direction):
+    points = dict(run.inputs)[pin]
+    level = sample.vdd(header) * header.input_threshold_pct_rise / 100
+    return measure.crossings(points[0::2], points[1::2], level, direction)
+
+
+def test_constraints_of_dfrtp_1(flop):
+    _, _, spec = flop
+    found = {(one.timing_type, one.pin): (one.related_pin, tuple(table for table, _ in one.tables), one.check)
+             for one in bisect.constraints(spec)}
+    assert found == {
+        ("setup_rising", "D"): ("CLK", ("rise_constraint", "fall_constraint"), bisect.CAPTURE),
+        ("hold_rising", "D"): ("CLK", ("rise_constraint", "fall_constraint"), bisect.CAPTURE),
+        ("recovery_rising", "RESET_B"): ("CLK", ("rise_constraint",), bisect.CAPTURE),
+        ("removal_rising", "RESET_B"): ("CLK", ("rise_constraint",), bisect.KEEP),
+        ("min_pulse_width", "CLK"): ("CLK", ("rise_constraint", "fall_constraint"), bisect.CAPTURE),
+        ("min_pulse_width", "RESET_B"): ("RESET_B", ("fall_constraint",), bisect.FORCE),
+    }
+    assert dict(named(spec, "setup_rising", "D").tables)["rise_constraint"] == ((("RESET_B", 1),),)
+    assert dict(named(spec, "recovery_rising", "RESET_B").tables)["rise_constraint"] == ((("D", 1),),)
+    assert not named(spec, "min_pulse_width", "CLK").two_axis and named(spec, "hold_rising", "D").two_axis
+    assert bisect.constraints(cells.read_cell("inv_8")) == []
+
+
+# skew is sign times (clock crossing minus constrained crossing)
+EDGES = [
+    ("setup_rising", "D", "rise_constraint", 1, 1),
+    ("setup_rising", "D", "fall_constraint", 1, 0),
+    ("hold_rising", "D", "rise_constraint", -1, 0),
+    ("hold_rising", "D", "fall_constraint", -1, 1),
+    ("recovery_rising", "RESET_B", "rise_constraint", 1, 1),
+    ("removal_rising", "RESET_B", "rise_constraint", -1, 0),
+]
+
+
+@pytest.mark.parametrize("timing_type, pin, table, sign, expected", EDGES)
+@pytest.mark.parametrize("skew", [-120e-12, 0.0, 45e-12])
+def test_check_run_places_the_edges_skew_apart(flop, timing_type, pin, table, sign, expected, skew):
+    bench, header, spec = flop
+    constraint = named(spec, timing_type, pin)
+    point = bisect.Point(constraint, table, dict(constraint.tables)[table][0], 70.71e-12, 866.03e-12)
+    run = bisect.check_sample(bench, header, spec, point, skew, 1e-15, REFERENCE)
+    assert all(np.all(np.diff(points[0::2]) > 0) for _, points in run.inputs)
+
+    clock = input_crossings(run, header, "CLK", 1)[-1]
+    data = input_crossings(run, header, pin, 1 if table == "rise_constraint" else -1)[-1]
+    assert sign * (clock - data) == pytest.approx(skew, abs=1e-16)
+    assert run.request["type"] == "check"
+    assert run.request["edge"] == pytest.approx(clock, abs=1e-16)
+    assert run.request["expected"] == expected
+    assert run.request["stop"] == pytest.approx(max(clock, data) + bisect.WINDOW_DELAYS * REFERENCE)
+
+
+# the clock's high pulse captures at its first edge, its low pulse at its second
+PULSES = [("CLK", "rise_constraint", 1, 0), ("CLK", "fall_constraint", -1, 1), ("RESET_B", "fall_constraint", -1, 0)]
+
+
+@pytest.mark.parametrize("pin, table, away, measured", PULSES)
+@pytest.mark.parametrize("width", [40e-12, 900e-12])
+def test_pulse_run_crosses_the_threshold_width_apart(flop, pin, table, away, measured, width):
+    bench, header, spec = flop
+    constraint = named(spec, "min_pulse_width", pin)
+    point = bisect.Point(constraint, table, dict(constraint.tables)[table][0], 70.71e-12, 70.71e-12)
+    run = bisect.check_sample(bench, header, spec, point, width, 1e-15, REFERENCE)
+    edges = (input_crossings(run, header, pin, away)[-1], input_crossings(run, header, pin, -away)[-1])
+    assert edges[1] - edges[0] == pytest.approx(width, abs=1e-16)
+    assert run.request["edge"] == pytest.approx(edges[measured], abs=1e-16)
+
+
+def test_reference_run_at_the_tight_setting(flop):
+    bench, header, spec = flop
+    constraint = named(spec, "setup_rising", "D")
+    point = bisect.Point(constraint, "rise_constraint", (("RESET_B", 1),), 10e-12, 10e-12)
+    run = bisect.check_sample(bench, header, spec, point, bisect.REFERENCE_SKEW, 1e-15, None, bisect.TIGHT)
+    assert run.request["type"] == "reference"
+    assert run.options == bisect.TIGHT.options()
+    assert float(run.analysis.split()[-1]) == pytest.approx(bisect.TIGHT.step())
+    assert run.rebuild(4e-9).request["stop"] - run.request["stop"] == pytest.approx(4e-9 - bisect.REFERENCE_SETTLE)
+
+
+def test_removal_takes_the_reference_of_recovery(flop):
+    bench, header, spec = flop
+    constraint = named(spec, "removal_rising", "RESET_B")
+    point = bisect.Point(constraint, "rise_constraint", (("D", 1),), 10e-12, 10e-12)
+    with pytest.raises(bisect.BisectError, match="recovery"):
+        bisect.check_sample(bench, header, spec, point, bisect.REFERENCE_SKEW, 1e-15)
+    serving = bisect.reference_point(point)
+    assert (serving.constraint.timing_type, serving.constraint.check) == ("recovery_rising", bisect.CAPTURE)
+    assert bisect.check_sample(bench, header, spec, serving, bisect.REFERENCE_SKEW, 1e-15).request["expected"] == 1
+
+
+# SEPARABLE FORM
+GRID = [10e-12, 70.71e-12, 500e-12, 866.03e-12, 1500e-12]
+
+
+def separable_table():
+    """Levels that bend between the kit's transitions, and a coupling of each adopted term."""
+    related_effect = [0.0, -18e-12, -74e-12, -96e-12, -117e-12]
+    constrained_effect = [0.0, 20e-12, 161e-12, 252e-12, 379e-12]
+    values = np.zeros((5, 5))
+    for i, x in enumerate(GRID):
+        for j, y in enumerate(GRID):
+            u, v = x / 1e-9, y / 1e-9
+            values[i, j] = 86e-12 + related_effect[i] + constrained_effect[j] + 1e-12 * (3 * u * v - 2 * u * v ** 0.5
+                                                                                         + u ** 0.5 * v)
+    return values
+
+
+def test_separable_form_recovers_the_table_from_its_design():
+    values = separable_table()
+    design = plan.constraint_fit_points()
+    fitted = fit.fit_constraint([GRID[i] for i, _ in design], [GRID[j] for _, j in design],
+                                [values[i, j] for i, j in design], "levels_coupled_3", levels=(GRID, GRID))
+    related, constrained = np.meshgrid(GRID, GRID, indexing="ij")
+    assert np.allclose(fitted(related, constrained), values, atol=1e-18, rtol=0)
+    for i, j in plan.constraint_check_points():
+        assert float(fitted(GRID[i], GRID[j])) == pytest.approx(values[i, j], abs=1e-18)
+
+
+def test_separable_form_is_known_at_grid_levels_only():
+    values = separable_table()
+    design = plan.constraint_fit_points()
+    fitted = fit.fit_constraint([GRID[i] for i, _ in design], [GRID[j] for _, j in design],
+                                [values[i, j] for i, j in design], "levels_coupled_3", levels=(GRID, GRID))
+    with pytest.raises(fit.FitError, match="grid levels only"):
+        fitted(200e-12, GRID[0])
+    with pytest.raises(fit.FitError, match="grid levels only"):
+        fitted(GRID[0], 1200e-12)
+
+
+def test_separable_form_needs_every_level_and_the_levels():
+    values = separable_table()
+    design = [point for point in plan.constraint_fit_points() if point[0] != 3]
+    with pytest.raises(fit.FitError):
+        fit.fit_constraint([GRID[i] for i, _ in design], [GRID[j] for _, j in design],
+                           [values[i, j] for i, j in design], "levels_coupled_3", levels=(GRID, GRID))
+    design = plan.constraint_fit_points()
+    with pytest.raises(fit.FitError, match="grid levels"):
+        fit.fit_constraint([GRID[i] for i, _ in design], [GRID[j] for _, j in design],
+                           [values[i, j] for i, j in design], "levels_coupled_3")
