@@ -226,5 +226,5 @@ The method above changed the plan's windows, energy, basis, designs, leakage and
    * - X6
      - Measured flip-flop runs cost 0.15 to 0.98 s, so the remaining cells and their bisection come to about 5,900 core seconds, about 49 minutes on two cores before validation, crosscheck, signoff and the unit tests.
      - medium
-     - None in this work: the clear arc's side states that do not change its figures (D on dfrtp_1 moves the delay by 0.1 ps) and the real cost of a bisection run must be measured before the next cells.
-     - CI time under ``taskset -c 0,1`` in the closing note of this work
+     - None in this work: the clear arc's side states that do not change its figures (D on dfrtp_1 moves the delay by 0.1 ps) and the real cost of a bisection run must be measured before the next cells. The constraint work measured it: a normal run costs about 0.5 s and a confirmation run 1 to 2.5 s, a point about 15 runs, and CI took 33 minutes under ``taskset -c 0,1``, 24 of them for dfrtp_1, so three more flip-flops do not fit in 60 minutes.
+     - ``shelfchar:feature:ci_budget`` in ``signoff/pending``, the budget of ``reports/constraint_study.md``

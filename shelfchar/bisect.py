@@ -1,20 +1,8 @@
-"""Constraints by bisection: setup, hold, recovery, removal and minimum pulse width of a flip-flop.
-
-A constraint is the smallest skew between two edges at which the cell still works
-(architecture, section Constraints by bisection). Every skew here is signed so that
-a larger skew is safer: setup is clock minus data, hold is data minus clock,
-recovery is clock minus release, removal is release minus clock, and a pulse width
-is the width itself. Each run is judged pass or fail from its waveform by
-`passes`, against a reference delay measured at the same slews and load with the
-skew 5 ns on the passing side.
-"""
-
 import functools
+import itertools
 import json
 import math
 from dataclasses import dataclass, field
-
-import numpy as np
 
 from . import cells as cell_specs
 from . import deck as decks
@@ -39,16 +27,11 @@ NORMAL_STEP = sample.STEP_MOST  # largest step of a normal constraint run; the b
 # the solver's truncation error set the steps where anything moves
 PREAMBLE_SETTLE = 0.5e-9  # after the preamble's clock edge and after an asynchronous pin asserts
 
-# kinds of check: what the run varies and how it is judged
+# KINDS OF CHECK
 CAPTURE = "capture"  # Q takes the new value in time and settles (setup, hold, recovery, clock pulses)
 KEEP = "keep"  # Q never crosses the output threshold and settles at its old value (removal)
 FORCE = "force"  # Q is forced by the asynchronous pin and stays there (asynchronous pulse)
 
-KINDS = {
-    "setup_rising": CAPTURE, "setup_falling": CAPTURE, "hold_rising": CAPTURE, "hold_falling": CAPTURE,
-    "recovery_rising": CAPTURE, "recovery_falling": CAPTURE, "removal_rising": KEEP, "removal_falling": KEEP,
-}
-TWO_AXIS = tuple(KINDS)
 
 
 class BisectError(Exception):
@@ -149,7 +132,6 @@ def constraints(spec):
 
 
 def _levels(count):
-    import itertools
     return list(itertools.product((0, 1), repeat=count))
 
 

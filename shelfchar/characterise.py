@@ -1,7 +1,7 @@
 import json
 import multiprocessing
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -190,8 +190,8 @@ def constraint_jobs(job, design=None, pulse=None, forms=None, scans=None):
     design and pulse give the grid indices to bisect (by default the fit design);
     scans maps a part to the table key and point index whose bisected value it scans around.
     """
-    design = design or plan.constraint_fit_points()
-    pulse = pulse or plan.pulse_fit_points()
+    design = plan.constraint_fit_points() if design is None else design
+    pulse = plan.pulse_fit_points() if pulse is None else pulse
     forms = forms if forms is not None else {"two_axis": fit.CONSTRAINT_PREDICTOR, "pulse": fit.PULSE_PREDICTOR}
     groups = {}
     for number, constraint in enumerate(bisect.constraints(job.spec)):
@@ -199,7 +199,8 @@ def constraint_jobs(job, design=None, pulse=None, forms=None, scans=None):
         for table, states in constraint.tables:
             for index, state in enumerate(states):
                 points = constraint_points(job, constraint, table, state, design if constraint.two_axis else pulse)
-                groups.setdefault(part, []).append(((number, table, index), points))
+                if points:
+                    groups.setdefault(part, []).append(((number, table, index), points))
     jobs = []
     for part, tables in groups.items():
         chosen = ()

@@ -1,21 +1,9 @@
-"""Form study of the constraint tables, and the bisection budget (`make bench`).
-
-Every constraint table of dfrtp_1 is bisected on its full 5 by 5 grid (pulse widths on their
-5 points) in both libraries. Each candidate form is fitted on a sparse design of nine or more
-points and judged at every other point of the grid; the smallest form that comes within 3 ps
-everywhere is the one to adopt. The budget reruns what CI runs, the fit design and the
-validation's held-out points, in a cache of its own, so that every run is counted and timed.
-"""
-
 import argparse
 import datetime
-import multiprocessing
 import os
 import shutil
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from . import bisect, characterise, fit, plan, runner
 
@@ -253,15 +241,16 @@ def report(corner, grids, results, budget_table, loads, stamp, version):
     else:
         lines.append(f"The smallest design with a form within 3 ps is {design} "
                      f"({len(plan.CONSTRAINT_DESIGNS[design])} points), and its smallest such form is {chosen[design]}.")
+    best = min(rows, key=lambda row: (row[1], row[2]))
     lines.append(f"No pulse-width form on three fitted transitions comes within 3 ps at the two held-out ones "
-                 f"(the best, {rows[0][2]}, misses by {rows[0][1] * 1e12:.1f} ps)." if pulse_form is None else
+                 f"(the best, {best[2]}, misses by {best[1] * 1e12:.1f} ps)." if pulse_form is None else
                  f"The smallest pulse-width form within 3 ps is {pulse_form}.")
     lines.append(f"The characteriser writes form {fit.CONSTRAINT_ADOPTED} on design {plan.CONSTRAINT_DESIGN}"
                  + (f" and pulse form {fit.PULSE_ADOPTED}." if fit.PULSE_ADOPTED else
                     ", and writes no pulse width table. The bisected pulse widths at the kit's transitions are "
                     "kept in each cell's record and reported against the kit."))
     adopted_two = [(name, results[name, plan.CONSTRAINT_DESIGN, fit.CONSTRAINT_ADOPTED]) for name in two_axis]
-    pulse_shown = fit.PULSE_ADOPTED or rows[0][2]
+    pulse_shown = fit.PULSE_ADOPTED or best[2]
     adopted_pulse = [(name, results[name, "pulse", pulse_shown]) for name in pulses]
     lines += ["", f"Worst error per table of the adopted two-axis form and of pulse form {pulse_shown}, and where "
               "(grid indices):", "",

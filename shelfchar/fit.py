@@ -584,7 +584,7 @@ CONSTRAINT_TERMS = {
     "xry": lambda x, y: _u(x) * np.sqrt(_u(y)),
     "lx": lambda x, y: _log(x), "ly": lambda x, y: _log(y), "lxly": lambda x, y: _log(x) * _log(y),
     "lxy": lambda x, y: _log(x) * _u(y), "xly": lambda x, y: _u(x) * _log(y),
-    "xx": lambda x, y: _u(x) ** 2, "yy": lambda x, y: _u(y) ** 2,
+    "xx": lambda x, y: _u(x) ** 2, "yy": lambda x, y: _u(y) ** 2, "x32": lambda x, y: _u(x) ** 1.5,
 }
 
 CONSTRAINT_FORMS = {
@@ -615,6 +615,8 @@ PULSE_FORMS = {
     "linear": ("1", "x"),
     "root": ("1", "rx", "x"),
     "log": ("1", "lx", "x"),
+    "quadratic": ("1", "x", "xx"),
+    "power": ("1", "x", "x32"),
 }
 PULSE_ADOPTED = None  # no form met 3 ps in the form study, so pulse widths are not written
 PULSE_PREDICTOR = "root"

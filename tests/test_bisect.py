@@ -249,7 +249,7 @@ def test_pulse_prediction_follows_its_one_axis_form():
 
 COEFFICIENTS = {"1": 40e-12, "x": 90e-12, "y": -35e-12, "xy": 12e-12, "rx": -60e-12, "ry": 25e-12,
                 "rxry": 18e-12, "rxy": -22e-12, "xry": 9e-12, "lx": -14e-12, "ly": 6e-12, "lxly": 2e-12,
-                "lxy": -7e-12, "xly": 4e-12, "xx": 11e-12, "yy": -13e-12}
+                "lxy": -7e-12, "xly": 4e-12, "xx": 11e-12, "yy": -13e-12, "x32": 5e-12}
 
 
 def term(name, x, y):
@@ -258,7 +258,7 @@ def term(name, x, y):
     lx, ly = math.log(x + floor), math.log(y + floor)
     return {"1": 1.0, "x": x, "y": y, "xy": x * y, "rx": math.sqrt(x), "ry": math.sqrt(y),
             "rxry": math.sqrt(x * y), "rxy": math.sqrt(x) * y, "xry": x * math.sqrt(y), "lx": lx, "ly": ly,
-            "lxly": lx * ly, "lxy": lx * y, "xly": x * ly, "xx": x * x, "yy": y * y}[name]
+            "lxly": lx * ly, "lxy": lx * y, "xly": x * ly, "xx": x * x, "yy": y * y, "x32": x ** 1.5}[name]
 
 
 def surface(terms, x, y):
