@@ -386,7 +386,8 @@ class Trace:
     seconds: float = 0.0
 
     def record(self):
-        return {"point": self.point.text(), "value": self.value, "bracket": list(self.bracket or ()),
+        return {"point": self.point.text(), "related": self.point.related_slew,
+                "constrained": self.point.constrained_slew, "value": self.value, "bracket": list(self.bracket or ()),
                 "runs": len(self.runs), "tight_runs": sum(1 for _, tight, _ in self.runs if tight),
                 "references": self.references, "reforms": self.reforms, "simulated": self.simulated,
                 "from_cache": self.from_cache, "seconds": round(self.seconds, 3)}

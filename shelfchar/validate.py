@@ -967,10 +967,11 @@ def kit_constraints(cell_file, record_path):
             key = (entry["pin"], entry["related_pin"], entry["timing_type"], entry["table"])
             found = bisected.setdefault(key, {})
             for point in entry["points"]:
-                transition = float(point["point"].split(" at ")[-1].split(" ps")[0]) * 1e-12
-                found[transition] = max(found.get(transition, -math.inf), point["value"])
+                transition = _finite(point["related"], "bisected transition")
+                found[transition] = max(found.get(transition, -math.inf), _finite(point["value"], "bisected value"))
         rows += kitref.bisected_rows(cell_file.path, cell_file.library, cell_file.corner, bisected)
-    except (kitref.KitRefError, kit.KitError, liberty.LibertyError, OSError, ValueError, KeyError) as error:
+    except (ValidationError, kitref.KitRefError, kit.KitError, liberty.LibertyError, OSError, ValueError,
+            KeyError) as error:
         raise ValidationError(f"{cell_file.path}: no constraint comparison with the kit: {error}") from None
     return rows
 

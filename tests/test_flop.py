@@ -133,3 +133,69 @@ def test_pin_that_moves_q_is_refused(flop_runs, tmp_path):
                               loads[0], 1e-9)
     with pytest.raises(runner.RunError, match="does not leave it still"):
         runner.run_bench(bench, [wrong], tmp_path / "run", tmp_path / "cache")
+
+
+# CONSTRAINT TABLES
+def constraint_job(library="hd"):
+    return characterise.plan_cell(library, CORNER, "dfrtp_1", characterise.read_grid())
+
+
+def traces_of(job, surfaces):
+    """Traces of every constraint at its fit points, each table state from its own surface function."""
+    from shelfchar import bisect, plan
+
+    found = {}
+    for number, constraint in enumerate(bisect.constraints(job.spec)):
+        for table, states in constraint.tables:
+            for index, state in enumerate(states):
+                design = plan.constraint_fit_points() if constraint.two_axis else plan.pulse_fit_points()
+                points = characterise.constraint_points(job, constraint, table, state, design)
+                surface = surfaces(constraint, table, index)
+                found[(number, table, index)] = [bisect.Trace(point, value=surface(point.related_slew,
+                                                                                  point.constrained_slew))
+                                                 for point in points]
+    return found
+
+
+@pytest.mark.parametrize("first_larger", [True, False])
+def test_written_constraint_is_the_largest_state(first_larger, monkeypatch):
+    from shelfchar import bisect
+
+    job = constraint_job()
+    clock_rise = next(number for number, constraint in enumerate(bisect.constraints(job.spec))
+                      if constraint.timing_type == "setup_rising")
+    traces = traces_of(job, lambda constraint, table, index: (lambda x, y: 40e-12 + 0.1 * x + 0.2 * y))
+    # a second state of D's setup, above the first everywhere or below it everywhere
+    shift = 5e-12 if not first_larger else -5e-12
+    key = (clock_rise, "rise_constraint", 0)
+    traces[(clock_rise, "rise_constraint", 1)] = [bisect.Trace(trace.point, value=trace.value + shift)
+                                                  for trace in traces[key]]
+    spec = job.spec
+    constraints = bisect.constraints(spec)
+    setup = constraints[clock_rise]
+    two_states = bisect.Constraint(setup.timing_type, setup.pin, setup.related_pin,
+                                   (("rise_constraint", setup.tables[0][1] * 2), setup.tables[1]), setup.check)
+    original = bisect.constraints
+    monkeypatch.setattr(bisect, "constraints",
+                        lambda cell: [two_states if item == setup else item for item in original(cell)])
+    timings = characterise.constraint_timings(job, traces, [])
+    table = next(timing for timing in timings["D"] if timing.timing_type == "setup_rising").tables["rise_constraint"]
+    related, constrained = job.axes["constraint"]
+    expected = 40e-12 + 0.1 * related[2] + 0.2 * constrained[3] + max(shift, 0.0)
+    assert table.values[2, 3] == pytest.approx(expected, abs=1e-15)
+
+
+def test_pulse_widths_are_recorded_and_not_written():
+    from shelfchar import fit
+
+    job = constraint_job()
+    traces = traces_of(job, lambda constraint, table, index: (lambda x, y: 80e-12 + 0.1 * x + 0.2 * y))
+    record = []
+    timings = characterise.constraint_timings(job, traces, record)
+    written = {(pin, timing.timing_type) for pin, found in timings.items() for timing in found}
+    assert ("CLK", "min_pulse_width") not in written and ("RESET_B", "min_pulse_width") not in written
+    assert {("D", "setup_rising"), ("D", "hold_rising"), ("RESET_B", "recovery_rising"),
+            ("RESET_B", "removal_rising")} <= written
+    pulses = [entry for entry in record if entry["timing_type"] == "min_pulse_width"]
+    assert fit.PULSE_ADOPTED is None and len(pulses) == 3
+    assert all(entry["written"] is False and len(entry["points"]) == 3 for entry in pulses)

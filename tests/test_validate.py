@@ -546,3 +546,41 @@ def test_garbled_constraint_group_fails(tmp_path, change, message):
     place(tmp_path / "build", changed, base="dfrtp_1")
     with pytest.raises(validate.ValidationError, match=message):
         run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP))
+
+
+def flop_record(points):
+    return {"constraints": [{"timing_type": "min_pulse_width", "pin": "CLK", "related_pin": "CLK",
+                             "table": "rise_constraint", "written": False, "points": points}]}
+
+
+def test_kit_constraints_take_pulse_widths_from_the_record(tmp_path):
+    place(tmp_path / "build", FLOP, base="dfrtp_1")
+    path = tmp_path / "build" / "cells" / "sky130_fd_sc_hd" / CORNER / "dfrtp_1.lib"
+    cell_file = validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
+    points = [{"point": f"CLK min_pulse_width rise_constraint D=1 RESET_B=1 at {slew} ps", "related": slew * PS,
+               "constrained": slew * PS, "value": value * PS}
+              for slew, value in ((10, 80.0), (70.71, 85.0), (500, 190.0), (1500, 260.0))]
+    record = path.with_suffix(".json")
+    record.write_text(json.dumps(flop_record(points)))
+    rows = validate.kit_constraints(cell_file, record)
+    pulses = [row for row in rows if row.timing_type == "min_pulse_width"]
+    assert [(row.pin, row.table, round(row.ours / PS, 6)) for row in pulses] == [
+        ("CLK", "rise_constraint", 80.0), ("CLK", "rise_constraint", 190.0), ("CLK", "rise_constraint", 260.0)]
+    assert {row.timing_type for row in rows} >= {"setup_rising", "hold_rising", "recovery_rising", "removal_rising"}
+    assert not any(row.missing_from for row in rows)
+
+
+def test_kit_constraints_fail_on_a_garbled_record(tmp_path):
+    place(tmp_path / "build", FLOP, base="dfrtp_1")
+    path = tmp_path / "build" / "cells" / "sky130_fd_sc_hd" / CORNER / "dfrtp_1.lib"
+    cell_file = validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
+    record = path.with_suffix(".json")
+    record.write_text(json.dumps(flop_record([{"point": "CLK min_pulse_width at 10 ps", "value": 1e-10}])))
+    with pytest.raises(validate.ValidationError, match="no constraint comparison with the kit"):
+        validate.kit_constraints(cell_file, record)
+    record.write_text(json.dumps(flop_record([{"related": "ten", "value": 1e-10}])))
+    with pytest.raises(validate.ValidationError, match="no constraint comparison with the kit"):
+        validate.kit_constraints(cell_file, record)
+    record.write_text("{")
+    with pytest.raises(validate.ValidationError, match="no constraint comparison with the kit"):
+        validate.kit_constraints(cell_file, record)
