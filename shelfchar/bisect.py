@@ -202,6 +202,18 @@ def _pulse(timeline, pin, crossing, width, rest, ramps, threshold, supply):
     return end
 
 
+def _apart(ready, skew, lead_clock, lead_other, other_first):
+    """Crossings of the clock and of the other edge, skew apart, with neither edge starting before ready.
+
+    other_first: the other edge crosses skew before the clock (setup, recovery), else skew after it.
+    """
+    if other_first:
+        clock_at = ready + max(lead_clock, skew + lead_other)
+        return clock_at, clock_at - skew
+    clock_at = ready + max(lead_clock, lead_other - skew)
+    return clock_at, clock_at + skew
+
+
 def check_sample(bench, header, spec, point, skew, load, reference=None, setting=NORMAL, settle=None):
     """The run of one point at one skew.
 
@@ -211,109 +223,78 @@ def check_sample(bench, header, spec, point, skew, load, reference=None, setting
     """
     constraint = point.constraint
     kind = constraint.timing_type
+    if kind.startswith("removal") and reference is None:
+        raise BisectError("removal has no reference run of its own; its window takes recovery's reference")
     clock, active = spec.sequential.clock
     supply = sample.vdd(header)
     rest = 0 if active == "rise" else 1
     state = dict(point.state)
     function = cell_specs.Function(spec.sequential.next_state)
     value_of = spec.sequential.state_value(spec.pins[spec.outputs[0]].function)
-    output = spec.outputs[0]
     edge = _edge(point.table)
     related = header.ramp(point.related_slew, active)
+    constrained = header.ramp(point.constrained_slew, edge)
     fast_rise, fast_fall = header.ramp(sample.PREAMBLE_SLEW, "rise"), header.ramp(sample.PREAMBLE_SLEW, "fall")
-    asynchronous = {item.pin: item for item in spec.sequential.asynchronous}
+    item = next((item for item in spec.sequential.asynchronous if item.pin == constraint.pin), None)
+    pulse = kind == "min_pulse_width"
 
-    if kind == "min_pulse_width" and constraint.pin in asynchronous:
-        item = asynchronous[constraint.pin]
-        stored = 1 - item.forced
-        levels = {**spec.loading(stored), **spec.inactive(), clock: rest, **state}
-    elif kind == "min_pulse_width":
-        captured = function(state)
-        stored = 1 - captured
-        levels = {**spec.loading(stored), **spec.inactive(), clock: rest}
-    elif constraint.pin in asynchronous:
-        item = asynchronous[constraint.pin]
-        stored = 1 - item.forced  # asserting the pin changes Q, so the clear is seen
-        levels = {**spec.loading(stored), **spec.inactive(), clock: rest}
-    else:
-        stored = None
-        levels = None
-    # setup and hold: the data edge of the table decides what is captured
+    # stored value before the measured edges
     if kind.startswith(("setup", "hold")):
         after = 1 if edge == "rise" else 0  # data level after the constrained edge
         before = 1 - after
         captured = function({**state, constraint.pin: after if kind.startswith("setup") else before})
         stored = 1 - captured
-        levels = {**spec.loading(stored), **spec.inactive(), clock: rest}
+    elif item is not None:
+        captured = function(state)
+        stored = 1 - item.forced  # asserting the pin changes Q, so the clear is seen
+    else:
+        captured = function(state)
+        stored = 1 - captured
+    levels = {**spec.loading(stored), **spec.inactive(), clock: rest, **(state if pulse and item else {})}
 
     timeline = sample.Timeline(bench.inputs, supply, levels)
-    settle_back = PREAMBLE_SETTLE
-    back, fast = sample._preamble(timeline, spec, header, settle_back)
+    back, fast = sample._preamble(timeline, spec, header, PREAMBLE_SETTLE)
     timeline.move(clock, back, fast, rest)
     ready = back + fast + sample.QUIET
-    watch = ready
     crossings_at = []
+    events = []
 
-    def place(pin, crossing, ramp, level, edge_name):
-        timeline.move(pin, crossing - crossing_offset(header, ramp, edge_name), ramp, level)
-        crossings_at.append(crossing)
+    def place_pulse(pin, pulse_rest):
+        """A pulse away from pulse_rest at the pin's own transition; returns its first crossing."""
+        ramps = {"rise": header.ramp(point.related_slew, "rise"), "fall": header.ramp(point.related_slew, "fall")}
+        first = "rise" if pulse_rest == 0 else "fall"
+        crossing = ready + crossing_offset(header, ramps[first], first)
+        threshold = supply * getattr(header, f"input_threshold_pct_{first}") / 100
+        _pulse(timeline, pin, crossing, max(skew, 0.0), pulse_rest, ramps, threshold, supply)
+        crossings_at.extend([crossing, crossing + max(skew, 0.0)])
+        return crossing, first
 
-    constrained = header.ramp(point.constrained_slew, edge)
     if kind.startswith(("setup", "hold")):
         # the side state and the data level before the constrained edge, then the two measured edges
         timeline.set({**state, constraint.pin: before}, ready, fast)
         ready = ready + fast + sample.QUIET
-        lead_clock = crossing_offset(header, related, active)
-        lead_data = crossing_offset(header, constrained, edge)
-        if kind.startswith("setup"):
-            clock_at = ready + max(lead_clock, skew + lead_data)
-            data_at = clock_at - skew
-        else:
-            clock_at = ready + max(lead_clock, lead_data - skew)
-            data_at = clock_at + skew
-        events = sorted([(clock_at, clock, related, 1 - rest, active),
-                         (data_at, constraint.pin, constrained, after, edge)])
-        watch = ready
+        clock_at, data_at = _apart(ready, skew, crossing_offset(header, related, active),
+                                   crossing_offset(header, constrained, edge), kind.startswith("setup"))
+        events = [(clock_at, clock, related, 1 - rest, active), (data_at, constraint.pin, constrained, after, edge)]
         measured, expected = clock_at, value_of(captured)
-    elif kind.startswith(("recovery", "removal")):
-        item = asynchronous[constraint.pin]
+    elif not pulse:
+        # recovery or removal: the asynchronous pin asserts, then its release and the clock edge
         timeline.set({item.pin: item.asserted, **state}, ready, fast)
-        ready = ready + fast + sample.QUIET + settle_back
+        ready = ready + fast + sample.QUIET + PREAMBLE_SETTLE
         release_edge = "rise" if item.asserted == 0 else "fall"
-        lead_clock = crossing_offset(header, related, active)
-        lead_release = crossing_offset(header, constrained, release_edge)
-        if kind.startswith("recovery"):
-            clock_at = ready + max(lead_clock, skew + lead_release)
-            release_at = clock_at - skew
-        else:
-            clock_at = ready + max(lead_clock, lead_release - skew)
-            release_at = clock_at + skew
-        events = sorted([(clock_at, clock, related, 1 - rest, active),
-                         (release_at, item.pin, constrained, 1 - item.asserted, release_edge)])
-        watch = ready
-        captured = function(state)
-        if kind.startswith("recovery") or reference is None:
-            measured, expected = clock_at, value_of(captured)
-        else:
-            measured, expected = clock_at, value_of(item.forced)
-        if kind.startswith("removal") and reference is None:
-            raise BisectError("removal has no reference run of its own; its window takes recovery's reference")
-    elif kind == "min_pulse_width" and constraint.pin in asynchronous:
-        item = asynchronous[constraint.pin]
-        ramps = {"rise": header.ramp(point.related_slew, "rise"), "fall": header.ramp(point.related_slew, "fall")}
-        first = "fall" if item.asserted == 0 else "rise"
-        lead = crossing_offset(header, ramps[first], first)
-        crossing = ready + lead
-        threshold = supply * getattr(header, f"input_threshold_pct_{first}") / 100
-        _pulse(timeline, item.pin, crossing, max(skew, 0.0), 1 - item.asserted, ramps, threshold, supply)
-        crossings_at += [crossing, crossing + max(skew, 0.0)]
-        events, watch = [], ready
-        measured, expected = crossing, value_of(item.forced)
+        clock_at, release_at = _apart(ready, skew, crossing_offset(header, related, active),
+                                      crossing_offset(header, constrained, release_edge),
+                                      kind.startswith("recovery"))
+        events = [(clock_at, clock, related, 1 - rest, active),
+                  (release_at, item.pin, constrained, 1 - item.asserted, release_edge)]
+        measured = clock_at
+        expected = value_of(captured if kind.startswith("recovery") else item.forced)
+    elif item is not None:
+        measured, _ = place_pulse(item.pin, 1 - item.asserted)
+        expected = value_of(item.forced)
     else:
         # a clock pulse: high (rise_constraint) captures at its first edge, low at its second
-        ramps = {"rise": header.ramp(point.related_slew, "rise"), "fall": header.ramp(point.related_slew, "fall")}
-        high = point.table == "rise_constraint"
-        if high == (rest == 0):
+        if (point.table == "rise_constraint") == (rest == 0):
             pulse_rest = rest
         else:
             # the clock goes to its far level while D still holds the stored value, so that the pulse
@@ -323,28 +304,20 @@ def check_sample(bench, header, spec, point, skew, load, reference=None, setting
             pulse_rest = 1 - rest
         timeline.set(state, ready, fast)
         ready = ready + fast + sample.QUIET
-        first = "rise" if pulse_rest == 0 else "fall"
-        lead = crossing_offset(header, ramps[first], first)
-        crossing = ready + lead
-        threshold = supply * getattr(header, f"input_threshold_pct_{first}") / 100
-        _pulse(timeline, clock, crossing, max(skew, 0.0), pulse_rest, ramps, threshold, supply)
-        crossings_at += [crossing, crossing + max(skew, 0.0)]
-        events, watch = [], ready
+        crossing, first = place_pulse(clock, pulse_rest)
         measured = crossing if first == active else crossing + max(skew, 0.0)
         expected = value_of(captured)
 
-    if kind.startswith(("recovery", "removal")):
-        before_value = value_of(asynchronous[constraint.pin].forced)
-    else:
-        before_value = value_of(stored)
-    for at, pin, ramp, level, edge_name in events:
-        place(pin, at, ramp, level, edge_name)
-    last = max(crossings_at)
+    watch = ready  # Q must sit at its stored value from here, once every preparing edge has settled
+    for at, pin, ramp, level, edge_name in sorted(events):
+        timeline.move(pin, at - crossing_offset(header, ramp, edge_name), ramp, level)
+        crossings_at.append(at)
+    before_value = value_of(item.forced if item is not None and not pulse else stored)
     window = WINDOW_DELAYS * reference if reference is not None else settle or REFERENCE_SETTLE
-    stop = last + window
+    stop = max(crossings_at) + window
     step = setting.step()
     request = {"type": "check" if reference is not None else "reference", "method": sample.METHOD,
-               "output": output, "vdd": supply, "thresholds": sample.thresholds(header), "watch": watch,
+               "output": spec.outputs[0], "vdd": supply, "thresholds": sample.thresholds(header), "watch": watch,
                "edge": measured, "stop": stop, "expected": expected, "before": before_value}
     what = "reference" if reference is None else f"skew {skew * 1e12:.6g} ps"
     title = f"{point.text()} {what}{' tight' if setting.tight else ''} load {load:.6g}"

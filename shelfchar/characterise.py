@@ -184,11 +184,11 @@ def constraint_points(job, constraint, table, state, indices):
     return tuple(bisect.Point(constraint, table, state, related[i], related[i]) for i in indices)
 
 
-def constraint_jobs(job, design=None, pulse=None, forms=None, scans=None):
+def constraint_jobs(job, design=None, pulse=None, forms=None, tag=None):
     """Bisection jobs of one cell, one session per kind of constraint.
 
-    design and pulse give the grid indices to bisect (by default the fit design);
-    scans maps a part to the table key and point index whose bisected value it scans around.
+    design and pulse give the grid indices to bisect (by default the fit design), and tag
+    goes in front of each job's part, so that other runs of the same cell get folders of their own.
     """
     design = plan.constraint_fit_points() if design is None else design
     pulse = plan.pulse_fit_points() if pulse is None else pulse
@@ -201,16 +201,9 @@ def constraint_jobs(job, design=None, pulse=None, forms=None, scans=None):
                 points = constraint_points(job, constraint, table, state, design if constraint.two_axis else pulse)
                 if points:
                     groups.setdefault(part, []).append(((number, table, index), points))
-    jobs = []
-    for part, tables in groups.items():
-        chosen = ()
-        if scans and part in scans:
-            key, position = scans[part]
-            points = dict(tables)[key]
-            chosen = ((key, points[position], None),)
-        jobs.append(bisect.Job(job.bench, job.header, job.spec, job.axes["delay"][1][0], tuple(tables), part,
-                               forms, chosen))
-    return jobs
+    return [bisect.Job(job.bench, job.header, job.spec, job.axes["delay"][1][0], tuple(tables),
+                       f"{tag}_{part}" if tag else part, forms)
+            for part, tables in groups.items()]
 
 
 def constraint_traces(runs):

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import bisect, characterise, fit, plan, runner
+from .study import model_load
 
 LIBRARIES = ("hdll", "hd")
 CELL = "dfrtp_1"
@@ -19,15 +20,7 @@ class StudyError(Exception):
 
 def _jobs(library, corner, design, pulse, forms, build_tag):
     job = characterise.plan_cell(library, corner, CELL, characterise.read_grid())
-    parts = characterise.constraint_jobs(job, design=design, pulse=pulse, forms=forms)
-    for part in parts:
-        part.part = f"{build_tag}_{part.part}"
-    return job, parts
-
-
-def run_parts(jobs, workers, root):
-    """Every (bench, part) job through the runner's pool, each in a run folder of its own."""
-    return runner.run_jobs(jobs, workers=workers, root=root)
+    return job, characterise.constraint_jobs(job, design=design, pulse=pulse, forms=forms, tag=build_tag)
 
 
 def full_grid(corner, workers, build):
@@ -45,7 +38,7 @@ def full_grid(corner, workers, build):
         for part in parts:
             work.append((job.bench, part))
             owners.append(library)
-    results = run_parts(work, workers, build)
+    results = runner.run_jobs(work, workers=workers, root=build)
     grids = {}
     for library, result in zip(owners, results):
         job = plans[library]
@@ -127,8 +120,8 @@ def smallest(results, grids, design, forms):
 def budget(corner, workers, build, grids):
     """Runs and core seconds per table of the CI plan, in a cache of its own.
 
-    The fit design runs as in `make`. The held-out points run as the own validation runs them, each
-    predicted by a value near its table's (here the full grid's bisected value) and with one scan a kind.
+    The fit design runs as in `make`. The validation points run as the own validation runs them, with one
+    scan a kind, but each is predicted by the full grid's bisected value where CI takes the written table's.
     """
     root = Path(build) / "constraint_budget"
     shutil.rmtree(root, ignore_errors=True)
@@ -140,7 +133,7 @@ def budget(corner, workers, build, grids):
             work.append((job.bench, part))
             owners.append((library, "fit"))
         pulse = plan.pulse_check_points() if fit.PULSE_ADOPTED is not None else []
-        check, parts = _jobs(library, corner, plan.constraint_check_points(), pulse, {}, "held_out")
+        check, parts = _jobs(library, corner, plan.constraint_check_points(), pulse, {}, "validation")
         known = {}
         for name, entry in grids.items():
             if name[0] == library:
@@ -153,12 +146,12 @@ def budget(corner, workers, build, grids):
             key, points = part.tables[0]
             part.scans = ((key, points[0], None),)
             work.append((check.bench, part))
-            owners.append((library, "held-out"))
-    results = run_parts(work, workers, root)
+            owners.append((library, "validation"))
+    results = runner.run_jobs(work, workers=workers, root=root)
     table = {}
     for (library, stage), result in zip(owners, results):
         for key, traces in result["traces"].items():
-            entry = table.setdefault((library, key), {"fit": [0, 0, 0, 0.0], "held-out": [0, 0, 0, 0.0]})
+            entry = table.setdefault((library, key), {"fit": [0, 0, 0, 0.0], "validation": [0, 0, 0, 0.0]})
             for trace in traces:
                 counts = entry[stage]
                 counts[0] += 1
@@ -169,11 +162,6 @@ def budget(corner, workers, build, grids):
     for library in LIBRARIES:
         loads[library] = model_load(library, corner, root)
     return table, loads
-
-
-def model_load(library, corner, build):
-    from .study import model_load as load
-    return load(library, corner, build)
 
 
 # REPORT
@@ -242,7 +230,7 @@ def report(corner, grids, results, budget_table, loads, stamp, version):
         lines.append(f"The smallest design with a form within 3 ps is {design} "
                      f"({len(plan.CONSTRAINT_DESIGNS[design])} points), and its smallest such form is {chosen[design]}.")
     best = min(rows, key=lambda row: (row[1], row[2]))
-    lines.append(f"No pulse-width form on three fitted transitions comes within 3 ps at the two held-out ones "
+    lines.append(f"No pulse-width form on three fitted transitions comes within 3 ps at the two inserted ones "
                  f"(the best, {best[2]}, misses by {best[1] * 1e12:.1f} ps)." if pulse_form is None else
                  f"The smallest pulse-width form within 3 ps is {pulse_form}.")
     lines.append(f"The characteriser writes form {fit.CONSTRAINT_ADOPTED} on design {plan.CONSTRAINT_DESIGN}"
@@ -261,23 +249,25 @@ def report(corner, grids, results, budget_table, loads, stamp, version):
     lines.append("")
 
     lines += ["## Budget", "",
-              "What CI bisects: the fit design of every table in `make` and the held-out points in the own "
-              "validation, rerun here in a cache of its own so that every run is simulated and timed. Runs count "
+              "What CI bisects: the fit design of every table in `make` and the four validation points of each "
+              "table in the own validation, rerun here in a cache of its own so that every run is simulated and "
+              "timed. Here each validation point starts from the full grid's bisected value, where CI starts "
+              "from the written table's, so its runs can differ by a doubling or two. Runs count "
               "the reference runs and the confirmation stage; core seconds are the process time of the runs, "
               "without the model load of each session, given once per library below. The validation also scans one "
               "point of each kind, 17 runs at the confirmation setting each, which are not in the table.", "",
-              "| Library | Table | Points fit | Runs fit | Tight runs fit | Core s fit | Points held out | "
-              "Runs held out | Core s held out |", "|---|---|---|---|---|---|---|---|---|"]
+              "| Library | Table | Points fit | Runs fit | Tight runs fit | Core s fit | Validation points | "
+              "Validation runs | Validation core s |", "|---|---|---|---|---|---|---|---|---|"]
     totals = {}
     for (library, key), entry in sorted(budget_table.items(), key=lambda item: (item[0][0], str(item[0][1]))):
         constraint = bisect.constraints(grids_spec(grids, library))[key[0]]
-        fit_counts, held = entry["fit"], entry["held-out"]
+        fit_counts, checked = entry["fit"], entry["validation"]
         lines.append(f"| {library} | {constraint.pin} {constraint.timing_type} {key[1]} | {fit_counts[0]} | "
-                     f"{fit_counts[1]} | {fit_counts[2]} | {fit_counts[3]:.1f} | {held[0]} | {held[1]} | "
-                     f"{held[3]:.1f} |")
+                     f"{fit_counts[1]} | {fit_counts[2]} | {fit_counts[3]:.1f} | {checked[0]} | {checked[1]} | "
+                     f"{checked[3]:.1f} |")
         total = totals.setdefault(library, [0, 0.0])
-        total[0] += fit_counts[1] + held[1]
-        total[1] += fit_counts[3] + held[3]
+        total[0] += fit_counts[1] + checked[1]
+        total[1] += fit_counts[3] + checked[3]
     lines.append("")
     for library, (count, seconds) in totals.items():
         lines.append(f"- {library}: {count} runs and {seconds:.0f} core seconds in all, and a model load of "

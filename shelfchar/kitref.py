@@ -345,20 +345,8 @@ def compare_cells(ours, our_header, theirs, kit_header):
             except liberty.LibertyError as error:
                 raise KitRefError(f"{theirs.name} in the kit: {error}") from None
             reference = _slowest(tables, where)
-            if (reference.index_2 is None) != (table.index_2 is None):
-                raise KitRefError(f"{where}: ours and the kit's table differ in dimensions")
-
-            for position, kit_value in np.ndenumerate(reference.values):
-                row = position[0]
-                column = position[1] if len(position) > 1 else 0
-                index_1 = float(reference.index_1[row])
-                index_2 = None if reference.index_2 is None else float(reference.index_2[column])
-                try:
-                    value = interpolate(table, index_1, index_2)
-                except KitRefError as error:
-                    raise KitRefError(f"{where}: {error}") from None
-                result.points.append(Point(ours.name, arc, kind, row, column, index_1, index_2,
-                                           value, float(kit_value)))
+            for row, column, index_1, index_2, value, kit_value in _at_kit_points(table, reference, where):
+                result.points.append(Point(ours.name, arc, kind, row, column, index_1, index_2, value, kit_value))
     if not result.points:
         raise KitRefError(f"{ours.name}: no table was paired with the kit")
     return result
@@ -505,6 +493,30 @@ def _read_constraint(group, header, where):
         raise KitRefError(f"{where}: {error}") from None
 
 
+def _at_kit_points(table, reference, where):
+    """(row, column, index_1, index_2, ours, kit) at every entry of the kit's table, ours interpolated there."""
+    if (reference.index_2 is None) != (table.index_2 is None):
+        raise KitRefError(f"{where}: ours and the kit's table differ in dimensions")
+    for position, kit_value in np.ndenumerate(reference.values):
+        row = position[0]
+        column = position[1] if len(position) > 1 else 0
+        index_1 = float(reference.index_1[row])
+        index_2 = None if reference.index_2 is None else float(reference.index_2[column])
+        try:
+            value = interpolate(table, index_1, index_2)
+        except KitRefError as error:
+            raise KitRefError(f"{where}: {error}") from None
+        yield row, column, index_1, index_2, value, float(kit_value)
+
+
+def _on_ramp_floor(kit_header, timing_type, kind, transition, kit_value):
+    """A kit pulse width within RAMP_FLOOR of the full ramp time of its transition."""
+    if timing_type != "min_pulse_width":
+        return False
+    ramp = kit_header.ramp(transition, PULSE_EDGES[kind])
+    return abs(kit_value - ramp) <= RAMP_FLOOR * ramp
+
+
 def constraint_rows(ours, our_header, theirs, kit_header):
     """Our constraint at each grid point of the kit's constraint tables, and the tables one side lacks."""
     mine = _constraint_groups(ours, ours.name)
@@ -526,24 +538,9 @@ def constraint_rows(ours, our_header, theirs, kit_header):
 
             table = _read_constraint(our_group, our_header, ours.name)
             reference = _read_constraint(kit_group, kit_header, f"{theirs.name} in the kit")
-            if (reference.index_2 is None) != (table.index_2 is None):
-                raise KitRefError(f"{where}: ours and the kit's table differ in dimensions")
-
-            for position, kit_value in np.ndenumerate(reference.values):
-                row = position[0]
-                column = position[1] if len(position) > 1 else 0
-                index_1 = float(reference.index_1[row])
-                index_2 = None if reference.index_2 is None else float(reference.index_2[column])
-                try:
-                    value = interpolate(table, index_1, index_2)
-                except KitRefError as error:
-                    raise KitRefError(f"{where}: {error}") from None
-                floor = False
-                if timing_type == "min_pulse_width":
-                    ramp = kit_header.ramp(index_1, PULSE_EDGES[kind])
-                    floor = abs(float(kit_value) - ramp) <= RAMP_FLOOR * ramp
-                rows.append(ConstraintRow(*label, kind, row, column, index_1, index_2, value, float(kit_value),
-                                          floor))
+            for row, column, index_1, index_2, value, kit_value in _at_kit_points(table, reference, where):
+                floor = _on_ramp_floor(kit_header, timing_type, kind, index_1, kit_value)
+                rows.append(ConstraintRow(*label, kind, row, column, index_1, index_2, value, kit_value, floor))
 
         if len(rows) == before and not (key in mine and key in kits):
             rows.append(ConstraintRow(*label, None, missing_from="ours" if key in kits else "kit"))
@@ -570,21 +567,22 @@ def bisected_rows(path, library, corner, bisected, root=None):
         where = f"{ours.name} {related}->{pin} {timing_type} {kind}"
         kit_group = _constraint_table(kits.get((pin, related, timing_type)), kind, where)
         if kit_group is None:
+            rows.append(ConstraintRow(ours.name, pin, related, timing_type, kind, missing_from="kit"))
             continue
         reference = _read_constraint(kit_group, kit_header, f"{theirs.name} in the kit")
         if reference.index_2 is not None:
             raise KitRefError(f"{where}: only one-axis tables are compared from the bisection record")
+        before = len(rows)
         for row, index_1 in enumerate(reference.index_1):
             found = [value for transition, value in values.items() if math.isclose(transition, index_1, rel_tol=1e-6)]
             if not found:
                 continue
             kit_value = float(reference.values[row])
-            floor = False
-            if timing_type == "min_pulse_width":
-                ramp = kit_header.ramp(float(index_1), PULSE_EDGES[kind])
-                floor = abs(kit_value - ramp) <= RAMP_FLOOR * ramp
+            floor = _on_ramp_floor(kit_header, timing_type, kind, float(index_1), kit_value)
             rows.append(ConstraintRow(ours.name, pin, related, timing_type, kind, row, 0, float(index_1), None,
                                       found[0], kit_value, floor))
+        if len(rows) == before:
+            raise KitRefError(f"{where}: the record holds no bisected value at any of the kit's transitions")
     return rows
 
 

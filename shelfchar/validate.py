@@ -929,6 +929,10 @@ def validate_files(cell_files, simulate):
     for cell_file, result in zip(cell_files, results):
         if isinstance(result, dict):
             points = compare(cell_file, result["figures"]) + compare_constraints(cell_file, result["traces"])
+            kinds = {characterise.constraint_part(entry.timing_type) for entry in cell_file.constraints}
+            if len(result["scans"]) != len(kinds):
+                raise ValidationError(f"{cell_file.library} {cell_file.base}: {len(result['scans'])} scans for "
+                                      f"{len(kinds)} kinds of constraint")
             scans = scan_verdicts(result["scans"])
         else:
             if cell_file.constraints:
@@ -961,7 +965,7 @@ def kit_constraints(cell_file, record_path):
                 if not (row.timing_type == "min_pulse_width" and row.missing_from == "ours")]
         record = json.loads(Path(record_path).read_text())
         bisected = {}
-        for entry in record.get("constraints", []):
+        for entry in record["constraints"]:
             if entry.get("written", True):
                 continue
             key = (entry["pin"], entry["related_pin"], entry["timing_type"], entry["table"])

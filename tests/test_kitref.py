@@ -490,3 +490,10 @@ def test_bisected_rows_refuse_a_two_axis_table(tmp_path):
     path.write_text((Path(__file__).parent / "cases" / "validate_dfrtp_1.lib").read_text())
     with pytest.raises(kitref.KitRefError, match="one-axis"):
         kitref.bisected_rows(path, "hd", CORNER, {("D", "CLK", "setup_rising", "rise_constraint"): {1e-11: 0.0}})
+
+
+def test_bisected_rows_fail_without_a_value_at_the_kit_transitions(tmp_path):
+    path = tmp_path / "dfrtp_1.lib"
+    path.write_text((Path(__file__).parent / "cases" / "validate_dfrtp_1.lib").read_text())
+    with pytest.raises(kitref.KitRefError, match="no bisected value"):
+        kitref.bisected_rows(path, "hd", CORNER, {("CLK", "CLK", "min_pulse_width", "rise_constraint"): {2e-11: 1e-10}})

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shelfchar import bisect, kit, liberty, plan, validate
+from shelfchar import bisect, characterise, kit, liberty, plan, validate
 
 CORNER = "tt_025C_1v80"
 CASES = Path(__file__).parent / "cases"
@@ -385,8 +385,10 @@ def simulate_flop(path):
             traces = {number: [bisect.Trace(point, value=constraints[entry.pin, entry.timing_type, entry.table]
                                             [entry.row, entry.column]) for point in entry.points]
                       for number, entry in enumerate(cell_file.constraints)}
-            scans = [{"point": "D setup_rising", "centre": 50 * PS,
-                      "results": [(50 * PS + step * 0.25 * PS, step >= 0) for step in range(-8, 9)]}]
+            kinds = sorted({characterise.constraint_part(entry.timing_type) for entry in cell_file.constraints})
+            scans = [{"point": f"a {kind} point", "centre": 50 * PS,
+                      "results": [(50 * PS + step * 0.25 * PS, step >= 0) for step in range(-8, 9)]}
+                     for kind in kinds]
             found.append({"figures": figures, "traces": traces, "scans": scans})
         return found
     return simulate
@@ -584,3 +586,16 @@ def test_kit_constraints_fail_on_a_garbled_record(tmp_path):
     record.write_text("{")
     with pytest.raises(validate.ValidationError, match="no constraint comparison with the kit"):
         validate.kit_constraints(cell_file, record)
+
+
+def test_a_missing_scan_fails(tmp_path):
+    place(tmp_path / "build", FLOP, base="dfrtp_1")
+    simulate = simulate_flop(FLOP)
+
+    def one_scan_short(cell_files):
+        found = simulate(cell_files)
+        for result in found:
+            result["scans"] = result["scans"][1:]
+        return found
+    with pytest.raises(validate.ValidationError, match="3 scans for 4 kinds of constraint"):
+        run_flop(tmp_path / "build", tmp_path / "reports", one_scan_short)

@@ -76,7 +76,7 @@ The bracket starts at the prediction plus and minus 50 ps, or at -1 ns and 2 ns 
 
 ### Tables
 
-Constraint tables are 5 by 5: the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with the geometric mean inserted in each interval, the related pin's transition as index_1. The form study in `reports/constraint_study.md` (`make bench`) bisected every point of every dfrtp_1 table in both libraries. No smooth form (square roots, logarithms and powers of either transition, up to nine terms) came within 3 ps on 9 or 13 fit points, because the tables bend hard between 10 and 500 ps and the kit's levels cannot place the bend. The adopted form holds a value at each level of either transition plus four coupling terms (`x y`, `sqrt(x y)`, `x sqrt(y)` and `sqrt(x) y`, in ns), 13 coefficients fitted on 15 points: the first row and column of the grid, (2,2), (2,4), (4,2), (4,4), (4,1) and (1,4). The four interior points (1,1), (1,3), (3,1) and (3,3) are bisected by the validation only. The smallest form within 3 ps in the study has three coupling terms (2.94 ps at worst), but a build with it missed by 3.13 ps at hd setup_rising (866 ps, 866 ps), because the passing ends of the fit points move within the 0.5 ps resolution from one bisection to the next. The form with four terms came within 2.54 ps in the study and is the one written. Where a constraint has several sensitising states, each is bisected and fitted and the largest value is written.
+Constraint tables are 5 by 5: the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with the geometric mean inserted in each interval, the related pin's transition as index_1. The form study in `reports/constraint_study.md` (`make bench`) bisected every point of every dfrtp_1 table in both libraries. No smooth form (square roots, logarithms and powers of either transition, up to nine terms) came within 3 ps on 9 or 13 fit points, because the tables bend hard between 10 and 500 ps and the kit's levels cannot place the bend. The adopted form holds a value at each level of either transition plus four coupling terms (`x y`, `sqrt(x y)`, `x sqrt(y)` and `sqrt(x) y`, in ns), 13 coefficients fitted on 15 points: the first row and column of the grid, (2,2), (2,4), (4,2), (4,4), (4,1) and (1,4). The four interior points (1,1), (1,3), (3,1) and (3,3) are never fitted and are bisected again by the validation. They are not kept out of the form choice, though: the study judges every form at them as well as at the other points off the design. The smallest form within 3 ps in the study has three coupling terms (2.94 ps at worst), but a build with it missed by 3.13 ps at hd setup_rising (866 ps, 866 ps), because the passing ends of the fit points move within the 0.5 ps resolution from one bisection to the next. The form with four terms came within 2.54 ps in the study and is the one written. Where a constraint has several sensitising states, each is bisected and fitted and the largest value is written.
 
 Pulse widths are bisected at the kit's three transitions. No form on those three points came within 3 ps at the two inserted ones (the widths are nearly flat from 10 to 70 ps and then rise), so no min_pulse_width table is written until one does. The bisected widths are kept in each cell's record and reported against the kit.
 
