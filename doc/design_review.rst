@@ -24,7 +24,7 @@ First review
      - A full-swing pulse cannot be narrower than its ramp (1.875 ns at the 1.5 ns hdll index), so every drawable width passes and the pulse-width bracket never forms.
      - high
      - Pulses are triangles at the index's ramp rate that need not reach the far rail. Zero width is the failing end.
-     - the pulse widths of ``reports/constraint_study.md``, bisected at 1.5 ns in both libraries (hdll CLK high 259 ps where the ramp is 1875 ps), and ``tests/test_bisect.py`` (a zero width touches the threshold without crossing it, a narrow pulse is a triangle, a wide one a trapezoid). No pulse-width table is written yet: ``shelfchar:arc:dfrtp_1/min_pulse_width``
+     - the pulse widths of ``reports/constraint_study.md``, bisected up to 1.5 ns in both libraries (hdll CLK high 259 ps where the ramp is 1875 ps), ``tests/test_bisect.py`` (a zero width touches the threshold without crossing it, a narrow pulse is a triangle, a wide one a trapezoid), and the written pulse-width tables of dfrtp_1 with their held-out validation in ``reports/accuracy_*.md``
    * - R3
      - The latch dlrtp_1 has no clock-to-Q at the closing edge, so setup_falling, hold_falling and recovery_falling never bracket against a clock-to-Q reference.
      - high
@@ -183,6 +183,11 @@ A review of the landed inv_8 work found the first five cases below, and the plan
      - medium
      - The arc's energy is fitted net of the pin's measured energy at each fit point.
      - validation of dfrtp_1 energy
+   * - W6
+     - The RESET_B pulse width was bisected with CLK low only. signoff found the cell still failing 6 ps above the written width at 10 ps (hdll 119.6 ps, hd 117.7 ps) from CLK=1 D=1, because with CLK high the master latch holds and must be cleared as well.
+     - high
+     - A pulse on an asynchronous pin is bisected with the clock at either level and the larger width is written.
+     - signoff arcs (pulse items of dfrtp_1 in both libraries), ``test_pulse_widths_are_written_as_bisected_on_their_own_index``
 
 Review of the changed method
 ----------------------------
@@ -228,3 +233,43 @@ The method above changed the plan's windows, energy, basis, designs, leakage and
      - medium
      - None in this work: the clear arc's side states that do not change its figures (D on dfrtp_1 moves the delay by 0.1 ps) and the real cost of a bisection run must be measured before the next cells. The constraint work measured it: a normal run costs about 0.5 s and a confirmation run 1 to 2.5 s, a point about 15 runs, and CI took 33 minutes under ``taskset -c 0,1``, 24 of them for dfrtp_1, so three more flip-flops do not fit in 60 minutes.
      - ``shelfchar:feature:ci_budget`` in ``signoff/pending``, the budget of ``reports/constraint_study.md``
+
+Review of the pulse-width index
+-------------------------------
+
+No pulse-width form on the kit's three transitions met 3 ps, so the plan changed: every point of a dense pulse index is bisected and written, and the validation holds out transitions between index points (``doc/method.md``, Tables). The change and the simulation budget were reviewed by a reviewer who had no part in it, with the specification, the plan and the study's bisected widths at 20 and 33 transitions of each table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With held-out transitions at 60 ps and 425 ps, the span from 0.5 to 1.5 ns goes unchecked, although five of the six tables have their worst interpolation error there (up to 1.51 ps near 1.31 ns, always below the bisected width), while 60 ps reads 0.0 to 0.6 ps. A curvature 2.8 times larger would pass the validation at 2.1 ps and miss 3 ps in the table.
+     - medium
+     - The held-out transitions are the log midpoints of the interval just below 0.5 ns and of the last interval (425 ps and 1.31 ns).
+     - ``plan.pulse_check_transitions`` and its test in ``tests/test_bisect.py``, the held-out pulse widths in ``reports/accuracy_*.md``
+   * - P2
+     - At equal ramps an hd transition matches hdll at 4/3 of it, so hd's 1.14 and 1.5 ns pulse widths need hdll beyond its 1.5 ns index. The hdll over hd ratio of RESET_B there rests on an extrapolation and on differences below the bisection's resolution.
+     - medium
+     - None in this work: the comparison of the two libraries is not built. It must compare pulse widths only where both indices cover the ramp and call a ratio within the combined resolution undecided.
+     - ``shelfchar:feature:compare`` in ``signoff/pending``
+   * - P3
+     - OpenSTA extrapolates a one-axis table linearly, and carrying the last interval on from 1.14 to 1.5 ns overshoots the bisected width by 8.6 to 13.3 ps.
+     - low
+     - None: ``max_transition`` of 1.5 ns keeps STA inside the index.
+     - recorded here
+   * - P4
+     - Seventeen bisected points and two held-out ones a pulse table cost about 2,600 core seconds more over the first release than five points would.
+     - high
+     - None in this work, see P5.
+     - ``shelfchar:feature:ci_budget``, the budget of ``reports/constraint_study.md``
+   * - P5
+     - A constraint point costs 13 to 15 runs and 6.4 to 8.7 core seconds, 3.9 to 5.6 of them in the confirmation stage, whose tight reference alone simulates the 5 ns skew at a 1 ps step (about 9,000 time points). The first release bisects 44 two-axis tables a library at 19 points each and 11 pulse tables, about 13,400 to 18,200 core seconds, or 111 to 152 minutes on two cores before delay arcs, model loads and signoff. The confirmation stage alone takes about 54 to 60 minutes, so no reading of the plan's confirmation rule fits the first release into CI's 60 minutes on two cores.
+     - high
+     - None in this work. The specification lets CI characterise a fixed sample of cells afresh, and the full release would then be built and signed off outside CI with its reports committed. That change touches the cell list of the signoff configurations and the one pending list, so it waits for a decision.
+     - ``shelfchar:feature:ci_budget`` in ``signoff/pending``

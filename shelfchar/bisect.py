@@ -124,11 +124,19 @@ def constraints(spec):
     found.append(Constraint("min_pulse_width", clock, clock,
                             (("rise_constraint", pulses), ("fall_constraint", pulses))))
     for item in asynchronous:
+        # with the clock at its active level the master latch holds and must be forced as well, so a pulse
+        # on an asynchronous pin is bisected at either clock level
         others = {other.pin: 1 - other.asserted for other in asynchronous if other is not item}
-        state = tuple(sorted({**dict(spec.next_states(1 - item.forced)[0]), **others}.items()))
+        data = {**dict(spec.next_states(1 - item.forced)[0]), **others}
+        states = tuple(tuple(sorted({**data, clock: level}.items())) for level in (1 - _active_level(active),
+                                                                                  _active_level(active)))
         asserting = "rise_constraint" if item.asserted else "fall_constraint"
-        found.append(Constraint("min_pulse_width", item.pin, item.pin, ((asserting, (state,)),), FORCE))
+        found.append(Constraint("min_pulse_width", item.pin, item.pin, ((asserting, states),), FORCE))
     return found
+
+
+def _active_level(active):
+    return 1 if active == "rise" else 0
 
 
 def _levels(count):
@@ -250,7 +258,8 @@ def check_sample(bench, header, spec, point, skew, load, reference=None, setting
     else:
         captured = function(state)
         stored = 1 - captured
-    levels = {**spec.loading(stored), **spec.inactive(), clock: rest, **(state if pulse and item else {})}
+    held = {pin: level for pin, level in state.items() if pin != clock} if pulse and item else {}
+    levels = {**spec.loading(stored), **spec.inactive(), clock: rest, **held}
 
     timeline = sample.Timeline(bench.inputs, supply, levels)
     back, fast = sample._preamble(timeline, spec, header, PREAMBLE_SETTLE)
@@ -290,6 +299,12 @@ def check_sample(bench, header, spec, point, skew, load, reference=None, setting
         measured = clock_at
         expected = value_of(captured if kind.startswith("recovery") else item.forced)
     elif item is not None:
+        # the clock takes its level of the state after the preamble; at its active level that edge
+        # stores the value that is already stored
+        moving = {pin: level for pin, level in state.items() if timeline.level[pin] != level}
+        if moving:
+            timeline.set(moving, ready, fast)
+            ready = ready + fast + sample.QUIET
         measured, _ = place_pulse(item.pin, 1 - item.asserted)
         expected = value_of(item.forced)
     else:
@@ -452,16 +467,31 @@ def scan_boundary(results):
 
 
 # PREDICTION
+NEIGHBOURS = "neighbours"  # a pulse width from the bisected transitions on either side of it
+
+
 def predict(done, point, form=None):
     """Prediction of a point from the points of its table bisected so far, or None for the first.
 
     With as many points as the form has terms, the form's fit; before that, the nearest point's
-    value, nearness taken in the logarithm of each transition.
+    value, nearness taken in the logarithm of each transition. Form NEIGHBOURS interpolates a
+    one-axis table linearly between the nearest bisected transitions below and above.
     """
     from . import fit
 
     if not done:
         return None
+    if form == NEIGHBOURS:
+        if point.constraint.two_axis:
+            raise BisectError("neighbour prediction is for one-axis tables")
+        below = [(one.related_slew, value) for one, value in done if one.related_slew <= point.related_slew]
+        above = [(one.related_slew, value) for one, value in done if one.related_slew >= point.related_slew]
+        if below and above:
+            (low, low_value), (high, high_value) = max(below), min(above)
+            if high == low:
+                return low_value
+            return low_value + (high_value - low_value) * (point.related_slew - low) / (high - low)
+        form = None
     if form is not None:
         forms = fit.CONSTRAINT_FORMS if point.constraint.two_axis else fit.PULSE_FORMS
         related = [one.related_slew for one, _ in done]

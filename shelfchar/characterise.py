@@ -28,6 +28,11 @@ def read_grid(path=None):
         entry = data.get(table)
         if not isinstance(entry, dict) or entry.get("index") != "kit" or not isinstance(entry.get("insert"), bool):
             raise CharacteriseError(f"{path}: [{table}] needs index = \"kit\" and insert = true or false")
+    entry = data.get("pulse")
+    step = entry.get("step") if isinstance(entry, dict) else None
+    if (entry is None or entry.get("index") != "kit" or isinstance(step, bool) or not isinstance(step, (int, float))
+            or not 1 < step <= 2):
+        raise CharacteriseError(f"{path}: [pulse] needs index = \"kit\" and a step ratio above 1 and at most 2")
     return data
 
 
@@ -45,6 +50,9 @@ def grids(library, corner, base, grid_spec, constraints=False):
     if grid_spec["constraint"]["insert"]:
         related, constrained = plan.insert_midpoints(related, "related"), plan.insert_midpoints(constrained, "constrained")
     axes["constraint"] = (list(related), list(constrained))
+    kit_related, _ = kitref.constraint_index(library, corner, base)
+    axes["pulse"] = plan.pulse_index(kit_related, grid_spec["pulse"]["step"])
+    axes["pulse_kit"] = list(kit_related)
     return axes
 
 
@@ -177,22 +185,26 @@ def constraint_part(timing_type):
 
 
 def constraint_points(job, constraint, table, state, indices):
-    """Points of one constraint table at grid indices: (i, j) pairs, or single indices of a pulse width."""
-    related, constrained = job.axes["constraint"]
+    """Points of one constraint table: (i, j) grid pairs, or positions on the pulse index of a pulse width."""
     if constraint.two_axis:
+        related, constrained = job.axes["constraint"]
         return tuple(bisect.Point(constraint, table, state, related[i], constrained[j]) for i, j in indices)
-    return tuple(bisect.Point(constraint, table, state, related[i], related[i]) for i in indices)
+    transitions = job.axes["pulse"]
+    return tuple(bisect.Point(constraint, table, state, transitions[i], transitions[i]) for i in indices)
 
 
 def constraint_jobs(job, design=None, pulse=None, forms=None, tag=None):
     """Bisection jobs of one cell, one session per kind of constraint.
 
-    design and pulse give the grid indices to bisect (by default the fit design), and tag
-    goes in front of each job's part, so that other runs of the same cell get folders of their own.
+    design gives the grid pairs of the two-axis tables (by default the fit design) and pulse the
+    positions on the pulse index (by default all, coarse to fine); tag goes in front of each job's part,
+    so that other runs of the same cell get folders of their own.
     """
+    if "pulse" not in job.axes:
+        return []
     design = plan.constraint_fit_points() if design is None else design
-    pulse = plan.pulse_fit_points() if pulse is None else pulse
-    forms = forms if forms is not None else {"two_axis": fit.CONSTRAINT_PREDICTOR, "pulse": fit.PULSE_PREDICTOR}
+    pulse = plan.pulse_order(job.axes["pulse"], job.axes["pulse_kit"]) if pulse is None else pulse
+    forms = forms if forms is not None else {"two_axis": fit.CONSTRAINT_PREDICTOR, "pulse": bisect.NEIGHBOURS}
     groups = {}
     for number, constraint in enumerate(bisect.constraints(job.spec)):
         part = constraint_part(constraint.timing_type)
@@ -216,7 +228,8 @@ def constraint_traces(runs):
 
 
 def constraint_timings(job, traces, record):
-    """Constraint timing groups, per constrained pin, from the fitted tables; the largest state is written."""
+    """Constraint timing groups, per constrained pin, from the fitted two-axis tables and the bisected pulse
+    widths; the largest state is written."""
     related, constrained = job.axes["constraint"]
     grid_related, grid_constrained = np.meshgrid(np.array(related), np.array(constrained), indexing="ij")
     timings = {}
@@ -239,23 +252,28 @@ def constraint_timings(job, traces, record):
                     fitted = fit.fit_constraint(x, y, values, fit.CONSTRAINT_ADOPTED,
                                                 levels=(related, constrained))
                     per_state.append(fitted(grid_related, grid_constrained))
-                elif fit.PULSE_ADOPTED is not None:
-                    fitted = fit.fit_constraint(x, None, values, fit.PULSE_ADOPTED)
-                    per_state.append(fitted(np.array(related)))
+                    entry.update({"form": fitted.form, "fit": fitted.parameters})
                 else:
-                    # bisected for the record and the kit comparison, and left out of the file
-                    entry["written"] = False
-                    continue
-                entry.update({"form": fitted.form, "fit": fitted.parameters, "written": True})
-            if not per_state:
-                continue
+                    per_state.append(pulse_widths(job, x, values, constraint, table))
+                    entry["form"] = "bisected"
             values = np.max(np.array(per_state), axis=0)
-            tables[table] = _table(values, related, constrained if constraint.two_axis else None)
-        if not tables:
-            continue
+            if constraint.two_axis:
+                tables[table] = _table(values, related, constrained)
+            else:
+                tables[table] = _table(values, job.axes["pulse"])
         timing = liberty.Timing(constraint.related_pin, constraint.timing_type, None, tables)
         timings.setdefault(constraint.pin, []).append(timing)
     return timings
+
+
+def pulse_widths(job, transitions, values, constraint, table):
+    """A pulse-width table's values in index order: every point of the pulse index bisected once."""
+    by_transition = dict(zip(transitions, values))
+    index = job.axes["pulse"]
+    if len(by_transition) != len(transitions) or sorted(by_transition) != sorted(index):
+        raise CharacteriseError(f"{job.bench.cell}: {constraint.name} {table} was bisected at "
+                                f"{len(by_transition)} distinct transitions, not at the {len(index)} of its index")
+    return np.array([by_transition[transition] for transition in index])
 
 
 def point_set(axes, levels=5):

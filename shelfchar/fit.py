@@ -611,6 +611,8 @@ SEPARABLE_FORMS = {
 CONSTRAINT_ADOPTED = "levels_coupled_4"  # by the form study, see doc/method.md
 CONSTRAINT_PREDICTOR = "root_quadratic_both"  # only centres the first bracket of a point
 
+# Pulse-width forms on the kit's three transitions, kept for the study: none met 3 ps, so pulse widths are
+# bisected at every point of a dense index instead.
 PULSE_FORMS = {
     "linear": ("1", "x"),
     "root": ("1", "rx", "x"),
@@ -618,8 +620,6 @@ PULSE_FORMS = {
     "quadratic": ("1", "x", "xx"),
     "power": ("1", "x", "x32"),
 }
-PULSE_ADOPTED = None  # no form met 3 ps in the form study, so pulse widths are not written
-PULSE_PREDICTOR = "root"
 
 
 @dataclass

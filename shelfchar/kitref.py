@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 import statistics
 import sys
@@ -553,37 +552,6 @@ def constraint_file(path, library, corner, root=None):
         return constraint_rows(ours, header, theirs, kit_header)
     except KitRefError as error:
         raise KitRefError(f"{path}: {error}") from None
-
-
-def bisected_rows(path, library, corner, bisected, root=None):
-    """Rows of constraints that our file leaves out but were bisected at the kit's own transitions.
-
-    bisected maps (pin, related_pin, timing_type, table) to {transition: value}, in seconds.
-    """
-    ours, _, theirs, kit_header = _own_and_kit(path, library, corner, root)
-    kits = _constraint_groups(theirs, f"{theirs.name} in the kit")
-    rows = []
-    for (pin, related, timing_type, kind), values in sorted(bisected.items()):
-        where = f"{ours.name} {related}->{pin} {timing_type} {kind}"
-        kit_group = _constraint_table(kits.get((pin, related, timing_type)), kind, where)
-        if kit_group is None:
-            rows.append(ConstraintRow(ours.name, pin, related, timing_type, kind, missing_from="kit"))
-            continue
-        reference = _read_constraint(kit_group, kit_header, f"{theirs.name} in the kit")
-        if reference.index_2 is not None:
-            raise KitRefError(f"{where}: only one-axis tables are compared from the bisection record")
-        before = len(rows)
-        for row, index_1 in enumerate(reference.index_1):
-            found = [value for transition, value in values.items() if math.isclose(transition, index_1, rel_tol=1e-6)]
-            if not found:
-                continue
-            kit_value = float(reference.values[row])
-            floor = _on_ramp_floor(kit_header, timing_type, kind, float(index_1), kit_value)
-            rows.append(ConstraintRow(ours.name, pin, related, timing_type, kind, row, 0, float(index_1), None,
-                                      found[0], kit_value, floor))
-        if len(rows) == before:
-            raise KitRefError(f"{where}: the record holds no bisected value at any of the kit's transitions")
-    return rows
 
 
 def _picoseconds(value, signed=False):

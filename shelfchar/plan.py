@@ -191,7 +191,7 @@ def _disjoint(points, others):
 # CONSTRAINT DESIGN
 # Constraint tables are 5 by 5 (the kit's three transitions and a log midpoint in each interval), indexed by
 # (related pin transition, constrained pin transition). The fit design is chosen by the form study; four
-# interior points are bisected for validation only. Pulse widths are 5 points in the pin's own transition.
+# interior points are bisected for validation only.
 CONSTRAINT_SIZE = 5
 CONSTRAINT_DESIGNS = {
     "kit_levels": ((0, 0), (0, 4), (4, 0), (4, 4), (2, 2), (0, 2), (2, 0), (4, 2), (2, 4)),
@@ -201,8 +201,6 @@ CONSTRAINT_DESIGNS = {
                              (2, 2), (2, 4), (4, 2), (4, 4), (4, 1), (1, 4)),
 }
 CONSTRAINT_DESIGN = "kit_levels_and_lines"  # by the form study
-PULSE_FIT = (0, 4, 2)
-PULSE_CHECK = (1, 3)
 
 
 def constraint_check_points(size=CONSTRAINT_SIZE):
@@ -218,9 +216,54 @@ def constraint_fit_points(design=None, size=CONSTRAINT_SIZE):
     return _disjoint(points, constraint_check_points(size))
 
 
-def pulse_fit_points(size=CONSTRAINT_SIZE):
-    return _disjoint(_distinct_axis(list(PULSE_FIT), size), PULSE_CHECK)
+# PULSE WIDTH INDEX
+# A pulse-width table is bisected at every point of its own index and read by linear interpolation, so its
+# index is dense: the kit's transitions with geometric steps between them, an even number of steps per kit
+# interval (which keeps the two-axis index's log midpoints on it) and no step above the grid spec's ratio.
+def pulse_index(kit_transitions, step):
+    axis = _axis(kit_transitions, "pulse transition")
+    if not (math.isfinite(step) and step > 1):
+        raise PlanError(f"pulse index step {step} must be a ratio above 1")
+    index = []
+    for low, high in zip(axis, axis[1:]):
+        steps = max(2, math.ceil(math.log(high / low) / math.log(step) - 1e-9))
+        steps += steps % 2
+        index += [low * (high / low) ** (number / steps) for number in range(steps)]
+    return index + [axis[-1]]
 
 
-def pulse_check_points(size=CONSTRAINT_SIZE):
-    return _distinct_axis(list(PULSE_CHECK), size)
+def pulse_order(index, kit_transitions):
+    """Positions of a pulse index, the kit's transitions first and then coarse to fine, so that each later
+    point lies between two earlier ones."""
+    index = _axis(index, "pulse index")
+    kit = [_position(index, value, "kit transition") for value in _axis(kit_transitions, "kit transition")]
+    if kit[0] != 0 or kit[-1] != len(index) - 1:
+        raise PlanError("the pulse index must start and end on the kit's transitions")
+    order, gaps = list(kit), list(zip(kit, kit[1:]))
+    while gaps:
+        wider = []
+        for low, high in gaps:
+            if high - low > 1:
+                middle = (low + high) // 2
+                order.append(middle)
+                wider += [(low, middle), (middle, high)]
+        gaps = wider
+    return order
+
+
+def pulse_check_transitions(index, kit_transitions):
+    """Held-out pulse-width transitions, on no index point: the log midpoints of the interval that ends at
+    the kit's second transition, where the study's widths bend most, and of the last interval."""
+    index = _axis(index, "pulse index")
+    kit = _axis(kit_transitions, "kit transition")
+    position = _position(index, kit[1], "kit transition")
+    if position == 0 or len(index) < 3:
+        raise PlanError("the pulse index has no interval below the kit's second transition apart from the last")
+    return [math.sqrt(index[position - 1] * index[position]), math.sqrt(index[-2] * index[-1])]
+
+
+def _position(index, value, name):
+    for position, point in enumerate(index):
+        if abs(point - value) <= 1e-6 * value:
+            return position
+    raise PlanError(f"{name} {value:.6g} is not a point of the pulse index")

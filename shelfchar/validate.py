@@ -5,9 +5,11 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import bisect
 from . import cells as cell_specs
-from . import characterise, fit, kit, kitref, liberty, plan, runner, sample
+from . import characterise, kit, kitref, liberty, plan, runner, sample
 
 DELAY_SHARE = 0.05  # of the simulated value
 DELAY_FLOOR = 2e-12  # seconds
@@ -272,6 +274,12 @@ class CellFile:
                                   float(table.values[row, column]), self.arc_probes(arc, slew, load),
                                   arc.timing_type, less, input_edge))
 
+    def add_constraint(self, table, related, pin, kind, row, column, related_slew, constrained_slew, value, model,
+                       states):
+        points = tuple(bisect.Point(model, table, state, related_slew, constrained_slew) for state in states)
+        self.constraints.append(ConstraintEntry(table, related, pin, kind, row, column, related_slew,
+                                                constrained_slew, value, points))
+
     def add_pin(self, kind, pin, table, row):
         slew = float(table.index_1[row])
         self.entries.append(Entry(kind, pin, pin, row, 0, slew, 0.0, float(table.values[row]),
@@ -397,8 +405,7 @@ def _claims(cell, library, corner, base, header):
             if timing.attributes.get("timing_type") in CONSTRAINT_TYPES:
                 claimed.add(_claim_constraint(claims, spec, timing, group, header))
     missing = [constraint.name for constraint in bisect.constraints(spec)
-               if (constraint.timing_type, constraint.pin, constraint.related_pin) not in claimed
-               and (constraint.two_axis or fit.PULSE_ADOPTED is not None)]
+               if (constraint.timing_type, constraint.pin, constraint.related_pin) not in claimed]
     if missing:
         raise liberty.LibertyError(f"the cell has no timing group for {', '.join(missing)}")
 
@@ -504,16 +511,42 @@ def _claim_constraint(claims, spec, timing, pin, header):
             if len(table.index_2) != plan.CONSTRAINT_SIZE:
                 raise liberty.LibertyError(f"line {timing.line}: {name} has {len(table.index_2)} constrained "
                                            f"transitions, expected {plan.CONSTRAINT_SIZE}")
+            for row, column in places:
+                related_slew, constrained_slew = float(table.index_1[row]), float(table.index_2[column])
+                claims.add_constraint(name, related, pin.name, kind, row, column, related_slew, constrained_slew,
+                                      float(table.values[row, column]), model, states[name])
         else:
-            places = [(row, None) for row in plan.pulse_check_points(len(table.index_1))]
-        for row, column in places:
-            related_slew = float(table.index_1[row])
-            constrained_slew = related_slew if column is None else float(table.index_2[column])
-            value = float(table.values[row] if column is None else table.values[row, column])
-            points = tuple(bisect.Point(model, name, state, related_slew, constrained_slew) for state in states[name])
-            claims.constraints.append(ConstraintEntry(name, related, pin.name, kind, row, column if column is not None
-                                                      else 0, related_slew, constrained_slew, value, points))
+            for transition in pulse_checks(claims):
+                row, value = pulse_at(table, transition, f"line {timing.line}: {name}")
+                claims.add_constraint(name, related, pin.name, kind, row, 0, transition, transition, value, model,
+                                      states[name])
     return kind, pin.name, related
+
+
+def pulse_checks(claims):
+    """Held-out pulse-width transitions of the plan for this cell, which lie on no point of its index."""
+    try:
+        kit_related, _ = kitref.constraint_index(claims.library, claims.corner, claims.base)
+        index = plan.pulse_index(kit_related, characterise.read_grid()["pulse"]["step"])
+        return plan.pulse_check_transitions(index, kit_related)
+    except (kitref.KitRefError, kit.KitError, plan.PlanError, characterise.CharacteriseError) as error:
+        raise liberty.LibertyError(f"no held-out pulse-width transitions: {error}") from None
+
+
+def pulse_at(table, transition, where):
+    """A one-axis table read as OpenSTA reads it, between two of its points: the interval and the value."""
+    index = [float(value) for value in table.index_1]
+    if any(abs(point - transition) <= 1e-6 * transition for point in index):
+        raise liberty.LibertyError(f"{where}: the held-out transition {transition * 1e12:.4g} ps is a point of "
+                                   "the table, so it checks nothing between points")
+    if not index[0] < transition < index[-1]:
+        raise liberty.LibertyError(f"{where}: the held-out transition {transition * 1e12:.4g} ps lies outside "
+                                   f"the table's index ({index[0] * 1e12:.4g} to {index[-1] * 1e12:.4g} ps)")
+    try:
+        value = kitref.interpolate(table, transition)
+    except kitref.KitRefError as error:
+        raise liberty.LibertyError(f"{where}: {error}") from None
+    return int(np.searchsorted(index, transition)) - 1, value
 
 
 def _tables(group, kinds, header, allowed, dimensions=2):
@@ -790,7 +823,8 @@ def report_text(library, corner, run, verdicts, others):
         "or asynchronous arc is compared less the mean energy of the related pin's own edge at that slew, as it "
         "is written. A constraint entry (setup, hold, recovery, removal or pulse width) at a held-out point is "
         "bisected again with the criterion of the timing type that the file claims, in every sensitising state, "
-        "and compared with the largest state.",
+        "and compared with the largest state. A pulse width is held out between two points of its index, where "
+        "the table is read by linear interpolation as OpenSTA reads it.",
         "",
         "| Class | Tables | Bound per point |",
         "|---|---|---|",
@@ -889,8 +923,9 @@ def report_text(library, corner, run, verdicts, others):
         "- Table entries away from the check points, including the fit points.",
         "- Leakage power, pin capacitance, max_transition, max_capacitance and area.",
         "- Energy per side state. The table holds the mean over the states and only the mean is compared.",
-        "- Constraint entries away from the held-out points, which are four interior points of each two-axis "
-        "table and the two inserted transitions of each pulse width.",
+        "- Constraint entries away from the held-out points, which are four interior grid points of each two-axis "
+        "table and two transitions between the index points of each pulse width. The two-axis tables are not "
+        "checked between their grid points.",
         "- Non-unate combinational arcs and internal_power with a when condition. A file that holds any of them "
         "fails the run.",
         f"- Corners other than {corner}.",
@@ -957,27 +992,12 @@ def kit_medians(cell_file):
                    "points": entry["points"]} for name, entry in summary.items()}
 
 
-def kit_constraints(cell_file, record_path):
-    """Our constraints beside the kit's at its own grid points: the written tables, and the bisected pulse
-    widths of the cell's record where no table is written."""
+def kit_constraints(cell_file):
+    """Our constraint tables beside the kit's at its own grid points."""
     try:
-        rows = [row for row in kitref.constraint_file(cell_file.path, cell_file.library, cell_file.corner)
-                if not (row.timing_type == "min_pulse_width" and row.missing_from == "ours")]
-        record = json.loads(Path(record_path).read_text())
-        bisected = {}
-        for entry in record["constraints"]:
-            if entry.get("written", True):
-                continue
-            key = (entry["pin"], entry["related_pin"], entry["timing_type"], entry["table"])
-            found = bisected.setdefault(key, {})
-            for point in entry["points"]:
-                transition = _finite(point["related"], "bisected transition")
-                found[transition] = max(found.get(transition, -math.inf), _finite(point["value"], "bisected value"))
-        rows += kitref.bisected_rows(cell_file.path, cell_file.library, cell_file.corner, bisected)
-    except (ValidationError, kitref.KitRefError, kit.KitError, liberty.LibertyError, OSError, ValueError,
-            KeyError) as error:
+        return kitref.constraint_file(cell_file.path, cell_file.library, cell_file.corner)
+    except (kitref.KitRefError, kit.KitError, liberty.LibertyError, OSError) as error:
         raise ValidationError(f"{cell_file.path}: no constraint comparison with the kit: {error}") from None
-    return rows
 
 
 def main(libraries, corner, bases, build, jobs, reports_folder, run, simulate=None, compare_kit=True):
@@ -1011,7 +1031,7 @@ def main(libraries, corner, bases, build, jobs, reports_folder, run, simulate=No
         if compare_kit:
             for cell_file in cell_files:
                 if cell_file.library == full and cell_file.spec.sequential is not None:
-                    rows += kit_constraints(cell_file, cell_file.path.with_suffix(".json"))
+                    rows += kit_constraints(cell_file)
         if rows:
             text += "\n" + kitref.constraint_report(rows, full)
         path.write_text(text)

@@ -288,9 +288,9 @@ def test_constraint_fit_recovers_each_form(form):
 @pytest.mark.parametrize("form", sorted(fit.PULSE_FORMS))
 def test_pulse_fit_recovers_each_form(form):
     terms = fit.PULSE_FORMS[form]
-    related = [TRANSITIONS[i] for i in plan.pulse_fit_points()]
+    related = [TRANSITIONS[i] for i in (0, 2, 4)]
     model = fit.fit_constraint(related, None, [surface(terms, x, x) for x in related], form)
-    for x in [TRANSITIONS[i] for i in plan.pulse_check_points()] + [30e-12, 1200e-12]:
+    for x in [TRANSITIONS[i] for i in (1, 3)] + [30e-12, 1200e-12]:
         assert float(model(x)) == pytest.approx(surface(terms, x, x), abs=1e-15)
 
 
@@ -330,7 +330,6 @@ def test_constraint_designs_lie_on_the_grid_apart_from_the_check_points():
         fits = plan.constraint_fit_points(design)
         assert not set(fits) & set(checks)
         assert {(0, 0), (0, 4), (4, 0), (4, 4)} <= set(fits)
-    assert sorted(plan.pulse_fit_points() + plan.pulse_check_points()) == [0, 1, 2, 3, 4]
 
 
 def test_constraint_design_refuses_another_size():
@@ -338,8 +337,80 @@ def test_constraint_design_refuses_another_size():
         plan.constraint_check_points(7)
     with pytest.raises(plan.PlanError):
         plan.constraint_fit_points(size=3)
+
+
+# PULSE WIDTH INDEX
+
+KIT = [10e-12, 500e-12, 1500e-12]
+
+
+def test_pulse_index_keeps_the_kit_and_the_two_axis_midpoints_within_its_step():
+    index = plan.pulse_index(KIT, 1.4)
+    assert len(index) == 17
+    assert [round(value * 1e12, 2) for value in index[::4]] == [10.0, 36.84, 135.72, 500.0, 1500.0]
+    ratios = [later / earlier for earlier, later in zip(index, index[1:])]
+    assert max(ratios) <= 1.4 and min(ratios) > 1.3
+    five = plan.insert_midpoints(KIT)
+    assert all(any(math.isclose(value, point, rel_tol=1e-12) for point in index) for value in five)
+
+
+@pytest.mark.parametrize("step, count", [(1.3856, 17), (1.3854, 19), (2.0, 9), (50.0, 5)])
+def test_pulse_index_steps_just_either_side_of_the_ratio(step, count):
+    # 50 ** (1 / 12) is 1.38555, so a step just below it needs 14 steps in the first kit interval
+    assert len(plan.pulse_index(KIT, step)) == count
+
+
+@pytest.mark.parametrize("kit, step", [([10e-12], 1.4), ([500e-12, 10e-12], 1.4), (KIT, 1.0), (KIT, float("nan")),
+                                       (["a", 1e-9], 1.4)])
+def test_pulse_index_refuses_a_garbled_kit_or_step(kit, step):
     with pytest.raises(plan.PlanError):
-        plan.pulse_fit_points(size=3)
+        plan.pulse_index(kit, step)
+
+
+def test_pulse_order_puts_each_later_point_between_two_earlier_ones():
+    index = plan.pulse_index(KIT, 1.4)
+    order = plan.pulse_order(index, KIT)
+    assert order[:3] == [0, 12, 16] and sorted(order) == list(range(17))
+    for number, position in enumerate(order[3:], 3):
+        earlier = order[:number]
+        assert any(other < position for other in earlier) and any(other > position for other in earlier)
+
+
+def test_pulse_order_refuses_a_kit_transition_off_the_index():
+    index = plan.pulse_index(KIT, 1.4)
+    with pytest.raises(plan.PlanError, match="not a point"):
+        plan.pulse_order(index, [10e-12, 400e-12, 1500e-12])
+    with pytest.raises(plan.PlanError, match="start and end"):
+        plan.pulse_order(index, [index[1], 500e-12, 1500e-12])
+
+
+def test_pulse_checks_lie_between_index_points_below_the_kit_middle_and_in_the_last_interval():
+    index = plan.pulse_index(KIT, 1.4)
+    checks = plan.pulse_check_transitions(index, KIT)
+    assert [round(value * 1e12, 2) for value in checks] == [424.8, 1307.53]
+    assert not any(math.isclose(check, value, rel_tol=1e-6) for check in checks for value in index)
+    with pytest.raises(plan.PlanError, match="apart from the last"):
+        plan.pulse_check_transitions(KIT[:2], KIT[:2])
+    with pytest.raises(plan.PlanError, match="not a point"):
+        plan.pulse_check_transitions(index, [10e-12, 450e-12, 1500e-12])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_neighbour_prediction_interpolates_between_the_bisected_transitions_on_either_side(order):
+    done = [(point(10e-12, constraint=PULSE), 80e-12), (point(500e-12, constraint=PULSE), 180e-12),
+            (point(1500e-12, constraint=PULSE), 260e-12), (point(100e-12, constraint=PULSE), 95e-12)][::order]
+    assert bisect.predict(done, point(300e-12, constraint=PULSE), bisect.NEIGHBOURS) == pytest.approx(
+        95e-12 + 85e-12 * 200 / 400, abs=1e-18)
+    # the last interval, and a transition already bisected
+    assert bisect.predict(done, point(1250e-12, constraint=PULSE), bisect.NEIGHBOURS) == pytest.approx(
+        180e-12 + 80e-12 * 750 / 1000, abs=1e-18)
+    assert bisect.predict(done, point(500e-12, constraint=PULSE), bisect.NEIGHBOURS) == 180e-12
+    # outside the bisected span the nearest point is taken
+    lower = [(point(10e-12, constraint=PULSE), 80e-12), (point(500e-12, constraint=PULSE), 180e-12)][::order]
+    assert bisect.predict(lower, point(2000e-12, constraint=PULSE), bisect.NEIGHBOURS) == 180e-12
+    assert bisect.predict(lower, point(5e-12, constraint=PULSE), bisect.NEIGHBOURS) == 80e-12
+    with pytest.raises(bisect.BisectError):
+        bisect.predict([(point(10e-12, 10e-12), 1e-12)], point(20e-12, 20e-12), bisect.NEIGHBOURS)
 
 
 # MEASUREMENT

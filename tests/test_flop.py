@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from shelfchar import cells, characterise, kit, runner, sample
@@ -148,7 +150,8 @@ def traces_of(job, surfaces):
     for number, constraint in enumerate(bisect.constraints(job.spec)):
         for table, states in constraint.tables:
             for index, state in enumerate(states):
-                design = plan.constraint_fit_points() if constraint.two_axis else plan.pulse_fit_points()
+                design = (plan.constraint_fit_points() if constraint.two_axis
+                          else plan.pulse_order(job.axes["pulse"], job.axes["pulse_kit"]))
                 points = characterise.constraint_points(job, constraint, table, state, design)
                 surface = surfaces(constraint, table, index)
                 found[(number, table, index)] = [bisect.Trace(point, value=surface(point.related_slew,
@@ -185,17 +188,44 @@ def test_written_constraint_is_the_largest_state(first_larger, monkeypatch):
     assert table.values[2, 3] == pytest.approx(expected, abs=1e-15)
 
 
-def test_pulse_widths_are_recorded_and_not_written():
-    from shelfchar import fit
-
+def test_pulse_widths_are_written_as_bisected_on_their_own_index():
     job = constraint_job()
-    traces = traces_of(job, lambda constraint, table, index: (lambda x, y: 80e-12 + 0.1 * x + 0.2 * y))
+
+    def width(constraint, table, index):
+        # high and low pulses apart by more than the class bound, so a swap would show, and the second state
+        # of RESET_B (the clock at its active level) wider than the first
+        offset = 30e-12 if table == "fall_constraint" else 0.0
+        return lambda x, y: 80e-12 + offset + 20e-12 * index + 0.1 * x + 50e-12 * math.sqrt(x / 1e-9)
+
+    traces = traces_of(job, width)
     record = []
     timings = characterise.constraint_timings(job, traces, record)
-    written = {(pin, timing.timing_type) for pin, found in timings.items() for timing in found}
-    assert ("CLK", "min_pulse_width") not in written and ("RESET_B", "min_pulse_width") not in written
-    assert {("D", "setup_rising"), ("D", "hold_rising"), ("RESET_B", "recovery_rising"),
-            ("RESET_B", "removal_rising")} <= written
+    clock = next(timing for timing in timings["CLK"] if timing.timing_type == "min_pulse_width")
+    assert set(clock.tables) == {"rise_constraint", "fall_constraint"}
+    for table in ("rise_constraint", "fall_constraint"):
+        written = clock.tables[table]
+        assert list(written.index_1) == job.axes["pulse"] and written.index_2 is None
+        expected = [width(None, table, 0)(x, x) for x in job.axes["pulse"]]
+        assert list(written.values) == pytest.approx(expected, abs=1e-18)
+    reset = next(timing for timing in timings["RESET_B"] if timing.timing_type == "min_pulse_width")
+    assert set(reset.tables) == {"fall_constraint"}
+    expected = [width(None, "fall_constraint", 1)(x, x) for x in job.axes["pulse"]]
+    assert list(reset.tables["fall_constraint"].values) == pytest.approx(expected, abs=1e-18)
     pulses = [entry for entry in record if entry["timing_type"] == "min_pulse_width"]
-    assert fit.PULSE_ADOPTED is None and len(pulses) == 3
-    assert all(entry["written"] is False and len(entry["points"]) == 3 for entry in pulses)
+    assert len(pulses) == 4 and all(entry["form"] == "bisected" and len(entry["points"]) == 17 for entry in pulses)
+    assert sorted(entry["side_state"].get("CLK") for entry in pulses if entry["pin"] == "RESET_B") == [0, 1]
+
+
+def test_pulse_width_missing_an_index_point_is_an_error():
+    from shelfchar import bisect
+
+    job = constraint_job()
+    traces = traces_of(job, lambda constraint, table, index: (lambda x, y: 80e-12 + 0.1 * x))
+    key = next(key for key in traces if bisect.constraints(job.spec)[key[0]].timing_type == "min_pulse_width")
+    traces[key] = traces[key][:-1]
+    with pytest.raises(characterise.CharacteriseError, match="not at the 17"):
+        characterise.constraint_timings(job, traces, [])
+    # the same transition twice is no substitute for a missing one
+    traces[key] = traces[key] + traces[key][:1]
+    with pytest.raises(characterise.CharacteriseError, match="distinct"):
+        characterise.constraint_timings(job, traces, [])

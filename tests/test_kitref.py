@@ -465,35 +465,3 @@ def test_constraint_file_against_the_shipped_cell(tmp_path):
 
     with pytest.raises(kitref.KitRefError, match="lib__dfrtp_1 is not a sky130_fd_sc_hdll cell"):
         kitref.constraint_file(CONSTRAINT_OURS, "hdll", CORNER)
-
-
-# PULSE WIDTHS FROM THE BISECTION RECORD
-def test_bisected_pulse_widths_beside_the_kit(tmp_path):
-    path = tmp_path / "dfrtp_1.lib"
-    path.write_text((Path(__file__).parent / "cases" / "validate_dfrtp_1.lib").read_text())
-    bisected = {("CLK", "CLK", "min_pulse_width", "rise_constraint"): {1e-11: 80e-12, 5e-10: 190e-12, 1.5e-9: 260e-12,
-                                                                        7.0711e-11: 90e-12},
-                ("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint"): {1e-11: 120e-12}}
-    rows = kitref.bisected_rows(path, "hd", CORNER, bisected)
-    clock = [row for row in rows if row.pin == "CLK"]
-    assert [row.related for row in clock] == [1e-11, 5e-10, 1.5e-9]
-    assert [row.ours for row in clock] == [80e-12, 190e-12, 260e-12]
-    shipped, header = kitref.kit_cell("hd", CORNER, "dfrtp_1")
-    assert clock[0].kit == pytest.approx(0.1544 * NS, rel=1e-3)
-    assert clock[0].difference == pytest.approx(80e-12 - clock[0].kit)
-    assert [row.ramp_floor for row in clock] == [False, True, True]
-    assert [(row.pin, row.related) for row in rows if row.pin == "RESET_B"] == [("RESET_B", 1e-11)]
-
-
-def test_bisected_rows_refuse_a_two_axis_table(tmp_path):
-    path = tmp_path / "dfrtp_1.lib"
-    path.write_text((Path(__file__).parent / "cases" / "validate_dfrtp_1.lib").read_text())
-    with pytest.raises(kitref.KitRefError, match="one-axis"):
-        kitref.bisected_rows(path, "hd", CORNER, {("D", "CLK", "setup_rising", "rise_constraint"): {1e-11: 0.0}})
-
-
-def test_bisected_rows_fail_without_a_value_at_the_kit_transitions(tmp_path):
-    path = tmp_path / "dfrtp_1.lib"
-    path.write_text((Path(__file__).parent / "cases" / "validate_dfrtp_1.lib").read_text())
-    with pytest.raises(kitref.KitRefError, match="no bisected value"):
-        kitref.bisected_rows(path, "hd", CORNER, {("CLK", "CLK", "min_pulse_width", "rise_constraint"): {2e-11: 1e-10}})

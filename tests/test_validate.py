@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shelfchar import bisect, characterise, kit, liberty, plan, validate
+from shelfchar import bisect, characterise, kit, kitref, liberty, plan, validate
 
 CORNER = "tt_025C_1v80"
 CASES = Path(__file__).parent / "cases"
@@ -382,8 +382,7 @@ def simulate_flop(path):
                     named[f"{edge}_energy"] = (at(table, probe.slew, probe.load)
                                                + at_slew(own[probe.related][f"{input_edge}_power"], probe.slew))
                 figures.append(named)
-            traces = {number: [bisect.Trace(point, value=constraints[entry.pin, entry.timing_type, entry.table]
-                                            [entry.row, entry.column]) for point in entry.points]
+            traces = {number: [bisect.Trace(point, value=constraint_value(constraints, entry)) for point in entry.points]
                       for number, entry in enumerate(cell_file.constraints)}
             kinds = sorted({characterise.constraint_part(entry.timing_type) for entry in cell_file.constraints})
             scans = [{"point": f"a {kind} point", "centre": 50 * PS,
@@ -403,9 +402,16 @@ def flop_constraints(path):
         for group in pin.find("timing"):
             if group.attribute("timing_type") in validate.CONSTRAINT_TYPES:
                 for inner in group.groups:
-                    found[pin.name, group.attribute("timing_type"), inner.kind] = liberty.read_table(inner,
-                                                                                                      header).values
+                    found[pin.name, group.attribute("timing_type"), inner.kind] = liberty.read_table(inner, header)
     return found
+
+
+def constraint_value(constraints, entry):
+    """A held-out entry as the untouched file gives it: a grid point, or a pulse width read between points."""
+    table = constraints[entry.pin, entry.timing_type, entry.table]
+    if table.index_2 is None:
+        return kitref.interpolate(table, entry.related_slew)
+    return float(table.values[entry.row, entry.column])
 
 
 def run_flop(build, reports, simulate):
@@ -517,7 +523,7 @@ def test_constraint_report_and_verdict(tmp_path):
     assert run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP)) == []
     verdict = validate.read_verdicts(tmp_path / "build", "hd", CORNER)["dfrtp_1"]
     kinds = {point["timing_type"] for point in verdict["points"] if point["table"].endswith("_constraint")}
-    assert kinds == {"setup_rising", "hold_rising", "recovery_rising", "removal_rising"}
+    assert kinds == {"setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width"}
     assert verdict["scans"][0]["passed"] and verdict["scans"][0]["distance_ps"] == pytest.approx(0.125)
     report = (tmp_path / "reports" / f"accuracy_sky130_fd_sc_hd_{CORNER}.md").read_text()
     assert "| constraint |" in report and "Second method for constraints" in report
@@ -550,42 +556,37 @@ def test_garbled_constraint_group_fails(tmp_path, change, message):
         run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP))
 
 
-def flop_record(points):
-    return {"constraints": [{"timing_type": "min_pulse_width", "pin": "CLK", "related_pin": "CLK",
-                             "table": "rise_constraint", "written": False, "points": points}]}
-
-
-def test_kit_constraints_take_pulse_widths_from_the_record(tmp_path):
+def test_kit_constraints_read_our_pulse_widths_at_the_kit_transitions(tmp_path):
     place(tmp_path / "build", FLOP, base="dfrtp_1")
     path = tmp_path / "build" / "cells" / "sky130_fd_sc_hd" / CORNER / "dfrtp_1.lib"
     cell_file = validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
-    points = [{"point": f"CLK min_pulse_width rise_constraint D=1 RESET_B=1 at {slew} ps", "related": slew * PS,
-               "constrained": slew * PS, "value": value * PS}
-              for slew, value in ((10, 80.0), (70.71, 85.0), (500, 190.0), (1500, 260.0))]
-    record = path.with_suffix(".json")
-    record.write_text(json.dumps(flop_record(points)))
-    rows = validate.kit_constraints(cell_file, record)
+    rows = validate.kit_constraints(cell_file)
+    ours = flop_constraints(FLOP)
     pulses = [row for row in rows if row.timing_type == "min_pulse_width"]
-    assert [(row.pin, row.table, round(row.ours / PS, 6)) for row in pulses] == [
-        ("CLK", "rise_constraint", 80.0), ("CLK", "rise_constraint", 190.0), ("CLK", "rise_constraint", 260.0)]
+    assert {(row.pin, row.table) for row in pulses} == {("CLK", "rise_constraint"), ("CLK", "fall_constraint"),
+                                                        ("RESET_B", "fall_constraint")}
+    for row in pulses:
+        table = ours[row.pin, row.timing_type, row.table]
+        assert len(table.index_1) == 17 and row.related in (1e-11, 5e-10, 1.5e-9)
+        position = int(np.argmin(abs(np.array(table.index_1) - row.related)))
+        assert row.ours == pytest.approx(float(table.values[position]), rel=1e-9)
     assert {row.timing_type for row in rows} >= {"setup_rising", "hold_rising", "recovery_rising", "removal_rising"}
     assert not any(row.missing_from for row in rows)
 
 
-def test_kit_constraints_fail_on_a_garbled_record(tmp_path):
+def test_kit_constraints_fail_on_a_garbled_file(tmp_path):
     place(tmp_path / "build", FLOP, base="dfrtp_1")
     path = tmp_path / "build" / "cells" / "sky130_fd_sc_hd" / CORNER / "dfrtp_1.lib"
     cell_file = validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
-    record = path.with_suffix(".json")
-    record.write_text(json.dumps(flop_record([{"point": "CLK min_pulse_width at 10 ps", "value": 1e-10}])))
+    text = path.read_text()
+    start = text.index('timing_type : "min_pulse_width";')
+    values = text.index("values (\"", start) + len("values (\"")
+    path.write_text(text[:values] + "0.0x" + text[values + 4:])
     with pytest.raises(validate.ValidationError, match="no constraint comparison with the kit"):
-        validate.kit_constraints(cell_file, record)
-    record.write_text(json.dumps(flop_record([{"related": "ten", "value": 1e-10}])))
+        validate.kit_constraints(cell_file)
+    path.unlink()
     with pytest.raises(validate.ValidationError, match="no constraint comparison with the kit"):
-        validate.kit_constraints(cell_file, record)
-    record.write_text("{")
-    with pytest.raises(validate.ValidationError, match="no constraint comparison with the kit"):
-        validate.kit_constraints(cell_file, record)
+        validate.kit_constraints(cell_file)
 
 
 def test_a_missing_scan_fails(tmp_path):
@@ -597,5 +598,46 @@ def test_a_missing_scan_fails(tmp_path):
         for result in found:
             result["scans"] = result["scans"][1:]
         return found
-    with pytest.raises(validate.ValidationError, match="3 scans for 4 kinds of constraint"):
+    with pytest.raises(validate.ValidationError, match="4 scans for 5 kinds of constraint"):
         run_flop(tmp_path / "build", tmp_path / "reports", one_scan_short)
+
+
+# PULSE WIDTHS BETWEEN INDEX POINTS
+
+def pulse_table():
+    index = [10e-12, 100e-12, 500e-12, 1500e-12]
+    return liberty.Table(np.array(index), np.array([80e-12, 95e-12, 190e-12, 250e-12]))
+
+
+@pytest.mark.parametrize("transition, interval, expected", [
+    (55e-12, 0, 80e-12 + 15e-12 * 45 / 90),       # off the grid in the first interval
+    (300e-12, 1, 95e-12 + 95e-12 * 200 / 400),    # in the middle
+    (1400e-12, 2, 190e-12 + 60e-12 * 900 / 1000),  # in the last interval
+])
+def test_pulse_width_is_read_between_index_points_as_a_line(transition, interval, expected):
+    row, value = validate.pulse_at(pulse_table(), transition, "test")
+    assert row == interval
+    assert value == pytest.approx(expected, abs=1e-18)
+
+
+@pytest.mark.parametrize("transition, message", [
+    (100e-12, "is a point of the table"),
+    (100.00001e-12, "is a point of the table"),
+    (5e-12, "outside the table's index"),
+    (1600e-12, "outside the table's index"),
+])
+def test_pulse_width_check_on_an_index_point_or_outside_fails(transition, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        validate.pulse_at(pulse_table(), transition, "test")
+
+
+def test_pulse_checks_of_an_unknown_cell_fail(tmp_path):
+    claims = validate.CellFile("sky130_fd_sc_hd", CORNER, "nokit_cell", tmp_path / "x.lib", "", None, None)
+    with pytest.raises(liberty.LibertyError, match="no held-out pulse-width transitions"):
+        validate.pulse_checks(claims)
+
+
+def test_pulse_checks_are_the_plans():
+    claims = validate.CellFile("sky130_fd_sc_hd", CORNER, "dfrtp_1", Path("x.lib"), "", None, None)
+    checks = validate.pulse_checks(claims)
+    assert [round(value * 1e12, 1) for value in checks] == [424.8, 1307.5]

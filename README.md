@@ -2,7 +2,7 @@
 
 shelfchar characterises standard cells of the open sky130 PDK from the kit's own transistor netlists and writes NLDM Liberty for them. Each cell is characterised in sky130_fd_sc_hdll and in its sky130_fd_sc_hd twin at a named corner. Every arc is simulated with ngspice on a sparse set of grid points, a model built on the inverter delay equation is fitted to those samples, and every Liberty table is filled from the fit. Grid points that the fit never saw are simulated as well and the written tables are held to them.
 
-The first release covers dfrtp_1, dfstp_2, sdfrtp_1, dlrtp_1, a21oi_2 and inv_8 at tt_025C_1v80. At present inv_8, a21oi_2 and dfrtp_1 are built, dfrtp_1 with its delay arcs, energy, capacitance, leakage, and setup, hold, recovery and removal by bisection. Its minimum pulse widths are bisected and reported against the kit but not yet written, because no table form meets 3 ps. Everything still missing is listed, with its reason, in `signoff/pending`.
+The first release covers dfrtp_1, dfstp_2, sdfrtp_1, dlrtp_1, a21oi_2 and inv_8 at tt_025C_1v80. At present inv_8, a21oi_2 and dfrtp_1 are built, dfrtp_1 with its delay arcs, energy, capacitance, leakage, and setup, hold, recovery, removal and minimum pulse width by bisection. Everything still missing is listed, with its reason, in `signoff/pending`.
 
 ## Use
 
@@ -20,7 +20,7 @@ On a machine with the tools below, these two commands do all the set-up:
 | datasheet with R_eq and C_int per edge | `build/datasheets/<library>/<cell>.md` |
 | accuracy report at the validation points | `reports/accuracy_<library>_<corner>.md` |
 
-`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q) in both libraries, judges the candidate bases at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every point of every constraint table of dfrtp_1 in both libraries, judges the candidate constraint forms, reruns what CI bisects in a cache of its own to count its runs and core seconds, and writes `reports/constraint_study.md`. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
+`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q) in both libraries, judges the candidate bases at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every point of every two-axis constraint table of dfrtp_1 in both libraries and each pulse width at 33 transitions, judges the candidate constraint forms and pulse indices, reruns what CI bisects in a cache of its own to count its runs and core seconds, and writes `reports/constraint_study.md`. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
 
 ## Tools
 

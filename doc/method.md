@@ -68,17 +68,19 @@ A constraint is the smallest skew at which the cell still works, found by bisect
 | recovery_rising | clock crossing less RESET_B release | as setup, with D at the value that changes Q from its cleared level |
 | removal_rising | RESET_B release less clock crossing | Q never crosses the output threshold and ends within 10% of its cleared level |
 | min_pulse_width on CLK | width at the input threshold, high or low | as setup, with clock-to-Q taken from the edge that stores |
-| min_pulse_width on RESET_B | width of the low pulse | Q crosses to its cleared level and ends within 10% of it |
+| min_pulse_width on RESET_B | width of the low pulse, with CLK low and with CLK high | Q crosses to its cleared level and ends within 10% of it |
 
 The reference is clock-to-Q (RESET_B to Q for the RESET_B pulse) at the same transitions and the smallest load of the delay index, with the skew 5 ns on the passing side. Removal has no delay of its own to measure, so its window takes recovery's reference. A run's window is fixed at its last input crossing plus five reference delays, and a Q that has not settled by then is a fail. The stored value is set by the flip-flop preamble, and a run whose Q does not sit at it when the measured edges begin is an error, not a fail. A pulse is a triangle at the index's ramp rate in each direction, cut flat at the rail where it is wide enough, so every width from zero can be drawn and zero width touches the threshold without crossing it.
 
-The bracket starts at the prediction plus and minus 50 ps, or at -1 ns and 2 ns for the first point of a table. The prediction is the nearest bisected point of the same table until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends and the reference are then run again at the confirmation setting (reltol 1e-4 and a largest step of 1 ps, against 1e-3 and 20 ps), in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report).
+The bracket starts at the prediction plus and minus 50 ps, or at -1 ns and 2 ns for the first point of a table. On a two-axis table the prediction is the nearest bisected point of the same table until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A pulse width's first point starts at 0 and 2 ns. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends and the reference are then run again at the confirmation setting (reltol 1e-4 and a largest step of 1 ps, against 1e-3 and 20 ps), in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report).
 
 ### Tables
 
-Constraint tables are 5 by 5: the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with the geometric mean inserted in each interval, the related pin's transition as index_1. The form study in `reports/constraint_study.md` (`make bench`) bisected every point of every dfrtp_1 table in both libraries. No smooth form (square roots, logarithms and powers of either transition, up to nine terms) came within 3 ps on 9 or 13 fit points, because the tables bend hard between 10 and 500 ps and the kit's levels cannot place the bend. The adopted form holds a value at each level of either transition plus four coupling terms (`x y`, `sqrt(x y)`, `x sqrt(y)` and `sqrt(x) y`, in ns), 13 coefficients fitted on 15 points: the first row and column of the grid, (2,2), (2,4), (4,2), (4,4), (4,1) and (1,4). The four interior points (1,1), (1,3), (3,1) and (3,3) are never fitted and are bisected again by the validation. They are not kept out of the form choice, though: the study judges every form at them as well as at the other points off the design. The smallest form within 3 ps in the study has three coupling terms (2.94 ps at worst), but a build with it missed by 3.13 ps at hd setup_rising (866 ps, 866 ps), because the passing ends of the fit points move within the 0.5 ps resolution from one bisection to the next. The form with four terms came within 2.54 ps in the study and is the one written. Where a constraint has several sensitising states, each is bisected and fitted and the largest value is written.
+Constraint tables are 5 by 5: the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with the geometric mean inserted in each interval, the related pin's transition as index_1. The form study in `reports/constraint_study.md` (`make bench`) bisected every point of every dfrtp_1 table in both libraries. No smooth form (square roots, logarithms and powers of either transition, up to nine terms) came within 3 ps on 9 or 13 fit points, because the tables bend hard between 10 and 500 ps and the kit's levels cannot place the bend. The adopted form holds a value at each level of either transition plus four coupling terms (`x y`, `sqrt(x y)`, `x sqrt(y)` and `sqrt(x) y`, in ns), 13 coefficients fitted on 15 points: the first row and column of the grid, (2,2), (2,4), (4,2), (4,4), (4,1) and (1,4). The four interior points (1,1), (1,3), (3,1) and (3,3) are never fitted and are bisected again by the validation. They are not kept out of the form choice, though: the study judges every form at them as well as at the other points off the design. The smallest form within 3 ps in the study has three coupling terms (2.94 ps at worst), but a build with it missed by 3.13 ps at hd setup_rising (866 ps, 866 ps), because the passing ends of the fit points move within the 0.5 ps resolution from one bisection to the next. The form with four terms came within 2.54 ps in the study and is the one written. Where a constraint has several sensitising states, each is bisected and fitted and the largest value is written. A pulse on RESET_B is bisected with CLK at either level, because with CLK high the master latch holds its value and must be cleared as well as the slave, which takes a wider pulse (at 10 ps, 190.4 ps against 119.6 ps in hdll and 186.5 ps against 117.7 ps in hd).
 
-Pulse widths are bisected at the kit's three transitions. No form on those three points came within 3 ps at the two inserted ones (the widths are nearly flat from 10 to 70 ps and then rise), so no min_pulse_width table is written until one does. The bisected widths are kept in each cell's record and reported against the kit.
+A pulse width is bisected at every point of its own index and written as bisected, with no fit. The widths are nearly flat from 10 to 50 ps, bend up to 500 ps and bend back above it, so no form of two to five terms on 3 to 9 transitions came within 3 ps everywhere, and the five-point index read by linear interpolation, as OpenSTA reads it, misses by up to 23 ps between its points. The index is therefore the kit's three transitions with geometric steps of at most 1.4 between them, an even number per kit interval so that the two-axis index is part of it: 17 points from 10 ps to 1.5 ns, 12 steps below 0.5 ns and 4 above. The points are bisected coarse to fine (the kit's three first), and each later bracket is centred on the line between the bisected neighbours on either side. The validation bisects two transitions on no index point, the log midpoints of the interval just below 0.5 ns (425 ps), where the widths bend most, and of the last interval (1.31 ns), and compares them with the table read between its points. The study behind these choices is in `reports/constraint_study.md`. Above 1.5 ns OpenSTA extrapolates linearly and overstates the width, which max_transition (1.5 ns) keeps out of use.
+
+Between grid points OpenSTA reads a two-axis table by bilinear interpolation. The form study bisects six points between the grid points of each table, and the bisected 5 by 5 grid read there misses 3 ps, most in the cell from 70.7 to 500 ps of both transitions: recovery by up to 17.5 ps and removal by up to 9.0 ps, the removal table below the bisection. The own validation holds out grid points only, so no check of CI covers this, and `signoff/pending` lists it until the grid gains points where the tables bend.
 
 ## Checks of our own
 
@@ -90,7 +92,7 @@ Pulse widths are bisected at the kit's three transitions. No form on those three
 | C_int per edge against the unloaded step delay over 0.69 R_eq from the same runs | 30% | `shelfchar/crosscheck.py` |
 | internal energy at one point against ngspice's own `meas ... integ` of the same deck, the output table plus the related pin's table for a clocked or asynchronous arc | 10% or 2 fJ, and 2 fJ for the sums | `shelfchar/crosscheck.py` |
 | leakage of each state against the supply current after a long transient | 10% | `shelfchar/crosscheck.py` |
-| setup, hold, recovery and removal at the four held-out points of each table, bisected again by the criterion of the timing type the file claims | 3 ps, the worst point | `shelfchar/validate.py` |
+| setup, hold, recovery and removal at the four held-out points of each table, and pulse widths at two transitions between index points read by linear interpolation, bisected again by the criterion of the timing type the file claims | 3 ps, the worst point | `shelfchar/validate.py` |
 | the bisection itself: a scan in 0.25 ps steps across 4 ps around the bisected end, at one held-out point of each kind | boundary within 0.5 ps | `shelfchar/validate.py` |
 | every per-cell Liberty file read by OpenSTA | no warning, error or crash | `shelfchar/readcheck.py` |
 | library median against the kit's delay and transition tables | 25% (plain netlists) | `shelfchar/merge.py` and signoff reference |
