@@ -188,6 +188,11 @@ A review of the landed inv_8 work found the first five cases below, and the plan
      - high
      - A pulse on an asynchronous pin is bisected with the clock at either level and the larger width is written.
      - signoff arcs (pulse items of dfrtp_1 in both libraries), ``test_pulse_widths_are_written_as_bisected_on_their_own_index``
+   * - W7
+     - The clock pulse widths were bisected storing a 1 only. A probe storing a 0 found the low pulse wider at the fast transitions, by 29.7 ps in hdll and 29.8 ps in hd at 10 ps (140.1 ps against 110.4 ps in hdll), so the written low pulse width was optimistic there.
+     - high
+     - A clock pulse is bisected storing either value and the larger width is written.
+     - ``test_pulse_widths_are_written_as_bisected_on_their_own_index``, the held-out pulse widths in both states in ``reports/accuracy_*.md``
 
 Review of the changed method
 ----------------------------

@@ -120,7 +120,9 @@ def constraints(spec):
         table = (("rise_constraint" if release == "rise" else "fall_constraint", captures),)
         found.append(Constraint(f"recovery_{suffix}", item.pin, clock, table))
         found.append(Constraint(f"removal_{suffix}", item.pin, clock, table, KEEP))
-    pulses = tuple(tuple(sorted({**dict(state), **dict(inactive)}.items())) for state in spec.next_states(1)[:1])
+    # a clock pulse stores a 1 or a 0, and the master latch takes either through its own devices
+    pulses = tuple(tuple(sorted({**dict(state), **dict(inactive)}.items()))
+                   for value in (1, 0) for state in spec.next_states(value)[:1])
     found.append(Constraint("min_pulse_width", clock, clock,
                             (("rise_constraint", pulses), ("fall_constraint", pulses))))
     for item in asynchronous:

@@ -193,7 +193,7 @@ def test_pulse_widths_are_written_as_bisected_on_their_own_index():
 
     def width(constraint, table, index):
         # high and low pulses apart by more than the class bound, so a swap would show, and the second state
-        # of RESET_B (the clock at its active level) wider than the first
+        # of each pulse (CLK storing a 0, RESET_B with the clock at its active level) wider than the first
         offset = 30e-12 if table == "fall_constraint" else 0.0
         return lambda x, y: 80e-12 + offset + 20e-12 * index + 0.1 * x + 50e-12 * math.sqrt(x / 1e-9)
 
@@ -205,15 +205,16 @@ def test_pulse_widths_are_written_as_bisected_on_their_own_index():
     for table in ("rise_constraint", "fall_constraint"):
         written = clock.tables[table]
         assert list(written.index_1) == job.axes["pulse"] and written.index_2 is None
-        expected = [width(None, table, 0)(x, x) for x in job.axes["pulse"]]
+        expected = [width(None, table, 1)(x, x) for x in job.axes["pulse"]]
         assert list(written.values) == pytest.approx(expected, abs=1e-18)
     reset = next(timing for timing in timings["RESET_B"] if timing.timing_type == "min_pulse_width")
     assert set(reset.tables) == {"fall_constraint"}
     expected = [width(None, "fall_constraint", 1)(x, x) for x in job.axes["pulse"]]
     assert list(reset.tables["fall_constraint"].values) == pytest.approx(expected, abs=1e-18)
     pulses = [entry for entry in record if entry["timing_type"] == "min_pulse_width"]
-    assert len(pulses) == 4 and all(entry["form"] == "bisected" and len(entry["points"]) == 17 for entry in pulses)
+    assert len(pulses) == 6 and all(entry["form"] == "bisected" and len(entry["points"]) == 17 for entry in pulses)
     assert sorted(entry["side_state"].get("CLK") for entry in pulses if entry["pin"] == "RESET_B") == [0, 1]
+    assert sorted(entry["side_state"]["D"] for entry in pulses if entry["pin"] == "CLK") == [0, 0, 1, 1]
 
 
 def test_pulse_width_missing_an_index_point_is_an_error():
