@@ -7,7 +7,7 @@ BUILD ?= build
 LIBRARIES ?= hdll hd
 SHELFCHAR = $(PYTHON) -m shelfchar --build $(BUILD) --corner $(CORNER) --jobs $(JOBS) $(foreach library,$(LIBRARIES),--library $(library))
 
-.PHONY: all characterise validate liberty datasheets crosscheck readcheck unit test signoff bench
+.PHONY: all characterise validate liberty datasheets crosscheck readcheck unit test signoff signoff-hdll signoff-hd bench
 
 all: liberty datasheets
 
@@ -39,9 +39,10 @@ readcheck: characterise
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
-signoff:
-	signoff run signoff/hdll.toml
-	signoff run signoff/hd.toml
+signoff: $(foreach library,$(LIBRARIES),signoff-$(library))
+
+signoff-hdll signoff-hd:
+	signoff run signoff/$(@:signoff-%=%).toml
 
 test: unit all crosscheck readcheck signoff
 

@@ -276,5 +276,5 @@ No pulse-width form on the kit's three transitions met 3 ps, so the plan changed
    * - P5
      - A constraint point costs 13 to 15 runs and 6.4 to 8.7 core seconds, 3.9 to 5.6 of them in the confirmation stage, whose tight reference alone simulates the 5 ns skew at a 1 ps step (about 9,000 time points). The first release bisects 44 two-axis tables a library at 19 points each and 11 pulse tables, about 13,400 to 18,200 core seconds, or 111 to 152 minutes on two cores before delay arcs, model loads and signoff. The confirmation stage alone takes about 54 to 60 minutes, so no reading of the plan's confirmation rule fits the first release into CI's 60 minutes on two cores.
      - high
-     - None in this work. The specification lets CI characterise a fixed sample of cells afresh, and the full release would then be built and signed off outside CI with its reports committed. That change touches the cell list of the signoff configurations and the one pending list, so it waits for a decision.
+     - CI characterises a fixed sample, as the specification allows: the hdll library, after CI with both libraries took 61 min 47 s under ``taskset -c 0,1`` on 73f94eb. A plain ``make test`` builds and signs off both libraries and must pass before a release. Which cells the sample holds once the release grows, or another confirmation rule, waits for a decision.
      - ``shelfchar:feature:ci_budget`` in ``signoff/pending``

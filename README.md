@@ -8,8 +8,9 @@ The first release covers dfrtp_1, dfstp_2, sdfrtp_1, dlrtp_1, a21oi_2 and inv_8 
 
 On a machine with the tools below, these two commands do all the set-up:
 
-    make          # characterise the cell list in both libraries, write Liberty and datasheets
-    make test     # unit tests, make, own checks, then signoff on both libraries (what CI runs)
+    make                        # characterise the cell list in both libraries, write Liberty and datasheets
+    make test                   # unit tests, make, own checks, then signoff on both libraries
+    make test LIBRARIES=hdll    # the same for hdll alone, the fixed sample that CI runs
 
 `make` creates a Python 3.11 virtual environment in `.venv` with the project and its test extras, then writes:
 
@@ -20,7 +21,7 @@ On a machine with the tools below, these two commands do all the set-up:
 | datasheet with R_eq and C_int per edge | `build/datasheets/<library>/<cell>.md` |
 | accuracy report at the validation points | `reports/accuracy_<library>_<corner>.md` |
 
-`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q) in both libraries, judges the candidate bases at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every point of every two-axis constraint table of dfrtp_1 in both libraries and each pulse width at 33 transitions, judges the candidate constraint forms and pulse indices, reruns what CI bisects in a cache of its own to count its runs and core seconds, and writes `reports/constraint_study.md`. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
+`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q) in both libraries, judges the candidate bases at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every point of every two-axis constraint table of dfrtp_1 in both libraries and each pulse width at 33 transitions, judges the candidate constraint forms and pulse indices, reruns what `make` bisects in a cache of its own to count its runs and core seconds, and writes `reports/constraint_study.md`. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
 
 ## Tools
 
@@ -33,7 +34,7 @@ On a machine with the tools below, these two commands do all the set-up:
 | `signoff` | the project's sign-off |
 | Python 3.11, NumPy, SciPy, pytest | the characteriser and its tests |
 
-`signoff` is the sign-off tool the project needs. CI runs `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` on what it has just built. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of `signoff/pending`, and is not signed off.
+`signoff` is the sign-off tool the project needs. `make test` runs `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` on what it has just built, and CI runs the first on the hdll library it has just built. CI takes hdll alone because bisecting the constraints of both libraries does not fit in its 60 minutes on two cores (`signoff/pending`, shelfchar:feature:ci_budget), so the hd twin is characterised and signed off by a plain `make test`, which must pass before a release. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of `signoff/pending`, and is not signed off.
 
 ## Layout
 

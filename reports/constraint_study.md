@@ -299,7 +299,7 @@ The worst is +17.5 ps, hd RESET_B recovery_rising rise_constraint at 188 ps by 1
 
 ## Budget
 
-What CI bisects: the fit design of every two-axis table and every index point of each pulse width in `make`, and the held-out points in the own validation (four a two-axis table, two a pulse width), rerun here in a cache of its own so that every run is simulated and timed. Here each validation point starts from the full grid's bisected value, where CI starts from the written table's, so its runs can differ by a doubling or two. Runs count the reference runs and the confirmation stage; core seconds are the process time of the runs, without the model load of each session, given once per library below. The validation also scans one point of each kind, 17 runs at the confirmation setting each, which are not in the table.
+What `make` bisects, of which CI bisects the hdll rows: the fit design of every two-axis table and every index point of each pulse width in the characterisation, and the held-out points in the own validation (four a two-axis table, two a pulse width), rerun here in a cache of its own so that every run is simulated and timed. Here each validation point starts from the full grid's bisected value, where `make` starts from the written table's, so its runs can differ by a doubling or two. Runs count the reference runs and the confirmation stage; core seconds are the process time of the runs, without the model load of each session, given once per library below. The validation also scans one point of each kind, 17 runs at the confirmation setting each, which are not in the table.
 
 | Library | Table | Points fit | Runs fit | Tight runs fit | Core s fit | Validation points | Validation runs | Validation core s |
 |---|---|---|---|---|---|---|---|---|
