@@ -16,15 +16,15 @@ REFERENCE_SKEW = 5e-9  # the reference run's skew, on the passing side
 REFERENCE_SETTLE = 2e-9  # first window of a reference run after its last edge, doubled until Q settles
 
 # BISECTION
-HALF_BRACKET = 50e-12  # either side of a prediction
+HALF_BRACKET = 10e-12  # either side of a prediction
 WIDE_BRACKET = (-1e-9, 2e-9)  # where there is no prediction yet
 DOUBLINGS = 8  # most times a bracket that does not pass and fail is doubled
 RESOLUTION = 0.5e-12  # the bracket is halved until it is at most this wide
 REFORMS = 1  # times the bracket is formed again at the confirmation setting, at most
 TIGHT_RELTOL_SHARE = 10  # confirmation runs at reltol over this
-TIGHT_STEP = 1e-12  # and a largest step of min(this, half the normal step)
 NORMAL_STEP = sample.STEP_MOST  # largest step of a normal constraint run; the breakpoints of every edge and
 # the solver's truncation error set the steps where anything moves
+TIGHT_STEP_SHARE = 4  # confirmation runs at a largest step of the normal one over this
 PREAMBLE_SETTLE = 0.5e-9  # after the preamble's clock edge and after an asynchronous pin asserts
 
 # KINDS OF CHECK
@@ -148,9 +148,10 @@ def _levels(count):
 # DECKS
 @dataclass(frozen=True)
 class Setting:
-    """Solver setting of a run: the normal one, or the tight one of the confirmation stage."""
+    """Solver setting of a run: the normal one, or a tight one for the confirmation stage."""
 
     tight: bool = False
+    largest: float | None = None  # a largest step other than the tight setting's own
 
     def options(self):
         reltol = dict(decks.DEFAULT_OPTIONS)["reltol"]
@@ -158,10 +159,19 @@ class Setting:
                 ("reltol", reltol / TIGHT_RELTOL_SHARE if self.tight else reltol))
 
     def step(self):
-        return min(TIGHT_STEP, NORMAL_STEP / 2) if self.tight else NORMAL_STEP
+        if not self.tight:
+            return NORMAL_STEP
+        return self.largest if self.largest is not None else NORMAL_STEP / TIGHT_STEP_SHARE
+
+    @property
+    def label(self):
+        if not self.tight:
+            return ""
+        return " tight" if self.largest is None else f" tight step {self.largest * 1e12:.4g} ps"
 
 
 NORMAL, TIGHT = Setting(False), Setting(True)
+FINE = Setting(True, 1e-12)  # the study confirms at this setting as well, to show the tight step is fine enough
 
 
 def crossing_offset(header, ramp, edge):
@@ -224,33 +234,38 @@ def _apart(ready, skew, lead_clock, lead_other, other_first):
     return clock_at, clock_at + skew
 
 
-def check_sample(bench, header, spec, point, skew, load, reference=None, setting=NORMAL, settle=None):
-    """The run of one point at one skew.
+@dataclass
+class _Prepared:
+    """The edges that set a point's state before its measured edges, and what the measured edges need."""
 
-    With reference (seconds) the window is fixed: the last input crossing plus five
-    reference delays. Without it the run is the reference itself, whose window is the
-    last crossing plus settle and is extended until Q settles.
-    """
+    timeline: sample.Timeline  # from time zero until ready
+    ready: float  # every preparing edge has settled
+    stored: int  # the state held at ready
+    captured: int  # the state the measured edges must store, where they store one
+    item: object  # the asynchronous pin of the point, or None
+    before: int  # Q's level at ready
+    after: int = 0  # data level after the constrained edge (setup and hold)
+    pulse_rest: int = 0  # level the clock pulse leaves and returns to
+
+
+def _prepare(bench, header, spec, point):
+    """The preamble and preparing edges of a point, which a start run simulates once."""
     constraint = point.constraint
     kind = constraint.timing_type
-    if kind.startswith("removal") and reference is None:
-        raise BisectError("removal has no reference run of its own; its window takes recovery's reference")
     clock, active = spec.sequential.clock
     supply = sample.vdd(header)
     rest = 0 if active == "rise" else 1
     state = dict(point.state)
     function = cell_specs.Function(spec.sequential.next_state)
-    value_of = spec.sequential.state_value(spec.pins[spec.outputs[0]].function)
     edge = _edge(point.table)
-    related = header.ramp(point.related_slew, active)
-    constrained = header.ramp(point.constrained_slew, edge)
     fast_rise, fast_fall = header.ramp(sample.PREAMBLE_SLEW, "rise"), header.ramp(sample.PREAMBLE_SLEW, "fall")
     item = next((item for item in spec.sequential.asynchronous if item.pin == constraint.pin), None)
     pulse = kind == "min_pulse_width"
 
     # stored value before the measured edges
+    after = 0
     if kind.startswith(("setup", "hold")):
-        after = 1 if edge == "rise" else 0  # data level after the constrained edge
+        after = 1 if edge == "rise" else 0
         before = 1 - after
         captured = function({**state, constraint.pin: after if kind.startswith("setup") else before})
         stored = 1 - captured
@@ -267,6 +282,98 @@ def check_sample(bench, header, spec, point, skew, load, reference=None, setting
     back, fast = sample._preamble(timeline, spec, header, PREAMBLE_SETTLE)
     timeline.move(clock, back, fast, rest)
     ready = back + fast + sample.QUIET
+    pulse_rest = rest
+    if kind.startswith(("setup", "hold")):
+        # the side state and the data level before the constrained edge
+        timeline.set({**state, constraint.pin: 1 - after}, ready, fast)
+        ready = ready + fast + sample.QUIET
+    elif not pulse:
+        # recovery and removal start with the asynchronous pin asserted
+        timeline.set({item.pin: item.asserted, **state}, ready, fast)
+        ready = ready + fast + sample.QUIET + PREAMBLE_SETTLE
+    elif item is not None:
+        # the clock takes its level of the state after the preamble; at its active level that edge
+        # stores the value that is already stored
+        moving = {pin: level for pin, level in state.items() if timeline.level[pin] != level}
+        if moving:
+            timeline.set(moving, ready, fast)
+            ready = ready + fast + sample.QUIET
+    else:
+        if (point.table == "rise_constraint") != (rest == 0):
+            # the clock goes to its far level while D still holds the stored value, so that the pulse
+            # toward rest ends in the active edge
+            timeline.move(clock, ready, fast_rise if rest == 0 else fast_fall, 1 - rest)
+            ready = ready + fast + sample.QUIET
+            pulse_rest = 1 - rest
+        timeline.set(state, ready, fast)
+        ready = ready + fast + sample.QUIET
+    before_level = item.forced if item is not None and not pulse else stored
+    return _Prepared(timeline, ready, stored, captured, item, before_level, after, pulse_rest)
+
+
+def held_nodes(bench):
+    """Nodes a check run holds at the start run's voltages: the cell's internal nets and its outputs."""
+    return tuple(sample.internal_nets(bench)) + tuple(pin.lower() for pin in bench.outputs)
+
+
+def start_sample(bench, header, spec, point, load, setting=NORMAL):
+    """The preamble and preparing edges of a point, ending where its measured edges would begin.
+
+    Its node voltages at the end are the held state that every check run of the point starts from.
+    """
+    prepared = _prepare(bench, header, spec, point)
+    value_of = spec.sequential.state_value(spec.pins[spec.outputs[0]].function)
+    step = setting.step()
+    nodes = held_nodes(bench)
+    request = {"type": "hold", "method": sample.METHOD, "vdd": sample.vdd(header), "stop": prepared.ready,
+               "nodes": list(nodes[:-len(bench.outputs)]),
+               "levels": {spec.outputs[0]: value_of(prepared.before)}}
+    title = f"{start_name(point)} start{setting.label} load {load:.6g}"
+    return decks.Sample(title, prepared.timeline.waveforms(), tuple((pin, load) for pin in bench.outputs),
+                        f"tran {step:.6g} {prepared.ready + 2 * step:.9g} 0 {step:.6g}",
+                        json.dumps(request, sort_keys=True), options=setting.options(),
+                        saves=nodes[:-len(bench.outputs)], held=tuple((node, 0.0) for node in nodes))
+
+
+def start_name(point):
+    """Text of what sets a point's start: its constraint, table and side state, without transitions."""
+    state = " ".join(f"{pin}={level}" for pin, level in point.state)
+    return f"{point.constraint.name} {point.table} {state}".replace("  ", " ").rstrip()
+
+
+def start_key(bench, header, spec, point):
+    """Points whose preparing edges are the same share one start run."""
+    return _prepare(bench, header, spec, point).timeline.waveforms()
+
+
+def check_sample(bench, header, spec, point, skew, load, reference=None, setting=NORMAL, settle=None, start=None):
+    """The run of one point at one skew, starting from the held state of its start run.
+
+    start maps every node of held_nodes to its voltage at the start run's end. With reference
+    (seconds) the window is fixed: the last input crossing plus five reference delays. Without it
+    the run is the reference itself, whose window is the last crossing plus settle and is extended
+    until Q settles.
+    """
+    constraint = point.constraint
+    kind = constraint.timing_type
+    if kind.startswith("removal") and reference is None:
+        raise BisectError("removal has no reference run of its own; its window takes recovery's reference")
+    nodes = held_nodes(bench)
+    if start is None or set(start) != set(nodes):
+        raise BisectError(f"{point.text()}: a check run needs the held voltage of every node of the cell")
+    clock, active = spec.sequential.clock
+    supply = sample.vdd(header)
+    rest = 0 if active == "rise" else 1
+    value_of = spec.sequential.state_value(spec.pins[spec.outputs[0]].function)
+    edge = _edge(point.table)
+    related = header.ramp(point.related_slew, active)
+    constrained = header.ramp(point.constrained_slew, edge)
+    prepared = _prepare(bench, header, spec, point)
+    item = prepared.item
+    pulse = kind == "min_pulse_width"
+
+    timeline = sample.Timeline(bench.inputs, supply, prepared.timeline.level)
+    ready = sample.START
     crossings_at = []
     events = []
 
@@ -281,17 +388,13 @@ def check_sample(bench, header, spec, point, skew, load, reference=None, setting
         return crossing, first
 
     if kind.startswith(("setup", "hold")):
-        # the side state and the data level before the constrained edge, then the two measured edges
-        timeline.set({**state, constraint.pin: before}, ready, fast)
-        ready = ready + fast + sample.QUIET
         clock_at, data_at = _apart(ready, skew, crossing_offset(header, related, active),
                                    crossing_offset(header, constrained, edge), kind.startswith("setup"))
-        events = [(clock_at, clock, related, 1 - rest, active), (data_at, constraint.pin, constrained, after, edge)]
-        measured, expected = clock_at, value_of(captured)
+        events = [(clock_at, clock, related, 1 - rest, active),
+                  (data_at, constraint.pin, constrained, prepared.after, edge)]
+        measured, expected = clock_at, value_of(prepared.captured)
     elif not pulse:
-        # recovery or removal: the asynchronous pin asserts, then its release and the clock edge
-        timeline.set({item.pin: item.asserted, **state}, ready, fast)
-        ready = ready + fast + sample.QUIET + PREAMBLE_SETTLE
+        # recovery or removal: the release of the asynchronous pin and the clock edge
         release_edge = "rise" if item.asserted == 0 else "fall"
         clock_at, release_at = _apart(ready, skew, crossing_offset(header, related, active),
                                       crossing_offset(header, constrained, release_edge),
@@ -299,65 +402,63 @@ def check_sample(bench, header, spec, point, skew, load, reference=None, setting
         events = [(clock_at, clock, related, 1 - rest, active),
                   (release_at, item.pin, constrained, 1 - item.asserted, release_edge)]
         measured = clock_at
-        expected = value_of(captured if kind.startswith("recovery") else item.forced)
+        expected = value_of(prepared.captured if kind.startswith("recovery") else item.forced)
     elif item is not None:
-        # the clock takes its level of the state after the preamble; at its active level that edge
-        # stores the value that is already stored
-        moving = {pin: level for pin, level in state.items() if timeline.level[pin] != level}
-        if moving:
-            timeline.set(moving, ready, fast)
-            ready = ready + fast + sample.QUIET
         measured, _ = place_pulse(item.pin, 1 - item.asserted)
         expected = value_of(item.forced)
     else:
         # a clock pulse: high (rise_constraint) captures at its first edge, low at its second
-        if (point.table == "rise_constraint") == (rest == 0):
-            pulse_rest = rest
-        else:
-            # the clock goes to its far level while D still holds the stored value, so that the pulse
-            # toward rest ends in the active edge
-            timeline.move(clock, ready, fast_rise if rest == 0 else fast_fall, 1 - rest)
-            ready = ready + fast + sample.QUIET
-            pulse_rest = 1 - rest
-        timeline.set(state, ready, fast)
-        ready = ready + fast + sample.QUIET
-        crossing, first = place_pulse(clock, pulse_rest)
+        crossing, first = place_pulse(clock, prepared.pulse_rest)
         measured = crossing if first == active else crossing + max(skew, 0.0)
-        expected = value_of(captured)
+        expected = value_of(prepared.captured)
 
-    watch = ready  # Q must sit at its stored value from here, once every preparing edge has settled
+    watch = ready  # Q must sit at its stored value from here
     for at, pin, ramp, level, edge_name in sorted(events):
         timeline.move(pin, at - crossing_offset(header, ramp, edge_name), ramp, level)
         crossings_at.append(at)
-    before_value = value_of(item.forced if item is not None and not pulse else stored)
     window = WINDOW_DELAYS * reference if reference is not None else settle or REFERENCE_SETTLE
     stop = max(crossings_at) + window
     step = setting.step()
     request = {"type": "check" if reference is not None else "reference", "method": sample.METHOD,
                "output": spec.outputs[0], "vdd": supply, "thresholds": sample.thresholds(header), "watch": watch,
-               "edge": measured, "stop": stop, "expected": expected, "before": before_value}
+               "edge": measured, "stop": stop, "expected": expected, "before": value_of(prepared.before)}
     what = "reference" if reference is None else f"skew {skew * 1e12:.6g} ps"
-    title = f"{point.text()} {what}{' tight' if setting.tight else ''} load {load:.6g}"
+    title = f"{point.text()} {what}{setting.label} load {load:.6g} from held"
     rebuild = None
     if reference is None:
-        rebuild = functools.partial(_rebuild_reference, bench, header, spec, point, skew, load, setting)
+        rebuild = functools.partial(_rebuild_reference, bench, header, spec, point, skew, load, setting, start=start)
     return decks.Sample(title, timeline.waveforms(), tuple((pin, load) for pin in bench.outputs),
                         f"tran {step:.6g} {stop + 2 * step:.9g} 0 {step:.6g}", json.dumps(request, sort_keys=True),
-                        options=setting.options(), settle=window, rebuild=rebuild)
+                        options=setting.options(), settle=window, rebuild=rebuild,
+                        held=tuple((node, start[node]) for node in nodes), holding=True)
 
 
-def _rebuild_reference(bench, header, spec, point, skew, load, setting, settle):
-    return check_sample(bench, header, spec, point, skew, load, None, setting, settle)
+def _rebuild_reference(bench, header, spec, point, skew, load, setting, settle, start=None):
+    return check_sample(bench, header, spec, point, skew, load, None, setting, settle, start)
 
 
-def reference_point(point):
-    """The point whose reference run serves this one: removal takes recovery's capture."""
+REFERENCE_CONSTRAINED_SLEW = sample.PREAMBLE_SLEW  # the far constrained edge of every reference run
+
+
+def reference_point(point, spec=None):
+    """The point whose reference run serves this one.
+
+    Removal takes recovery's capture. With its constrained edge 5 ns away, a reference depends on the
+    timed pin and its transition, the output edge and the side state only, so every point that shares
+    those shares one reference: the constrained transition is fixed, and a low clock pulse takes the
+    high pulse that captures at the same edge.
+    """
     constraint = point.constraint
+    table = point.table
     if constraint.timing_type.startswith("removal"):
         kind = constraint.timing_type.replace("removal", "recovery")
         constraint = Constraint(kind, constraint.pin, constraint.related_pin, constraint.tables, CAPTURE)
-        return Point(constraint, point.table, point.state, point.related_slew, point.constrained_slew)
-    return point
+    if constraint.two_axis:
+        return Point(constraint, table, point.state, point.related_slew, REFERENCE_CONSTRAINED_SLEW)
+    if spec is not None and constraint.pin == spec.sequential.clock[0] and constraint.check == CAPTURE:
+        # the pulse that leaves rest captures at its first edge, the same active edge the other one ends on
+        table = "rise_constraint" if spec.sequential.clock[1] == "rise" else "fall_constraint"
+    return Point(constraint, table, point.state, point.related_slew, point.constrained_slew)
 
 
 # BISECTION
@@ -371,20 +472,21 @@ class Trace:
     value: float | None = None
     bracket: tuple | None = None
     reforms: int = 0
-    simulated: int = 0
+    simulated: int = 0  # check runs of this point that were simulated, not read from the cache
     from_cache: int = 0
-    seconds: float = 0.0
+    seconds: float = 0.0  # process time of this point's own check runs
+    shared: list = field(default_factory=list)  # names of the start runs and references the point used
 
     def record(self):
         return {"point": self.point.text(), "related": self.point.related_slew,
                 "constrained": self.point.constrained_slew, "value": self.value, "bracket": list(self.bracket or ()),
                 "runs": len(self.runs), "tight_runs": sum(1 for _, tight, _ in self.runs if tight),
                 "references": self.references, "reforms": self.reforms, "simulated": self.simulated,
-                "from_cache": self.from_cache, "seconds": round(self.seconds, 3)}
+                "from_cache": self.from_cache, "seconds": round(self.seconds, 3), "shared": list(self.shared)}
 
 
-def bisect(run, prediction=None, floor=None, what="point"):
-    """The smallest passing skew, to RESOLUTION, confirmed at the tight setting.
+def bisect(run, prediction=None, floor=None, what="point", confirm=TIGHT):
+    """The smallest passing skew, to RESOLUTION, confirmed at the confirm setting.
 
     run(skew, setting) gives whether a run passes; floor is a skew that always fails
     (zero pulse width), which the bracket never goes below.
@@ -393,7 +495,7 @@ def bisect(run, prediction=None, floor=None, what="point"):
     results = {}
 
     def judge(skew, setting):
-        key = (round(skew * 1e15), setting.tight)
+        key = (round(skew * 1e15), setting)
         if key not in results:
             results[key] = bool(run(skew, setting))
         return results[key]
@@ -437,12 +539,12 @@ def bisect(run, prediction=None, floor=None, what="point"):
     else:
         low, high = prediction - HALF_BRACKET, prediction + HALF_BRACKET
     low, high = halve(*form(low, high, NORMAL), NORMAL)
-    if judge(high, TIGHT) and not judge(low, TIGHT):
+    if judge(high, confirm) and not judge(low, confirm):
         return high, low, 0
 
     # both ends of a bracket formed at the tight setting are tight runs, so one new bracket settles it
     try:
-        low, high = halve(*form(low, high, TIGHT), TIGHT)
+        low, high = halve(*form(low, high, confirm), confirm)
     except BisectError as error:
         raise BisectError(f"at the tight setting, {error}") from None
     return high, low, REFORMS
@@ -516,42 +618,91 @@ def predict(done, point, form=None):
 
 
 # ONE POINT IN A SESSION
-def bisect_point(runs, bench, header, spec, point, load, prediction=None):
+@dataclass
+class Shared:
+    """Runs that serve several points of one session: the start runs and the references.
+
+    A start run sets a point's state once for every point that shares its preparing edges, and a
+    reference serves every point of the same timed pin and transition, output edge, side state, load
+    and setting. costs holds each one's simulated runs and process seconds, and users the points that
+    took it, so that a point's cost can carry its share.
+    """
+
+    values: dict = field(default_factory=dict)
+    costs: dict = field(default_factory=dict)
+    users: dict = field(default_factory=dict)
+
+    def get(self, runs, name, make, read):
+        if name not in self.values:
+            ran, seconds = runs.ran, runs.seconds
+            self.values[name] = read(runs.one(make()))
+            self.costs[name] = (runs.ran - ran, runs.seconds - seconds)
+        return self.values[name]
+
+    def use(self, trace, name):
+        if name not in trace.shared:
+            trace.shared.append(name)
+            self.users[name] = self.users.get(name, 0) + 1
+
+    def record(self):
+        return {name: {"runs": self.costs[name][0], "seconds": round(self.costs[name][1], 4),
+                       "users": self.users.get(name, 0)} for name in self.values}
+
+
+def held_state(runs, shared, bench, header, spec, point, load, setting):
+    """Node voltages of the point's start run at this setting, simulated once a session."""
+    name = f"start {start_name(point)}{setting.label}"
+    return name, shared.get(runs, name, lambda: start_sample(bench, header, spec, point, load, setting),
+                            lambda figures: figures["nodes"])
+
+
+def reference_delay(runs, shared, bench, header, spec, point, load, setting):
+    """The unpushed delay that serves the point at this setting, measured once a session."""
+    serving = reference_point(point, spec)
+    held_name, held = held_state(runs, shared, bench, header, spec, serving, load, setting)
+    name = f"reference {serving.text()}{setting.label}"
+    delay = shared.get(runs, name, lambda: check_sample(bench, header, spec, serving, REFERENCE_SKEW, load, None,
+                                                        setting, start=held),
+                       lambda figures: figures["delay"])
+    return (held_name, name), delay
+
+
+def bisect_point(runs, bench, header, spec, point, load, prediction=None, shared=None, confirm=TIGHT):
     """Bisect one point with the runner's session; returns its Trace."""
+    shared = Shared() if shared is None else shared
     trace = Trace(point)
     vdd = sample.vdd(header)
-    ran, cached, seconds = runs.ran, runs.cached, runs.seconds
-
-    def reference(setting):
-        key = "tight" if setting.tight else "normal"
-        if key not in trace.references:
-            one = check_sample(bench, header, spec, reference_point(point), REFERENCE_SKEW, load, None, setting)
-            trace.references[key] = runs.one(one)["delay"]
-        return trace.references[key]
 
     def run(skew, setting):
-        delay = reference(setting)
-        figures = runs.one(check_sample(bench, header, spec, point, skew, load, delay, setting))
+        names, delay = reference_delay(runs, shared, bench, header, spec, point, load, setting)
+        held_name, held = held_state(runs, shared, bench, header, spec, point, load, setting)
+        for name in (*names, held_name):
+            shared.use(trace, name)
+        trace.references[setting.label.strip() or "normal"] = delay
+        ran, cached, seconds = runs.ran, runs.cached, runs.seconds
+        figures = runs.one(check_sample(bench, header, spec, point, skew, load, delay, setting, start=held))
+        trace.simulated += runs.ran - ran
+        trace.from_cache += runs.cached - cached
+        trace.seconds += runs.seconds - seconds
         passed = passes(point.constraint.check, figures, delay, vdd)
         trace.runs.append((skew, setting.tight, passed))
         return passed
 
     floor = 0.0 if point.constraint.timing_type == "min_pulse_width" else None
-    value, failing, trace.reforms = bisect(run, prediction, floor, point.text())
+    value, failing, trace.reforms = bisect(run, prediction, floor, point.text(), confirm)
     trace.value, trace.bracket = value, (failing, value)
-    trace.simulated, trace.from_cache = runs.ran - ran, runs.cached - cached
-    trace.seconds = runs.seconds - seconds
     return trace
 
 
-def scan_point(runs, bench, header, spec, point, load, centre):
+def scan_point(runs, bench, header, spec, point, load, centre, shared=None):
     """The second method at one point: pass or fail every 0.25 ps across 4 ps around centre, tight."""
+    shared = Shared() if shared is None else shared
     vdd = sample.vdd(header)
-    delay = runs.one(check_sample(bench, header, spec, reference_point(point), REFERENCE_SKEW, load, None,
-                                  TIGHT))["delay"]
+    _, delay = reference_delay(runs, shared, bench, header, spec, point, load, TIGHT)
+    _, held = held_state(runs, shared, bench, header, spec, point, load, TIGHT)
 
     def run(skew, setting):
-        figures = runs.one(check_sample(bench, header, spec, point, skew, load, delay, setting))
+        figures = runs.one(check_sample(bench, header, spec, point, skew, load, delay, setting, start=held))
         return passes(point.constraint.check, figures, delay, vdd)
 
     return scan(run, centre)
@@ -575,25 +726,28 @@ class Job:
     part: str
     forms: dict = field(default_factory=dict)  # "two_axis" and "pulse" form names for prediction
     scans: tuple = ()
-    predictions: dict = field(default_factory=dict)  # Point to a value given from outside, such as a table's
+    predictions: dict = field(default_factory=dict)  # Point to a value given from outside, such as a record's
+    confirm: Setting = TIGHT  # setting of the confirmation stage
 
     def __len__(self):
-        return 14 * sum(len(points) for _, points in self.tables) + 18 * len(self.scans)
+        return 11 * sum(len(points) for _, points in self.tables) + 17 * len(self.scans)
 
     def run(self, runs):
         traces = {}
+        shared = Shared()
         for key, points in self.tables:
             done = []
             for point in points:
                 form = self.forms.get("two_axis" if point.constraint.two_axis else "pulse")
                 prediction = self.predictions[point] if point in self.predictions else predict(done, point, form)
-                trace = bisect_point(runs, self.bench, self.header, self.spec, point, self.load, prediction)
+                trace = bisect_point(runs, self.bench, self.header, self.spec, point, self.load, prediction, shared,
+                                     self.confirm)
                 done.append((point, trace.value))
                 traces.setdefault(key, []).append(trace)
         scans = []
         for key, point, centre in self.scans:
             if centre is None:
                 centre = next(trace.value for trace in traces[key] if trace.point == point)
-            found = scan_point(runs, self.bench, self.header, self.spec, point, self.load, centre)
+            found = scan_point(runs, self.bench, self.header, self.spec, point, self.load, centre, shared)
             scans.append({"key": key, "point": point.text(), "centre": centre, "results": found})
-        return {"traces": traces, "scans": scans}
+        return {"traces": traces, "scans": scans, "shared": shared.record()}

@@ -10,6 +10,8 @@ TEMPLATE_FOLDER = Path(__file__).parent / "decks"
 DEFAULT_OPTIONS = (("gmin", 1e-12), ("reltol", 1e-3))
 OUTPUT_FILE = "sample.txt"
 STEP_COUNT_LIMIT = 200_000  # transient window over its largest step
+HOLD_RELEASE = 1e-12  # a held node is let go from here
+HOLD_CONDUCTANCE = 1.0  # siemens, of the pull that holds a node at its held voltage
 
 
 class DeckError(Exception):
@@ -78,6 +80,8 @@ class Sample:
     saves: tuple = field(default=())
     settle: float = 0.0  # seconds each output is given to settle after an edge
     rebuild: object = field(default=None, compare=False)  # settle -> the same sample with that window
+    held: tuple = ()  # ((node, volts), ...) pulled to these voltages for the operating point
+    holding: bool = False  # whether the pulls act; a run that sets the state itself carries them idle
 
     @property
     def request(self):
@@ -129,6 +133,7 @@ class Bench:
             if any(later <= earlier for earlier, later in zip(times, times[1:])):
                 raise DeckError(f"{sample.title}: waveform of {pin} has times out of order")
             inputs.append(f"Vin_{pin} {pin.lower()} 0 pwl({' '.join(number(value) for value in points)})")
+        inputs += held_lines(sample)
         loads = [f"Cload_{pin} {pin.lower()} 0 {number(farads)}" for pin, farads in sample.loads]
         supplies = [f"Vsup_{port} {port.lower()} 0 {number(volts)}" for port, volts in self.supplies]
         saves = self.save_names(sample)
@@ -182,8 +187,35 @@ class Bench:
             commands.append(f"alter @vin_{pin.lower()}[pwl] = [ {' '.join(number(value) for value in points)} ]")
         for pin, farads in sample.loads:
             commands.append(f"alter cload_{pin.lower()} = {number(farads)}")
+        for position, (_, volts) in enumerate(sample.held):
+            commands.append(f"alter vheld_{position} = {number(volts)}")
+        if sample.held:
+            commands.append(f"alter @vrelease[pwl] = [ {' '.join(number(value) for value in release(sample))} ]")
         commands.append(sample.analysis)
         return commands
+
+    def circuit(self, sample):
+        """What a session's loaded circuit must have in common with a sample for alter to reach it."""
+        return tuple(node for node, _ in sample.held)
+
+
+# HELD STATE
+# A run can start from a held state instead of simulating the edges that set it. Each listed node is pulled to
+# its held voltage through HOLD_CONDUCTANCE while the operating point is solved, and the pull is let go within
+# the first picoseconds. After that its current is exactly zero, so the cell's own netlist is all that moves.
+def release(sample):
+    level = 1 if sample.holding else 0
+    return (0.0, level, HOLD_RELEASE, level, 2 * HOLD_RELEASE, 0)
+
+
+def held_lines(sample):
+    if not sample.held:
+        return []
+    lines = [f"Vrelease release 0 pwl({' '.join(number(value) for value in release(sample))})"]
+    for position, (node, volts) in enumerate(sample.held):
+        lines.append(f"Vheld_{position} held_{position} 0 {number(volts)}")
+        lines.append(f"Bheld_{position} {node} 0 I={number(HOLD_CONDUCTANCE)}*v(release)*(v({node})-v(held_{position}))")
+    return lines
 
 
 def vector_names(bench, sample):

@@ -163,7 +163,7 @@ class _Runs:
             self.circuit = circuit
 
     def _simulate(self, sample, digest):
-        self._open(self.bench.base(sample), "base")
+        self._open(self.bench.base(sample), ("base", self.bench.circuit(sample)))
         started = time.process_time()
         try:
             vectors = self.session.run(self.bench.commands(sample), names_for(self.bench, sample))

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import bisect
 from . import cells as cell_specs
-from . import characterise, kit, kitref, liberty, plan, runner, sample
+from . import characterise, fit, kit, kitref, liberty, plan, runner, sample
 
 DELAY_SHARE = 0.05  # of the simulated value
 DELAY_FLOOR = 2e-12  # seconds
@@ -606,23 +606,74 @@ class ValidationPlan:
         return drive, planned
 
 
-def constraint_jobs(cell_file, test_bench):
+def record_predictions(cell_file):
+    """First-bracket centre of every held-out constraint point, from the characterisation record beside the file.
+
+    A two-axis point takes the adopted form refitted on the record's bisected points, read between its levels
+    as the table is read; a pulse width takes the record's bisected widths on either side of its transition.
+    The table under test is never the prediction, so a file whose labels are wrong still starts each bisection
+    where a correct file would, and its runs are the ones a clean build already made.
+    """
+    path = Path(cell_file.path).with_suffix(".json")
+    try:
+        record = json.loads(path.read_text())
+        entries = record["constraints"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValidationError(f"{cell_file.base}: no characterisation record of its constraints in {path} "
+                              f"({error})") from None
+    predictions = {}
+    for entry in cell_file.constraints:
+        for point in entry.points:
+            found = [one for one in entries if isinstance(one, dict)
+                     and (one.get("timing_type"), one.get("pin"), one.get("related_pin"), one.get("table"))
+                     == (point.constraint.timing_type, point.constraint.pin, point.constraint.related_pin, point.table)
+                     and one.get("side_state") == dict(point.state)]
+            if len(found) != 1:
+                raise ValidationError(f"{path}: {len(found)} records of {point.text()}, expected one")
+            predictions[point] = _record_value(found[0], point, path)
+    return predictions
+
+
+def _record_value(entry, point, path):
+    try:
+        done = [(bisect.Point(point.constraint, point.table, point.state, float(one["related"]),
+                              float(one["constrained"])), float(one["value"])) for one in entry["points"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValidationError(f"{path}: garbled bisected point of {point.text()} ({error})") from None
+    if not done:
+        raise ValidationError(f"{path}: no bisected point of {point.text()}")
+    if not point.constraint.two_axis:
+        return bisect.predict(done, point, bisect.NEIGHBOURS)
+    related = sorted({one.related_slew for one, _ in done})
+    constrained = sorted({one.constrained_slew for one, _ in done})
+    try:
+        fitted = fit.fit_constraint([one.related_slew for one, _ in done], [one.constrained_slew for one, _ in done],
+                                    [value for _, value in done], entry.get("form"), levels=(related, constrained))
+        grid = np.array([[float(fitted(x, y)) for y in constrained] for x in related])
+        return kitref.interpolate(liberty.Table(related, grid, constrained), point.related_slew,
+                                  point.constrained_slew)
+    except (fit.FitError, kitref.KitRefError, liberty.LibertyError) as error:
+        raise ValidationError(f"{path}: the record of {point.text()} gives no prediction ({error})") from None
+
+
+def constraint_jobs(cell_file, test_bench, predictions=None):
     """Bisection jobs of a file's held-out constraint entries, one session per kind, with one scan each.
 
-    Each entry is predicted by its own table value. The first point of each kind is also scanned
-    around its bisected passing end, as a second method.
+    Each point's first bracket is centred on the characterisation record's value there. The first point of
+    each kind is also scanned around its bisected passing end, as a second method.
     """
+    predictions = record_predictions(cell_file) if predictions is None else predictions
     groups = {}
     for number, entry in enumerate(cell_file.constraints):
         part = "check_" + characterise.constraint_part(entry.timing_type)
-        groups.setdefault(part, []).append(((number,), entry.points, entry.value))
+        groups.setdefault(part, []).append(((number,), entry.points))
     jobs = []
     for part, tables in groups.items():
-        predictions = {point: value for _, points, value in tables for point in points}
-        key, points, _ = tables[0]
+        key, points = tables[0]
         jobs.append(bisect.Job(test_bench, cell_file.header, cell_file.spec, cell_file.smallest_load,
-                               tuple((key, points) for key, points, _ in tables), part,
-                               predictions=predictions, scans=((key, points[0], None),)))
+                               tuple(tables), part,
+                               predictions={point: predictions[point] for _, points in tables for point in points},
+                               scans=((key, points[0], None),)))
     return jobs
 
 

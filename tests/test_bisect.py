@@ -108,7 +108,7 @@ def test_bracket_that_needs_nine_doublings_is_an_error(sign):
         bisect.bisect(boundary(edge), 0.0, what=NAME)
 
 
-@pytest.mark.parametrize("prediction", [None, 30e-12])
+@pytest.mark.parametrize("prediction", [None, bisect.HALF_BRACKET / 2])
 def test_pulse_width_bracket_never_goes_below_the_floor(prediction):
     runs = []
     passing, failing, _ = bisect.bisect(boundary(80e-12, log=runs), prediction, floor=0.0)
@@ -163,12 +163,25 @@ def test_confirmation_that_never_agrees_is_an_error_of_the_tight_setting(tight):
         bisect.bisect(run, EDGE, what=NAME)
 
 
-def test_tight_setting_divides_reltol_and_caps_the_step():
+def test_tight_setting_divides_reltol_and_takes_a_quarter_of_the_step():
     normal, tight = dict(bisect.NORMAL.options()), dict(bisect.TIGHT.options())
     assert tight["reltol"] == pytest.approx(normal["reltol"] / 10)
     assert tight["gmin"] == normal["gmin"]
     assert bisect.NORMAL.step() == sample.STEP_MOST
-    assert bisect.TIGHT.step() == pytest.approx(min(1e-12, sample.STEP_MOST / 2))
+    assert bisect.TIGHT.step() == pytest.approx(sample.STEP_MOST / 4)
+
+
+def test_fine_setting_is_tight_with_a_picosecond_step():
+    assert dict(bisect.FINE.options()) == dict(bisect.TIGHT.options())
+    assert bisect.FINE.step() == pytest.approx(1e-12)
+    assert {bisect.NORMAL.label, bisect.TIGHT.label, bisect.FINE.label} == {"", " tight", " tight step 1 ps"}
+
+
+def test_confirmation_runs_at_the_setting_it_is_given():
+    runs = []
+    passing, failing, _ = bisect.bisect(boundary(EDGE, log=runs), EDGE, confirm=bisect.FINE)
+    assert failing < EDGE <= passing
+    assert {tight for _, tight in runs} == {False, True}
 
 
 # SCAN
@@ -538,6 +551,12 @@ def flop():
     return job.bench, job.header, job.spec
 
 
+@pytest.fixture(scope="module")
+def held(flop):
+    bench, _, _ = flop
+    return {node: 0.9 for node in bisect.held_nodes(bench)}
+
+
 def named(spec, timing_type, pin):
     return next(one for one in bisect.constraints(spec) if one.timing_type == timing_type and one.pin == pin)
 
@@ -579,12 +598,13 @@ EDGES = [
 
 @pytest.mark.parametrize("timing_type, pin, table, sign, expected", EDGES)
 @pytest.mark.parametrize("skew", [-120e-12, 0.0, 45e-12])
-def test_check_run_places_the_edges_skew_apart(flop, timing_type, pin, table, sign, expected, skew):
+def test_check_run_places_the_edges_skew_apart(flop, held, timing_type, pin, table, sign, expected, skew):
     bench, header, spec = flop
     constraint = named(spec, timing_type, pin)
     point = bisect.Point(constraint, table, dict(constraint.tables)[table][0], 70.71e-12, 866.03e-12)
-    run = bisect.check_sample(bench, header, spec, point, skew, 1e-15, REFERENCE)
+    run = bisect.check_sample(bench, header, spec, point, skew, 1e-15, REFERENCE, start=held)
     assert all(np.all(np.diff(points[0::2]) > 0) for _, points in run.inputs)
+    assert min(points[2] for _, points in run.inputs if len(points) > 2) >= sample.START * (1 - 1e-9)
 
     clock = input_crossings(run, header, "CLK", 1)[-1]
     data = input_crossings(run, header, pin, 1 if table == "rise_constraint" else -1)[-1]
@@ -601,36 +621,84 @@ PULSES = [("CLK", "rise_constraint", 1, 0), ("CLK", "fall_constraint", -1, 1), (
 
 @pytest.mark.parametrize("pin, table, away, measured", PULSES)
 @pytest.mark.parametrize("width", [40e-12, 900e-12])
-def test_pulse_run_crosses_the_threshold_width_apart(flop, pin, table, away, measured, width):
+def test_pulse_run_crosses_the_threshold_width_apart(flop, held, pin, table, away, measured, width):
     bench, header, spec = flop
     constraint = named(spec, "min_pulse_width", pin)
     point = bisect.Point(constraint, table, dict(constraint.tables)[table][0], 70.71e-12, 70.71e-12)
-    run = bisect.check_sample(bench, header, spec, point, width, 1e-15, REFERENCE)
+    run = bisect.check_sample(bench, header, spec, point, width, 1e-15, REFERENCE, start=held)
     edges = (input_crossings(run, header, pin, away)[-1], input_crossings(run, header, pin, -away)[-1])
     assert edges[1] - edges[0] == pytest.approx(width, abs=1e-16)
     assert run.request["edge"] == pytest.approx(edges[measured], abs=1e-16)
 
 
-def test_reference_run_at_the_tight_setting(flop):
+def test_reference_run_at_the_tight_setting(flop, held):
     bench, header, spec = flop
     constraint = named(spec, "setup_rising", "D")
     point = bisect.Point(constraint, "rise_constraint", (("RESET_B", 1),), 10e-12, 10e-12)
-    run = bisect.check_sample(bench, header, spec, point, bisect.REFERENCE_SKEW, 1e-15, None, bisect.TIGHT)
+    run = bisect.check_sample(bench, header, spec, point, bisect.REFERENCE_SKEW, 1e-15, None, bisect.TIGHT,
+                              start=held)
     assert run.request["type"] == "reference"
     assert run.options == bisect.TIGHT.options()
     assert float(run.analysis.split()[-1]) == pytest.approx(bisect.TIGHT.step())
     assert run.rebuild(4e-9).request["stop"] - run.request["stop"] == pytest.approx(4e-9 - bisect.REFERENCE_SETTLE)
 
 
-def test_removal_takes_the_reference_of_recovery(flop):
+def test_removal_takes_the_reference_of_recovery(flop, held):
     bench, header, spec = flop
     constraint = named(spec, "removal_rising", "RESET_B")
     point = bisect.Point(constraint, "rise_constraint", (("D", 1),), 10e-12, 10e-12)
     with pytest.raises(bisect.BisectError, match="recovery"):
-        bisect.check_sample(bench, header, spec, point, bisect.REFERENCE_SKEW, 1e-15)
+        bisect.check_sample(bench, header, spec, point, bisect.REFERENCE_SKEW, 1e-15, start=held)
     serving = bisect.reference_point(point)
     assert (serving.constraint.timing_type, serving.constraint.check) == ("recovery_rising", bisect.CAPTURE)
-    assert bisect.check_sample(bench, header, spec, serving, bisect.REFERENCE_SKEW, 1e-15).request["expected"] == 1
+    assert bisect.check_sample(bench, header, spec, serving, bisect.REFERENCE_SKEW, 1e-15,
+                               start=held).request["expected"] == 1
+
+
+# HELD STATE
+def test_start_run_ends_where_the_measured_edges_would_begin(flop):
+    bench, header, spec = flop
+    constraint = named(spec, "setup_rising", "D")
+    point = bisect.Point(constraint, "rise_constraint", (("RESET_B", 1),), 70.71e-12, 866.03e-12)
+    start = bisect.start_sample(bench, header, spec, point, 1e-15)
+    assert start.request["type"] == "hold"
+    assert start.request["levels"] == {"Q": 0}
+    assert set(start.request["nodes"]) == set(start.saves) == set(sample.internal_nets(bench))
+    assert [node for node, _ in start.held] == list(bisect.held_nodes(bench)) and not start.holding
+    # the preamble stores 0 and D goes back to the level it leaves at the measured edge
+    levels = {pin: points[-1] / VDD for pin, points in start.inputs}
+    assert levels == {"CLK": 0, "D": 0, "RESET_B": 1}
+    assert float(start.analysis.split()[2]) >= start.request["stop"]
+
+
+def test_check_run_starts_from_the_held_voltages_and_the_start_run_levels(flop):
+    bench, header, spec = flop
+    constraint = named(spec, "hold_rising", "D")
+    point = bisect.Point(constraint, "fall_constraint", (("RESET_B", 1),), 10e-12, 10e-12)
+    voltages = {node: 0.001 * number for number, node in enumerate(bisect.held_nodes(bench))}
+    run = bisect.check_sample(bench, header, spec, point, 20e-12, 1e-15, REFERENCE, start=voltages)
+    start = bisect.start_sample(bench, header, spec, point, 1e-15)
+    assert run.holding and dict(run.held) == voltages
+    assert {pin: points[1] for pin, points in run.inputs} == {pin: points[-1] for pin, points in start.inputs}
+    deck = bench.deck(run)
+    assert "Vrelease release 0 pwl(0 1 1e-12 1 2e-12 0)" in deck
+    assert "alter vheld_3 = 0.003" in bench.commands(run)
+
+
+@pytest.mark.parametrize("drop", [None, "q", "xdut.s0"])
+def test_check_run_without_every_held_voltage_is_an_error(flop, held, drop):
+    bench, header, spec = flop
+    point = bisect.Point(named(spec, "setup_rising", "D"), "rise_constraint", (("RESET_B", 1),), 10e-12, 10e-12)
+    start = None if drop is None else {node: volts for node, volts in held.items() if node != drop}
+    with pytest.raises(bisect.BisectError, match="held voltage of every node"):
+        bisect.check_sample(bench, header, spec, point, 0.0, 1e-15, REFERENCE, start=start)
+
+
+def test_decks_without_a_held_state_carry_no_pull(flop):
+    bench, header, spec = flop
+    arc = spec.arcs[0]
+    one = sample.edge_sample(bench, header, spec, arc, arc.side_states[0], 10e-12, 1e-15, 1e-9)
+    assert "release" not in bench.deck(one) and not any("vheld" in line for line in bench.commands(one))
 
 
 # SEPARABLE FORM
