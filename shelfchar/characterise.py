@@ -46,11 +46,11 @@ def grids(library, corner, base, grid_spec, constraints=False):
             axes[table] = (list(kit_slews), list(kit_loads))
     if not constraints:
         return axes
-    related, constrained = kitref.constraint_index(library, corner, base)
+    kit_related, kit_constrained = kitref.constraint_index(library, corner, base)
+    related, constrained = kit_related, kit_constrained
     if grid_spec["constraint"]["insert"]:
         related, constrained = plan.insert_midpoints(related, "related"), plan.insert_midpoints(constrained, "constrained")
     axes["constraint"] = (list(related), list(constrained))
-    kit_related, _ = kitref.constraint_index(library, corner, base)
     axes["pulse"] = plan.pulse_index(kit_related, grid_spec["pulse"]["step"])
     axes["pulse_kit"] = list(kit_related)
     return axes

@@ -188,6 +188,18 @@ def test_written_constraint_is_the_largest_state(first_larger, monkeypatch):
     assert table.values[2, 3] == pytest.approx(expected, abs=1e-15)
 
 
+def test_grids_read_the_kit_constraint_index_once(monkeypatch):
+    from shelfchar import kitref
+
+    read = []
+    original = kitref.read_kit_cell
+    monkeypatch.setattr(kitref, "read_kit_cell", lambda path, name: read.append(name) or original(path, name))
+    axes = characterise.grids("hd", CORNER, "dfrtp_1", characterise.read_grid(), constraints=True)
+    assert read == ["sky130_fd_sc_hd__dfrtp_1"]
+    assert axes["pulse_kit"] == axes["constraint"][0][::2] == axes["constraint"][1][::2]
+    assert set(axes["pulse_kit"]) <= set(axes["pulse"])
+
+
 def test_pulse_widths_are_written_as_bisected_on_their_own_index():
     job = constraint_job()
 
