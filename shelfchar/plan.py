@@ -253,10 +253,11 @@ def pulse_order(index, kit_transitions):
 
 def pulse_check_transitions(index, kit_transitions):
     """Held-out pulse-width transitions, on no index point: the log midpoints of the interval that ends at
-    the kit's second transition, where the study's widths bend most, and of the last interval."""
+    the kit's second transition, where the study's widths bend most, and of the last interval. Every kit
+    transition must be a point of the index."""
     index = _axis(index, "pulse index")
     kit = _axis(kit_transitions, "kit transition")
-    position = _position(index, kit[1], "kit transition")
+    position = [_position(index, value, "kit transition") for value in kit][1]
     if position == 0 or len(index) < 3:
         raise PlanError("the pulse index has no interval below the kit's second transition apart from the last")
     return [math.sqrt(index[position - 1] * index[position]), math.sqrt(index[-2] * index[-1])]

@@ -95,3 +95,26 @@ def test_energy_design_refuses_small_grid(size):
         plan.energy_fit_points(*size)
     with pytest.raises(plan.PlanError):
         plan.energy_check_points(*size)
+
+
+# PULSE WIDTH CHECKS
+PULSE_KIT = [10e-12, 500e-12, 1500e-12]
+
+
+@pytest.mark.parametrize("step", [1.2, 2.0])
+def test_pulse_checks_follow_the_index_they_are_given(step):
+    index = plan.pulse_index(PULSE_KIT, step)
+    middle = index.index(PULSE_KIT[1])
+    checks = plan.pulse_check_transitions(index, PULSE_KIT)
+    assert checks == pytest.approx([math.sqrt(index[middle - 1] * index[middle]), math.sqrt(index[-2] * index[-1])])
+    assert not any(math.isclose(check, point, rel_tol=1e-6) for check in checks for point in index)
+
+
+@pytest.mark.parametrize("index", [
+    [10e-12, 100e-12, 500e-12, 1000e-12],  # ends short of the kit's last transition
+    [20e-12, 100e-12, 500e-12, 1500e-12],  # starts past the kit's first
+    [10e-12, 100e-12, 450e-12, 1500e-12],  # no kit's second transition
+])
+def test_pulse_checks_need_every_kit_transition_on_the_index(index):
+    with pytest.raises(plan.PlanError, match="is not a point of the pulse index"):
+        plan.pulse_check_transitions(index, PULSE_KIT)
