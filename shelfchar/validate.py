@@ -251,6 +251,7 @@ class CellFile:
     arcs: dict = field(default_factory=dict)  # (related, pin, timing_type) to the arc as the file claims it
     smallest_load: float | None = None  # of the delay tables, where input pin samples load the outputs
     constraints: list = field(default_factory=list)
+    pulse_kit: list | None = None  # the kit's constraint transitions, read at the first pulse-width table
     _numbers: dict = field(default_factory=dict, repr=False)
 
     def _probe(self, probe):
@@ -516,21 +517,23 @@ def _claim_constraint(claims, spec, timing, pin, header):
                 claims.add_constraint(name, related, pin.name, kind, row, column, related_slew, constrained_slew,
                                       float(table.values[row, column]), model, states[name])
         else:
-            for transition in pulse_checks(claims):
-                row, value = pulse_at(table, transition, f"line {timing.line}: {name}")
+            where = f"line {timing.line}: {name}"
+            for transition in pulse_checks(claims, table, where):
+                row, value = pulse_at(table, transition, where)
                 claims.add_constraint(name, related, pin.name, kind, row, 0, transition, transition, value, model,
                                       states[name])
     return kind, pin.name, related
 
 
-def pulse_checks(claims):
-    """Held-out pulse-width transitions of the plan for this cell, which lie on no point of its index."""
+def pulse_checks(claims, table, where):
+    """Held-out transitions of one pulse-width table, placed by the index it was written on, which is the
+    pulse index it was characterised with, so that they lie on no point of it."""
     try:
-        kit_related, _ = kitref.constraint_index(claims.library, claims.corner, claims.base)
-        index = plan.pulse_index(kit_related, characterise.read_grid()["pulse"]["step"])
-        return plan.pulse_check_transitions(index, kit_related)
-    except (kitref.KitRefError, kit.KitError, plan.PlanError, characterise.CharacteriseError) as error:
-        raise liberty.LibertyError(f"no held-out pulse-width transitions: {error}") from None
+        if claims.pulse_kit is None:
+            claims.pulse_kit, _ = kitref.constraint_index(claims.library, claims.corner, claims.base)
+        return plan.pulse_check_transitions(table.index_1, claims.pulse_kit)
+    except (kitref.KitRefError, kit.KitError, plan.PlanError) as error:
+        raise liberty.LibertyError(f"{where}: no held-out pulse-width transitions: {error}") from None
 
 
 def pulse_at(table, transition, where):

@@ -631,13 +631,111 @@ def test_pulse_width_check_on_an_index_point_or_outside_fails(transition, messag
         validate.pulse_at(pulse_table(), transition, "test")
 
 
+def flop_pulse_table():
+    return flop_constraints(FLOP)["CLK", "min_pulse_width", "rise_constraint"]
+
+
 def test_pulse_checks_of_an_unknown_cell_fail(tmp_path):
     claims = validate.CellFile("sky130_fd_sc_hd", CORNER, "nokit_cell", tmp_path / "x.lib", "", None, None)
-    with pytest.raises(liberty.LibertyError, match="no held-out pulse-width transitions"):
-        validate.pulse_checks(claims)
+    with pytest.raises(liberty.LibertyError, match="test: no held-out pulse-width transitions"):
+        validate.pulse_checks(claims, flop_pulse_table(), "test")
 
 
-def test_pulse_checks_are_the_plans():
+def test_pulse_checks_of_the_default_index():
     claims = validate.CellFile("sky130_fd_sc_hd", CORNER, "dfrtp_1", Path("x.lib"), "", None, None)
-    checks = validate.pulse_checks(claims)
-    assert [round(value * 1e12, 1) for value in checks] == [424.8, 1307.5]
+    checks = validate.pulse_checks(claims, flop_pulse_table(), "test")
+    # the index as written to five digits, so the last interval is 1139.8 to 1500 ps
+    assert [round(value * 1e12, 1) for value in checks] == [424.8, 1307.6]
+
+
+def test_validation_takes_the_pulse_index_from_the_file(tmp_path, monkeypatch):
+    derived = []
+    original = plan.pulse_index
+    monkeypatch.setattr(plan, "pulse_index", lambda *arguments: derived.append(arguments) or original(*arguments))
+    axes = characterise.grids("hd", CORNER, "dfrtp_1", characterise.read_grid(), constraints=True)
+    assert len(derived) == 1
+
+    path = place(tmp_path / "build", FLOP, base="dfrtp_1")
+    cell_file = validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
+    assert len(derived) == 1
+    assert list(flop_pulse_table().index_1) == pytest.approx(axes["pulse"], rel=1e-4)
+    assert any(entry.timing_type == "min_pulse_width" for entry in cell_file.constraints)
+
+
+# PULSE WIDTHS ON ANOTHER INDEX
+ONE_AXIS = re.compile(r'index_1 \("([^"]*)"\);(\s*)values \("([^"]*)"\);')
+
+
+def with_pulse_indices(text, indices):
+    """The flip-flop file with its pulse-width tables, in file order, written on other indices: in seconds,
+    with each width read off the old table by line, or as index_1 text, with flat widths."""
+    indices = iter(indices)
+
+    def rewrite(match):
+        old = [float(value) for value in match.group(1).split(", ")]
+        if len(old) != 17:
+            return match.group(0)
+        index = next(indices)
+        if isinstance(index, str):
+            written, widths = index, [0.1] * len(index.split(", "))
+        else:
+            at = [float(liberty.number(value / 1e-9)) for value in index]
+            written = ", ".join(map(liberty.number, at))
+            widths = np.interp(at, old, [float(value) for value in match.group(3).split(", ")])
+        return f'index_1 ("{written}");{match.group(2)}values ("{", ".join(map(liberty.number, widths))}");'
+
+    changed = ONE_AXIS.sub(rewrite, text)
+    assert next(indices, None) is None
+    return changed
+
+
+def pulse_transitions(cell_file):
+    found = {}
+    for entry in cell_file.constraints:
+        if entry.timing_type == "min_pulse_width":
+            found.setdefault((entry.pin, entry.table), []).append(entry.related_slew)
+    return found
+
+
+@pytest.mark.parametrize("steps", [(2.0, 2.0, 2.0), (1.2, 2.0, 1.2)])
+def test_pulse_widths_are_judged_between_the_points_of_their_own_index(tmp_path, steps):
+    kit_transitions, _ = kitref.constraint_index("hd", CORNER, "dfrtp_1")
+    indices = [plan.pulse_index(kit_transitions, step) for step in steps]
+    path = place(tmp_path / "build", with_pulse_indices(FLOP.read_text(), indices), base="dfrtp_1")
+    cell_file = validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
+    default = plan.pulse_check_transitions(flop_pulse_table().index_1, kit_transitions)
+
+    found = pulse_transitions(cell_file)
+    tables = [("CLK", "rise_constraint"), ("CLK", "fall_constraint"), ("RESET_B", "fall_constraint")]
+    assert sorted(found) == sorted(tables)
+    written_tables = flop_constraints(path)
+    for (pin, table), index in zip(tables, indices):
+        written = written_tables[pin, "min_pulse_width", table].index_1
+        transitions = found[pin, table]
+        assert transitions == pytest.approx(plan.pulse_check_transitions(written, kit_transitions), rel=1e-12)
+        assert not np.isclose(np.array(transitions)[:, None], written[None, :], rtol=1e-6, atol=0).any()
+        assert not np.isclose(transitions, default, rtol=1e-3, atol=0).any()
+        assert len(written) == len(index) != 17
+
+    assert run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(path)) == []
+    verdict = validate.read_verdicts(tmp_path / "build", "hd", CORNER)["dfrtp_1"]
+    judged = {round(point["related_ps"], 3) for point in verdict["points"]
+              if point["timing_type"] == "min_pulse_width"}
+    assert judged == {round(value / 1e-12, 3) for values in found.values() for value in values}
+
+
+@pytest.mark.parametrize("index, message", [
+    ("0.01, 0.45, 0.86603, 1.5", "no held-out pulse-width transitions: kit transition 5e-10 is not a point"),
+    ("0.5, 0.86603, 1.5", "no held-out pulse-width transitions: kit transition 1e-11 is not a point"),
+    ("0.01, 0.070711, 0.5", "no held-out pulse-width transitions: kit transition 1.5e-09 is not a point"),
+    ("0.01, 1.5", "no held-out pulse-width transitions: kit transition 5e-10 is not a point"),
+    ("0.01, 0.5, 0.5, 1.5", "index_1 is not strictly increasing"),
+    ("0.01, 0.5x, 1.5", "'0.5x' is not a number"),
+])
+def test_garbled_or_short_pulse_index_fails(tmp_path, index, message):
+    kit_transitions, _ = kitref.constraint_index("hd", CORNER, "dfrtp_1")
+    default = plan.pulse_index(kit_transitions, characterise.read_grid()["pulse"]["step"])
+    path = place(tmp_path / "build", with_pulse_indices(FLOP.read_text(), [index, default, default]),
+                 base="dfrtp_1")
+    with pytest.raises(validate.ValidationError, match=re.escape(message)):
+        validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")

@@ -78,7 +78,7 @@ The bracket starts at the prediction plus and minus 50 ps, or at -1 ns and 2 ns 
 
 Constraint tables are 5 by 5: the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with the geometric mean inserted in each interval, the related pin's transition as index_1. The form study in `reports/constraint_study.md` (`make bench`) bisected every point of every dfrtp_1 table in both libraries. No smooth form (square roots, logarithms and powers of either transition, up to nine terms) came within 3 ps on 9 or 13 fit points, because the tables bend hard between 10 and 500 ps and the kit's levels cannot place the bend. The adopted form holds a value at each level of either transition plus four coupling terms (`x y`, `sqrt(x y)`, `x sqrt(y)` and `sqrt(x) y`, in ns), 13 coefficients fitted on 15 points: the first row and column of the grid, (2,2), (2,4), (4,2), (4,4), (4,1) and (1,4). The four interior points (1,1), (1,3), (3,1) and (3,3) are never fitted and are bisected again by the validation. They are not kept out of the form choice, though: the study judges every form at them as well as at the other points off the design. The smallest form within 3 ps in the study has three coupling terms (2.94 ps at worst), but a build with it missed by 3.13 ps at hd setup_rising (866 ps, 866 ps), because the passing ends of the fit points move within the 0.5 ps resolution from one bisection to the next. The form with four terms came within 2.54 ps in the study and is the one written. Where a constraint has several sensitising states, each is bisected and fitted and the largest value is written. A clock pulse is bisected storing a 1 and storing a 0, because the master latch takes either level through its own devices (at 10 ps a low pulse storing a 0 needs 140.1 ps in hdll against 110.4 ps storing a 1). A pulse on RESET_B is bisected with CLK at either level, because with CLK high the master latch holds its value and must be cleared as well as the slave, which takes a wider pulse (at 10 ps, 190.4 ps against 119.6 ps in hdll and 186.5 ps against 117.7 ps in hd).
 
-A pulse width is bisected at every point of its own index and written as bisected, with no fit. The widths are nearly flat from 10 to 50 ps, bend up to 500 ps and bend back above it, so no form of two to five terms on 3 to 9 transitions came within 3 ps everywhere, and the five-point index read by linear interpolation, as OpenSTA reads it, misses by up to 23 ps between its points. The index is therefore the kit's three transitions with geometric steps of at most 1.4 between them, an even number per kit interval so that the two-axis index is part of it: 17 points from 10 ps to 1.5 ns, 12 steps below 0.5 ns and 4 above. The points are bisected coarse to fine (the kit's three first), and each later bracket is centred on the line between the bisected neighbours on either side. The validation bisects two transitions on no index point, the log midpoints of the interval just below 0.5 ns (425 ps), where the widths bend most, and of the last interval (1.31 ns), and compares them with the table read between its points. The study behind these choices is in `reports/constraint_study.md`. Above 1.5 ns OpenSTA extrapolates linearly and overstates the width, which max_transition (1.5 ns) keeps out of use.
+A pulse width is bisected at every point of its own index and written as bisected, with no fit. The widths are nearly flat from 10 to 50 ps, bend up to 500 ps and bend back above it, so no form of two to five terms on 3 to 9 transitions came within 3 ps everywhere, and the five-point index read by linear interpolation, as OpenSTA reads it, misses by up to 23 ps between its points. The index is therefore the kit's three transitions with geometric steps of at most 1.4 between them, an even number per kit interval so that the two-axis index is part of it: 17 points from 10 ps to 1.5 ns, 12 steps below 0.5 ns and 4 above. The points are bisected coarse to fine (the kit's three first), and each later bracket is centred on the line between the bisected neighbours on either side. The validation bisects two transitions on no index point, the log midpoints of the interval just below 0.5 ns (425 ps), where the widths bend most, and of the last interval (1.31 ns), and compares them with the table read between its points. It places them on each table's own index_1 as the file holds it, not on the grid spec, so a file built with another step is held out between its own points, and a table whose index lacks one of the kit's transitions fails the validation. The study behind these choices is in `reports/constraint_study.md`. Above 1.5 ns OpenSTA extrapolates linearly and overstates the width, which max_transition (1.5 ns) keeps out of use.
 
 Between grid points OpenSTA reads a two-axis table by bilinear interpolation. The form study bisects six points between the grid points of each table, and the bisected 5 by 5 grid read there misses 3 ps, most in the cell from 70.7 to 500 ps of both transitions: recovery by up to 17.5 ps and removal by up to 9.0 ps, the removal table below the bisection. The own validation holds out grid points only, so no check of CI covers this, and `signoff/pending` lists it until the grid gains points where the tables bend.
 
