@@ -19,15 +19,16 @@ THRESHOLDS = (
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
 )
 
-# template name by variable set
+# template stem by variable set; the name adds the index sizes, as in delay_13x13
 TEMPLATES = {
-    ("input_net_transition", "total_output_net_capacitance"): "delay_template",
-    ("input_net_transition",): "slew_template",
-    ("input_transition_time", "total_output_net_capacitance"): "energy_template",
-    ("input_transition_time",): "input_energy_template",
-    ("related_pin_transition", "constrained_pin_transition"): "constraint_template",
-    ("related_pin_transition",): "related_slew_template",
+    ("input_net_transition", "total_output_net_capacitance"): "delay",
+    ("input_net_transition",): "slew",
+    ("input_transition_time", "total_output_net_capacitance"): "energy",
+    ("input_transition_time",): "input_energy",
+    ("related_pin_transition", "constrained_pin_transition"): "constraint",
+    ("related_pin_transition",): "related_slew",
 }
+TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
 
 # name, pg_type, related_bias_pin, physical_connection, as the kit writes them
 DEFAULT_PG_PINS = (
@@ -345,13 +346,22 @@ def numbers(text, where="list"):
     return [to_number(item, where) for item in text.split(",")]
 
 
-def _index(group, name):
+def index_values(group, name):
     found = group.complex(name)
     if not found:
         return None
     if len(found) != 1 or len(found[0]) != 1:
         raise LibertyError(f"line {group.line}: {group.kind} has a malformed {name}")
     return numbers(found[0][0], f"line {group.line}: {group.kind} {name}")
+
+
+def tables(group):
+    """Every table group below group, at any depth."""
+    for child in group.groups:
+        if child.kind in TIMING_TABLES + POWER_TABLES:
+            yield child
+        else:
+            yield from tables(child)
 
 
 def _scale(value, unit):
@@ -371,8 +381,8 @@ def table_units(kind, header):
 
 def read_index(group, header):
     _, unit_1, unit_2 = table_units(group.kind, header)
-    index_1 = _index(group, "index_1")
-    index_2 = _index(group, "index_2")
+    index_1 = index_values(group, "index_1")
+    index_2 = index_values(group, "index_2")
     if index_1 is None:
         raise LibertyError(f"line {group.line}: {group.kind} has no index_1")
     index_1 = [_scale(value, unit_1) for value in index_1]
@@ -421,6 +431,23 @@ def _quote(text):
     return f'"{text}"'
 
 
+@dataclass(frozen=True)
+class Template:
+    group: str
+    variables: tuple
+    indices: tuple  # one tuple of numbers per variable
+
+    def lines(self, name):
+        lines = [f"{self.group} ({_quote(name)}) {{"]
+        for position, variable in enumerate(self.variables, 1):
+            lines.append(f"    variable_{position} : {variable};")
+        for position, index in enumerate(self.indices, 1):
+            row = ", ".join(number(value) for value in index)
+            lines.append(f"    index_{position} ({_quote(row)});")
+        lines.append("}")
+        return lines
+
+
 def _template(kind, table):
     if kind in DELAY_TABLES:
         variables = ("input_net_transition", "total_output_net_capacitance")
@@ -432,7 +459,13 @@ def _template(kind, table):
         raise LibertyError(f"{kind} is not a table this writer knows")
     variables = variables[:table.dimensions]
     group = "power_lut_template" if kind in POWER_TABLES else "lu_table_template"
-    return group, TEMPLATES[variables], variables
+    sizes = [len(table.index_1)] + ([] if table.index_2 is None else [len(table.index_2)])
+
+    # The template index holds the point numbers 1 to n, as the kit's templates do: every
+    # table carries its own index, and ABC asserts only that the sizes agree.
+    name = TEMPLATES[variables] + "_" + "x".join(str(size) for size in sizes)
+    indices = tuple(tuple(float(point) for point in range(1, size + 1)) for size in sizes)
+    return name, Template(group, variables, indices)
 
 
 class _Writer:
@@ -449,8 +482,8 @@ class _Writer:
         self.put(depth, f"{name} : {value};")
 
     def table(self, depth, kind, table):
-        group, name, variables = _template(kind, table)
-        self.templates[name] = (group, variables)
+        name, template = _template(kind, table)
+        self.templates[name] = template
         value_unit, unit_1, unit_2 = table_units(kind, self.header)
         self.put(depth, f"{kind} ({_quote(name)}) {{")
         row = ", ".join(number(value / unit_1) for value in table.index_1)
@@ -602,11 +635,8 @@ def header_lines(header, supplies, templates, generator):
     put('driver_model : "ramp";')
 
     for name in sorted(templates):
-        group, variables = templates[name]
-        put(f"{group} ({_quote(name)}) {{")
-        for position, variable in enumerate(variables, 1):
-            put(f"variable_{position} : {variable};", 2)
-        put("}")
+        for line in templates[name].lines(name):
+            put(line)
     return lines
 
 

@@ -15,6 +15,54 @@ def _source(item, position):
     return f"text {position}", item
 
 
+# TEMPLATES
+
+def read_template(group, where):
+    label = f"{where}: line {group.line}: template {group.name}"
+    variables = []
+    while f"variable_{len(variables) + 1}" in group.attributes:
+        variables.append(group.attributes[f"variable_{len(variables) + 1}"])
+    if not variables:
+        raise LibertyError(f"{label} has no variable_1")
+
+    # ABC reads the index sizes of a template and crashes on a template without them
+    indices = []
+    for axis in range(1, 4):
+        try:
+            index = liberty.index_values(group, f"index_{axis}")
+        except LibertyError as error:
+            raise LibertyError(f"{where}: {error}") from None
+        if axis <= len(variables) and index is None:
+            raise LibertyError(f"{label} has no index_{axis}")
+        if axis > len(variables) and index is not None:
+            raise LibertyError(f"{label} has index_{axis} but no variable_{axis}")
+        if index is not None:
+            indices.append(tuple(index))
+    return liberty.Template(group.kind, tuple(variables), tuple(indices))
+
+
+def check_tables(cell, declared, where):
+    for table in liberty.tables(cell):
+        label = f"{where}: line {table.line}: {table.kind} of {cell.name}"
+        template = declared.get(table.name)
+        if template is None:
+            raise LibertyError(f"{label} names template {table.name}, which the file does not declare")
+        for axis in range(1, 4):
+            try:
+                index = liberty.index_values(table, f"index_{axis}")
+            except LibertyError as error:
+                raise LibertyError(f"{where}: {error}") from None
+            if index is None:
+                continue
+            if axis > len(template.indices):
+                raise LibertyError(f"{label} has index_{axis}, template {table.name} has {len(template.indices)} axes")
+            if len(index) != len(template.indices[axis - 1]):
+                raise LibertyError(f"{label} has {len(index)} points in index_{axis}, "
+                                   f"template {table.name} has {len(template.indices[axis - 1])}")
+
+
+# MERGE
+
 def merge(texts_or_paths, header, generator="shelfchar"):
     templates = {}
     cells = []
@@ -38,13 +86,16 @@ def merge(texts_or_paths, header, generator="shelfchar"):
         if differences:
             raise LibertyError(f"{where}: header disagrees with {header.name} in {', '.join(differences)}")
 
-        for kind in ("lu_table_template", "power_lut_template"):
+        declared = {}
+        for kind in liberty.TEMPLATE_GROUPS:
             for group in library.find(kind):
-                variables = tuple(group.attributes[f"variable_{axis}"]
-                                  for axis in (1, 2, 3) if f"variable_{axis}" in group.attributes)
-                if group.name in templates and templates[group.name] != (kind, variables):
-                    raise LibertyError(f"{where}: template {group.name} differs from an earlier file")
-                templates[group.name] = (kind, variables)
+                if group.name in declared:
+                    raise LibertyError(f"{where}: template {group.name} is declared twice")
+                declared[group.name] = read_template(group, where)
+        for name, template in declared.items():
+            if name in templates and templates[name] != template:
+                raise LibertyError(f"{where}: template {name} differs from an earlier file")
+            templates[name] = template
 
         found = library.find("cell")
         if not found:
@@ -53,6 +104,7 @@ def merge(texts_or_paths, header, generator="shelfchar"):
             if cell.name in names:
                 raise LibertyError(f"{where}: cell {cell.name} is already in the merge")
             names.add(cell.name)
+            check_tables(cell, declared, where)
             for pg_pin in cell.find("pg_pin"):
                 supplies.add(pg_pin.attributes.get("voltage_name", pg_pin.name))
             start, end = cell.span

@@ -287,8 +287,9 @@ def test_merged_header_agrees_with_shipped(written):
     assert group.attribute("driver_model") == "ramp"
 
     templates = {item.name for item in group.find("lu_table_template") + group.find("power_lut_template")}
-    assert templates == {"delay_template", "energy_template", "input_energy_template",
-                         "constraint_template", "related_slew_template"}
+    assert templates == {"delay_13x13", "energy_7x7", "delay_3x3", "constraint_3x3",
+                         "input_energy_3", "related_slew_3"}
+    assert_templates_fit(group)
 
 
 def test_merged_cells_match_per_cell_files(written):
@@ -334,6 +335,121 @@ def test_merge_refuses_garbled_file(written):
     cut = text[:text.rindex("}")]
     with pytest.raises(liberty.LibertyError, match="not closed"):
         merge.merge([paths[1], cut], header)
+
+
+# TEMPLATES
+
+def assert_templates_fit(library):
+    """Each template carries the points 1 to n of its shape, and every table names the template of its shape."""
+    declared = {}
+    for group in library.find("lu_table_template") + library.find("power_lut_template"):
+        variables = [group.attributes[key] for key in ("variable_1", "variable_2") if key in group.attributes]
+        sizes = [int(size) for size in group.name.rsplit("_", 1)[1].split("x")]
+        assert len(sizes) == len(variables), group.name
+        for axis, size in enumerate(sizes, 1):
+            assert liberty.index_values(group, f"index_{axis}") == list(range(1, size + 1)), group.name
+        assert liberty.index_values(group, f"index_{len(sizes) + 1}") is None
+        assert group.name not in declared
+        declared[group.name] = (group.kind, variables, sizes)
+
+    used = set()
+    for cell in library.find("cell"):
+        for table in liberty.tables(cell):
+            kind, variables, sizes = declared[table.name]
+            assert (kind == "power_lut_template") == (table.kind in liberty.POWER_TABLES)
+            indices = [liberty.index_values(table, f"index_{axis}") for axis in (1, 2)]
+            assert [len(index) for index in indices if index is not None] == sizes
+            used.add(table.name)
+    assert used == set(declared)
+
+
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_templates_carry_index_of_their_shape(library):
+    header = kit.read_header(library, CORNER)
+    group = liberty.parse(liberty.write_library(header, [inverter(library), flip_flop(library)]))
+    assert_templates_fit(group)
+
+    templates = {item.name: item for item in group.find("lu_table_template") + group.find("power_lut_template")}
+    assert templates["delay_13x13"].attributes == {
+        "variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance"}
+    assert templates["energy_7x7"].kind == "power_lut_template"
+    assert templates["input_energy_3"].attributes == {"variable_1": "input_transition_time"}
+    assert templates["related_slew_3"].attributes == {"variable_1": "related_pin_transition"}
+    assert templates["constraint_3x3"].attributes == {
+        "variable_1": "related_pin_transition", "variable_2": "constrained_pin_transition"}
+
+
+def test_template_index_written_as_the_kit_writes_it():
+    text = liberty.write_library(kit.read_header("hdll", CORNER), [inverter("hdll")])
+    start = text.index('    power_lut_template ("energy_7x7") {')
+    assert text[start:text.index("}", start) + 1] == "\n".join([
+        '    power_lut_template ("energy_7x7") {',
+        "        variable_1 : input_transition_time;",
+        "        variable_2 : total_output_net_capacitance;",
+        '        index_1 ("1, 2, 3, 4, 5, 6, 7");',
+        '        index_2 ("1, 2, 3, 4, 5, 6, 7");',
+        "    }"])
+
+
+def test_merge_of_equal_shapes_keeps_one_template_each(tmp_path):
+    header = kit.read_header("hdll", CORNER)
+    paths = [write(tmp_path / f"{name}.lib", liberty.write_library(header, [inverter("hdll", name)]))
+             for name in ("inv_8", "inv_4")]
+    group = liberty.parse(merge.merge(paths, header))
+    assert [cell.name for cell in group.find("cell")] == ["sky130_fd_sc_hdll__inv_8", "sky130_fd_sc_hdll__inv_4"]
+    assert [item.name for item in group.find("lu_table_template")] == ["delay_13x13"]
+    assert [item.name for item in group.find("power_lut_template")] == ["energy_7x7"]
+    assert_templates_fit(group)
+
+
+@pytest.fixture
+def pair(tmp_path):
+    header = kit.read_header("hdll", CORNER)
+    first = write(tmp_path / "inv_8.lib", liberty.write_library(header, [inverter("hdll")]))
+    second = liberty.write_library(header, [inverter("hdll", "inv_4")])
+    return header, first, second
+
+
+TEMPLATE_INDEX = '        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");\n'
+
+
+def test_merge_refuses_template_with_other_index(pair):
+    header, first, second = pair
+    assert second.count(TEMPLATE_INDEX) == 1
+    odd = second.replace(TEMPLATE_INDEX, TEMPLATE_INDEX.replace(" 13", " 14"))
+    with pytest.raises(liberty.LibertyError, match="template delay_13x13 differs from an earlier file"):
+        merge.merge([first, odd], header)
+
+
+def test_merge_refuses_template_with_other_variables(pair):
+    header, first, second = pair
+    variables = ("        variable_1 : input_net_transition;\n"
+                 "        variable_2 : total_output_net_capacitance;\n")
+    assert second.count(variables) == 1
+    swapped = ("        variable_1 : total_output_net_capacitance;\n"
+               "        variable_2 : input_net_transition;\n")
+    odd = second.replace(variables, swapped)
+    with pytest.raises(liberty.LibertyError, match="template delay_13x13 differs"):
+        merge.merge([first, odd], header)
+
+
+def test_merge_refuses_template_without_index(pair):
+    header, first, second = pair
+    with pytest.raises(liberty.LibertyError, match="template delay_13x13 has no index_1"):
+        merge.merge([first, second.replace(TEMPLATE_INDEX, "")], header)
+    old = (CASES / "merge_template_without_index.lib").read_text()
+    with pytest.raises(liberty.LibertyError, match="template delay_template has no index_1"):
+        merge.merge([old], header)
+
+
+def test_merge_refuses_table_off_its_template(pair):
+    header, first, second = pair
+    with pytest.raises(liberty.LibertyError, match="names template delay_7x7, which the file does not declare"):
+        merge.merge([first, second.replace('cell_fall ("delay_13x13")', 'cell_fall ("delay_7x7")')], header)
+    shrunk = second.replace(TEMPLATE_INDEX, TEMPLATE_INDEX.replace(", 13", ""))
+    shrunk = shrunk.replace('"delay_13x13"', '"delay_12x13"')
+    with pytest.raises(liberty.LibertyError, match="13 points in index_1, template delay_12x13 has 12"):
+        merge.merge([first, shrunk], header)
 
 
 # FILE SIZE
