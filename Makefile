@@ -7,7 +7,7 @@ BUILD ?= build
 LIBRARIES ?= hdll hd
 SHELFCHAR = $(PYTHON) -m shelfchar --build $(BUILD) --corner $(CORNER) --jobs $(JOBS) $(foreach library,$(LIBRARIES),--library $(library))
 
-.PHONY: all characterise validate liberty datasheets crosscheck readcheck unit test signoff signoff-hdll signoff-hd bench
+.PHONY: all characterise validate liberty datasheets crosscheck readcheck abccheck unit test signoff signoff-hdll signoff-hd bench
 
 all: liberty datasheets
 
@@ -36,6 +36,10 @@ crosscheck: characterise
 readcheck: characterise
 	$(PYTHON) -m shelfchar.readcheck $(BUILD)/cells/*/$(CORNER)/*.lib
 
+# ABC refuses a library of fewer than three cell classes for mapping; the check tolerates that and says so
+abccheck: liberty
+	$(PYTHON) -m shelfchar.abccheck $(BUILD)/cells/*/$(CORNER)/*.lib $(BUILD)/liberty/*__$(CORNER).lib
+
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
@@ -44,7 +48,7 @@ signoff: $(foreach library,$(LIBRARIES),signoff-$(library))
 signoff-hdll signoff-hd:
 	signoff run signoff/$(@:signoff-%=%).toml
 
-test: unit all crosscheck readcheck signoff
+test: unit all crosscheck readcheck abccheck signoff
 
 bench: $(VENV)/installed
 	$(PYTHON) -m shelfchar.study --build $(BUILD) --jobs $(JOBS)

@@ -31,10 +31,11 @@ On a machine with the tools below, these two commands do all the set-up:
 | the sky130A PDK and sky130_fd_sc_hdll under `$PDK_ROOT` | models, netlists, shipped Liberty headers and LEF |
 | OpenSTA (`sta`) | reading every per-cell Liberty file |
 | Yosys | reading the merged Liberty (through `signoff`) |
+| ABC as Yosys ships it (`yosys-abc`) | reading every per-cell and merged Liberty file as Yosys maps logic through it |
 | `signoff` | the project's sign-off |
 | Python 3.11, NumPy, SciPy, pytest | the characteriser and its tests |
 
-`signoff` is the sign-off tool the project needs. `make test` runs `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` on what it has just built, and CI runs the first on the hdll library it has just built. CI takes hdll alone because bisecting the constraints of both libraries does not fit in its 60 minutes on two cores (`signoff/pending`, shelfchar:feature:ci_budget), so the hd twin is characterised and signed off by a plain `make test`, which must pass before a release. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of `signoff/pending`, and is not signed off.
+`signoff` is the sign-off tool the project needs. `make test` runs `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` on what it has just built, and CI runs the first on the hdll library it has just built. Before signoff, `make test` reads every per-cell Liberty file with OpenSTA (`make readcheck`) and every per-cell and merged file with ABC's `read_lib` (`make abccheck`). ABC refuses to map with a library of fewer than three cell classes, and every per-cell file and, for now, both merged libraries are such; `abccheck` tolerates that refusal and prints it against the file, and fails on a crash, an error line, a time-out or output it cannot read. CI takes hdll alone because bisecting the constraints of both libraries does not fit in its 60 minutes on two cores (`signoff/pending`, shelfchar:feature:ci_budget), so the hd twin is characterised and signed off by a plain `make test`, which must pass before a release. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of `signoff/pending`, and is not signed off.
 
 ## Layout
 
