@@ -18,16 +18,37 @@ def built_cells(list_path):
     return ready, [name for name in names if name not in ready]
 
 
+def selection(options):
+    """(library, cell) pairs of this run, and the listed ones that are not built yet.
+
+    A sample names its pairs; otherwise every library given takes the cells given, or the list's.
+    """
+    if options.sample:
+        if options.cells or options.libraries:
+            raise SystemExit("shelfchar: --sample names its own libraries and cells; give no --library or --cell")
+        pairs = cell_specs.read_sample(options.sample)
+        ready = [(library, base) for library, base in pairs if (cell_specs.CELLS / f"{base}.toml").is_file()]
+        return ready, [pair for pair in pairs if pair not in ready]
+    libraries = options.libraries or ["hdll", "hd"]
+    bases, waiting = (options.cells, []) if options.cells else built_cells(options.list)
+    return ([(library, base) for library in libraries for base in bases],
+            [(library, base) for library in libraries for base in waiting])
+
+
+def libraries_of(pairs):
+    return list(dict.fromkeys(library for library, _ in pairs))
+
+
 def command_characterise(options):
     from . import characterise
 
-    bases, waiting = (options.cells, []) if options.cells else built_cells(options.list)
+    pairs, waiting = selection(options)
     if waiting:
-        print(f"shelfchar: not built yet (see signoff/pending): {' '.join(waiting)}")
+        print("shelfchar: not built yet (see signoff/pending): "
+              + " ".join(f"{library} {base}" for library, base in waiting))
     grid = characterise.read_grid(options.grid)
     generator = f"shelfchar characterise, run {run_name()}"
-    written = characterise.characterise(options.libraries, options.corner, bases, grid, options.jobs,
-                                        options.build, generator)
+    written = characterise.characterise(pairs, options.corner, grid, options.jobs, options.build, generator)
     for path in written:
         print(f"shelfchar: wrote {path}")
 
@@ -35,11 +56,12 @@ def command_characterise(options):
 def command_merge(options):
     from . import characterise, kitref, merge, validate
 
-    for library in options.libraries:
+    pairs, _ = selection(options)
+    for library in libraries_of(pairs):
         header = kit.read_header(library, options.corner)
         folder = characterise.cell_folder(options.build, library, options.corner)
         verdicts = validate.read_verdicts(options.build, library, options.corner)
-        bases, _ = (options.cells, []) if options.cells else built_cells(options.list)
+        bases = [base for one, base in pairs if one == library]
         paths, left_out = [], []
         for base in bases:
             if base not in verdicts:
@@ -66,9 +88,8 @@ def command_merge(options):
 def command_validate(options):
     from . import validate
 
-    bases = options.cells or built_cells(options.list)[0]
-    missed = validate.main(options.libraries, options.corner, bases, options.build, options.jobs,
-                           options.reports, run_name())
+    missed = validate.main(selection(options)[0], options.corner, options.build, options.jobs, options.reports,
+                           run_name())
     if missed and not options.keep_going:
         sys.exit(1)
 
@@ -76,17 +97,14 @@ def command_validate(options):
 def command_crosscheck(options):
     from . import crosscheck
 
-    bases = options.cells or built_cells(options.list)[0]
-    sys.exit(crosscheck.cli(options.libraries, options.corner, bases, options.build, run_name()))
+    sys.exit(crosscheck.cli(selection(options)[0], options.corner, options.build, run_name()))
 
 
 def command_datasheet(options):
     from . import datasheet
 
-    bases = options.cells or built_cells(options.list)[0]
-    for library in options.libraries:
-        for base in bases:
-            print(f"shelfchar: wrote {datasheet.write(library, options.corner, base, options.build)}")
+    for library, base in selection(options)[0]:
+        print(f"shelfchar: wrote {datasheet.write(library, options.corner, base, options.build)}")
 
 
 def main(argv=None):
@@ -96,6 +114,7 @@ def main(argv=None):
     parser.add_argument("--library", dest="libraries", action="append", help="hdll or hd (repeat for both; default both)")
     parser.add_argument("--list", default=DEFAULT_LIST)
     parser.add_argument("--cell", dest="cells", action="append", help="a cell of the list (repeat for more)")
+    parser.add_argument("--sample", help="a fixed sample list of library and cell pairs, in place of the others")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -118,7 +137,6 @@ def main(argv=None):
     datasheet.set_defaults(run=command_datasheet)
 
     options = parser.parse_args(argv)
-    options.libraries = options.libraries or ["hdll", "hd"]
     os.environ["SHELFCHAR_BUILD"] = options.build
     options.run(options)
 

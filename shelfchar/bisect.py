@@ -748,6 +748,8 @@ class Job:
         for key, point, centre in self.scans:
             if centre is None:
                 centre = next(trace.value for trace in traces[key] if trace.point == point)
+            ran, seconds = runs.ran, runs.seconds
             found = scan_point(runs, self.bench, self.header, self.spec, point, self.load, centre, shared)
-            scans.append({"key": key, "point": point.text(), "centre": centre, "results": found})
+            scans.append({"key": key, "point": point.text(), "centre": centre, "results": found,
+                          "runs": runs.ran - ran, "seconds": runs.seconds - seconds})
         return {"traces": traces, "scans": scans, "shared": shared.record()}

@@ -435,3 +435,27 @@ def read_list(path):
         raise CellError(f"no cell list {path}")
     names = [line.split("#")[0].strip() for line in path.read_text().splitlines()]
     return [name for name in names if name]
+
+
+SAMPLE_LIBRARIES = ("hdll", "hd")
+
+
+def read_sample(path):
+    """A fixed sample: (library, cell) pairs, one "library cell" a line, in the file's order."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"no sample list {path}")
+    pairs = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] not in SAMPLE_LIBRARIES:
+            raise CellError(f"{path} line {number}: expected a library ({' or '.join(SAMPLE_LIBRARIES)}) and a "
+                            f"cell, found {line.strip()!r}")
+        if tuple(words) in pairs:
+            raise CellError(f"{path} line {number}: {words[1]} of {words[0]} is listed twice")
+        pairs.append(tuple(words))
+    if not pairs:
+        raise CellError(f"{path} names no cell")
+    return pairs

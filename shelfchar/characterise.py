@@ -184,6 +184,12 @@ def constraint_part(timing_type):
     raise CharacteriseError(f"{timing_type} is not a constraint this characteriser bisects")
 
 
+def session_part(timing_type, pin):
+    """The session a constraint is bisected in: one per kind, and pulse widths one per pulsed pin."""
+    part = constraint_part(timing_type)
+    return f"{part}_{pin}" if part == "pulse" else part
+
+
 def constraint_points(job, constraint, table, state, indices):
     """Points of one constraint table: (i, j) grid pairs, or positions on the pulse index of a pulse width."""
     if constraint.two_axis:
@@ -207,7 +213,7 @@ def constraint_jobs(job, design=None, pulse=None, forms=None, tag=None):
     forms = forms if forms is not None else {"two_axis": fit.CONSTRAINT_PREDICTOR, "pulse": bisect.NEIGHBOURS}
     groups = {}
     for number, constraint in enumerate(bisect.constraints(job.spec)):
-        part = constraint_part(constraint.timing_type)
+        part = session_part(constraint.timing_type, constraint.pin)
         for table, states in constraint.tables:
             for index, state in enumerate(states):
                 points = constraint_points(job, constraint, table, state, design if constraint.two_axis else pulse)
@@ -546,8 +552,9 @@ def netlist_folder(build, library):
     return Path(build) / "netlists" / kit.library_name(library)
 
 
-def characterise(libraries, corner, bases, grid_spec, workers, build, generator):
-    jobs = [plan_cell(library, corner, base, grid_spec) for library in libraries for base in bases]
+def characterise(cells, corner, grid_spec, workers, build, generator):
+    """cells: (library, base) pairs."""
+    jobs = [plan_cell(library, corner, base, grid_spec) for library, base in cells]
     work = [(job.bench, job) for job in jobs]
     owners = []
     for number, job in enumerate(jobs):

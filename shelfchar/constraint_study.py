@@ -8,13 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bisect, characterise, fit, kitref, liberty, plan, runner
+from . import bisect, characterise, fit, kitref, liberty, plan, runner, validate
 from .study import model_load
 
 LIBRARIES = ("hdll", "hd")
 CELL = "dfrtp_1"
 REPORT = Path("reports/constraint_study.md")
 BOUND = 3e-12  # seconds, the constraint class bound of the specification
+SETTING_BOUND = 0.25e-12  # tight setting against a 1 ps largest step, at every point
+PREVIOUS_BOUND = 1e-12  # a change of method against the passing ends of the report it replaces
 
 
 class StudyError(Exception):
@@ -32,15 +34,15 @@ BETWEEN = ((1, 1), (3, 3), (5, 5), (7, 7), (1, 7), (7, 1))
 
 
 def study_pulse_index(job):
-    """The pulse index with a log midpoint in each interval: every other point is held out of it."""
+    """The pulse index with a log midpoint in each interval, so that every other transition lies off it."""
     return plan.insert_midpoints(job.axes["pulse"], "pulse")
 
 
-def full_grid(corner, workers, build):
+def full_grid(corner, workers, build, confirm=bisect.TIGHT, tag="study"):
     """Bisected values of every table point of dfrtp_1 in both libraries, with the traces.
 
     Two-axis tables are bisected on their 5 by 5 grid and pulse widths on the pulse index with a log
-    midpoint in each interval.
+    midpoint in each interval, each point confirmed at the confirm setting.
     """
     full = [(i, j) for i in range(plan.CONSTRAINT_SIZE) for j in range(plan.CONSTRAINT_SIZE)]
     # the kit's levels first, so that later points are predicted from them, then the points between
@@ -56,9 +58,10 @@ def full_grid(corner, workers, build):
         job.axes["pulse"] = study_pulse_index(job)
         pulse = plan.pulse_order(job.axes["pulse"], job.axes["pulse_kit"])
         parts = characterise.constraint_jobs(job, design=order, pulse=pulse,
-                                             forms={"pulse": bisect.NEIGHBOURS}, tag="study")
+                                             forms={"pulse": bisect.NEIGHBOURS}, tag=tag)
         plans[library] = job
         for part in parts:
+            part.confirm = confirm
             work.append((job.bench, part))
             owners.append(library)
     results = runner.run_jobs(work, workers=workers, root=build)
@@ -207,59 +210,267 @@ def smallest(results, grids, design, forms):
     return rows, chosen
 
 
-# BUDGET
-def budget(corner, workers, build, grids):
-    """Runs and core seconds per table of the CI plan, in a cache of its own.
+# SETTINGS AND THE PREVIOUS METHOD
+def study_points(entry):
+    """Passing end of every bisected point of a study table, keyed by its transitions in seconds."""
+    traces = list(entry["traces"].values()) + list(entry.get("between", {}).values())
+    return {(trace.point.related_slew, trace.point.constrained_slew): trace.value for trace in traces}
 
-    The fit design runs as in `make`. The validation points run as the own validation runs them, with one
-    scan a kind, but each is predicted by the full grid's bisected value where CI takes the written table's.
+
+def setting_differences(tight, fine):
+    """Each point's passing end at the tight setting and at a 1 ps largest step, the largest difference first."""
+    rows = []
+    for name, entry in tight.items():
+        if name not in fine:
+            raise StudyError(f"{name}: no table at the 1 ps setting")
+        mine, theirs = study_points(entry), study_points(fine[name])
+        if set(mine) != set(theirs):
+            raise StudyError(f"{name}: the two settings bisected different points")
+        rows += [(abs(mine[where] - theirs[where]), name, where, mine[where], theirs[where]) for where in mine]
+    if not rows:
+        raise StudyError("no point was bisected at both settings")
+    return sorted(rows, key=lambda row: (-row[0], row[1], row[2]))
+
+
+def _ps_text(value):
+    return f"{value * 1e12:.4g}"
+
+
+def _cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def previous_report(text):
+    """Passing ends in a constraint study report: its run line, the two-axis grids by table name, the pulse
+    widths by column label, and the errors between grid points by table label, all in ps."""
+    lines = text.splitlines()
+    run = next((line for line in lines if line.startswith("Run ")), None)
+    if run is None:
+        raise StudyError("the previous report has no run line")
+    grids, pulses, between, budget = {}, {}, {}, []
+    number = 0
+    while number < len(lines):
+        line = lines[number]
+        heading = line[4:].split() if line.startswith("### ") else []
+        if len(heading) == 6 and heading[4] == "(state" and heading[5].endswith(")"):
+            library, pin, timing_type, table = heading[:4]
+            name = (library, pin, timing_type, table, int(heading[5][:-1]))
+            columns = _cells(lines[number + 2])[1:]
+            values = {}
+            row = number + 4
+            while row < len(lines) and lines[row].startswith("|"):
+                cells = _cells(lines[row])
+                if len(cells) != len(columns) + 1:
+                    raise StudyError(f"previous report line {row + 1}: {len(cells)} cells for {len(columns)} columns")
+                for column, cell in zip(columns, cells[1:]):
+                    values[cells[0], column] = float(cell)
+                row += 1
+            grids[name] = values
+            number = row
+            continue
+        if line.startswith("| Transition, ps | On the index |"):
+            labels = _cells(line)[2:]
+            row = number + 2
+            while row < len(lines) and lines[row].startswith("|"):
+                cells = _cells(lines[row])
+                if len(cells) != len(labels) + 2:
+                    raise StudyError(f"previous report line {row + 1}: {len(cells)} cells for {len(labels)} widths")
+                for label, cell in zip(labels, cells[2:]):
+                    pulses.setdefault(label, {})[cells[0]] = float(cell)
+                row += 1
+            number = row
+            continue
+        if line.startswith("| Library | Table | Points fit |"):
+            header = _cells(line)
+            row = number + 2
+            while row < len(lines) and lines[row].startswith("|"):
+                cells = dict(zip(header, _cells(lines[row])))
+                budget.append(cells)
+                row += 1
+            number = row
+            continue
+        if line.startswith("## Between grid points"):
+            row = number + 1
+            while row < len(lines) and not lines[row].startswith("| Library |"):
+                row += 1
+            row += 2
+            while row < len(lines) and lines[row].startswith("|"):
+                cells = _cells(lines[row])
+                between[cells[0], cells[1]] = [float(item) for item in cells[4].split(",")]
+                row += 1
+            number = row
+            continue
+        number += 1
+    if not grids or not pulses or not between:
+        raise StudyError("the previous report lacks its two-axis grids, its pulse widths or its points between grid "
+                         "points")
+    return {"run": run, "grids": grids, "pulses": pulses, "between": between, "budget": budget}
+
+
+def previous_costs(previous):
+    """Core seconds a point of the replaced report's fit design, per library and kind of table: each table's
+    mean, as that report gives sums per table only."""
+    found = {}
+    for row in previous["budget"]:
+        try:
+            mean = float(row["Core s fit"]) / float(row["Points fit"])
+        except (KeyError, ValueError, ZeroDivisionError) as error:
+            raise StudyError(f"the previous report's budget row {row} is garbled ({error})") from None
+        kind = "pulse width" if "min_pulse_width" in row["Table"] else "two-axis"
+        found.setdefault((row["Library"], kind), []).append(mean)
+    return found
+
+
+def previous_differences(grids, previous):
+    """Each study point's passing end against the report this run replaces, the largest difference first.
+
+    The replaced report prints passing ends to 0.1 ps, and a point between grid points only as its error
+    against its grid read bilinearly, so such a value is rebuilt from both and is marked.
+    """
+    rows = []
+    for name, entry in grids.items():
+        label = f"{name[0]} {_label(grids, name)}"
+        if entry["constraint"].two_axis:
+            old = previous["grids"].get(name)
+            if old is None:
+                raise StudyError(f"the previous report has no table {label}")
+            for trace in entry["traces"].values():
+                key = (_ps_text(trace.point.related_slew), _ps_text(trace.point.constrained_slew))
+                if key not in old:
+                    raise StudyError(f"the previous report has no point {key} of {label}")
+                rows.append((name, trace.point, trace.value, old[key] * 1e-12, False))
+            errors = previous["between"].get((name[0], _label(grids, name)))
+            ordered = sorted(entry["between"].values(), key=lambda trace: (trace.point.related_slew,
+                                                                           trace.point.constrained_slew))
+            if errors is None or len(errors) != len(ordered):
+                raise StudyError(f"the previous report has no points between the grid points of {label}")
+            related, constrained = entry["axes"]
+            values = np.array([[old[_ps_text(x), _ps_text(y)] for y in constrained] for x in related]) * 1e-12
+            table = liberty.Table(np.array(related), values, np.array(constrained))
+            for trace, error in zip(ordered, errors):
+                read = kitref.interpolate(table, trace.point.related_slew, trace.point.constrained_slew)
+                rows.append((name, trace.point, trace.value, read - error * 1e-12, True))
+        else:
+            old = previous["pulses"].get(label)
+            if old is None:
+                raise StudyError(f"the previous report has no pulse width {label}")
+            for trace in entry["traces"].values():
+                key = _ps_text(trace.point.related_slew)
+                if key not in old:
+                    raise StudyError(f"the previous report has no transition {key} ps of {label}")
+                rows.append((name, trace.point, trace.value, old[key] * 1e-12, False))
+    return sorted(rows, key=lambda row: (-abs(row[2] - row[3]), row[0], row[1].related_slew,
+                                         row[1].constrained_slew))
+
+
+# BUDGET
+def point_costs(result):
+    """Runs, tight runs and core seconds of each bisected point of a session, its share of the start runs and
+    references it used included, keyed like the session's traces."""
+    shared = result.get("shared", {})
+    costs = {}
+    for key, traces in result["traces"].items():
+        for trace in traces:
+            runs, seconds = float(trace.simulated), trace.seconds
+            for name in trace.shared:
+                entry = shared[name]
+                runs += entry["runs"] / entry["users"]
+                seconds += entry["seconds"] / entry["users"]
+            tight = sum(1 for _, is_tight, _ in trace.runs if is_tight)
+            costs.setdefault(key, []).append({"point": trace.point, "runs": runs, "tight": tight, "seconds": seconds,
+                                              "own_runs": trace.simulated})
+    return costs
+
+
+def validation_jobs(job, fit_results):
+    """The own validation's bisections of one library, predicted from the fit as the record predicts them, with
+    one scan a kind; returns the jobs and the validation parts that had no points."""
+    traces = characterise.constraint_traces(fit_results)
+    record = []
+    characterise.constraint_timings(job, traces, record)
+    entries = {(entry["timing_type"], entry["pin"], entry["related_pin"], entry["table"],
+                tuple(sorted(entry["side_state"].items()))): entry for entry in record}
+    checks = plan.pulse_check_transitions(job.axes["pulse"], job.axes["pulse_kit"])
+    related, constrained = job.axes["constraint"]
+    groups = {}
+    for number, constraint in enumerate(bisect.constraints(job.spec)):
+        part = "validation_" + characterise.session_part(constraint.timing_type, constraint.pin)
+        groups.setdefault(part, [])
+        for table, states in constraint.tables:
+            for index, state in enumerate(states):
+                if constraint.two_axis:
+                    points = tuple(bisect.Point(constraint, table, state, related[i], constrained[j])
+                                   for i, j in plan.constraint_check_points())
+                else:
+                    points = tuple(bisect.Point(constraint, table, state, transition, transition)
+                                   for transition in checks)
+                if points:
+                    groups[part].append(((number, table, index), points))
+    jobs, empty = [], []
+    for part, tables in groups.items():
+        if not tables:
+            empty.append(part)
+            continue
+        predictions = {}
+        for (number, table, index), points in tables:
+            for point in points:
+                entry = entries[(point.constraint.timing_type, point.constraint.pin, point.constraint.related_pin,
+                                 table, point.state)]
+                predictions[point] = validate.record_value(entry, point, "the budget's fit")
+        key, points = tables[0]
+        jobs.append(bisect.Job(job.bench, job.header, job.spec, job.axes["delay"][1][0], tuple(tables), part,
+                               predictions=predictions, scans=((key, points[0], None),)))
+    return jobs, empty
+
+
+def budget(corner, workers, build):
+    """Runs and core seconds of every bisected point that `make` bisects for dfrtp_1, in a cache of its own.
+
+    The fit design runs as the characterisation runs it, and the held-out points as the own validation runs
+    them, predicted from the fit's record and with one scan a kind. Returns the costs keyed by
+    (library, stage, table key), the validation parts with no points per library, the scans' runs and core
+    seconds per library, and the model load of a session per library.
     """
     root = Path(build) / "constraint_budget"
     shutil.rmtree(root, ignore_errors=True)
-    work, owners = [], []
-    for library in LIBRARIES:
-        job, parts = _jobs(library, corner, None, None, None, "fit")
-        for part in parts:
-            work.append((job.bench, part))
-            owners.append((library, "fit"))
-        checks = plan.pulse_check_transitions(job.axes["pulse"], job.axes["pulse_kit"])
-        _, parts = _jobs(library, corner, plan.constraint_check_points(), [], {}, "validation")
-        known = {}
-        for name, entry in grids.items():
-            if name[0] == library:
-                known.update({trace.point: trace.value for trace in entry["traces"].values()})
-        pulses = []
-        for number, constraint in enumerate(bisect.constraints(job.spec)):
-            if not constraint.two_axis:
-                pulses += [((number, table, index), tuple(bisect.Point(constraint, table, state, transition, transition)
-                                                          for transition in checks))
-                           for table, states in constraint.tables for index, state in enumerate(states)]
-        parts.append(bisect.Job(job.bench, job.header, job.spec, job.axes["delay"][1][0], tuple(pulses),
-                                "validation_pulse"))
-        for part in parts:
-            part.tables = tuple((key, points) for key, points in part.tables if points)
-            if not part.tables:
-                continue
-            part.predictions = {point: known[point] for _, points in part.tables for point in points}
-            key, points = part.tables[0]
-            part.scans = ((key, points[0], None),)
-            work.append((job.bench, part))
-            owners.append((library, "validation"))
-    results = runner.run_jobs(work, workers=workers, root=root)
-    table = {}
-    for (library, stage), result in zip(owners, results):
-        for key, traces in result["traces"].items():
-            entry = table.setdefault((library, key), {"fit": [0, 0, 0, 0.0], "validation": [0, 0, 0, 0.0]})
-            for trace in traces:
-                counts = entry[stage]
-                counts[0] += 1
-                counts[1] += trace.simulated
-                counts[2] += sum(1 for _, tight, _ in trace.runs if tight)
-                counts[3] += trace.seconds
-    loads = {}
-    for library in LIBRARIES:
-        loads[library] = model_load(library, corner, root)
-    return table, loads
+    plans = {library: _jobs(library, corner, None, None, None, "fit") for library in LIBRARIES}
+    fit_work = [(library, part) for library, (_, parts) in plans.items() for part in parts]
+    fitted = runner.run_jobs([(plans[library][0].bench, part) for library, part in fit_work], workers=workers,
+                             root=root)
+    costs, results = {}, {}
+    for (library, _), result in zip(fit_work, fitted):
+        results.setdefault(library, []).append(result)
+        for key, entries in point_costs(result).items():
+            costs[(library, "fit", key)] = entries
+
+    check_work, empty = [], {}
+    for library, (job, _) in plans.items():
+        parts, empty[library] = validation_jobs(job, results[library])
+        check_work += [(library, part) for part in parts]
+    checked = runner.run_jobs([(plans[library][0].bench, part) for library, part in check_work], workers=workers,
+                              root=root)
+    scans = {library: [0, 0.0] for library in LIBRARIES}
+    for (library, _), result in zip(check_work, checked):
+        for key, entries in point_costs(result).items():
+            costs[(library, "validation", key)] = entries
+        for scan in result["scans"]:
+            scans[library][0] += scan["runs"]
+            scans[library][1] += scan["seconds"]
+    loads = {library: model_load(library, corner, root) for library in LIBRARIES}
+    return costs, empty, scans, loads
+
+
+def cost_summary(costs):
+    """Median and largest core seconds a point, and median runs a point, per library, stage and kind of table."""
+    groups = {}
+    for (library, stage, key), entries in costs.items():
+        kind = "two-axis" if entries[0]["point"].constraint.two_axis else "pulse width"
+        groups.setdefault((library, stage, kind), []).extend(entries)
+    return {group: {"points": len(entries), "median": float(np.median([one["seconds"] for one in entries])),
+                    "largest": max(one["seconds"] for one in entries),
+                    "runs": float(np.median([one["runs"] for one in entries])),
+                    "tight": float(np.median([one["tight"] for one in entries]))}
+            for group, entries in sorted(groups.items())}
 
 
 # REPORT
@@ -276,11 +487,13 @@ def _label(grids, name):
     return table_label(grids[name]["constraint"], name[3], name[4])
 
 
-def _ps(value):
-    return f"{value * 1e12:.1f}"
+def _ps(value, digits=1):
+    return f"{value * 1e12:.{digits}f}"
 
 
-def report(corner, grids, results, budget_table, loads, stamp, version):
+def report(corner, grids, results, stamp, version, settings=None, previous=None, costs=None):
+    """The study's text. settings: setting_differences rows; previous: (run line, previous_differences rows);
+    costs: budget's result, or None where the budget was not rerun."""
     two_axis = [name for name, entry in grids.items() if entry["constraint"].two_axis]
     pulses = [name for name, entry in grids.items() if not entry["constraint"].two_axis]
     lines = [f"<!-- generated by python -m shelfchar.constraint_study (make bench); do not edit -->",
@@ -288,8 +501,9 @@ def report(corner, grids, results, budget_table, loads, stamp, version):
              f"Run {stamp}, {version}, corner {corner}, cell {CELL}, both libraries. Every point of every two-axis "
              "constraint table was bisected (5 by 5), and each pulse width at every point of the adopted pulse "
              "index and at the log midpoint of each of its intervals, with the criteria of the architecture's "
-             "section Constraints by bisection, each confirmed at the tight setting. Values are the passing ends in "
-             "ps. Rows of a two-axis table are the related pin's transition, columns the constrained pin's.", ""]
+             "section Constraints by bisection, each confirmed at the tight setting, and bisected again with its "
+             "confirmation at a 1 ps largest step. Values are the passing ends in ps at the tight setting. Rows of a "
+             "two-axis table are the related pin's transition, columns the constrained pin's.", ""]
     for name in two_axis:
         entry = grids[name]
         library, pin, timing_type, table, state = name
@@ -300,7 +514,7 @@ def report(corner, grids, results, budget_table, loads, stamp, version):
                      + " |")
         lines.append("|---" * (len(constrained) + 1) + "|")
         for i, value in enumerate(related):
-            row = [_ps(entry["traces"][i, j].value) for j in range(len(constrained))]
+            row = [_ps(entry["traces"][i, j].value, 2) for j in range(len(constrained))]
             lines.append(f"| {value * 1e12:.4g} | " + " | ".join(row) + " |")
         lines.append("")
     if pulses:
@@ -312,7 +526,7 @@ def report(corner, grids, results, budget_table, loads, stamp, version):
         for position, transition in enumerate(transitions):
             on = any(math.isclose(transition, value, rel_tol=1e-9) for value in adopted)
             lines.append(f"| {transition * 1e12:.4g} | {'yes' if on else 'no'} | "
-                         + " | ".join(_ps(grids[name]["traces"][position].value) for name in pulses) + " |")
+                         + " | ".join(_ps(grids[name]["traces"][position].value, 2) for name in pulses) + " |")
         lines.append("")
 
     lines += ["## Forms", "",
@@ -400,39 +614,132 @@ def report(corner, grids, results, budget_table, loads, stamp, version):
         error, related, constrained = errors[0]
         if worst_between is None or abs(error) > abs(worst_between[0]):
             worst_between = (error, library, _label(grids, name), related, constrained)
-        every = ", ".join(f"{item[0] * 1e12:+.1f}" for item in sorted(errors, key=lambda item: (item[1], item[2])))
+        every = ", ".join(f"{item[0] * 1e12:+.2f}" for item in sorted(errors, key=lambda item: (item[1], item[2])))
         lines.append(f"| {library} | {_label(grids, name)} | {abs(error) * 1e12:.2f} | "
                      f"{related * 1e12:.4g} by {constrained * 1e12:.4g} | {every} |")
     lines += ["", f"The worst is {worst_between[0] * 1e12:+.1f} ps, {worst_between[1]} {worst_between[2]} at "
               f"{worst_between[3] * 1e12:.4g} ps by {worst_between[4] * 1e12:.4g} ps, against the class's 3 ps.", ""]
 
-    lines += ["## Budget", "",
-              "What `make` bisects, of which CI bisects the hdll rows: the fit design of every two-axis table and "
-              "every index point of each pulse width in the characterisation, and the held-out points in the own "
-              "validation (four a two-axis table, two a pulse width), rerun here in a cache of its own so that every "
-              "run is simulated and timed. Here each validation point starts from the full grid's bisected value, "
-              "where `make` starts from the written table's, so its runs can differ by a doubling or two. Runs count "
-              "the reference runs and the confirmation stage; core seconds are the process time of the runs, "
-              "without the model load of each session, given once per library below. The validation also scans one "
-              "point of each kind, 17 runs at the confirmation setting each, which are not in the table.", "",
-              "| Library | Table | Points fit | Runs fit | Tight runs fit | Core s fit | Validation points | "
-              "Validation runs | Validation core s |", "|---|---|---|---|---|---|---|---|---|"]
-    totals = {}
-    for (library, key), entry in sorted(budget_table.items(), key=lambda item: (item[0][0], str(item[0][1]))):
-        constraint = bisect.constraints(grids_spec(grids, library))[key[0]]
-        fit_counts, checked = entry["fit"], entry["validation"]
-        lines.append(f"| {library} | {table_label(constraint, key[1], key[2])} | {fit_counts[0]} | "
-                     f"{fit_counts[1]} | {fit_counts[2]} | {fit_counts[3]:.1f} | {checked[0]} | {checked[1]} | "
-                     f"{checked[3]:.1f} |")
-        total = totals.setdefault(library, [0, 0.0])
-        total[0] += fit_counts[1] + checked[1]
-        total[1] += fit_counts[3] + checked[3]
-    lines.append("")
-    for library, (count, seconds) in totals.items():
-        lines.append(f"- {library}: {count} runs and {seconds:.0f} core seconds in all, and a model load of "
-                     f"{loads[library]:.1f} s for each of the sessions.")
-    lines.append("")
+    if settings is not None:
+        lines += setting_lines(settings)
+    if previous is not None:
+        lines += previous_lines(grids, *previous)
+    if costs is not None:
+        lines += budget_lines(grids, *costs)
     return "\n".join(lines)
+
+
+def setting_lines(rows):
+    worst = rows[0]
+    over = [row for row in rows if row[0] > SETTING_BOUND]
+    lines = ["## Tight setting against a 1 ps step", "",
+             f"Every point of the study was bisected again with its confirmation stage at a 1 ps largest step "
+             f"(reltol as at the tight setting), and its passing end compared with the tight setting's "
+             f"({bisect.TIGHT.step() * 1e12:g} ps largest step). Over {len(rows)} points the largest difference is "
+             f"{worst[0] * 1e12:.3f} ps, at {worst[2][0] * 1e12:.4g} ps by {worst[2][1] * 1e12:.4g} ps of "
+             f"{worst[1][0]} {worst[1][1]} {worst[1][2]} {worst[1][3]} (state {worst[1][4]}), against "
+             f"{SETTING_BOUND * 1e12:g} ps. "
+             + (f"{len(over)} points differ by more, so the tight step must be halved." if over else
+                "No point differs by more."), "",
+             "| Library | Table | At, ps | Tight, ps | 1 ps step, ps | Difference, ps |", "|---|---|---|---|---|---|"]
+    for difference, name, where, tight, fine in rows[:10]:
+        lines.append(f"| {name[0]} | {name[1]} {name[2]} {name[3]} (state {name[4]}) | {where[0] * 1e12:.4g} by "
+                     f"{where[1] * 1e12:.4g} | {tight * 1e12:.2f} | {fine * 1e12:.2f} | {difference * 1e12:.3f} |")
+    return lines + ["", "The ten largest differences are listed.", ""]
+
+
+def previous_lines(grids, run, rows):
+    over = [row for row in rows if abs(row[2] - row[3]) > PREVIOUS_BOUND]
+    worst = rows[0]
+    lines = ["## Against the previous method", "",
+             f"The passing ends of this run against those of the report it replaced ({', '.join(run.split(', ')[:2])}), "
+             f"at every point of the study. That report prints passing ends to 0.1 ps, and a point between grid "
+             f"points only as its error against the grid, so the previous value of such a point is rebuilt from "
+             f"both (marked b). Differences are this run less the previous one, in ps. Over {len(rows)} points the "
+             f"largest is {(worst[2] - worst[3]) * 1e12:+.2f} ps ({worst[0][0]} {_label(grids, worst[0])} at "
+             f"{worst[1].related_slew * 1e12:.4g} ps"
+             + (f" by {worst[1].constrained_slew * 1e12:.4g} ps" if worst[0] in grids and
+                grids[worst[0]]["constraint"].two_axis else "")
+             + f"), against {PREVIOUS_BOUND * 1e12:g} ps; "
+             + (f"{len(over)} points move further." if over else "no point moves further."), ""]
+    by_name = {}
+    for name, point, new, old, rebuilt in rows:
+        by_name.setdefault(name, []).append((point, new - old, rebuilt))
+    two_axis = [name for name in grids if grids[name]["constraint"].two_axis]
+    for name in two_axis:
+        related, constrained = grids[name]["axes"]
+        found = {(point.related_slew, point.constrained_slew): (difference, rebuilt)
+                 for point, difference, rebuilt in by_name[name]}
+        lines += [f"{name[0]} {_label(grids, name)}: on the grid, then between grid points", "",
+                  "| related \\ constrained, ps | " + " | ".join(_ps_text(value) for value in constrained) + " |",
+                  "|---" * (len(constrained) + 1) + "|"]
+        for x in related:
+            lines.append(f"| {_ps_text(x)} | " + " | ".join(f"{found[x, y][0] * 1e12:+.2f}" for y in constrained)
+                         + " |")
+        between = sorted(where for where in found if where[0] not in related or where[1] not in constrained)
+        lines += ["", "Between: " + ", ".join(f"{_ps_text(x)} by {_ps_text(y)} {found[x, y][0] * 1e12:+.2f} b"
+                                              for x, y in between), ""]
+    pulses = [name for name in grids if not grids[name]["constraint"].two_axis]
+    if pulses:
+        transitions = grids[pulses[0]]["axes"][0]
+        lines += ["Pulse widths:", "", "| Transition, ps | " + " | ".join(f"{name[0]} {_label(grids, name)}"
+                                                                       for name in pulses) + " |",
+                  "|---" * (len(pulses) + 1) + "|"]
+        found = {name: {point.related_slew: difference for point, difference, _ in by_name[name]} for name in pulses}
+        for transition in transitions:
+            lines.append(f"| {_ps_text(transition)} | "
+                         + " | ".join(f"{found[name][transition] * 1e12:+.2f}" for name in pulses) + " |")
+        lines.append("")
+    return lines
+
+
+def budget_lines(grids, costs, empty, scans, loads, before=None):
+    summary = cost_summary(costs)
+    lines = ["## Budget", "",
+             "What `make` bisects for dfrtp_1, of which CI bisects the hdll rows: the fit design of every two-axis "
+             "table and every index point of each pulse width in the characterisation, and the held-out points in "
+             "the own validation (four a two-axis table, two a pulse width), each predicted from the fit's record as "
+             "the validation predicts it. Every run was simulated in a cache of its own. A point's cost is its own "
+             "runs, normal and at the confirmation setting, and its share of the start runs and references it used "
+             "(each divided among the points that used it). Core seconds are process time without the model load of "
+             "each session, which is given once per library below.", "",
+             "| Library | Stage | Tables | Points | Median runs a point | Median tight runs | Median core s a point "
+             "| Largest core s a point |", "|---|---|---|---|---|---|---|---|"]
+    for (library, stage, kind), entry in summary.items():
+        lines.append(f"| {library} | {stage} | {kind} | {entry['points']} | {entry['runs']:.1f} | "
+                     f"{entry['tight']:.0f} | {entry['median']:.2f} | {entry['largest']:.2f} |")
+    lines += ["", "| Library | Table | Points fit | Runs fit | Core s fit | Validation points | Validation runs | "
+              "Validation core s |", "|---|---|---|---|---|---|---|---|"]
+    tables = sorted({(library, key) for library, _, key in costs}, key=lambda item: (item[0], str(item[1])))
+    totals = {}
+    for library, key in tables:
+        constraint = bisect.constraints(grids_spec(grids, library))[key[0]]
+        cells = []
+        for stage in ("fit", "validation"):
+            entries = costs.get((library, stage, key), [])
+            runs, seconds = sum(one["runs"] for one in entries), sum(one["seconds"] for one in entries)
+            cells += [str(len(entries)), f"{runs:.0f}", f"{seconds:.1f}"]
+            total = totals.setdefault(library, [0.0, 0.0])
+            total[0] += runs
+            total[1] += seconds
+        lines.append(f"| {library} | {table_label(constraint, key[1], key[2])} | " + " | ".join(cells) + " |")
+    lines.append("")
+    for library, (runs, seconds) in totals.items():
+        missing = empty.get(library) or []
+        lines.append(f"- {library}: {runs:.0f} runs and {seconds:.0f} core seconds of bisected points, "
+                     f"{scans[library][0]} runs and {scans[library][1]:.1f} core seconds of the validation's scans "
+                     f"(one a kind), and a model load of {loads[library]:.1f} s for each session. "
+                     + ("Every validation part had points." if not missing else
+                        f"Validation parts with no points, so not budgeted: {', '.join(missing)}."))
+    lines.append("")
+    if before:
+        lines += ["Before this method, the replaced report's budget gives sums per table only. Its mean core seconds "
+                  "a point of the fit design, over the tables of each kind (least, median, largest):", ""]
+        for (library, kind), means in sorted(before.items()):
+            lines.append(f"- {library} {kind}: {min(means):.2f}, {float(np.median(means)):.2f}, {max(means):.2f} "
+                         f"({len(means)} tables)")
+        lines.append("")
+    return lines
 
 
 def grids_spec(grids, library):
@@ -448,31 +755,59 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--output", type=Path, default=REPORT)
+    parser.add_argument("--previous", type=Path, help="the report this run replaces (default: the output)")
     parser.add_argument("--no-budget", action="store_true", help="skip the budget rerun")
     arguments = parser.parse_args(argv)
     os.environ["SHELFCHAR_BUILD"] = arguments.build
     runner.BUILD = Path(arguments.build)
 
+    # the report this run replaces is read first, because the run overwrites it
+    previous_path = arguments.previous or arguments.output
+    try:
+        previous = previous_report(previous_path.read_text())
+    except OSError as error:
+        raise StudyError(f"no previous report to compare with: {error}") from None
+
     version = runner.ngspice_version()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     grids = full_grid(arguments.corner, arguments.jobs, arguments.build)
+    fine = full_grid(arguments.corner, arguments.jobs, arguments.build, bisect.FINE, "study_fine")
     for name, entry in grids.items():
         entry["spec"] = characterise.plan_cell(name[0], arguments.corner, CELL, characterise.read_grid()).spec
     results = study(grids)
-    budget_table, loads = ({}, {}) if arguments.no_budget else budget(arguments.corner, arguments.jobs,
-                                                                        arguments.build, grids)
-    text = report(arguments.corner, grids, results, budget_table, loads, stamp, version)
+    settings = setting_differences(grids, fine)
+    moved = previous_differences(grids, previous)
+    costs = None
+    if not arguments.no_budget:
+        costs = (*budget(arguments.corner, arguments.jobs, arguments.build), previous_costs(previous))
+    text = report(arguments.corner, grids, results, stamp, version, settings, (previous["run"], moved), costs)
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     arguments.output.write_text(text)
     print(f"wrote {arguments.output}")
-    misses = [name for name, entry in grids.items() if entry["constraint"].two_axis
-              and results[name, plan.CONSTRAINT_DESIGN, fit.CONSTRAINT_ADOPTED]["worst"] > BOUND]
-    misses += [name for name, entry in grids.items() if not entry["constraint"].two_axis
-               and results[name, "index", adopted_index_name()]["worst"] > BOUND]
-    if misses:
-        print(f"the adopted constraint forms miss 3 ps on {misses}", file=sys.stderr)
-        return 1
-    return 0
+    return verdict(grids, results, settings, moved, costs)
+
+
+def verdict(grids, results, settings, moved, costs):
+    """Exit status of the study: 1 where a gate of the study is missed, with each miss printed."""
+    pulses = [name for name, entry in grids.items() if not entry["constraint"].two_axis]
+    two_axis = [name for name, entry in grids.items() if entry["constraint"].two_axis]
+    if not pulses or not two_axis:
+        raise StudyError("the study judged no pulse-width table or no two-axis table")
+    misses = [f"the adopted form misses 3 ps on {name}" for name in two_axis
+              if results[name, plan.CONSTRAINT_DESIGN, fit.CONSTRAINT_ADOPTED]["worst"] > BOUND]
+    misses += [f"the adopted pulse index misses 3 ps on {name}" for name in pulses
+               if results[name, "index", adopted_index_name()]["worst"] > BOUND]
+    misses += [f"{name} at {where[0] * 1e12:.4g} by {where[1] * 1e12:.4g} ps moves {difference * 1e12:.3f} ps at a "
+               "1 ps step" for difference, name, where, _, _ in settings if difference > SETTING_BOUND]
+    misses += [f"{name} at {point.text()} moves {(new - old) * 1e12:+.2f} ps against the previous method"
+               for name, point, new, old, _ in moved if abs(new - old) > PREVIOUS_BOUND]
+    for miss in misses:
+        print(miss, file=sys.stderr)
+    if costs is not None:
+        for (library, stage, kind), entry in cost_summary(costs[0]).items():
+            print(f"{library} {stage} {kind}: median {entry['median']:.2f} core s a point, largest "
+                  f"{entry['largest']:.2f}")
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

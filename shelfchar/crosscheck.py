@@ -807,17 +807,16 @@ def _line(check):
             f"difference {check['difference'] / scale:.3g} {unit}, tolerance {check['tolerance'] / scale:.3g} {unit}")
 
 
-def cli(libraries, corner, bases, build, run, stream=None):
+def cli(cells, corner, build, run, stream=None):
     """Exit status: 0 when every check passed, 1 when a value misses its tolerance, 2 when a check cannot run.
 
     The decks of every cell share one pool, and each cell's lines are printed in order once its deck is done.
     """
     stream = stream or sys.stdout
-    if not libraries or not bases:
+    if not cells:
         print("shelfchar: crosscheck cannot run: no library or no cell given", file=stream)
         return 2
     status = 0
-    cells = [(library, base) for library in libraries for base in bases]
     with ThreadPoolExecutor(PROCESSES) as pool:
         pending = [(library, base, _deferred(library, corner, base, build, pool)) for library, base in cells]
         for library, base, checks_of in pending:

@@ -633,11 +633,11 @@ def record_predictions(cell_file):
                      and one.get("side_state") == dict(point.state)]
             if len(found) != 1:
                 raise ValidationError(f"{path}: {len(found)} records of {point.text()}, expected one")
-            predictions[point] = _record_value(found[0], point, path)
+            predictions[point] = record_value(found[0], point, path)
     return predictions
 
 
-def _record_value(entry, point, path):
+def record_value(entry, point, path):
     try:
         done = [(bisect.Point(point.constraint, point.table, point.state, float(one["related"]),
                               float(one["constrained"])), float(one["value"])) for one in entry["points"]]
@@ -668,7 +668,7 @@ def constraint_jobs(cell_file, test_bench, predictions=None):
     predictions = record_predictions(cell_file) if predictions is None else predictions
     groups = {}
     for number, entry in enumerate(cell_file.constraints):
-        part = "check_" + characterise.constraint_part(entry.timing_type)
+        part = "check_" + characterise.session_part(entry.timing_type, entry.pin)
         groups.setdefault(part, []).append(((number,), entry.points))
     jobs = []
     for part, tables in groups.items():
@@ -1018,10 +1018,10 @@ def validate_files(cell_files, simulate):
     for cell_file, result in zip(cell_files, results):
         if isinstance(result, dict):
             points = compare(cell_file, result["figures"]) + compare_constraints(cell_file, result["traces"])
-            kinds = {characterise.constraint_part(entry.timing_type) for entry in cell_file.constraints}
+            kinds = {characterise.session_part(entry.timing_type, entry.pin) for entry in cell_file.constraints}
             if len(result["scans"]) != len(kinds):
                 raise ValidationError(f"{cell_file.library} {cell_file.base}: {len(result['scans'])} scans for "
-                                      f"{len(kinds)} kinds of constraint")
+                                      f"{len(kinds)} sessions of constraints")
             scans = scan_verdicts(result["scans"])
         else:
             if cell_file.constraints:
@@ -1054,27 +1054,30 @@ def kit_constraints(cell_file):
         raise ValidationError(f"{cell_file.path}: no constraint comparison with the kit: {error}") from None
 
 
-def main(libraries, corner, bases, build, jobs, reports_folder, run, simulate=None, compare_kit=True):
-    if not bases:
+def main(cells, corner, build, jobs, reports_folder, run, simulate=None, compare_kit=True):
+    """cells: (library, base) pairs."""
+    if not cells:
         raise ValidationError("no cells to validate")
     if simulate is None:
         def simulate(cell_files):
             return simulate_files(cell_files, build, jobs)
 
     # every file is read before any simulation starts
+    libraries = list(dict.fromkeys(library for library, _ in cells))
     cell_files = []
     for library in libraries:
         header = kit.read_header(library, corner)
         folder = characterise.cell_folder(build, library, corner)
-        cell_files += [read_cell_file(folder / f"{base}.lib", library, corner, base, header) for base in bases]
+        cell_files += [read_cell_file(folder / f"{base}.lib", library, corner, base, header)
+                       for one, base in cells if one == library]
     verdicts = validate_files(cell_files, simulate)
     if compare_kit:
         for cell_file, one in zip(cell_files, verdicts):
             one["kit"] = kit_medians(cell_file)
 
     missed = []
-    others = _others(bases)
     for library in libraries:
+        others = _others([base for one, base in cells if one == library])
         full = kit.library_name(library)
         mine = {cell_file.base: one for cell_file, one in zip(cell_files, verdicts) if cell_file.library == full}
         print(f"shelfchar: wrote {write_verdicts(build, full, corner, run, mine)}")

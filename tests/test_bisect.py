@@ -750,3 +750,83 @@ def test_separable_form_needs_every_level_and_the_levels():
     with pytest.raises(fit.FitError, match="grid levels"):
         fit.fit_constraint([GRID[i] for i, _ in design], [GRID[j] for _, j in design],
                            [values[i, j] for i, j in design], "levels_coupled_3")
+
+
+# SHARED RUNS OF A SESSION
+class FakeRuns:
+    """A session that answers start, reference and check runs; each check passes from its point's boundary up."""
+
+    def __init__(self, boundaries):
+        self.boundaries = boundaries  # point text (without the skew) to boundary in seconds
+        self.ran = self.cached = 0
+        self.seconds = 0.0
+        self.kinds = []
+
+    def one(self, run):
+        request = run.request
+        self.ran += 1
+        self.seconds += 0.1
+        self.kinds.append((request["type"], run.title))
+        if request["type"] == "hold":
+            names = request["nodes"] + [output.lower() for output in request["levels"]]
+            return {"nodes": {name: 0.0 for name in names}}
+        if request["type"] == "reference":
+            return {"delay": REFERENCE, "crossings": 1, "final": VDD * request["expected"],
+                    "expected": request["expected"]}
+        found = re.search(r"^(.*) skew (\S+) ps", run.title)
+        skew = float(found[2]) * 1e-12
+        passed = skew >= self.boundaries[found[1]]
+        return {"delay": REFERENCE if passed else None, "crossings": 1, "final": VDD * request["expected"],
+                "expected": request["expected"]}
+
+
+def session_points(spec):
+    setup, recovery = named(spec, "setup_rising", "D"), named(spec, "recovery_rising", "RESET_B")
+    points = [bisect.Point(setup, "rise_constraint", (("RESET_B", 1),), related, constrained)
+              for related in (10e-12, 500e-12) for constrained in (10e-12, 70.71e-12)]
+    points += [bisect.Point(recovery, "rise_constraint", (("D", 1),), related, 10e-12) for related in (10e-12, 500e-12)]
+    return points
+
+
+def test_a_session_shares_references_by_timed_pin_and_transition_and_start_runs_by_state(flop):
+    bench, header, spec = flop
+    points = session_points(spec)
+    runs, shared = FakeRuns({point.text(): 40e-12 + 10e-12 * number for number, point in enumerate(points)}), \
+        bisect.Shared()
+    traces = [bisect.bisect_point(runs, bench, header, spec, point, 1e-15, None, shared) for point in points]
+    assert [trace.value for trace in traces] == pytest.approx([40e-12 + 10e-12 * n for n in range(len(points))],
+                                                               abs=bisect.RESOLUTION)
+    references = [title for kind, title in runs.kinds if kind == "reference"]
+    starts = [title for kind, title in runs.kinds if kind == "hold"]
+    # two pins, two clock transitions each, at the normal and the tight setting; one start run a pin and setting
+    assert len(references) == 2 * 2 * 2 and len(set(references)) == len(references)
+    assert len(starts) == 2 * 2
+    record = shared.record()
+    assert sum(entry["users"] for name, entry in record.items() if name.startswith("reference")) == 2 * len(points)
+    # the setup points at one clock transition and two data transitions share one reference
+    assert traces[0].shared == traces[1].shared and traces[0].shared != traces[2].shared
+
+
+def test_points_of_another_setting_take_references_of_their_own(flop):
+    bench, header, spec = flop
+    point = session_points(spec)[0]
+    runs, shared = FakeRuns({point.text(): 40e-12}), bisect.Shared()
+    bisect.bisect_point(runs, bench, header, spec, point, 1e-15, None, shared, bisect.FINE)
+    titles = [title for kind, title in runs.kinds if kind in ("reference", "hold")]
+    assert any("tight step 1 ps" in title for title in titles)
+    assert not any(" tight load" in title for title in titles)
+
+
+def test_reference_point_is_shared_across_constrained_transitions_and_clock_pulse_tables(flop):
+    _, _, spec = flop
+    setup = named(spec, "setup_rising", "D")
+    first, second = (bisect.Point(setup, "fall_constraint", (("RESET_B", 1),), 70.71e-12, constrained)
+                     for constrained in (10e-12, 1500e-12))
+    assert bisect.reference_point(first, spec) == bisect.reference_point(second, spec)
+    pulse = named(spec, "min_pulse_width", "CLK")
+    high, low = (bisect.Point(pulse, table, (("D", 1), ("RESET_B", 1)), 70.71e-12, 70.71e-12)
+                 for table in ("rise_constraint", "fall_constraint"))
+    assert bisect.reference_point(low, spec) == bisect.reference_point(high, spec)
+    reset = named(spec, "min_pulse_width", "RESET_B")
+    one = bisect.Point(reset, "fall_constraint", (("CLK", 0), ("D", 1)), 70.71e-12, 70.71e-12)
+    assert bisect.reference_point(one, spec) == one

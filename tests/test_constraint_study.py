@@ -159,3 +159,174 @@ def test_table_label_names_the_state_only_where_a_table_has_several():
                             (("fall_constraint", ((("CLK", 0), ("D", 1)), (("CLK", 1), ("D", 1)))),))
     assert constraint_study.table_label(one, "rise_constraint", 0) == "CLK min_pulse_width rise_constraint"
     assert constraint_study.table_label(two, "fall_constraint", 1) == "RESET_B min_pulse_width fall_constraint CLK=1 D=1"
+
+
+# SETTINGS AND THE PREVIOUS METHOD
+from shelfchar import bisect  # noqa: E402
+
+GRID = [10e-12, 70.71e-12, 500e-12, 866.03e-12, 1500e-12]
+SETUP = bisect.Constraint("setup_rising", "D", "CLK", (("rise_constraint", ((("RESET_B", 1),),)),))
+PULSE = bisect.Constraint("min_pulse_width", "CLK", "CLK", (("rise_constraint", ((("D", 1), ("RESET_B", 1)),)),))
+NAME = ("hdll", "D", "setup_rising", "rise_constraint", 0)
+PULSE_NAME = ("hdll", "CLK", "min_pulse_width", "rise_constraint", 0)
+
+
+def grid_surface(x, y):
+    return 40 * PS + 0.1 * x - 0.2 * y + 3e-2 * x * y / 1e-9
+
+
+def study_grids(shift=None, pulse_shift=None):
+    """A study of one two-axis table and one pulse width, with unequal values everywhere."""
+    shift = shift or {}
+    fine = plan.insert_midpoints(GRID)
+    traces = {(i, j): bisect.Trace(bisect.Point(SETUP, "rise_constraint", (("RESET_B", 1),), x, y),
+                                   value=grid_surface(x, y) + shift.get((x, y), 0.0))
+              for i, x in enumerate(GRID) for j, y in enumerate(GRID)}
+    between = {}
+    for i, j in constraint_study.BETWEEN:
+        x, y = fine[i], fine[j]
+        between[i, j] = bisect.Trace(bisect.Point(SETUP, "rise_constraint", (("RESET_B", 1),), x, y),
+                                     value=grid_surface(x, y) + 1.5 * PS + shift.get((x, y), 0.0))
+    pulse_shift = pulse_shift or {}
+    pulses = {position: bisect.Trace(bisect.Point(PULSE, "rise_constraint", (("D", 1), ("RESET_B", 1)), x, x),
+                                     value=80 * PS + 0.05 * x + pulse_shift.get(x, 0.0))
+              for position, x in enumerate(fine)}
+    return {NAME: {"constraint": SETUP, "traces": traces, "between": between, "axes": (GRID, GRID)},
+            PULSE_NAME: {"constraint": PULSE, "traces": pulses, "between": {}, "axes": (fine, None)}}
+
+
+@pytest.mark.parametrize("moved, over", [(0.24 * PS, False), (0.26 * PS, True)])
+@pytest.mark.parametrize("in_fine", [True, False])
+def test_setting_difference_just_either_side_of_a_quarter_picosecond(moved, over, in_fine):
+    where = (GRID[3], GRID[1])
+    tight = study_grids(None if in_fine else {where: moved})
+    fine = study_grids({where: moved} if in_fine else None)
+    rows = constraint_study.setting_differences(tight, fine)
+    assert rows[0][0] == pytest.approx(moved) and rows[0][2] == where
+    assert all(row[0] == 0 for row in rows[1:])
+    assert (rows[0][0] > constraint_study.SETTING_BOUND) == over
+
+
+def test_setting_difference_of_a_missing_point_or_table_fails():
+    tight, fine = study_grids(), study_grids()
+    del fine[NAME]["traces"][2, 2]
+    with pytest.raises(constraint_study.StudyError, match="different points"):
+        constraint_study.setting_differences(tight, fine)
+    del fine[NAME]
+    with pytest.raises(constraint_study.StudyError, match="no table at the 1 ps setting"):
+        constraint_study.setting_differences(tight, fine)
+
+
+def previous_text(grids):
+    """The parts of a study report that the comparison reads, in the form the study writes them."""
+    return "\n".join(["# Constraint form study", "", "Run 2026-01-01 00:00 UTC, ngspice-45, corner tt.", ""]
+                     + previous_sections(grids))
+
+
+def previous_sections(grids):
+    lines = []
+    name, entry = NAME, grids[NAME]
+    lines += [f"### hdll D setup_rising rise_constraint (state 0)", "",
+              "| related \\ constrained, ps | " + " | ".join(f"{y * 1e12:.4g}" for y in GRID) + " |",
+              "|---" * 6 + "|"]
+    for i, x in enumerate(GRID):
+        lines.append(f"| {x * 1e12:.4g} | " + " | ".join(f"{entry['traces'][i, j].value * 1e12:.1f}"
+                                                         for j in range(5)) + " |")
+    lines += ["", "| Transition, ps | On the index | hdll CLK min_pulse_width rise_constraint |", "|---|---|---|"]
+    for trace in grids[PULSE_NAME]["traces"].values():
+        lines.append(f"| {trace.point.related_slew * 1e12:.4g} | yes | {trace.value * 1e12:.1f} |")
+    errors = constraint_study.judge_between(entry)
+    every = ", ".join(f"{item[0] * 1e12:+.1f}" for item in sorted(errors, key=lambda item: (item[1], item[2])))
+    lines += ["", "## Between grid points", "", "| Library | Table | Worst, ps | At, ps | Every point, ps |",
+              "|---|---|---|---|---|", f"| hdll | D setup_rising rise_constraint | 1 | 1 by 1 | {every} |", "",
+              "## Budget", "", "| Library | Table | Points fit | Runs fit | Tight runs fit | Core s fit | "
+              "Validation points | Validation runs | Validation core s |", "|---|---|---|---|---|---|---|---|---|",
+              "| hdll | D setup_rising rise_constraint | 15 | 229 | 36 | 142.5 | 4 | 58 | 38.0 |",
+              "| hdll | CLK min_pulse_width rise_constraint | 17 | 250 | 40 | 170.0 | 2 | 28 | 22.0 |", ""]
+    return lines
+
+
+def test_previous_report_is_read_back_and_its_between_points_rebuilt():
+    grids = study_grids()
+    previous = constraint_study.previous_report(previous_text(grids))
+    assert previous["run"].startswith("Run 2026-01-01 00:00 UTC")
+    rows = constraint_study.previous_differences(grids, previous)
+    assert len(rows) == 25 + 6 + len(grids[PULSE_NAME]["traces"])
+    # grid points printed to 0.1 ps, and between points rebuilt from the grid and their error
+    assert max(abs(new - old) for _, _, new, old, _ in rows) <= 0.1 * PS
+    assert sum(1 for row in rows if row[4]) == 6
+    costs = constraint_study.previous_costs(previous)
+    assert costs == {("hdll", "two-axis"): [pytest.approx(9.5)], ("hdll", "pulse width"): [pytest.approx(10.0)]}
+
+
+# the previous values are printed to 0.1 ps, so the cases lie that far either side of the bound
+@pytest.mark.parametrize("moved, over", [(0.85 * PS, False), (1.15 * PS, True)])
+@pytest.mark.parametrize("pulse", [False, True])
+def test_a_point_that_moves_past_a_picosecond_is_a_finding(moved, over, pulse):
+    previous = constraint_study.previous_report(previous_text(study_grids()))
+    if pulse:
+        grids = study_grids(pulse_shift={plan.insert_midpoints(GRID)[4]: -moved})
+    else:
+        grids = study_grids({(GRID[2], GRID[1]): -moved})
+    rows = constraint_study.previous_differences(grids, previous)
+    assert rows[0][2] - rows[0][3] == pytest.approx(-moved, abs=0.1 * PS)
+    results = {(NAME, plan.CONSTRAINT_DESIGN, "levels_coupled_4"): {"worst": 1 * PS},
+               (PULSE_NAME, "index", constraint_study.adopted_index_name()): {"worst": 1 * PS}}
+    status = constraint_study.verdict(grids, results, [(0.0, NAME, (GRID[0], GRID[0]), 0, 0)], rows, None)
+    assert status == (1 if over else 0)
+
+
+@pytest.mark.parametrize("drop", ["Run ", "### hdll", "| Transition, ps", "## Between"])
+def test_previous_report_without_a_part_fails(drop):
+    lines = [line for line in previous_text(study_grids()).splitlines() if not line.startswith(drop)]
+    with pytest.raises(constraint_study.StudyError):
+        constraint_study.previous_report("\n".join(lines))
+
+
+def test_previous_report_with_a_short_row_fails():
+    text = previous_text(study_grids()).replace("| 500 | ", "| 500 | 1.0 | ", 1)
+    with pytest.raises(constraint_study.StudyError, match="cells for"):
+        constraint_study.previous_report(text)
+
+
+def test_previous_report_without_a_table_of_the_study_fails():
+    grids = study_grids()
+    previous = constraint_study.previous_report(previous_text(grids))
+    grids[("hd",) + NAME[1:]] = grids.pop(NAME)
+    with pytest.raises(constraint_study.StudyError, match="no table"):
+        constraint_study.previous_differences(grids, previous)
+
+
+def test_study_that_judged_no_pulse_width_fails():
+    grids = study_grids()
+    del grids[PULSE_NAME]
+    with pytest.raises(constraint_study.StudyError, match="no pulse-width table"):
+        constraint_study.verdict(grids, {}, [], [], None)
+
+
+# BUDGET
+def test_a_point_carries_its_share_of_the_runs_it_shares():
+    point = bisect.Point(SETUP, "rise_constraint", (("RESET_B", 1),), 10e-12, 10e-12)
+    first = bisect.Trace(point, runs=[(0, False, True)] * 8 + [(0, True, True)] * 2, simulated=10, seconds=1.0,
+                         shared=["start a", "reference b"])
+    second = bisect.Trace(point, runs=[(0, False, True)] * 6, simulated=6, seconds=0.6, shared=["start a"])
+    result = {"traces": {("key",): [first, second]},
+              "shared": {"start a": {"runs": 2, "seconds": 0.4, "users": 2},
+                         "reference b": {"runs": 2, "seconds": 0.9, "users": 1}}}
+    costs = constraint_study.point_costs(result)[("key",)]
+    assert [one["seconds"] for one in costs] == pytest.approx([1.0 + 0.2 + 0.9, 0.6 + 0.2])
+    assert [one["runs"] for one in costs] == pytest.approx([10 + 1 + 2, 6 + 1])
+    assert [one["tight"] for one in costs] == [2, 0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cost_summary_gives_the_median_and_largest_point_by_kind(order):
+    setup = bisect.Point(SETUP, "rise_constraint", (), 10e-12, 10e-12)
+    pulse = bisect.Point(PULSE, "rise_constraint", (), 10e-12, 10e-12)
+    seconds = [1.0, 3.5, 2.0][::order]
+    costs = {("hdll", "fit", (0,)): [{"point": setup, "runs": 10, "tight": 2, "seconds": value} for value in seconds],
+             ("hdll", "fit", (1,)): [{"point": pulse, "runs": 12, "tight": 2, "seconds": 1.5}]}
+    summary = constraint_study.cost_summary(costs)
+    assert summary["hdll", "fit", "two-axis"]["median"] == pytest.approx(2.0)
+    assert summary["hdll", "fit", "two-axis"]["largest"] == pytest.approx(3.5)
+    assert summary["hdll", "fit", "pulse width"]["points"] == 1

@@ -565,7 +565,7 @@ def test_garbled_flip_flop_record_cannot_be_checked(tmp_path, change, message):
     broken_case(tmp_path, change)
     with pytest.raises(crosscheck.CrosscheckError, match=message):
         crosscheck.cell("hd", CORNER, "dfrtp_1", tmp_path, "test run")
-    assert crosscheck.cli(["hd"], CORNER, ["dfrtp_1"], tmp_path, "test run", stream=io.StringIO()) == 2
+    assert crosscheck.cli([("hd", "dfrtp_1")], CORNER, tmp_path, "test run", stream=io.StringIO()) == 2
 
 
 def swap_sense(record):
@@ -598,12 +598,12 @@ def test_missing_liberty_file_fails(tmp_path, record):
 
 
 def test_command_reports_a_check_that_cannot_run_with_status_2(tmp_path, capsys):
-    assert crosscheck.cli(["hd"], CORNER, ["inv_8"], tmp_path, "test run") == 2
+    assert crosscheck.cli([("hd", "inv_8")], CORNER, tmp_path, "test run") == 2
     assert "cannot run" in capsys.readouterr().out
 
 
 def test_no_cell_cannot_run(tmp_path):
-    assert crosscheck.cli(["hd"], CORNER, [], tmp_path, "test run") == 2
+    assert crosscheck.cli([], CORNER, tmp_path, "test run") == 2
 
 
 # SIMULATION

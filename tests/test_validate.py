@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import shutil
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shelfchar import bisect, characterise, kit, kitref, liberty, plan, validate
+from shelfchar import bisect, cells, characterise, kit, kitref, liberty, plan, validate
 
 CORNER = "tt_025C_1v80"
 CASES = Path(__file__).parent / "cases"
@@ -176,7 +177,7 @@ def simulate_from(path):
 
 
 def run(build, reports, simulate):
-    return validate.main(["hd"], CORNER, ["inv_8"], build, 1, reports, "2000-01-01 00:00 UTC, ngspice test",
+    return validate.main([("hd", "inv_8")], CORNER, build, 1, reports, "2000-01-01 00:00 UTC, ngspice test",
                          simulate=simulate)
 
 
@@ -384,7 +385,8 @@ def simulate_flop(path):
                 figures.append(named)
             traces = {number: [bisect.Trace(point, value=constraint_value(constraints, entry)) for point in entry.points]
                       for number, entry in enumerate(cell_file.constraints)}
-            kinds = sorted({characterise.constraint_part(entry.timing_type) for entry in cell_file.constraints})
+            kinds = sorted({characterise.session_part(entry.timing_type, entry.pin)
+                            for entry in cell_file.constraints})
             scans = [{"point": f"a {kind} point", "centre": 50 * PS,
                       "results": [(50 * PS + step * 0.25 * PS, step >= 0) for step in range(-8, 9)]}
                      for kind in kinds]
@@ -415,7 +417,7 @@ def constraint_value(constraints, entry):
 
 
 def run_flop(build, reports, simulate):
-    return validate.main(["hd"], CORNER, ["dfrtp_1"], build, 1, reports, "2000-01-01 00:00 UTC, ngspice test",
+    return validate.main([("hd", "dfrtp_1")], CORNER, build, 1, reports, "2000-01-01 00:00 UTC, ngspice test",
                          simulate=simulate, compare_kit=False)
 
 
@@ -598,7 +600,7 @@ def test_a_missing_scan_fails(tmp_path):
         for result in found:
             result["scans"] = result["scans"][1:]
         return found
-    with pytest.raises(validate.ValidationError, match="4 scans for 5 kinds of constraint"):
+    with pytest.raises(validate.ValidationError, match="5 scans for 6 sessions of constraints"):
         run_flop(tmp_path / "build", tmp_path / "reports", one_scan_short)
 
 
@@ -739,3 +741,126 @@ def test_garbled_or_short_pulse_index_fails(tmp_path, index, message):
                  base="dfrtp_1")
     with pytest.raises(validate.ValidationError, match=re.escape(message)):
         validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
+
+
+# PREDICTION FROM THE RECORD
+def write_record(path, value_of, tables=None, form="levels_coupled_4"):
+    """A characterisation record beside the file: every constraint table bisected on its whole index, with the
+    value that value_of(timing_type, table, related, constrained) gives."""
+    tables = tables or flop_constraints(path)
+    spec = cells.read_cell("dfrtp_1")
+    entries = []
+    for constraint in bisect.constraints(spec):
+        for table_name, states in constraint.tables:
+            table = tables[constraint.pin, constraint.timing_type, table_name]
+            if table.index_2 is None:
+                pairs = [(float(x), float(x)) for x in table.index_1]
+            else:
+                pairs = [(float(x), float(y)) for x in table.index_1 for y in table.index_2]
+            for state in states:
+                entries.append({"timing_type": constraint.timing_type, "pin": constraint.pin,
+                                "related_pin": constraint.related_pin, "table": table_name, "side_state": dict(state),
+                                "form": form if constraint.two_axis else "bisected",
+                                "points": [{"related": x, "constrained": y,
+                                            "value": value_of(constraint.timing_type, table_name, x, y)}
+                                           for x, y in pairs]})
+    Path(path).with_suffix(".json").write_text(json.dumps({"constraints": entries}))
+
+
+def flop_file(tmp_path, text=None):
+    path = place(tmp_path / "build", FLOP if text is None else text, base="dfrtp_1")
+    return path, validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
+
+
+def surface(timing_type, table, related, constrained):
+    """Unequal values for every type, edge and corner: a separable surface with one coupling term."""
+    offset = {"setup_rising": 40, "hold_rising": -20, "recovery_rising": -100, "removal_rising": 190,
+              "min_pulse_width": 80}[timing_type] + (7 if table == "fall_constraint" else 0)
+    x, y = related / 1e-9, constrained / 1e-9
+    return (offset + 30 * math.sqrt(x) - 12 * x + 50 * y + 9 * x * y) * PS
+
+
+def test_record_predicts_each_held_out_point_by_its_own_type_and_edge(tmp_path):
+    path, cell_file = flop_file(tmp_path)
+    write_record(path, surface)
+    predictions = validate.record_predictions(cell_file)
+    assert set(predictions) == {point for entry in cell_file.constraints for point in entry.points}
+    for point, value in predictions.items():
+        if point.constraint.two_axis:
+            assert value == pytest.approx(surface(point.constraint.timing_type, point.table, point.related_slew,
+                                                  point.constrained_slew), abs=0.01 * PS)
+
+
+def test_record_prediction_ignores_the_labels_of_the_table_under_test(tmp_path):
+    path, clean = flop_file(tmp_path)
+    write_record(path, surface)
+    expected = validate.record_predictions(clean)
+    text = FLOP.read_text()
+    exchanged = (text.replace('timing_type : "recovery_rising"', 'timing_type : "swap_rising"')
+                 .replace('timing_type : "removal_rising"', 'timing_type : "recovery_rising"')
+                 .replace('timing_type : "swap_rising"', 'timing_type : "removal_rising"'))
+    assert exchanged != text
+    _, faulty = flop_file(tmp_path, exchanged)
+    found = validate.record_predictions(faulty)
+    assert found == expected
+
+
+def test_record_reads_a_point_between_levels_as_the_table_is_read():
+    constraint = bisect.Constraint("setup_rising", "D", "CLK", (("rise_constraint", ((),)),))
+    levels = [10e-12, 70.71e-12, 500e-12, 866.03e-12, 1500e-12]
+    entry = {"form": "levels_coupled_4", "points": [
+        {"related": x, "constrained": y, "value": surface("setup_rising", "rise_constraint", x, y)}
+        for x in levels for y in levels]}
+    grid = np.array([[surface("setup_rising", "rise_constraint", x, y) for y in levels] for x in levels])
+    table = liberty.Table(levels, grid, levels)
+    for x, y in ((188e-12, 26.59e-12), (1140e-12, 1140e-12), (70.71e-12, 1140e-12)):
+        point = bisect.Point(constraint, "rise_constraint", (), x, y)
+        assert validate.record_value(entry, point, "test") == pytest.approx(kitref.interpolate(table, x, y),
+                                                                             abs=0.01 * PS)
+
+
+def test_record_reads_a_pulse_width_between_its_bisected_transitions():
+    constraint = bisect.Constraint("min_pulse_width", "CLK", "CLK", (("rise_constraint", ((),)),))
+    entry = {"form": "bisected", "points": [{"related": x, "constrained": x, "value": value}
+                                            for x, value in ((100e-12, 80e-12), (200e-12, 100e-12))]}
+    for x, expected in ((150e-12, 90e-12), (190e-12, 98e-12)):
+        point = bisect.Point(constraint, "rise_constraint", (), x, x)
+        assert validate.record_value(entry, point, "test") == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing", "no characterisation record"),
+    ("not json", "no characterisation record"),
+    ("no constraints", "no characterisation record"),
+    ("no entry", "0 records of"),
+    ("twice", "2 records of"),
+    ("garbled point", "garbled bisected point"),
+    ("no points", "no bisected point"),
+    ("too few points", "gives no prediction"),
+])
+def test_missing_or_garbled_record_fails(tmp_path, change, message):
+    path, cell_file = flop_file(tmp_path)
+    write_record(path, surface)
+    record_path = path.with_suffix(".json")
+    record = json.loads(record_path.read_text())
+    entries = record["constraints"]
+    if change == "missing":
+        record_path.unlink()
+    elif change == "not json":
+        record_path.write_text("{ constraints")
+    else:
+        if change == "no constraints":
+            record = {"cell": "dfrtp_1"}
+        elif change == "no entry":
+            record["constraints"] = [entry for entry in entries if entry["timing_type"] != "hold_rising"]
+        elif change == "twice":
+            record["constraints"] = entries + [entries[0]]
+        elif change == "garbled point":
+            entries[0]["points"][3]["value"] = "fast"
+        elif change == "no points":
+            entries[0]["points"] = []
+        elif change == "too few points":
+            entries[0]["points"] = entries[0]["points"][:3]
+        record_path.write_text(json.dumps(record))
+    with pytest.raises(validate.ValidationError, match=message):
+        validate.record_predictions(cell_file)
