@@ -437,25 +437,22 @@ def _rebuild_reference(bench, header, spec, point, skew, load, setting, settle, 
     return check_sample(bench, header, spec, point, skew, load, None, setting, settle, start)
 
 
-REFERENCE_CONSTRAINED_SLEW = sample.PREAMBLE_SLEW  # the far constrained edge of every reference run
-
-
 def reference_point(point, spec=None):
     """The point whose reference run serves this one.
 
-    Removal takes recovery's capture. With its constrained edge 5 ns away, a reference depends on the
-    timed pin and its transition, the output edge and the side state only, so every point that shares
-    those shares one reference: the constrained transition is fixed, and a low clock pulse takes the
-    high pulse that captures at the same edge.
+    Removal takes recovery's capture. A reference is shared by the points of one timed pin and transition,
+    output edge, side state and constrained transition: a low clock pulse takes the high pulse that stores the
+    same value, whose capture is at the same active edge. The constrained transition stays in the key although
+    its edge is 5 ns away, because a 1.5 ns release of RESET_B still moves the hd clock-to-Q reference by 0.2 to
+    0.4 ps, which the flat recovery criterion turns into 3 ps.
     """
     constraint = point.constraint
     table = point.table
     if constraint.timing_type.startswith("removal"):
         kind = constraint.timing_type.replace("removal", "recovery")
         constraint = Constraint(kind, constraint.pin, constraint.related_pin, constraint.tables, CAPTURE)
-    if constraint.two_axis:
-        return Point(constraint, table, point.state, point.related_slew, REFERENCE_CONSTRAINED_SLEW)
-    if spec is not None and constraint.pin == spec.sequential.clock[0] and constraint.check == CAPTURE:
+    if (not constraint.two_axis and spec is not None and constraint.pin == spec.sequential.clock[0]
+            and constraint.check == CAPTURE):
         # the pulse that leaves rest captures at its first edge, the same active edge the other one ends on
         table = "rise_constraint" if spec.sequential.clock[1] == "rise" else "fall_constraint"
     return Point(constraint, table, point.state, point.related_slew, point.constrained_slew)
@@ -476,6 +473,7 @@ class Trace:
     from_cache: int = 0
     seconds: float = 0.0  # process time of this point's own check runs
     shared: list = field(default_factory=list)  # names of the start runs and references the point used
+    refined: float | None = None  # passing end narrowed further at the confirmation setting, where asked
 
     def record(self):
         return {"point": self.point.text(), "related": self.point.related_slew,
@@ -526,13 +524,7 @@ def bisect(run, prediction=None, floor=None, what="point", confirm=TIGHT):
                           f"doublings ({low * 1e12:.6g} to {high * 1e12:.6g} ps)")
 
     def halve(low, high, setting):
-        while high - low > RESOLUTION:
-            middle = (low + high) / 2
-            if judge(middle, setting):
-                high = middle
-            else:
-                low = middle
-        return low, high
+        return narrow(judge, low, high, setting)
 
     if prediction is None:
         low, high = WIDE_BRACKET
@@ -548,6 +540,17 @@ def bisect(run, prediction=None, floor=None, what="point", confirm=TIGHT):
     except BisectError as error:
         raise BisectError(f"at the tight setting, {error}") from None
     return high, low, REFORMS
+
+
+def narrow(run, low, high, setting, resolution=RESOLUTION):
+    """Halve a bracket that fails at low and passes at high until it is at most resolution wide."""
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if run(middle, setting):
+            high = middle
+        else:
+            low = middle
+    return low, high
 
 
 def scan(run, centre, half=2e-12, step=0.25e-12, setting=TIGHT):
@@ -667,8 +670,13 @@ def reference_delay(runs, shared, bench, header, spec, point, load, setting):
     return (held_name, name), delay
 
 
-def bisect_point(runs, bench, header, spec, point, load, prediction=None, shared=None, confirm=TIGHT):
-    """Bisect one point with the runner's session; returns its Trace."""
+def bisect_point(runs, bench, header, spec, point, load, prediction=None, shared=None, confirm=TIGHT, refine=None):
+    """Bisect one point with the runner's session; returns its Trace.
+
+    With refine (seconds) the confirmed bracket is narrowed further at the confirmation setting to that
+    width, and its passing end kept as the trace's refined value; the written value stays the passing end at
+    the bisection's own resolution.
+    """
     shared = Shared() if shared is None else shared
     trace = Trace(point)
     vdd = sample.vdd(header)
@@ -691,6 +699,8 @@ def bisect_point(runs, bench, header, spec, point, load, prediction=None, shared
     floor = 0.0 if point.constraint.timing_type == "min_pulse_width" else None
     value, failing, trace.reforms = bisect(run, prediction, floor, point.text(), confirm)
     trace.value, trace.bracket = value, (failing, value)
+    if refine is not None:
+        trace.refined = narrow(run, failing, value, confirm, refine)[1]
     return trace
 
 
@@ -728,6 +738,7 @@ class Job:
     scans: tuple = ()
     predictions: dict = field(default_factory=dict)  # Point to a value given from outside, such as a record's
     confirm: Setting = TIGHT  # setting of the confirmation stage
+    refine: float | None = None  # narrow each confirmed bracket further to this width, as the study does
 
     def __len__(self):
         return 11 * sum(len(points) for _, points in self.tables) + 17 * len(self.scans)
@@ -741,7 +752,7 @@ class Job:
                 form = self.forms.get("two_axis" if point.constraint.two_axis else "pulse")
                 prediction = self.predictions[point] if point in self.predictions else predict(done, point, form)
                 trace = bisect_point(runs, self.bench, self.header, self.spec, point, self.load, prediction, shared,
-                                     self.confirm)
+                                     self.confirm, self.refine)
                 done.append((point, trace.value))
                 traces.setdefault(key, []).append(trace)
         scans = []

@@ -16,6 +16,7 @@ CELL = "dfrtp_1"
 REPORT = Path("reports/constraint_study.md")
 BOUND = 3e-12  # seconds, the constraint class bound of the specification
 SETTING_BOUND = 0.25e-12  # tight setting against a 1 ps largest step, at every point
+REFINED = bisect.RESOLUTION / 8  # the study narrows every confirmed bracket to this width at its setting
 PREVIOUS_BOUND = 1e-12  # a change of method against the passing ends of the report it replaces
 
 
@@ -61,7 +62,7 @@ def full_grid(corner, workers, build, confirm=bisect.TIGHT, tag="study"):
                                              forms={"pulse": bisect.NEIGHBOURS}, tag=tag)
         plans[library] = job
         for part in parts:
-            part.confirm = confirm
+            part.confirm, part.refine = confirm, REFINED
             work.append((job.bench, part))
             owners.append(library)
     results = runner.run_jobs(work, workers=workers, root=build)
@@ -211,19 +212,30 @@ def smallest(results, grids, design, forms):
 
 
 # SETTINGS AND THE PREVIOUS METHOD
-def study_points(entry):
-    """Passing end of every bisected point of a study table, keyed by its transitions in seconds."""
+def study_points(entry, refined=False):
+    """Passing end of every bisected point of a study table, keyed by its transitions in seconds: the end at
+    the bisection's resolution, or the refined one."""
     traces = list(entry["traces"].values()) + list(entry.get("between", {}).values())
-    return {(trace.point.related_slew, trace.point.constrained_slew): trace.value for trace in traces}
+    found = {}
+    for trace in traces:
+        value = trace.refined if refined else trace.value
+        if value is None:
+            raise StudyError(f"{trace.point.text()} has no refined passing end")
+        found[trace.point.related_slew, trace.point.constrained_slew] = value
+    return found
 
 
-def setting_differences(tight, fine):
-    """Each point's passing end at the tight setting and at a 1 ps largest step, the largest difference first."""
+def setting_differences(tight, fine, refined=True):
+    """Each point's passing end at the tight setting and at a 1 ps largest step, the largest difference first.
+
+    Two bisections whose boundaries fall either side of one bracket edge differ by a whole final bracket at
+    the 0.5 ps resolution, so the settings are compared on the refined passing ends.
+    """
     rows = []
     for name, entry in tight.items():
         if name not in fine:
             raise StudyError(f"{name}: no table at the 1 ps setting")
-        mine, theirs = study_points(entry), study_points(fine[name])
+        mine, theirs = study_points(entry, refined), study_points(fine[name], refined)
         if set(mine) != set(theirs):
             raise StudyError(f"{name}: the two settings bisected different points")
         rows += [(abs(mine[where] - theirs[where]), name, where, mine[where], theirs[where]) for where in mine]
@@ -492,7 +504,8 @@ def _ps(value, digits=1):
 
 
 def report(corner, grids, results, stamp, version, settings=None, previous=None, costs=None):
-    """The study's text. settings: setting_differences rows; previous: (run line, previous_differences rows);
+    """The study's text. settings: setting_differences rows, refined and at the resolution; previous: (run line,
+    previous_differences rows);
     costs: budget's result, or None where the budget was not rerun."""
     two_axis = [name for name, entry in grids.items() if entry["constraint"].two_axis]
     pulses = [name for name, entry in grids.items() if not entry["constraint"].two_axis]
@@ -621,7 +634,7 @@ def report(corner, grids, results, stamp, version, settings=None, previous=None,
               f"{worst_between[3] * 1e12:.4g} ps by {worst_between[4] * 1e12:.4g} ps, against the class's 3 ps.", ""]
 
     if settings is not None:
-        lines += setting_lines(settings)
+        lines += setting_lines(*settings)
     if previous is not None:
         lines += previous_lines(grids, *previous)
     if costs is not None:
@@ -629,23 +642,28 @@ def report(corner, grids, results, stamp, version, settings=None, previous=None,
     return "\n".join(lines)
 
 
-def setting_lines(rows):
+def setting_lines(rows, coarse):
     worst = rows[0]
     over = [row for row in rows if row[0] > SETTING_BOUND]
+    steps = sorted({round(row[0] * 1e15) for row in coarse if row[0] > SETTING_BOUND})
     lines = ["## Tight setting against a 1 ps step", "",
              f"Every point of the study was bisected again with its confirmation stage at a 1 ps largest step "
-             f"(reltol as at the tight setting), and its passing end compared with the tight setting's "
-             f"({bisect.TIGHT.step() * 1e12:g} ps largest step). Over {len(rows)} points the largest difference is "
-             f"{worst[0] * 1e12:.3f} ps, at {worst[2][0] * 1e12:.4g} ps by {worst[2][1] * 1e12:.4g} ps of "
-             f"{worst[1][0]} {worst[1][1]} {worst[1][2]} {worst[1][3]} (state {worst[1][4]}), against "
-             f"{SETTING_BOUND * 1e12:g} ps. "
+             f"(reltol as at the tight setting), against the tight setting's {bisect.TIGHT.step() * 1e12:g} ps. At "
+             f"the bisection's 0.5 ps resolution {sum(1 for row in coarse if row[0] > SETTING_BOUND)} of "
+             f"{len(coarse)} passing ends differ by more than {SETTING_BOUND * 1e12:g} ps, every one of them by a "
+             f"whole final bracket ({', '.join(f'{step / 1000:.3f}' for step in steps) or 'none'} ps), which is "
+             "where the two boundaries fall either side of one bracket edge. So the study narrows every confirmed "
+             f"bracket further, at its own setting, to {REFINED * 1e12:.4g} ps, and compares those refined passing "
+             f"ends. The largest difference is {worst[0] * 1e12:.3f} ps, at {worst[2][0] * 1e12:.4g} ps by "
+             f"{worst[2][1] * 1e12:.4g} ps of {worst[1][0]} {worst[1][1]} {worst[1][2]} {worst[1][3]} "
+             f"(state {worst[1][4]}), against {SETTING_BOUND * 1e12:g} ps. "
              + (f"{len(over)} points differ by more, so the tight step must be halved." if over else
                 "No point differs by more."), "",
              "| Library | Table | At, ps | Tight, ps | 1 ps step, ps | Difference, ps |", "|---|---|---|---|---|---|"]
     for difference, name, where, tight, fine in rows[:10]:
         lines.append(f"| {name[0]} | {name[1]} {name[2]} {name[3]} (state {name[4]}) | {where[0] * 1e12:.4g} by "
-                     f"{where[1] * 1e12:.4g} | {tight * 1e12:.2f} | {fine * 1e12:.2f} | {difference * 1e12:.3f} |")
-    return lines + ["", "The ten largest differences are listed.", ""]
+                     f"{where[1] * 1e12:.4g} | {tight * 1e12:.3f} | {fine * 1e12:.3f} | {difference * 1e12:.3f} |")
+    return lines + ["", "The ten largest differences of the refined passing ends are listed.", ""]
 
 
 def previous_lines(grids, run, rows):
@@ -776,11 +794,13 @@ def main(argv=None):
         entry["spec"] = characterise.plan_cell(name[0], arguments.corner, CELL, characterise.read_grid()).spec
     results = study(grids)
     settings = setting_differences(grids, fine)
+    coarse = setting_differences(grids, fine, refined=False)
     moved = previous_differences(grids, previous)
     costs = None
     if not arguments.no_budget:
         costs = (*budget(arguments.corner, arguments.jobs, arguments.build), previous_costs(previous))
-    text = report(arguments.corner, grids, results, stamp, version, settings, (previous["run"], moved), costs)
+    text = report(arguments.corner, grids, results, stamp, version, (settings, coarse), (previous["run"], moved),
+                  costs)
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     arguments.output.write_text(text)
     print(f"wrote {arguments.output}")

@@ -798,13 +798,27 @@ def test_a_session_shares_references_by_timed_pin_and_transition_and_start_runs_
                                                                abs=bisect.RESOLUTION)
     references = [title for kind, title in runs.kinds if kind == "reference"]
     starts = [title for kind, title in runs.kinds if kind == "hold"]
-    # two pins, two clock transitions each, at the normal and the tight setting; one start run a pin and setting
-    assert len(references) == 2 * 2 * 2 and len(set(references)) == len(references)
+    # a reference for each pair of transitions of each pin, at the normal and the tight setting, and one start
+    # run a pin and setting
+    assert len(references) == (4 + 2) * 2 and len(set(references)) == len(references)
     assert len(starts) == 2 * 2
     record = shared.record()
     assert sum(entry["users"] for name, entry in record.items() if name.startswith("reference")) == 2 * len(points)
-    # the setup points at one clock transition and two data transitions share one reference
-    assert traces[0].shared == traces[1].shared and traces[0].shared != traces[2].shared
+    # every setup point shares its start runs and none of its references
+    starts_of = [{name for name in trace.shared if name.startswith("start")} for trace in traces]
+    assert starts_of[0] == starts_of[1] == starts_of[3] != starts_of[4]
+    assert not set(traces[0].shared) - starts_of[0] & set(traces[1].shared) - starts_of[1]
+
+
+def test_points_that_share_every_transition_share_their_reference(flop):
+    bench, header, spec = flop
+    point = session_points(spec)[0]
+    again = bisect.Point(point.constraint, point.table, point.state, point.related_slew, point.constrained_slew)
+    runs, shared = FakeRuns({point.text(): 40e-12}), bisect.Shared()
+    first = bisect.bisect_point(runs, bench, header, spec, point, 1e-15, None, shared)
+    second = bisect.bisect_point(runs, bench, header, spec, again, 1e-15, 45e-12, shared)
+    assert first.shared == second.shared
+    assert sum(1 for kind, _ in runs.kinds if kind == "reference") == 2
 
 
 def test_points_of_another_setting_take_references_of_their_own(flop):
@@ -817,12 +831,13 @@ def test_points_of_another_setting_take_references_of_their_own(flop):
     assert not any(" tight load" in title for title in titles)
 
 
-def test_reference_point_is_shared_across_constrained_transitions_and_clock_pulse_tables(flop):
+def test_reference_point_keeps_the_constrained_transition_and_serves_both_clock_pulse_tables(flop):
     _, _, spec = flop
     setup = named(spec, "setup_rising", "D")
     first, second = (bisect.Point(setup, "fall_constraint", (("RESET_B", 1),), 70.71e-12, constrained)
                      for constrained in (10e-12, 1500e-12))
-    assert bisect.reference_point(first, spec) == bisect.reference_point(second, spec)
+    assert bisect.reference_point(first, spec) == first
+    assert bisect.reference_point(first, spec) != bisect.reference_point(second, spec)
     pulse = named(spec, "min_pulse_width", "CLK")
     high, low = (bisect.Point(pulse, table, (("D", 1), ("RESET_B", 1)), 70.71e-12, 70.71e-12)
                  for table in ("rise_constraint", "fall_constraint"))
@@ -830,3 +845,13 @@ def test_reference_point_is_shared_across_constrained_transitions_and_clock_puls
     reset = named(spec, "min_pulse_width", "RESET_B")
     one = bisect.Point(reset, "fall_constraint", (("CLK", 0), ("D", 1)), 70.71e-12, 70.71e-12)
     assert bisect.reference_point(one, spec) == one
+
+
+@pytest.mark.parametrize("boundary", [40.1e-12, 40.4e-12])
+def test_refined_passing_end_narrows_the_confirmed_bracket(flop, boundary):
+    bench, header, spec = flop
+    point = session_points(spec)[0]
+    runs = FakeRuns({point.text(): boundary})
+    trace = bisect.bisect_point(runs, bench, header, spec, point, 1e-15, 41e-12, refine=bisect.RESOLUTION / 8)
+    assert trace.bracket[0] < boundary <= trace.value and trace.value - trace.bracket[0] <= bisect.RESOLUTION
+    assert boundary <= trace.refined <= boundary + bisect.RESOLUTION / 8 and trace.refined <= trace.value

@@ -179,17 +179,19 @@ def study_grids(shift=None, pulse_shift=None):
     """A study of one two-axis table and one pulse width, with unequal values everywhere."""
     shift = shift or {}
     fine = plan.insert_midpoints(GRID)
-    traces = {(i, j): bisect.Trace(bisect.Point(SETUP, "rise_constraint", (("RESET_B", 1),), x, y),
-                                   value=grid_surface(x, y) + shift.get((x, y), 0.0))
+    def trace(constraint, state, x, y, value):
+        # the passing end at the resolution lies above the refined one
+        return bisect.Trace(bisect.Point(constraint, "rise_constraint", state, x, y), value=value + 0.2 * PS,
+                            refined=value)
+
+    traces = {(i, j): trace(SETUP, (("RESET_B", 1),), x, y, grid_surface(x, y) + shift.get((x, y), 0.0))
               for i, x in enumerate(GRID) for j, y in enumerate(GRID)}
     between = {}
     for i, j in constraint_study.BETWEEN:
         x, y = fine[i], fine[j]
-        between[i, j] = bisect.Trace(bisect.Point(SETUP, "rise_constraint", (("RESET_B", 1),), x, y),
-                                     value=grid_surface(x, y) + 1.5 * PS + shift.get((x, y), 0.0))
+        between[i, j] = trace(SETUP, (("RESET_B", 1),), x, y, grid_surface(x, y) + 1.5 * PS + shift.get((x, y), 0.0))
     pulse_shift = pulse_shift or {}
-    pulses = {position: bisect.Trace(bisect.Point(PULSE, "rise_constraint", (("D", 1), ("RESET_B", 1)), x, x),
-                                     value=80 * PS + 0.05 * x + pulse_shift.get(x, 0.0))
+    pulses = {position: trace(PULSE, (("D", 1), ("RESET_B", 1)), x, x, 80 * PS + 0.05 * x + pulse_shift.get(x, 0.0))
               for position, x in enumerate(fine)}
     return {NAME: {"constraint": SETUP, "traces": traces, "between": between, "axes": (GRID, GRID)},
             PULSE_NAME: {"constraint": PULSE, "traces": pulses, "between": {}, "axes": (fine, None)}}
@@ -207,9 +209,13 @@ def test_setting_difference_just_either_side_of_a_quarter_picosecond(moved, over
     assert (rows[0][0] > constraint_study.SETTING_BOUND) == over
 
 
-def test_setting_difference_of_a_missing_point_or_table_fails():
+def test_setting_difference_of_a_missing_point_or_table_or_refined_end_fails():
     tight, fine = study_grids(), study_grids()
-    del fine[NAME]["traces"][2, 2]
+    fine[NAME]["traces"][1, 2].refined = None
+    with pytest.raises(constraint_study.StudyError, match="no refined passing end"):
+        constraint_study.setting_differences(tight, fine)
+    assert constraint_study.setting_differences(tight, fine, refined=False)[0][0] == 0
+    del fine[NAME]["traces"][1, 2]
     with pytest.raises(constraint_study.StudyError, match="different points"):
         constraint_study.setting_differences(tight, fine)
     del fine[NAME]

@@ -9,8 +9,8 @@ The first release covers dfrtp_1, dfstp_2, sdfrtp_1, dlrtp_1, a21oi_2 and inv_8 
 On a machine with the tools below, these two commands do all the set-up:
 
     make                        # characterise the cell list in both libraries, write Liberty and datasheets
-    make test                   # unit tests, make, own checks, then signoff on both libraries
-    make test LIBRARIES=hdll    # the same for hdll alone, the fixed sample that CI runs
+    make test                   # the whole release: unit tests, make, own checks, then signoff on both libraries
+    make test SAMPLE=ci         # the same on CI's fixed sample, cells/ci.sample
 
 `make` creates a Python 3.11 virtual environment in `.venv` with the project and its test extras, then writes:
 
@@ -21,7 +21,9 @@ On a machine with the tools below, these two commands do all the set-up:
 | datasheet with R_eq and C_int per edge | `build/datasheets/<library>/<cell>.md` |
 | accuracy report at the validation points | `reports/accuracy_<library>_<corner>.md` |
 
-`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q) in both libraries, judges the candidate bases at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every point of every two-axis constraint table of dfrtp_1 in both libraries and each pulse width at 33 transitions, judges the candidate constraint forms and pulse indices, reruns what `make` bisects in a cache of its own to count its runs and core seconds, and writes `reports/constraint_study.md`. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
+`make release-run` empties the build folder, runs the whole `make test` and records it in `reports/release_run.md` (date, commit, cores, wall time, each signoff run's last line, each library's validation summary, where the time went, and the whole first release projected from the measured cost a point). A release is cut only from such a run at the released commit, and any later change to the method makes the record stale.
+
+`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q) in both libraries, judges the candidate bases at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every point of every two-axis constraint table of dfrtp_1 in both libraries and each pulse width at 33 transitions, judges the candidate constraint forms and pulse indices, bisects every point again with its confirmation at a 1 ps largest step, compares every passing end with the report it replaces, reruns what `make` bisects in a cache of its own to count the runs and core seconds of each point, and writes `reports/constraint_study.md`. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
 
 ## Tools
 
@@ -35,14 +37,16 @@ On a machine with the tools below, these two commands do all the set-up:
 | `signoff` | the project's sign-off |
 | Python 3.11, NumPy, SciPy, pytest | the characteriser and its tests |
 
-`signoff` is the sign-off tool the project needs. `make test` runs `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` on what it has just built, and CI runs the first on the hdll library it has just built. Before signoff, `make test` reads every per-cell Liberty file with OpenSTA (`make readcheck`) and every per-cell and merged file with ABC's `read_lib` (`make abccheck`). ABC refuses to map with a library of fewer than three cell classes, and every per-cell file and, for now, both merged libraries are such; `abccheck` tolerates that refusal and prints it against the file, and fails on a crash, an error line, a time-out or output it cannot read. CI takes hdll alone because bisecting the constraints of both libraries does not fit in its 60 minutes on two cores (`signoff/pending`, shelfchar:feature:ci_budget), so the hd twin is characterised and signed off by a plain `make test`, which must pass before a release. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of `signoff/pending`, and is not signed off.
+`signoff` is the sign-off tool the project needs. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of `signoff/pending`, and is not signed off.
+
+The whole release (`make test`) builds every cell of `cells/release1.list` in both libraries and runs `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` on it. CI builds the fixed sample that `cells/ci.sample` names (inv_8, a21oi_2, dfrtp_1, dfstp_2 and dlrtp_1 in hdll, inv_8 and a21oi_2 in hd) and signs it off with `signoff/hdll_ci.toml` and `signoff/hd_ci.toml`, which name exactly those cells, include the same locked limits and have names of their own, so the pending rows of the whole release do not stand under them. sdfrtp_1 and the flip-flops of hd are built by the release run only. Nothing but that list chooses what CI builds. Before signoff, `make test` reads every per-cell Liberty file with OpenSTA (`make readcheck`) and every per-cell and merged file with ABC's `read_lib` (`make abccheck`). ABC refuses to map with a library of fewer than three cell classes, and every per-cell file and, for now, both merged libraries are such; `abccheck` tolerates that refusal and prints it against the file, and fails on a crash, an error line, a time-out or output it cannot read. Each stage of `make test` prints its wall time.
 
 ## Layout
 
 | Path | Holds |
 |---|---|
 | `shelfchar/` | the package; deck templates in `shelfchar/decks/` |
-| `cells/` | the cell list and one description a cell (pins, functions) |
+| `cells/` | the release list, CI's sample list and one description a cell (pins, functions) |
 | `grids/` | grid specs |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | signoff configurations, their locked limits, and the pending list |

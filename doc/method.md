@@ -70,9 +70,11 @@ A constraint is the smallest skew at which the cell still works, found by bisect
 | min_pulse_width on CLK | width at the input threshold, high or low, storing a 1 and storing a 0 | as setup, with clock-to-Q taken from the edge that stores |
 | min_pulse_width on RESET_B | width of the low pulse, with CLK low and with CLK high | Q crosses to its cleared level and ends within 10% of it |
 
-The reference is clock-to-Q (RESET_B to Q for the RESET_B pulse) at the same transitions and the smallest load of the delay index, with the skew 5 ns on the passing side. Removal has no delay of its own to measure, so its window takes recovery's reference. A run's window is fixed at its last input crossing plus five reference delays, and a Q that has not settled by then is a fail. The stored value is set by the flip-flop preamble, and a run whose Q does not sit at it when the measured edges begin is an error, not a fail. A pulse is a triangle at the index's ramp rate in each direction, cut flat at the rail where it is wide enough, so every width from zero can be drawn and zero width touches the threshold without crossing it.
+The state before the measured edges (the stored value, the side state, the data level before the constrained edge, the asynchronous pin asserted, the clock at its far level before a low pulse) is set once, not at every run. A start run simulates the flip-flop preamble and those preparing edges and ends where the measured edges would begin, 0.3 ns after the last of them, as the runs of the first landing did. Its node voltages then start every check run of the point: each internal net and output is pulled to its held voltage through a 1 S behavioural source while the operating point is solved, the pull is let go over the first 2 ps, and from then on its current is exactly zero, so only the cell's own netlist moves. The measured edges begin 50 ps later. A start run is made once a session for each start state and setting. A check run whose Q does not sit at the stored value when the measured edges begin is an error, not a fail.
 
-The bracket starts at the prediction plus and minus 50 ps, or at -1 ns and 2 ns for the first point of a table. On a two-axis table the prediction is the nearest bisected point of the same table until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A pulse width's first point starts at 0 and 2 ns. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends and the reference are then run again at the confirmation setting (reltol 1e-4 and a largest step of 1 ps, against 1e-3 and 20 ps), in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report).
+The reference is clock-to-Q (RESET_B to Q for the RESET_B pulse) at the same related transition and the smallest load of the delay index, with the skew 5 ns on the passing side, started from the held state like every run. With the constrained edge that far away its transition does not matter, so the reference is measured once a session for each timed pin and its transition, output edge, side state, load and setting: a two-axis reference takes the constrained edge at 10 ps, and a low clock pulse takes the reference of the high pulse that stores the same value, whose capture is at the same active edge. Removal has no delay of its own to measure, so its window takes recovery's reference. A run's window is fixed at its last input crossing plus five reference delays, and a Q that has not settled by then is a fail. A pulse is a triangle at the index's ramp rate in each direction, cut flat at the rail where it is wide enough, so every width from zero can be drawn and zero width touches the threshold without crossing it.
+
+The bracket starts at the prediction plus and minus 10 ps, or at -1 ns and 2 ns for the first point of a table. On a two-axis table the prediction is the nearest bisected point of the same table until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A pulse width's first point starts at 0 and 2 ns. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends are then run again at the confirmation setting (reltol 1e-4 and a largest step of 5 ps, a quarter of the normal 20 ps), from a start run and with a reference of that setting, in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report).
 
 ### Tables
 
