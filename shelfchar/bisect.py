@@ -328,22 +328,20 @@ def start_sample(bench, header, spec, point, load, setting=NORMAL):
     request = {"type": "hold", "method": sample.METHOD, "vdd": sample.vdd(header), "stop": prepared.ready,
                "nodes": list(nodes[:-len(bench.outputs)]),
                "levels": {spec.outputs[0]: value_of(prepared.before)}}
-    title = f"{start_name(point)} start{setting.label} load {load:.6g}"
+    title = f"start {start_name(bench, header, spec, point)}{setting.label} load {load:.6g}"
     return decks.Sample(title, prepared.timeline.waveforms(), tuple((pin, load) for pin in bench.outputs),
                         f"tran {step:.6g} {prepared.ready + 2 * step:.9g} 0 {step:.6g}",
                         json.dumps(request, sort_keys=True), options=setting.options(),
                         saves=nodes[:-len(bench.outputs)], held=tuple((node, 0.0) for node in nodes))
 
 
-def start_name(point):
-    """Text of what sets a point's start: its constraint, table and side state, without transitions."""
-    state = " ".join(f"{pin}={level}" for pin, level in point.state)
-    return f"{point.constraint.name} {point.table} {state}".replace("  ", " ").rstrip()
-
-
-def start_key(bench, header, spec, point):
-    """Points whose preparing edges are the same share one start run."""
-    return _prepare(bench, header, spec, point).timeline.waveforms()
+def start_name(bench, header, spec, point):
+    """What a point's start run sets: the levels and stored value at its end, and a digest of the edges that set
+    them, so that points of any constraint whose preparing edges are the same share one start run."""
+    prepared = _prepare(bench, header, spec, point)
+    levels = " ".join(f"{pin}={level}" for pin, level in sorted(prepared.timeline.level.items()))
+    digest = decks.text_digest(json.dumps(prepared.timeline.waveforms()))[:12]
+    return f"{levels} stored {prepared.stored} edges {digest}"
 
 
 def check_sample(bench, header, spec, point, skew, load, reference=None, setting=NORMAL, settle=None, start=None):
@@ -654,7 +652,7 @@ class Shared:
 
 def held_state(runs, shared, bench, header, spec, point, load, setting):
     """Node voltages of the point's start run at this setting, simulated once a session."""
-    name = f"start {start_name(point)}{setting.label}"
+    name = f"start {start_name(bench, header, spec, point)}{setting.label}"
     return name, shared.get(runs, name, lambda: start_sample(bench, header, spec, point, load, setting),
                             lambda figures: figures["nodes"])
 

@@ -617,6 +617,8 @@ def record_predictions(cell_file):
     The table under test is never the prediction, so a file whose labels are wrong still starts each bisection
     where a correct file would, and its runs are the ones a clean build already made.
     """
+    if not cell_file.constraints:
+        return {}
     path = Path(cell_file.path).with_suffix(".json")
     try:
         record = json.loads(path.read_text())

@@ -776,8 +776,10 @@ class FakeRuns:
         found = re.search(r"^(.*) skew (\S+) ps", run.title)
         skew = float(found[2]) * 1e-12
         passed = skew >= self.boundaries[found[1]]
-        return {"delay": REFERENCE if passed else None, "crossings": 1, "final": VDD * request["expected"],
-                "expected": request["expected"]}
+        # a capture crosses once when it passes; a kept value never crosses unless it fails
+        keep = "removal" in run.title
+        return {"delay": REFERENCE if passed else None, "crossings": int(passed != keep),
+                "final": VDD * request["expected"], "expected": request["expected"]}
 
 
 def session_points(spec):
@@ -855,3 +857,26 @@ def test_refined_passing_end_narrows_the_confirmed_bracket(flop, boundary):
     trace = bisect.bisect_point(runs, bench, header, spec, point, 1e-15, 41e-12, refine=bisect.RESOLUTION / 8)
     assert trace.bracket[0] < boundary <= trace.value and trace.value - trace.bracket[0] <= bisect.RESOLUTION
     assert boundary <= trace.refined <= boundary + bisect.RESOLUTION / 8 and trace.refined <= trace.value
+
+
+def test_removal_shares_the_start_run_of_the_recovery_that_serves_it(flop):
+    bench, header, spec = flop
+    removal, recovery = named(spec, "removal_rising", "RESET_B"), named(spec, "recovery_rising", "RESET_B")
+    point = bisect.Point(removal, "rise_constraint", (("D", 1),), 10e-12, 10e-12)
+    serving = bisect.reference_point(point, spec)
+    assert serving.constraint.timing_type == recovery.timing_type
+    assert bisect.start_name(bench, header, spec, point) == bisect.start_name(bench, header, spec, serving)
+    runs, shared = FakeRuns({point.text(): 150e-12}), bisect.Shared()
+    bisect.bisect_point(runs, bench, header, spec, point, 1e-15, 150e-12, shared)
+    assert sum(1 for kind, _ in runs.kinds if kind == "hold") == 2  # one a setting
+
+
+def test_start_runs_of_other_preparing_edges_are_told_apart(flop):
+    bench, header, spec = flop
+    pulse = named(spec, "min_pulse_width", "CLK")
+    names = {bisect.start_name(bench, header, spec, bisect.Point(pulse, table, state, 10e-12, 10e-12))
+             for table, states in pulse.tables for state in states}
+    setup = named(spec, "setup_rising", "D")
+    names |= {bisect.start_name(bench, header, spec, bisect.Point(setup, table, (("RESET_B", 1),), 10e-12, 10e-12))
+              for table in ("rise_constraint", "fall_constraint")}
+    assert len(names) == 6

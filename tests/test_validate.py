@@ -864,3 +864,11 @@ def test_missing_or_garbled_record_fails(tmp_path, change, message):
         record_path.write_text(json.dumps(record))
     with pytest.raises(validate.ValidationError, match=message):
         validate.record_predictions(cell_file)
+
+
+def test_a_cell_without_constraints_needs_no_record(tmp_path):
+    path = place(tmp_path / "build", CASES / "validate_inv_8.lib")
+    cell_file = validate.read_cell_file(path, "hd", CORNER, "inv_8")
+    assert not path.with_suffix(".json").exists()
+    assert validate.record_predictions(cell_file) == {}
+    assert validate.constraint_jobs(cell_file, None) == []
