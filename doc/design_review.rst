@@ -278,3 +278,63 @@ No pulse-width form on the kit's three transitions met 3 ps, so the plan changed
      - high
      - CI characterises a fixed sample, as the specification allows: the hdll library, after CI with both libraries took 61 min 47 s under ``taskset -c 0,1`` on 73f94eb. A plain ``make test`` builds and signs off both libraries and must pass before a release. Which cells the sample holds once the release grows, or another confirmation rule, waits for a decision.
      - ``shelfchar:feature:ci_budget`` in ``signoff/pending``
+
+Review of the constraint cost and the CI sample
+-----------------------------------------------
+
+The constraint cost and CI's sample were changed as the plan's findings C2 to C4 ask (``doc/method.md``, Constraints by bisection). A reviewer with no part in the change read it against the specification, the plan and the work item, replayed single runs through the project's own functions and found the cases F1 to F6. Two of them, F4 and F5, the constraint study found as well in its first run on the changed method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2
+     - At 0.36 core seconds a normal run, about 9.8 normal runs a point and two tight runs of 1.6 to 2.3 core seconds, no point costs less than 3.6 core seconds, and the first landing measured 8.9 to 11.5 core seconds a point of the fit design (mean per table).
+     - high
+     - Each point's preparing edges run once a session and setting in a start run, and every check run starts from its held node voltages, which halves a normal run. The first bracket is the prediction plus and minus 10 ps, the tight setting takes a 5 ps largest step (a quarter of the normal one), and references are shared (C3). CI's sample leaves sdfrtp_1 and the hd flip-flops to the release run, and each stage of ``make test`` prints its time.
+     - the budget of ``reports/constraint_study.md`` (``make bench``), the CI time by stage in the closing note, ``reports/release_run.md``
+   * - C3
+     - A reference shared by related slew, output edge and load is wrong for the latch criteria, whose pushout changes with the constrained pin's slew, and would merge a RESET_B pulse with a CLK pulse in one pulse session.
+     - high
+     - The reference is keyed by the timed pin and its transition, the output edge, the side state, the load and the setting, and for a two-axis table by the constrained transition as well (F4). A low clock pulse takes the reference of the high pulse that stores the same value.
+     - ``tests/test_bisect.py`` (two pins and two transitions in one session, a repeated point sharing its reference, removal sharing recovery's start run)
+   * - C4
+     - In CI the hd library holds only inv_8 and a21oi_2, so a path launched by dfrtp_1 or a counter mapped with ``dfflibmap`` cannot be built from it.
+     - medium
+     - CI's sample is the committed list ``cells/ci.sample``, signed off by ``signoff/hdll_ci.toml`` and ``signoff/hd_ci.toml``, which name exactly its cells. Paths and mapping designs are to be made from the cells in each library's merged file.
+     - ``tests/test_sample_list.py``; the path and mapping checks are not built yet (``shelfchar:feature:timed_paths`` and ``shelfchar:feature:yosys_mapping``)
+   * - F1
+     - Validation read the characterisation record of every cell for the constraint predictions, and the records of inv_8 and a21oi_2 hold no constraints, so ``make validate`` stopped on every combinational cell and the slew_terms_dropped fault crashed instead of missing its bound.
+     - high
+     - A cell without constraint entries reads no record.
+     - ``tests/test_validate.py`` (a cell without constraints needs no record)
+   * - F2
+     - ``signoff/hdll_ci.toml`` names dfstp_2 and dlrtp_1, which are not built, and the rows of ``signoff/pending`` were keyed ``hdll:``, so the CI configuration ended SIGNOFF FAIL.
+     - high
+     - Rows keyed ``hdll_ci:`` for the two cells.
+     - CI's ``signoff run signoff/hdll_ci.toml``
+   * - F3
+     - The committed Liberty samples still carried templates without index values and the dfrtp_1 constraints of the first landing, so every ``rebuilt`` item differed and ABC crashed on the samples.
+     - high
+     - The samples are written again from the release run's build.
+     - signoff ``rebuilt`` in CI and in the release run
+   * - F4
+     - The shared two-axis reference took its far constrained edge at 10 ps. At hdll RESET_B recovery, 10 ps by 1500 ps, the reference is 174.94 ps with a 10 ps release and 174.76 ps with a 1.5 ns release 5 ns before the clock, and the flat recovery criterion turns that into a passing end 1.9 ps early, on the optimistic side. The study found 14 recovery points moved by 1.2 to 3.3 ps against the first landing, all at constrained transitions of 866 ps and above.
+     - medium
+     - A two-axis reference keeps the point's constrained transition.
+     - the section Against the previous method of ``reports/constraint_study.md``, ``tests/test_bisect.py`` (the reference point keeps the constrained transition)
+   * - F5
+     - The tight and 1 ps passes share the normal stage and confirm the same final bracket of 0.31 ps, so two boundaries 0.30 ps apart gave equal passing ends, while two boundaries either side of a bracket edge differed by a whole bracket. The first study run found 28 points differing by exactly 0.31 ps.
+     - low
+     - The study narrows every confirmed bracket to 1/16 ps at its own setting and compares those ends; the written ends keep the 0.5 ps resolution.
+     - the section Tight setting against a 1 ps step of ``reports/constraint_study.md``, ``tests/test_bisect.py`` (the refined passing end)
+   * - F6
+     - Start runs were named by constraint, so removal ran recovery's preparing edges a second time for its reference, ``bisect.start_key`` was unused, and the pending row of the CI budget still described the old sample.
+     - low
+     - Start runs are named by their levels, stored value and a digest of their edges; the unused function is gone and the row is rewritten.
+     - ``tests/test_bisect.py`` (removal shares the start run of the recovery that serves it)

@@ -59,7 +59,7 @@ The energy of a clocked or asynchronous arc is fitted and written less the relat
 
 ## Constraints by bisection
 
-A constraint is the smallest skew at which the cell still works, found by bisection on pass or fail runs (`shelfchar/bisect.py`). Every skew is signed so that a larger one is safer.
+A constraint is the smallest skew at which the cell still works, found by bisection on pass or fail runs (`shelfchar/bisect.py`). Every skew is signed so that a larger one is safer. A cell's constraints run in one session for each kind (setup, hold, recovery and removal) and one for each pin with a pulse width.
 
 | Constraint | Skew | Run passes when |
 |---|---|---|
@@ -72,13 +72,13 @@ A constraint is the smallest skew at which the cell still works, found by bisect
 
 The state before the measured edges (the stored value, the side state, the data level before the constrained edge, the asynchronous pin asserted, the clock at its far level before a low pulse) is set once, not at every run. A start run simulates the flip-flop preamble and those preparing edges and ends where the measured edges would begin, 0.3 ns after the last of them, as the runs of the first landing did. Its node voltages then start every check run of the point: each internal net and output is pulled to its held voltage through a 1 S behavioural source while the operating point is solved, the pull is let go over the first 2 ps, and from then on its current is exactly zero, so only the cell's own netlist moves. The measured edges begin 50 ps later. A start run is made once a session for each start state and setting. A check run whose Q does not sit at the stored value when the measured edges begin is an error, not a fail.
 
-The reference is clock-to-Q (RESET_B to Q for the RESET_B pulse) at the same related transition and the smallest load of the delay index, with the skew 5 ns on the passing side, started from the held state like every run. With the constrained edge that far away its transition does not matter, so the reference is measured once a session for each timed pin and its transition, output edge, side state, load and setting: a two-axis reference takes the constrained edge at 10 ps, and a low clock pulse takes the reference of the high pulse that stores the same value, whose capture is at the same active edge. Removal has no delay of its own to measure, so its window takes recovery's reference. A run's window is fixed at its last input crossing plus five reference delays, and a Q that has not settled by then is a fail. A pulse is a triangle at the index's ramp rate in each direction, cut flat at the rail where it is wide enough, so every width from zero can be drawn and zero width touches the threshold without crossing it.
+The reference is clock-to-Q (RESET_B to Q for the RESET_B pulse) at the same related transition and the smallest load of the delay index, with the skew 5 ns on the passing side, started from the held state like every run. The reference is measured once a session for each timed pin and its transition, output edge, side state, load and setting, and for a two-axis table for each constrained transition as well: a low clock pulse takes the reference of the high pulse that stores the same value, whose capture is at the same active edge. The constrained transition stays in the key although its edge is 5 ns away. A 1.5 ns release of RESET_B 5 ns before the clock still moves clock-to-Q by 0.17 ps (hdll, CLK at 10 ps) to 0.43 ps (hd, CLK at 1.5 ns), and recovery is so flat near its boundary that a reference shared across constrained transitions moved its passing ends by up to 3.3 ps. Removal has no delay of its own to measure, so its window takes recovery's reference. A run's window is fixed at its last input crossing plus five reference delays, and a Q that has not settled by then is a fail. A pulse is a triangle at the index's ramp rate in each direction, cut flat at the rail where it is wide enough, so every width from zero can be drawn and zero width touches the threshold without crossing it.
 
-The bracket starts at the prediction plus and minus 10 ps, or at -1 ns and 2 ns for the first point of a table. On a two-axis table the prediction is the nearest bisected point of the same table until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A pulse width's first point starts at 0 and 2 ns. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends are then run again at the confirmation setting (reltol 1e-4 and a largest step of 5 ps, a quarter of the normal 20 ps), from a start run and with a reference of that setting, in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report).
+The bracket starts at the prediction plus and minus 10 ps, or at -1 ns and 2 ns for the first point of a table. On a two-axis table the prediction is the nearest bisected point of the same table until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A pulse width's first point starts at 0 and 2 ns. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends are then run again at the confirmation setting (reltol 1e-4 and a largest step of 5 ps, a quarter of the normal 20 ps), from a start run and with a reference of that setting, in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The form study bisects every point again with its confirmation at a 1 ps largest step and narrows both confirmed brackets to 1/16 ps at their own setting before it compares them, because two bisections whose boundaries fall either side of one bracket edge differ by a whole final bracket (0.31 ps from a 20 ps bracket). The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report).
 
 ### Tables
 
-Constraint tables are 5 by 5: the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with the geometric mean inserted in each interval, the related pin's transition as index_1. The form study in `reports/constraint_study.md` (`make bench`) bisected every point of every dfrtp_1 table in both libraries. No smooth form (square roots, logarithms and powers of either transition, up to nine terms) came within 3 ps on 9 or 13 fit points, because the tables bend hard between 10 and 500 ps and the kit's levels cannot place the bend. The adopted form holds a value at each level of either transition plus four coupling terms (`x y`, `sqrt(x y)`, `x sqrt(y)` and `sqrt(x) y`, in ns), 13 coefficients fitted on 15 points: the first row and column of the grid, (2,2), (2,4), (4,2), (4,4), (4,1) and (1,4). The four interior points (1,1), (1,3), (3,1) and (3,3) are never fitted and are bisected again by the validation. They are not kept out of the form choice, though: the study judges every form at them as well as at the other points off the design. The smallest form within 3 ps in the study has three coupling terms (2.94 ps at worst), but a build with it missed by 3.13 ps at hd setup_rising (866 ps, 866 ps), because the passing ends of the fit points move within the 0.5 ps resolution from one bisection to the next. The form with four terms came within 2.54 ps in the study and is the one written. Where a constraint has several sensitising states, each is bisected and fitted and the largest value is written. A clock pulse is bisected storing a 1 and storing a 0, because the master latch takes either level through its own devices (at 10 ps a low pulse storing a 0 needs 140.1 ps in hdll against 110.4 ps storing a 1). A pulse on RESET_B is bisected with CLK at either level, because with CLK high the master latch holds its value and must be cleared as well as the slave, which takes a wider pulse (at 10 ps, 190.4 ps against 119.6 ps in hdll and 186.5 ps against 117.7 ps in hd).
+Constraint tables are 5 by 5: the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with the geometric mean inserted in each interval, the related pin's transition as index_1. The form study in `reports/constraint_study.md` (`make bench`) bisected every point of every dfrtp_1 table in both libraries. No smooth form (square roots, logarithms and powers of either transition, up to nine terms) came within 3 ps on 9 or 13 fit points, because the tables bend hard between 10 and 500 ps and the kit's levels cannot place the bend. The adopted form holds a value at each level of either transition plus four coupling terms (`x y`, `sqrt(x y)`, `x sqrt(y)` and `sqrt(x) y`, in ns), 13 coefficients fitted on 15 points: the first row and column of the grid, (2,2), (2,4), (4,2), (4,4), (4,1) and (1,4). The four interior points (1,1), (1,3), (3,1) and (3,3) are never fitted and are bisected again by the validation. Each is bisected from a bracket centred on the characterisation record beside the file (the adopted form refitted on the record's bisected points and read as the table is read, or a pulse width's bisected neighbours), never on the table under test, so a file with a wrong label starts its bisection where a correct one would and a fault build answers from the cache. They are not kept out of the form choice, though: the study judges every form at them as well as at the other points off the design. The smallest form within 3 ps in the study has three coupling terms (2.94 ps at worst), but a build with it missed by 3.13 ps at hd setup_rising (866 ps, 866 ps), because the passing ends of the fit points move within the 0.5 ps resolution from one bisection to the next. The form with four terms came within 2.54 ps in the study and is the one written. Where a constraint has several sensitising states, each is bisected and fitted and the largest value is written. A clock pulse is bisected storing a 1 and storing a 0, because the master latch takes either level through its own devices (at 10 ps a low pulse storing a 0 needs 140.1 ps in hdll against 110.4 ps storing a 1). A pulse on RESET_B is bisected with CLK at either level, because with CLK high the master latch holds its value and must be cleared as well as the slave, which takes a wider pulse (at 10 ps, 190.4 ps against 119.6 ps in hdll and 186.5 ps against 117.7 ps in hd).
 
 A pulse width is bisected at every point of its own index and written as bisected, with no fit. The widths are nearly flat from 10 to 50 ps, bend up to 500 ps and bend back above it, so no form of two to five terms on 3 to 9 transitions came within 3 ps everywhere, and the five-point index read by linear interpolation, as OpenSTA reads it, misses by up to 23 ps between its points. The index is therefore the kit's three transitions with geometric steps of at most 1.4 between them, an even number per kit interval so that the two-axis index is part of it: 17 points from 10 ps to 1.5 ns, 12 steps below 0.5 ns and 4 above. The points are bisected coarse to fine (the kit's three first), and each later bracket is centred on the line between the bisected neighbours on either side. The validation bisects two transitions on no index point, the log midpoints of the interval just below 0.5 ns (425 ps), where the widths bend most, and of the last interval (1.31 ns), and compares them with the table read between its points. It places them on each table's own index_1 as the file holds it, not on the grid spec, so a file built with another step is held out between its own points, and a table whose index lacks one of the kit's transitions fails the validation. The study behind these choices is in `reports/constraint_study.md`. Above 1.5 ns OpenSTA extrapolates linearly and overstates the width, which max_transition (1.5 ns) keeps out of use.
 
@@ -97,6 +97,7 @@ Between grid points OpenSTA reads a two-axis table by bilinear interpolation. Th
 | setup, hold, recovery and removal at the four held-out points of each table, and pulse widths at two transitions between index points read by linear interpolation, bisected again by the criterion of the timing type the file claims | 3 ps, the worst point | `shelfchar/validate.py` |
 | the bisection itself: a scan in 0.25 ps steps across 4 ps around the bisected end, at one held-out point of each kind | boundary within 0.5 ps | `shelfchar/validate.py` |
 | every per-cell Liberty file read by OpenSTA | no warning, error or crash | `shelfchar/readcheck.py` |
+| every per-cell and merged Liberty file read by ABC's `read_lib` | no crash, error or warning; a refusal for fewer than three cell classes is tolerated and printed | `shelfchar/abccheck.py` |
 | library median against the kit's delay and transition tables | 25% (plain netlists) | `shelfchar/merge.py` and signoff reference |
 
 A cell that misses the validation bound is left out of the merged library and is listed by name in `signoff/pending` with its measured error. So is a cell that takes its library's median against the kit past 25%. The cell with the largest median of its own leaves first.
