@@ -74,7 +74,9 @@ The state before the measured edges (the stored value, the side state, the data 
 
 The reference is clock-to-Q (RESET_B to Q for the RESET_B pulse) at the same related transition and the smallest load of the delay index, with the skew 5 ns on the passing side, started from the held state like every run. The reference is measured once a session for each timed pin and its transition, output edge, side state, load and setting, and for a two-axis table for each constrained transition as well: a low clock pulse takes the reference of the high pulse that stores the same value, whose capture is at the same active edge. The constrained transition stays in the key although its edge is 5 ns away. A 1.5 ns release of RESET_B 5 ns before the clock still moves clock-to-Q by 0.17 ps (hdll, CLK at 10 ps) to 0.43 ps (hd, CLK at 1.5 ns), and recovery is so flat near its boundary that a reference shared across constrained transitions moved its passing ends by up to 3.3 ps. Removal has no delay of its own to measure, so its window takes recovery's reference. A run's window is fixed at its last input crossing plus five reference delays, and a Q that has not settled by then is a fail. A pulse is a triangle at the index's ramp rate in each direction, cut flat at the rail where it is wide enough, so every width from zero can be drawn and zero width touches the threshold without crossing it.
 
-The bracket starts at the prediction plus and minus 10 ps, or at -1 ns and 2 ns for the first point of a table. On a two-axis table the prediction is the nearest bisected point of the same table until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A pulse width's first point starts at 0 and 2 ns. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends are then run again at the confirmation setting (reltol 1e-4 and a largest step of 5 ps, a quarter of the normal 20 ps), from a start run and with a reference of that setting, in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The form study bisects every point again with its confirmation at a 1 ps largest step and narrows both confirmed brackets to 1/16 ps at their own setting before it compares them, because two bisections whose boundaries fall either side of one bracket edge differ by a whole final bracket (0.31 ps from a 20 ps bracket). The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report).
+The bracket starts at the prediction plus and minus 10 ps, or at -1 ns and 2 ns for the first point of a table. On a two-axis table the prediction is the nearest bisected point of the same table until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A pulse width's first point starts at 0 and 2 ns. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends are then run again at the confirmation setting (reltol 1e-4 and a largest step of 5 ps, a quarter of the normal 20 ps), from a start run and with a reference of that setting, in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The form study bisects every point again with its confirmation at a 1 ps largest step and narrows both confirmed brackets to 1/16 ps at their own setting before it compares them, because two bisections whose boundaries fall either side of one bracket edge differ by a whole final bracket (0.31 ps from a 20 ps bracket). The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report). In the study's run of 2026-12-21 07:15 UTC the refined ends of the two settings agree within 0.078 ps at every one of 768 points, and every passing end lies within 0.67 ps of the first landing's, which simulated the preamble in every run and took a reference of its own at every point.
+
+A bisected point of dfrtp_1 costs a median of 1.9 to 2.4 core seconds and at most 4.0, its share of the start runs and references included and model load left out, in that run's budget (`reports/constraint_study.md`, Budget), against a mean of 8.9 to 11.5 core seconds a point of the fit design in the first landing. A point takes about 12 runs of its own, two of them at the confirmation setting, and its own two references.
 
 ### Tables
 
