@@ -237,7 +237,7 @@ The method above changed the plan's windows, energy, basis, designs, leakage and
      - Measured flip-flop runs cost 0.15 to 0.98 s, so the remaining cells and their bisection come to about 5,900 core seconds, about 49 minutes on two cores before validation, crosscheck, signoff and the unit tests.
      - medium
      - None in this work: the clear arc's side states that do not change its figures (D on dfrtp_1 moves the delay by 0.1 ps) and the real cost of a bisection run must be measured before the next cells. The constraint work measured it: a normal run costs about 0.5 s and a confirmation run 1 to 2.5 s, a point about 15 runs, and CI took 33 minutes under ``taskset -c 0,1``, 24 of them for dfrtp_1, so three more flip-flops do not fit in 60 minutes.
-     - ``shelfchar:feature:ci_budget`` in ``signoff/pending``, the budget of ``reports/constraint_study.md``
+     - the budget of ``reports/constraint_study.md`` and ``reports/release_run.md``, after the cost change of C2 below
 
 Review of the pulse-width index
 -------------------------------
@@ -272,12 +272,12 @@ No pulse-width form on the kit's three transitions met 3 ps, so the plan changed
      - Seventeen bisected points and two held-out ones a pulse table cost about 2,600 core seconds more over the first release than five points would.
      - high
      - None in this work, see P5.
-     - ``shelfchar:feature:ci_budget``, the budget of ``reports/constraint_study.md``
+     - the budget of ``reports/constraint_study.md``, after the cost change of C2 below
    * - P5
      - A constraint point costs 13 to 15 runs and 6.4 to 8.7 core seconds, 3.9 to 5.6 of them in the confirmation stage, whose tight reference alone simulates the 5 ns skew at a 1 ps step (about 9,000 time points). The first release bisects 44 two-axis tables a library at 19 points each and 11 pulse tables, about 13,400 to 18,200 core seconds, or 111 to 152 minutes on two cores before delay arcs, model loads and signoff. The confirmation stage alone takes about 54 to 60 minutes, so no reading of the plan's confirmation rule fits the first release into CI's 60 minutes on two cores.
      - high
-     - CI characterises a fixed sample, as the specification allows: the hdll library, after CI with both libraries took 61 min 47 s under ``taskset -c 0,1`` on 73f94eb. A plain ``make test`` builds and signs off both libraries and must pass before a release. Which cells the sample holds once the release grows, or another confirmation rule, waits for a decision.
-     - ``shelfchar:feature:ci_budget`` in ``signoff/pending``
+     - CI characterises a fixed sample, as the specification allows: the hdll library, after CI with both libraries took 61 min 47 s under ``taskset -c 0,1`` on 73f94eb. A plain ``make test`` builds and signs off both libraries and must pass before a release. Which cells the sample holds once the release grows, or another confirmation rule, waited for a decision, which the plan's change of C2 and C4 below made: start runs, shared references and a 5 ps tight step, and the fixed sample of ``cells/ci.sample``.
+     - the budget of ``reports/constraint_study.md``, ``reports/release_run.md``, and CI's time by stage in the closing note of that change
 
 Review of the constraint cost and the CI sample
 -----------------------------------------------

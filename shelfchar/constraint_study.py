@@ -252,9 +252,21 @@ def _cells(line):
     return [cell.strip() for cell in line.strip().strip("|").split("|")]
 
 
+def _table_rows(lines, row, width):
+    """Cells of every table row from line row on, each of width cells, and the line after the table."""
+    found = []
+    while row < len(lines) and lines[row].startswith("|"):
+        cells = _cells(lines[row])
+        if len(cells) != width:
+            raise StudyError(f"previous report line {row + 1}: {len(cells)} cells, expected {width}")
+        found.append(cells)
+        row += 1
+    return found, row
+
+
 def previous_report(text):
     """Passing ends in a constraint study report: its run line, the two-axis grids by table name, the pulse
-    widths by column label, and the errors between grid points by table label, all in ps."""
+    widths by column label, the errors between grid points by table label, all in ps, and its budget rows."""
     lines = text.splitlines()
     run = next((line for line in lines if line.startswith("Run ")), None)
     if run is None:
@@ -266,53 +278,29 @@ def previous_report(text):
         heading = line[4:].split() if line.startswith("### ") else []
         if len(heading) == 6 and heading[4] == "(state" and heading[5].endswith(")"):
             library, pin, timing_type, table = heading[:4]
-            name = (library, pin, timing_type, table, int(heading[5][:-1]))
             columns = _cells(lines[number + 2])[1:]
-            values = {}
-            row = number + 4
-            while row < len(lines) and lines[row].startswith("|"):
-                cells = _cells(lines[row])
-                if len(cells) != len(columns) + 1:
-                    raise StudyError(f"previous report line {row + 1}: {len(cells)} cells for {len(columns)} columns")
-                for column, cell in zip(columns, cells[1:]):
-                    values[cells[0], column] = float(cell)
-                row += 1
-            grids[name] = values
-            number = row
-            continue
-        if line.startswith("| Transition, ps | On the index |"):
+            rows, number = _table_rows(lines, number + 4, len(columns) + 1)
+            grids[library, pin, timing_type, table, int(heading[5][:-1])] = {
+                (cells[0], column): float(cell) for cells in rows for column, cell in zip(columns, cells[1:])}
+        elif line.startswith("| Transition, ps | On the index |"):
             labels = _cells(line)[2:]
-            row = number + 2
-            while row < len(lines) and lines[row].startswith("|"):
-                cells = _cells(lines[row])
-                if len(cells) != len(labels) + 2:
-                    raise StudyError(f"previous report line {row + 1}: {len(cells)} cells for {len(labels)} widths")
+            rows, number = _table_rows(lines, number + 2, len(labels) + 2)
+            for cells in rows:
                 for label, cell in zip(labels, cells[2:]):
                     pulses.setdefault(label, {})[cells[0]] = float(cell)
-                row += 1
-            number = row
-            continue
-        if line.startswith("| Library | Table | Points fit |"):
+        elif line.startswith("| Library | Table | Points fit |"):
             header = _cells(line)
-            row = number + 2
-            while row < len(lines) and lines[row].startswith("|"):
-                cells = dict(zip(header, _cells(lines[row])))
-                budget.append(cells)
-                row += 1
-            number = row
-            continue
-        if line.startswith("## Between grid points"):
+            rows, number = _table_rows(lines, number + 2, len(header))
+            budget += [dict(zip(header, cells)) for cells in rows]
+        elif line.startswith("## Between grid points"):
             row = number + 1
             while row < len(lines) and not lines[row].startswith("| Library |"):
                 row += 1
-            row += 2
-            while row < len(lines) and lines[row].startswith("|"):
-                cells = _cells(lines[row])
+            rows, number = _table_rows(lines, row + 2, 5)
+            for cells in rows:
                 between[cells[0], cells[1]] = [float(item) for item in cells[4].split(",")]
-                row += 1
-            number = row
-            continue
-        number += 1
+        else:
+            number += 1
     if not grids or not pulses or not between:
         raise StudyError("the previous report lacks its two-axis grids, its pulse widths or its points between grid "
                          "points")

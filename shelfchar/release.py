@@ -4,7 +4,6 @@ import json
 import os
 import re
 import shutil
-import statistics
 import subprocess
 import sys
 import time
@@ -124,16 +123,28 @@ def bisected_points(build, library, corner, base):
         raise ReleaseError(f"no record of {base} in {path} ({error})") from None
 
 
-def cell_costs(found, build, corner, summaries):
+def validation_points(build, library, corner, base):
+    """Points the own validation bisected for a cell: every side state of every held-out constraint entry."""
+    from . import validate
+
+    path = Path(build) / "cells" / kit.library_name(library) / corner / f"{base}.lib"
+    try:
+        return sum(len(entry.points) for entry in validate.read_cell_file(path, library, corner, base).constraints)
+    except validate.ValidationError as error:
+        raise ReleaseError(f"no held-out points of {base}: {error}") from None
+
+
+def cell_costs(found, build, corner, summaries, checked_points=None):
     """Per built cell and library: bisected points, constraint core seconds and core seconds a point, the
-    validation's own, and the core seconds of its other sessions."""
+    validation's own with its scans, and the core seconds of its other sessions."""
+    checked_points = checked_points or validation_points
     costs = {}
     for library in summaries:
         full = kit.library_name(library)
         for base, summary in summaries[library].items():
             mine = [one for one in found if one["library"] == full and one["cell"] == base]
             points = bisected_points(build, library, corner, base)
-            checked = summary["classes"].get("constraint", (0, 0))[0]
+            checked = checked_points(build, library, corner, base) if "constraint" in summary["classes"] else 0
             seconds = sum(one["simulating"] for one in mine if is_constraint(one["part"]))
             validation = sum(one["simulating"] for one in mine if is_constraint(one["part"], True))
             other = sum(one["simulating"] for one in mine if not one["part"])
@@ -151,15 +162,14 @@ def cell_costs(found, build, corner, summaries):
 def projection(costs, wall, cores):
     """Core seconds and wall time of the whole first release on GOAL_CORES cores, from the measured run.
 
-    The cells not built are added at the measured median core seconds a point (characterisation and
-    validation alike) and at dfrtp_1's measured delay session; every flip-flop gains the points between index
-    points of the next constraint index.
+    The cells not built are added at the measured mean core seconds a bisected point (characterisation and
+    validation together, the validation's scans and every shared run included) and at dfrtp_1's measured delay
+    session; every flip-flop gains the points between index points of the next constraint index.
     """
-    per_point = [one["per_point"] for one in costs.values() if one["per_point"]]
-    per_point += [one["validation_per_point"] for one in costs.values() if one["validation_per_point"]]
-    if not per_point:
+    points = sum(one["points"] + one["checked"] for one in costs.values())
+    if not points:
         raise ReleaseError("no bisected point was measured, so nothing can be projected")
-    cost = statistics.median(per_point)
+    cost = sum(one["seconds"] + one["validation"] for one in costs.values()) / points
     delay = {library: one["delay"] for (library, base), one in costs.items() if base == "dfrtp_1"}
     if set(delay) != set(LIBRARIES):
         raise ReleaseError("dfrtp_1 was not built in both libraries, so its delay session cannot be scaled")
@@ -205,7 +215,10 @@ def report(stamp, commit, cores, jobs, status, wall, found, stage_times, verdict
               "|---|---|---|---|---|---|"]
     lines += [f"| {one['library']} | {one['cell']} | {one['part'] or 'delay and power'} | {one['runs']} | "
               f"{one['simulating']:.1f} | {one['wall']:.1f} |" for one in longest]
-    lines += ["", "| Library | Cell | Bisected points | Core s | Core s a point | Validation points | "
+    lines += ["", "Core seconds are process time of the runs, model load left out. The validation's core seconds a "
+              "point include its scans, one a session, and delay and power include the validation's own delay "
+              "session.", "",
+              "| Library | Cell | Bisected points | Core s | Core s a point | Validation points | "
               "Validation core s a point | Delay and power core s |", "|---|---|---|---|---|---|---|---|"]
     for (library, base), one in sorted(costs.items()):
         per_point = f"{one['per_point']:.2f}" if one["per_point"] else ""
@@ -215,7 +228,7 @@ def report(stamp, commit, cores, jobs, status, wall, found, stage_times, verdict
     lines += ["", "## The whole first release", "",
               f"This run built what is built today. The whole first release adds dfstp_2, dlrtp_1 and sdfrtp_1 in "
               f"both libraries and the points between index points of the next constraint index. Those are projected "
-              f"at the measured median of {projected['cost']:.2f} core seconds a bisected point, with the plan's "
+              f"at the measured mean of {projected['cost']:.2f} core seconds a bisected point, with the plan's "
               f"counts of points, and the delay work of a cell not built at dfrtp_1's measured session scaled as "
               f"below. The run itself is counted as its wall time on all its cores "
               f"({projected['measured_core']:.0f} core s).", "",

@@ -662,10 +662,11 @@ def record_value(entry, point, path):
 
 
 def constraint_jobs(cell_file, test_bench, predictions=None):
-    """Bisection jobs of a file's held-out constraint entries, one session per kind, with one scan each.
+    """Bisection jobs of a file's held-out constraint entries, one session per kind (and per pulsed pin), with
+    one scan each.
 
     Each point's first bracket is centred on the characterisation record's value there. The first point of
-    each kind is also scanned around its bisected passing end, as a second method.
+    each session is also scanned around its bisected passing end, as a second method.
     """
     predictions = record_predictions(cell_file) if predictions is None else predictions
     groups = {}
@@ -961,10 +962,10 @@ def report_text(library, corner, run, verdicts, others):
     scans = [(base, scan) for base, one in sorted(verdicts.items()) for scan in one.get("scans", [])]
     if scans:
         lines += ["## Second method for constraints", "",
-                  f"At the first held-out point of each kind the skew was scanned in 0.25 ps steps across 4 ps around "
-                  f"the bisected passing end, at the confirmation setting. The boundary is halfway between the last "
-                  f"failing and the first passing skew, and must lie within {SCAN_BOUND / 1e-12:g} ps of the "
-                  f"bisected end.", "",
+                  "At the first held-out point of each session (a kind of constraint, or the pulse widths of one "
+                  "pin) the skew was scanned in 0.25 ps steps across 4 ps around the bisected passing end, at the "
+                  "confirmation setting. The boundary is halfway between the last failing and the first passing "
+                  f"skew, and must lie within {SCAN_BOUND / 1e-12:g} ps of the bisected end.", "",
                   "| Cell | Point | Bisected, ps | Scanned boundary, ps | Distance, ps | Pattern | Verdict |",
                   "|---|---|---|---|---|---|---|"]
         for base, scan in scans:

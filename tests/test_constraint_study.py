@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from shelfchar import constraint_study, fit, plan
+from shelfchar import cells, constraint_study, fit, plan
 
 PS = 1e-12
 
@@ -291,7 +291,7 @@ def test_previous_report_without_a_part_fails(drop):
 
 def test_previous_report_with_a_short_row_fails():
     text = previous_text(study_grids()).replace("| 500 | ", "| 500 | 1.0 | ", 1)
-    with pytest.raises(constraint_study.StudyError, match="cells for"):
+    with pytest.raises(constraint_study.StudyError, match="cells, expected"):
         constraint_study.previous_report(text)
 
 
@@ -336,3 +336,17 @@ def test_cost_summary_gives_the_median_and_largest_point_by_kind(order):
     assert summary["hdll", "fit", "two-axis"]["median"] == pytest.approx(2.0)
     assert summary["hdll", "fit", "two-axis"]["largest"] == pytest.approx(3.5)
     assert summary["hdll", "fit", "pulse width"]["points"] == 1
+
+
+@pytest.mark.parametrize("empty", [[], ["validation_pulse_RESET_B"]])
+def test_budget_says_which_validation_parts_had_no_points(empty):
+    grids = study_grids()
+    grids[NAME]["spec"] = grids[PULSE_NAME]["spec"] = cells.read_cell("dfrtp_1")
+    setup = bisect.Point(SETUP, "rise_constraint", (), 10e-12, 10e-12)
+    costs = {("hdll", "fit", (0, "rise_constraint", 0)): [{"point": setup, "runs": 10, "tight": 2, "seconds": 2.0}]}
+    lines = constraint_study.budget_lines(grids, costs, {"hdll": empty}, {"hdll": [17, 3.0]}, {"hdll": 6.0})
+    text = "\n".join(lines)
+    if empty:
+        assert "Validation parts with no points, so not budgeted: validation_pulse_RESET_B." in text
+    else:
+        assert "Every validation part had points." in text

@@ -97,7 +97,7 @@ Between grid points OpenSTA reads a two-axis table by bilinear interpolation. Th
 | internal energy at one point against ngspice's own `meas ... integ` of the same deck, the output table plus the related pin's table for a clocked or asynchronous arc | 10% or 2 fJ, and 2 fJ for the sums | `shelfchar/crosscheck.py` |
 | leakage of each state against the supply current after a long transient | 10% | `shelfchar/crosscheck.py` |
 | setup, hold, recovery and removal at the four held-out points of each table, and pulse widths at two transitions between index points read by linear interpolation, bisected again by the criterion of the timing type the file claims | 3 ps, the worst point | `shelfchar/validate.py` |
-| the bisection itself: a scan in 0.25 ps steps across 4 ps around the bisected end, at one held-out point of each kind | boundary within 0.5 ps | `shelfchar/validate.py` |
+| the bisection itself: a scan in 0.25 ps steps across 4 ps around the bisected end, at one held-out point of each session (a kind of constraint, or the pulse widths of one pin) | boundary within 0.5 ps | `shelfchar/validate.py` |
 | every per-cell Liberty file read by OpenSTA | no warning, error or crash | `shelfchar/readcheck.py` |
 | every per-cell and merged Liberty file read by ABC's `read_lib` | no crash, error or warning; a refusal for fewer than three cell classes is tolerated and printed | `shelfchar/abccheck.py` |
 | library median against the kit's delay and transition tables | 25% (plain netlists) | `shelfchar/merge.py` and signoff reference |
