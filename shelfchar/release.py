@@ -238,8 +238,8 @@ def report(stamp, commit, cores, jobs, status, wall, found, stage_times, verdict
     verdict = "within" if projected["wall"] <= WALL_GOAL else "past"
     lines += ["", f"In all about {projected['total_core']:.0f} core seconds, {_minutes(projected['wall'])} on "
               f"{GOAL_CORES} cores if the sessions pack without idle cores, {verdict} the {WALL_GOAL // 60} minutes "
-              "the plan holds the release to. Delay work of a cell not built is taken as dfrtp_1's "
-              + ", ".join(f"{share:g} times for {base}" for base, share in DELAY_SHARE.items()) + ".", ""]
+              "the plan holds the release to. The delay work of a cell not built is dfrtp_1's measured session "
+              "times " + ", ".join(f"{share:g} for {base}" for base, share in DELAY_SHARE.items()) + ".", ""]
     return "\n".join(lines)
 
 
