@@ -324,15 +324,14 @@ def start_sample(bench, header, spec, point, load, setting=NORMAL):
     prepared = _prepare(bench, header, spec, point)
     value_of = spec.sequential.state_value(spec.pins[spec.outputs[0]].function)
     step = setting.step()
-    nodes = held_nodes(bench)
+    nets = tuple(sample.internal_nets(bench))
     request = {"type": "hold", "method": sample.METHOD, "vdd": sample.vdd(header), "stop": prepared.ready,
-               "nodes": list(nodes[:-len(bench.outputs)]),
-               "levels": {spec.outputs[0]: value_of(prepared.before)}}
+               "nodes": list(nets), "levels": {spec.outputs[0]: value_of(prepared.before)}}
     title = f"start {start_name(bench, header, spec, point)}{setting.label} load {load:.6g}"
     return decks.Sample(title, prepared.timeline.waveforms(), tuple((pin, load) for pin in bench.outputs),
                         f"tran {step:.6g} {prepared.ready + 2 * step:.9g} 0 {step:.6g}",
                         json.dumps(request, sort_keys=True), options=setting.options(),
-                        saves=nodes[:-len(bench.outputs)], held=tuple((node, 0.0) for node in nodes))
+                        saves=nets, held=tuple((node, 0.0) for node in held_nodes(bench)))
 
 
 def start_name(bench, header, spec, point):

@@ -384,7 +384,7 @@ def point_costs(result):
 
 def validation_jobs(job, fit_results):
     """The own validation's bisections of one library, predicted from the fit as the record predicts them, with
-    one scan a kind; returns the jobs and the validation parts that had no points."""
+    one scan a session; returns the jobs and the validation parts that had no points."""
     traces = characterise.constraint_traces(fit_results)
     record = []
     characterise.constraint_timings(job, traces, record)
@@ -456,12 +456,18 @@ def budget(corner, workers, build):
         for scan in result["scans"]:
             scans[library][0] += scan["runs"]
             scans[library][1] += scan["seconds"]
+    for library in LIBRARIES:
+        for stage in ("fit", "validation"):
+            if not any(key[:2] == (library, stage) for key in costs):
+                raise StudyError(f"the budget bisected no {stage} point of {library}")
     loads = {library: model_load(library, corner, root) for library in LIBRARIES}
     return costs, empty, scans, loads
 
 
 def cost_summary(costs):
     """Median and largest core seconds a point, and median runs a point, per library, stage and kind of table."""
+    if not costs:
+        raise StudyError("the budget bisected no point")
     groups = {}
     for (library, stage, key), entries in costs.items():
         kind = "two-axis" if entries[0]["point"].constraint.two_axis else "pulse width"

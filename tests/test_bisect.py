@@ -880,3 +880,11 @@ def test_start_runs_of_other_preparing_edges_are_told_apart(flop):
     names |= {bisect.start_name(bench, header, spec, bisect.Point(setup, table, (("RESET_B", 1),), 10e-12, 10e-12))
               for table in ("rise_constraint", "fall_constraint")}
     assert len(names) == 6
+
+
+def test_start_run_saves_the_internal_nets_and_holds_the_outputs_too(flop):
+    bench, header, spec = flop
+    point = bisect.Point(named(spec, "recovery_rising", "RESET_B"), "rise_constraint", (("D", 1),), 10e-12, 10e-12)
+    start = bisect.start_sample(bench, header, spec, point, 1e-15)
+    assert list(start.saves) == start.request["nodes"] == sample.internal_nets(bench)
+    assert [node for node, _ in start.held] == sample.internal_nets(bench) + ["q"]

@@ -350,3 +350,8 @@ def test_budget_says_which_validation_parts_had_no_points(empty):
         assert "Validation parts with no points, so not budgeted: validation_pulse_RESET_B." in text
     else:
         assert "Every validation part had points." in text
+
+
+def test_a_budget_that_bisected_nothing_fails():
+    with pytest.raises(constraint_study.StudyError, match="bisected no point"):
+        constraint_study.cost_summary({})
