@@ -8,7 +8,7 @@ import numpy as np
 
 from . import bisect
 from . import cells as cell_specs
-from . import fit, kit, kitref, liberty, plan, runner, sample
+from . import fit, kit, kitref, liberty, limits, plan, runner, sample
 
 GRIDS = Path(__file__).resolve().parent.parent / "grids"
 EDGES = ("rise", "fall")
@@ -500,9 +500,14 @@ def build_cell(job, run, constraint_runs=()):
         pin = pins[name]
         pin.rise_capacitance, pin.fall_capacitance, pin.capacitance = rise, fall, (rise + fall) / 2
         pin.max_transition = delay_slews[-1]
+
+    # output limits
     for name in spec.outputs:
-        pins[name].max_capacitance = delay_loads[-1]
         pins[name].max_transition = delay_slews[-1]
+        try:
+            pins[name].max_capacitance = limits.max_capacitance(pins[name], pins, header)
+        except limits.LimitError as error:
+            raise CharacteriseError(f"{job.bench.cell}: {error}") from None
 
     # leakage per state
     leakage = [liberty.Leakage(figures["power"], role[1])

@@ -134,26 +134,31 @@ def constraint_index(library, corner, name, root=None):
 
 # INTERPOLATION
 
-def _place(axis, value, name):
-    """Interval and fraction of a value on an index, allowing the rounding of its ends."""
+def _place(axis, value, name, extrapolate=False):
+    """Interval and fraction of a value on an index, allowing the rounding of its ends.
+
+    With extrapolate, a value outside the index takes the end interval and a fraction outside 0 to 1,
+    as OpenSTA reads a table past its index.
+    """
     low, high = axis[0], axis[-1]
-    if value < low:
+    if not extrapolate and value < low:
         if low - value > SLACK * abs(low):
             raise KitRefError(f"{name} {value:.6g} is below our index, which starts at {low:.6g}")
         value = low
-    elif value > high:
+    elif not extrapolate and value > high:
         if value - high > SLACK * abs(high):
             raise KitRefError(f"{name} {value:.6g} is above our index, which ends at {high:.6g}")
         value = high
     if len(axis) == 1:
         return 0, 0.0
-    interval = min(int(np.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
+    interval = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), len(axis) - 2)
     return interval, (value - axis[interval]) / (axis[interval + 1] - axis[interval])
 
 
-def interpolate(table, index_1, index_2=None):
-    """Bilinear value of a table (linear for one index) at a point inside its index."""
-    row, across = _place(table.index_1, index_1, "index_1")
+def interpolate(table, index_1, index_2=None, extrapolate=False):
+    """Bilinear value of a table (linear for one index) at a point inside its index, or anywhere with
+    extrapolate."""
+    row, across = _place(table.index_1, index_1, "index_1", extrapolate)
     if table.index_2 is None:
         if index_2 is not None:
             raise KitRefError("a point with index_2 on a table without one")
@@ -163,7 +168,7 @@ def interpolate(table, index_1, index_2=None):
     if index_2 is None:
         raise KitRefError("a point without index_2 on a table with one")
 
-    column, down = _place(table.index_2, index_2, "index_2")
+    column, down = _place(table.index_2, index_2, "index_2", extrapolate)
     values = table.values
     if len(table.index_1) == 1:
         values = np.vstack([values, values])

@@ -1,6 +1,6 @@
 import re
 from dataclasses import dataclass, field
-from decimal import Decimal
+from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 import numpy as np
@@ -416,11 +416,45 @@ def read_table(group, header):
         raise LibertyError(f"line {group.line}: {group.kind}: {error}") from None
 
 
+def quantity(text, unit, where="value"):
+    """A number of the file in SI units, scaled as the tables are."""
+    return _scale(to_number(text, where), unit)
+
+
+def in_units(value, unit):
+    """A quantity in library units, by decimal division, so that a number read from the file divides back to
+    exactly the number written."""
+    return float(Decimal(repr(float(value))) / Decimal(repr(unit)))
+
+
 # WRITER
 
 def number(value, digits=DIGITS):
     text = f"{float(value):.{digits}g}"
     return "0" if text == "-0" else text
+
+
+def number_below(value, digits=DIGITS):
+    """The largest number of that many significant digits at or below a positive value."""
+    exact = Decimal(repr(float(value)))
+    if not exact > 0:
+        raise LibertyError(f"{value!r} is not a positive number")
+    step = Decimal(1).scaleb(exact.adjusted() - digits + 1)
+    return float(exact.quantize(step, rounding=ROUND_FLOOR))
+
+
+def written(value, unit):
+    """A quantity as it reads back from the file."""
+    return quantity(number(value / unit), unit)
+
+
+def written_table(kind, table, header):
+    """A table as it reads back from the file, every number rounded as the writer rounds it."""
+    value_unit, unit_1, unit_2 = table_units(kind, header)
+    index_1 = [written(value, unit_1) for value in table.index_1]
+    index_2 = None if table.index_2 is None else [written(value, unit_2) for value in table.index_2]
+    values = [to_number(number(value / value_unit)) for value in table.values.ravel()]
+    return Table(index_1, np.reshape(values, table.values.shape) * value_unit, index_2)
 
 
 def _exact(value):

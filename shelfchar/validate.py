@@ -9,7 +9,7 @@ import numpy as np
 
 from . import bisect
 from . import cells as cell_specs
-from . import characterise, fit, kit, kitref, liberty, plan, runner, sample
+from . import characterise, fit, kit, kitref, liberty, limits, plan, runner, sample
 
 DELAY_SHARE = 0.05  # of the simulated value
 DELAY_FLOOR = 2e-12  # seconds
@@ -319,6 +319,10 @@ def read_cell_file(path, library, corner, base, header=None):
         cell_file = _claims(cell, full, corner, base, header)
     except (liberty.LibertyError, cell_specs.CellError, plan.PlanError) as error:
         raise ValidationError(f"{path}: {error}") from None
+    try:
+        limits.check_library(top, header, str(path))
+    except limits.LimitError as error:
+        raise ValidationError(str(error)) from None
     cell_file.path, cell_file.digest = path, file_digest(data=data)
     return cell_file
 
@@ -978,7 +982,9 @@ def report_text(library, corner, run, verdicts, others):
         "## Not checked",
         "",
         "- Table entries away from the check points, including the fit points.",
-        "- Leakage power, pin capacitance, max_transition, max_capacitance and area.",
+        "- Leakage power, pin capacitance, area and the values of max_transition and max_capacitance. A file is "
+        "validated only if every transition table of an output stays within its max_transition up to its "
+        "max_capacitance.",
         "- Energy per side state. The table holds the mean over the states and only the mean is compared.",
         "- Constraint entries away from the held-out points, which are four interior grid points of each two-axis "
         "table and two transitions between the index points of each pulse width. The two-axis tables are not "

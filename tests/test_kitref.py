@@ -60,6 +60,20 @@ def test_bilinear_off_the_grid(index_1, index_2, expected):
     assert kitref.interpolate(TABLE, index_1, index_2) == pytest.approx(expected, rel=1e-12)
 
 
+@pytest.mark.parametrize("index_1, index_2, expected", [
+    (0.0, 10.0, -1.0),  # below index_1, first interval carried on
+    (6.0, 40.0, 27.0),  # above index_1, last interval carried on
+    (3.0, 60.0, 22.5),  # above index_2
+    (0.0, 0.0, -1.0),  # below both
+    (1.5, 15.0, 2.75),  # inside, as without extrapolation
+])
+def test_bilinear_extrapolated_past_the_index(index_1, index_2, expected):
+    assert kitref.interpolate(TABLE, index_1, index_2, extrapolate=True) == pytest.approx(expected, rel=1e-12)
+    if not (1.0 <= index_1 <= 4.0 and 10.0 <= index_2 <= 40.0):
+        with pytest.raises(kitref.KitRefError):
+            kitref.interpolate(TABLE, index_1, index_2)
+
+
 def test_linear_on_one_index():
     table = liberty.Table([1.0, 2.0, 4.0], [1.0, 3.0, 6.0])
     assert kitref.interpolate(table, 1.5) == pytest.approx(2.0)

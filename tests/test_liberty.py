@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shelfchar import kit, liberty, merge, readcheck
+from shelfchar import kit, liberty, limits, merge, readcheck
 
 CORNER = "tt_025C_1v80"
 CASES = Path(__file__).parent / "cases"
@@ -47,7 +47,7 @@ def inverter(library, name="inv_8"):
     energy_rise = surface(slews, loads, 0.05e-12, 1.6, 12e-6)
     energy_fall = -surface(slews, loads, 0.014e-12, 0.03, 9e-6)
     output = liberty.Pin(
-        "Y", "output", function="!A", max_capacitance=loads[-1], max_transition=1.5e-9,
+        "Y", "output", function="!A", max_transition=1.5e-9,
         timings=[liberty.Timing("A", "combinational", "negative_unate",
                                 {kind: liberty.Table(slews13, values, loads13)
                                  for kind, values in delays.items()})],
@@ -55,6 +55,7 @@ def inverter(library, name="inv_8"):
             "A", liberty.Table(slews, energy_rise, loads), liberty.Table(slews, energy_fall, loads))])
     data = liberty.Pin("A", "input", capacitance=17.895e-15, rise_capacitance=19.011e-15,
                        fall_capacitance=16.779e-15, max_transition=1.5e-9)
+    output.max_capacitance = limits.max_capacitance(output, {"A": data, "Y": output}, kit.read_header(library, CORNER))
     return liberty.Cell(
         kit.cell_name(library, name), kit.cell_area(library, "inv_8"), [data, output],
         leakage=[liberty.Leakage(1.8247e-12, "A"), liberty.Leakage(3.9149e-12, "!A")],

@@ -278,6 +278,9 @@ def drop_group(text, kind):
     (lambda text: text.replace("sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_4"), "expected the one cell"),
     (lambda text: text.replace('"0.01, 0.023051, ', '"0.01, 0.009, ', 1), "not strictly increasing"),
     (lambda text: text[:len(text) // 2], "not closed"),
+    (lambda text: text.replace("max_transition : 1.5;\n", "", 1), "pin A has no max_transition"),
+    (lambda text: text.replace("1.0355;\n            max_transition : 1.5;", "1.0355;"), "pin Y has no max_transition"),
+    (lambda text: text.replace("max_capacitance : 1.0355;\n", ""), "pin Y has no max_capacitance"),
 ])
 def test_incomplete_file_fails(tmp_path, change, message):
     place(tmp_path / "build", change(GOOD.read_text()))
@@ -434,13 +437,16 @@ def test_flip_flop_file_passes(tmp_path):
         assert f"| {name} |" in report
 
 
-@pytest.mark.parametrize("related, kind, section, passes", [
-    ("RESET_B", "cell_fall", "timing", False),
-    ("CLK", "rise_transition", "timing", False),
-    ("CLK", "fall_power", "power", False),
-    ("CLK", "rise_power", "own", False),
+# A clock-to-Q transition moved up passes max_transition within max_capacitance, so the file fails on reading,
+# before any simulation; moved down, it is left to the accuracy check.
+@pytest.mark.parametrize("related, kind, section, factor, outcome", [
+    ("RESET_B", "cell_fall", "timing", 1.06, "miss"),
+    ("CLK", "rise_transition", "timing", 0.94, "miss"),
+    ("CLK", "rise_transition", "timing", 1.06, "past max_transition"),
+    ("CLK", "fall_power", "power", 1.0, "miss"),
+    ("CLK", "rise_power", "own", 1.0, "miss"),
 ])
-def test_moved_flip_flop_entry_misses(tmp_path, related, kind, section, passes):
+def test_moved_flip_flop_entry_misses(tmp_path, related, kind, section, factor, outcome):
     text = FLOP.read_text()
     timing, power, own = flop_groups(FLOP)
     table = {"timing": timing, "power": power, "own": own}[section][related][kind]
@@ -470,11 +476,15 @@ def test_moved_flip_flop_entry_misses(tmp_path, related, kind, section, passes):
         lines[values] = '"'.join([before, ", ".join(entries), after])
         tail = "\n".join(lines)
     else:
-        factor, offset = (1.06, 0.0) if section == "timing" else (1.0, 0.0025)
+        offset = 0.0 if section == "timing" else 0.0025
         tail = move_entry(tail, kind, row, column, factor, offset)
     place(tmp_path / "build", head + tail, base="dfrtp_1")
-    missed = run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP))
-    assert (missed == []) is passes
+    simulate = simulate_flop(FLOP)
+    if outcome == "miss":
+        assert run_flop(tmp_path / "build", tmp_path / "reports", simulate) != []
+    else:
+        with pytest.raises(validate.ValidationError, match=outcome):
+            run_flop(tmp_path / "build", tmp_path / "reports", simulate)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -485,6 +495,10 @@ def test_moved_flip_flop_entry_misses(tmp_path, related, kind, section, passes):
      + text.split('pin ("D")', 1)[1], "of its own"),
     # RESET_B claimed as a preset: the claim is simulated as a rising Q, which the file's fall tables do not hold
     (lambda text: text.replace('timing_type : "clear";', 'timing_type : "preset";'), "an edge the arc does not make"),
+    # Q allowed the last load of the index, where its clock-to-Q rise transition passes 1.5 ns
+    (lambda text: text.replace("max_capacitance : 0.14221;", "max_capacitance : 0.17488;"), "past max_transition"),
+    (lambda text: text.replace("max_capacitance : 0.14221;", "max_capacitance : 0.14222;"), "past max_transition"),
+    (lambda text: text.replace("max_capacitance : 0.14221;\n", ""), "pin Q has no max_capacitance"),
 ])
 def test_garbled_flip_flop_file_fails(tmp_path, change, message):
     place(tmp_path / "build", change(FLOP.read_text()), base="dfrtp_1")

@@ -57,6 +57,10 @@ Where an arc has several sensitising side states, each state is fitted, and the 
 
 The energy of a clocked or asynchronous arc is fitted and written less the related pin's own energy of the same input edge and slew, because a power tool adds the pin table at every pin edge and the output table at every edge that switches Q. The input pin tables are one-dimensional in the pin's transition, fitted as `internal + short_circuit * s * ln(1 + s / tau)` on four of the seven kit slews and checked at two others.
 
+### Pin limits
+
+Every pin has `max_transition` at the last slew of the delay index (1.5 ns). An output's `max_capacitance` is the largest load, at most the last of the index, up to which every rise_transition and fall_transition table on the pin stays within the output's max_transition for each related transition from zero to the related pin's max_transition, because at the last load the hd dfrtp_1 CLK to Q rise transition reaches 1.84 ns. The tables are read as written (five digits) and as OpenSTA reads them, bilinear and extrapolated linearly past the index. A bilinear surface peaks at a corner of its cell, so it is enough to follow the table in load, where it is piecewise linear, at zero, at each slew index point below the related limit and at that limit. The first load past the output's limit on any of these lines, least over the tables, is written rounded down to five digits. A table past the limit by the first load is an error. Values within one part in 1e9 of the limit count as at the limit, to absorb the rounding of numbers read back in SI units.
+
 ## Constraints by bisection
 
 A constraint is the smallest skew at which the cell still works, found by bisection on pass or fail runs (`shelfchar/bisect.py`). Every skew is signed so that a larger one is safer. A cell's constraints run in one session for each kind (setup, hold, recovery and removal) and one for each pin with a pulse width.
@@ -98,6 +102,7 @@ Between grid points OpenSTA reads a two-axis table by bilinear interpolation. Th
 | leakage of each state against the supply current after a long transient | 10% | `shelfchar/crosscheck.py` |
 | setup, hold, recovery and removal at the four held-out points of each table, and pulse widths at two transitions between index points read by linear interpolation, bisected again by the criterion of the timing type the file claims | 3 ps, the worst point | `shelfchar/validate.py` |
 | the bisection itself: a scan in 0.25 ps steps across 4 ps around the bisected end, at one held-out point of each session (a kind of constraint, or the pulse widths of one pin) | boundary within 0.5 ps | `shelfchar/validate.py` |
+| every transition table of each output in the written per-cell file, at loads up to the output's max_capacitance and related transitions up to the related pin's max_transition, read as for the pin limits | at or below the output's max_transition, and a missing limit, related pin or table fails | `shelfchar/limits.py`, run by `shelfchar/validate.py` on reading each file |
 | every per-cell Liberty file read by OpenSTA | no warning, error or crash | `shelfchar/readcheck.py` |
 | every per-cell and merged Liberty file read by ABC's `read_lib` | no crash, error or warning; a refusal for fewer than three cell classes is tolerated and printed | `shelfchar/abccheck.py` |
 | library median against the kit's delay and transition tables | 25% (plain netlists) | `shelfchar/merge.py` and signoff reference |
