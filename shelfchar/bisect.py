@@ -572,6 +572,35 @@ def scan_boundary(results):
 
 # PREDICTION
 NEIGHBOURS = "neighbours"  # a pulse width from the bisected transitions on either side of it
+GRID = "grid"  # a two-axis point read from the bisected rectangle around it, as OpenSTA reads a table
+
+
+def _around(values, value):
+    below = [one for one in values if one <= value]
+    above = [one for one in values if one >= value]
+    return (max(below), min(above)) if below and above else None
+
+
+def grid_prediction(done, point):
+    """A two-axis point read bilinearly from the nearest bisected levels around it on both axes, where all
+    four corners are bisected, or None."""
+    known = {(one.related_slew, one.constrained_slew): value for one, value in done}
+    x, y = point.related_slew, point.constrained_slew
+    rows = _around({key[0] for key in known}, x)
+    columns = _around({key[1] for key in known}, y)
+    if rows is None or columns is None:
+        return None
+    corners = [(row, column) for row in rows for column in columns]
+    if not all(corner in known for corner in corners):
+        return None
+
+    def share(low, high, value):
+        return 0.0 if high == low else (value - low) / (high - low)
+
+    u, v = share(*rows, x), share(*columns, y)
+    (x0, x1), (y0, y1) = rows, columns
+    return ((1 - u) * (1 - v) * known[x0, y0] + u * (1 - v) * known[x1, y0] + (1 - u) * v * known[x0, y1]
+            + u * v * known[x1, y1])
 
 
 def predict(done, point, form=None):
@@ -579,12 +608,21 @@ def predict(done, point, form=None):
 
     With as many points as the form has terms, the form's fit; before that, the nearest point's
     value, nearness taken in the logarithm of each transition. Form NEIGHBOURS interpolates a
-    one-axis table linearly between the nearest bisected transitions below and above.
+    one-axis table linearly between the nearest bisected transitions below and above, and form GRID
+    reads a two-axis table from the bisected rectangle around the point, with the predictor form where
+    there is none.
     """
     from . import fit
 
     if not done:
         return None
+    if form == GRID:
+        if not point.constraint.two_axis:
+            raise BisectError("grid prediction is for two-axis tables")
+        found = grid_prediction(done, point)
+        if found is not None:
+            return found
+        form = fit.CONSTRAINT_PREDICTOR
     if form == NEIGHBOURS:
         if point.constraint.two_axis:
             raise BisectError("neighbour prediction is for one-axis tables")

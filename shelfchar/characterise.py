@@ -33,6 +33,16 @@ def read_grid(path=None):
     if (entry is None or entry.get("index") != "kit" or isinstance(step, bool) or not isinstance(step, (int, float))
             or not 1 < step <= 2):
         raise CharacteriseError(f"{path}: [pulse] needs index = \"kit\" and a step ratio above 1 and at most 2")
+    for axis in ("related", "constrained"):
+        levels = data["constraint"].get(axis, [])
+        if (not isinstance(levels, list) or isinstance(levels, bool)
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in levels)):
+            raise CharacteriseError(f"{path}: [constraint] {axis} must be a list of inserted levels in ps")
+        if levels and not data["constraint"]["insert"]:
+            raise CharacteriseError(f"{path}: [constraint] {axis} levels need insert = true")
+    unknown = set(data["constraint"]) - {"index", "insert", "related", "constrained"}
+    if unknown:
+        raise CharacteriseError(f"{path}: [constraint] has unknown keys {', '.join(sorted(unknown))}")
     return data
 
 
@@ -48,9 +58,18 @@ def grids(library, corner, base, grid_spec, constraints=False):
         return axes
     kit_related, kit_constrained = kitref.constraint_index(library, corner, base)
     related, constrained = kit_related, kit_constrained
-    if grid_spec["constraint"]["insert"]:
-        related, constrained = plan.insert_midpoints(related, "related"), plan.insert_midpoints(constrained, "constrained")
+    entry = grid_spec["constraint"]
+    if entry["insert"]:
+        try:
+            related = plan.constraint_axis(kit_related, [value * 1e-12 for value in entry.get("related", [])],
+                                           "related")
+            constrained = plan.constraint_axis(kit_constrained,
+                                               [value * 1e-12 for value in entry.get("constrained", [])],
+                                               "constrained")
+        except plan.PlanError as error:
+            raise CharacteriseError(f"grid spec [constraint]: {error}") from None
     axes["constraint"] = (list(related), list(constrained))
+    axes["constraint_kit"] = (list(kit_related), list(kit_constrained))
     axes["pulse"] = plan.pulse_index(kit_related, grid_spec["pulse"]["step"])
     axes["pulse_kit"] = list(kit_related)
     return axes
@@ -202,15 +221,15 @@ def constraint_points(job, constraint, table, state, indices):
 def constraint_jobs(job, design=None, pulse=None, forms=None, tag=None):
     """Bisection jobs of one cell, one session per kind of constraint.
 
-    design gives the grid pairs of the two-axis tables (by default the fit design) and pulse the
-    positions on the pulse index (by default all, coarse to fine); tag goes in front of each job's part,
-    so that other runs of the same cell get folders of their own.
+    design gives the grid pairs of the two-axis tables and pulse the positions on the pulse index (by
+    default every point of each, coarse to fine); tag goes in front of each job's part, so that other runs
+    of the same cell get folders of their own.
     """
     if "pulse" not in job.axes:
         return []
-    design = plan.constraint_fit_points() if design is None else design
+    design = two_axis_order(job) if design is None else design
     pulse = plan.pulse_order(job.axes["pulse"], job.axes["pulse_kit"]) if pulse is None else pulse
-    forms = forms if forms is not None else {"two_axis": fit.CONSTRAINT_PREDICTOR, "pulse": bisect.NEIGHBOURS}
+    forms = forms if forms is not None else {"two_axis": bisect.GRID, "pulse": bisect.NEIGHBOURS}
     groups = {}
     for number, constraint in enumerate(bisect.constraints(job.spec)):
         part = session_part(constraint.timing_type, constraint.pin)
@@ -224,6 +243,10 @@ def constraint_jobs(job, design=None, pulse=None, forms=None, tag=None):
             for part, tables in groups.items()]
 
 
+def two_axis_order(job):
+    return plan.constraint_order(*job.axes["constraint"], *job.axes["constraint_kit"])
+
+
 def constraint_traces(runs):
     """Traces of every bisected point, keyed by (constraint number, table, state number)."""
     found = {}
@@ -234,10 +257,9 @@ def constraint_traces(runs):
 
 
 def constraint_timings(job, traces, record):
-    """Constraint timing groups, per constrained pin, from the fitted two-axis tables and the bisected pulse
-    widths; the largest state is written."""
+    """Constraint timing groups, per constrained pin, from the bisected two-axis tables and pulse widths; the
+    largest state is written."""
     related, constrained = job.axes["constraint"]
-    grid_related, grid_constrained = np.meshgrid(np.array(related), np.array(constrained), indexing="ij")
     timings = {}
     for number, constraint in enumerate(bisect.constraints(job.spec)):
         tables = {}
@@ -255,13 +277,10 @@ def constraint_timings(job, traces, record):
                 record.append(entry)
                 if constraint.two_axis:
                     y = [trace.point.constrained_slew for trace in found]
-                    fitted = fit.fit_constraint(x, y, values, fit.CONSTRAINT_ADOPTED,
-                                                levels=(related, constrained))
-                    per_state.append(fitted(grid_related, grid_constrained))
-                    entry.update({"form": fitted.form, "fit": fitted.parameters})
+                    per_state.append(two_axis_values(job, x, y, values, constraint, table))
                 else:
                     per_state.append(pulse_widths(job, x, values, constraint, table))
-                    entry["form"] = "bisected"
+                entry["form"] = "bisected"
             values = np.max(np.array(per_state), axis=0)
             if constraint.two_axis:
                 tables[table] = _table(values, related, constrained)
@@ -270,6 +289,17 @@ def constraint_timings(job, traces, record):
         timing = liberty.Timing(constraint.related_pin, constraint.timing_type, None, tables)
         timings.setdefault(constraint.pin, []).append(timing)
     return timings
+
+
+def two_axis_values(job, related_slews, constrained_slews, values, constraint, table):
+    """A two-axis table's values on its index: every point bisected once."""
+    related, constrained = job.axes["constraint"]
+    by_point = dict(zip(zip(related_slews, constrained_slews), values))
+    wanted = {(x, y) for x in related for y in constrained}
+    if len(by_point) != len(values) or set(by_point) != wanted:
+        raise CharacteriseError(f"{job.bench.cell}: {constraint.name} {table} was bisected at {len(by_point)} "
+                                f"distinct points, not at the {len(wanted)} of its index")
+    return np.array([[by_point[x, y] for y in constrained] for x in related])
 
 
 def pulse_widths(job, transitions, values, constraint, table):

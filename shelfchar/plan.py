@@ -189,9 +189,10 @@ def _disjoint(points, others):
 
 
 # CONSTRAINT DESIGN
-# Constraint tables are 5 by 5 (the kit's three transitions and a log midpoint in each interval), indexed by
-# (related pin transition, constrained pin transition). The fit design is chosen by the form study; four
-# interior points are bisected for validation only.
+# The form study's designs live on the 5 by 5 base index (the kit's three transitions and a log midpoint in each
+# interval), indexed by (related pin transition, constrained pin transition). The written two-axis index is the
+# base with levels inserted where the study of points between index points needs them, and every point of it is
+# bisected.
 CONSTRAINT_SIZE = 5
 CONSTRAINT_DESIGNS = {
     "kit_levels": ((0, 0), (0, 4), (4, 0), (4, 4), (2, 2), (0, 2), (2, 0), (4, 2), (2, 4)),
@@ -200,13 +201,14 @@ CONSTRAINT_DESIGNS = {
     "kit_levels_and_lines": ((0, 0), (1, 0), (2, 0), (3, 0), (4, 0), (0, 1), (0, 2), (0, 3), (0, 4),
                              (2, 2), (2, 4), (4, 2), (4, 4), (4, 1), (1, 4)),
 }
-CONSTRAINT_DESIGN = "kit_levels_and_lines"  # by the form study
+CONSTRAINT_DESIGN = "kit_levels_and_lines"  # the form study's smallest design within 3 ps at grid points
+LEVEL_TOLERANCE = 0.005  # an inserted level given in ps must be this close to a log midpoint
 
 
 def constraint_check_points(size=CONSTRAINT_SIZE):
-    """Interior points between the kit's levels, bisected for validation only."""
+    """Interior points of the base index that no form design of the study holds."""
     if size != CONSTRAINT_SIZE:
-        raise PlanError(f"constraint tables are {CONSTRAINT_SIZE} by {CONSTRAINT_SIZE}, not {size}")
+        raise PlanError(f"the base constraint index is {CONSTRAINT_SIZE} by {CONSTRAINT_SIZE}, not {size}")
     return [(1, 1), (1, 3), (3, 1), (3, 3)]
 
 
@@ -214,6 +216,115 @@ def constraint_fit_points(design=None, size=CONSTRAINT_SIZE):
     points = list(CONSTRAINT_DESIGNS[design or CONSTRAINT_DESIGN])
     _distinct(points, size, size)
     return _disjoint(points, constraint_check_points(size))
+
+
+def constraint_axis(kit_transitions, inserted=(), name="constraint"):
+    """The base index of one axis with each inserted level.
+
+    Each inserted value (seconds) must be the log midpoint of two neighbouring levels of the base or of other
+    inserted levels, within LEVEL_TOLERANCE, and is placed exactly there, so an index is fixed by the kit's
+    transitions and the set of values.
+    """
+    axis = insert_midpoints(kit_transitions, name)
+    waiting = []
+    for value in inserted:
+        try:
+            waiting.append(float(value))
+        except (TypeError, ValueError):
+            raise PlanError(f"{name}: inserted level {value!r} is not a number") from None
+    if len({round(value * 1e15) for value in waiting}) != len(waiting):
+        raise PlanError(f"{name}: an inserted level is given twice")
+    while waiting:
+        placed = []
+        for value in waiting:
+            found = [math.sqrt(low * high) for low, high in zip(axis, axis[1:])
+                     if abs(math.sqrt(low * high) - value) <= LEVEL_TOLERANCE * value]
+            if found:
+                axis = sorted(axis + found[:1])
+                placed.append(value)
+        if not placed:
+            raise PlanError(f"{name}: inserted level {waiting[0] * 1e12:.4g} ps is no log midpoint of two "
+                            f"neighbouring levels of {', '.join(f'{level * 1e12:.4g}' for level in axis)} ps")
+        waiting = [value for value in waiting if value not in placed]
+    return axis
+
+
+def level_depths(axis, kit_transitions):
+    """How many log midpoints deep each level of an index lies below the kit's transitions (which are 0)."""
+    axis = _axis(axis, "constraint index")
+    depths = {}
+    for value in _axis(kit_transitions, "kit transition"):
+        depths[_position(axis, value, "kit transition")] = 0
+    if 0 not in depths or len(axis) - 1 not in depths:
+        raise PlanError("the constraint index must start and end on the kit's transitions")
+    depth = 0
+    while len(depths) < len(axis):
+        depth += 1
+        known = sorted(depths)
+        found = {}
+        for low, high in zip(known, known[1:]):
+            for position in range(low + 1, high):
+                middle = math.sqrt(axis[low] * axis[high])
+                if abs(axis[position] - middle) <= 1e-6 * middle:
+                    found[position] = depth
+        if not found:
+            raise PlanError("the constraint index holds a level that is no nested log midpoint of the kit's "
+                            "transitions")
+        depths.update(found)
+    return [depths[position] for position in range(len(axis))]
+
+
+def constraint_order(related, constrained, kit_related, kit_constrained):
+    """Every (i, j) point of a two-axis index, coarse to fine: the kit's levels first, then each depth of log
+    midpoints, so that every later point lies inside a rectangle of earlier ones."""
+    rows, columns = level_depths(related, kit_related), level_depths(constrained, kit_constrained)
+    points = [(i, j) for i in range(len(rows)) for j in range(len(columns))]
+    return sorted(points, key=lambda point: (max(rows[point[0]], columns[point[1]]),
+                                             rows[point[0]] + columns[point[1]], point))
+
+
+def log_middle(axis, low):
+    return math.sqrt(axis[low] * axis[low + 1])
+
+
+def constraint_between_points(related, constrained, kit_related, kit_constrained):
+    """Held-out points between index points in both axes: the log middle of the interval that ends at the kit's
+    second transition on each axis, where the tables bend, and of the last interval on each axis."""
+    related, constrained = _axis(related, "related index"), _axis(constrained, "constrained index")
+    bend = []
+    for axis, kit in ((related, kit_related), (constrained, kit_constrained)):
+        position = _position(axis, _axis(kit, "kit transition")[1], "kit transition")
+        if position == 0:
+            raise PlanError("the constraint index has no interval below the kit's second transition")
+        bend.append(log_middle(axis, position - 1))
+    last = (log_middle(related, len(related) - 2), log_middle(constrained, len(constrained) - 2))
+    if tuple(bend) == last:
+        raise PlanError("the bend and the last interval of the constraint index are one interval")
+    return [tuple(bend), last]
+
+
+def constraint_study_between(related, constrained):
+    """Points between index points that the study bisects: on the diagonal, one in every interval of either
+    axis (the interval's log middle, paired with the log middle of the other axis's interval that holds it),
+    and in the two far corner cells."""
+    related, constrained = _axis(related, "related index"), _axis(constrained, "constrained index")
+
+    def interval(axis, value):
+        for low in range(len(axis) - 1):
+            if axis[low] <= value < axis[low + 1] or (low == len(axis) - 2 and value == axis[-1]):
+                return low
+        raise PlanError(f"{value * 1e12:.4g} ps lies outside the index")
+
+    points = []
+    for low in range(len(related) - 1):
+        x = log_middle(related, low)
+        points.append((x, log_middle(constrained, interval(constrained, x))))
+    for low in range(len(constrained) - 1):
+        y = log_middle(constrained, low)
+        points.append((log_middle(related, interval(related, y)), y))
+    points += [(log_middle(related, 0), log_middle(constrained, len(constrained) - 2)),
+               (log_middle(related, len(related) - 2), log_middle(constrained, 0))]
+    return sorted(set(points))
 
 
 # PULSE WIDTH INDEX
@@ -261,6 +372,10 @@ def pulse_check_transitions(index, kit_transitions):
     if position == 0 or len(index) < 3:
         raise PlanError("the pulse index has no interval below the kit's second transition apart from the last")
     return [math.sqrt(index[position - 1] * index[position]), math.sqrt(index[-2] * index[-1])]
+
+
+def index_position(index, value, name):
+    return _position(_axis(index, "index"), value, name)
 
 
 def _position(index, value, name):

@@ -251,7 +251,8 @@ class CellFile:
     arcs: dict = field(default_factory=dict)  # (related, pin, timing_type) to the arc as the file claims it
     smallest_load: float | None = None  # of the delay tables, where input pin samples load the outputs
     constraints: list = field(default_factory=list)
-    pulse_kit: list | None = None  # the kit's constraint transitions, read at the first pulse-width table
+    pulse_kit: list | None = None  # the kit's related constraint transitions, read at the first constraint table
+    constrained_kit: list | None = None  # and its constrained ones
     _numbers: dict = field(default_factory=dict, repr=False)
 
     def _probe(self, probe):
@@ -512,14 +513,10 @@ def _claim_constraint(claims, spec, timing, pin, header):
     for name, table in _tables(timing, tuple(states), header, liberty.CONSTRAINT_TABLES,
                                2 if model.two_axis else 1).items():
         if model.two_axis:
-            places = plan.constraint_check_points(len(table.index_1))
-            if len(table.index_2) != plan.CONSTRAINT_SIZE:
-                raise liberty.LibertyError(f"line {timing.line}: {name} has {len(table.index_2)} constrained "
-                                           f"transitions, expected {plan.CONSTRAINT_SIZE}")
-            for row, column in places:
-                related_slew, constrained_slew = float(table.index_1[row]), float(table.index_2[column])
+            for row, column, related_slew, constrained_slew, value in two_axis_checks(
+                    claims, table, f"line {timing.line}: {name}"):
                 claims.add_constraint(name, related, pin.name, kind, row, column, related_slew, constrained_slew,
-                                      float(table.values[row, column]), model, states[name])
+                                      value, model, states[name])
         else:
             where = f"line {timing.line}: {name}"
             for transition in pulse_checks(claims, table, where):
@@ -529,14 +526,51 @@ def _claim_constraint(claims, spec, timing, pin, header):
     return kind, pin.name, related
 
 
+def kit_transitions(claims, where):
+    try:
+        if claims.pulse_kit is None:
+            claims.pulse_kit, claims.constrained_kit = kitref.constraint_index(claims.library, claims.corner,
+                                                                               claims.base)
+        return claims.pulse_kit, claims.constrained_kit
+    except (kitref.KitRefError, kit.KitError) as error:
+        raise liberty.LibertyError(f"{where}: no kit constraint transitions: {error}") from None
+
+
+def two_axis_checks(claims, table, where):
+    """Held-out entries of one two-axis table, placed by the index it was written on: the four points where the
+    log midpoints of the kit's intervals meet, and two points between index points in both axes (in the bend
+    below the kit's second transition and in the last interval). Each is (row, column, related transition,
+    constrained transition, the table read there); a point between index points carries the interval's row and
+    column."""
+    kit_related, kit_constrained = kit_transitions(claims, where)
+    index_1, index_2 = [float(value) for value in table.index_1], [float(value) for value in table.index_2]
+    try:
+        rows = [plan.index_position(index_1, value, "related transition")
+                for value in plan.insert_midpoints(kit_related)[1::2]]
+        columns = [plan.index_position(index_2, value, "constrained transition")
+                   for value in plan.insert_midpoints(kit_constrained)[1::2]]
+        between = plan.constraint_between_points(index_1, index_2, kit_related, kit_constrained)
+    except plan.PlanError as error:
+        raise liberty.LibertyError(f"{where}: no held-out points: {error}") from None
+    found = [(row, column, index_1[row], index_2[column], float(table.values[row, column]))
+             for row in rows for column in columns]
+    for related_slew, constrained_slew in between:
+        try:
+            value = kitref.interpolate(table, related_slew, constrained_slew)
+        except kitref.KitRefError as error:
+            raise liberty.LibertyError(f"{where}: {error}") from None
+        found.append((int(np.searchsorted(index_1, related_slew)) - 1, int(np.searchsorted(index_2, constrained_slew)) - 1,
+                      related_slew, constrained_slew, value))
+    return found
+
+
 def pulse_checks(claims, table, where):
     """Held-out transitions of one pulse-width table, placed by the index it was written on, which is the
     pulse index it was characterised with, so that they lie on no point of it."""
+    kit_related, _ = kit_transitions(claims, where)
     try:
-        if claims.pulse_kit is None:
-            claims.pulse_kit, _ = kitref.constraint_index(claims.library, claims.corner, claims.base)
-        return plan.pulse_check_transitions(table.index_1, claims.pulse_kit)
-    except (kitref.KitRefError, kit.KitError, plan.PlanError) as error:
+        return plan.pulse_check_transitions(table.index_1, kit_related)
+    except plan.PlanError as error:
         raise liberty.LibertyError(f"{where}: no held-out pulse-width transitions: {error}") from None
 
 
@@ -616,8 +650,8 @@ class ValidationPlan:
 def record_predictions(cell_file):
     """First-bracket centre of every held-out constraint point, from the characterisation record beside the file.
 
-    A two-axis point takes the adopted form refitted on the record's bisected points, read between its levels
-    as the table is read; a pulse width takes the record's bisected widths on either side of its transition.
+    A two-axis point takes the record's bisected grid read as the table is read; a pulse width takes the
+    record's bisected widths on either side of its transition.
     The table under test is never the prediction, so a file whose labels are wrong still starts each bisection
     where a correct file would, and its runs are the ones a clean build already made.
     """
@@ -655,13 +689,14 @@ def record_value(entry, point, path):
         return bisect.predict(done, point, bisect.NEIGHBOURS)
     related = sorted({one.related_slew for one, _ in done})
     constrained = sorted({one.constrained_slew for one, _ in done})
+    known = {(one.related_slew, one.constrained_slew): value for one, value in done}
+    if len(known) != len(done) or len(known) != len(related) * len(constrained):
+        raise ValidationError(f"{path}: the record of {point.text()} does not hold every point of its index")
+    grid = np.array([[known[x, y] for y in constrained] for x in related])
     try:
-        fitted = fit.fit_constraint([one.related_slew for one, _ in done], [one.constrained_slew for one, _ in done],
-                                    [value for _, value in done], entry.get("form"), levels=(related, constrained))
-        grid = np.array([[float(fitted(x, y)) for y in constrained] for x in related])
         return kitref.interpolate(liberty.Table(related, grid, constrained), point.related_slew,
                                   point.constrained_slew)
-    except (fit.FitError, kitref.KitRefError, liberty.LibertyError) as error:
+    except (kitref.KitRefError, liberty.LibertyError) as error:
         raise ValidationError(f"{path}: the record of {point.text()} gives no prediction ({error})") from None
 
 
