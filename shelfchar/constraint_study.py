@@ -2,13 +2,14 @@ import argparse
 import datetime
 import math
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import bisect, characterise, fit, kitref, liberty, plan, runner, validate
+from . import bisect, characterise, fit, kit, kitref, liberty, plan, runner, validate
 from .study import model_load
 
 LIBRARIES = ("hdll", "hd")
@@ -32,6 +33,7 @@ def _jobs(library, corner, design, pulse, forms, build_tag):
 # points between the 5 by 5 grid points, on the grid with a log midpoint inserted again in each interval:
 # the middle of each diagonal cell and of the two far corner cells
 BETWEEN = ((1, 1), (3, 3), (5, 5), (7, 7), (1, 7), (7, 1))
+INDEX_BOUND = 2.5e-12  # the index search's bound, leaving the validation's 0.5 ps resolution inside 3 ps
 
 
 def study_pulse_index(job):
@@ -39,28 +41,74 @@ def study_pulse_index(job):
     return plan.insert_midpoints(job.axes["pulse"], "pulse")
 
 
-def full_grid(corner, workers, build, confirm=bisect.TIGHT, tag="study"):
-    """Bisected values of every table point of dfrtp_1 in both libraries, with the traces.
+def dense_axis(base):
+    """The study grid of one axis: the base index with a log midpoint inserted twice in every interval."""
+    return plan.insert_midpoints(plan.insert_midpoints(base, "constraint"), "constraint")
 
-    Two-axis tables are bisected on their 5 by 5 grid and pulse widths on the pulse index with a log
-    midpoint in each interval, each point confirmed at the confirm setting.
+
+def study_order():
+    """Points of the 17 by 17 study grid, coarse to fine: the base 5 by 5 (the kit's levels first), the six
+    points between base points that earlier reports bisected, the rest of the 9 by 9 grid, then the rest of
+    the 17 by 17 grid, the first base interval last. Earlier points keep their places, so their bisections
+    keep their predictions."""
+    kit_levels = plan.constraint_fit_points("kit_levels")
+    base = kit_levels + [(i, j) for i in range(plan.CONSTRAINT_SIZE) for j in range(plan.CONSTRAINT_SIZE)
+                         if (i, j) not in kit_levels]
+    nine = [(2 * i, 2 * j) for i, j in base] + list(BETWEEN)
+    nine += [(i, j) for i in range(9) for j in range(9) if (i, j) not in nine]
+    order = [(2 * i, 2 * j) for i, j in nine]
+    late = (1, 3)
+    order += [(i, j) for i in range(17) for j in range(17)
+              if (i, j) not in order and i not in late and j not in late]
+    order += [(i, j) for i in range(17) for j in range(17) if (i, j) not in order]
+    return order
+
+
+def full_grid(corner, workers, build, confirm=bisect.TIGHT, tag="study", dense=True):
+    """Bisected values of dfrtp_1's constraint tables in both libraries, with the traces.
+
+    Two-axis tables are bisected on the 17 by 17 study grid (dense) or on the 5 by 5 base with six points
+    between (not dense), and, when dense, at the study points between levels of the written index that the
+    study grid lacks. Pulse widths are bisected on the pulse index with a log midpoint in each interval.
+    Each point is confirmed at the confirm setting.
     """
-    full = [(i, j) for i in range(plan.CONSTRAINT_SIZE) for j in range(plan.CONSTRAINT_SIZE)]
-    # the kit's levels first, so that later points are predicted from them, then the points between
-    order = plan.constraint_fit_points("kit_levels") + [point for point in full
-                                                         if point not in plan.constraint_fit_points("kit_levels")]
-    order = [(2 * i, 2 * j) for i, j in order] + list(BETWEEN)
     work, owners = [], []
-    plans, grid_axes = {}, {}
+    plans, base_axes = {}, {}
     for library in LIBRARIES:
         job = characterise.plan_cell(library, corner, CELL, characterise.read_grid())
-        grid_axes[library] = job.axes["constraint"]
-        job.axes["constraint"] = tuple(plan.insert_midpoints(axis, "constraint") for axis in job.axes["constraint"])
+        index = job.axes["constraint"]
+        base_axes[library] = tuple(plan.insert_midpoints(axis, "constraint") for axis in job.axes["constraint_kit"])
+        axes = tuple(dense_axis(axis) for axis in base_axes[library])
+        if dense:
+            order = study_order()
+        else:
+            legacy = plan.constraint_fit_points("kit_levels") + [
+                (i, j) for i in range(plan.CONSTRAINT_SIZE) for j in range(plan.CONSTRAINT_SIZE)
+                if (i, j) not in plan.constraint_fit_points("kit_levels")]
+            order = [(4 * i, 4 * j) for i, j in legacy] + [(2 * i, 2 * j) for i, j in BETWEEN]
         job.axes["pulse"] = study_pulse_index(job)
         pulse = plan.pulse_order(job.axes["pulse"], job.axes["pulse_kit"])
-        parts = characterise.constraint_jobs(job, design=order, pulse=pulse,
-                                             forms={"pulse": bisect.NEIGHBOURS}, tag=tag)
-        plans[library] = job
+        parts = characterise.constraint_jobs(job, design=[], pulse=pulse, forms={"pulse": bisect.NEIGHBOURS},
+                                             tag=tag)
+        two_axis = {}
+        for number, constraint in enumerate(bisect.constraints(job.spec)):
+            if not constraint.two_axis:
+                continue
+            for table, states in constraint.tables:
+                for state_number, state in enumerate(states):
+                    points = [bisect.Point(constraint, table, state, axes[0][i], axes[1][j]) for i, j in order]
+                    if dense:
+                        on_grid = {(point.related_slew, point.constrained_slew) for point in points}
+                        points += [bisect.Point(constraint, table, state, x, y)
+                                   for x, y in plan.constraint_study_between(*index)
+                                   if not any(math.isclose(x, a, rel_tol=1e-9) and math.isclose(y, b, rel_tol=1e-9)
+                                              for a, b in on_grid)]
+                    part = characterise.session_part(constraint.timing_type, constraint.pin)
+                    two_axis.setdefault(part, []).append(((number, table, state_number), tuple(points)))
+        for part_name, tables in two_axis.items():
+            parts.append(bisect.Job(job.bench, job.header, job.spec, job.axes["delay"][1][0], tuple(tables),
+                                    f"{tag}_{part_name}", {"pulse": bisect.NEIGHBOURS}))
+        plans[library] = (job, index, axes)
         for part in parts:
             part.confirm, part.refine = confirm, REFINED
             work.append((job.bench, part))
@@ -68,26 +116,133 @@ def full_grid(corner, workers, build, confirm=bisect.TIGHT, tag="study"):
     results = runner.run_jobs(work, workers=workers, root=build)
     grids = {}
     for library, result in zip(owners, results):
-        job = plans[library]
-        related, constrained = job.axes["constraint"]
+        job, index, axes = plans[library]
+        related, constrained = base_axes[library]
         for key, traces in result["traces"].items():
             constraint = bisect.constraints(job.spec)[key[0]]
             name = (library, constraint.pin, constraint.timing_type, key[1], key[2])
-            values, between = {}, {}
+            values, between, every = {}, {}, {}
             for trace in traces:
                 if constraint.two_axis:
-                    i = related.index(trace.point.related_slew)
-                    j = constrained.index(trace.point.constrained_slew)
-                    if i % 2 or j % 2:
-                        between[i, j] = trace
-                    else:
-                        values[i // 2, j // 2] = trace
+                    x, y = trace.point.related_slew, trace.point.constrained_slew
+                    every[x, y] = trace
+                    if x in axes[0] and y in axes[1]:
+                        i, j = axes[0].index(x), axes[1].index(y)
+                        if i % 4 == 0 and j % 4 == 0:
+                            values[i // 4, j // 4] = trace
+                        elif (i // 2, j // 2) in BETWEEN and i % 2 == 0 and j % 2 == 0:
+                            between[i // 2, j // 2] = trace
                 else:
                     values[job.axes["pulse"].index(trace.point.related_slew)] = trace
-            axes = grid_axes[library] if constraint.two_axis else (job.axes["pulse"], None)
-            grids[name] = {"constraint": constraint, "traces": values, "axes": axes, "kit": job.axes["pulse_kit"],
-                           "between": between}
+            grid_axes = (related, constrained) if constraint.two_axis else (job.axes["pulse"], None)
+            grids[name] = {"constraint": constraint, "traces": values, "axes": grid_axes,
+                           "kit": job.axes["pulse_kit"], "between": between, "dense": every,
+                           "dense_axes": axes, "index": index}
     return grids
+
+
+# THE WRITTEN INDEX
+def dense_value(entry, x, y):
+    for (a, b), trace in entry["dense"].items():
+        if math.isclose(a, x, rel_tol=1e-9) and math.isclose(b, y, rel_tol=1e-9):
+            return trace.value
+    raise StudyError(f"{x * 1e12:.4g} by {y * 1e12:.4g} ps was not bisected")
+
+
+def index_table(entry, related, constrained, written=None):
+    """The table on an index as written: the bisected values, or the given ones."""
+    if written is None:
+        written = np.array([[dense_value(entry, x, y) for y in constrained] for x in related])
+    return liberty.Table(np.array(related), written, np.array(constrained))
+
+
+def off_index_errors(entry, related, constrained, written=None, points=None):
+    """Errors of a table on an index read by bilinear interpolation, at every bisected point off it (or at the
+    given points), keyed by (related, constrained) in seconds. A positive error is a table value above the
+    bisected one."""
+    table = index_table(entry, related, constrained, written)
+    on = {(x, y) for x in related for y in constrained}
+    if points is None:
+        points = [key for key in entry["dense"] if key not in on]
+    return {(x, y): kitref.interpolate(table, x, y) - dense_value(entry, x, y) for x, y in points}
+
+
+def _worst(errors):
+    return max(errors.items(), key=lambda item: (abs(item[1]), item[0]))
+
+
+def search_index(grids, bound=INDEX_BOUND):
+    """Levels inserted into the 5-point base, one at a time, until the bisected grid of every two-axis table
+    of both libraries read bilinearly holds the bound at every point of the study grid off the index.
+
+    The worst point's cell gets the log midpoint of the axis whose midpoint on the cell's edges misses more.
+    Returns the steps, each (related, constrained, worst error, table name, point, axis inserted or None).
+    """
+    two_axis = [name for name, entry in grids.items() if entry["constraint"].two_axis]
+    if not two_axis:
+        raise StudyError("no two-axis table to choose an index for")
+    dense = {tuple(grids[name]["dense_axes"][0]) for name in two_axis} | {tuple(grids[name]["dense_axes"][1])
+                                                                         for name in two_axis}
+    if len(dense) != 1:
+        raise StudyError("the libraries' study grids differ, so one index cannot serve both")
+    levels = list(dense.pop())
+    related = constrained = [levels[position] for position in range(0, len(levels), 4)]
+    steps = []
+    while True:
+        worst = None
+        for name in two_axis:
+            point, error = _worst(off_index_errors(grids[name], related, constrained))
+            if worst is None or abs(error) > abs(worst[1]):
+                worst = (name, error, point)
+        name, error, (x, y) = worst
+        if abs(error) <= bound:
+            steps.append((related, constrained, error, name, (x, y), None))
+            return steps
+        edges = {}
+        for axis, index, value in ((0, related, x), (1, constrained, y)):
+            low = max(level for level in index if level <= value)
+            high = min(level for level in index if level >= value)
+            if low == high:
+                continue
+            middle = next((level for level in levels if math.isclose(level, math.sqrt(low * high), rel_tol=1e-6)),
+                          None)
+            if middle is None:
+                continue
+            others = (constrained if axis == 0 else related)
+            other = y if axis == 0 else x
+            ends = [max(level for level in others if level <= other), min(level for level in others if level >= other)]
+            points = [(middle, end) if axis == 0 else (end, middle) for end in ends]
+            found = off_index_errors(grids[name], related, constrained, points=points)
+            edges[axis] = (max(abs(value) for value in found.values()), middle)
+        if not edges:
+            steps.append((related, constrained, error, name, (x, y), None))
+            return steps
+        axis = max(edges, key=lambda one: (edges[one][0], -one))
+        steps.append((related, constrained, error, name, (x, y), axis))
+        if axis == 0:
+            related = sorted(related + [edges[axis][1]])
+        else:
+            constrained = sorted(constrained + [edges[axis][1]])
+
+
+def form_on_index(entry, related, constrained):
+    """The adopted separable form on an index, fitted on the study's design with two points of its own for each
+    inserted level (on the first and the last level of the other axis), as written and read between points:
+    its worst error at index points off the design and at every other bisected point."""
+    base_related, base_constrained = entry["axes"]
+    design = [(base_related[i], base_constrained[j]) for i, j in plan.constraint_fit_points()]
+    design += [(x, edge) for x in related if x not in base_related for edge in (base_constrained[0],
+                                                                                 base_constrained[-1])]
+    design += [(edge, y) for y in constrained if y not in base_constrained for edge in (base_related[0],
+                                                                                     base_related[-1])]
+    fitted = fit.fit_constraint([x for x, _ in design], [y for _, y in design],
+                                [dense_value(entry, x, y) for x, y in design], fit.CONSTRAINT_ADOPTED,
+                                levels=(related, constrained))
+    written = np.array([[float(fitted(x, y)) for y in constrained] for x in related])
+    on_index = {(x, y): written[i, j] - dense_value(entry, x, y) for i, x in enumerate(related)
+                for j, y in enumerate(constrained) if (x, y) not in design}
+    off = off_index_errors(entry, related, constrained, written)
+    return len(design), _worst(on_index), _worst(off)
 
 
 def judge_between(entry):
@@ -264,6 +419,23 @@ def _table_rows(lines, row, width):
     return found, row
 
 
+def _between_cell(text, row):
+    """Errors between grid points as a report prints them: a list in the order of its points, or, where each
+    names its point, a dict keyed by the two transitions as printed."""
+    items = [item.strip() for item in text.split(",")]
+    try:
+        if all(" at " in item for item in items):
+            found = {}
+            for item in items:
+                error, where = item.split(" at ")
+                related, constrained = where.split()[0], where.split()[2]
+                found[related, constrained] = float(error)
+            return found
+        return [float(item) for item in items]
+    except (ValueError, IndexError):
+        raise StudyError(f"previous report line {row + 1}: garbled errors between grid points {text!r}") from None
+
+
 def previous_report(text):
     """Passing ends in a constraint study report: its run line, the two-axis grids by table name, the pulse
     widths by column label, the errors between grid points by table label, all in ps, and its budget rows."""
@@ -298,7 +470,7 @@ def previous_report(text):
                 row += 1
             rows, number = _table_rows(lines, row + 2, 5)
             for cells in rows:
-                between[cells[0], cells[1]] = [float(item) for item in cells[4].split(",")]
+                between[cells[0], cells[1]] = _between_cell(cells[4], row)
         else:
             number += 1
     if not grids or not pulses or not between:
@@ -334,22 +506,37 @@ def previous_differences(grids, previous):
             old = previous["grids"].get(name)
             if old is None:
                 raise StudyError(f"the previous report has no table {label}")
-            for trace in entry["traces"].values():
-                key = (_ps_text(trace.point.related_slew), _ps_text(trace.point.constrained_slew))
-                if key not in old:
-                    raise StudyError(f"the previous report has no point {key} of {label}")
-                rows.append((name, trace.point, trace.value, old[key] * 1e-12, False))
+            printed = {(_ps_text(key[0]), _ps_text(key[1])): trace for key, trace in entry["dense"].items()}
+            for key, value in old.items():
+                if key not in printed:
+                    raise StudyError(f"{label}: the previous report's point {key[0]} by {key[1]} ps was not bisected")
+                trace = printed[key]
+                rows.append((name, trace.point, trace.value, value * 1e-12, False))
             errors = previous["between"].get((name[0], _label(grids, name)))
-            ordered = sorted(entry["between"].values(), key=lambda trace: (trace.point.related_slew,
-                                                                           trace.point.constrained_slew))
-            if errors is None or len(errors) != len(ordered):
+            if errors is None:
                 raise StudyError(f"the previous report has no points between the grid points of {label}")
-            related, constrained = entry["axes"]
-            values = np.array([[old[_ps_text(x), _ps_text(y)] for y in constrained] for x in related]) * 1e-12
-            table = liberty.Table(np.array(related), values, np.array(constrained))
-            for trace, error in zip(ordered, errors):
-                read = kitref.interpolate(table, trace.point.related_slew, trace.point.constrained_slew)
-                rows.append((name, trace.point, trace.value, read - error * 1e-12, True))
+            columns = sorted({key[1] for key in old}, key=float)
+            rows_ps = sorted({key[0] for key in old}, key=float)
+            values = np.array([[old[x, y] for y in columns] for x in rows_ps]) * 1e-12
+            table = liberty.Table(np.array([float(x) for x in rows_ps]) * 1e-12, values,
+                                  np.array([float(y) for y in columns]) * 1e-12)
+            if isinstance(errors, dict):
+                for (x, y), error in errors.items():
+                    trace = next((one for key, one in entry["dense"].items()
+                                  if (_ps_text(key[0]), _ps_text(key[1])) == (x, y)), None)
+                    if trace is None:
+                        raise StudyError(f"{label}: the previous report's point {x} by {y} ps was not bisected")
+                    read = kitref.interpolate(table, trace.point.related_slew, trace.point.constrained_slew)
+                    rows.append((name, trace.point, trace.value, read - error * 1e-12, True))
+            else:
+                ordered = sorted(entry["between"].values(), key=lambda trace: (trace.point.related_slew,
+                                                                               trace.point.constrained_slew))
+                if len(errors) != len(ordered):
+                    raise StudyError(f"the previous report has {len(errors)} points between the grid points of "
+                                     f"{label}, this run {len(ordered)}")
+                for trace, error in zip(ordered, errors):
+                    read = kitref.interpolate(table, trace.point.related_slew, trace.point.constrained_slew)
+                    rows.append((name, trace.point, trace.value, read - error * 1e-12, True))
         else:
             old = previous["pulses"].get(label)
             if old is None:
@@ -399,8 +586,8 @@ def validation_jobs(job, fit_results):
         for table, states in constraint.tables:
             for index, state in enumerate(states):
                 if constraint.two_axis:
-                    points = tuple(bisect.Point(constraint, table, state, related[i], constrained[j])
-                                   for i, j in plan.constraint_check_points())
+                    points = tuple(bisect.Point(constraint, table, state, x, y) for x, y, _ in
+                                   plan.constraint_held_out(related, constrained, *job.axes["constraint_kit"]))
                 else:
                     points = tuple(bisect.Point(constraint, table, state, transition, transition)
                                    for transition in checks)
@@ -497,31 +684,36 @@ def _ps(value, digits=1):
     return f"{value * 1e12:.{digits}f}"
 
 
-def report(corner, grids, results, stamp, version, settings=None, previous=None, costs=None):
+def report(corner, grids, results, stamp, version, settings=None, previous=None, costs=None, search=None, sizes=None):
     """The study's text. settings: setting_differences rows, refined and at the resolution; previous: (run line,
-    previous_differences rows);
-    costs: budget's result, or None where the budget was not rerun."""
+    previous_differences rows); costs: budget's result, or None where the budget was not rerun; search:
+    search_index's steps; sizes: size_lines' arguments, or None."""
+    search = search_index(grids) if search is None else search
     two_axis = [name for name, entry in grids.items() if entry["constraint"].two_axis]
     pulses = [name for name, entry in grids.items() if not entry["constraint"].two_axis]
     lines = [f"<!-- generated by python -m shelfchar.constraint_study (make bench); do not edit -->",
              "# Constraint form study", "",
-             f"Run {stamp}, {version}, corner {corner}, cell {CELL}, both libraries. Every point of every two-axis "
-             "constraint table was bisected (5 by 5), and each pulse width at every point of the adopted pulse "
-             "index and at the log midpoint of each of its intervals, with the criteria of the architecture's "
-             "section Constraints by bisection, each confirmed at the tight setting, and bisected again with its "
-             "confirmation at a 1 ps largest step. Values are the passing ends in ps at the tight setting. Rows of a "
-             "two-axis table are the related pin's transition, columns the constrained pin's.", ""]
+             f"Run {stamp}, {version}, corner {corner}, cell {CELL}, both libraries. Every two-axis constraint table "
+             "was bisected at every point of a 17 by 17 study grid (the 5-point base index of the kit's three "
+             "transitions and their log midpoints, with a log midpoint inserted twice in every interval) and at "
+             "the points between levels of the written index that the grid lacks. Each pulse width was bisected at "
+             "every point of the adopted pulse index and at the log midpoint of each of its intervals. The criteria "
+             "are the architecture's section Constraints by bisection, and each point is confirmed at the tight "
+             "setting. The base 5 by 5 and six points between its levels were bisected again with the "
+             "confirmation at a 1 ps largest step. Values are the passing ends in ps at the tight setting, shown on "
+             "the written index. Rows of a two-axis table are the related pin's transition, columns the "
+             "constrained pin's.", ""]
     for name in two_axis:
         entry = grids[name]
         library, pin, timing_type, table, state = name
-        related, constrained = entry["axes"]
+        related, constrained = entry["index"]
         lines.append(f"### {library} {pin} {timing_type} {table} (state {state})")
         lines.append("")
         lines.append("| related \\ constrained, ps | " + " | ".join(f"{value * 1e12:.4g}" for value in constrained)
                      + " |")
         lines.append("|---" * (len(constrained) + 1) + "|")
-        for i, value in enumerate(related):
-            row = [_ps(entry["traces"][i, j].value, 2) for j in range(len(constrained))]
+        for value in related:
+            row = [_ps(dense_value(entry, value, other), 2) for other in constrained]
             lines.append(f"| {value * 1e12:.4g} | " + " | ".join(row) + " |")
         lines.append("")
     if pulses:
@@ -582,15 +774,11 @@ def report(corner, grids, results, stamp, version, settings=None, previous=None,
                  f"by {best[1] * 1e12:.1f} ps). "
                  + ("No pulse index comes within 3 ps." if smallest_index is None else
                     f"The smallest pulse index within 3 ps is {smallest_index[0]} ({smallest_index[1]} points)."))
-    lines.append(f"The characteriser writes form {fit.CONSTRAINT_ADOPTED} on design {plan.CONSTRAINT_DESIGN}, and "
-                 f"pulse widths bisected at every point of index {adopted_index_name()}.")
-    adopted_two = [(name, results[name, plan.CONSTRAINT_DESIGN, fit.CONSTRAINT_ADOPTED]) for name in two_axis]
-    lines += ["", "Worst error per table of the adopted two-axis form (grid indices) and of the adopted pulse index "
-              "(transition in ps), and at the two held-out transitions of the own validation:", "",
+    lines.append(f"On the written index every point of each two-axis table is bisected and its passing end written "
+                 f"(next section), and pulse widths are bisected at every point of index {adopted_index_name()}.")
+    lines += ["", "Worst error per pulse-width table of the adopted pulse index (transition in ps), and at the two "
+              "held-out transitions of the own validation:", "",
               "| Library | Table | Worst, ps | At | At the held-out transitions, ps |", "|---|---|---|---|---|"]
-    for name, entry in adopted_two:
-        library = name[0]
-        lines.append(f"| {library} | {_label(grids, name)} | {entry['worst'] * 1e12:.2f} | {entry['where']} | |")
     for name in pulses:
         library = name[0]
         entry = results[name, "index", adopted_index_name()]
@@ -604,36 +792,114 @@ def report(corner, grids, results, stamp, version, settings=None, previous=None,
                      + ", ".join(f"{error * 1e12:+.2f} at {check * 1e12:.4g}" for error, check in zip(held, checks))
                      + " |")
     lines.append("")
-
-    lines += ["## Between grid points", "",
-              "OpenSTA reads a two-axis table by bilinear interpolation between its points. Each two-axis table "
-              "was bisected at six points between grid points (the log middle of each diagonal cell of the grid and "
-              "of its two far corner cells), and the bisected 5 by 5 grid read there is compared with the "
-              "bisection. This judges the grid, not the form, and no check of CI covers it. A positive error is a "
-              "table value above the bisected one.", "",
-              "| Library | Table | Worst, ps | At, ps | Every point, ps |", "|---|---|---|---|---|"]
-    worst_between = None
-    for name in two_axis:
-        library = name[0]
-        errors = judge_between(grids[name])
-        if not errors:
-            raise StudyError(f"{name}: no point between grid points was bisected")
-        error, related, constrained = errors[0]
-        if worst_between is None or abs(error) > abs(worst_between[0]):
-            worst_between = (error, library, _label(grids, name), related, constrained)
-        every = ", ".join(f"{item[0] * 1e12:+.2f}" for item in sorted(errors, key=lambda item: (item[1], item[2])))
-        lines.append(f"| {library} | {_label(grids, name)} | {abs(error) * 1e12:.2f} | "
-                     f"{related * 1e12:.4g} by {constrained * 1e12:.4g} | {every} |")
-    lines += ["", f"The worst is {worst_between[0] * 1e12:+.1f} ps, {worst_between[1]} {worst_between[2]} at "
-              f"{worst_between[3] * 1e12:.4g} ps by {worst_between[4] * 1e12:.4g} ps, against the class's 3 ps.", ""]
-
+    lines += index_lines(grids, two_axis, search)
+    lines += between_lines(grids, two_axis)
     if settings is not None:
         lines += setting_lines(*settings)
     if previous is not None:
         lines += previous_lines(grids, *previous)
     if costs is not None:
         lines += budget_lines(grids, *costs)
+    if sizes is not None:
+        lines += size_lines(*sizes)
     return "\n".join(lines)
+
+
+def _levels_text(levels):
+    return ", ".join(f"{level * 1e12:.4g}" for level in levels)
+
+
+def _where_text(point):
+    return f"{point[0] * 1e12:.4g} by {point[1] * 1e12:.4g}"
+
+
+def index_lines(grids, two_axis, search):
+    """The search for the written index, step by step, and the form on it."""
+    related, constrained = grids[two_axis[0]]["index"]
+    final = search[-1]
+    lines = ["## Written index", "",
+             "OpenSTA reads a two-axis table by bilinear interpolation between its points, so the written index must "
+             f"hold the class's 3 ps between its points as well as on them. Starting from the 5-point base, the "
+             f"search inserts one level at a time until the bisected grid of every two-axis table of both libraries, "
+             f"read as OpenSTA reads it, holds {INDEX_BOUND * 1e12:g} ps at every point of the study grid off the "
+             "index, which leaves the validation's 0.5 ps resolution inside 3 ps. The worst point's cell gets the log "
+             "midpoint of the axis whose midpoint on the cell's two edges misses more.", "",
+             "| Step | Related levels, ps | Constrained levels, ps | Points a table | Worst off the index, ps | At | "
+             "Inserted |", "|---|---|---|---|---|---|---|"]
+    for number, (rows, columns, error, name, point, axis) in enumerate(search, 1):
+        inserted = "none" if axis is None else ("related" if axis == 0 else "constrained")
+        lines.append(f"| {number} | {_levels_text(rows)} | {_levels_text(columns)} | {len(rows) * len(columns)} | "
+                     f"{error * 1e12:+.2f} | {name[0]} {_label(grids, name)} at {_where_text(point)} | {inserted} |")
+    same = (len(final[0]) == len(related) and len(final[1]) == len(constrained)
+            and all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(final[0], related))
+            and all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(final[1], constrained)))
+    lines += ["", f"The grid spec writes {len(related)} related levels ({_levels_text(related)} ps) by "
+              f"{len(constrained)} constrained levels ({_levels_text(constrained)} ps), "
+              + ("the index the search ends at." if same else "which is not the index the search ends at."), "",
+              "The adopted separable form cannot serve this index. Fitted on the study's 15-point design with two "
+              "points of its own for each inserted level (on the first and the last level of the other axis) and "
+              "written at every index point, it misses at index points off its design and between them, where the "
+              "bisected grid holds:", "",
+              "| Library | Table | Form design points | Form, worst at index points off the design, ps | Form, worst "
+              "off the index, ps | Bisected grid, worst off the index, ps |", "|---|---|---|---|---|---|"]
+    for name in two_axis:
+        entry = grids[name]
+        points, on_index, off = form_on_index(entry, related, constrained)
+        _, bisected = _worst(off_index_errors(entry, related, constrained))
+        lines.append(f"| {name[0]} | {_label(grids, name)} | {points} | {on_index[1] * 1e12:+.2f} at "
+                     f"{_where_text(on_index[0])} | {off[1] * 1e12:+.2f} at {_where_text(off[0])} | "
+                     f"{bisected * 1e12:+.2f} |")
+    return lines + [""]
+
+
+def between_lines(grids, two_axis):
+    """Errors between index points, on the 5-point base and on the written index."""
+    lines = ["## Between grid points", "",
+             "Each two-axis table read as OpenSTA reads it is compared with the bisection at points between index "
+             "points. On the written index these are the study's points: the log middle of every interval of either "
+             "axis on the diagonal (paired with the log middle of the other axis's interval that holds it), the "
+             "middles of the two far corner cells and of the last cell. The own validation holds out the two marked "
+             "v (the bend below the kit's 500 ps and the last interval, both axes). A positive error is a table value "
+             "above the bisected one.", "",
+             "| Library | Table | Worst, ps | At, ps | Every point, ps |", "|---|---|---|---|---|"]
+    worst = None
+    for name in two_axis:
+        entry = grids[name]
+        related, constrained = entry["index"]
+        held = plan.constraint_between_points(related, constrained, *_kit_axes(entry))
+        points = plan.constraint_study_between(related, constrained)
+        errors = off_index_errors(entry, related, constrained, points=points)
+        where, error = _worst(errors)
+        if worst is None or abs(error) > abs(worst[0]):
+            worst = (error, name, where)
+        every = ", ".join(f"{errors[point] * 1e12:+.2f} at {_where_text(point)}"
+                          + (" v" if any(math.isclose(point[0], x, rel_tol=1e-9) and math.isclose(point[1], y,
+                                                                                                   rel_tol=1e-9)
+                                         for x, y in held) else "")
+                          for point in sorted(errors))
+        lines.append(f"| {name[0]} | {_label(grids, name)} | {abs(error) * 1e12:.2f} | {_where_text(where)} | "
+                     f"{every} |")
+    lines += ["", f"The worst on the written index is {worst[0] * 1e12:+.2f} ps, {worst[1][0]} {_label(grids, worst[1])} "
+              f"at {_where_text(worst[2])} ps, against the class's 3 ps.", "",
+              "Before and after, the worst error of each table at every point of the study grid off the index, and "
+              "on the 5-point base at its six points between levels that the replaced reports bisected:", "",
+              "| Library | Table | Base, six points, ps | Base, every study point, ps | Written index, every study "
+              "point, ps |", "|---|---|---|---|---|"]
+    for name in two_axis:
+        entry = grids[name]
+        base = entry["axes"]
+        six = judge_between(entry)[0]
+        every_base = _worst(off_index_errors(entry, *base))
+        every_index = _worst(off_index_errors(entry, *entry["index"]))
+        lines.append(f"| {name[0]} | {_label(grids, name)} | {six[0] * 1e12:+.2f} at {_where_text(six[1:])} | "
+                     f"{every_base[1] * 1e12:+.2f} at {_where_text(every_base[0])} | "
+                     f"{every_index[1] * 1e12:+.2f} at {_where_text(every_index[0])} |")
+    return lines + [""]
+
+
+def _kit_axes(entry):
+    base_related, base_constrained = entry["axes"]
+    return base_related[::2], base_constrained[::2]
 
 
 def setting_lines(rows, coarse):
@@ -679,16 +945,17 @@ def previous_lines(grids, run, rows):
         by_name.setdefault(name, []).append((point, new - old, rebuilt))
     two_axis = [name for name in grids if grids[name]["constraint"].two_axis]
     for name in two_axis:
-        related, constrained = grids[name]["axes"]
+        related, constrained = grids[name]["index"]
         found = {(point.related_slew, point.constrained_slew): (difference, rebuilt)
                  for point, difference, rebuilt in by_name[name]}
-        lines += [f"{name[0]} {_label(grids, name)}: on the grid, then between grid points", "",
+        lines += [f"{name[0]} {_label(grids, name)}: on the grid (blank where the previous report has no point), "
+                  "then between grid points", "",
                   "| related \\ constrained, ps | " + " | ".join(_ps_text(value) for value in constrained) + " |",
                   "|---" * (len(constrained) + 1) + "|"]
         for x in related:
-            lines.append(f"| {_ps_text(x)} | " + " | ".join(f"{found[x, y][0] * 1e12:+.2f}" for y in constrained)
-                         + " |")
-        between = sorted(where for where in found if where[0] not in related or where[1] not in constrained)
+            lines.append(f"| {_ps_text(x)} | " + " | ".join(f"{found[x, y][0] * 1e12:+.2f}" if (x, y) in found else ""
+                                                           for y in constrained) + " |")
+        between = sorted(where for where, (_, rebuilt) in found.items() if rebuilt)
         lines += ["", "Between: " + ", ".join(f"{_ps_text(x)} by {_ps_text(y)} {found[x, y][0] * 1e12:+.2f} b"
                                               for x, y in between), ""]
     pulses = [name for name in grids if not grids[name]["constraint"].two_axis]
@@ -705,27 +972,34 @@ def previous_lines(grids, run, rows):
     return lines
 
 
-def budget_lines(grids, costs, empty, scans, loads, before=None):
+def budget_lines(grids, costs, empty, scans, loads, before=None, before_rows=None):
     summary = cost_summary(costs)
     lines = ["## Budget", "",
-             "What `make` bisects for dfrtp_1, of which CI bisects the hdll rows: the fit design of every two-axis "
-             "table and every index point of each pulse width in the characterisation, and the held-out points in "
-             "the own validation (four a two-axis table, two a pulse width), each predicted from the fit's record as "
-             "the validation predicts it. Every run was simulated in a cache of its own. A point's cost is its own "
-             "runs, normal and at the confirmation setting, and its share of the start runs and references it used "
-             "(each divided among the points that used it). Core seconds are process time without the model load of "
-             "each session, which is given once per library below.", "",
+             "What `make` bisects for dfrtp_1, of which CI bisects the hdll rows: every index point of each two-axis "
+             "table and of each pulse width in the characterisation, and the held-out points in the own validation "
+             "(six a two-axis table, four at index points and two between them, and two a pulse width), each "
+             "predicted from the characterisation's record as the validation predicts it. Every run was simulated in "
+             "a cache of its own. A point's cost is its own runs, normal and at the confirmation setting, and its "
+             "share of the start runs and references it used (each divided among the points that used it). Core "
+             "seconds are process time without the model load of each session, which is given once per library "
+             "below.", "",
              "| Library | Stage | Tables | Points | Median runs a point | Median tight runs | Median core s a point "
              "| Largest core s a point |", "|---|---|---|---|---|---|---|---|"]
     for (library, stage, kind), entry in summary.items():
         lines.append(f"| {library} | {stage} | {kind} | {entry['points']} | {entry['runs']:.1f} | "
                      f"{entry['tight']:.0f} | {entry['median']:.2f} | {entry['largest']:.2f} |")
-    lines += ["", "| Library | Table | Points fit | Runs fit | Core s fit | Validation points | Validation runs | "
-              "Validation core s |", "|---|---|---|---|---|---|---|---|"]
+    old = {(row.get("Library"), row.get("Table")): row for row in before_rows or []}
+    lines += ["", "Points a table before this index (the replaced report's budget: fit design and held-out points) "
+              "and now. Points fit are every index point, and the validation holds out points at index points and "
+              "between them.", "",
+              "| Library | Table | Points fit | Runs fit | Core s fit | Validation points | Validation runs | "
+              "Validation core s | Before, points fit | Before, validation points | Validation at index points | "
+              "Validation between index points |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     tables = sorted({(library, key) for library, _, key in costs}, key=lambda item: (item[0], str(item[1])))
     totals = {}
     for library, key in tables:
         constraint = bisect.constraints(grids_spec(grids, library))[key[0]]
+        label = table_label(constraint, key[1], key[2])
         cells = []
         for stage in ("fit", "validation"):
             entries = costs.get((library, stage, key), [])
@@ -734,7 +1008,17 @@ def budget_lines(grids, costs, empty, scans, loads, before=None):
             total = totals.setdefault(library, [0.0, 0.0])
             total[0] += runs
             total[1] += seconds
-        lines.append(f"| {library} | {table_label(constraint, key[1], key[2])} | " + " | ".join(cells) + " |")
+        row = old.get((library, label), {})
+        cells += [row.get("Points fit", ""), row.get("Validation points", "")]
+        held = costs.get((library, "validation", key), [])
+        if constraint.two_axis:
+            related, constrained = grids_index(grids, library)
+            on = sum(1 for one in held if one["point"].related_slew in related
+                     and one["point"].constrained_slew in constrained)
+            cells += [str(on), str(len(held) - on)]
+        else:
+            cells += ["", str(len(held))]
+        lines.append(f"| {library} | {label} | " + " | ".join(cells) + " |")
     lines.append("")
     for library, (runs, seconds) in totals.items():
         missing = empty.get(library) or []
@@ -754,6 +1038,111 @@ def budget_lines(grids, costs, empty, scans, loads, before=None):
     return lines
 
 
+# SIZE OF THE LARGEST CELL
+SIZE_LIMIT = 50 * 1024  # bytes, a per-cell file
+SCAN_PINS = ("SCD", "SCE")  # sdfrtp_1's inputs beyond dfrtp_1's, each with setup and hold on both edges
+GROUP = re.compile(r'([A-Za-z_][A-Za-z0-9_]*)\s*\(([^)]*)\)\s*\{|\}')
+
+
+def blocks(text):
+    """Every group of a Liberty text as (kind, name, start, end, parent), from the start of its first line to
+    just past the line of its closing brace; parent is the position of the enclosing group in the list."""
+    found, stack = [], []
+    for match in GROUP.finditer(text):
+        if match.group(0) == "}":
+            if not stack:
+                raise StudyError(f"an unopened brace at character {match.start()}")
+            number = stack.pop()
+            end = text.find("\n", match.end())
+            kind, name, start, _, parent = found[number]
+            found[number] = (kind, name, start, len(text) if end < 0 else end + 1, parent)
+        else:
+            start = text.rfind("\n", 0, match.start()) + 1
+            found.append((match.group(1), match.group(2).strip().strip('"'), start, None,
+                          stack[-1] if stack else None))
+            stack.append(len(found) - 1)
+    if stack or not found:
+        raise StudyError("the Liberty text has an unclosed group or none")
+    return found
+
+
+def size_projection(path, kit_states):
+    """sdfrtp_1's per-cell file projected from a dfrtp_1 per-cell file of the same library and index.
+
+    sdfrtp_1 has dfrtp_1's groups, two more input pins (each as big as D without its timing groups), setup and
+    hold on both edges of each (four timing groups of two two-axis tables, each as big as dfrtp_1's mean) and
+    kit_states leakage states. Returns the sizes in bytes and the parts.
+    """
+    text = Path(path).read_text()
+    found = blocks(text)
+    tables = [end - start for kind, name, start, end, parent in found
+              if kind in liberty.CONSTRAINT_TABLES and "index_2" in text[start:end]]
+    timings = [number for number, (kind, _, _, _, _) in enumerate(found) if kind == "timing"
+               and any(one[4] == number and one[0] in liberty.CONSTRAINT_TABLES and "index_2" in text[one[2]:one[3]]
+                       for one in found)]
+    if not tables or not timings:
+        raise StudyError(f"{path}: no two-axis constraint table")
+
+    def own(number):
+        kind, name, start, end, _ = found[number]
+        inner = sum(one[3] - one[2] for one in found if one[4] == number and one[0] in ("timing",))
+        inner += sum(one[3] - one[2] for one in found if one[4] == number and one[0] in liberty.CONSTRAINT_TABLES)
+        return end - start - inner
+
+    wrapper = float(np.mean([own(number) for number in timings]))
+    pins = [number for number, one in enumerate(found) if one[0] == "pin" and one[1] == "D"]
+    leakage = [one[3] - one[2] for one in found if one[0] == "leakage_power"]
+    if len(pins) != 1 or not leakage:
+        raise StudyError(f"{path}: no pin D or no leakage_power group")
+    table = float(np.mean(tables))
+    parts = {"file": len(text.encode()), "two-axis table": table, "timing group": wrapper,
+             "input pin": own(pins[0]), "leakage group": float(np.mean(leakage)), "leakage groups": len(leakage),
+             "kit states": kit_states}
+    extra = (len(SCAN_PINS) * (2 * wrapper + 4 * table) + len(SCAN_PINS) * parts["input pin"]
+             + (kit_states - len(leakage)) * parts["leakage group"])
+    parts["projected"] = parts["file"] + extra
+    return parts
+
+
+def size_lines(rows):
+    lines = ["## Size of sdfrtp_1", "",
+             "sdfrtp_1, the largest cell of the first release, writes 17 constraint tables (14 two-axis, 3 pulse "
+             "width). Its per-cell file is projected from the written dfrtp_1 file of each library at the written "
+             "index: dfrtp_1's groups, the two scan inputs SCD and SCE (each as big as D without its timing groups), "
+             "setup and hold on both edges of each (eight more two-axis tables of dfrtp_1's mean size, in four "
+             "timing groups), and the kit's number of leakage states for sdfrtp_1, each as big as dfrtp_1's mean. A "
+             f"per-cell file must stay under {SIZE_LIMIT // 1024} KB.", "",
+             "| Library | dfrtp_1 file | Its size, KB | Two-axis table, bytes | Leakage states, dfrtp_1 / sdfrtp_1 | "
+             "sdfrtp_1 projected, KB | Under the limit |", "|---|---|---|---|---|---|---|"]
+    for library, path, parts in rows:
+        lines.append(f"| {library} | {path} | {parts['file'] / 1024:.1f} | {parts['two-axis table']:.0f} | "
+                     f"{parts['leakage groups']} / {parts['kit states']} | {parts['projected'] / 1024:.1f} | "
+                     f"{'yes' if parts['projected'] < SIZE_LIMIT else 'no'} |")
+    return lines + [""]
+
+
+def sizes(corner, folder):
+    """size_projection of each library's dfrtp_1 per-cell file in folder, named as the samples are."""
+    rows = []
+    for library in LIBRARIES:
+        path = Path(folder) / f"{kit.library_name(library)}__{corner}__{CELL}.lib"
+        if not path.is_file():
+            raise StudyError(f"no dfrtp_1 per-cell file {path} to project sdfrtp_1's size from")
+        try:
+            cell, _ = kitref.kit_cell(library, corner, "sdfrtp_1")
+        except kitref.KitRefError as error:
+            raise StudyError(f"no kit sdfrtp_1 to count leakage states in: {error}") from None
+        rows.append((library, str(path), size_projection(path, len(cell.find("leakage_power")))))
+    return (rows,)
+
+
+def grids_index(grids, library):
+    for name, entry in grids.items():
+        if name[0] == library and entry["constraint"].two_axis:
+            return entry["index"]
+    raise StudyError(f"no two-axis table of {library}")
+
+
 def grids_spec(grids, library):
     for name, entry in grids.items():
         if name[0] == library:
@@ -769,6 +1158,9 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, default=REPORT)
     parser.add_argument("--previous", type=Path, help="the report this run replaces (default: the output)")
     parser.add_argument("--no-budget", action="store_true", help="skip the budget rerun")
+    parser.add_argument("--cells", type=Path, default=Path("liberty/samples"),
+                        help="folder of the dfrtp_1 per-cell files, named as the samples, that sdfrtp_1's size is "
+                             "projected from")
     arguments = parser.parse_args(argv)
     os.environ["SHELFCHAR_BUILD"] = arguments.build
     runner.BUILD = Path(arguments.build)
@@ -783,7 +1175,7 @@ def main(argv=None):
     version = runner.ngspice_version()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     grids = full_grid(arguments.corner, arguments.jobs, arguments.build)
-    fine = full_grid(arguments.corner, arguments.jobs, arguments.build, bisect.FINE, "study_fine")
+    fine = full_grid(arguments.corner, arguments.jobs, arguments.build, bisect.FINE, "study_fine", dense=False)
     for name, entry in grids.items():
         entry["spec"] = characterise.plan_cell(name[0], arguments.corner, CELL, characterise.read_grid()).spec
     results = study(grids)
@@ -792,23 +1184,47 @@ def main(argv=None):
     moved = previous_differences(grids, previous)
     costs = None
     if not arguments.no_budget:
-        costs = (*budget(arguments.corner, arguments.jobs, arguments.build), previous_costs(previous))
+        costs = (*budget(arguments.corner, arguments.jobs, arguments.build), previous_costs(previous),
+                 previous["budget"])
+    search = search_index(grids)
+    projected = sizes(arguments.corner, arguments.cells)
     text = report(arguments.corner, grids, results, stamp, version, (settings, coarse), (previous["run"], moved),
-                  costs)
+                  costs, search, projected)
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     arguments.output.write_text(text)
     print(f"wrote {arguments.output}")
-    return verdict(grids, results, settings, moved, costs)
+    return verdict(grids, results, settings, moved, costs, search)
 
 
-def verdict(grids, results, settings, moved, costs):
+def index_misses(grids, search):
+    """Misses of the written index: another index than the search's, or a table past 3 ps between its points."""
+    two_axis = [name for name, entry in grids.items() if entry["constraint"].two_axis]
+    misses = []
+    final = search[-1]
+    if final[5] is not None or abs(final[2]) > INDEX_BOUND:
+        misses.append(f"the index search ended at {final[2] * 1e12:+.2f} ps with no level left to insert")
+    for name in two_axis:
+        related, constrained = grids[name]["index"]
+        if len(related) != len(final[0]) or len(constrained) != len(final[1]) or not all(
+                math.isclose(a, b, rel_tol=1e-6) for a, b in zip(related + constrained, final[0] + final[1])):
+            misses.append(f"{name}: the grid spec's index is not the one the search ends at")
+        every = off_index_errors(grids[name], related, constrained)
+        every.update(off_index_errors(grids[name], related, constrained,
+                                      points=plan.constraint_study_between(related, constrained)))
+        where, error = _worst(every)
+        if abs(error) > BOUND:
+            misses.append(f"{name}: the written index misses 3 ps between its points, {error * 1e12:+.2f} ps at "
+                          f"{_where_text(where)} ps")
+    return misses
+
+
+def verdict(grids, results, settings, moved, costs, search=None):
     """Exit status of the study: 1 where a gate of the study is missed, with each miss printed."""
     pulses = [name for name, entry in grids.items() if not entry["constraint"].two_axis]
     two_axis = [name for name, entry in grids.items() if entry["constraint"].two_axis]
     if not pulses or not two_axis:
         raise StudyError("the study judged no pulse-width table or no two-axis table")
-    misses = [f"the adopted form misses 3 ps on {name}" for name in two_axis
-              if results[name, plan.CONSTRAINT_DESIGN, fit.CONSTRAINT_ADOPTED]["worst"] > BOUND]
+    misses = index_misses(grids, search_index(grids) if search is None else search)
     misses += [f"the adopted pulse index misses 3 ps on {name}" for name in pulses
                if results[name, "index", adopted_index_name()]["worst"] > BOUND]
     misses += [f"{name} at {where[0] * 1e12:.4g} by {where[1] * 1e12:.4g} ps moves {difference * 1e12:.3f} ps at a "

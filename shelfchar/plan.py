@@ -203,6 +203,7 @@ CONSTRAINT_DESIGNS = {
 }
 CONSTRAINT_DESIGN = "kit_levels_and_lines"  # the form study's smallest design within 3 ps at grid points
 LEVEL_TOLERANCE = 0.005  # an inserted level given in ps must be this close to a log midpoint
+WRITTEN_TOLERANCE = 1e-4  # an index as a file holds it, at five significant digits
 
 
 def constraint_check_points(size=CONSTRAINT_SIZE):
@@ -303,6 +304,19 @@ def constraint_between_points(related, constrained, kit_related, kit_constrained
     return [tuple(bend), last]
 
 
+def constraint_held_out(related, constrained, kit_related, kit_constrained):
+    """Every held-out point of a two-axis table, as (related, constrained, on the index): the four index points
+    where the log midpoints of the kit's intervals meet, then constraint_between_points."""
+    related, constrained = _axis(related, "related index"), _axis(constrained, "constrained index")
+    rows = [related[_position(related, value, "related transition", WRITTEN_TOLERANCE)]
+            for value in insert_midpoints(kit_related, "kit transition")[1::2]]
+    columns = [constrained[_position(constrained, value, "constrained transition", WRITTEN_TOLERANCE)]
+               for value in insert_midpoints(kit_constrained, "kit transition")[1::2]]
+    points = [(x, y, True) for x in rows for y in columns]
+    return points + [(x, y, False) for x, y in constraint_between_points(related, constrained, kit_related,
+                                                                          kit_constrained)]
+
+
 def constraint_study_between(related, constrained):
     """Points between index points that the study bisects: on the diagonal, one in every interval of either
     axis (the interval's log middle, paired with the log middle of the other axis's interval that holds it),
@@ -378,8 +392,8 @@ def index_position(index, value, name):
     return _position(_axis(index, "index"), value, name)
 
 
-def _position(index, value, name):
+def _position(index, value, name, tolerance=1e-6):
     for position, point in enumerate(index):
-        if abs(point - value) <= 1e-6 * value:
+        if abs(point - value) <= tolerance * value:
             return position
     raise PlanError(f"{name} {value:.6g} is not a point of the pulse index")

@@ -545,22 +545,21 @@ def two_axis_checks(claims, table, where):
     kit_related, kit_constrained = kit_transitions(claims, where)
     index_1, index_2 = [float(value) for value in table.index_1], [float(value) for value in table.index_2]
     try:
-        rows = [plan.index_position(index_1, value, "related transition")
-                for value in plan.insert_midpoints(kit_related)[1::2]]
-        columns = [plan.index_position(index_2, value, "constrained transition")
-                   for value in plan.insert_midpoints(kit_constrained)[1::2]]
-        between = plan.constraint_between_points(index_1, index_2, kit_related, kit_constrained)
+        points = plan.constraint_held_out(index_1, index_2, kit_related, kit_constrained)
     except plan.PlanError as error:
         raise liberty.LibertyError(f"{where}: no held-out points: {error}") from None
-    found = [(row, column, index_1[row], index_2[column], float(table.values[row, column]))
-             for row in rows for column in columns]
-    for related_slew, constrained_slew in between:
+    found = []
+    for related_slew, constrained_slew, on_index in points:
+        if on_index:
+            row, column = index_1.index(related_slew), index_2.index(constrained_slew)
+            found.append((row, column, related_slew, constrained_slew, float(table.values[row, column])))
+            continue
         try:
             value = kitref.interpolate(table, related_slew, constrained_slew)
         except kitref.KitRefError as error:
             raise liberty.LibertyError(f"{where}: {error}") from None
-        found.append((int(np.searchsorted(index_1, related_slew)) - 1, int(np.searchsorted(index_2, constrained_slew)) - 1,
-                      related_slew, constrained_slew, value))
+        found.append((int(np.searchsorted(index_1, related_slew)) - 1,
+                      int(np.searchsorted(index_2, constrained_slew)) - 1, related_slew, constrained_slew, value))
     return found
 
 
