@@ -9,6 +9,7 @@ import numpy as np
 from . import bisect
 from . import cells as cell_specs
 from . import fit, kit, kitref, liberty, limits, plan, runner, sample
+from . import leftout
 
 GRIDS = Path(__file__).resolve().parent.parent / "grids"
 EDGES = ("rise", "fall")
@@ -543,6 +544,7 @@ def write_cell(job, result, build, generator):
     folder = cell_folder(build, job.library, job.corner)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{job.base}.lib"
+    leftout.apply(result)
     path.write_text(liberty.write_library(job.header, [result.cell], generator=generator))
     liberty.check_size(path)
     (folder / f"{job.base}.json").write_text(json.dumps(result.record, indent=1, sort_keys=True) + "\n")

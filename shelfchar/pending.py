@@ -1,9 +1,15 @@
+import argparse
+import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+from . import kit, liberty
 
 KEY = re.compile(r"^[A-Za-z0-9_.*-]+(:[^\s:]+){1,2}$")
 ACCURACY_CHECKS = ("arcs", "reference")
+TABLE_PREFIX = "shelfchar:arc:"  # then CELL/PIN/TIMING_TYPE/TABLE, one table left out of the written files
 
 
 class PendingError(Exception):
@@ -48,22 +54,102 @@ def accuracy_rows(found):
     return hits
 
 
+# TABLES LEFT OUT
+@dataclass(frozen=True)
+class TableRow:
+    key: str
+    cell: str  # full name, which names the library
+    pin: str
+    timing_type: str
+    table: str
+    reason: str
+
+
+def table_rows(found):
+    """Rows that name one timing table of one cell. Other items under shelfchar:arc: are findings."""
+    tables = []
+    for key, reason in found:
+        if not key.startswith(TABLE_PREFIX):
+            continue
+        parts = key[len(TABLE_PREFIX):].split("/")
+        if len(parts) != 4:
+            continue
+        cell, pin, timing_type, table = parts
+        if "*" in key or not all(parts):
+            raise PendingError(f"{key}: a table row names exactly one cell, pin, timing type and table")
+        if "__" not in cell or cell.split("__")[0] not in kit.LIBRARIES.values():
+            known = " or ".join(kit.LIBRARIES.values())
+            raise PendingError(f"{key}: {cell} is not the full name of a cell of {known}")
+        if table not in liberty.TIMING_TABLES:
+            raise PendingError(f"{key}: {table} is not a timing table ({', '.join(liberty.TIMING_TABLES)})")
+        if any(row.key == key for row in tables):
+            raise PendingError(f"{key} is listed twice")
+        tables.append(TableRow(key, cell, pin, timing_type, table, reason))
+    return tables
+
+
+def written(cell, row):
+    """Whether a parsed cell still holds the table a row names."""
+    return any(timing.attributes.get("timing_type") == row.timing_type and timing.find(row.table)
+               for pin in cell.find("pin", row.pin) for timing in pin.find("timing"))
+
+
+def still_written(tables, build):
+    """(row, path) of every listed table that a per-cell file of the build still holds.
+
+    Every per-cell file is parsed, so a build with none, or with one that cannot be read, is an error.
+    """
+    paths = sorted(Path(build).glob("cells/*/*/*.lib"))
+    if not paths:
+        raise PendingError(f"{build} holds no per-cell Liberty file (cells/LIBRARY/CORNER/*.lib), "
+                           "so the listed tables cannot be checked")
+    found = []
+    for path in paths:
+        try:
+            cells = liberty.parse(path.read_text()).find("cell")
+        except (OSError, ValueError, liberty.LibertyError) as error:
+            raise PendingError(f"{path}: {error}") from None
+        if not cells:
+            raise PendingError(f"{path} holds no cell")
+        found += [(row, path) for cell in cells for row in tables if row.cell == cell.name and written(cell, row)]
+    return found
+
+
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    path = Path(arguments[0] if arguments else "signoff/pending")
+    parser = argparse.ArgumentParser(prog="python -m shelfchar.pending")
+    parser.add_argument("path", nargs="?", default="signoff/pending")
+    parser.add_argument("--build", default=os.environ.get("SHELFCHAR_BUILD", "build"),
+                        help="build folder whose per-cell files must lack every listed table")
+    options = parser.parse_args(argv)
+    path = Path(options.path)
     if not path.is_file():
         print(f"pending: {path} does not exist", file=sys.stderr)
         return 1
+    text = path.read_text()
     try:
-        found = rows(path.read_text())
+        found = rows(text)
+        tables = table_rows(found)
     except PendingError as error:
         print(f"pending: {path}: {error}", file=sys.stderr)
         return 1
-    print(path.read_text(), end="")
-    hits = accuracy_rows(found)
-    for key, reason in hits:
+    print(text, end="")
+    status = 0
+
+    # accuracy rows
+    for key, _ in accuracy_rows(found):
         print(f"pending: an accuracy check stands on the list: {key}", file=sys.stderr)
-    return 1 if hits else 0
+        status = 1
+
+    # listed tables still written
+    try:
+        left = still_written(tables, options.build)
+    except PendingError as error:
+        print(f"pending: {error}", file=sys.stderr)
+        return 1
+    for row, written_path in left:
+        print(f"pending: {row.key} stands on the list, but {written_path} still holds the table", file=sys.stderr)
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import bisect
 from . import cells as cell_specs
-from . import characterise, fit, kit, kitref, liberty, limits, plan, runner, sample
+from . import characterise, fit, kit, kitref, leftout, liberty, limits, plan, runner, sample
 
 DELAY_SHARE = 0.05  # of the simulated value
 DELAY_FLOOR = 2e-12  # seconds
@@ -317,7 +317,7 @@ def read_cell_file(path, library, corner, base, header=None):
             raise ValidationError(f"{path}: {kind} groups are not checked by this validation")
     try:
         cell_file = _claims(cell, full, corner, base, header)
-    except (liberty.LibertyError, cell_specs.CellError, plan.PlanError) as error:
+    except (liberty.LibertyError, cell_specs.CellError, plan.PlanError, leftout.LeftOutError) as error:
         raise ValidationError(f"{path}: {error}") from None
     try:
         limits.check_library(top, header, str(path))
@@ -402,15 +402,17 @@ def _claims(cell, library, corner, base, header):
     claims = CellFile(library, corner, base, None, "", header, spec)
     arcs = {(arc.related_pin, arc.pin, arc.timing_type): arc for arc in spec.arcs}
     groups = {group.name: group for group in cell.find("pin")}
+    listed = {(row.pin, row.timing_type, row.table) for row in leftout.listed() if row.cell == cell.name}
 
     # constraints
     claimed = set()
     for group in groups.values():
         for timing in group.find("timing"):
             if timing.attributes.get("timing_type") in CONSTRAINT_TYPES:
-                claimed.add(_claim_constraint(claims, spec, timing, group, header))
+                claimed.add(_claim_constraint(claims, spec, timing, group, header, listed))
     missing = [constraint.name for constraint in bisect.constraints(spec)
-               if (constraint.timing_type, constraint.pin, constraint.related_pin) not in claimed]
+               if (constraint.timing_type, constraint.pin, constraint.related_pin) not in claimed
+               and not all((constraint.pin, constraint.timing_type, table) in listed for table, _ in constraint.tables)]
     if missing:
         raise liberty.LibertyError(f"the cell has no timing group for {', '.join(missing)}")
 
@@ -490,8 +492,11 @@ def _claims(cell, library, corner, base, header):
     return claims
 
 
-def _claim_constraint(claims, spec, timing, pin, header):
-    """Held-out entries of a constraint group, simulated by the criterion of the type the file claims."""
+def _claim_constraint(claims, spec, timing, pin, header, listed=()):
+    """Held-out entries of a constraint group, simulated by the criterion of the type the file claims.
+
+    A table that signoff/pending lists for the group may be absent, because the characteriser leaves it out.
+    """
     related = timing.attribute("related_pin")
     kind = timing.attribute("timing_type")
     if spec.sequential is None:
@@ -509,8 +514,8 @@ def _claim_constraint(claims, spec, timing, pin, header):
         if table.kind not in states:
             raise liberty.LibertyError(f"line {table.line}: {table.kind} is an edge that {kind} of {pin.name} "
                                        "does not have")
-    for name, table in _tables(timing, tuple(states), header, liberty.CONSTRAINT_TABLES,
-                               2 if model.two_axis else 1).items():
+    wanted = tuple(name for name in states if (pin.name, kind, name) not in listed or timing.find(name))
+    for name, table in _tables(timing, wanted, header, liberty.CONSTRAINT_TABLES, 2 if model.two_axis else 1).items():
         if model.two_axis:
             places = plan.constraint_check_points(len(table.index_1))
             if len(table.index_2) != plan.CONSTRAINT_SIZE:

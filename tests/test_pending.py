@@ -1,6 +1,30 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
-from shelfchar import pending
+from shelfchar import liberty, pending
+
+CASES = Path(__file__).parent / "cases"
+WRITTEN = CASES / "pending_dfrtp_1.lib"
+LEFT_OUT = CASES / "pending_dfrtp_1_left_out.lib"
+GARBLED = CASES / "pending_garbled.lib"
+RECOVERY = "shelfchar:arc:sky130_fd_sc_hd__dfrtp_1/RESET_B/recovery_rising/rise_constraint"
+SETUP_RISE = "shelfchar:arc:sky130_fd_sc_hd__dfrtp_1/D/setup_rising/rise_constraint"
+SETUP_FALL = "shelfchar:arc:sky130_fd_sc_hd__dfrtp_1/D/setup_rising/fall_constraint"
+
+
+def place(build, case, library="sky130_fd_sc_hd", base="dfrtp_1"):
+    folder = Path(build) / "cells" / library / "tt_025C_1v80"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(case, folder / f"{base}.lib")
+    return Path(build)
+
+
+def run(tmp_path, text, build):
+    listed = tmp_path / "pending"
+    listed.write_text(text)
+    return pending.main([str(listed), "--build", str(build)])
 
 
 def test_cell_and_own_rows_are_allowed():
@@ -28,12 +52,13 @@ def test_garbled_key_fails():
 
 
 def test_main_fails_on_missing_file_and_accuracy_row(tmp_path):
-    assert pending.main([str(tmp_path / "none")]) == 1
+    build = place(tmp_path / "build", LEFT_OUT)
+    assert pending.main([str(tmp_path / "none"), "--build", str(build)]) == 1
     listed = tmp_path / "pending"
     listed.write_text("hd:arcs:x  missed\n")
-    assert pending.main([str(listed)]) == 1
+    assert pending.main([str(listed), "--build", str(build)]) == 1
     listed.write_text("shelfchar:feature:compare  not built yet\n")
-    assert pending.main([str(listed)]) == 0
+    assert pending.main([str(listed), "--build", str(build)]) == 0
 
 
 ENERGY = "hdll:arcs:sky130_fd_sc_hdll__dfrtp_1/tt/energy/Q"
@@ -53,3 +78,107 @@ ENERGY = "hdll:arcs:sky130_fd_sc_hdll__dfrtp_1/tt/energy/Q"
 def test_only_rough_tool_rows_of_arcs_are_no_gate(key, reason, gate):
     found = pending.rows(f"{key}  {reason}\n")
     assert (pending.accuracy_rows(found) != []) is gate
+
+
+# TABLES LEFT OUT
+def test_table_key_is_a_key_and_other_arc_items_stay_findings():
+    found = pending.rows(f"{RECOVERY}  misses by 17.5 ps between grid points\n"
+                         "shelfchar:arc:dfrtp_1/between_grid_points  not met\n")
+    assert len(found) == 2
+    assert pending.accuracy_rows(found) == []
+    tables = pending.table_rows(found)
+    assert [(row.cell, row.pin, row.timing_type, row.table) for row in tables] == [
+        ("sky130_fd_sc_hd__dfrtp_1", "RESET_B", "recovery_rising", "rise_constraint")]
+    assert tables[0].reason == "misses by 17.5 ps between grid points"
+
+
+@pytest.mark.parametrize("key, message", [
+    ("shelfchar:arc:dfrtp_1/RESET_B/recovery_rising/rise_constraint", "not the full name"),
+    ("shelfchar:arc:nokit__dfrtp_1/RESET_B/recovery_rising/rise_constraint", "not the full name"),
+    ("shelfchar:arc:sky130_fd_sc_hd__dfrtp_1/RESET_B/recovery_rising/rise_constrain", "not a timing table"),
+    ("shelfchar:arc:sky130_fd_sc_hd__dfrtp_1/*/recovery_rising/rise_constraint", "exactly one"),
+    ("shelfchar:arc:sky130_fd_sc_hd__dfrtp_1//recovery_rising/rise_constraint", "exactly one"),
+])
+def test_garbled_table_row_fails(key, message):
+    with pytest.raises(pending.PendingError, match=message):
+        pending.table_rows(pending.rows(f"{key}  misses\n"))
+
+
+def test_table_listed_twice_fails():
+    with pytest.raises(pending.PendingError, match="listed twice"):
+        pending.table_rows(pending.rows(f"{RECOVERY}  misses\n{RECOVERY}  misses again\n"))
+
+
+def test_listed_table_still_written_fails(tmp_path, capsys):
+    build = place(tmp_path / "build", WRITTEN)
+    assert run(tmp_path, f"{RECOVERY}  misses by 17.5 ps\n", build) == 1
+    assert RECOVERY in capsys.readouterr().err
+
+
+def test_listed_table_left_out_passes(tmp_path):
+    build = place(tmp_path / "build", LEFT_OUT)
+    assert run(tmp_path, f"{RECOVERY}  misses by 17.5 ps\n", build) == 0
+
+
+def test_listed_cell_without_a_file_passes(tmp_path):
+    build = place(tmp_path / "build", WRITTEN)
+    key = "shelfchar:arc:sky130_fd_sc_hdll__dfrtp_1/RESET_B/recovery_rising/rise_constraint"
+    assert run(tmp_path, f"{key}  misses by 17.5 ps\n", build) == 0
+
+
+@pytest.mark.parametrize("make", [
+    lambda build: build,
+    lambda build: (build / "cells" / "sky130_fd_sc_hd" / "tt_025C_1v80").mkdir(parents=True),
+    lambda build: (build.mkdir(), build.joinpath("other.lib").write_text("library (x) {\n}\n")),
+])
+def test_build_without_per_cell_files_fails(tmp_path, capsys, make):
+    build = tmp_path / "build"
+    make(build)
+    assert run(tmp_path, "shelfchar:feature:compare  not built yet\n", build) == 1
+    assert "no per-cell Liberty file" in capsys.readouterr().err
+
+
+def test_garbled_per_cell_file_fails(tmp_path, capsys):
+    build = place(tmp_path / "build", LEFT_OUT)
+    place(build, GARBLED, base="inv_8")
+    assert run(tmp_path, f"{RECOVERY}  misses by 17.5 ps\n", build) == 1
+    assert "inv_8.lib" in capsys.readouterr().err
+
+
+def without_group(text, timing_type):
+    """The text with one timing group cut out, as the characteriser writes a group whose tables are all left out."""
+    cell = liberty.parse(text).group("cell")
+    found = [timing for pin in cell.find("pin") for timing in pin.find("timing")
+             if timing.attributes["timing_type"] == timing_type]
+    start, end = found[0].span
+    return text[:text.rfind("\n", 0, start) + 1] + text[text.index("\n", end) + 1:]
+
+
+@pytest.mark.parametrize("order", [(SETUP_RISE, SETUP_FALL), (SETUP_FALL, SETUP_RISE)])
+def test_two_tables_of_one_group(tmp_path, capsys, order):
+    text = "".join(f"{key}  misses by 4.2 ps\n" for key in order)
+    build = place(tmp_path / "build", WRITTEN)
+    assert run(tmp_path, text, build) == 1
+    err = capsys.readouterr().err
+    assert SETUP_RISE in err and SETUP_FALL in err
+
+    place(build, LEFT_OUT)
+    assert run(tmp_path, text, build) == 1
+    err = capsys.readouterr().err
+    assert SETUP_RISE in err and SETUP_FALL not in err
+
+    path = build / "cells" / "sky130_fd_sc_hd" / "tt_025C_1v80" / "dfrtp_1.lib"
+    path.write_text(without_group(LEFT_OUT.read_text(), "setup_rising"))
+    assert "setup_rising" not in path.read_text()
+    assert run(tmp_path, text, build) == 0
+
+
+def test_build_folder_from_the_environment(tmp_path, monkeypatch):
+    build = place(tmp_path / "elsewhere", WRITTEN)
+    listed = tmp_path / "pending"
+    listed.write_text(f"{RECOVERY}  misses by 17.5 ps\n")
+    monkeypatch.setenv("SHELFCHAR_BUILD", str(build))
+    assert pending.main([str(listed)]) == 1
+    monkeypatch.setenv("SHELFCHAR_BUILD", str(tmp_path / "none"))
+    assert pending.main([str(listed)]) == 1
+    assert pending.main([str(listed), "--build", str(place(tmp_path / "build", LEFT_OUT))]) == 0

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shelfchar import bisect, cells, characterise, kit, kitref, liberty, plan, validate
+from shelfchar import bisect, cells, characterise, kit, kitref, leftout, liberty, plan, validate
 
 CORNER = "tt_025C_1v80"
 CASES = Path(__file__).parent / "cases"
@@ -570,6 +570,59 @@ def test_garbled_constraint_group_fails(tmp_path, change, message):
     place(tmp_path / "build", changed, base="dfrtp_1")
     with pytest.raises(validate.ValidationError, match=message):
         run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP))
+
+
+# TABLES LEFT OUT BY SIGNOFF/PENDING
+def without(text, pin, timing_type, table=None):
+    """The file with one constraint table cut out, or the whole timing group when table is None."""
+    groups = liberty.parse(text).group("cell").group("pin", pin).find("timing")
+    group = next(one for one in groups if one.attributes["timing_type"] == timing_type)
+    start, end = (group if table is None else group.group(table)).span
+    return text[:text.rfind("\n", 0, start) + 1] + text[text.index("\n", end) + 1:]
+
+
+def listing(monkeypatch, tmp_path, *items):
+    listed = tmp_path / "pending"
+    listed.write_text("".join(f"shelfchar:arc:sky130_fd_sc_hd__dfrtp_1/{item}  misses by 4.2 ps\n" for item in items))
+    monkeypatch.setattr(leftout, "PENDING", listed)
+
+
+@pytest.mark.parametrize("pin, timing_type, table, cut, message", [
+    ("D", "setup_rising", "fall_constraint", "fall_constraint", "0 fall_constraint tables"),
+    ("RESET_B", "recovery_rising", "rise_constraint", None, "no timing group for RESET_B recovery_rising"),
+])
+def test_listed_constraint_table_may_be_left_out(tmp_path, monkeypatch, pin, timing_type, table, cut, message):
+    text = without(FLOP.read_text(), pin, timing_type, cut)
+    path = place(tmp_path / "build", text, base="dfrtp_1")
+    listing(monkeypatch, tmp_path)
+    with pytest.raises(validate.ValidationError, match=message):
+        validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
+
+    listing(monkeypatch, tmp_path, f"{pin}/{timing_type}/{table}")
+    claimed = {(entry.pin, entry.timing_type, entry.table)
+               for entry in validate.read_cell_file(path, "hd", CORNER, "dfrtp_1").constraints}
+    assert (pin, timing_type, table) not in claimed
+    assert {("D", "hold_rising", "fall_constraint"), ("CLK", "min_pulse_width", "rise_constraint")} <= claimed
+    assert run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(path)) == []
+
+
+@pytest.mark.parametrize("pin, timing_type, table, message", [
+    ("D", "setup_rising", "rise_constraint", "0 rise_constraint tables"),
+    ("D", "hold_rising", "fall_constraint", "0 fall_constraint tables"),
+    ("RESET_B", "removal_rising", None, "no timing group for RESET_B removal_rising"),
+])
+def test_a_listed_table_excuses_no_other(tmp_path, monkeypatch, pin, timing_type, table, message):
+    path = place(tmp_path / "build", without(FLOP.read_text(), pin, timing_type, table), base="dfrtp_1")
+    listing(monkeypatch, tmp_path, "D/setup_rising/fall_constraint", "RESET_B/recovery_rising/rise_constraint")
+    with pytest.raises(validate.ValidationError, match=message):
+        validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
+
+
+def test_a_garbled_list_fails_the_validation(tmp_path, monkeypatch):
+    path = place(tmp_path / "build", FLOP, base="dfrtp_1")
+    monkeypatch.setattr(leftout, "PENDING", tmp_path / "none")
+    with pytest.raises(validate.ValidationError, match="pending list"):
+        validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
 
 
 def test_kit_constraints_read_our_pulse_widths_at_the_kit_transitions(tmp_path):

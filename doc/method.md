@@ -109,6 +109,8 @@ Between grid points OpenSTA reads a two-axis table by bilinear interpolation. Th
 
 A cell that misses the validation bound is left out of the merged library and is listed by name in `signoff/pending` with its measured error. So is a cell that takes its library's median against the kit past 25%. The cell with the largest median of its own leaves first.
 
+A single table whose model misses its bound is left out of the per-cell file instead, with its timing group once that is empty, and stands in `signoff/pending` as `shelfchar:arc:CELL/PIN/TIMING_TYPE/TABLE` (CELL the kit's full cell name) with its measured error until it passes. The validation accepts a constraint table as absent only when it is listed so, and `python -m shelfchar.pending` fails while a per-cell file of the build still holds a listed table.
+
 ## Rules for parts not built yet
 
 - The hdll against hd comparison evaluates both libraries at equal physical input ramps and loads. Each output transition, ours and the kit's, is multiplied by its own library's `slew_derate_from_library` before the ratio is taken, so that the ratios compare physical transition times. Its test uses two headers with unequal derates.
