@@ -576,9 +576,14 @@ GRID = "grid"  # a two-axis point read from the bisected rectangle around it, as
 
 
 def _around(values, value):
-    below = [one for one in values if one <= value]
-    above = [one for one in values if one >= value]
-    return (max(below), min(above)) if below and above else None
+    """Pairs of levels around a value, nearest first: the value itself where it is a level, then the nearest
+    levels strictly below and above it."""
+    found = [(value, value)] if value in values else []
+    below = [one for one in values if one < value]
+    above = [one for one in values if one > value]
+    if below and above:
+        found.append((max(below), min(above)))
+    return found
 
 
 def grid_prediction(done, point):
@@ -586,21 +591,20 @@ def grid_prediction(done, point):
     four corners are bisected, or None."""
     known = {(one.related_slew, one.constrained_slew): value for one, value in done}
     x, y = point.related_slew, point.constrained_slew
-    rows = _around({key[0] for key in known}, x)
-    columns = _around({key[1] for key in known}, y)
-    if rows is None or columns is None:
-        return None
-    corners = [(row, column) for row in rows for column in columns]
-    if not all(corner in known for corner in corners):
-        return None
 
     def share(low, high, value):
         return 0.0 if high == low else (value - low) / (high - low)
 
-    u, v = share(*rows, x), share(*columns, y)
-    (x0, x1), (y0, y1) = rows, columns
-    return ((1 - u) * (1 - v) * known[x0, y0] + u * (1 - v) * known[x1, y0] + (1 - u) * v * known[x0, y1]
-            + u * v * known[x1, y1])
+    # A point on a bisected row and a bisected column would take a rectangle of itself, which is not bisected
+    # yet, so the levels either side of it are tried as well
+    for rows in _around({key[0] for key in known}, x):
+        for columns in _around({key[1] for key in known}, y):
+            (x0, x1), (y0, y1) = rows, columns
+            if all((row, column) in known for row in rows for column in columns):
+                u, v = share(x0, x1, x), share(y0, y1, y)
+                return ((1 - u) * (1 - v) * known[x0, y0] + u * (1 - v) * known[x1, y0]
+                        + (1 - u) * v * known[x0, y1] + u * v * known[x1, y1])
+    return None
 
 
 def predict(done, point, form=None):

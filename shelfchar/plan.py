@@ -254,7 +254,7 @@ def level_depths(axis, kit_transitions):
     axis = _axis(axis, "constraint index")
     depths = {}
     for value in _axis(kit_transitions, "kit transition"):
-        depths[_position(axis, value, "kit transition")] = 0
+        depths[_position(axis, value, "kit transition", "constraint index")] = 0
     if 0 not in depths or len(axis) - 1 not in depths:
         raise PlanError("the constraint index must start and end on the kit's transitions")
     depth = 0
@@ -293,7 +293,7 @@ def constraint_between_points(related, constrained, kit_related, kit_constrained
     related, constrained = _axis(related, "related index"), _axis(constrained, "constrained index")
     bend = []
     for axis, kit in ((related, kit_related), (constrained, kit_constrained)):
-        position = _position(axis, _axis(kit, "kit transition")[1], "kit transition")
+        position = _position(axis, _axis(kit, "kit transition")[1], "kit transition", "constraint index")
         if position == 0:
             raise PlanError("the constraint index has no interval below the kit's second transition")
         bend.append(log_middle(axis, position - 1))
@@ -374,12 +374,12 @@ def pulse_check_transitions(index, kit_transitions):
     return [math.sqrt(index[position - 1] * index[position]), math.sqrt(index[-2] * index[-1])]
 
 
-def index_position(index, value, name):
-    return _position(_axis(index, "index"), value, name)
+def index_position(index, value, name, tolerance=1e-6):
+    return _position(_axis(index, "index"), value, name, "table's index", tolerance)
 
 
-def _position(index, value, name):
+def _position(index, value, name, what="pulse index", tolerance=1e-6):
     for position, point in enumerate(index):
-        if abs(point - value) <= 1e-6 * value:
+        if abs(point - value) <= tolerance * value:
             return position
-    raise PlanError(f"{name} {value:.6g} is not a point of the pulse index")
+    raise PlanError(f"{name} {value:.6g} is not a point of the {what}")

@@ -16,6 +16,7 @@ DELAY_FLOOR = 2e-12  # seconds
 ENERGY_BOUND = 2e-15  # joules per edge
 CONSTRAINT_BOUND = 3e-12  # seconds, setup, hold, recovery, removal and pulse width
 SCAN_BOUND = 0.5e-12  # seconds, the scanned boundary from the bisected passing end
+WRITTEN_LEVEL = 1e-4  # relative, as five significant digits move an index level by up to 5e-5 of itself
 BINS = 10  # histogram bins up to the bound, one more for misses
 
 CLASSES = {
@@ -537,18 +538,18 @@ def kit_transitions(claims, where):
 
 
 def two_axis_checks(claims, table, where):
-    """Held-out entries of one two-axis table, placed by the index it was written on: the four points where the
-    log midpoints of the kit's intervals meet, and two points between index points in both axes (in the bend
-    below the kit's second transition and in the last interval). Each is (row, column, related transition,
-    constrained transition, the table read there); a point between index points carries the interval's row and
-    column."""
+    """Held-out entries of one two-axis table, placed by the index it was written on, which must hold the kit's
+    transitions and their log midpoints: the four points where the log midpoints of the kit's intervals meet, and
+    two points between index points in both axes (in the bend below the kit's second transition and in the last
+    interval). Each is (row, column, related transition, constrained transition, the table read there); a point
+    between index points carries the interval's row and column."""
     kit_related, kit_constrained = kit_transitions(claims, where)
     index_1, index_2 = [float(value) for value in table.index_1], [float(value) for value in table.index_2]
     try:
-        rows = [plan.index_position(index_1, value, "related transition")
-                for value in plan.insert_midpoints(kit_related)[1::2]]
-        columns = [plan.index_position(index_2, value, "constrained transition")
-                   for value in plan.insert_midpoints(kit_constrained)[1::2]]
+        rows = [plan.index_position(index_1, value, "related transition", WRITTEN_LEVEL)
+                for value in plan.insert_midpoints(kit_related)][1::2]
+        columns = [plan.index_position(index_2, value, "constrained transition", WRITTEN_LEVEL)
+                   for value in plan.insert_midpoints(kit_constrained)][1::2]
         between = plan.constraint_between_points(index_1, index_2, kit_related, kit_constrained)
     except plan.PlanError as error:
         raise liberty.LibertyError(f"{where}: no held-out points: {error}") from None

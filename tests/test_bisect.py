@@ -334,7 +334,7 @@ def test_constraint_fit_refuses_non_positive_transitions(related, constrained):
         fit.fit_constraint(related, constrained, [1e-12] * 5, form)
 
 
-# CONSTRAINT DESIGN
+# FORM STUDY DESIGNS ON THE BASE INDEX
 
 def test_constraint_designs_lie_on_the_grid_apart_from_the_check_points():
     checks = plan.constraint_check_points()
@@ -357,7 +357,7 @@ def test_constraint_design_refuses_another_size():
 KIT = [10e-12, 500e-12, 1500e-12]
 
 
-def test_pulse_index_keeps_the_kit_and_the_two_axis_midpoints_within_its_step():
+def test_pulse_index_keeps_the_kit_and_its_log_midpoints_within_its_step():
     index = plan.pulse_index(KIT, 1.4)
     assert len(index) == 17
     assert [round(value * 1e12, 2) for value in index[::4]] == [10.0, 36.84, 135.72, 500.0, 1500.0]
@@ -424,6 +424,60 @@ def test_neighbour_prediction_interpolates_between_the_bisected_transitions_on_e
     assert bisect.predict(lower, point(5e-12, constraint=PULSE), bisect.NEIGHBOURS) == 80e-12
     with pytest.raises(bisect.BisectError):
         bisect.predict([(point(10e-12, 10e-12), 1e-12)], point(20e-12, 20e-12), bisect.NEIGHBOURS)
+
+
+# GRID PREDICTION
+PS = 1e-12
+GRID_VALUES = {(100, 100): 10, (100, 300): 14, (100, 500): 30,
+               (200, 100): 20, (200, 300): 26, (200, 500): 50,
+               (400, 100): 60, (400, 300): 61, (400, 500): 95}  # ps at (related, constrained) in ps
+
+
+def grid_done(values=GRID_VALUES):
+    return [(point(x * PS, y * PS), value * PS) for (x, y), value in values.items()]
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    (150, 200, (10 + 20 + 14 + 26) / 4),  # off the grid in both axes
+    (300, 450, 0.125 * 26 + 0.125 * 61 + 0.375 * 50 + 0.375 * 95),  # the last interval of both, u 1/2 and v 3/4
+    (200, 400, (26 + 50) / 2),  # on a level of one axis
+    (400, 500, 95),  # on a point
+])
+def test_grid_prediction_reads_the_bisected_rectangle_around_the_point(x, y, expected):
+    for done in (grid_done(), grid_done()[::-1]):
+        assert bisect.grid_prediction(done, point(x * PS, y * PS)) == pytest.approx(expected * PS, abs=1e-18)
+        assert bisect.predict(done, point(x * PS, y * PS), bisect.GRID) == pytest.approx(expected * PS, abs=1e-18)
+
+
+def test_grid_prediction_needs_every_corner():
+    done = grid_done({key: value for key, value in GRID_VALUES.items() if key != (400, 500)})
+    target = point(300 * PS, 450 * PS)
+    assert bisect.grid_prediction(done, target) is None
+    assert bisect.grid_prediction(grid_done(), point(50 * PS, 200 * PS)) is None
+    assert bisect.grid_prediction(grid_done(), point(300 * PS, 600 * PS)) is None
+    # the predictor form takes over
+    assert bisect.predict(done, target, bisect.GRID) == bisect.predict(done, target, fit.CONSTRAINT_PREDICTOR)
+    assert bisect.predict(done[:2], target, bisect.GRID) == bisect.predict(done[:2], target)
+    assert bisect.predict([], target, bisect.GRID) is None
+
+
+def test_grid_prediction_is_for_two_axis_tables():
+    with pytest.raises(bisect.BisectError, match="two-axis"):
+        bisect.predict([(point(10e-12, constraint=PULSE), 80e-12)], point(20e-12, constraint=PULSE), bisect.GRID)
+
+
+def test_every_point_after_the_kit_is_predicted_from_its_grid():
+    job = characterise.plan_cell("hd", CORNER, "dfrtp_1", characterise.read_grid())
+    related, constrained = job.axes["constraint"]
+    order = plan.constraint_order(related, constrained, *job.axes["constraint_kit"])
+    done = []
+    for number, (i, j) in enumerate(order):
+        target = point(related[i], constrained[j])
+        if number >= 9:
+            # a bilinear surface is read back exactly from any rectangle
+            assert bisect.grid_prediction(done, target) == pytest.approx(bilinear(related[i], constrained[j]),
+                                                                         abs=1e-18), (i, j)
+        done.append((target, bilinear(related[i], constrained[j])))
 
 
 # MEASUREMENT
@@ -701,7 +755,7 @@ def test_decks_without_a_held_state_carry_no_pull(flop):
     assert "release" not in bench.deck(one) and not any("vheld" in line for line in bench.commands(one))
 
 
-# SEPARABLE FORM
+# SEPARABLE FORM OF THE FORM STUDY
 GRID = [10e-12, 70.71e-12, 500e-12, 866.03e-12, 1500e-12]
 
 

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from shelfchar import cells, characterise, kit, runner, sample
@@ -143,14 +144,14 @@ def constraint_job(library="hd"):
 
 
 def traces_of(job, surfaces):
-    """Traces of every constraint at its fit points, each table state from its own surface function."""
+    """Traces of every constraint at every point of its index, each table state from its own surface function."""
     from shelfchar import bisect, plan
 
     found = {}
     for number, constraint in enumerate(bisect.constraints(job.spec)):
         for table, states in constraint.tables:
             for index, state in enumerate(states):
-                design = (plan.constraint_fit_points() if constraint.two_axis
+                design = (characterise.two_axis_order(job) if constraint.two_axis
                           else plan.pulse_order(job.axes["pulse"], job.axes["pulse_kit"]))
                 points = characterise.constraint_points(job, constraint, table, state, design)
                 surface = surfaces(constraint, table, index)
@@ -184,8 +185,9 @@ def test_written_constraint_is_the_largest_state(first_larger, monkeypatch):
     timings = characterise.constraint_timings(job, traces, [])
     table = next(timing for timing in timings["D"] if timing.timing_type == "setup_rising").tables["rise_constraint"]
     related, constrained = job.axes["constraint"]
-    expected = 40e-12 + 0.1 * related[2] + 0.2 * constrained[3] + max(shift, 0.0)
-    assert table.values[2, 3] == pytest.approx(expected, abs=1e-15)
+    assert list(table.index_1) == related and list(table.index_2) == constrained
+    expected = [[40e-12 + 0.1 * x + 0.2 * y + max(shift, 0.0) for y in constrained] for x in related]
+    assert table.values == pytest.approx(np.array(expected), abs=1e-18)
 
 
 def test_grids_read_the_kit_constraint_index_once(monkeypatch):
@@ -196,7 +198,11 @@ def test_grids_read_the_kit_constraint_index_once(monkeypatch):
     monkeypatch.setattr(kitref, "read_kit_cell", lambda path, name: read.append(name) or original(path, name))
     axes = characterise.grids("hd", CORNER, "dfrtp_1", characterise.read_grid(), constraints=True)
     assert read == ["sky130_fd_sc_hd__dfrtp_1"]
-    assert axes["pulse_kit"] == axes["constraint"][0][::2] == axes["constraint"][1][::2]
+    kit_related, kit_constrained = axes["constraint_kit"]
+    assert axes["pulse_kit"] == kit_related == kit_constrained == [1e-11, 5e-10, 1.5e-9]
+    related, constrained = axes["constraint"]
+    assert (len(related), len(constrained)) == (10, 9)
+    assert set(kit_related) <= set(related) and set(kit_constrained) <= set(constrained)
     assert set(axes["pulse_kit"]) <= set(axes["pulse"])
 
 
@@ -242,3 +248,112 @@ def test_pulse_width_missing_an_index_point_is_an_error():
     traces[key] = traces[key] + traces[key][:1]
     with pytest.raises(characterise.CharacteriseError, match="distinct"):
         characterise.constraint_timings(job, traces, [])
+
+
+def plan_between(job):
+    from shelfchar import plan
+
+    return plan.constraint_between_points(*job.axes["constraint"], *job.axes["constraint_kit"])
+
+
+def test_two_axis_tables_are_bisected_at_every_index_point_coarse_to_fine():
+    from shelfchar import bisect
+
+    job = constraint_job()
+    related, constrained = job.axes["constraint"]
+    order = characterise.two_axis_order(job)
+    sessions = {session.part: session for session in characterise.constraint_jobs(job)}
+    assert set(sessions) == {"setup", "hold", "recovery", "removal", "pulse_CLK", "pulse_RESET_B"}
+    for part in ("setup", "hold", "recovery", "removal"):
+        assert sessions[part].forms == {"two_axis": bisect.GRID, "pulse": bisect.NEIGHBOURS}
+        for _, points in sessions[part].tables:
+            assert [(point.related_slew, point.constrained_slew) for point in points] == [
+                (related[i], constrained[j]) for i, j in order]
+
+
+def test_record_of_a_two_axis_table_holds_its_bisected_grid():
+    from shelfchar import bisect, kitref, validate
+
+    job = constraint_job()
+
+    def setup(constraint, table, index):
+        return lambda x, y: 40e-12 + 30e-12 * math.sqrt(x / 1e-9) + 0.2 * y + 9e-12 * x * y / 1e-18
+
+    record = []
+    timings = characterise.constraint_timings(job, traces_of(job, setup), record)
+    two_axis = [entry for entry in record if entry["timing_type"] != "min_pulse_width"]
+    states = sum(len(states) for constraint in bisect.constraints(job.spec) if constraint.two_axis
+                 for _, states in constraint.tables)
+    assert len(two_axis) == states == 6
+    assert all(entry["form"] == "bisected" and "fit" not in entry and len(entry["points"]) == 90
+               for entry in two_axis)
+
+    # the validation reads the record between index points as the written table is read
+    setup_rising = next(constraint for constraint in bisect.constraints(job.spec)
+                        if constraint.timing_type == "setup_rising")
+    entry = next(entry for entry in two_axis if entry["timing_type"] == "setup_rising"
+                 and entry["table"] == "fall_constraint")
+    table = next(timing for timing in timings["D"] if timing.timing_type == "setup_rising").tables["fall_constraint"]
+    for x, y in plan_between(job):
+        point = bisect.Point(setup_rising, "fall_constraint", tuple(entry["side_state"].items()), x, y)
+        assert validate.record_value(entry, point, "test") == pytest.approx(kitref.interpolate(table, x, y),
+                                                                             abs=1e-18)
+
+
+def test_two_axis_table_missing_a_point_or_bisected_twice_is_an_error():
+    from shelfchar import bisect
+
+    job = constraint_job()
+    traces = traces_of(job, lambda constraint, table, index: (lambda x, y: 40e-12 + 0.1 * x + 0.2 * y))
+    key = next(key for key in traces if bisect.constraints(job.spec)[key[0]].two_axis)
+    full = traces[key]
+    traces[key] = full[:-1]
+    with pytest.raises(characterise.CharacteriseError, match="at 89 distinct points, not at the 90 of its index"):
+        characterise.constraint_timings(job, traces, [])
+    # a point twice is no substitute for a missing one, nor is a point off the index
+    traces[key] = full[:-1] + full[:1]
+    with pytest.raises(characterise.CharacteriseError, match="at 89 distinct points"):
+        characterise.constraint_timings(job, traces, [])
+    x, y = plan_between(job)[0]
+    off = bisect.Point(full[-1].point.constraint, full[-1].point.table, full[-1].point.state, x, y)
+    traces[key] = full[:-1] + [bisect.Trace(off, value=full[-1].value)]
+    with pytest.raises(characterise.CharacteriseError, match="at 90 distinct points, not at the 90 of its index"):
+        characterise.constraint_timings(job, traces, [])
+
+
+# GRID SPEC
+DEFAULT_SPEC = (characterise.GRIDS / "default.toml").read_text()
+RELATED_LINE = "related = [115.3, 188.0, 306.6, 658.0, 1139.8]\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (RELATED_LINE, "related = 188.0\n", "related must be a list"),
+    (RELATED_LINE, "related = true\n", "related must be a list"),
+    (RELATED_LINE, 'related = ["188.0"]\n', "related must be a list"),
+    ("constrained = [188.0, ", "constrained = [true, ", "constrained must be a list"),
+    (RELATED_LINE, RELATED_LINE + "levels = [188.0]\n", "unknown keys levels"),
+    ('index = "kit"\ninsert = true\nrelated', 'index = "kit"\ninsert = false\nrelated', "need insert = true"),
+])
+def test_grid_spec_refuses_garbled_constraint_levels(tmp_path, old, new, message):
+    assert DEFAULT_SPEC.count(old) == 1
+    path = tmp_path / "grid.toml"
+    path.write_text(DEFAULT_SPEC.replace(old, new))
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.read_grid(path)
+
+
+def test_grid_spec_without_levels_gives_the_base_index(tmp_path):
+    path = tmp_path / "grid.toml"
+    path.write_text(DEFAULT_SPEC.replace(RELATED_LINE, "").replace("constrained = [188.0, 306.6, 658.0, 1139.8]\n",
+                                                                    ""))
+    axes = characterise.grids("hd", CORNER, "dfrtp_1", characterise.read_grid(path), constraints=True)
+    assert [round(value * 1e12, 2) for value in axes["constraint"][0]] == [10.0, 70.71, 500.0, 866.03, 1500.0]
+    assert axes["constraint"][1] == axes["constraint"][0]
+
+
+def test_grid_spec_level_that_is_no_midpoint_fails_when_the_index_is_built(tmp_path):
+    path = tmp_path / "grid.toml"
+    path.write_text(DEFAULT_SPEC.replace(RELATED_LINE, "related = [200.0]\n"))
+    spec = characterise.read_grid(path)
+    with pytest.raises(characterise.CharacteriseError, match=r"grid spec \[constraint\]: related: inserted level 200"):
+        characterise.grids("hd", CORNER, "dfrtp_1", spec, constraints=True)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from shelfchar import plan
+from shelfchar import characterise, plan
 
 KIT_SLEWS = [0.01e-9, 0.0230506e-9, 0.0531329e-9, 0.122474e-9, 0.282311e-9, 0.650743e-9, 1.5e-9]
 KIT_LOADS = [0.5e-15, 1.7851e-15, 6.3732e-15, 22.754e-15, 81.236e-15, 290.03e-15, 1035.47e-15]
@@ -118,3 +118,130 @@ def test_pulse_checks_follow_the_index_they_are_given(step):
 def test_pulse_checks_need_every_kit_transition_on_the_index(index):
     with pytest.raises(plan.PlanError, match="is not a point of the pulse index"):
         plan.pulse_check_transitions(index, PULSE_KIT)
+
+
+# CONSTRAINT INDEX
+KIT = [10e-12, 500e-12, 1500e-12]
+RELATED_LEVELS = [115.3e-12, 188.0e-12, 306.6e-12, 658.0e-12, 1139.8e-12]
+CONSTRAINED_LEVELS = [188.0e-12, 306.6e-12, 658.0e-12, 1139.8e-12]
+
+
+def middle(low, high):
+    return math.sqrt(low * high)
+
+
+def default_index():
+    spec = characterise.read_grid()["constraint"]
+    return (plan.constraint_axis(KIT, [value * 1e-12 for value in spec["related"]], "related"),
+            plan.constraint_axis(KIT, [value * 1e-12 for value in spec["constrained"]], "constrained"))
+
+
+def test_default_constraint_index_is_10_by_9():
+    related, constrained = default_index()
+    assert [round(value * 1e12, 2) for value in related] == [10.0, 70.71, 115.31, 188.03, 306.62, 500.0, 658.04,
+                                                              866.03, 1139.75, 1500.0]
+    assert [round(value * 1e12, 2) for value in constrained] == [10.0, 70.71, 188.03, 306.62, 500.0, 658.04, 866.03,
+                                                                  1139.75, 1500.0]
+    # each inserted level sits exactly on its log midpoint, not on the value given in ps
+    assert related[2] == middle(related[1], related[3]) and related[3] == middle(related[1], related[5])
+    assert constrained[7] == middle(constrained[6], constrained[8])
+
+
+def test_inserted_levels_may_come_in_any_order():
+    expected = plan.constraint_axis(KIT, RELATED_LEVELS)
+    assert plan.constraint_axis(KIT, RELATED_LEVELS[::-1]) == expected
+    # 115.3 ps is a midpoint only once 188 ps is placed
+    assert plan.constraint_axis(KIT, [115.3e-12, 1139.8e-12, 306.6e-12, 188.0e-12, 658.0e-12]) == expected
+    assert plan.constraint_axis(KIT) == plan.insert_midpoints(KIT)
+
+
+@pytest.mark.parametrize("levels, message", [
+    ([200e-12], "200 ps is no log midpoint"),
+    ([188.0e-12, 115.3e-12, 70.71e-12], "70.71 ps is no log midpoint"),  # already a level of the base
+    ([115.3e-12], "115.3 ps is no log midpoint"),  # its neighbour 188 ps is not inserted
+    ([188.0e-12, 306.6e-12, 188.0e-12], "given twice"),
+    ([188.0e-12, "fast"], "'fast' is not a number"),
+    ([None], "None is not a number"),
+])
+def test_inserted_level_that_is_no_midpoint_twice_or_no_number_fails(levels, message):
+    with pytest.raises(plan.PlanError, match=message):
+        plan.constraint_axis(KIT, levels, "related")
+
+
+@pytest.mark.parametrize("share, snaps", [(1.004, True), (0.996, True), (1.006, False), (0.994, False)])
+def test_inserted_level_snaps_to_its_midpoint_within_half_a_percent(share, snaps):
+    exact = middle(middle(10e-12, 500e-12), 500e-12)
+    if snaps:
+        axis = plan.constraint_axis(KIT, [exact * share])
+        assert axis[2] == exact and len(axis) == 6
+    else:
+        with pytest.raises(plan.PlanError, match="no log midpoint"):
+            plan.constraint_axis(KIT, [exact * share])
+
+
+def test_level_depths_of_the_default_index():
+    related, constrained = default_index()
+    assert plan.level_depths(related, KIT) == [0, 1, 3, 2, 3, 0, 2, 1, 2, 0]
+    assert plan.level_depths(constrained, KIT) == [0, 1, 2, 3, 0, 2, 1, 2, 0]
+
+
+@pytest.mark.parametrize("axis, message", [
+    ([70.71e-12, 500e-12, 1500e-12], "not a point of the constraint index"),
+    ([10e-12, 500e-12, 1500e-12, 2000e-12], "start and end"),
+    ([10e-12, 100e-12, 500e-12, 1500e-12], "no nested log midpoint"),
+])
+def test_level_depths_refuse_an_index_off_the_kit(axis, message):
+    with pytest.raises(plan.PlanError, match=message):
+        plan.level_depths(axis, KIT)
+
+
+def test_constraint_order_goes_coarse_to_fine_over_every_point_once():
+    related, constrained = default_index()
+    order = plan.constraint_order(related, constrained, KIT, KIT)
+    assert len(order) == 90 and sorted(order) == [(i, j) for i in range(10) for j in range(9)]
+    assert set(order[:9]) == {(i, j) for i in (0, 5, 9) for j in (0, 4, 8)}
+    for number, (i, j) in enumerate(order[9:], 9):
+        earlier = set(order[:number])
+        rows = {row for row, _ in earlier}
+        columns = {column for _, column in earlier}
+        # a rectangle of earlier points around it, which may be a line along one of its own levels
+        found = [(low, high, left, right)
+                 for low in rows for high in rows if low <= i <= high
+                 for left in columns for right in columns if left <= j <= right
+                 and (low, high, left, right) != (i, i, j, j)
+                 and {(low, left), (low, right), (high, left), (high, right)} <= earlier]
+        assert found, (i, j)
+
+
+def test_constraint_order_of_the_base_index_starts_with_the_kit():
+    base = plan.insert_midpoints(KIT)
+    order = plan.constraint_order(base, base, KIT, KIT)
+    assert set(order[:9]) == {(i, j) for i in (0, 2, 4) for j in (0, 2, 4)} and len(order) == 25
+
+
+def test_between_points_lie_in_the_bend_and_the_last_interval_of_each_axis():
+    related, constrained = default_index()
+    points = plan.constraint_between_points(related, constrained, KIT, KIT)
+    assert points == [(middle(related[4], related[5]), middle(constrained[3], constrained[4])),
+                      (middle(related[8], related[9]), middle(constrained[7], constrained[8]))]
+    assert [(round(x * 1e12, 1), round(y * 1e12, 1)) for x, y in points] == [(391.5, 391.5), (1307.5, 1307.5)]
+
+    # axes whose bend intervals differ
+    base = plan.insert_midpoints(KIT)
+    points = plan.constraint_between_points(related, base, KIT, KIT)
+    assert points == [(middle(related[4], related[5]), middle(base[1], base[2])),
+                      (middle(related[8], related[9]), middle(base[3], base[4]))]
+    for x, y in points:
+        assert not any(math.isclose(x, level, rel_tol=1e-6) for level in related)
+        assert not any(math.isclose(y, level, rel_tol=1e-6) for level in base)
+
+
+@pytest.mark.parametrize("related, constrained, kit, message", [
+    ([500e-12, 866e-12, 1500e-12], [10e-12, 500e-12, 1500e-12], KIT, "no interval below the kit's second"),
+    ([10e-12, 500e-12, 1500e-12], [500e-12, 1500e-12], KIT, "no interval below the kit's second"),
+    ([10e-12, 400e-12, 1500e-12], [10e-12, 500e-12, 1500e-12], KIT, "not a point of the constraint index"),
+    ([10e-12, 500e-12], [10e-12, 500e-12], KIT[:2], "one interval"),
+])
+def test_between_points_need_a_bend_of_their_own(related, constrained, kit, message):
+    with pytest.raises(plan.PlanError, match=message):
+        plan.constraint_between_points(related, constrained, kit, kit)

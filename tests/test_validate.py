@@ -412,11 +412,11 @@ def flop_constraints(path):
 
 
 def constraint_value(constraints, entry):
-    """A held-out entry as the untouched file gives it: a grid point, or a pulse width read between points."""
+    """A held-out entry as the untouched file gives it, read on or between its points as OpenSTA reads it."""
     table = constraints[entry.pin, entry.timing_type, entry.table]
     if table.index_2 is None:
         return kitref.interpolate(table, entry.related_slew)
-    return float(table.values[entry.row, entry.column])
+    return kitref.interpolate(table, entry.related_slew, entry.constrained_slew)
 
 
 def run_flop(build, reports, simulate):
@@ -431,6 +431,9 @@ def test_flip_flop_file_passes(tmp_path):
     assert verdict["passed"] and all(entry["worst_ratio"] < 1e-9 for entry in verdict["classes"].values())
     kinds = {(point["timing_type"], point["table"]) for point in verdict["points"]}
     assert ("clear", "cell_fall") in kinds and ("clear", "cell_rise") not in kinds
+    setup = [point for point in verdict["points"] if (point["timing_type"], point["table"])
+             == ("setup_rising", "fall_constraint")]
+    assert len(setup) == 6
     assert ("rising_edge", "rise_power") in kinds and ("input_pin", "fall_power") in kinds
     report = (tmp_path / "reports" / f"accuracy_sky130_fd_sc_hd_{CORNER}.md").read_text()
     for name in ("clock-to-output", "clear and preset", "input pin"):
@@ -513,18 +516,27 @@ def constraint_group_span(text, pin, timing_type):
     return text.rindex("timing ()", 0, start), start
 
 
+# Index positions of the D setup table: (1, 1) is 70.7 ps by 70.7 ps, where the kit's first midpoints meet. The
+# bend cell (306.6 to 500 ps of both transitions) and the last cell hold a between point each and no held-out
+# index point, so every corner of such a cell is moved to move the table read inside it.
 @pytest.mark.parametrize("offset_ps, passes", [(2.9, True), (3.1, False), (-3.1, False)])
-def test_moved_constraint_entry_against_the_bound(tmp_path, offset_ps, passes):
+@pytest.mark.parametrize("rows, columns, related_ps", [((1,), (1,), 70.711), ((4, 5), (3, 4), 391.55),
+                                                      ((8, 9), (7, 8), 1307.55)])
+def test_moved_constraint_entry_against_the_bound(tmp_path, offset_ps, passes, rows, columns, related_ps):
     text = FLOP.read_text()
     start, _ = constraint_group_span(text, "D", "setup_rising")
-    row, column = plan.constraint_check_points()[0]
     head, tail = text[:start], text[start:]
-    tail = move_entry(tail, "fall_constraint", row, column, 1.0, offset_ps * 1e-3)
+    for row in rows:
+        for column in columns:
+            tail = move_entry(tail, "fall_constraint", row, column, 1.0, offset_ps * 1e-3)
     place(tmp_path / "build", head + tail, base="dfrtp_1")
     missed = run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP))
     assert (missed == []) is passes
     if not passes:
         assert any("constraint misses its bound" in line for line in missed)
+        worst = validate.read_verdicts(tmp_path / "build", "hd", CORNER)["dfrtp_1"]["classes"]["constraint"]
+        assert worst["worst_at"]["related_ps"] == pytest.approx(related_ps, abs=0.01)
+        assert worst["worst_error"] == pytest.approx(abs(offset_ps), abs=0.01)
 
 
 def test_recovery_and_removal_exchanged_miss(tmp_path):
@@ -651,10 +663,16 @@ def flop_pulse_table():
     return flop_constraints(FLOP)["CLK", "min_pulse_width", "rise_constraint"]
 
 
+def flop_setup_table():
+    return flop_constraints(FLOP)["D", "setup_rising", "fall_constraint"]
+
+
 def test_pulse_checks_of_an_unknown_cell_fail(tmp_path):
     claims = validate.CellFile("sky130_fd_sc_hd", CORNER, "nokit_cell", tmp_path / "x.lib", "", None, None)
-    with pytest.raises(liberty.LibertyError, match="test: no held-out pulse-width transitions"):
+    with pytest.raises(liberty.LibertyError, match="test: no kit constraint transitions"):
         validate.pulse_checks(claims, flop_pulse_table(), "test")
+    with pytest.raises(liberty.LibertyError, match="test: no kit constraint transitions"):
+        validate.two_axis_checks(claims, flop_setup_table(), "test")
 
 
 def test_pulse_checks_of_the_default_index():
@@ -676,6 +694,111 @@ def test_validation_takes_the_pulse_index_from_the_file(tmp_path, monkeypatch):
     assert len(derived) == 1
     assert list(flop_pulse_table().index_1) == pytest.approx(axes["pulse"], rel=1e-4)
     assert any(entry.timing_type == "min_pulse_width" for entry in cell_file.constraints)
+
+
+# TWO-AXIS TABLES BETWEEN INDEX POINTS
+
+def flop_claims():
+    return validate.CellFile("sky130_fd_sc_hd", CORNER, "dfrtp_1", Path("x.lib"), "", None, None)
+
+
+def part_of(table, rows=None, columns=None):
+    rows = range(len(table.index_1)) if rows is None else rows
+    columns = range(len(table.index_2)) if columns is None else columns
+    return liberty.Table([table.index_1[row] for row in rows], table.values[np.ix_(list(rows), list(columns))],
+                         [table.index_2[column] for column in columns])
+
+
+def test_two_axis_checks_of_the_written_index():
+    # the index as written to five digits, so 70.7 ps is 0.070711 ns and the last interval 1139.8 to 1500 ps
+    table = flop_setup_table()
+    assert (len(table.index_1), len(table.index_2)) == (10, 9)
+    checks = validate.two_axis_checks(flop_claims(), table, "test")
+    assert [(row, column) for row, column, *_ in checks] == [(1, 1), (1, 6), (7, 1), (7, 6), (4, 3), (8, 7)]
+    for row, column, related, constrained, value in checks[:4]:
+        assert (related, constrained, value) == (table.index_1[row], table.index_2[column], table.values[row, column])
+    for row, column, related, constrained, value in checks[4:]:
+        assert table.index_1[row] < related < table.index_1[row + 1]
+        assert table.index_2[column] < constrained < table.index_2[column + 1]
+        assert value == kitref.interpolate(table, related, constrained)
+    assert [(round(related / PS, 2), round(constrained / PS, 2)) for _, _, related, constrained, _ in checks[4:]] == [
+        (391.55, 391.55), (1307.55, 1307.55)]
+
+    # by hand in the bend cell, 306.62 to 500 ps on both axes
+    _, _, related, constrained, value = checks[4]
+    u = (related - 306.62 * PS) / (500 * PS - 306.62 * PS)
+    v = (constrained - 306.62 * PS) / (500 * PS - 306.62 * PS)
+    corners = table.values[4:6, 3:5]
+    expected = ((1 - u) * (1 - v) * corners[0, 0] + u * (1 - v) * corners[1, 0] + (1 - u) * v * corners[0, 1]
+                + u * v * corners[1, 1])
+    assert value == pytest.approx(expected, abs=1e-18)
+
+
+def test_two_axis_checks_follow_the_index_of_each_axis():
+    # the constrained axis of the 5 by 5 base: its bend interval is 70.7 to 500 ps
+    table = part_of(flop_setup_table(), columns=(0, 1, 4, 6, 8))
+    checks = validate.two_axis_checks(flop_claims(), table, "test")
+    assert [(row, column) for row, column, *_ in checks] == [(1, 1), (1, 3), (7, 1), (7, 3), (4, 1), (8, 3)]
+    between = [(related, constrained) for _, _, related, constrained, _ in checks[4:]]
+    expected = [(math.sqrt(306.62 * 500) * PS, math.sqrt(70.711 * 500) * PS),
+                (math.sqrt(1139.8 * 1500) * PS, math.sqrt(866.03 * 1500) * PS)]
+    assert np.array(between) == pytest.approx(np.array(expected), rel=1e-9)
+    assert [value for *_, value in checks[4:]] == [kitref.interpolate(table, x, y) for x, y in between]
+
+
+@pytest.mark.parametrize("rows, columns, message", [
+    ((0, 2, 3, 4, 5, 6, 7, 8, 9), None, "related transition 7.07107e-11 is not a point of the table's index"),
+    (None, (0, 1, 2, 3, 4, 5, 7, 8), "constrained transition 8.66025e-10 is not a point of the table's index"),
+    ((1, 2, 3, 4, 5, 6, 7, 8, 9), None, "related transition 1e-11 is not a point"),
+])
+def test_two_axis_checks_need_the_kit_transitions_and_midpoints_on_the_index(rows, columns, message):
+    table = part_of(flop_setup_table(), rows, columns)
+    with pytest.raises(liberty.LibertyError, match="test: no held-out points: " + re.escape(message)):
+        validate.two_axis_checks(flop_claims(), table, "test")
+
+
+@pytest.mark.parametrize("level, found", [(70.711e-12, True), (70.7107e-12 * 1.00009, True),
+                                          (70.7107e-12 * 0.99989, False)])
+def test_two_axis_checks_allow_the_rounding_of_a_written_level(level, found):
+    table = flop_setup_table()
+    table = liberty.Table([table.index_1[0], level, *table.index_1[2:]], table.values, table.index_2)
+    if found:
+        assert validate.two_axis_checks(flop_claims(), table, "test")[0][2] == level
+    else:
+        with pytest.raises(liberty.LibertyError, match="no held-out points"):
+            validate.two_axis_checks(flop_claims(), table, "test")
+
+
+TWO_AXIS = re.compile(r'"constraint_template"\) \{(\s*)index_1 \("([^"]*)"\);(\s*)index_2 \("([^"]*)"\);(\s*)'
+                      r'values \(([^;]*)\);')
+
+
+def with_two_axis_part(text, rows, columns):
+    """The flip-flop file with every two-axis table cut to the given rows and columns of its index."""
+    def cut(match):
+        index_1, index_2 = match.group(2).split(", "), match.group(4).split(", ")
+        values = [row.split(", ") for row in re.findall(r'"([^"]*)"', match.group(6))]
+        written = ", \\\n                        ".join(
+            '"' + ", ".join(values[row][column] for column in columns) + '"' for row in rows)
+        return (f'"constraint_template") {{{match.group(1)}index_1 ("{", ".join(index_1[row] for row in rows)}");'
+                f'{match.group(3)}index_2 ("{", ".join(index_2[column] for column in columns)}");{match.group(5)}'
+                f'values ({written});')
+
+    changed, count = TWO_AXIS.subn(cut, text)
+    assert count == 6
+    return changed
+
+
+def test_a_file_on_the_base_index_is_held_out_between_its_own_points(tmp_path):
+    path = place(tmp_path / "build", with_two_axis_part(FLOP.read_text(), (0, 1, 5, 7, 9), (0, 1, 4, 6, 8)),
+                 base="dfrtp_1")
+    cell_file = validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
+    setup = [entry for entry in cell_file.constraints if (entry.timing_type, entry.table)
+             == ("setup_rising", "fall_constraint")]
+    assert [(entry.row, entry.column) for entry in setup] == [(1, 1), (1, 3), (3, 1), (3, 3), (1, 1), (3, 3)]
+    assert [(round(entry.related_slew / PS, 2), round(entry.constrained_slew / PS, 2)) for entry in setup[4:]] == [
+        (188.03, 188.03), (1139.76, 1139.76)]
+    assert run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(path)) == []
 
 
 # PULSE WIDTHS ON ANOTHER INDEX
@@ -758,7 +881,7 @@ def test_garbled_or_short_pulse_index_fails(tmp_path, index, message):
 
 
 # PREDICTION FROM THE RECORD
-def write_record(path, value_of, tables=None, form="levels_coupled_4"):
+def write_record(path, value_of, tables=None):
     """A characterisation record beside the file: every constraint table bisected on its whole index, with the
     value that value_of(timing_type, table, related, constrained) gives."""
     tables = tables or flop_constraints(path)
@@ -774,7 +897,7 @@ def write_record(path, value_of, tables=None, form="levels_coupled_4"):
             for state in states:
                 entries.append({"timing_type": constraint.timing_type, "pin": constraint.pin,
                                 "related_pin": constraint.related_pin, "table": table_name, "side_state": dict(state),
-                                "form": form if constraint.two_axis else "bisected",
+                                "form": "bisected",
                                 "points": [{"related": x, "constrained": y,
                                             "value": value_of(constraint.timing_type, table_name, x, y)}
                                            for x, y in pairs]})
@@ -794,15 +917,32 @@ def surface(timing_type, table, related, constrained):
     return (offset + 30 * math.sqrt(x) - 12 * x + 50 * y + 9 * x * y) * PS
 
 
+def surface_table(table, timing_type, table_name):
+    """The surface on a table's own index, as a record of every point of it gives it."""
+    grid = np.array([[surface(timing_type, table_name, x, y) for y in table.index_2] for x in table.index_1])
+    return liberty.Table(list(table.index_1), grid, list(table.index_2))
+
+
 def test_record_predicts_each_held_out_point_by_its_own_type_and_edge(tmp_path):
     path, cell_file = flop_file(tmp_path)
     write_record(path, surface)
     predictions = validate.record_predictions(cell_file)
     assert set(predictions) == {point for entry in cell_file.constraints for point in entry.points}
+    tables = flop_constraints(path)
+    between = 0
     for point, value in predictions.items():
         if point.constraint.two_axis:
-            assert value == pytest.approx(surface(point.constraint.timing_type, point.table, point.related_slew,
-                                                  point.constrained_slew), abs=0.01 * PS)
+            timing_type, table_name = point.constraint.timing_type, point.table
+            table = tables[point.constraint.pin, timing_type, table_name]
+            on_index = point.related_slew in table.index_1 and point.constrained_slew in table.index_2
+            between += not on_index
+            expected = kitref.interpolate(surface_table(table, timing_type, table_name), point.related_slew,
+                                          point.constrained_slew)
+            assert value == pytest.approx(expected, abs=1e-18)
+            if on_index:
+                assert value == pytest.approx(surface(timing_type, table_name, point.related_slew,
+                                                      point.constrained_slew), abs=1e-18)
+    assert between == 2 * 6
 
 
 def test_record_prediction_ignores_the_labels_of_the_table_under_test(tmp_path):
@@ -819,18 +959,45 @@ def test_record_prediction_ignores_the_labels_of_the_table_under_test(tmp_path):
     assert found == expected
 
 
+SETUP = bisect.Constraint("setup_rising", "D", "CLK", (("rise_constraint", ((),)),))
+RECORD_RELATED = [10e-12, 70.71e-12, 188e-12, 500e-12, 1500e-12]
+RECORD_CONSTRAINED = [10e-12, 500e-12, 1500e-12]
+
+
+def record_entry(related=RECORD_RELATED, constrained=RECORD_CONSTRAINED):
+    points = [{"related": x, "constrained": y, "value": surface("setup_rising", "rise_constraint", x, y)}
+              for x in related for y in constrained]
+    return {"form": "bisected", "points": points[::-1]}
+
+
 def test_record_reads_a_point_between_levels_as_the_table_is_read():
-    constraint = bisect.Constraint("setup_rising", "D", "CLK", (("rise_constraint", ((),)),))
-    levels = [10e-12, 70.71e-12, 500e-12, 866.03e-12, 1500e-12]
-    entry = {"form": "levels_coupled_4", "points": [
-        {"related": x, "constrained": y, "value": surface("setup_rising", "rise_constraint", x, y)}
-        for x in levels for y in levels]}
-    grid = np.array([[surface("setup_rising", "rise_constraint", x, y) for y in levels] for x in levels])
-    table = liberty.Table(levels, grid, levels)
-    for x, y in ((188e-12, 26.59e-12), (1140e-12, 1140e-12), (70.71e-12, 1140e-12)):
-        point = bisect.Point(constraint, "rise_constraint", (), x, y)
-        assert validate.record_value(entry, point, "test") == pytest.approx(kitref.interpolate(table, x, y),
-                                                                             abs=0.01 * PS)
+    grid = np.array([[surface("setup_rising", "rise_constraint", x, y) for y in RECORD_CONSTRAINED]
+                     for x in RECORD_RELATED])
+    table = liberty.Table(RECORD_RELATED, grid, RECORD_CONSTRAINED)
+    for x, y in ((129.3e-12, 26.59e-12), (1140e-12, 1140e-12), (70.71e-12, 1140e-12), (500e-12, 500e-12)):
+        point = bisect.Point(SETUP, "rise_constraint", (), x, y)
+        assert validate.record_value(record_entry(), point, "test") == pytest.approx(
+            kitref.interpolate(table, x, y), abs=1e-18)
+
+    # by hand at 344 ps by 1000 ps, halfway between 188 and 500 ps and between 500 ps and 1.5 ns
+    corners = [surface("setup_rising", "rise_constraint", x, y) for x in (188e-12, 500e-12)
+               for y in (500e-12, 1500e-12)]
+    point = bisect.Point(SETUP, "rise_constraint", (), 344e-12, 1000e-12)
+    assert validate.record_value(record_entry(), point, "test") == pytest.approx(sum(corners) / 4, abs=1e-18)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda points: points[1:], "does not hold every point of its index"),
+    (lambda points: points[1:] + points[2:3], "does not hold every point of its index"),
+    (lambda points: points + points[:1], "does not hold every point of its index"),
+    (lambda points: [one for one in points if one["related"] < 1e-9], "gives no prediction"),
+])
+def test_record_without_its_whole_grid_fails(change, message):
+    entry = record_entry()
+    entry["points"] = change(entry["points"])
+    point = bisect.Point(SETUP, "rise_constraint", (), 1140e-12, 1140e-12)
+    with pytest.raises(validate.ValidationError, match=message):
+        validate.record_value(entry, point, "test")
 
 
 def test_record_reads_a_pulse_width_between_its_bisected_transitions():
