@@ -542,11 +542,11 @@ def kit_transitions(claims, where):
 
 
 def two_axis_checks(claims, table, where):
-    """Held-out entries of one two-axis table, placed by the index it was written on: the four points where the
-    log midpoints of the kit's intervals meet, and two points between index points in both axes (in the bend
-    below the kit's second transition and in the last interval). Each is (row, column, related transition,
-    constrained transition, the table read there); a point between index points carries the interval's row and
-    column."""
+    """Held-out entries of one two-axis table, placed by the index it was written on, which must hold the kit's
+    transitions and their log midpoints: the four points where the log midpoints of the kit's intervals meet, and
+    two points between index points in both axes (in the bend below the kit's second transition and in the last
+    interval). Each is (row, column, related transition, constrained transition, the table read there); a point
+    between index points carries the interval's row and column."""
     kit_related, kit_constrained = kit_transitions(claims, where)
     index_1, index_2 = [float(value) for value in table.index_1], [float(value) for value in table.index_2]
     try:
