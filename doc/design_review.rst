@@ -146,8 +146,8 @@ A review of the landed inv_8 work found the first five cases below, and the plan
    * - T1
      - Along CLK transition the kit's hdll dfrtp_1 recovery column reads -245.8, -368.0 and -481.5 ps, so no bilinear surface comes within 22.4 ps of it, and the hd setup and hold tables bend along both axes.
      - high
-     - The form is chosen by a study on a full 5 by 5 bisection of dfrtp_1 in both libraries. No smooth form of up to nine terms came within 3 ps on 9 or 13 fit points (the best missed by 18.8 ps), because our tables bend hard between the kit's 10 and 500 ps levels. A value at each grid level of either transition with four smooth coupling terms, on 15 fit points, came within 2.54 ps.
-     - ``reports/constraint_study.md``, held-out constraint validation
+     - A study on a full 5 by 5 bisection of dfrtp_1 in both libraries found that no smooth form of up to nine terms came within 3 ps on 9 or 13 fit points, because our tables bend hard between the kit's 10 and 500 ps levels, and that a value at each grid level of either transition with four smooth coupling terms came within 2.54 ps at the grid points. Between the grid points, where OpenSTA reads a table bilinearly, no form serves (C1), so every two-axis table is now bisected at every point of a 10 by 9 index and written as bisected.
+     - sections Forms, Written index and Between grid points of ``reports/constraint_study.md`` (``make bench``), the held-out constraint points on and between index points in ``reports/accuracy_*.md``
    * - T4
      - Confirming a 0.5 ps bracket at a tighter tolerance moves clock-to-Q by about 1 ps, so one end often flips, and a 1 ps step is coarser than the normal step at the 10 ps index.
      - high
@@ -293,6 +293,11 @@ The constraint cost and CI's sample were changed as the plan's findings C2 to C4
      - Severity
      - Fix
      - Covered by
+   * - C1
+     - The adopted constraint form holds a value at each grid level and none between levels, so inserting 188 ps into the index (hd recovery misses by 17.5 ps there) leaves the table without a value until points on that level are bisected. The plan said a denser index adds no bisection.
+     - high
+     - A 17 by 17 study grid of every dfrtp_1 table showed that the form cannot serve a denser index. Fitted on the 15-point design with two points of its own a level, it misses by more than 3 ps at index points off its design on the 10 by 9 index, and even fitted on every point of the 9 by 9 grid its residual reaches 2.5 ps, which leaves no room for the error of reading between points. Every two-axis table is therefore bisected at every point of its index, like a pulse width, from a bracket centred on the bisected rectangle around the point. Levels were inserted one at a time where the bisected grid missed 2.5 ps between points, giving 10 related by 9 constrained levels, with 658 and 1140 ps above 500 ps as well, because removal and recovery missed by up to 5.5 ps in the last interval. The budget counts every index point.
+     - sections Written index, Between grid points and Budget of ``reports/constraint_study.md`` (``make bench``); the validation's held-out points between index points (bend and last interval) in ``reports/accuracy_*.md``; ``tests/test_constraint_study.py`` (index search), ``tests/test_plan.py`` (index, order, held-out points)
    * - C2
      - At 0.36 core seconds a normal run, about 9.8 normal runs a point and two tight runs of 1.6 to 2.3 core seconds, no point costs less than 3.6 core seconds, and the first landing measured 8.9 to 11.5 core seconds a point of the fit design (mean per table).
      - high
@@ -308,6 +313,11 @@ The constraint cost and CI's sample were changed as the plan's findings C2 to C4
      - medium
      - CI's sample is the committed list ``cells/ci.sample``, signed off by ``signoff/hdll_ci.toml`` and ``signoff/hd_ci.toml``, which name exactly its cells. Paths and mapping designs are to be made from the cells in each library's merged file.
      - ``tests/test_sample_list.py``; the path and mapping checks are not built yet (``shelfchar:feature:timed_paths`` and ``shelfchar:feature:yosys_mapping``)
+   * - C5
+     - sdfrtp_1 writes 17 constraint tables (14 two-axis, 3 pulse width), about 41 KB at 5 by 5, 48 KB at 8 by 8 and 51 KB at 9 by 9, past the 50 KB limit.
+     - medium
+     - sdfrtp_1's per-cell file is projected from the written dfrtp_1 file of each library at the adopted index, with the two scan pins, their eight two-axis tables and the kit's 48 leakage states. The same projection gives 40.8 KB from the 5 by 5 dfrtp_1 samples committed at f0fdbb3. At the 10 by 9 index it comes to 52.7 KB in both libraries, so the index that holds 3 ps does not fit sdfrtp_1, and ``signoff/pending`` lists it.
+     - section Size of sdfrtp_1 of ``reports/constraint_study.md``, ``tests/test_constraint_study.py`` (size projection), ``liberty.check_size`` on every per-cell file
    * - F1
      - Validation read the characterisation record of every cell for the constraint predictions, and the records of inv_8 and a21oi_2 hold no constraints, so ``make validate`` stopped on every combinational cell and the slew_terms_dropped fault crashed instead of missing its bound.
      - high

@@ -228,7 +228,8 @@ def search_index(grids, bound=INDEX_BOUND):
 def form_on_index(entry, related, constrained):
     """The adopted separable form on an index, fitted on the study's design with two points of its own for each
     inserted level (on the first and the last level of the other axis), as written and read between points:
-    its worst error at index points off the design and at every other bisected point."""
+    its worst error at index points off the design and at every other bisected point, and its worst residual when
+    fitted on every index point."""
     base_related, base_constrained = entry["axes"]
     design = [(base_related[i], base_constrained[j]) for i, j in plan.constraint_fit_points()]
     design += [(x, edge) for x in related if x not in base_related for edge in (base_constrained[0],
@@ -242,7 +243,12 @@ def form_on_index(entry, related, constrained):
     on_index = {(x, y): written[i, j] - dense_value(entry, x, y) for i, x in enumerate(related)
                 for j, y in enumerate(constrained) if (x, y) not in design}
     off = off_index_errors(entry, related, constrained, written)
-    return len(design), _worst(on_index), _worst(off)
+    every = [(x, y) for x in related for y in constrained]
+    whole = fit.fit_constraint([x for x, _ in every], [y for _, y in every],
+                               [dense_value(entry, x, y) for x, y in every], fit.CONSTRAINT_ADOPTED,
+                               levels=(related, constrained))
+    residual = {(x, y): float(whole(x, y)) - dense_value(entry, x, y) for x, y in every}
+    return len(design), _worst(on_index), _worst(off), _worst(residual)
 
 
 def judge_between(entry):
@@ -841,14 +847,15 @@ def index_lines(grids, two_axis, search):
               "written at every index point, it misses at index points off its design and between them, where the "
               "bisected grid holds:", "",
               "| Library | Table | Form design points | Form, worst at index points off the design, ps | Form, worst "
-              "off the index, ps | Bisected grid, worst off the index, ps |", "|---|---|---|---|---|---|"]
+              "off the index, ps | Form fitted on every index point, worst residual, ps | Bisected grid, worst off "
+              "the index, ps |", "|---|---|---|---|---|---|---|"]
     for name in two_axis:
         entry = grids[name]
-        points, on_index, off = form_on_index(entry, related, constrained)
+        points, on_index, off, residual = form_on_index(entry, related, constrained)
         _, bisected = _worst(off_index_errors(entry, related, constrained))
         lines.append(f"| {name[0]} | {_label(grids, name)} | {points} | {on_index[1] * 1e12:+.2f} at "
                      f"{_where_text(on_index[0])} | {off[1] * 1e12:+.2f} at {_where_text(off[0])} | "
-                     f"{bisected * 1e12:+.2f} |")
+                     f"{residual[1] * 1e12:+.2f} at {_where_text(residual[0])} | {bisected * 1e12:+.2f} |")
     return lines + [""]
 
 
@@ -1029,7 +1036,7 @@ def budget_lines(grids, costs, empty, scans, loads, before=None, before_rows=Non
                         f"Validation parts with no points, so not budgeted: {', '.join(missing)}."))
     lines.append("")
     if before:
-        lines += ["Before this method, the replaced report's budget gives sums per table only. Its mean core seconds "
+        lines += ["Before this index, the replaced report's budget gives sums per table only. Its mean core seconds "
                   "a point of the fit design, over the tables of each kind (least, median, largest):", ""]
         for (library, kind), means in sorted(before.items()):
             lines.append(f"- {library} {kind}: {min(means):.2f}, {float(np.median(means)):.2f}, {max(means):.2f} "
@@ -1039,7 +1046,7 @@ def budget_lines(grids, costs, empty, scans, loads, before=None, before_rows=Non
 
 
 # SIZE OF THE LARGEST CELL
-SIZE_LIMIT = 50 * 1024  # bytes, a per-cell file
+SIZE_LIMIT = liberty.SIZE_LIMIT
 SCAN_PINS = ("SCD", "SCE")  # sdfrtp_1's inputs beyond dfrtp_1's, each with setup and hold on both edges
 GROUP = re.compile(r'([A-Za-z_][A-Za-z0-9_]*)\s*\(([^)]*)\)\s*\{|\}')
 
@@ -1111,12 +1118,12 @@ def size_lines(rows):
              "index: dfrtp_1's groups, the two scan inputs SCD and SCE (each as big as D without its timing groups), "
              "setup and hold on both edges of each (eight more two-axis tables of dfrtp_1's mean size, in four "
              "timing groups), and the kit's number of leakage states for sdfrtp_1, each as big as dfrtp_1's mean. A "
-             f"per-cell file must stay under {SIZE_LIMIT // 1024} KB.", "",
+             f"per-cell file must stay under {SIZE_LIMIT / 1000:g} KB (1 KB is 1,000 bytes here).", "",
              "| Library | dfrtp_1 file | Its size, KB | Two-axis table, bytes | Leakage states, dfrtp_1 / sdfrtp_1 | "
              "sdfrtp_1 projected, KB | Under the limit |", "|---|---|---|---|---|---|---|"]
     for library, path, parts in rows:
-        lines.append(f"| {library} | {path} | {parts['file'] / 1024:.1f} | {parts['two-axis table']:.0f} | "
-                     f"{parts['leakage groups']} / {parts['kit states']} | {parts['projected'] / 1024:.1f} | "
+        lines.append(f"| {library} | {path} | {parts['file'] / 1000:.1f} | {parts['two-axis table']:.0f} | "
+                     f"{parts['leakage groups']} / {parts['kit states']} | {parts['projected'] / 1000:.1f} | "
                      f"{'yes' if parts['projected'] < SIZE_LIMIT else 'no'} |")
     return lines + [""]
 

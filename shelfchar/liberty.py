@@ -688,7 +688,10 @@ def write_library(header, cells, generator="shelfchar"):
     return "\n".join(lines + writer.lines + ["}", ""])
 
 
-def check_size(path, limit=50_000):
+SIZE_LIMIT = 50_000  # bytes, a per-cell file
+
+
+def check_size(path, limit=SIZE_LIMIT):
     try:
         size = Path(path).stat().st_size
     except OSError as error:

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -193,8 +194,16 @@ def study_grids(shift=None, pulse_shift=None):
     pulse_shift = pulse_shift or {}
     pulses = {position: trace(PULSE, (("D", 1), ("RESET_B", 1)), x, x, 80 * PS + 0.05 * x + pulse_shift.get(x, 0.0))
               for position, x in enumerate(fine)}
-    return {NAME: {"constraint": SETUP, "traces": traces, "between": between, "axes": (GRID, GRID)},
+    dense = {(trace.point.related_slew, trace.point.constrained_slew): trace
+             for trace in list(traces.values()) + list(between.values())}
+    return {NAME: {"constraint": SETUP, "traces": traces, "between": between, "axes": (GRID, GRID), "dense": dense,
+                   "index": (GRID, GRID), "dense_axes": (fine, fine)},
             PULSE_NAME: {"constraint": PULSE, "traces": pulses, "between": {}, "axes": (fine, None)}}
+
+
+def grid_search(grids):
+    """A finished index search that ends on the grid spec's index of the study grids."""
+    return [(GRID, GRID, 0.0, NAME, (GRID[0], GRID[0]), None)]
 
 
 @pytest.mark.parametrize("moved, over", [(0.24 * PS, False), (0.26 * PS, True)])
@@ -278,7 +287,8 @@ def test_a_point_that_moves_past_a_picosecond_is_a_finding(moved, over, pulse):
     assert rows[0][2] - rows[0][3] == pytest.approx(-moved, abs=0.1 * PS)
     results = {(NAME, plan.CONSTRAINT_DESIGN, "levels_coupled_4"): {"worst": 1 * PS},
                (PULSE_NAME, "index", constraint_study.adopted_index_name()): {"worst": 1 * PS}}
-    status = constraint_study.verdict(grids, results, [(0.0, NAME, (GRID[0], GRID[0]), 0, 0)], rows, None)
+    status = constraint_study.verdict(grids, results, [(0.0, NAME, (GRID[0], GRID[0]), 0, 0)], rows, None,
+                                      grid_search(grids))
     assert status == (1 if over else 0)
 
 
@@ -307,7 +317,7 @@ def test_study_that_judged_no_pulse_width_fails():
     grids = study_grids()
     del grids[PULSE_NAME]
     with pytest.raises(constraint_study.StudyError, match="no pulse-width table"):
-        constraint_study.verdict(grids, {}, [], [], None)
+        constraint_study.verdict(grids, {}, [], [], None, grid_search(grids))
 
 
 # BUDGET
@@ -355,3 +365,153 @@ def test_budget_says_which_validation_parts_had_no_points(empty):
 def test_a_budget_that_bisected_nothing_fails():
     with pytest.raises(constraint_study.StudyError, match="bisected no point"):
         constraint_study.cost_summary({})
+
+
+# THE WRITTEN INDEX
+def dense_grids(bumps=None, surface=grid_surface):
+    """One two-axis table bisected at every point of the 17 by 17 study grid on GRID, with bumps added."""
+    bumps = bumps or {}
+    axis = constraint_study.dense_axis(GRID)
+    dense = {}
+    for x in axis:
+        for y in axis:
+            value = surface(x, y) + bumps.get((x, y), 0.0)
+            dense[x, y] = bisect.Trace(bisect.Point(SETUP, "rise_constraint", (("RESET_B", 1),), x, y), value=value)
+    return {NAME: {"constraint": SETUP, "dense": dense, "dense_axes": (axis, axis), "index": (GRID, GRID),
+                   "axes": (GRID, GRID), "traces": {}, "between": {}}}
+
+
+def test_off_index_errors_read_the_table_bilinearly_at_every_point_off_it():
+    axis = constraint_study.dense_axis(GRID)
+    where = (axis[5], axis[2])
+    grids = dense_grids({where: 1.2 * PS})
+    errors = constraint_study.off_index_errors(grids[NAME], GRID, GRID)
+    assert len(errors) == 17 * 17 - 25
+    assert errors[where] == pytest.approx(-1.2 * PS, abs=1e-16)
+    assert all(abs(error) < 1e-16 for point, error in errors.items() if point != where)
+
+
+@pytest.mark.parametrize("bump, steps", [(2.49 * PS, 1), (2.51 * PS, 3)])
+def test_index_search_inserts_where_a_point_misses_and_stops_within_the_bound(bump, steps):
+    axis = constraint_study.dense_axis(GRID)
+    where = (axis[6], axis[6])  # the middle of the cell from 70.7 to 500 ps of both transitions
+    search = constraint_study.search_index(dense_grids({where: bump}))
+    assert len(search) == steps
+    assert search[-1][5] is None and abs(search[-1][2]) <= constraint_study.INDEX_BOUND
+    if steps == 3:
+        # both edge midpoints read the surface exactly, so the related axis goes first, then the constrained
+        assert [step[5] for step in search] == [0, 1, None]
+        assert search[-1][0] == sorted(GRID + [axis[6]]) and search[-1][1] == sorted(GRID + [axis[6]])
+
+
+@pytest.mark.parametrize("axis_bent", [0, 1])
+def test_index_search_inserts_into_the_axis_that_bends(axis_bent):
+    def surface(x, y):
+        bent, flat = (x, y) if axis_bent == 0 else (y, x)
+        return 100 * PS * math.sqrt(bent / 1e-9) + 0.05 * flat
+    search = constraint_study.search_index(dense_grids(surface=surface))
+    inserted = {step[5] for step in search if step[5] is not None}
+    assert inserted == {axis_bent}
+    final = search[-1]
+    assert len(final[1 - axis_bent]) == 5 and len(final[axis_bent]) > 5
+
+
+def test_index_search_needs_one_study_grid_for_both_libraries():
+    grids = dense_grids()
+    other = dict(grids[NAME])
+    other["dense_axes"] = (constraint_study.dense_axis(GRID[:-1] + [1400e-12]),) * 2
+    grids[("hd",) + NAME[1:]] = other
+    with pytest.raises(constraint_study.StudyError, match="study grids differ"):
+        constraint_study.search_index(grids)
+
+
+@pytest.mark.parametrize("error, missed", [(2.99 * PS, False), (3.01 * PS, True)])
+def test_written_index_past_three_picoseconds_between_points_is_a_miss(error, missed):
+    axis = constraint_study.dense_axis(GRID)
+    grids = dense_grids({(axis[2], axis[2]): -error})  # the log middle of the first cell, on the diagonal
+    search = [(GRID, GRID, 0.0, NAME, (GRID[0], GRID[0]), None)]
+    misses = constraint_study.index_misses(grids, search)
+    assert bool(misses) == missed
+    if missed:
+        assert "misses 3 ps between its points, +3.01 ps at 26.59 by 26.59" in misses[0]
+
+
+def test_an_index_other_than_the_search_s_is_a_miss():
+    grids = dense_grids()
+    axis = constraint_study.dense_axis(GRID)
+    search = [(sorted(GRID + [axis[6]]), GRID, 0.0, NAME, (GRID[0], GRID[0]), None)]
+    assert any("not the one the search ends at" in miss for miss in constraint_study.index_misses(grids, search))
+
+
+def test_the_form_on_the_index_fits_a_surface_in_its_span():
+    def surface(x, y):
+        return 30 * PS + 40 * PS * math.sqrt(x / 1e-9) - 0.1 * y + 2e-2 * x * y / 1e-9
+    axis = constraint_study.dense_axis(GRID)
+    index = sorted(GRID + [axis[6]])
+    grids = dense_grids(surface=surface)
+    points, on_index, off, residual = constraint_study.form_on_index(grids[NAME], index, GRID)
+    assert points == 15 + 2
+    assert abs(on_index[1]) < 1e-15 and abs(residual[1]) < 1e-15
+    # off the index the form reads as the bisected grid does, since it equals it on the index
+    grid_worst = constraint_study._worst(constraint_study.off_index_errors(grids[NAME], index, GRID))
+    assert off[1] == pytest.approx(grid_worst[1], abs=1e-15)
+
+
+# A REPORT'S POINTS BETWEEN GRID POINTS
+def test_between_points_are_read_as_a_list_or_by_their_points():
+    assert constraint_study._between_cell("+0.99, -2.55", 10) == [0.99, -2.55]
+    assert constraint_study._between_cell("+0.99 at 26.59 by 26.59, -2.55 at 391.5 by 391.5 v", 10) == {
+        ("26.59", "26.59"): 0.99, ("391.5", "391.5"): -2.55}
+    for garbled in ("+0.99, fast", "+0.99 at 26.59", "at 1 by 2"):
+        with pytest.raises(constraint_study.StudyError, match="garbled errors"):
+            constraint_study._between_cell(garbled, 10)
+
+
+def test_previous_points_named_by_their_transitions_are_rebuilt_from_the_grid():
+    grids = study_grids()
+    text = previous_text(grids)
+    entry = grids[NAME]
+    table = constraint_study.index_table(entry, GRID, GRID)
+    from shelfchar import kitref
+    named = ", ".join(f"{(kitref.interpolate(table, *key) - trace.value) * 1e12:+.2f} at "
+                      f"{key[0] * 1e12:.4g} by {key[1] * 1e12:.4g}" for key, trace in sorted(entry["dense"].items())
+                      if key not in {(x, y) for x in GRID for y in GRID})
+    lines = text.splitlines()
+    row = next(number for number, line in enumerate(lines) if line.startswith("| hdll | D setup_rising"))
+    lines[row] = f"| hdll | D setup_rising rise_constraint | 1 | 1 by 1 | {named} |"
+    previous = constraint_study.previous_report("\n".join(lines))
+    rows = constraint_study.previous_differences(grids, previous)
+    rebuilt = [row for row in rows if row[4]]
+    assert len(rebuilt) == 6
+    assert max(abs(new - old) for _, _, new, old, _ in rebuilt) <= 0.11 * PS
+
+
+# SIZE OF THE LARGEST CELL
+CASE = Path(__file__).parent / "cases" / "size_dfrtp_1.lib"
+
+
+def test_size_projection_adds_the_scan_pins_their_tables_and_the_kit_states():
+    parts = constraint_study.size_projection(CASE, 5)
+    text = CASE.read_text()
+    found = constraint_study.blocks(text)
+    tables = [end - start for kind, _, start, end, _ in found if kind in ("rise_constraint", "fall_constraint")
+              and "index_2" in text[start:end]]
+    assert parts["two-axis table"] == pytest.approx(sum(tables) / 2)
+    timing = next(one for one in found if one[0] == "timing")
+    assert parts["timing group"] == pytest.approx(timing[3] - timing[2] - sum(tables))
+    pin = next(one for one in found if one[0] == "pin" and one[1] == "D")
+    assert parts["input pin"] == pin[3] - pin[2] - (timing[3] - timing[2])
+    assert parts["leakage groups"] == 2
+    expected = (len(text.encode()) + 2 * (2 * parts["timing group"] + 4 * parts["two-axis table"])
+                + 2 * parts["input pin"] + 3 * parts["leakage group"])
+    assert parts["projected"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("change, message", [("    }\n}\n", "unclosed group"), ('pin ("D")', "no pin D")])
+def test_size_projection_of_a_garbled_file_fails(tmp_path, change, message):
+    text = CASE.read_text()
+    text = text[:-len(change)] if change.startswith("    }") else text.replace(change, 'pin ("E")')
+    path = tmp_path / "case.lib"
+    path.write_text(text)
+    with pytest.raises(constraint_study.StudyError, match=message):
+        constraint_study.size_projection(path, 5)

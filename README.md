@@ -1,6 +1,6 @@
 # shelfchar
 
-shelfchar characterises standard cells of the open sky130 PDK from the kit's own transistor netlists and writes NLDM Liberty for them. Each cell is characterised in sky130_fd_sc_hdll and in its sky130_fd_sc_hd twin at a named corner. Every arc is simulated with ngspice on a sparse set of grid points, a model built on the inverter delay equation is fitted to those samples, and every Liberty table is filled from the fit. Grid points that the fit never saw are simulated as well and the written tables are held to them.
+shelfchar characterises standard cells of the open sky130 PDK from the kit's own transistor netlists and writes NLDM Liberty for them. Each cell is characterised in sky130_fd_sc_hdll and in its sky130_fd_sc_hd twin at a named corner. Every arc is simulated with ngspice on a sparse set of grid points, a model built on the inverter delay equation is fitted to those samples, and every delay, transition and energy table is filled from the fit. Constraints (setup, hold, recovery, removal and minimum pulse width) are bisected at every point of their own index, which is dense enough that a table read between its points as OpenSTA reads it holds the constraint bound. Points that no table was built from are simulated as well and the written tables are held to them.
 
 The first release covers dfrtp_1, dfstp_2, sdfrtp_1, dlrtp_1, a21oi_2 and inv_8 at tt_025C_1v80. At present inv_8, a21oi_2 and dfrtp_1 are built, dfrtp_1 with its delay arcs, energy, capacitance, leakage, and setup, hold, recovery, removal and minimum pulse width by bisection. Everything still missing is listed, with its reason, in `signoff/pending`.
 
@@ -23,7 +23,7 @@ On a machine with the tools below, these two commands do all the set-up:
 
 `make release-run` empties the build folder, runs the whole `make test` and records it in `reports/release_run.md` (date, commit, cores, wall time, each signoff run's last line, each library's validation summary, where the time went, and the whole first release projected from the measured cost a point). A release is cut only from such a run at the released commit, and any later change to the method makes the record stale.
 
-`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q) in both libraries, judges the candidate bases at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every point of every two-axis constraint table of dfrtp_1 in both libraries and each pulse width at 33 transitions, judges the candidate constraint forms and pulse indices, bisects every point again with its confirmation at a 1 ps largest step, compares every passing end with the report it replaces, reruns what `make` bisects in a cache of its own to count the runs and core seconds of each point, and writes `reports/constraint_study.md`. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
+`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q) in both libraries, judges the candidate bases at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every two-axis constraint table of dfrtp_1 in both libraries on a 17 by 17 grid and each pulse width at 33 transitions, judges the candidate constraint forms and pulse indices, searches for the levels the written two-axis index needs to hold the bound between its points and checks that the grid spec holds exactly those, bisects the 5 by 5 base again with its confirmation at a 1 ps largest step, projects the size of sdfrtp_1's per-cell file from the dfrtp_1 samples, compares every passing end with the report it replaces, reruns what `make` bisects in a cache of its own to count the runs and core seconds of each point, and writes `reports/constraint_study.md`. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
 
 ## Tools
 
