@@ -18,8 +18,8 @@ First review
    * - R1
      - A quadratic in log slew through the fitted levels of the kit's hdll dfrtp_1 recovery row (-246, -150 and +41 ps) gives -313 ps at the inserted 70.7 ps point where the row gives -234 ps, so every constraint class misses 3 ps.
      - high
-     - Constraints are fitted as a bilinear surface in linear slew, with a bend term only if the dfrtp_1 study needs it, on fit points at kit and inserted levels. The study found that no smooth surface serves (see T1), and the written form holds a value at each grid level of either transition with four coupling terms, on 15 fit points.
-     - ``reports/constraint_study.md`` (``make bench``, both libraries, every point of every dfrtp_1 table bisected) and the held-out constraint validation in ``reports/accuracy_*.md``
+     - Constraints are fitted as a bilinear surface in linear slew, with a bend term only if the dfrtp_1 study needs it, on fit points at kit and inserted levels. The study found that no smooth surface serves (see T1), and that no form on a few points holds 3 ps between the points of a denser index (C1), so every two-axis table is now bisected at every point of its 10 by 9 index.
+     - ``reports/constraint_study.md`` (``make bench``, both libraries, every dfrtp_1 table bisected on a 17 by 17 grid) and the held-out constraint validation on and between index points in ``reports/accuracy_*.md``
    * - R2
      - A full-swing pulse cannot be narrower than its ramp (1.875 ns at the 1.5 ns hdll index), so every drawable width passes and the pulse-width bracket never forms.
      - high
