@@ -19,11 +19,13 @@ RELEASE_CELLS = ("dfrtp_1", "dfstp_2", "sdfrtp_1", "dlrtp_1", "a21oi_2", "inv_8"
 WALL_GOAL = 30 * 60  # seconds, the whole first release on eight cores
 GOAL_CORES = 8
 
-# Bisected points a library of each flip-flop of the first release, and its two-axis state tables, as the plan
-# counts them (architecture, section Build and CI). Each two-axis state table gains about four points for the
-# levels and held-out points between index points of the next constraint index, which no cell has yet.
-PLANNED_POINTS = {"dfrtp_1": (228, 6), "dfstp_2": (228, 6), "dlrtp_1": (190, 6), "sdfrtp_1": (720, 32)}
-BETWEEN_POINTS = 4
+# Constraint state tables a library of each flip-flop of the first release: two-axis, pulse width, and the
+# two-axis state tables of its largest session (setup; sdfrtp_1 bisects D, SCD and SCE in two states each).
+# Every two-axis state table is bisected at every index point and holds out six points, and every pulse-width
+# state table at every pulse index point with two held out.
+PLANNED_TABLES = {"dfrtp_1": (6, 6, 2), "dfstp_2": (6, 6, 2), "dlrtp_1": (6, 4, 2), "sdfrtp_1": (32, 6, 12)}
+TWO_AXIS_HELD_OUT = 6
+PULSE_HELD_OUT = 2
 # Delay, energy, capacitance and leakage work of a cell not built yet, in units of dfrtp_1's measured session:
 # dfstp_2 and dlrtp_1 have as many arcs and states, and sdfrtp_1 sixteen clear states where dfrtp_1 has one.
 DELAY_SHARE = {"dfstp_2": 1.0, "dlrtp_1": 1.0, "sdfrtp_1": 4.0}
@@ -159,13 +161,37 @@ def cell_costs(found, build, corner, summaries, checked_points=None):
 
 
 # PROJECTION
-def projection(costs, wall, cores):
+def index_points(corner=CORNER):
+    """Points of a two-axis constraint table and of a pulse-width table on the grid spec's indices, taken from
+    dfrtp_1 in each library, which must agree."""
+    from . import characterise
+
+    found = set()
+    for library in LIBRARIES:
+        axes = characterise.grids(library, corner, "dfrtp_1", characterise.read_grid(), constraints=True)
+        found.add((len(axes["constraint"][0]) * len(axes["constraint"][1]), len(axes["pulse"])))
+    if len(found) != 1:
+        raise ReleaseError(f"the libraries' constraint indices differ in size: {sorted(found)}")
+    return found.pop()
+
+
+def planned_points(base, two_axis_points, pulse_points):
+    """Bisected points of one flip-flop in one library, characterisation and validation, and of its largest
+    characterisation session."""
+    two_axis, pulse, largest = PLANNED_TABLES[base]
+    points = two_axis * (two_axis_points + TWO_AXIS_HELD_OUT) + pulse * (pulse_points + PULSE_HELD_OUT)
+    return points, largest * two_axis_points
+
+
+def projection(costs, wall, cores, indices=None):
     """Core seconds and wall time of the whole first release on GOAL_CORES cores, from the measured run.
 
     The cells not built are added at the measured mean core seconds a bisected point (characterisation and
-    validation together, the validation's scans and every shared run included) and at dfrtp_1's measured delay
-    session; every flip-flop gains the points between index points of the next constraint index.
+    validation together, the validation's scans and every shared run included), with their points on the grid
+    spec's indices, and at dfrtp_1's measured delay session. A session runs on one core, so the wall time is at
+    least the largest session's.
     """
+    two_axis_points, pulse_points = index_points() if indices is None else indices
     points = sum(one["points"] + one["checked"] for one in costs.values())
     if not points:
         raise ReleaseError("no bisected point was measured, so nothing can be projected")
@@ -173,19 +199,21 @@ def projection(costs, wall, cores):
     delay = {library: one["delay"] for (library, base), one in costs.items() if base == "dfrtp_1"}
     if set(delay) != set(LIBRARIES):
         raise ReleaseError("dfrtp_1 was not built in both libraries, so its delay session cannot be scaled")
-    rows, added = [], 0.0
+    rows, added, longest = [], 0.0, (0.0, None)
     for library in LIBRARIES:
-        for base, (points, tables) in PLANNED_POINTS.items():
-            built = (library, base) in costs
-            between = BETWEEN_POINTS * tables
-            extra_points = between if built else points + between
-            extra = extra_points * cost + (0.0 if built else DELAY_SHARE[base] * delay[library])
-            rows.append((library, base, "built" if built else "not built", extra_points, extra))
+        for base in PLANNED_TABLES:
+            if (library, base) in costs:
+                continue
+            extra_points, session = planned_points(base, two_axis_points, pulse_points)
+            extra = extra_points * cost + DELAY_SHARE[base] * delay[library]
+            rows.append((library, base, "not built", extra_points, extra))
             added += extra
+            longest = max(longest, (session * cost, f"{library} {base} setup ({session} points)"))
     measured = wall * cores
     total = measured + added
     return {"cost": cost, "rows": rows, "added": added, "measured_core": measured, "total_core": total,
-            "wall": total / GOAL_CORES}
+            "wall": max(total / GOAL_CORES, longest[0]), "packed": total / GOAL_CORES, "longest": longest,
+            "indices": (two_axis_points, pulse_points)}
 
 
 # REPORT
@@ -225,21 +253,29 @@ def report(stamp, commit, cores, jobs, status, wall, found, stage_times, verdict
         checked = f"{one['validation_per_point']:.2f}" if one["validation_per_point"] else ""
         lines.append(f"| {library} | {base} | {one['points']} | {one['seconds']:.0f} | {per_point} | "
                      f"{one['checked']} | {checked} | {one['delay']:.0f} |")
+    two_axis_points, pulse_points = projected["indices"]
     lines += ["", "## The whole first release", "",
               f"This run built what is built today. The whole first release adds dfstp_2, dlrtp_1 and sdfrtp_1 in "
-              f"both libraries and the points between index points of the next constraint index. Those are projected "
-              f"at the measured mean of {projected['cost']:.2f} core seconds a bisected point, with the plan's "
-              f"counts of points, and the delay work of a cell not built at dfrtp_1's measured session scaled as "
-              f"below. The run itself is counted as its wall time on all its cores "
+              f"both libraries. Their constraints are projected at the measured mean of {projected['cost']:.2f} core "
+              f"seconds a bisected point, with {two_axis_points} points a two-axis state table and {pulse_points} a "
+              f"pulse-width state table on the grid spec's indices, {TWO_AXIS_HELD_OUT} and {PULSE_HELD_OUT} held "
+              "out, and the state tables of each cell as below, and the delay work of a cell not built at dfrtp_1's "
+              "measured session scaled as below. The run itself is counted as its wall time on all its cores "
               f"({projected['measured_core']:.0f} core s).", "",
               "| Library | Cell | Now | Points added | Core s added |", "|---|---|---|---|---|"]
     lines += [f"| {library} | {base} | {state} | {points} | {seconds:.0f} |"
               for library, base, state, points, seconds in projected["rows"]]
     verdict = "within" if projected["wall"] <= WALL_GOAL else "past"
-    lines += ["", f"In all about {projected['total_core']:.0f} core seconds, {_minutes(projected['wall'])} on "
-              f"{GOAL_CORES} cores if the sessions pack without idle cores, {verdict} the {WALL_GOAL // 60} minutes "
-              "the plan holds the release to. The delay work of a cell not built is dfrtp_1's measured session "
-              "times " + ", ".join(f"{share:g} for {base}" for base, share in DELAY_SHARE.items()) + ".", ""]
+    seconds, session = projected["longest"]
+    lines += ["", f"In all about {projected['total_core']:.0f} core seconds, {_minutes(projected['packed'])} on "
+              f"{GOAL_CORES} cores if the sessions pack without idle cores. A session runs on one core, and the "
+              f"largest, {session}, takes about {_minutes(seconds)}, so the release takes at least "
+              f"{_minutes(projected['wall'])}, {verdict} the {WALL_GOAL // 60} minutes the plan holds it to. The "
+              "state tables a library are " + ", ".join(
+                  f"{two_axis} two-axis and {pulse} pulse width for {base}"
+                  for base, (two_axis, pulse, _) in PLANNED_TABLES.items())
+              + ". The delay work of a cell not built is dfrtp_1's measured session times "
+              + ", ".join(f"{share:g} for {base}" for base, share in DELAY_SHARE.items()) + ".", ""]
     return "\n".join(lines)
 
 

@@ -113,15 +113,31 @@ def test_missing_or_garbled_build_files_fail(tmp_path, change):
 def test_projection_adds_the_cells_not_built_at_the_mean_cost_a_point(tmp_path):
     build, summaries = built(tmp_path)
     costs = release.cell_costs(release.sessions(LOG.splitlines()), build, release.CORNER, summaries, checked)
-    projected = release.projection(costs, 600.0, 8)
+    projected = release.projection(costs, 600.0, 8, indices=(90, 17))
     mean = (44.2 + 90.5 + 13.4 + 40.0) / (100 + 12 + 80)
     assert projected["cost"] == pytest.approx(mean)
     rows = {(library, base): (state, points, seconds) for library, base, state, points, seconds in projected["rows"]}
-    assert rows["hdll", "dfrtp_1"][:2] == ("built", 24)
-    points, tables = release.PLANNED_POINTS["sdfrtp_1"]
-    assert rows["hd", "sdfrtp_1"] == ("not built", points + 4 * tables,
-                                      pytest.approx((points + 4 * tables) * mean + 4.0 * 60.0))
-    assert projected["wall"] == pytest.approx((600.0 * 8 + projected["added"]) / 8)
+    assert ("hdll", "dfrtp_1") not in rows
+    # 32 two-axis state tables of 90 points and 6 held out, 6 pulse-width state tables of 17 and 2
+    points = 32 * (90 + 6) + 6 * (17 + 2)
+    assert rows["hd", "sdfrtp_1"] == ("not built", points, pytest.approx(points * mean + 4.0 * 60.0))
+    assert projected["packed"] == pytest.approx((600.0 * 8 + projected["added"]) / 8)
+    assert projected["longest"][0] == pytest.approx(12 * 90 * mean)
+    assert projected["wall"] == pytest.approx(max(projected["packed"], 12 * 90 * mean))
+
+
+@pytest.mark.parametrize("cost_scale, session_binds", [(1.0, False), (100.0, True)])
+def test_projected_wall_is_the_largest_session_where_that_is_longer(monkeypatch, cost_scale, session_binds):
+    monkeypatch.setattr(release, "PLANNED_TABLES", {"sdfrtp_1": (32, 6, 12)})
+    costs = {(library, "dfrtp_1"): {"points": 100, "checked": 0, "seconds": 100.0 * cost_scale, "validation": 0.0,
+                                    "delay": 60.0} for library in release.LIBRARIES}
+    projected = release.projection(costs, 600.0, 8, indices=(90, 17))
+    assert (projected["wall"] == pytest.approx(projected["longest"][0])) == session_binds
+    assert "sdfrtp_1 setup (1080 points)" in projected["longest"][1]
+
+
+def test_index_points_come_from_the_grid_spec():
+    assert release.index_points() == (90, 17)
 
 
 def test_projection_without_a_measured_point_or_dfrtp_1_fails(tmp_path):
