@@ -19,7 +19,7 @@ First review
      - A quadratic in log slew through the fitted levels of the kit's hdll dfrtp_1 recovery row (-246, -150 and +41 ps) gives -313 ps at the inserted 70.7 ps point where the row gives -234 ps, so every constraint class misses 3 ps.
      - high
      - Constraints are fitted as a bilinear surface in linear slew, with a bend term only if the dfrtp_1 study needs it, on fit points at kit and inserted levels. The study found that no smooth surface serves (see T1), and that no form on a few points holds 3 ps between the points of a denser index (C1), so every two-axis table is now bisected at every point of its 10 by 9 index.
-     - ``reports/constraint_study.md`` (``make bench``, both libraries, every dfrtp_1 table bisected on a 17 by 17 grid) and the held-out constraint validation on and between index points in ``reports/accuracy_*.md``
+     - ``reports/constraint_study.md`` (``make bench``, both libraries, every dfrtp_1 table bisected on a 17 by 17 grid) and the constraint validation on and between index points in ``reports/accuracy_*.md``
    * - R2
      - A full-swing pulse cannot be narrower than its ramp (1.875 ns at the 1.5 ns hdll index), so every drawable width passes and the pulse-width bracket never forms.
      - high
@@ -147,7 +147,7 @@ A review of the landed inv_8 work found the first five cases below, and the plan
      - Along CLK transition the kit's hdll dfrtp_1 recovery column reads -245.8, -368.0 and -481.5 ps, so no bilinear surface comes within 22.4 ps of it, and the hd setup and hold tables bend along both axes.
      - high
      - A study on a full 5 by 5 bisection of dfrtp_1 in both libraries found that no smooth form of up to nine terms came within 3 ps on 9 or 13 fit points, because our tables bend hard between the kit's 10 and 500 ps levels, and that a value at each grid level of either transition with four smooth coupling terms came within 2.54 ps at the grid points. Between the grid points, where OpenSTA reads a table bilinearly, no form serves (C1), so every two-axis table is now bisected at every point of a 10 by 9 index and written as bisected.
-     - sections Forms, Written index and Between grid points of ``reports/constraint_study.md`` (``make bench``), the held-out constraint points on and between index points in ``reports/accuracy_*.md``
+     - sections Forms, Written index and Between grid points of ``reports/constraint_study.md`` (``make bench``), the constraint validation points on and between index points in ``reports/accuracy_*.md``
    * - T4
      - Confirming a 0.5 ps bracket at a tighter tolerance moves clock-to-Q by about 1 ps, so one end often flips, and a 1 ps step is coarser than the normal step at the 10 ps index.
      - high
@@ -296,7 +296,7 @@ The constraint cost and CI's sample were changed as the plan's findings C2 to C4
    * - C1
      - The adopted constraint form holds a value at each grid level and none between levels, so inserting 188 ps into the index (hd recovery misses by 17.5 ps there) leaves the table without a value until points on that level are bisected. The plan said a denser index adds no bisection.
      - high
-     - A 17 by 17 study grid of every dfrtp_1 table showed that the form cannot serve a denser index. Fitted on the 15-point design with two points of its own a level, it misses by more than 3 ps at index points off its design on the 10 by 9 index, and even fitted on every point of the 9 by 9 grid its residual reaches 2.5 ps, which leaves no room for the error of reading between points. Every two-axis table is therefore bisected at every point of its index, like a pulse width, from a bracket centred on the bisected rectangle around the point. Levels were inserted one at a time where the bisected grid missed 2.5 ps between points, giving 10 related by 9 constrained levels, with 658 and 1140 ps above 500 ps as well, because removal and recovery missed by up to 5.5 ps in the last interval. The budget counts every index point.
+     - A 17 by 17 study grid of every dfrtp_1 table showed that the form cannot serve a denser index. Fitted on the 15-point design with two points of its own a level, it misses by more than 3 ps at index points off its design on the 10 by 9 index and between them, and even fitted on every index point its residual reaches RESIDUAL ps, which leaves little room for the error of reading between points. Every two-axis table is therefore bisected at every point of its index, like a pulse width, from a bracket centred on the bisected rectangle around the point. Levels were inserted one at a time where the bisected grid missed 2.5 ps between points, giving 10 related by 9 constrained levels, with 658 and 1140 ps above 500 ps as well, because removal and recovery missed by up to 5.5 ps in the last interval. The budget counts every index point.
      - sections Written index, Between grid points and Budget of ``reports/constraint_study.md`` (``make bench``); the validation's held-out points between index points (bend and last interval) in ``reports/accuracy_*.md``; ``tests/test_constraint_study.py`` (index search), ``tests/test_plan.py`` (index, order, held-out points)
    * - C2
      - At 0.36 core seconds a normal run, about 9.8 normal runs a point and two tight runs of 1.6 to 2.3 core seconds, no point costs less than 3.6 core seconds, and the first landing measured 8.9 to 11.5 core seconds a point of the fit design (mean per table).

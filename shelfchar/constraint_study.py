@@ -983,9 +983,11 @@ def budget_lines(grids, costs, empty, scans, loads, before=None, before_rows=Non
     summary = cost_summary(costs)
     lines = ["## Budget", "",
              "What `make` bisects for dfrtp_1, of which CI bisects the hdll rows: every index point of each two-axis "
-             "table and of each pulse width in the characterisation, and the held-out points in the own validation "
-             "(six a two-axis table, four at index points and two between them, and two a pulse width), each "
-             "predicted from the characterisation's record as the validation predicts it. Every run was simulated in "
+             "table and of each pulse width in the characterisation, and the points of the own validation (six a "
+             "two-axis table, four index points bisected again and two held out between them, and two a pulse "
+             "width held out), each predicted from the characterisation's record as the validation predicts it. The "
+             "index points the validation bisects again mostly replay the characterisation's runs from the cache, "
+             "as they do in `make`. Every run was simulated in "
              "a cache of its own. A point's cost is its own runs, normal and at the confirmation setting, and its "
              "share of the start runs and references it used (each divided among the points that used it). Core "
              "seconds are process time without the model load of each session, which is given once per library "
@@ -997,8 +999,8 @@ def budget_lines(grids, costs, empty, scans, loads, before=None, before_rows=Non
                      f"{entry['tight']:.0f} | {entry['median']:.2f} | {entry['largest']:.2f} |")
     old = {(row.get("Library"), row.get("Table")): row for row in before_rows or []}
     lines += ["", "Points a table before this index (the replaced report's budget: fit design and held-out points) "
-              "and now. Points fit are every index point, and the validation holds out points at index points and "
-              "between them.", "",
+              "and now. Points fit are every index point, and the validation bisects index points again and holds out "
+              "points between them.", "",
               "| Library | Table | Points fit | Runs fit | Core s fit | Validation points | Validation runs | "
               "Validation core s | Before, points fit | Before, validation points | Validation at index points | "
               "Validation between index points |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]

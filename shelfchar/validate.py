@@ -923,8 +923,9 @@ def report_text(library, corner, run, verdicts, others):
         "or asynchronous arc is compared less the mean energy of the related pin's own edge at that slew, as it "
         "is written. A constraint entry (setup, hold, recovery, removal or pulse width) at a held-out point is "
         "bisected again with the criterion of the timing type that the file claims, in every sensitising state, "
-        "and compared with the largest state. A two-axis table (setup, hold, recovery, removal) is held out at the "
-        "four index points where the log midpoints of the kit's intervals meet and at two points between index "
+        "and compared with the largest state. A two-axis table (setup, hold, recovery, removal) is bisected again "
+        "at the four index points where the log midpoints of the kit's intervals meet, which the characterisation "
+        "bisected too, so these check what the file claims there, and is held out at two points between index "
         "points in both axes, in the bend below the kit's second transition and in the last interval, where the "
         "table is read by bilinear interpolation as OpenSTA reads it. A pulse width is held out between two points "
         "of its index, read by linear interpolation.",
@@ -1028,7 +1029,7 @@ def report_text(library, corner, run, verdicts, others):
         "validated only if every transition table of an output stays within its max_transition up to its "
         "max_capacitance.",
         "- Energy per side state. The table holds the mean over the states and only the mean is compared.",
-        "- Constraint entries away from the held-out points, which are six points of each two-axis table (four "
+        "- Constraint entries away from the checked points, which are six points of each two-axis table (four "
         "on its index and two between index points) and two transitions between the index points of each pulse "
         "width.",
         "- Non-unate combinational arcs and internal_power with a when condition. A file that holds any of them "
