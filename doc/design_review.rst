@@ -296,7 +296,7 @@ The constraint cost and CI's sample were changed as the plan's findings C2 to C4
    * - C1
      - The adopted constraint form holds a value at each grid level and none between levels, so inserting 188 ps into the index (hd recovery misses by 17.5 ps there) leaves the table without a value until points on that level are bisected. The plan said a denser index adds no bisection.
      - high
-     - A 17 by 17 study grid of every dfrtp_1 table showed that the form cannot serve a denser index. Fitted on the 15-point design with two points of its own a level, it misses by more than 3 ps at index points off its design on the 10 by 9 index and between them, and even fitted on every index point its residual reaches RESIDUAL ps, which leaves little room for the error of reading between points. Every two-axis table is therefore bisected at every point of its index, like a pulse width, from a bracket centred on the bisected rectangle around the point. Levels were inserted one at a time where the bisected grid missed 2.5 ps between points, giving 10 related by 9 constrained levels, with 658 and 1140 ps above 500 ps as well, because removal and recovery missed by up to 5.5 ps in the last interval. The budget counts every index point.
+     - A 17 by 17 study grid of every dfrtp_1 table showed that the form cannot serve a denser index. Fitted on the 15-point design with two points of its own a level, it misses by more than 3 ps at index points off its design on the 10 by 9 index and between them, and even fitted on every index point its residual reaches 2.5 ps, which leaves little room for the error of reading between points. Every two-axis table is therefore bisected at every point of its index, like a pulse width, from a bracket centred on the bisected rectangle around the point. Levels were inserted one at a time where the bisected grid missed 2.5 ps between points, giving 10 related by 9 constrained levels, with 658 and 1140 ps above 500 ps as well, because removal and recovery missed by up to 5.5 ps in the last interval. The budget counts every index point.
      - sections Written index, Between grid points and Budget of ``reports/constraint_study.md`` (``make bench``); the validation's held-out points between index points (bend and last interval) in ``reports/accuracy_*.md``; ``tests/test_constraint_study.py`` (index search), ``tests/test_plan.py`` (index, order, held-out points)
    * - C2
      - At 0.36 core seconds a normal run, about 9.8 normal runs a point and two tight runs of 1.6 to 2.3 core seconds, no point costs less than 3.6 core seconds, and the first landing measured 8.9 to 11.5 core seconds a point of the fit design (mean per table).

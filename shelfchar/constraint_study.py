@@ -736,7 +736,7 @@ def report(corner, grids, results, stamp, version, settings=None, previous=None,
 
     lines += ["## Forms", "",
               "Each form is fitted by least squares on the design's points and judged at every other point of "
-              "the grid. The worst error is over every two-axis table of both libraries. Terms: x is the related "
+              "the 5 by 5 base grid, whose grid indices the designs give. The worst error is over every two-axis table of both libraries. Terms: x is the related "
               "pin's transition and y the constrained pin's, in ns; r is a square root and l a logarithm.", ""]
     chosen = {}
     for design in plan.CONSTRAINT_DESIGNS:
@@ -914,7 +914,8 @@ def setting_lines(rows, coarse):
     over = [row for row in rows if row[0] > SETTING_BOUND]
     steps = sorted({round(row[0] * 1e15) for row in coarse if row[0] > SETTING_BOUND})
     lines = ["## Tight setting against a 1 ps step", "",
-             f"Every point of the study was bisected again with its confirmation stage at a 1 ps largest step "
+             f"The base 5 by 5 grid, its six points between levels and every pulse-width point of the study were "
+             f"bisected again with their confirmation stage at a 1 ps largest step "
              f"(reltol as at the tight setting), against the tight setting's {bisect.TIGHT.step() * 1e12:g} ps. At "
              f"the bisection's 0.5 ps resolution {sum(1 for row in coarse if row[0] > SETTING_BOUND)} of "
              f"{len(coarse)} passing ends differ by more than {SETTING_BOUND * 1e12:g} ps, every one of them by a "
@@ -938,7 +939,7 @@ def previous_lines(grids, run, rows):
     worst = rows[0]
     lines = ["## Against the previous method", "",
              f"The passing ends of this run against those of the report it replaced ({', '.join(run.split(', ')[:2])}), "
-             f"at every point of the study. That report prints passing ends to 0.1 ps, and a point between grid "
+             f"at every point that report printed. That report prints passing ends to 0.1 ps, and a point between grid "
              f"points only as its error against the grid, so the previous value of such a point is rebuilt from "
              f"both (marked b). Differences are this run less the previous one, in ps. Over {len(rows)} points the "
              f"largest is {(worst[2] - worst[3]) * 1e12:+.2f} ps ({worst[0][0]} {_label(grids, worst[0])} at "
