@@ -305,8 +305,9 @@ def constraint_between_points(related, constrained, kit_related, kit_constrained
 
 
 def constraint_held_out(related, constrained, kit_related, kit_constrained):
-    """Every held-out point of a two-axis table, as (related, constrained, on the index): the four index points
-    where the log midpoints of the kit's intervals meet, then constraint_between_points."""
+    """Every point of a two-axis table that the validation bisects, as (related, constrained, on the index): the
+    four index points where the log midpoints of the kit's intervals meet, which the characterisation bisects as
+    well, then the two held out by constraint_between_points."""
     related, constrained = _axis(related, "related index"), _axis(constrained, "constrained index")
     rows = [related[_position(related, value, "related transition", "table's index", WRITTEN_TOLERANCE)]
             for value in insert_midpoints(kit_related, "kit transition")][1::2]

@@ -494,7 +494,7 @@ def _claims(cell, library, corner, base, header):
 
 
 def _claim_constraint(claims, spec, timing, pin, header, listed=()):
-    """Held-out entries of a constraint group, simulated by the criterion of the type the file claims.
+    """Checked entries of a constraint group, simulated by the criterion of the type the file claims.
 
     A table that signoff/pending lists for the group may be absent, because the characteriser leaves it out.
     """
@@ -542,7 +542,7 @@ def kit_transitions(claims, where):
 
 
 def two_axis_checks(claims, table, where):
-    """Held-out entries of one two-axis table, placed by the index it was written on, which must hold the kit's
+    """Checked entries of one two-axis table, placed by the index it was written on, which must hold the kit's
     transitions and their log midpoints: the four points where the log midpoints of the kit's intervals meet, and
     two points between index points in both axes (in the bend below the kit's second transition and in the last
     interval). Each is (row, column, related transition, constrained transition, the table read there); a point

@@ -80,13 +80,13 @@ The reference is clock-to-Q (RESET_B to Q for the RESET_B pulse) at the same rel
 
 The bracket starts at the prediction plus and minus 10 ps, or at -1 ns and 2 ns for the first point of a table. A two-axis table is bisected coarse to fine, the kit's 3 by 3 first and then each depth of log midpoints, and a point's prediction is the table read bilinearly from the bisected rectangle around it. Where no rectangle is bisected yet, the prediction is the nearest bisected point until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A pulse width's first point starts at 0 and 2 ns. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends are then run again at the confirmation setting (reltol 1e-4 and a largest step of 5 ps, a quarter of the normal 20 ps), from a start run and with a reference of that setting, in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The form study bisects every point again with its confirmation at a 1 ps largest step and narrows both confirmed brackets to 1/16 ps at their own setting before it compares them, because two bisections whose boundaries fall either side of one bracket edge differ by a whole final bracket (0.31 ps from a 20 ps bracket). The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report). In the study's run of 2026-12-21 07:15 UTC the refined ends of the two settings agree within 0.078 ps at every one of 768 points, and every passing end lies within 0.67 ps of the first landing's, which simulated the preamble in every run and took a reference of its own at every point.
 
-A bisected point of dfrtp_1 costs a median of 1.6 to 1.8 core seconds on the two-axis tables and 1.9 to 2.0 on the pulse widths, at most 3.8, its share of the start runs and references included and model load left out, in the budget of the study run of 2026-12-21 10:25 UTC (`reports/constraint_study.md`, Budget). A point takes about 12 runs of its own, two of them at the confirmation setting. A library of dfrtp_1 now bisects 642 points in the characterisation (90 for each two-axis table and 17 for each pulse-width state) and 48 in the validation, 1,145 (hdll) and 1,233 (hd) core seconds in that run, where the 15-point fit of the run of 07:15 UTC bisected 192 and 36 points in 476 and 470 core seconds.
+A bisected point of dfrtp_1 costs a median of 2.1 core seconds, on the two-axis tables and the pulse widths alike, and at most 4.2, its share of the start runs and references included and model load left out, in the budget of the study run of 2026-12-21 10:51 UTC (`reports/constraint_study.md`, Budget). A point takes about 12 runs of its own, two of them at the confirmation setting. A library of dfrtp_1 now bisects 642 points in the characterisation (90 for each two-axis table and 17 for each pulse-width state) and 48 in the validation, 1,439 (hdll) and 1,451 (hd) core seconds in that run, where the 15-point fit of the run of 07:15 UTC bisected 192 and 36 points in 476 and 470 core seconds.
 
 ### Tables
 
 A two-axis table (setup, hold, recovery, removal) is bisected at every point of its index and written as bisected, with the related pin's transition as index_1. The index is the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with a log midpoint in each interval, and the levels that the grid spec inserts, each a log midpoint of two neighbours: 10 related levels (10, 70.7, 115, 188, 307, 500, 658, 866, 1140 and 1500 ps) by 9 constrained levels (the same without 115 ps). OpenSTA reads the table by bilinear interpolation between its points, so the index must hold the 3 ps class bound there as well. The constraint study (`make bench`, `reports/constraint_study.md`) bisects every dfrtp_1 table in both libraries on a 17 by 17 grid, the 5-point base with a log midpoint inserted twice in every interval, and inserts one level at a time where the bisected grid read bilinearly misses most, into the axis whose midpoint on the cell's edges misses more, until every point of that grid off the index is within 2.5 ps. The 0.5 ps left to the bound is the validation's resolution. The tables bend most between 70 and 500 ps, but removal and recovery also missed by up to 5.5 ps in the last interval, so the index gained 658 and 1140 ps as well as levels below 500 ps. The study also checks that the grid spec holds exactly the levels its search ends at.
 
-The first landing fitted a form on 15 points instead, a value at each level of either transition plus four coupling terms, which came within 2.54 ps at the other points of the 5 by 5 grid. It cannot serve a denser index. Fitted on every point of the 10 by 9 index its residual still reaches 2.5 ps, so the error of reading between points has little room left, and with two fit points of its own for each inserted level it misses 3 ps at index points off its design and between them (the study run of 2026-12-21 10:25 UTC, Written index). The study keeps the form comparison on the 5 by 5 base and shows the form on the written index beside the bisected grid.
+The first landing fitted a form on 15 points instead, a value at each level of either transition plus four coupling terms, which came within 2.54 ps at the other points of the 5 by 5 grid. It cannot serve a denser index. Fitted on every point of the 10 by 9 index its residual still reaches 2.5 ps, so the error of reading between points has little room left, and with two fit points of its own for each inserted level it misses 3 ps at index points off its design and between them (the study run of 2026-12-21 10:51 UTC, Written index). The study keeps the form comparison on the 5 by 5 base and shows the form on the written index beside the bisected grid.
 
 The validation bisects six points of each two-axis table again. Four are index points, where the log midpoints of the kit's intervals meet (70.7 and 866 ps on either axis). The characterisation bisected them too, so they check the values, places and labels the file claims, not the reading between points. Two are held out between index points in both axes: the log middle of the interval that ends at 500 ps on each axis, in the bend, and of the last interval on each axis. It places them on the index each table holds in the file, so a table without the kit's transitions and their midpoints fails. Each is bisected from a bracket centred on the characterisation record beside the file (its bisected grid read as the table is read, or a pulse width's bisected neighbours), never on the table under test, so a file with a wrong label starts its bisection where a correct one would and a fault build answers from the cache. Where a constraint has several sensitising states, each is bisected and the largest value is written. A clock pulse is bisected storing a 1 and storing a 0, because the master latch takes either level through its own devices (at 10 ps a low pulse storing a 0 needs 140.1 ps in hdll against 110.4 ps storing a 1). A pulse on RESET_B is bisected with CLK at either level, because with CLK high the master latch holds its value and must be cleared as well as the slave, which takes a wider pulse (at 10 ps, 190.4 ps against 119.6 ps in hdll and 186.5 ps against 117.7 ps in hd).
 
