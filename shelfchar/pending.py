@@ -72,8 +72,12 @@ def table_rows(found):
         if not key.startswith(TABLE_PREFIX):
             continue
         parts = key[len(TABLE_PREFIX):].split("/")
-        if len(parts) != 4:
+        names_cell = "__" in parts[0] and parts[0].split("__")[0] in kit.LIBRARIES.values()
+        if len(parts) != 4 and not names_cell:
             continue
+        if len(parts) != 4:
+            raise PendingError(f"{key}: a row that names a cell names exactly one pin, timing type and table "
+                               "(CELL/PIN/TIMING_TYPE/TABLE), so it would leave nothing out")
         cell, pin, timing_type, table = parts
         if "*" in key or not all(parts):
             raise PendingError(f"{key}: a table row names exactly one cell, pin, timing type and table")

@@ -21,11 +21,12 @@ GOAL_CORES = 8
 
 # Constraint state tables a library of each flip-flop of the first release: two-axis, pulse width, and the
 # two-axis state tables of its largest session (setup; sdfrtp_1 bisects D, SCD and SCE in two states each).
-# Every two-axis state table is bisected at every index point and holds out six points, and every pulse-width
-# state table at every pulse index point with two held out.
+# Every two-axis state table is bisected at every index point, and the validation bisects six of its points again
+# (two of them held out between index points); every pulse-width state table at every pulse index point, with two
+# held out.
 PLANNED_TABLES = {"dfrtp_1": (6, 6, 2), "dfstp_2": (6, 6, 2), "dlrtp_1": (6, 4, 2), "sdfrtp_1": (32, 6, 12)}
-TWO_AXIS_HELD_OUT = 6
-PULSE_HELD_OUT = 2
+TWO_AXIS_CHECKED = 6
+PULSE_CHECKED = 2
 # Delay, energy, capacitance and leakage work of a cell not built yet, in units of dfrtp_1's measured session:
 # dfstp_2 and dlrtp_1 have as many arcs and states, and sdfrtp_1 sixteen clear states where dfrtp_1 has one.
 DELAY_SHARE = {"dfstp_2": 1.0, "dlrtp_1": 1.0, "sdfrtp_1": 4.0}
@@ -126,14 +127,14 @@ def bisected_points(build, library, corner, base):
 
 
 def validation_points(build, library, corner, base):
-    """Points the own validation bisected for a cell: every side state of every held-out constraint entry."""
+    """Points the own validation bisected for a cell: every side state of every checked constraint entry."""
     from . import validate
 
     path = Path(build) / "cells" / kit.library_name(library) / corner / f"{base}.lib"
     try:
         return sum(len(entry.points) for entry in validate.read_cell_file(path, library, corner, base).constraints)
     except validate.ValidationError as error:
-        raise ReleaseError(f"no held-out points of {base}: {error}") from None
+        raise ReleaseError(f"no check points of {base}: {error}") from None
 
 
 def cell_costs(found, build, corner, summaries, checked_points=None):
@@ -179,7 +180,7 @@ def planned_points(base, two_axis_points, pulse_points):
     """Bisected points of one flip-flop in one library, characterisation and validation, and of its largest
     characterisation session."""
     two_axis, pulse, largest = PLANNED_TABLES[base]
-    points = two_axis * (two_axis_points + TWO_AXIS_HELD_OUT) + pulse * (pulse_points + PULSE_HELD_OUT)
+    points = two_axis * (two_axis_points + TWO_AXIS_CHECKED) + pulse * (pulse_points + PULSE_CHECKED)
     return points, largest * two_axis_points
 
 
@@ -258,8 +259,8 @@ def report(stamp, commit, cores, jobs, status, wall, found, stage_times, verdict
               f"This run built what is built today. The whole first release adds dfstp_2, dlrtp_1 and sdfrtp_1 in "
               f"both libraries. Their constraints are projected at the measured mean of {projected['cost']:.2f} core "
               f"seconds a bisected point, with {two_axis_points} points a two-axis state table and {pulse_points} a "
-              f"pulse-width state table on the grid spec's indices, {TWO_AXIS_HELD_OUT} and {PULSE_HELD_OUT} held "
-              "out, and the state tables of each cell as below, and the delay work of a cell not built at dfrtp_1's "
+              f"pulse-width state table on the grid spec's indices, {TWO_AXIS_CHECKED} and {PULSE_CHECKED} more that "
+              "the validation bisects, and the state tables of each cell as below, and the delay work of a cell not built at dfrtp_1's "
               "measured session scaled as below. The run itself is counted as its wall time on all its cores "
               f"({projected['measured_core']:.0f} core s).", "",
               "| Library | Cell | Now | Points added | Core s added |", "|---|---|---|---|---|"]

@@ -921,7 +921,7 @@ def report_text(library, corner, run, verdicts, others):
         "file claims. A delay entry is compared with the slowest state and a transition entry with the transition "
         "of that same state. An energy entry is compared with the mean over the states. The energy of a clocked "
         "or asynchronous arc is compared less the mean energy of the related pin's own edge at that slew, as it "
-        "is written. A constraint entry (setup, hold, recovery, removal or pulse width) at a held-out point is "
+        "is written. A constraint entry (setup, hold, recovery, removal or pulse width) at a check point is "
         "bisected again with the criterion of the timing type that the file claims, in every sensitising state, "
         "and compared with the largest state. A two-axis table (setup, hold, recovery, removal) is bisected again "
         "at the four index points where the log midpoints of the kit's intervals meet, which the characterisation "

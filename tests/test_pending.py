@@ -98,6 +98,8 @@ def test_table_key_is_a_key_and_other_arc_items_stay_findings():
     ("shelfchar:arc:sky130_fd_sc_hd__dfrtp_1/RESET_B/recovery_rising/rise_constrain", "not a timing table"),
     ("shelfchar:arc:sky130_fd_sc_hd__dfrtp_1/*/recovery_rising/rise_constraint", "exactly one"),
     ("shelfchar:arc:sky130_fd_sc_hd__dfrtp_1//recovery_rising/rise_constraint", "exactly one"),
+    ("shelfchar:arc:sky130_fd_sc_hd__dfrtp_1/RESET_B/recovery_rising", "would leave nothing out"),
+    ("shelfchar:arc:sky130_fd_sc_hdll__dfrtp_1/RESET_B/recovery_rising/rise_constraint/x", "would leave nothing out"),
 ])
 def test_garbled_table_row_fails(key, message):
     with pytest.raises(pending.PendingError, match=message):

@@ -163,5 +163,5 @@ def test_report_names_the_run_and_each_verdict(tmp_path):
 
 
 def test_validation_points_of_a_missing_file_fail(tmp_path):
-    with pytest.raises(release.ReleaseError, match="no held-out points"):
+    with pytest.raises(release.ReleaseError, match="no check points"):
         release.validation_points(tmp_path / "build", "hd", release.CORNER, "dfrtp_1")

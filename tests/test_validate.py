@@ -777,7 +777,7 @@ def test_two_axis_checks_of_the_written_index():
     assert [(round(related / PS, 2), round(constrained / PS, 2)) for _, _, related, constrained, _ in checks[4:]] == [
         (391.55, 391.55), (1307.55, 1307.55)]
 
-    # by hand in the bend cell, 306.62 to 500 ps on both axes
+    # bilinear reading from the four corners of the bend cell, 306.62 to 500 ps on both axes
     _, _, related, constrained, value = checks[4]
     u = (related - 306.62 * PS) / (500 * PS - 306.62 * PS)
     v = (constrained - 306.62 * PS) / (500 * PS - 306.62 * PS)
@@ -1032,7 +1032,8 @@ def test_record_reads_a_point_between_levels_as_the_table_is_read():
         assert validate.record_value(record_entry(), point, "test") == pytest.approx(
             kitref.interpolate(table, x, y), abs=1e-18)
 
-    # by hand at 344 ps by 1000 ps, halfway between 188 and 500 ps and between 500 ps and 1.5 ns
+    # bilinear reading from the four corners at 344 ps by 1000 ps, halfway between 188 and 500 ps and between
+    # 500 ps and 1.5 ns
     corners = [surface("setup_rising", "rise_constraint", x, y) for x in (188e-12, 500e-12)
                for y in (500e-12, 1500e-12)]
     point = bisect.Point(SETUP, "rise_constraint", (), 344e-12, 1000e-12)
