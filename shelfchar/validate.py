@@ -916,7 +916,7 @@ def report_text(library, corner, run, verdicts, others):
         "",
         "We read every per-cell Liberty file back, simulate the cell again at the check points of each table "
         "and compare the table entry with the simulation. The check points come from the sample plan, and the fit "
-        "of a table never uses its own check points. Each point is simulated at the index values as written in the "
+        "of a delay, transition or energy table never uses its own check points. Each point is simulated at the index values as written in the "
         "file, in every side state that the cell's function sensitises, with the timing type and edges that the "
         "file claims. A delay entry is compared with the slowest state and a transition entry with the transition "
         "of that same state. An energy entry is compared with the mean over the states. The energy of a clocked "
