@@ -91,9 +91,11 @@ def _edge(table):
 
 
 def constraints(spec):
-    """Every constraint of a flip-flop, from its ff group."""
+    """Every constraint of a flip-flop or latch, from its ff or latch group."""
     if spec.sequential is None:
         return []
+    if spec.sequential.latch:
+        return latch_constraints(spec)
     clock, active = spec.sequential.clock
     suffix = "rising" if active == "rise" else "falling"
     asynchronous = spec.sequential.asynchronous
@@ -134,6 +136,55 @@ def constraints(spec):
                                                                                   _active_level(active)))
         asserting = "rise_constraint" if item.asserted else "fall_constraint"
         found.append(Constraint("min_pulse_width", item.pin, item.pin, ((asserting, states),), FORCE))
+    return found
+
+
+def latch_constraints(spec):
+    """Every constraint of a latch, taken against the edge that closes it.
+
+    Setup and hold of each data pin store either value with the asynchronous pins inactive. Recovery and
+    removal release an asynchronous pin with the data holding the value the release must let through. The
+    enable's pulse opens the latch storing either value (a high pulse for an enable that opens on its rise), and
+    an asynchronous pin's pulse forces the value of a closed latch, whose data would undo it on release if open.
+    """
+    sequential = spec.sequential
+    enable, opening = sequential.clock
+    suffix = "rising" if sequential.check_edge == "rise" else "falling"
+    asynchronous = sequential.asynchronous
+    inactive = tuple(sorted(spec.inactive().items()))
+    function = cell_specs.Function(sequential.next_state)
+    closed = {enable: 1 - _active_level(opening)}
+    found = []
+    for pin in spec.data_inputs():
+        others = [name for name in spec.data_inputs() if name != pin]
+        states = []
+        for levels in _levels(len(others)):
+            side = dict(zip(others, levels))
+            if function({**side, pin: 0}) != function({**side, pin: 1}):
+                states.append(tuple(sorted({**side, **dict(inactive)}.items())))
+        if not states:
+            continue
+        tables = (("rise_constraint", tuple(states)), ("fall_constraint", tuple(states)))
+        found.append(Constraint(f"setup_{suffix}", pin, enable, tables))
+        found.append(Constraint(f"hold_{suffix}", pin, enable, tables, KEEP))
+    for item in asynchronous:
+        release = "fall" if item.asserted else "rise"
+        others = {other.pin: 1 - other.asserted for other in asynchronous if other is not item}
+        lets_through = tuple(tuple(sorted({**dict(state), **others}.items()))
+                             for state in spec.next_states(1 - item.forced))
+        table = (("rise_constraint" if release == "rise" else "fall_constraint", lets_through),)
+        found.append(Constraint(f"recovery_{suffix}", item.pin, enable, table))
+        found.append(Constraint(f"removal_{suffix}", item.pin, enable, table, KEEP))
+    pulses = tuple(tuple(sorted({**dict(state), **dict(inactive)}.items()))
+                   for value in (1, 0) for state in spec.next_states(value)[:1])
+    found.append(Constraint("min_pulse_width", enable, enable,
+                            (("rise_constraint" if opening == "rise" else "fall_constraint", pulses),)))
+    for item in asynchronous:
+        others = {other.pin: 1 - other.asserted for other in asynchronous if other is not item}
+        data = {**dict(spec.next_states(1 - item.forced)[0]), **others, **closed}
+        asserting = "rise_constraint" if item.asserted else "fall_constraint"
+        found.append(Constraint("min_pulse_width", item.pin, item.pin, ((asserting, (tuple(sorted(data.items())),)),),
+                                FORCE))
     return found
 
 
@@ -252,6 +303,8 @@ def _prepare(bench, header, spec, point):
     """The preamble and preparing edges of a point, which a start run simulates once."""
     constraint = point.constraint
     kind = constraint.timing_type
+    if spec.sequential.latch and constraint.two_axis:
+        return _prepare_latch(bench, header, spec, point)
     clock, active = spec.sequential.clock
     supply = sample.vdd(header)
     rest = 0 if active == "rise" else 1
@@ -311,6 +364,72 @@ def _prepare(bench, header, spec, point):
     return _Prepared(timeline, ready, stored, captured, item, before_level, after, pulse_rest)
 
 
+def _prepare_latch(bench, header, spec, point):
+    """A latch held open before the edge that closes it: the data at the value before the constrained edge (setup
+    and hold), or the asynchronous pin asserted with the data at the value its release lets through (recovery
+    and removal). The preamble opens the latch, so the output takes the data."""
+    constraint = point.constraint
+    kind = constraint.timing_type
+    enable, opening = spec.sequential.clock
+    supply = sample.vdd(header)
+    state = dict(point.state)
+    function = cell_specs.Function(spec.sequential.next_state)
+    item = next((item for item in spec.sequential.asynchronous if item.pin == constraint.pin), None)
+    closed = 1 - _active_level(opening)
+    after = 0
+    if kind.startswith(("setup", "hold")):
+        after = 1 if _edge(point.table) == "rise" else 0
+        data = {**state, constraint.pin: 1 - after}
+        stored = function(data)
+        captured = function({**state, constraint.pin: after}) if kind.startswith("setup") else stored
+    else:
+        if item is None:
+            raise BisectError(f"{point.text()}: {constraint.pin} is no asynchronous pin of the latch")
+        data = state
+        stored = captured = function(data)
+    timeline = sample.Timeline(bench.inputs, supply, {**data, **spec.inactive(), enable: closed})
+    back, fast = sample._preamble(timeline, spec, header, PREAMBLE_SETTLE)
+    ready = back + sample.QUIET
+    before = stored
+    if item is not None:
+        timeline.set({item.pin: item.asserted}, ready, fast)
+        ready = ready + fast + sample.QUIET + PREAMBLE_SETTLE
+        before = item.forced
+    return _Prepared(timeline, ready, stored, captured, item, before, after)
+
+
+def _latch_events(header, spec, point, skew, ready, prepared, value_of):
+    """The closing edge and the constrained edge of a latch point: (events, measured edge, expected value).
+
+    Setup and recovery time the output from the constrained edge, whose pushout is taken against the open
+    latch's own delay; hold and removal must keep the value the latch had when it closed.
+    """
+    constraint = point.constraint
+    kind = constraint.timing_type
+    enable, opening = spec.sequential.clock
+    closing = spec.sequential.check_edge
+    closed = 1 - _active_level(opening)
+    related = header.ramp(point.related_slew, closing)
+    lead = crossing_offset(header, related, closing)
+    first = kind.startswith(("setup", "recovery"))
+    if kind.startswith(("setup", "hold")):
+        edge = _edge(point.table)
+        constrained = header.ramp(point.constrained_slew, edge)
+        clock_at, other_at = _apart(ready, skew, lead, crossing_offset(header, constrained, edge), first)
+        events = [(clock_at, enable, related, closed, closing),
+                  (other_at, constraint.pin, constrained, prepared.after, edge)]
+        expected = prepared.captured
+    else:
+        item = prepared.item
+        edge = "rise" if item.asserted == 0 else "fall"
+        constrained = header.ramp(point.constrained_slew, edge)
+        clock_at, other_at = _apart(ready, skew, lead, crossing_offset(header, constrained, edge), first)
+        events = [(clock_at, enable, related, closed, closing),
+                  (other_at, item.pin, constrained, 1 - item.asserted, edge)]
+        expected = prepared.captured if first else item.forced
+    return events, (other_at if first else clock_at), value_of(expected)
+
+
 def held_nodes(bench):
     """Nodes a check run holds at the start run's voltages: the cell's internal nets and its outputs."""
     return tuple(sample.internal_nets(bench)) + tuple(pin.lower() for pin in bench.outputs)
@@ -355,6 +474,8 @@ def check_sample(bench, header, spec, point, skew, load, reference=None, setting
     kind = constraint.timing_type
     if kind.startswith("removal") and reference is None:
         raise BisectError("removal has no reference run of its own; its window takes recovery's reference")
+    if constraint.check == KEEP and reference is None:
+        raise BisectError(f"{kind} keeps the output still, so it has no reference run of its own")
     nodes = held_nodes(bench)
     if start is None or set(start) != set(nodes):
         raise BisectError(f"{point.text()}: a check run needs the held voltage of every node of the cell")
@@ -384,7 +505,9 @@ def check_sample(bench, header, spec, point, skew, load, reference=None, setting
         crossings_at.extend([crossing, crossing + max(skew, 0.0)])
         return crossing, first
 
-    if kind.startswith(("setup", "hold")):
+    if spec.sequential.latch and constraint.two_axis:
+        events, measured, expected = _latch_events(header, spec, point, skew, ready, prepared, value_of)
+    elif kind.startswith(("setup", "hold")):
         clock_at, data_at = _apart(ready, skew, crossing_offset(header, related, active),
                                    crossing_offset(header, constrained, edge), kind.startswith("setup"))
         events = [(clock_at, clock, related, 1 - rest, active),
@@ -437,22 +560,35 @@ def _rebuild_reference(bench, header, spec, point, skew, load, setting, settle, 
 def reference_point(point, spec=None):
     """The point whose reference run serves this one.
 
-    Removal takes recovery's capture. A reference is shared by the points of one timed pin and transition,
-    output edge, side state and constrained transition: a low clock pulse takes the high pulse that stores the
-    same value, whose capture is at the same active edge. The constrained transition stays in the key although
-    its edge is 5 ns away, because a 1.5 ns release of RESET_B still moves the hd clock-to-Q reference by 0.2 to
-    0.4 ps, which the flat recovery criterion turns into 3 ps.
+    Removal takes recovery's capture, and a latch's hold, which keeps the output still, takes setup's. A reference
+    is shared by the points of one timed pin and transition, output edge and side state: a low clock pulse takes
+    the high pulse that stores the same value, whose capture is at the same active edge. The transition of the
+    other pin, whose edge is 5 ns away, leaves the key only where that edge comes after the measured one: a
+    flip-flop's hold (the data edge follows the clock) and every latch constraint (the closing edge follows the
+    data or the release, which are timed). Before a flip-flop's setup, recovery and removal the other edge comes
+    first, and it stays in the key, because a 1.5 ns release of RESET_B 5 ns before the clock still moves the hd
+    clock-to-Q reference by 0.2 to 0.4 ps, which the flat recovery criterion turns into 3 ps.
     """
     constraint = point.constraint
     table = point.table
     if constraint.timing_type.startswith("removal"):
         kind = constraint.timing_type.replace("removal", "recovery")
         constraint = Constraint(kind, constraint.pin, constraint.related_pin, constraint.tables, CAPTURE)
+    elif constraint.timing_type.startswith("hold") and constraint.check == KEEP:
+        # a latch's hold keeps the output still, so its window takes the open latch's delay from setup
+        kind = constraint.timing_type.replace("hold", "setup")
+        constraint = Constraint(kind, constraint.pin, constraint.related_pin, constraint.tables, CAPTURE)
     if (not constraint.two_axis and spec is not None and constraint.pin == spec.sequential.clock[0]
             and constraint.check == CAPTURE):
         # the pulse that leaves rest captures at its first edge, the same active edge the other one ends on
         table = "rise_constraint" if spec.sequential.clock[1] == "rise" else "fall_constraint"
-    return Point(constraint, table, point.state, point.related_slew, point.constrained_slew)
+    related, constrained = point.related_slew, point.constrained_slew
+    if constraint.two_axis and spec is not None:
+        if spec.sequential.latch:
+            related = constrained
+        elif constraint.timing_type.startswith("hold"):
+            constrained = related
+    return Point(constraint, table, point.state, related, constrained)
 
 
 # BISECTION

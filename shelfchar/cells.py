@@ -152,27 +152,44 @@ class Asynchronous:
 
 @dataclass(frozen=True)
 class Sequential:
-    kind: str  # ff
+    """An ff group, or a latch group read the same way: a latch's enable stands as clocked_on and its data_in as
+    next_state, so that the clock is the enable pin and its active edge the one that opens the latch."""
+
+    kind: str  # ff or latch
     names: tuple  # stored value and its complement (IQ, IQ_N)
-    clocked_on: str
-    next_state: str
+    clocked_on: str  # the ff's clocked_on, or the latch's enable
+    next_state: str  # the ff's next_state, or the latch's data_in
     clear: str | None = None
     preset: str | None = None
 
     @property
+    def latch(self):
+        return self.kind == "latch"
+
+    @property
     def attributes(self):
         """Liberty attributes in the kit's order."""
+        names = {"clocked_on": "enable", "next_state": "data_in"} if self.latch else {}
         found = {}
         for name in ("clear", "clocked_on", "next_state", "preset"):
             if getattr(self, name) is not None:
-                found[name] = getattr(self, name)
-        return found
+                found[names.get(name, name)] = getattr(self, name)
+        return dict(sorted(found.items()))
 
     @property
     def clock(self):
-        """Clock pin and its active edge."""
-        pin, level = _literal(self.clocked_on, "clocked_on")
+        """Clock pin and its active edge: the ff's capturing edge, or the edge that opens the latch."""
+        pin, level = _literal(self.clocked_on, "enable" if self.latch else "clocked_on")
         return pin, "rise" if level else "fall"
+
+    @property
+    def check_edge(self):
+        """Edge of the clock pin that setup, hold, recovery and removal are taken against: the ff's capturing
+        edge, or the edge that closes the latch."""
+        _, active = self.clock
+        if not self.latch:
+            return active
+        return "fall" if active == "rise" else "rise"
 
     @property
     def asynchronous(self):
@@ -221,7 +238,10 @@ class CellSpec:
         return [name for name, pin in self.pins.items() if pin.direction == "output"]
 
     def leakage_states(self):
-        """Every input combination (and stored value), as (when string, levels, stored value or None)."""
+        """Every input combination (and stored value), as (when string, levels, stored value or None).
+
+        An open latch holds nothing of its own: its stored value is the one its data gives.
+        """
         states = []
         for levels in itertools.product((0, 1), repeat=len(self.inputs)):
             values = dict(zip(self.inputs, levels))
@@ -231,6 +251,8 @@ class CellSpec:
             for stored in (0, 1):
                 forced = [item for item in self.sequential.asynchronous if values[item.pin] == item.asserted]
                 if any(item.forced != stored for item in forced):
+                    continue
+                if not forced and self.transparent(values) and self.follows(values) != stored:
                     continue
                 outputs = {name: self.sequential.state_value(self.pins[name].function)(stored) for name in self.outputs}
                 states.append((_when({**values, **outputs}), values, stored))
@@ -245,6 +267,21 @@ class CellSpec:
 
     def inactive(self):
         return {item.pin: 1 - item.asserted for item in self.sequential.asynchronous}
+
+    def transparent(self, levels):
+        """Whether the levels hold a latch open (its enable at the active level); never for an ff."""
+        if not self.sequential.latch:
+            return False
+        enable, active = self.sequential.clock
+        return levels.get(enable) == (1 if active == "rise" else 0)
+
+    def follows(self, levels):
+        """The value an open latch takes from the data levels."""
+        return Function(self.sequential.next_state)({pin: levels[pin] for pin in self.data_inputs()})
+
+    def moves_output(self, levels, stored):
+        """Whether levels with no asynchronous pin asserted would change the stored value of an open latch."""
+        return self.transparent(levels) and self.follows(levels) != stored
 
     def loading(self, value):
         """Data levels that clock the stored value in, the first such assignment."""
@@ -272,17 +309,33 @@ class CellSpec:
         for levels in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, levels))
             if pin in asynchronous:
-                states.append((tuple(sorted({**side, **self._other_inactive(pin)}.items())), asynchronous[pin].forced))
+                side = {**side, **self._other_inactive(pin)}
+                # the release must leave the forced value in place, which an open latch whose data differs does not
+                if self.moves_output(side, asynchronous[pin].forced):
+                    continue
+                states.append((tuple(sorted(side.items())), asynchronous[pin].forced))
                 continue
             side.update(self.inactive())
             for stored in (0, 1):
                 if pin == clock and Function(self.sequential.next_state)(side) != stored:
                     continue
+                # an open latch passes a data pin's edges to the output
+                if self.transparent(side):
+                    continue
                 states.append((tuple(sorted(side.items())), stored))
         return states
 
     def input_edges(self, arc):
-        """Edge of the related pin that makes each output edge of a sequential arc; None for a combinational one."""
+        """Edge of the related pin that makes each output edge of a sequential cell's arc; None for a
+        combinational cell. A latch's data arc makes each output edge from the edge its sense gives."""
+        if self.sequential is None:
+            return None
+        if arc.timing_type == "combinational":
+            if arc.timing_sense == "positive_unate":
+                return {"rise": "rise", "fall": "fall"}
+            if arc.timing_sense == "negative_unate":
+                return {"rise": "fall", "fall": "rise"}
+            return None
         if arc.timing_type in ("rising_edge", "falling_edge"):
             _, active = self.sequential.clock
             return {"rise": active, "fall": active}
@@ -329,17 +382,18 @@ def sequential_arcs(pins, sequential):
     """Clock-to-output, clear and preset arcs of a flip-flop."""
     spec = CellSpec("", pins, [], sequential)
     clock, edge = sequential.clock
+    timing, data = SEQUENTIAL_KEYS[sequential.kind]
     if clock not in spec.inputs:
-        raise CellError(f"clocked_on names {clock}, which is not an input")
+        raise CellError(f"{timing} names {clock}, which is not an input")
     for item in sequential.asynchronous:
         if item.pin not in spec.inputs or item.pin == clock:
             raise CellError(f"{item.kind} names {item.pin}, which is not a data input")
     unknown = set(Function(sequential.next_state).inputs) - set(spec.data_inputs())
     if unknown:
-        raise CellError(f"next_state names pins that are not data inputs: {', '.join(sorted(unknown))}")
+        raise CellError(f"{data} names pins that are not data inputs: {', '.join(sorted(unknown))}")
     rising, falling = spec.next_states(1), spec.next_states(0)
     if not rising or not falling:
-        raise CellError(f"next_state {sequential.next_state!r} is constant")
+        raise CellError(f"{data} {sequential.next_state!r} is constant")
     count = max(len(rising), len(falling))
     pairs = tuple((rising[number % len(rising)], falling[number % len(falling)]) for number in range(count))
     inactive = tuple(sorted(spec.inactive().items()))
@@ -350,6 +404,8 @@ def sequential_arcs(pins, sequential):
     for output in spec.outputs:
         value = sequential.state_value(pins[output].function)
         inverted = value(1) == 0
+        if sequential.latch:
+            arcs += _latch_data_arcs(spec, output, inverted)
         timing_type = "rising_edge" if edge == "rise" else "falling_edge"
         arc_pairs = tuple((fall, rise) for rise, fall in pairs) if inverted else pairs
         arcs.append(ArcSpec(clock, output, timing_type, "non_unate", arc_pairs))
@@ -360,11 +416,38 @@ def sequential_arcs(pins, sequential):
                 side = dict(zip(others, levels))
                 if any(side.get(other.pin) == other.asserted for other in sequential.asynchronous if other is not item):
                     continue
+                # the pin must change what is stored, which an open latch takes from its data
+                if spec.moves_output(side, 1 - item.forced):
+                    continue
                 states.append(tuple(sorted(side.items())))
             # the output follows the forced value, so asserting the pin moves it one way only
             moves_to = value(item.forced)
             sense = "positive_unate" if moves_to == item.asserted else "negative_unate"
             arcs.append(ArcSpec(item.pin, output, item.kind, sense, tuple(states)))
+    return arcs
+
+
+def _latch_data_arcs(spec, output, inverted):
+    """Data to output arcs of an open latch, one per data input, in every state that sensitises it."""
+    sequential = spec.sequential
+    enable, active = sequential.clock
+    open_level = {enable: 1 if active == "rise" else 0, **spec.inactive()}
+    function = Function(sequential.next_state)
+    data = spec.data_inputs()
+    arcs = []
+    for related in data:
+        others = [name for name in data if name != related]
+        states, senses = [], set()
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            low, high = function({**side, related: 0}), function({**side, related: 1})
+            if low == high:
+                continue
+            states.append(tuple(sorted({**side, **open_level}.items())))
+            senses.add("positive_unate" if (high > low) != inverted else "negative_unate")
+        if states:
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            arcs.append(ArcSpec(related, output, "combinational", sense, tuple(states)))
     return arcs
 
 
@@ -387,16 +470,24 @@ def read_cell(base, folder=None):
         pins[name] = PinSpec(name, direction, entry.get("function"), clock)
     if not pins:
         raise CellError(f"{path}: no pins")
-    if "ff" not in data:
+    kinds = [kind for kind in ("ff", "latch") if kind in data]
+    if not kinds:
         if any(pin.clock for pin in pins.values()):
             raise CellError(f"{path}: a clock pin needs an ff group")
         return CellSpec(base, pins, combinational_arcs(pins))
-    sequential = read_sequential(data["ff"], path)
+    if len(kinds) > 1:
+        raise CellError(f"{path}: a cell has an ff group or a latch group, not both")
+    sequential = read_sequential(data[kinds[0]], path, kinds[0])
     clock, _ = sequential.clock
-    if not pins.get(clock, PinSpec("", "")).clock:
-        raise CellError(f"{path}: the clock {clock} needs clock = true")
-    if any(pin.clock and name != clock for name, pin in pins.items()):
-        raise CellError(f"{path}: only the clock {clock} may have clock = true")
+    if sequential.latch:
+        # the kit marks no latch enable as a clock
+        if any(pin.clock for pin in pins.values()):
+            raise CellError(f"{path}: a latch has no clock = true pin")
+    else:
+        if not pins.get(clock, PinSpec("", "")).clock:
+            raise CellError(f"{path}: the clock {clock} needs clock = true")
+        if any(pin.clock and name != clock for name, pin in pins.items()):
+            raise CellError(f"{path}: only the clock {clock} may have clock = true")
     try:
         arcs = sequential_arcs(pins, sequential)
     except CellError as error:
@@ -404,24 +495,30 @@ def read_cell(base, folder=None):
     return CellSpec(base, pins, arcs, sequential)
 
 
-def read_sequential(entry, path):
+SEQUENTIAL_KEYS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+
+
+def read_sequential(entry, path, kind="ff"):
+    if kind not in SEQUENTIAL_KEYS:
+        raise CellError(f"{path}: [{kind}] is not a sequential group")
     if not isinstance(entry, dict):
-        raise CellError(f"{path}: [ff] is not a table")
-    unknown = set(entry) - {"names", "clocked_on", "next_state", "clear", "preset"}
+        raise CellError(f"{path}: [{kind}] is not a table")
+    timing, data = SEQUENTIAL_KEYS[kind]
+    unknown = set(entry) - {"names", timing, data, "clear", "preset"}
     if unknown:
-        raise CellError(f"{path}: [ff] has unknown keys {', '.join(sorted(unknown))}")
+        raise CellError(f"{path}: [{kind}] has unknown keys {', '.join(sorted(unknown))}")
     names = entry.get("names")
     if not (isinstance(names, list) and len(names) == 2 and all(isinstance(name, str) for name in names)):
-        raise CellError(f"{path}: [ff] names must be two state names")
-    for key in ("clocked_on", "next_state"):
+        raise CellError(f"{path}: [{kind}] names must be two state names")
+    for key in (timing, data):
         if not isinstance(entry.get(key), str):
-            raise CellError(f"{path}: [ff] needs {key}")
+            raise CellError(f"{path}: [{kind}] needs {key}")
     for key in ("clear", "preset"):
         if key in entry and not isinstance(entry[key], str):
-            raise CellError(f"{path}: [ff] {key} must be a string")
+            raise CellError(f"{path}: [{kind}] {key} must be a string")
     try:
-        sequential = Sequential("ff", tuple(names), entry["clocked_on"], entry["next_state"],
-                                entry.get("clear"), entry.get("preset"))
+        sequential = Sequential(kind, tuple(names), entry[timing], entry[data], entry.get("clear"),
+                                entry.get("preset"))
         sequential.clock
         sequential.asynchronous
     except CellError as error:

@@ -41,9 +41,16 @@ def read_grid(path=None):
             raise CharacteriseError(f"{path}: [constraint] {axis} must be a list of inserted levels in ps")
         if levels and not data["constraint"]["insert"]:
             raise CharacteriseError(f"{path}: [constraint] {axis} levels need insert = true")
-    unknown = set(data["constraint"]) - {"index", "insert", "related", "constrained"}
+    unknown = set(data["constraint"]) - {"index", "insert", "related", "constrained", "given_for"}
     if unknown:
         raise CharacteriseError(f"{path}: [constraint] has unknown keys {', '.join(sorted(unknown))}")
+    given_for = data["constraint"].get("given_for")
+    if (data["constraint"].get("related") or data["constraint"].get("constrained")) and not (
+            isinstance(given_for, list) and len(given_for) == 3
+            and all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                    for value in given_for) and sorted(given_for) == given_for):
+        raise CharacteriseError(f"{path}: [constraint] levels need given_for, the three kit transitions (ps) they "
+                                "are given for")
     return data
 
 
@@ -62,11 +69,15 @@ def grids(library, corner, base, grid_spec, constraints=False):
     entry = grid_spec["constraint"]
     if entry["insert"]:
         try:
-            related = plan.constraint_axis(kit_related, [value * 1e-12 for value in entry.get("related", [])],
-                                           "related")
-            constrained = plan.constraint_axis(kit_constrained,
-                                               [value * 1e-12 for value in entry.get("constrained", [])],
-                                               "constrained")
+            given_for = [value * 1e-12 for value in entry.get("given_for", [])]
+            inserted = {}
+            for axis, kit_axis in (("related", kit_related), ("constrained", kit_constrained)):
+                levels = [value * 1e-12 for value in entry.get(axis, [])]
+                if levels and not _same_levels(given_for, kit_axis):
+                    levels = plan.carry_levels(levels, given_for, kit_axis, axis)
+                inserted[axis] = levels
+            related = plan.constraint_axis(kit_related, inserted["related"], "related")
+            constrained = plan.constraint_axis(kit_constrained, inserted["constrained"], "constrained")
         except plan.PlanError as error:
             raise CharacteriseError(f"grid spec [constraint]: {error}") from None
     axes["constraint"] = (list(related), list(constrained))
@@ -74,6 +85,10 @@ def grids(library, corner, base, grid_spec, constraints=False):
     axes["pulse"] = plan.pulse_index(kit_related, grid_spec["pulse"]["step"])
     axes["pulse_kit"] = list(kit_related)
     return axes
+
+
+def _same_levels(first, second):
+    return len(first) == len(second) and all(abs(a - b) <= 1e-6 * b for a, b in zip(first, second))
 
 
 # SAMPLES OF ONE ARC STATE
@@ -353,6 +368,9 @@ def arc_records(run):
         if role[0] != "arc":
             continue
         _, number, state, slew, load, purposes = role
+        if any(edge.get("never") for edge in figures):
+            raise CharacteriseError(f"arc {number} in side state {state} at {slew:.4g} s and {load:.4g} F: an "
+                                    "output edge that the arc must make never came")
         records.setdefault((number, state), {})[(slew, load)] = (set(purposes), sample.edge_figures(figures))
     return records
 

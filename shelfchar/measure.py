@@ -81,6 +81,8 @@ def edge(vectors, request, step, what):
     sense_in, sense_out = (1 if rising_in else -1), (1 if rising_out else -1)
     output_name = f"{what} output {request['output']}"
     input_time = crossing(time, input_wave, input_level, sense_in, start, stop, f"{what} input {request['pin']}")
+    if never_came(time, output_wave, vdd, rising_out, output_level, sense_out, input_time, stop):
+        return absent(vectors, request, step)
     output_time = crossing(time, output_wave, output_level, sense_out, start, stop, output_name, WindowError)
     first, second = (lower, upper) if rising_out else (upper, lower)
     slew_start = crossing(time, output_wave, first, sense_out, start, stop, output_name, WindowError)
@@ -111,6 +113,30 @@ def edge(vectors, request, step, what):
         "leakage_after": leakage,
         "settle": settle_time(time, output_wave, rail, SETTLED_SHARE * vdd, start, stop),
     }
+
+
+def never_came(time, wave, vdd, rising, level, sense, after, stop):
+    """Whether an output edge never came: from the input crossing to the window's end the output neither crossed
+    its threshold nor left its starting rail by more than STILL_SHARE of the supply. The window is sized from the
+    cell's own drive, so an edge that has not begun by its end is not late but absent; an edge that began and did
+    not finish is a window too short."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    inside = (time >= after) & (time <= stop)
+    if not np.any(inside):
+        return False
+    found = crossings(time, wave, level, sense)
+    if np.any((found >= after) & (found <= stop)):
+        return False
+    rail = 0.0 if rising else vdd
+    return float(np.max(np.abs(wave[inside] - rail))) <= STILL_SHARE * vdd
+
+
+def absent(vectors, request, step):
+    """Figures of an edge whose output never came: no delay or transition, the rest measured as usual."""
+    energy, leakage = window_energy(vectors, request, step["start"], step["stop"])
+    charge = -integral(vectors["time"], vectors[f"vin_{request['pin'].lower()}#branch"], step["start"], step["stop"])
+    return {"input": step["input"], "output": step["output"], "delay": None, "transition": None, "energy": energy,
+            "input_charge": charge, "leakage_after": leakage, "settle": 0.0, "never": True}
 
 
 def window_energy(vectors, request, start, stop):

@@ -250,6 +250,30 @@ def constraint_axis(kit_transitions, inserted=(), name="constraint"):
     return axis
 
 
+def carry_levels(levels, given_for, kit_transitions, name="constraint"):
+    """Inserted levels (seconds) given for one kit's transitions, carried to another kit's.
+
+    Each level keeps its log position within its interval of the base index (the kit's transitions with their log
+    midpoints), so a log midpoint of two neighbours stays one and the index keeps its shape.
+    """
+    source = insert_midpoints(given_for, f"{name} levels given for")
+    target = insert_midpoints(kit_transitions, name)
+    if len(source) != len(target):
+        raise PlanError(f"{name}: levels given for {len(given_for)} kit transitions cannot be carried to "
+                        f"{len(kit_transitions)}")
+    carried = []
+    for value in levels:
+        value = float(value)
+        found = [number for number, (low, high) in enumerate(zip(source, source[1:])) if low < value < high]
+        if not found:
+            raise PlanError(f"{name}: inserted level {value * 1e12:.4g} ps lies on no interval of "
+                            f"{', '.join(f'{level * 1e12:.4g}' for level in source)} ps")
+        number = found[0]
+        share = math.log(value / source[number]) / math.log(source[number + 1] / source[number])
+        carried.append(target[number] * (target[number + 1] / target[number]) ** share)
+    return carried
+
+
 def level_depths(axis, kit_transitions):
     """How many log midpoints deep each level of an index lies below the kit's transitions (which are 0)."""
     axis = _axis(axis, "constraint index")

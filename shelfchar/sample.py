@@ -90,7 +90,9 @@ def probe_drive(loads, figures):
     settles = {load: 0.0 for load in loads}
     for number, edges in enumerate(figures):
         load = loads[number % 2]
-        settles[load] = max([settles[load]] + [edge["settle"] for edge in edges if "settle" in edge])
+        # an edge that never came (a label that the cell does not bear out, under validation) sets no settle time
+        settles[load] = max([settles[load]] + [edge["settle"] for edge in edges
+                                                if "settle" in edge and not edge.get("never")])
     if not all(settle > 0 for settle in settles.values()):
         raise ValueError("a drive probe measured no settle time")
     return Drive(tuple(loads), tuple(settles[load] for load in loads))
@@ -189,6 +191,35 @@ def _preamble(timeline, spec, header, settle):
     return START + ramp + settle, ramp
 
 
+def enter(timeline, spec, levels, start, ramp):
+    """Move the inputs to levels from start; returns when the last move ends.
+
+    An ff takes every move at once. A latch that closes does so before its data moves, and one that opens does so
+    after, a quiet time apart, so that no data edge races the enable.
+    """
+    if not spec.sequential.latch:
+        timeline.set(levels, start, ramp)
+        return start + ramp
+    enable, _ = spec.sequential.clock
+    others = {pin: level for pin, level in levels.items() if pin != enable}
+    if enable not in levels or timeline.level[enable] == levels[enable]:
+        timeline.set(others, start, ramp)
+        return start + ramp
+    if spec.transparent(timeline.level):
+        first, second = {enable: levels[enable]}, others
+    else:
+        first, second = others, {enable: levels[enable]}
+    if not any(timeline.level[pin] != level for pin, level in first.items()):
+        timeline.set(second, start, ramp)
+        return start + ramp
+    timeline.set(first, start, ramp)
+    later = start + ramp + QUIET
+    if not any(timeline.level[pin] != level for pin, level in second.items()):
+        return start + ramp
+    timeline.set(second, later, ramp)
+    return later + ramp
+
+
 def _start_levels(spec, stored):
     clock, active = spec.sequential.clock
     return {**spec.loading(stored), **spec.inactive(), clock: 0 if active == "rise" else 1}
@@ -234,8 +265,7 @@ def asynchronous_sample(bench, header, spec, arc, side, slew, load, settle):
     timeline = Timeline(bench.inputs, vdd(header), _start_levels(spec, stored))
     back, fast = _preamble(timeline, spec, header, settle)
 
-    timeline.set(dict(side), back, fast)
-    start = back + fast + QUIET
+    start = enter(timeline, spec, dict(side), back, fast) + QUIET
     timeline.move(item.pin, start, ramp, item.asserted)
     stop = start + ramp + settle
 
@@ -262,8 +292,7 @@ def pin_sample(bench, header, spec, pin, state, slew, load, settle):
     timeline = Timeline(bench.inputs, vdd(header), _start_levels(spec, stored))
     back, fast = _preamble(timeline, spec, header, settle)
 
-    timeline.set({**dict(side), pin: resting}, back, fast)
-    first_start = back + fast + QUIET
+    first_start = enter(timeline, spec, {**dict(side), pin: resting}, back, fast) + QUIET
     timeline.move(pin, first_start, ramps[first], 1 - resting)
     first_end = first_start + ramps[first] + PIN_SETTLE
     timeline.move(pin, first_end, ramps[second], resting)
@@ -310,8 +339,7 @@ def held_sample(bench, header, spec, levels, stored, load, settle):
     """
     timeline = Timeline(bench.inputs, vdd(header), _start_levels(spec, stored))
     back, fast = _preamble(timeline, spec, header, settle)
-    timeline.set(dict(levels), back, fast)
-    stop = back + fast + HOLD
+    stop = enter(timeline, spec, dict(levels), back, fast) + HOLD
     value = spec.sequential.state_value
     nets = internal_nets(bench)
     request = {"type": "hold", "method": METHOD, "vdd": vdd(header), "stop": stop, "nodes": nets,
@@ -371,7 +399,8 @@ def voltages_levels(voltages, bench, supply):
 
 # FIGURES
 def edge_figures(figures):
-    """Liberty names of the measured edges of an arc or pin sample."""
+    """Liberty names of the measured edges of an arc or pin sample; an edge that never came has a delay and a
+    transition of None."""
     named = {}
     for edge in figures:
         if "output" in edge:

@@ -30,11 +30,25 @@ TITLES = {"delay": "Delay", "transition": "Transition", "energy": "Internal ener
 UNITS = {"delay": ("ps", 1e-12), "transition": ("ps", 1e-12), "energy": ("fJ", 1e-15), "constraint": ("ps", 1e-12)}
 SENSES = ("positive_unate", "negative_unate")
 ARC_CLASSES = {"combinational": "combinational", "rising_edge": "clock-to-output", "falling_edge": "clock-to-output",
-               "clear": "clear and preset", "preset": "clear and preset", "input_pin": "input pin",
+               "clear": "clear", "preset": "preset", "input_pin": "input pin",
                **{kind: "constraint" for kind in ("setup_rising", "setup_falling", "hold_rising", "hold_falling",
                                                   "recovery_rising", "recovery_falling", "removal_rising",
                                                   "removal_falling", "min_pulse_width")}}
+# a latch's arcs are classes of their own: its data arc is open-latch timing, not a gate's
+LATCH_CLASSES = {**{kind: f"latch {name}" for kind, name in ARC_CLASSES.items()},
+                 "combinational": "latch data-to-output", "rising_edge": "latch enable-to-output",
+                 "falling_edge": "latch enable-to-output", "input_pin": "input pin"}
 CONSTRAINT_TYPES = tuple(kind for kind, name in ARC_CLASSES.items() if name == "constraint")
+
+
+def arc_class(timing_type, group=None):
+    """Arc class of a timing type, in a cell whose sequential group is group (ff, latch or None)."""
+    return (LATCH_CLASSES if group == "latch" else ARC_CLASSES)[timing_type]
+
+
+def class_order():
+    """Every arc class, in report order."""
+    return list(dict.fromkeys([*ARC_CLASSES.values(), *LATCH_CLASSES.values()]))
 EDGE_TYPES = ("rising_edge", "falling_edge")
 ASYNCHRONOUS_TYPES = ("clear", "preset")
 RELEASE_LIST = cell_specs.CELLS / "release1.list"
@@ -89,8 +103,10 @@ class Point:
     slew: float  # seconds, as written in the file
     load: float  # farads, as written in the file
     value: float  # table entry
-    simulated: float
+    simulated: float | None  # None where the output edge that the file claims never came
     timing_type: str = "combinational"  # of the arc, or input_pin for an input pin's own energy
+    group: str | None = None  # the cell's sequential group (ff or latch), None for a combinational cell
+    note: str = ""  # why there is no simulated value
 
     @property
     def kind(self):
@@ -98,14 +114,18 @@ class Point:
 
     @property
     def arc_class(self):
-        return ARC_CLASSES[self.timing_type]
+        return arc_class(self.timing_type, self.group)
 
     @property
     def error(self):
-        return abs(self.value - self.simulated)
+        """The distance from the simulation; unbounded where the claimed edge never came."""
+        return math.inf if self.simulated is None else abs(self.value - self.simulated)
 
     @property
     def ratio(self):
+        if self.simulated is None:
+            _finite(self.value, "table value")
+            return math.inf
         return error_ratio(self.table, self.value, self.simulated)
 
     @property
@@ -114,21 +134,18 @@ class Point:
 
     def describe(self):
         unit, scale = UNITS[self.kind]
+        simulated = None if self.simulated is None else self.simulated / scale
+        common = {"cell": self.cell, "table": self.table, "related_pin": self.related, "pin": self.pin,
+                  "timing_type": self.timing_type, "group": self.group, "row": self.row, "column": self.column}
+        if self.note:
+            common["note"] = self.note
         if self.kind == "constraint":
-            return {
-                "cell": self.cell, "table": self.table, "related_pin": self.related, "pin": self.pin,
-                "timing_type": self.timing_type, "row": self.row, "column": self.column,
-                "related_ps": self.slew / 1e-12, "constrained_ps": self.load / 1e-12, "unit": unit,
-                "table_value": self.value / scale, "simulated": self.simulated / scale,
-                "error": self.error / scale, "ratio": self.ratio,
-            }
-        return {
-            "cell": self.cell, "table": self.table, "related_pin": self.related, "pin": self.pin,
-            "timing_type": self.timing_type,
-            "row": self.row, "column": self.column, "slew_ps": self.slew / 1e-12, "load_ff": self.load / 1e-15,
-            "unit": unit, "table_value": self.value / scale, "simulated": self.simulated / scale,
-            "error": self.error / scale, "ratio": self.ratio,
-        }
+            return {**common, "related_ps": self.slew / 1e-12, "constrained_ps": self.load / 1e-12, "unit": unit,
+                    "table_value": self.value / scale, "simulated": simulated, "error": self.error / scale,
+                    "ratio": self.ratio}
+        return {**common, "slew_ps": self.slew / 1e-12, "load_ff": self.load / 1e-15, "unit": unit,
+                "table_value": self.value / scale, "simulated": simulated, "error": self.error / scale,
+                "ratio": self.ratio}
 
 
 def worst(points, by="ratio"):
@@ -143,7 +160,8 @@ def histogram(ratios):
     """Counts per tenth of the bound, and a last bin for ratios above 1."""
     counts = [0] * (BINS + 1)
     for ratio in ratios:
-        ratio = _finite(ratio, "error ratio")
+        # an edge that never came is a miss beyond every bound
+        ratio = math.inf if ratio == math.inf else _finite(ratio, "error ratio")
         if ratio < 0:
             raise ValidationError(f"error ratio {ratio} is negative")
         counts[BINS if ratio > 1 else min(int(ratio * BINS), BINS - 1)] += 1
@@ -219,6 +237,7 @@ class Entry:
     timing_type: str = "combinational"
     less: tuple = ()  # input pin probes whose mean energy the entry is written without
     input_edge: str | None = None  # edge of the related pin whose energy is taken off
+    expected: str | None = None  # output edge that a clear or preset label makes, which every table of it is held to
 
 
 @dataclass(frozen=True)
@@ -270,11 +289,11 @@ class CellFile:
         return tuple(self._probe(Probe(pin, None, "input_pin", None, state, slew, load))
                      for state in self.spec.pin_states(pin))
 
-    def add(self, kind, arc, table, row, column, less=(), input_edge=None):
+    def add(self, kind, arc, table, row, column, less=(), input_edge=None, expected=None):
         slew, load = float(table.index_1[row]), float(table.index_2[column])
         self.entries.append(Entry(kind, arc.related_pin, arc.pin, row, column, slew, load,
                                   float(table.values[row, column]), self.arc_probes(arc, slew, load),
-                                  arc.timing_type, less, input_edge))
+                                  arc.timing_type, less, input_edge, expected))
 
     def add_constraint(self, table, related, pin, kind, row, column, related_slew, constrained_slew, value, model,
                        states):
@@ -313,7 +332,7 @@ def read_cell_file(path, library, corner, base, header=None):
     if [cell.name for cell in found] != [name]:
         raise ValidationError(f"{path}: expected the one cell {name}, found {[cell.name for cell in found]}")
     cell = found[0]
-    for kind in ("bus", "bundle", "latch", "statetable"):
+    for kind in ("bus", "bundle", "statetable"):
         if cell.find(kind):
             raise ValidationError(f"{path}: {kind} groups are not checked by this validation")
     try:
@@ -341,18 +360,21 @@ def _spec(cell, base):
         if clock not in ("true", "false"):
             raise liberty.LibertyError(f"line {group.line}: pin {group.name} has clock {clock!r}")
         pins[group.name] = cell_specs.PinSpec(group.name, direction, group.attributes.get("function"), clock == "true")
-    groups = cell.find("ff")
-    if not groups:
+    found = {kind: cell.find(kind) for kind in cell_specs.SEQUENTIAL_KEYS if cell.find(kind)}
+    if not found:
         return cell_specs.CellSpec(base, pins, cell_specs.combinational_arcs(pins))
+    if len(found) != 1:
+        raise liberty.LibertyError(f"line {cell.line}: the cell has both an ff group and a latch group")
+    kind, groups = next(iter(found.items()))
     if len(groups) != 1 or len(groups[0].args) != 2:
-        raise liberty.LibertyError(f"line {cell.line}: the cell needs one ff group with two state names")
+        raise liberty.LibertyError(f"line {cell.line}: the cell needs one {kind} group with two state names")
     group = groups[0]
-    unknown = set(group.attributes) - {"clocked_on", "next_state", "clear", "preset"}
+    timing, data = cell_specs.SEQUENTIAL_KEYS[kind]
+    unknown = set(group.attributes) - {timing, data, "clear", "preset"}
     if unknown:
-        raise liberty.LibertyError(f"line {group.line}: ff attributes {sorted(unknown)} are not checked")
-    sequential = cell_specs.Sequential("ff", tuple(group.args), group.attribute("clocked_on"),
-                                       group.attribute("next_state"), group.attributes.get("clear"),
-                                       group.attributes.get("preset"))
+        raise liberty.LibertyError(f"line {group.line}: {kind} attributes {sorted(unknown)} are not checked")
+    sequential = cell_specs.Sequential(kind, tuple(group.args), group.attribute(timing), group.attribute(data),
+                                       group.attributes.get("clear"), group.attributes.get("preset"))
     return cell_specs.CellSpec(base, pins, cell_specs.sequential_arcs(pins, sequential), sequential)
 
 
@@ -385,9 +407,10 @@ def _claimed_arc(spec, arcs, timing, pin):
 
 
 def claimed_edges(spec, arc):
-    """Output edges an arc claims to make, and the related pin's edge for each."""
+    """Output edges an arc claims to make, and the related pin's edge for each: an edge of the related pin where
+    the arc's energy is written less that pin's own energy, else None."""
     if arc.timing_type == "combinational":
-        return {"rise": None, "fall": None}
+        return spec.input_edges(arc) or {"rise": None, "fall": None}
     if arc.timing_type in EDGE_TYPES:
         _, active = spec.sequential.clock
         return {"rise": active, "fall": active}
@@ -428,12 +451,18 @@ def _claims(cell, library, corner, base, header):
                 raise liberty.LibertyError(f"line {timing.line}: a second timing group from {arc.related_pin}")
             timed[(arc.related_pin, arc.pin)] = arc
             edges = claimed_edges(spec, arc)
+            expected = None
+            if arc.timing_type in ASYNCHRONOUS_TYPES:
+                # every edge the group holds is simulated as the label claims it, so a table of an edge the label
+                # cannot make, or a label the cell does not bear out, is a miss of the arc and not an error
+                expected = next(iter(edges))
+                edges = _held_edges(timing, liberty.DELAY_TABLES, ("cell", "transition"))
             kinds = tuple(f"{name}_{edge}" if name == "cell" else f"{edge}_{name}"
                           for edge in edges for name in ("cell", "transition"))
             for kind, table in _tables(timing, kinds, header, liberty.DELAY_TABLES).items():
                 claims.smallest_load = float(table.index_2[0])
                 for row, column in plan.check_points(len(table.index_1), len(table.index_2)):
-                    claims.add(kind, arc, table, row, column)
+                    claims.add(kind, arc, table, row, column, expected=expected)
 
     # internal energy of the arcs, less the related pin's own energy
     powered = set()
@@ -452,6 +481,10 @@ def _claims(cell, library, corner, base, header):
                 raise liberty.LibertyError(f"line {power.line}: a second internal_power group from {related}")
             powered.add((related, group.name))
             edges = claimed_edges(spec, arc)
+            expected = None
+            if arc.timing_type in ASYNCHRONOUS_TYPES:
+                expected, input_edge = next(iter(edges.items()))
+                edges = {edge: input_edge for edge in _held_edges(power, liberty.POWER_TABLES, ("power",))}
             kinds = tuple(f"{edge}_power" for edge in edges)
             for kind, table in _tables(power, kinds, header, liberty.POWER_TABLES).items():
                 edge = kind.split("_")[0]
@@ -459,7 +492,7 @@ def _claims(cell, library, corner, base, header):
                     less = ()
                     if edges[edge] is not None:
                         less = claims.pin_probes(related, float(table.index_1[row]))
-                    claims.add(kind, arc, table, row, column, less, edges[edge])
+                    claims.add(kind, arc, table, row, column, less, edges[edge], expected)
 
     # input pin energy
     pinned = set()
@@ -491,6 +524,23 @@ def _claims(cell, library, corner, base, header):
         raise liberty.LibertyError(f"cell {cell.name} has no arc to check")
     claims.arcs = {(arc.related_pin, arc.pin, arc.timing_type): arc for arc in timed.values()}
     return claims
+
+
+def _held_edges(group, allowed, names):
+    """Output edges whose tables a timing or internal_power group holds, each with every table of that edge."""
+    edges = {}
+    for edge in ("rise", "fall"):
+        kinds = [f"{name}_{edge}" if name == "cell" else f"{edge}_{name}" for name in names]
+        present = [kind for kind in kinds if group.find(kind)]
+        if present and len(present) != len(kinds):
+            missing = sorted(set(kinds) - set(present))
+            raise liberty.LibertyError(f"line {group.line}: {group.kind} has {', '.join(present)} but no "
+                                       f"{', '.join(missing)}")
+        if present:
+            edges[edge] = None
+    if not edges:
+        raise liberty.LibertyError(f"line {group.line}: {group.kind} holds no {' or '.join(allowed)} table")
+    return edges
 
 
 def _claim_constraint(claims, spec, timing, pin, header, listed=()):
@@ -780,7 +830,8 @@ def compare_constraints(cell_file, traces):
                                   f"{entry.table} was not bisected in every state")
         simulated = max(_finite(trace.value, "bisected value") for trace in found)
         points.append(Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
-                            entry.related_slew, entry.constrained_slew, entry.value, simulated, entry.timing_type))
+                            entry.related_slew, entry.constrained_slew, entry.value, simulated, entry.timing_type,
+                            cell_file.spec.sequential.kind))
     return points
 
 
@@ -806,12 +857,37 @@ def compare(cell_file, figures):
     if len(figures) != len(cell_file.probes):
         raise ValidationError(f"{cell_file.library} {cell_file.base}: {len(figures)} results "
                               f"for {len(cell_file.probes)} simulations")
-    return [Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
-                  entry.slew, entry.load, entry.value,
-                  simulated_value(entry.table, [figures[number] for number in entry.probes],
-                                  [figures[number] for number in entry.less], entry.input_edge),
-                  entry.timing_type)
-            for entry in cell_file.entries]
+    group = cell_file.spec.sequential.kind if cell_file.spec.sequential is not None else None
+    points = []
+    for entry in cell_file.entries:
+        states = [figures[number] for number in entry.probes]
+        simulated, note = None, claimed_miss(entry, states)
+        if not note:
+            simulated = simulated_value(entry.table, states, [figures[number] for number in entry.less],
+                                        entry.input_edge)
+        points.append(Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
+                            entry.slew, entry.load, entry.value, simulated, entry.timing_type, group, note))
+    return points
+
+
+def claimed_miss(entry, states):
+    """Why a clear or preset entry has no simulated value, or an empty string where it has one.
+
+    The label says which output edge asserting the pin makes. Where that edge never came in a side state, or the
+    table is of the other edge, the entry misses with its table value beside the reason.
+    """
+    if entry.expected is None:
+        return ""
+    if not states:
+        raise ValidationError(f"{entry.table}: no side state was simulated")
+    if any(state.get(f"cell_{entry.expected}", 0.0) is None for state in states):
+        return (f"the {entry.expected} of {entry.pin} that {entry.timing_type} from {entry.related} claims never "
+                "came")
+    edge = "rise" if "rise" in entry.table else "fall"
+    if edge != entry.expected:
+        return (f"{entry.timing_type} from {entry.related} makes {entry.pin} {entry.expected}, so a {edge} "
+                "table has no edge to hold")
+    return ""
 
 
 # VERDICTS
@@ -859,11 +935,11 @@ def read_verdicts(build, library, corner):
 
 # REPORT
 def _share(value):
-    return f"{value:.2f}"
+    return "never came" if value == math.inf else f"{value:.2f}"
 
 
 def _quantity(value, unit):
-    return f"{value:.3g} {unit}"
+    return "none" if value == math.inf else f"{value:.3g} {unit}"
 
 
 def _where(described):
@@ -873,8 +949,12 @@ def _where(described):
                 f"{described['pin']}")
     if described.get("timing_type") == "input_pin":
         return f"{described['cell']} {described['pin']} {described['table']} at {described['slew_ps']:.4g} ps"
-    return (f"{described['cell']} {described['related_pin']} to {described['pin']} {described['table']} at "
-            f"{described['slew_ps']:.4g} ps, {described['load_ff']:.4g} fF")
+    where = (f"{described['cell']} {described['related_pin']} to {described['pin']} {described['timing_type']} "
+             f"{described['table']} at {described['slew_ps']:.4g} ps, {described['load_ff']:.4g} fF")
+    if described.get("note"):
+        unit = described.get("unit", "")
+        where += f" ({described['note']}; the table gives {described['table_value']:.4g} {unit})"
+    return where
 
 
 def _bin_label(number):
@@ -907,8 +987,10 @@ def report_text(library, corner, run, verdicts, others):
     full = kit.library_name(library)
     every = [point for one in verdicts.values() for point in one["points"]]
     pooled = {kind: [point for point in every if CLASS_OF[point["table"]] == kind] for kind in CLASSES}
-    arc_classes = [name for name in dict.fromkeys(ARC_CLASSES.values())
-                   if any(ARC_CLASSES[point["timing_type"]] == name for point in every)]
+    def class_of(point):
+        return arc_class(point["timing_type"], point.get("group"))
+
+    arc_classes = [name for name in class_order() if any(class_of(point) == name for point in every)]
     lines = [
         f"Generated by python -m shelfchar validate, run {run}.",
         "",
@@ -970,7 +1052,7 @@ def report_text(library, corner, run, verdicts, others):
               "|---|---|---|---|---|---|---|---|---|"]
     for name in arc_classes:
         for kind in CLASSES:
-            points = [point for point in pooled[kind] if ARC_CLASSES[point["timing_type"]] == name]
+            points = [point for point in pooled[kind] if class_of(point) == name]
             if points:
                 lines.append(f"| {name} " + _class_row(TITLES[kind], points, UNITS[kind][0]))
 
@@ -1004,7 +1086,7 @@ def report_text(library, corner, run, verdicts, others):
     lines += ["By arc class, over every figure class:", ""]
     for name in arc_classes:
         lines += _histogram_lines(name[0].upper() + name[1:],
-                                  [point for point in every if ARC_CLASSES[point["timing_type"]] == name])
+                                  [point for point in every if class_of(point) == name])
 
     scans = [(base, scan) for base, one in sorted(verdicts.items()) for scan in one.get("scans", [])]
     if scans:
@@ -1153,7 +1235,7 @@ def main(cells, corner, build, jobs, reports_folder, run, simulate=None, compare
                     missed.append(line)
             for kind, summary in one["classes"].items():
                 if not summary["passed"]:
-                    line = (f"{full} {base}: {kind} misses its bound, share {summary['worst_ratio']:.2f} "
+                    line = (f"{full} {base}: {kind} misses its bound, share {_share(summary['worst_ratio'])} "
                             f"at {_where(summary['worst_at'])}")
                     print(f"shelfchar: {line}")
                     missed.append(line)

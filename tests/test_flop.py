@@ -332,7 +332,10 @@ RELATED_LINE = "related = [115.3, 188.0, 306.6, 658.0, 1139.8]\n"
     (RELATED_LINE, 'related = ["188.0"]\n', "related must be a list"),
     ("constrained = [188.0, ", "constrained = [true, ", "constrained must be a list"),
     (RELATED_LINE, RELATED_LINE + "levels = [188.0]\n", "unknown keys levels"),
-    ('index = "kit"\ninsert = true\nrelated', 'index = "kit"\ninsert = false\nrelated', "need insert = true"),
+    ('index = "kit"\ninsert = true\ngiven_for', 'index = "kit"\ninsert = false\ngiven_for', "need insert = true"),
+    ("given_for = [10.0, 500.0, 1500.0]\n", "", "levels need given_for"),
+    ("given_for = [10.0, 500.0, 1500.0]\n", "given_for = [10.0, 1500.0]\n", "levels need given_for"),
+    ("given_for = [10.0, 500.0, 1500.0]\n", "given_for = [500.0, 10.0, 1500.0]\n", "levels need given_for"),
 ])
 def test_grid_spec_refuses_garbled_constraint_levels(tmp_path, old, new, message):
     assert DEFAULT_SPEC.count(old) == 1

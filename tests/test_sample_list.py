@@ -48,8 +48,9 @@ def test_missing_sample_fails(tmp_path):
 
 def test_selection_of_the_ci_sample_sets_apart_the_cells_not_built():
     ready, waiting = selection(options(sample=str(ROOT / "cells/ci.sample")))
-    assert ready == [("hdll", "inv_8"), ("hdll", "a21oi_2"), ("hdll", "dfrtp_1"), ("hd", "inv_8"), ("hd", "a21oi_2")]
-    assert waiting == [("hdll", "dfstp_2"), ("hdll", "dlrtp_1")]
+    assert ready == [("hdll", "inv_8"), ("hdll", "a21oi_2"), ("hdll", "dfrtp_1"), ("hdll", "dfstp_2"),
+                     ("hdll", "dlrtp_1"), ("hd", "inv_8"), ("hd", "a21oi_2")]
+    assert waiting == []
 
 
 def test_selection_without_a_sample_takes_every_library_and_the_list():

@@ -337,7 +337,9 @@ def test_read_verdicts_of_a_changed_file_fails(tmp_path):
 # FLIP-FLOP
 
 FLOP = CASES / "validate_dfrtp_1.lib"
-EDGE_OF = {"clear": "fall", "rising_edge": "rise"}
+EDGE_OF = {"clear": "fall", "preset": "fall", "rising_edge": "rise"}
+# what dfrtp_1 bears out: RESET_B clears, so a preset claimed on it asserts against a stored 0 that stays
+TRUE_TYPES = {"RESET_B": "clear", "CLK": "rising_edge"}
 
 
 def flop_groups(path):
@@ -381,6 +383,10 @@ def simulate_flop(path):
                 tables = timing[probe.related]
                 named = {kind: at(table, probe.slew, probe.load) for kind, table in tables.items()}
                 input_edge = EDGE_OF[probe.timing_type]
+                if probe.timing_type != TRUE_TYPES[probe.related]:
+                    # the edge the label asks for never comes, as ngspice shows on the cell
+                    figures.append({"cell_rise": None, "rise_transition": None, "rise_energy": 0.0})
+                    continue
                 for kind, table in power[probe.related].items():
                     edge = kind.split("_")[0]
                     named[f"{edge}_energy"] = (at(table, probe.slew, probe.load)
@@ -436,8 +442,26 @@ def test_flip_flop_file_passes(tmp_path):
     assert len(setup) == 6
     assert ("rising_edge", "rise_power") in kinds and ("input_pin", "fall_power") in kinds
     report = (tmp_path / "reports" / f"accuracy_sky130_fd_sc_hd_{CORNER}.md").read_text()
-    for name in ("clock-to-output", "clear and preset", "input pin"):
+    for name in ("clock-to-output", "clear", "input pin"):
         assert f"| {name} |" in report
+
+
+def test_clear_written_as_preset_misses_where_the_claimed_edge_never_comes(tmp_path):
+    """The label changes and no number does: the claimed preset asserts RESET_B against a stored 0, Q never rises,
+    and every entry of the arc misses with its table value beside the reason, not as an error."""
+    text = FLOP.read_text().replace('timing_type : "clear";', 'timing_type : "preset";')
+    place(tmp_path / "build", text, base="dfrtp_1")
+    missed = run_flop(tmp_path / "build", tmp_path / "reports", simulate_flop(FLOP))
+    assert any("delay misses its bound, share never came" in line and "preset from RESET_B claims never came" in line
+               and "the table gives" in line for line in missed)
+    verdict = validate.read_verdicts(tmp_path / "build", "hd", CORNER)["dfrtp_1"]
+    preset = [point for point in verdict["points"] if point["timing_type"] == "preset"]
+    assert preset and all(point["simulated"] is None and point["ratio"] == math.inf for point in preset)
+    assert {point["table"] for point in preset} == {"cell_fall", "fall_transition", "fall_power"}
+    assert all("never came" in point["note"] for point in preset)
+    assert not verdict["passed"]
+    report = (tmp_path / "reports" / f"accuracy_sky130_fd_sc_hd_{CORNER}.md").read_text()
+    assert "| latch" not in report and "| preset |" in report and "never came" in report
 
 
 # A clock-to-Q transition moved up passes max_transition within max_capacitance, so the file fails on reading,
@@ -496,8 +520,9 @@ def test_moved_flip_flop_entry_misses(tmp_path, related, kind, section, factor, 
     (lambda text: text.replace('clock : "true";', 'clock : "yes";'), "clock 'yes'"),
     (lambda text: drop_group(text.split('pin ("D")')[0], "internal_power") + 'pin ("D")'
      + text.split('pin ("D")', 1)[1], "of its own"),
-    # RESET_B claimed as a preset: the claim is simulated as a rising Q, which the file's fall tables do not hold
-    (lambda text: text.replace('timing_type : "clear";', 'timing_type : "preset";'), "an edge the arc does not make"),
+    # a clear group that holds a rise delay without its rise transition
+    (lambda text: text.replace('timing_type : "clear";', 'timing_type : "clear";\n        cell_rise ("x") {}'),
+     "has cell_rise but no rise_transition"),
     # Q allowed the last load of the index, where its clock-to-Q rise transition passes 1.5 ns
     (lambda text: text.replace("max_capacitance : 0.14221;", "max_capacitance : 0.17488;"), "past max_transition"),
     (lambda text: text.replace("max_capacitance : 0.14221;", "max_capacitance : 0.14222;"), "past max_transition"),
