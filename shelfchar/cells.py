@@ -341,9 +341,17 @@ class CellSpec:
             return {"rise": active, "fall": active}
         if arc.timing_type in ("clear", "preset"):
             item = next(item for item in self.sequential.asynchronous if item.pin == arc.related_pin)
-            edge = "rise" if item.asserted else "fall"
-            return {"rise": edge, "fall": edge}
+            asserting, releasing = ("rise", "fall") if item.asserted else ("fall", "rise")
+            forced = self.sequential.state_value(self.pins[arc.pin].function)(item.forced)
+            # the output edge away from the forced value comes only from a release through an open latch
+            return {"rise": asserting, "fall": releasing} if forced else {"rise": releasing, "fall": asserting}
         return None
+
+    def releases(self, pin, side):
+        """Whether releasing an asynchronous pin in a side state lets an open latch take its data, which differs
+        from the forced value, so that the output moves back."""
+        item = next(item for item in self.sequential.asynchronous if item.pin == pin)
+        return self.moves_output(side, item.forced)
 
     def _other_inactive(self, pin):
         return {name: level for name, level in self.inactive().items() if name != pin}
@@ -420,6 +428,9 @@ def sequential_arcs(pins, sequential):
                 if spec.moves_output(side, 1 - item.forced):
                     continue
                 states.append(tuple(sorted(side.items())))
+            # a state whose release lets an open latch take its data again comes first, so that the first state
+            # makes both output edges
+            states.sort(key=lambda state: not spec.releases(item.pin, dict(state)))
             # the output follows the forced value, so asserting the pin moves it one way only
             moves_to = value(item.forced)
             sense = "positive_unate" if moves_to == item.asserted else "negative_unate"

@@ -447,10 +447,12 @@ def worst_state_tables(state_fits, slews, loads):
     grid_slews, grid_loads = np.meshgrid(np.array(slews), np.array(loads), indexing="ij")
     tables = {}
     for edge in EDGES:
-        if f"cell_{edge}" not in state_fits[0]:
+        # an edge that only some states make (a release through an open latch) is theirs alone
+        making = [fits for fits in state_fits if f"cell_{edge}" in fits]
+        if not making:
             continue
-        delays = np.array([fits[f"cell_{edge}"](grid_slews, grid_loads) for fits in state_fits])
-        transitions = np.array([fits[f"{edge}_transition"](grid_slews, grid_loads) for fits in state_fits])
+        delays = np.array([fits[f"cell_{edge}"](grid_slews, grid_loads) for fits in making])
+        transitions = np.array([fits[f"{edge}_transition"](grid_slews, grid_loads) for fits in making])
         slowest = np.argmax(delays, axis=0)
         tables[f"cell_{edge}"] = np.take_along_axis(delays, slowest[None], axis=0)[0]
         tables[f"{edge}_transition"] = np.take_along_axis(transitions, slowest[None], axis=0)[0]
@@ -458,10 +460,11 @@ def worst_state_tables(state_fits, slews, loads):
 
 
 def energy_tables(state_fits, slews, loads):
-    """Energy of the arc, the mean over its side states."""
+    """Energy of the arc, the mean over the side states that make each edge."""
     grid_slews, grid_loads = np.meshgrid(np.array(slews), np.array(loads), indexing="ij")
-    return {edge: np.mean([fits[f"{edge}_energy"](grid_slews, grid_loads) for fits in state_fits], axis=0)
-            for edge in EDGES if f"{edge}_energy" in state_fits[0]}
+    return {edge: np.mean([fits[f"{edge}_energy"](grid_slews, grid_loads) for fits in state_fits
+                           if f"{edge}_energy" in fits], axis=0)
+            for edge in EDGES if any(f"{edge}_energy" in fits for fits in state_fits)}
 
 
 def _table(values, slews, loads=None):

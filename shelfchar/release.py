@@ -24,7 +24,7 @@ GOAL_CORES = 8
 # Every two-axis state table is bisected at every index point, and the validation bisects six of its points again
 # (two of them held out between index points); every pulse-width state table at every pulse index point, with two
 # held out.
-PLANNED_TABLES = {"dfrtp_1": (6, 6, 2), "dfstp_2": (6, 6, 2), "dlrtp_1": (6, 4, 2), "sdfrtp_1": (32, 6, 12)}
+PLANNED_TABLES = {"dfrtp_1": (6, 6, 2), "dfstp_2": (6, 6, 2), "dlrtp_1": (6, 3, 2), "sdfrtp_1": (32, 6, 12)}
 TWO_AXIS_CHECKED = 6
 PULSE_CHECKED = 2
 # Delay, energy, capacitance and leakage work of a cell not built yet, in units of dfrtp_1's measured session:

@@ -270,6 +270,14 @@ def asynchronous_sample(bench, header, spec, arc, side, slew, load, settle):
     stop = start + ramp + settle
 
     edges = [{"input": edge, "output": "rise" if value(forced) else "fall", "start": start, "stop": stop}]
+    if spec.releases(item.pin, dict(side)):
+        # an open latch takes its data again when the pin releases
+        release = _flip(edge)
+        back_ramp = header.ramp(slew, release)
+        timeline.move(item.pin, stop, back_ramp, 1 - item.asserted)
+        edges.append({"input": release, "output": _flip(edges[0]["output"]), "start": stop,
+                      "stop": stop + back_ramp + settle})
+        stop = edges[-1]["stop"]
     request = _request("arc", header, bench, item.pin, arc.pin, load, edges)
     title = f"{arc.timing_type} {item.pin} to {arc.pin} {_state_text(side)} slew {slew:.6g} load {load:.6g}"
     rebuild = functools.partial(asynchronous_sample, bench, header, spec, arc, side, slew, load)

@@ -44,6 +44,9 @@ SUBJECTS = (
     Subject("a21oi_2", "A1", "Y", "combinational"),
     Subject("dfrtp_1", "CLK", "Q", "rising_edge"),
     Subject("dfrtp_1", "RESET_B", "Q", "clear"),
+    Subject("dfstp_2", "SET_B", "Q", "preset"),
+    Subject("dlrtp_1", "D", "Q", "combinational"),
+    Subject("dlrtp_1", "GATE", "Q", "rising_edge"),
 )
 
 
@@ -388,13 +391,13 @@ def others_section(others):
             for table in ENERGIES:
                 if ("energy", library, table) in results:
                     entry = results["energy", library, table]
-                    whole = " (whole)" if subject.timing_type != "combinational" else ""
+                    whole = " (whole)" if data["job"].spec.sequential is not None else ""
                     lines.append(f"| {subject.title} ({subject.timing_type}) | {state} | {library} | {table}{whole} "
                                  f"| | | {entry['unseen_where']} | {entry['check'] * 1e15:.2f} fJ | "
                                  f"{_fj(entry['unseen'])} fJ | | |")
     lines += [
         "",
-        "The energy of a clocked or asynchronous arc (marked whole) is judged here as the whole supply energy of the "
+        "The energy of an arc of a flip-flop or latch (marked whole) is judged here as the whole supply energy of the "
         "edge, which the characteriser does not write. Its written table is fitted net of the related pin's own "
         "energy at each fit point, and that net table is judged only by the held-out validation, because this "
         "sweep runs no pin samples.",
@@ -666,7 +669,7 @@ def main(argv=None):
     budgets = {(subject, library): budget(subject, sweeps[subject, library], arguments.build) for subject, library in work}
     seconds = {}
     for library in LIBRARIES:
-        for base in ("inv_8", "a21oi_2", "dfrtp_1"):
+        for base in ("inv_8", "a21oi_2", "dfrtp_1", "dfstp_2", "dlrtp_1"):
             seconds[library, base] = sample_seconds(library, arguments.corner, base, arguments.build)
     lines = ["", "## Budget", "", budget_text(budgets, loads), "",
              "Characterisation samples of each cell (every arc, pin and leakage run of `make`), from the cache:", "",

@@ -237,7 +237,7 @@ class Entry:
     timing_type: str = "combinational"
     less: tuple = ()  # input pin probes whose mean energy the entry is written without
     input_edge: str | None = None  # edge of the related pin whose energy is taken off
-    expected: str | None = None  # output edge that a clear or preset label makes, which every table of it is held to
+    expected: tuple | None = None  # output edges that a clear or preset label makes, which its tables are held to
 
 
 @dataclass(frozen=True)
@@ -418,7 +418,11 @@ def claimed_edges(spec, arc):
     edge = "rise" if item.asserted else "fall"
     forced = 0 if arc.timing_type == "clear" else 1
     value = spec.sequential.state_value(spec.pins[arc.pin].function)
-    return {"rise" if value(forced) else "fall": edge}
+    claimed = {"rise" if value(forced) else "fall": edge}
+    if any(spec.moves_output(dict(side), forced) for side in arc.side_states):
+        # an open latch takes its data again as the pin releases
+        claimed["fall" if value(forced) else "rise"] = "fall" if edge == "rise" else "rise"
+    return claimed
 
 
 def _claims(cell, library, corner, base, header):
@@ -455,7 +459,7 @@ def _claims(cell, library, corner, base, header):
             if arc.timing_type in ASYNCHRONOUS_TYPES:
                 # every edge the group holds is simulated as the label claims it, so a table of an edge the label
                 # cannot make, or a label the cell does not bear out, is a miss of the arc and not an error
-                expected = next(iter(edges))
+                expected = tuple(edges)
                 edges = _held_edges(timing, liberty.DELAY_TABLES, ("cell", "transition"))
             kinds = tuple(f"{name}_{edge}" if name == "cell" else f"{edge}_{name}"
                           for edge in edges for name in ("cell", "transition"))
@@ -483,8 +487,9 @@ def _claims(cell, library, corner, base, header):
             edges = claimed_edges(spec, arc)
             expected = None
             if arc.timing_type in ASYNCHRONOUS_TYPES:
-                expected, input_edge = next(iter(edges.items()))
-                edges = {edge: input_edge for edge in _held_edges(power, liberty.POWER_TABLES, ("power",))}
+                expected, asserting = tuple(edges), next(iter(edges.values()))
+                edges = {edge: edges.get(edge, asserting)
+                         for edge in _held_edges(power, liberty.POWER_TABLES, ("power",))}
             kinds = tuple(f"{edge}_power" for edge in edges)
             for kind, table in _tables(power, kinds, header, liberty.POWER_TABLES).items():
                 edge = kind.split("_")[0]
@@ -806,6 +811,10 @@ def simulated_value(table, states, less=(), input_edge=None):
     if not states:
         raise ValidationError(f"{table}: no side state was simulated")
     edge = "rise" if "rise" in table else "fall"
+    # an edge that only some states make (a release through an open latch) is judged on those states
+    making = [state for state in states if f"cell_{edge}" in state or f"{edge}_energy" in state]
+    if making:
+        states = making
     try:
         if table in liberty.POWER_TABLES:
             value = statistics.fmean(_finite(state[f"{edge}_energy"], f"{edge}_energy") for state in states)
@@ -880,13 +889,14 @@ def claimed_miss(entry, states):
         return ""
     if not states:
         raise ValidationError(f"{entry.table}: no side state was simulated")
-    if any(state.get(f"cell_{entry.expected}", 0.0) is None for state in states):
-        return (f"the {entry.expected} of {entry.pin} that {entry.timing_type} from {entry.related} claims never "
-                "came")
+    for expected in entry.expected:
+        made = [state[f"cell_{expected}"] for state in states if f"cell_{expected}" in state]
+        if not made or any(value is None for value in made):
+            return f"the {expected} of {entry.pin} that {entry.timing_type} from {entry.related} claims never came"
     edge = "rise" if "rise" in entry.table else "fall"
-    if edge != entry.expected:
-        return (f"{entry.timing_type} from {entry.related} makes {entry.pin} {entry.expected}, so a {edge} "
-                "table has no edge to hold")
+    if edge not in entry.expected:
+        return (f"{entry.timing_type} from {entry.related} makes {entry.pin} {' and '.join(entry.expected)}, so a "
+                f"{edge} table has no edge to hold")
     return ""
 
 

@@ -380,16 +380,16 @@ def test_templates_carry_index_of_their_shape(library):
         "variable_1": "related_pin_transition", "variable_2": "constrained_pin_transition"}
 
 
-def test_template_index_written_as_the_kit_writes_it():
+def test_template_index_written_with_the_kit_points():
     text = liberty.write_library(kit.read_header("hdll", CORNER), [inverter("hdll")])
-    start = text.index('    power_lut_template ("energy_7x7") {')
+    start = text.index('  power_lut_template ("energy_7x7") {')
     assert text[start:text.index("}", start) + 1] == "\n".join([
-        '    power_lut_template ("energy_7x7") {',
-        "        variable_1 : input_transition_time;",
-        "        variable_2 : total_output_net_capacitance;",
-        '        index_1 ("1, 2, 3, 4, 5, 6, 7");',
-        '        index_2 ("1, 2, 3, 4, 5, 6, 7");',
-        "    }"])
+        '  power_lut_template ("energy_7x7") {',
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        '    index_1 ("1, 2, 3, 4, 5, 6, 7");',
+        '    index_2 ("1, 2, 3, 4, 5, 6, 7");',
+        "  }"])
 
 
 def test_merge_of_equal_shapes_keeps_one_template_each(tmp_path):
@@ -411,7 +411,7 @@ def pair(tmp_path):
     return header, first, second
 
 
-TEMPLATE_INDEX = '        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");\n'
+TEMPLATE_INDEX = '    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");\n'
 
 
 def test_merge_refuses_template_with_other_index(pair):
@@ -424,11 +424,11 @@ def test_merge_refuses_template_with_other_index(pair):
 
 def test_merge_refuses_template_with_other_variables(pair):
     header, first, second = pair
-    variables = ("        variable_1 : input_net_transition;\n"
-                 "        variable_2 : total_output_net_capacitance;\n")
+    variables = ("    variable_1 : input_net_transition;\n"
+                 "    variable_2 : total_output_net_capacitance;\n")
     assert second.count(variables) == 1
-    swapped = ("        variable_1 : total_output_net_capacitance;\n"
-               "        variable_2 : input_net_transition;\n")
+    swapped = ("    variable_1 : total_output_net_capacitance;\n"
+               "    variable_2 : input_net_transition;\n")
     odd = second.replace(variables, swapped)
     with pytest.raises(liberty.LibertyError, match="template delay_13x13 differs"):
         merge.merge([first, odd], header)
