@@ -887,13 +887,35 @@ def test_points_of_another_setting_take_references_of_their_own(flop):
     assert not any(" tight load" in title for title in titles)
 
 
-def test_reference_point_keeps_the_constrained_transition_and_serves_both_clock_pulse_tables(flop):
+@pytest.mark.parametrize("timing_type, pin, state", [("setup_rising", "D", (("RESET_B", 1),)),
+                                                     ("recovery_rising", "RESET_B", (("D", 1),))])
+def test_reference_point_of_a_flip_flop_setup_or_recovery_keeps_both_transitions(flop, timing_type, pin, state):
     _, _, spec = flop
-    setup = named(spec, "setup_rising", "D")
-    first, second = (bisect.Point(setup, "fall_constraint", (("RESET_B", 1),), 70.71e-12, constrained)
-                     for constrained in (10e-12, 1500e-12))
+    constraint = named(spec, timing_type, pin)
+    table = constraint.tables[-1][0]
+    first, second, third = (bisect.Point(constraint, table, state, related, constrained)
+                            for related, constrained in ((70.71e-12, 10e-12), (70.71e-12, 1500e-12),
+                                                         (1500e-12, 10e-12)))
     assert bisect.reference_point(first, spec) == first
     assert bisect.reference_point(first, spec) != bisect.reference_point(second, spec)
+    assert bisect.reference_point(first, spec) != bisect.reference_point(third, spec)
+
+
+def test_reference_point_of_a_flip_flop_hold_shares_across_the_constrained_transition(flop):
+    _, _, spec = flop
+    hold = named(spec, "hold_rising", "D")
+    first, second, third = (bisect.Point(hold, "rise_constraint", (("RESET_B", 1),), related, constrained)
+                            for related, constrained in ((70.71e-12, 10e-12), (70.71e-12, 1500e-12),
+                                                         (1500e-12, 10e-12)))
+    serving = bisect.Point(hold, "rise_constraint", (("RESET_B", 1),), 70.71e-12, 70.71e-12)
+    assert bisect.reference_point(first, spec) == bisect.reference_point(second, spec) == serving
+    assert bisect.reference_point(third, spec) != serving
+    # without the cell the transitions stay as they are
+    assert bisect.reference_point(first) == first
+
+
+def test_reference_point_serves_both_clock_pulse_tables(flop):
+    _, _, spec = flop
     pulse = named(spec, "min_pulse_width", "CLK")
     high, low = (bisect.Point(pulse, table, (("D", 1), ("RESET_B", 1)), 70.71e-12, 70.71e-12)
                  for table in ("rise_constraint", "fall_constraint"))
@@ -942,3 +964,112 @@ def test_start_run_saves_the_internal_nets_and_holds_the_outputs_too(flop):
     start = bisect.start_sample(bench, header, spec, point, 1e-15)
     assert list(start.saves) == start.request["nodes"] == sample.internal_nets(bench)
     assert [node for node, _ in start.held] == sample.internal_nets(bench) + ["q"]
+
+
+# RUNS OF DLRTP_1
+@pytest.fixture(scope="module")
+def latch():
+    job = characterise.plan_cell("hdll", CORNER, "dlrtp_1", characterise.read_grid())
+    return job.bench, job.header, job.spec
+
+
+@pytest.fixture(scope="module")
+def latch_held(latch):
+    bench, _, _ = latch
+    return {node: 0.9 for node in bisect.held_nodes(bench)}
+
+
+def test_constraints_of_dlrtp_1(latch):
+    _, _, spec = latch
+    found = {(one.timing_type, one.pin): (one.related_pin, one.tables, one.check)
+             for one in bisect.constraints(spec)}
+    data = ((("RESET_B", 1),),)
+    assert found == {
+        ("setup_falling", "D"): ("GATE", (("rise_constraint", data), ("fall_constraint", data)), bisect.CAPTURE),
+        ("hold_falling", "D"): ("GATE", (("rise_constraint", data), ("fall_constraint", data)), bisect.KEEP),
+        ("recovery_falling", "RESET_B"): ("GATE", (("rise_constraint", ((("D", 1),),)),), bisect.CAPTURE),
+        ("removal_falling", "RESET_B"): ("GATE", (("rise_constraint", ((("D", 1),),)),), bisect.KEEP),
+        # the enable's high pulse opens the latch on a 1 and on a 0
+        ("min_pulse_width", "GATE"): ("GATE", (("rise_constraint", ((("D", 1), ("RESET_B", 1)),
+                                                                    (("D", 0), ("RESET_B", 1)))),), bisect.CAPTURE),
+        ("min_pulse_width", "RESET_B"): ("RESET_B", (("fall_constraint", ((("D", 1), ("GATE", 0)),)),), bisect.FORCE),
+    }
+
+
+# skew is sign times (closing crossing minus constrained crossing); the measured edge is the timed one
+LATCH_EDGES = [
+    ("setup_falling", "D", "rise_constraint", 1, "D", 1, 0),
+    ("setup_falling", "D", "fall_constraint", 1, "D", 0, 1),
+    ("hold_falling", "D", "rise_constraint", -1, "GATE", 0, 0),
+    ("hold_falling", "D", "fall_constraint", -1, "GATE", 1, 1),
+    ("recovery_falling", "RESET_B", "rise_constraint", 1, "RESET_B", 1, 0),
+    ("removal_falling", "RESET_B", "rise_constraint", -1, "GATE", 0, 0),
+]
+
+
+@pytest.mark.parametrize("timing_type, pin, table, sign, measured, expected, before", LATCH_EDGES)
+@pytest.mark.parametrize("skew", [-120e-12, 0.0, 45e-12])
+def test_latch_run_closes_the_open_latch_skew_from_the_constrained_edge(latch, latch_held, timing_type, pin, table,
+                                                                        sign, measured, expected, before, skew):
+    bench, header, spec = latch
+    constraint = named(spec, timing_type, pin)
+    point = bisect.Point(constraint, table, dict(constraint.tables)[table][0], 70.71e-12, 866.03e-12)
+    run = bisect.check_sample(bench, header, spec, point, skew, 1e-15, REFERENCE, start=latch_held)
+    start = bisect.start_sample(bench, header, spec, point, 1e-15)
+    assert dict(start.inputs)["GATE"][-1] == VDD and dict(run.inputs)["GATE"][1] == VDD
+
+    # one edge of the enable, a fall
+    assert input_crossings(run, header, "GATE", 1).size == 0
+    [closing] = input_crossings(run, header, "GATE", -1)
+    [other] = input_crossings(run, header, pin, 1 if table == "rise_constraint" else -1)
+    assert sign * (closing - other) == pytest.approx(skew, abs=1e-16)
+    assert run.request["edge"] == pytest.approx({"GATE": closing, pin: other}[measured], abs=1e-16)
+    assert (run.request["expected"], run.request["before"]) == (expected, before)
+
+
+def test_latch_setup_at_a_positive_skew_puts_the_data_first(latch, latch_held):
+    bench, header, spec = latch
+    point = bisect.Point(named(spec, "setup_falling", "D"), "rise_constraint", (("RESET_B", 1),), 10e-12, 10e-12)
+    run = bisect.check_sample(bench, header, spec, point, 45e-12, 1e-15, REFERENCE, start=latch_held)
+    [closing], [data] = input_crossings(run, header, "GATE", -1), input_crossings(run, header, "D", 1)
+    assert data < closing and closing - data == pytest.approx(45e-12, abs=1e-16)
+    assert run.request["edge"] == pytest.approx(data, abs=1e-16)
+
+
+def test_latch_hold_has_no_reference_run_of_its_own(latch, latch_held):
+    bench, header, spec = latch
+    hold, setup = named(spec, "hold_falling", "D"), named(spec, "setup_falling", "D")
+    point = bisect.Point(hold, "rise_constraint", (("RESET_B", 1),), 10e-12, 10e-12)
+    with pytest.raises(bisect.BisectError, match="hold_falling keeps the output still"):
+        bisect.check_sample(bench, header, spec, point, bisect.REFERENCE_SKEW, 1e-15, start=latch_held)
+    serving = bisect.reference_point(point, spec)
+    assert serving.constraint == setup and setup.check == bisect.CAPTURE
+    run = bisect.check_sample(bench, header, spec, serving, bisect.REFERENCE_SKEW, 1e-15, start=latch_held)
+    assert run.request["type"] == "reference"
+
+
+def test_latch_recovery_on_a_pin_that_is_not_asynchronous_fails(latch, latch_held):
+    bench, header, spec = latch
+    wrong = bisect.Constraint("recovery_falling", "D", "GATE", (("rise_constraint", ((("RESET_B", 1),),)),))
+    point = bisect.Point(wrong, "rise_constraint", (("RESET_B", 1),), 10e-12, 10e-12)
+    with pytest.raises(bisect.BisectError, match="D is no asynchronous pin of the latch"):
+        bisect.check_sample(bench, header, spec, point, 0.0, 1e-15, REFERENCE, start=latch_held)
+
+
+@pytest.mark.parametrize("timing_type, pin, state, serving_type", [
+    ("setup_falling", "D", (("RESET_B", 1),), "setup_falling"),
+    ("hold_falling", "D", (("RESET_B", 1),), "setup_falling"),
+    ("recovery_falling", "RESET_B", (("D", 1),), "recovery_falling"),
+    ("removal_falling", "RESET_B", (("D", 1),), "recovery_falling"),
+])
+def test_latch_points_share_one_reference_across_the_closing_transition(latch, timing_type, pin, state,
+                                                                       serving_type):
+    _, _, spec = latch
+    constraint = named(spec, timing_type, pin)
+    serving = named(spec, serving_type, pin)
+    points = [bisect.Point(constraint, "rise_constraint", state, related, 866.03e-12)
+              for related in (10e-12, 1500e-12)]
+    assert [bisect.reference_point(point, spec) for point in points] == [
+        bisect.Point(serving, "rise_constraint", state, 866.03e-12, 866.03e-12)] * 2
+    other = bisect.Point(constraint, "rise_constraint", state, 10e-12, 10e-12)
+    assert bisect.reference_point(other, spec) != bisect.reference_point(points[0], spec)

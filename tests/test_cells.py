@@ -239,3 +239,118 @@ def test_every_netlist_port_is_described(library, base):
     ports = netlist.read_subckt(library, base).ports
     signals = [port for port in ports if port not in cells.SUPPLY_PORTS]
     assert sorted(signals) == sorted(spec.pins)
+
+
+# LATCH
+
+# when strings of the kit's sky130_fd_sc_hd__dlrtp_1 leakage groups
+KIT_LATCH_STATES = ["RESET_B&D&GATE&Q", "RESET_B&!D&!GATE&!Q", "!RESET_B&!D&GATE&!Q", "RESET_B&!D&GATE&!Q",
+                    "RESET_B&D&!GATE&Q", "!RESET_B&D&GATE&!Q", "!RESET_B&D&!GATE&!Q", "!RESET_B&!D&!GATE&!Q",
+                    "RESET_B&D&!GATE&!Q", "RESET_B&!D&!GATE&Q"]
+
+
+def test_dlrtp_latch_group():
+    spec = cells.read_cell("dlrtp_1")
+    sequential = spec.sequential
+    assert (sequential.kind, sequential.latch) == ("latch", True)
+    assert list(sequential.attributes.items()) == [("clear", "!RESET_B"), ("data_in", "D"), ("enable", "GATE")]
+    assert sequential.clock == ("GATE", "rise") and sequential.check_edge == "fall"
+    assert not any(pin.clock for pin in spec.pins.values())
+
+
+def test_check_edge_of_a_falling_latch_and_of_a_flip_flop():
+    assert cells.Sequential("latch", ("IQ", "IQ_N"), "!GATE_N", "D").check_edge == "rise"
+    assert cells.Sequential("ff", ("IQ", "IQ_N"), "CLK", "D").check_edge == "rise"
+    assert cells.Sequential("ff", ("IQ", "IQ_N"), "!CLK_N", "D").check_edge == "fall"
+    assert not cells.read_cell("dfrtp_1").sequential.latch
+
+
+def test_dlrtp_arcs():
+    data, gate, clear = cells.read_cell("dlrtp_1").arcs
+    assert data == ArcSpec("D", "Q", "combinational", "positive_unate", ((("GATE", 1), ("RESET_B", 1)),))
+    assert (gate.related_pin, gate.pin, gate.timing_type, gate.timing_sense) == ("GATE", "Q", "rising_edge",
+                                                                                 "non_unate")
+    assert gate.side_states == (((("D", 1), ("RESET_B", 1)), (("D", 0), ("RESET_B", 1))),)
+    assert (clear.related_pin, clear.timing_type, clear.timing_sense) == ("RESET_B", "clear", "positive_unate")
+    # an open latch with D = 0 already holds the cleared value, so that state moves nothing
+    assert clear.side_states == ((("D", 0), ("GATE", 0)), (("D", 1), ("GATE", 0)), (("D", 1), ("GATE", 1)))
+
+
+def test_dlrtp_leakage_states_follow_the_kit():
+    states = cells.read_cell("dlrtp_1").leakage_states()
+    assert len(states) == 10
+    assert {frozenset(when.split("&")) for when, _, _ in states} == {frozenset(when.split("&"))
+                                                                    for when in KIT_LATCH_STATES}
+    # an open latch that is not cleared stores its data
+    assert all(stored == levels["D"] for _, levels, stored in states if levels["GATE"] and levels["RESET_B"])
+    assert sum(1 for _, levels, _ in states if levels["GATE"] == 0 and levels["RESET_B"] == 1) == 4
+
+
+def test_dlrtp_pin_states_leave_the_output_still():
+    spec = cells.read_cell("dlrtp_1")
+    assert spec.pin_states("D") == [((("GATE", 0), ("RESET_B", 1)), 0), ((("GATE", 0), ("RESET_B", 1)), 1)]
+    assert spec.pin_states("GATE") == [((("D", 0), ("RESET_B", 1)), 0), ((("D", 1), ("RESET_B", 1)), 1)]
+    assert spec.pin_states("RESET_B") == [((("D", 0), ("GATE", 0)), 0), ((("D", 0), ("GATE", 1)), 0),
+                                          ((("D", 1), ("GATE", 0)), 0)]
+
+
+def latch_pins(output="IQ"):
+    return {"D": PinSpec("D", "input"), "G": PinSpec("G", "input"), "Q": PinSpec("Q", "output", output)}
+
+
+@pytest.mark.parametrize("output, sense, edges", [
+    ("IQ", "positive_unate", {"rise": "rise", "fall": "fall"}),
+    ("IQ_N", "negative_unate", {"rise": "fall", "fall": "rise"}),
+])
+def test_input_edges_of_a_latch_data_arc(output, sense, edges):
+    sequential = cells.Sequential("latch", ("IQ", "IQ_N"), "G", "D")
+    arcs = cells.sequential_arcs(latch_pins(output), sequential)
+    spec = cells.CellSpec("latch", latch_pins(output), arcs, sequential)
+    data = next(arc for arc in arcs if arc.timing_type == "combinational")
+    assert (data.related_pin, data.timing_sense) == ("D", sense)
+    assert spec.input_edges(data) == edges
+    assert spec.input_edges(ArcSpec("D", "Q", "combinational", "non_unate", ())) is None
+    gate = cells.read_cell("inv_8")
+    assert gate.input_edges(gate.arcs[0]) is None
+
+
+def test_cell_with_an_ff_and_a_latch_group_raises():
+    with pytest.raises(CellError, match="cells_latch_and_ff.toml: a cell has an ff group or a latch group, not both"):
+        cells.read_cell("cells_latch_and_ff", CASES)
+
+
+LATCH_PINS = ('[pins.D]\ndirection = "input"\n[pins.GATE]\ndirection = "input"\n'
+              '[pins.Q]\ndirection = "output"\nfunction = "IQ"\n')
+LATCH_GROUP = '[latch]\nnames = ["IQ", "IQ_N"]\nenable = "GATE"\ndata_in = "D"\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    (LATCH_PINS.replace('[pins.GATE]\ndirection = "input"\n', '[pins.GATE]\ndirection = "input"\nclock = true\n')
+     + LATCH_GROUP, "a latch has no clock = true pin"),
+    (LATCH_PINS.replace('[pins.D]\ndirection = "input"\n', '[pins.D]\ndirection = "input"\nclock = true\n')
+     + LATCH_GROUP, "a latch has no clock = true pin"),
+    (LATCH_PINS + LATCH_GROUP.replace('enable = "GATE"\n', ""), r"\[latch\] needs enable"),
+    (LATCH_PINS + LATCH_GROUP.replace('data_in = "D"\n', ""), r"\[latch\] needs data_in"),
+    (LATCH_PINS + LATCH_GROUP.replace('enable = "GATE"\n', 'clocked_on = "GATE"\n'),
+     r"\[latch\] has unknown keys clocked_on"),
+    (LATCH_PINS + LATCH_GROUP + 'next_state = "D"\n', r"\[latch\] has unknown keys next_state"),
+    (LATCH_PINS + LATCH_GROUP.replace('enable = "GATE"', 'enable = "GATE&D"'), "enable 'GATE&D' must name exactly"),
+    (LATCH_PINS + LATCH_GROUP.replace('enable = "GATE"', 'enable = "G"'), "enable names G, which is not an input"),
+    (LATCH_PINS + LATCH_GROUP.replace('data_in = "D"', 'data_in = "D&!D"'), "data_in 'D&!D' is constant"),
+    (LATCH_PINS + '[latch]\nnames = "IQ"\nenable = "GATE"\ndata_in = "D"\n', r"\[latch\] names must be two"),
+])
+def test_garbled_latch_group_raises(tmp_path, text, message):
+    (tmp_path / "latch.toml").write_text(text)
+    with pytest.raises(CellError, match=message):
+        cells.read_cell("latch", tmp_path)
+
+
+def test_latch_group_as_written_reads(tmp_path):
+    (tmp_path / "latch.toml").write_text(LATCH_PINS + LATCH_GROUP)
+    spec = cells.read_cell("latch", tmp_path)
+    assert spec.sequential.latch and [arc.timing_type for arc in spec.arcs] == ["combinational", "rising_edge"]
+
+
+def test_unknown_sequential_group_kind_raises():
+    with pytest.raises(CellError, match=r"\[statetable\] is not a sequential group"):
+        cells.read_sequential({}, "cell.toml", "statetable")

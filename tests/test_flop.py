@@ -50,6 +50,44 @@ def test_probe_without_a_settle_time_fails():
         sample.probe_drive((1e-15, 1e-13), [[{"delay": 1e-10}], [{"delay": 1e-10}]])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_probe_drive_leaves_out_an_edge_that_never_came(order):
+    edges = [{"settle": 7e-10, "never": True}, {"settle": 1e-10}][::order]
+    drive = sample.probe_drive((1e-15, 1e-13), [edges, [{"settle": 2e-10}, {"settle": 0.0, "never": True}]])
+    assert drive.settles == (1e-10, 2e-10)
+    # a load whose every edge never came has no settle time at all
+    with pytest.raises(ValueError, match="no settle time"):
+        sample.probe_drive((1e-15, 1e-13), [[{"settle": 7e-10, "never": True}], [{"settle": 2e-10}]])
+
+
+def measured_edge(output, never=False):
+    if never:
+        return {"input": "rise", "output": output, "delay": None, "transition": None, "energy": 1e-15,
+                "input_charge": 1e-16, "leakage_after": 0.0, "settle": 0.0, "never": True}
+    return {"input": "rise", "output": output, "delay": 1e-10, "transition": 2e-10, "energy": 1e-15,
+            "input_charge": 1e-16, "leakage_after": 0.0, "settle": 3e-10}
+
+
+def arc_run(edges):
+    return {"roles": [("arc", 0, 1, 1e-11, 1e-15, ("delay_fit",)), ("pin", "D", 0, 1e-11, ("energy",))],
+            "figures": [edges, [{"input": "rise", "energy": 1e-16, "input_charge": 1e-17}]]}
+
+
+def test_arc_records_take_each_measured_edge():
+    records = characterise.arc_records(arc_run([measured_edge("rise"), measured_edge("fall")]))
+    [(key, found)] = records.items()
+    assert key == (0, 1)
+    purposes, named = found[(1e-11, 1e-15)]
+    assert purposes == {"delay_fit"} and named["cell_rise"] == named["cell_fall"] == 1e-10
+
+
+@pytest.mark.parametrize("never", [0, 1])
+def test_arc_record_of_an_edge_that_never_came_fails(never):
+    edges = [measured_edge(output, number == never) for number, output in enumerate(("rise", "fall"))]
+    with pytest.raises(characterise.CharacteriseError, match="arc 0 in side state 1 at .* never came"):
+        characterise.arc_records(arc_run(edges))
+
+
 # ONE SESSION OF DFRTP_1
 
 @pytest.fixture(scope="module")

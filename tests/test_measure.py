@@ -223,3 +223,56 @@ def test_operating_point_that_loses_its_state_fails():
     del vectors["v.x1.vsup_vpb#branch"]
     with pytest.raises(measure.MeasureError, match="no operating point current"):
         measure.measure(vectors, points_request((0, 1)), "leakage")
+
+
+# AN EDGE THAT NEVER CAME
+
+def still_vectors(start, moved):
+    """A rising from 1 to 2 ns, a constant supply current, and Y leaving its rail start by moved volts at 3 ns."""
+    time = np.linspace(0.0, 5e-9, 5001)
+    toward = 1.0 if start == 0.0 else -1.0
+    return {"time": time, "a": np.interp(time, [1e-9, 2e-9], [0.0, 1.8]),
+            "y": np.interp(time, [3e-9, 3.5e-9], [start, start + toward * moved]),
+            "vsup_vpwr#branch": np.full_like(time, -1e-6), "vin_a#branch": np.zeros_like(time)}
+
+
+def step_of(output):
+    return {"input": "rise", "output": output, "start": 0.0, "stop": 5e-9}
+
+
+@pytest.mark.parametrize("output, rail", [("fall", 1.8), ("rise", 0.0)])
+@pytest.mark.parametrize("moved", [0.0, 0.17])
+def test_output_that_stays_at_its_rail_never_came(output, rail, moved):
+    vectors, request = still_vectors(rail, moved), edge_request() | {"edges": [step_of(output)]}
+    figures = measure.edge(vectors, request, step_of(output), "ramp")
+    assert figures["never"] is True and figures["delay"] is None and figures["transition"] is None
+    assert (figures["input"], figures["output"], figures["settle"]) == ("rise", output, 0.0)
+    assert figures["energy"] == pytest.approx(1e-6 * 1.8 * 5e-9, rel=1e-6)
+    assert measure.measure(vectors, request, "ramp") == [figures]
+
+
+@pytest.mark.parametrize("output, rail", [("fall", 1.8), ("rise", 0.0)])
+@pytest.mark.parametrize("moved", [0.19, 0.8])
+def test_output_that_began_its_edge_and_did_not_cross_is_a_window_too_short(output, rail, moved):
+    with pytest.raises(measure.WindowError, match="never crosses"):
+        measure.edge(still_vectors(rail, moved), edge_request(), step_of(output), "ramp")
+
+
+@pytest.mark.parametrize("output, rail", [("fall", 1.8), ("rise", 0.0)])
+def test_output_that_moved_before_the_input_crossing_only_still_never_came(output, rail):
+    vectors = still_vectors(rail, 0.0)
+    away = 0.5 if rail == 0.0 else 1.3
+    vectors["y"] = np.interp(vectors["time"], [0.5e-9, 0.8e-9, 1.1e-9], [rail, away, rail])
+    assert measure.edge(vectors, edge_request(), step_of(output), "ramp")["never"] is True
+    # the same excursion after the input crossing is an edge that began
+    vectors["y"] = np.interp(vectors["time"], [1.6e-9, 1.8e-9, 2.1e-9], [rail, away, rail])
+    with pytest.raises(measure.WindowError):
+        measure.edge(vectors, edge_request(), step_of(output), "ramp")
+
+
+def test_input_that_never_crosses_is_no_absent_edge():
+    vectors = still_vectors(1.8, 0.0)
+    vectors["a"] = np.zeros_like(vectors["time"])
+    with pytest.raises(measure.MeasureError, match="input A never crosses") as error:
+        measure.edge(vectors, edge_request(), step_of("fall"), "ramp")
+    assert not isinstance(error.value, measure.WindowError)

@@ -179,6 +179,58 @@ def test_inserted_level_snaps_to_its_midpoint_within_half_a_percent(share, snaps
             plan.constraint_axis(KIT, [exact * share])
 
 
+# the hdll latch's kit table has its middle transition at 750 ps
+LATCH_KIT = [10e-12, 750e-12, 1500e-12]
+CARRIED_LEVELS = [148.6e-12, 254.9e-12, 437.2e-12, 891.9e-12, 1261.3e-12]
+
+
+def test_levels_carried_to_another_kit_index_keep_their_log_position():
+    carried = plan.carry_levels(RELATED_LEVELS, KIT, LATCH_KIT, "related")
+    assert carried == pytest.approx(CARRIED_LEVELS, abs=0.1e-12)
+    axis = plan.constraint_axis(LATCH_KIT, carried, "related")
+    assert len(axis) == 10 and [round(value * 1e12, 1) for value in axis[:3]] == [10.0, 86.6, 148.6]
+    assert axis[2] == middle(axis[1], axis[3]) and axis[8] == middle(axis[7], axis[9])
+    # carried back, and to the same index, they are the levels given
+    assert plan.carry_levels(carried, LATCH_KIT, KIT) == pytest.approx(RELATED_LEVELS, rel=1e-12)
+    assert plan.carry_levels(RELATED_LEVELS, KIT, KIT) == pytest.approx(RELATED_LEVELS, rel=1e-12)
+
+
+@pytest.mark.parametrize("level, carries", [(10.001e-12, True), (9.999e-12, False), (1499.9e-12, True),
+                                            (1500.1e-12, False), (500e-12, False),
+                                            (middle(10e-12, 500e-12), False)])
+def test_carried_level_must_lie_inside_an_interval(level, carries):
+    if carries:
+        [carried] = plan.carry_levels([level], KIT, LATCH_KIT)
+        assert LATCH_KIT[0] < carried < LATCH_KIT[-1]
+    else:
+        with pytest.raises(plan.PlanError, match="lies on no interval"):
+            plan.carry_levels([level], KIT, LATCH_KIT)
+
+
+@pytest.mark.parametrize("given_for, kit, message", [
+    (KIT, LATCH_KIT[:2], "levels given for 3 kit transitions cannot be carried to 2"),
+    (KIT[:2], LATCH_KIT, "levels given for 2 kit transitions cannot be carried to 3"),
+    ([500e-12, 10e-12, 1500e-12], LATCH_KIT, "levels given for"),
+    (KIT, [10e-12, "slow", 1500e-12], "related"),
+])
+def test_levels_carried_between_unlike_or_garbled_indexes_fail(given_for, kit, message):
+    with pytest.raises(plan.PlanError, match=message):
+        plan.carry_levels(RELATED_LEVELS, given_for, kit, "related")
+
+
+def test_constraint_index_of_the_latches():
+    grid = characterise.read_grid()
+    latch = characterise.grids("hdll", "tt_025C_1v80", "dlrtp_1", grid, constraints=True)
+    related, constrained = latch["constraint"]
+    assert (len(related), len(constrained)) == (10, 9)
+    assert [round(value * 1e12, 1) for value in related[:3]] == [10.0, 86.6, 148.6]
+    assert latch["constraint_kit"] == (LATCH_KIT, LATCH_KIT)
+    # the hd latch shares the flip-flop's kit transitions, so it takes the levels as given
+    hd_latch = characterise.grids("hd", "tt_025C_1v80", "dlrtp_1", grid, constraints=True)
+    hd_flop = characterise.grids("hd", "tt_025C_1v80", "dfrtp_1", grid, constraints=True)
+    assert hd_latch["constraint"] == hd_flop["constraint"]
+
+
 def test_level_depths_of_the_default_index():
     related, constrained = default_index()
     assert plan.level_depths(related, KIT) == [0, 1, 3, 2, 3, 0, 2, 1, 2, 0]

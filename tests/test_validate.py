@@ -102,6 +102,15 @@ def test_histogram_bins():
         validate.histogram([float("nan")])
 
 
+def test_histogram_counts_an_edge_that_never_came_past_the_bound():
+    assert validate.histogram([math.inf]) == [0] * validate.BINS + [1]
+    assert validate.histogram([0.05, math.inf, 1.0001]) == validate.histogram([math.inf, 1.0001, 0.05])
+    assert validate.histogram([0.05, math.inf, 1.0001])[-1] == 2
+    for ratio in (-math.inf, -0.001, float("nan")):
+        with pytest.raises(validate.ValidationError):
+            validate.histogram([math.inf, ratio])
+
+
 def test_cell_passes_only_when_every_class_passes():
     inside = {"passed": True}
     outside = {"passed": False}
@@ -1132,3 +1141,97 @@ def test_a_cell_without_constraints_needs_no_record(tmp_path):
     assert not path.with_suffix(".json").exists()
     assert validate.record_predictions(cell_file) == {}
     assert validate.constraint_jobs(cell_file, None) == []
+
+
+# LATCH AND ARC CLASSES
+LATCH_CELL = """cell ("sky130_fd_sc_hd__dlrtp_1") {
+    latch ("IQ","IQ_N") {
+        clear : "!RESET_B";
+        data_in : "D";
+        enable : "GATE";
+    }
+    pin ("D") { direction : "input"; }
+    pin ("GATE") { direction : "input"; }
+    pin ("Q") { direction : "output"; function : "IQ"; }
+    pin ("RESET_B") { direction : "input"; }
+}
+"""
+
+
+def test_latch_group_of_a_liberty_cell_reads_as_the_description():
+    spec = validate._spec(liberty.parse(LATCH_CELL), "dlrtp_1")
+    described = cells.read_cell("dlrtp_1")
+    assert spec.sequential == described.sequential and spec.arcs == described.arcs
+    assert sorted(spec.pins.items()) == sorted(described.pins.items())
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('    pin ("D")', '    ff ("IQ","IQ_N") { clocked_on : "GATE"; next_state : "D"; }\n    pin ("D")',
+     "both an ff group and a latch group"),
+    ('        enable : "GATE";\n', "", "latch IQ has no enable"),
+    ('        data_in : "D";\n', "", "latch IQ has no data_in"),
+    ('        enable : "GATE";\n', '        clocked_on : "GATE";\n', r"latch attributes \['clocked_on'\]"),
+    ('latch ("IQ","IQ_N")', 'latch ("IQ")', "one latch group with two state names"),
+    ('enable : "GATE"', 'enable : "G"', "enable names G, which is not an input"),
+])
+def test_garbled_latch_group_of_a_liberty_cell_fails(old, new, message):
+    assert LATCH_CELL.count(old) == 1
+    with pytest.raises((liberty.LibertyError, cells.CellError), match=message):
+        validate._spec(liberty.parse(LATCH_CELL.replace(old, new)), "dlrtp_1")
+
+
+@pytest.mark.parametrize("timing_type, group, name", [
+    ("combinational", "latch", "latch data-to-output"),
+    ("combinational", "ff", "combinational"),
+    ("combinational", None, "combinational"),
+    ("rising_edge", "latch", "latch enable-to-output"),
+    ("rising_edge", "ff", "clock-to-output"),
+    ("preset", "ff", "preset"),
+    ("clear", "ff", "clear"),
+    ("clear", "latch", "latch clear"),
+    ("setup_falling", "latch", "latch constraint"),
+    ("input_pin", "latch", "input pin"),
+])
+def test_arc_class_of_a_timing_type_in_its_group(timing_type, group, name):
+    assert validate.arc_class(timing_type, group) == name
+    assert name in validate.class_order()
+
+
+def test_arc_class_of_an_unknown_timing_type_fails():
+    with pytest.raises(KeyError):
+        validate.arc_class("three_state_enable", "latch")
+
+
+def claimed(table, expected, timing_type="preset"):
+    return validate.Entry(table, "RESET_B", "Q", 0, 0, 1e-11, 1e-15, 1e-10, (0, 1), timing_type, expected=expected)
+
+
+# a preset claims the rise of Q
+SEEN = {"cell_rise": 1e-10, "rise_transition": 2e-10, "rise_energy": 1e-15}
+NEVER = {"cell_rise": None, "rise_transition": None, "rise_energy": 1e-15}
+
+
+def test_claimed_miss_of_an_arc_without_a_label_is_empty():
+    assert validate.claimed_miss(claimed("cell_rise", None, "combinational"), [NEVER]) == ""
+    assert validate.claimed_miss(claimed("cell_rise", None, "rising_edge"), []) == ""
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_claimed_miss_where_a_state_never_made_the_claimed_edge(order):
+    note = validate.claimed_miss(claimed("cell_rise", "rise"), [SEEN, NEVER][::order])
+    assert note == "the rise of Q that preset from RESET_B claims never came"
+    # the edge that never came outweighs a table of the other edge
+    assert validate.claimed_miss(claimed("fall_power", "rise"), [NEVER]).endswith("never came")
+    assert validate.claimed_miss(claimed("cell_rise", "rise"), [SEEN, SEEN]) == ""
+
+
+@pytest.mark.parametrize("table", ["cell_fall", "fall_transition", "fall_power"])
+def test_claimed_miss_of_a_table_of_the_other_edge(table):
+    assert validate.claimed_miss(claimed(table, "rise"), [SEEN]) == (
+        "preset from RESET_B makes Q rise, so a fall table has no edge to hold")
+    assert validate.claimed_miss(claimed(table.replace("fall", "rise"), "rise"), [SEEN]) == ""
+
+
+def test_claimed_miss_without_a_simulated_state_fails():
+    with pytest.raises(validate.ValidationError, match="no side state was simulated"):
+        validate.claimed_miss(claimed("cell_rise", "rise"), [])
