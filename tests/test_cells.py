@@ -272,8 +272,12 @@ def test_dlrtp_arcs():
                                                                                  "non_unate")
     assert gate.side_states == (((("D", 1), ("RESET_B", 1)), (("D", 0), ("RESET_B", 1))),)
     assert (clear.related_pin, clear.timing_type, clear.timing_sense) == ("RESET_B", "clear", "positive_unate")
-    # an open latch with D = 0 already holds the cleared value, so that state moves nothing
-    assert clear.side_states == ((("D", 0), ("GATE", 0)), (("D", 1), ("GATE", 0)), (("D", 1), ("GATE", 1)))
+    # an open latch with D = 0 already holds the cleared value, so that state moves nothing; the open latch with
+    # D = 1 comes first, because its release makes the second edge
+    assert clear.side_states == ((("D", 1), ("GATE", 1)), (("D", 0), ("GATE", 0)), (("D", 1), ("GATE", 0)))
+    spec = cells.read_cell("dlrtp_1")
+    assert [spec.releases("RESET_B", dict(state)) for state in clear.side_states] == [True, False, False]
+    assert spec.input_edges(clear) == {"fall": "fall", "rise": "rise"}
 
 
 def test_dlrtp_leakage_states_follow_the_kit():

@@ -398,3 +398,25 @@ def test_grid_spec_level_that_is_no_midpoint_fails_when_the_index_is_built(tmp_p
     spec = characterise.read_grid(path)
     with pytest.raises(characterise.CharacteriseError, match=r"grid spec \[constraint\]: related: inserted level 200"):
         characterise.grids("hd", CORNER, "dfrtp_1", spec, constraints=True)
+
+
+# EDGES THAT SOME STATES MAKE
+class _Plane:
+    def __init__(self, value):
+        self.value = value
+
+    def __call__(self, slews, loads):
+        return self.value + 0 * slews
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_state_of_an_edge_that_one_state_makes(order):
+    releasing = {"cell_fall": _Plane(2e-10), "fall_transition": _Plane(3e-11), "cell_rise": _Plane(4e-10),
+                 "rise_transition": _Plane(5e-11), "fall_energy": _Plane(1e-14), "rise_energy": _Plane(2e-14)}
+    clearing = {"cell_fall": _Plane(2.5e-10), "fall_transition": _Plane(2e-11), "fall_energy": _Plane(3e-14)}
+    fits = [releasing, clearing][::order]
+    tables = characterise.worst_state_tables(fits, [1e-11, 1e-10], [1e-15, 1e-14])
+    assert np.allclose(tables["cell_rise"], 4e-10) and np.allclose(tables["rise_transition"], 5e-11)
+    assert np.allclose(tables["cell_fall"], 2.5e-10) and np.allclose(tables["fall_transition"], 2e-11)
+    energy = characterise.energy_tables(fits, [1e-11, 1e-10], [1e-15, 1e-14])
+    assert np.allclose(energy["rise"], 2e-14) and np.allclose(energy["fall"], 2e-14)

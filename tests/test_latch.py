@@ -123,3 +123,28 @@ def test_held_latch_state_closes_before_its_data_moves(latch, latch_bench):
     (opening, closing), [data] = found["GATE"], found["D"]
     assert opening[0] == pytest.approx(sample.START) and closing[1] < data[0]
     assert data[0] - closing[1] == pytest.approx(sample.QUIET)
+
+
+# RELEASE THROUGH THE OPEN LATCH
+def test_clear_sample_of_the_open_latch_times_the_release_as_well(latch, latch_bench):
+    bench, header = latch_bench
+    clear = latch.arcs[2]
+    first, second = (sample.asynchronous_sample(bench, header, latch, clear, state, 1e-10, 1e-15, 1e-9)
+                     for state in clear.side_states[:2])
+    edges = first.request["edges"]
+    assert [(edge["input"], edge["output"]) for edge in edges] == [("fall", "fall"), ("rise", "rise")]
+    assert edges[1]["start"] == pytest.approx(edges[0]["stop"])
+    reset = moves(dict(first.inputs)["RESET_B"])
+    assert len(reset) == 2 and reset[1][0] == pytest.approx(edges[0]["stop"])
+    # a closed latch keeps the cleared value, so only the clear is timed
+    assert [(edge["input"], edge["output"]) for edge in second.request["edges"]] == [("fall", "fall")]
+
+
+def test_flip_flop_clear_sample_times_the_clear_only():
+    spec = cells.read_cell("dfrtp_1")
+    header = kit.read_header("hdll", CORNER)
+    bench = sample.bench("hdll", CORNER, spec, header)
+    clear = next(arc for arc in spec.arcs if arc.timing_type == "clear")
+    for state in clear.side_states:
+        one = sample.asynchronous_sample(bench, header, spec, clear, state, 1e-10, 1e-15, 1e-9)
+        assert [edge["output"] for edge in one.request["edges"]] == ["fall"]

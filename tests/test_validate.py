@@ -1203,6 +1203,7 @@ def test_arc_class_of_an_unknown_timing_type_fails():
 
 
 def claimed(table, expected, timing_type="preset"):
+    expected = (expected,) if isinstance(expected, str) else expected
     return validate.Entry(table, "RESET_B", "Q", 0, 0, 1e-11, 1e-15, 1e-10, (0, 1), timing_type, expected=expected)
 
 
@@ -1223,6 +1224,18 @@ def test_claimed_miss_where_a_state_never_made_the_claimed_edge(order):
     # the edge that never came outweighs a table of the other edge
     assert validate.claimed_miss(claimed("fall_power", "rise"), [NEVER]).endswith("never came")
     assert validate.claimed_miss(claimed("cell_rise", "rise"), [SEEN, SEEN]) == ""
+
+
+def test_claimed_miss_of_a_latch_release_judges_only_the_states_that_make_it():
+    # the clearing fall comes in every state, the release's rise only where the latch is open with D high
+    falls = {"cell_fall": 1e-10, "fall_transition": 2e-10, "fall_energy": 1e-15}
+    both = {**falls, **SEEN}
+    assert validate.claimed_miss(claimed("cell_rise", ("fall", "rise"), "clear"), [both, falls]) == ""
+    assert validate.claimed_miss(claimed("cell_rise", ("fall", "rise"), "clear"), [falls, both]) == ""
+    assert validate.claimed_miss(claimed("cell_rise", ("fall", "rise"), "clear"), [falls, falls]).endswith(
+        "never came")
+    assert validate.claimed_miss(claimed("cell_rise", ("fall", "rise"), "clear"), [{**falls, **NEVER}]).endswith(
+        "never came")
 
 
 @pytest.mark.parametrize("table", ["cell_fall", "fall_transition", "fall_power"])
