@@ -29,7 +29,7 @@ First review
      - The latch dlrtp_1 has no clock-to-Q at the closing edge, so setup_falling, hold_falling and recovery_falling never bracket against a clock-to-Q reference.
      - high
      - Latch criteria take the pushout on D to Q or RESET_B to Q and require that Q holds after GATE closes.
-     - not built yet: ``hdll:liberty:sky130_fd_sc_hdll__dlrtp_1/tt/present`` and the hd row
+     - ``bisect.latch_constraints`` and the latch runs of ``shelfchar/bisect.py`` with their tests in ``tests/test_bisect.py`` (the closing edge follows the timed edge by the skew, hold and removal keep Q still); every dlrtp_1 constraint table bisected at every index point in both libraries, held out in ``reports/accuracy_*.md`` (latch constraint class) and signed off by ``signoff`` in ``reports/release_run.md``
    * - R4
      - Confirming each final bracket as its own deck either hits the cache or pays the 8 s model load about 1,600 times, about two hours on two cores.
      - high
@@ -231,8 +231,8 @@ The method above changed the plan's windows, energy, basis, designs, leakage and
    * - X5
      - dlrtp_1 does not fit the flip-flop testbench: a transparent latch moves Q in held states, in clear side states with GATE high and in D's pin samples.
      - medium
-     - None in this work: the latch needs its own preamble and states.
-     - ``shelfchar:feature:latch_group``
+     - The latch has its own preamble (GATE opens on the stored value and closes again) and enters every state with GATE and the data a quiet time apart. A state with GATE high holds Q at D, so the clear arc leaves out GATE high with D low, D's own energy is measured with GATE low, and leakage covers the open and the holding states (ten, as the kit's).
+     - ``sample.enter`` and the latch states in ``tests/test_latch.py`` and ``tests/test_cells.py``; dlrtp_1 validated in both libraries in ``reports/accuracy_*.md`` (latch classes) and signed off in ``reports/release_run.md``
    * - X6
      - Measured flip-flop runs cost 0.15 to 0.98 s, so the remaining cells and their bisection come to about 5,900 core seconds, about 49 minutes on two cores before validation, crosscheck, signoff and the unit tests.
      - medium

@@ -529,11 +529,14 @@ def build_cell(job, run, constraint_runs=()):
                 side = {"rise": dict(side[0]), "fall": dict(side[1])}
             else:
                 side = dict(side)
-            record["arcs"].append({
+            entry = {
                 "related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
                 "timing_sense": arc.timing_sense, "side_state": side,
                 "fits": {name: _fit_record(one) for name, one in fits.items()},
-            })
+            }
+            if arc.timing_type in ("clear", "preset") and spec.releases(arc.related_pin, side):
+                entry["releases"] = True
+            record["arcs"].append(entry)
         if spec.sequential is None:
             for state in range(len(arc.side_states)):
                 _, named = records[(number, state)][cap_point]

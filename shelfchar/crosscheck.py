@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells as cell_specs
-from . import characterise, datasheet, kit, liberty, plan, runner, sample
+from . import characterise, datasheet, kit, liberty, pending, plan, runner, sample
 from . import deck as decks
 from .session import ERROR_PATTERNS, INIT_COMMANDS
 
@@ -69,6 +69,9 @@ METHODS = {
                "microseconds, and a state whose mean still moves by more than 2% from the 100 us before is "
                "refused. Compared with the written leakage_power value of the state.",
 }
+
+
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 
 
 class CrosscheckError(Exception):
@@ -350,8 +353,36 @@ def step_checks(setup, number, state, values):
         runs = {"step_delays": found["step_delays"], "step_loads": found["step_loads"]}
         for figure in ("r_eq", "c_int"):
             checks.append({**compare(figure, arc_where(arc, side, edge), entry[figure], found[figure],
-                                     TOLERANCES[figure]), **runs})
+                                     TOLERANCES[figure]), **runs,
+                           "arc": {"related_pin": arc.related_pin, "timing_type": arc.timing_type, "edge": edge}})
     return checks
+
+
+def listed_key(cell_name, check):
+    """The pending row that would list a step-law check, or None for a figure no row can list."""
+    arc = check.get("arc")
+    if arc is None:
+        return None
+    return (f"{pending.CROSSCHECK_PREFIX}{cell_name}/{datasheet.NAMES[check['figure']]}/{arc['related_pin']}/"
+            f"{arc['timing_type']}/{arc['edge']}")
+
+
+def apply_listed(cell_name, checks, listed):
+    """Mark the checks that signoff/pending lists. A listed check that misses does not fail the cell; a listed
+    check that passes does, because its row is stale. Returns whether the cell passes."""
+    keys = set()
+    for check in checks:
+        key = listed_key(cell_name, check)
+        if key is None or key not in listed:
+            continue
+        keys.add(key)
+        check["listed"] = listed[key]
+        if check["passed"]:
+            check["stale"] = True
+    stale = [key for key in listed if key.startswith(f"{pending.CROSSCHECK_PREFIX}{cell_name}/") and key not in keys]
+    if stale:
+        raise CrosscheckError(f"{', '.join(stale)}: signoff/pending lists a check that this run did not make")
+    return all((check["passed"] or "listed" in check) and not check.get("stale") for check in checks)
 
 
 # WRITTEN ENERGY
@@ -773,7 +804,7 @@ def cell(library, corner, base, build, run, checks_of=None):
         raise
     if not checks:
         raise CrosscheckError(f"{kit.cell_name(library, base)}: no figure was checked")
-    passed = all(check["passed"] for check in checks)
+    passed = apply_listed(kit.cell_name(library, base), checks, listed_rows())
     report.update({"tolerances": {name: dataclasses.asdict(value) for name, value in TOLERANCES.items()},
                    "methods": METHODS, "checks": checks, "passed": passed})
     path = write_report(report, build, library, corner, base)
@@ -798,10 +829,21 @@ def _deferred(library, corner, base, build, pool):
     return lambda: prepared.finish(job.result())
 
 
+def listed_rows(path=None):
+    """Crosscheck rows of signoff/pending; a list that cannot be read is an error, never an empty list."""
+    path = Path(path or PENDING)
+    try:
+        return pending.crosscheck_rows(pending.rows(path.read_text()))
+    except (OSError, ValueError, pending.PendingError) as error:
+        raise CrosscheckError(f"the pending list {path}: {error}") from None
+
+
 # COMMAND
 def _line(check):
     scale, unit = datasheet.UNITS[check["figure"]]
     verdict = "pass" if check["passed"] else "FAIL"
+    if "listed" in check:
+        verdict = "FAIL (listed but passes, remove the row)" if check.get("stale") else "MISS (listed)"
     return (f"{verdict} {datasheet.NAMES[check['figure']]} {check['where']}: characterised "
             f"{check['characterised'] / scale:.4g} {unit}, second {check['second'] / scale:.4g} {unit}, "
             f"difference {check['difference'] / scale:.3g} {unit}, tolerance {check['tolerance'] / scale:.3g} {unit}")
@@ -818,8 +860,8 @@ def cli(cells, corner, build, run, stream=None):
         return 2
     status = 0
     with ThreadPoolExecutor(PROCESSES) as pool:
-        pending = [(library, base, _deferred(library, corner, base, build, pool)) for library, base in cells]
-        for library, base, checks_of in pending:
+        deferred = [(library, base, _deferred(library, corner, base, build, pool)) for library, base in cells]
+        for library, base, checks_of in deferred:
             try:
                 passed, path, sheet, checks = cell(library, corner, base, build, run, checks_of)
             except CrosscheckError as error:

@@ -119,7 +119,8 @@ def _arc_fits(arc, shares, place):
         raise DatasheetError(f"{place}: unknown fits {', '.join(unknown)}")
     edges = [edge for edge in EDGES if any(name in fits for name in _tables(edge))]
     wanted = EDGE_COUNTS.get(arc["timing_type"], 2)
-    if len(edges) != wanted:
+    # a release through an open latch makes the clear or preset arc's second edge in that state
+    if len(edges) not in (wanted, 2 if arc.get("releases") else wanted):
         raise DatasheetError(f"{place}: fits of {len(edges)} output edges, where a {arc['timing_type']} arc "
                              f"makes {wanted}")
     for edge in edges:

@@ -92,6 +92,36 @@ def table_rows(found):
     return tables
 
 
+# FIGURES OF THE SECOND METHOD
+CROSSCHECK_PREFIX = "shelfchar:crosscheck:"  # then CELL/FIGURE/RELATED_PIN/TIMING_TYPE/EDGE
+CROSSCHECK_FIGURES = ("R_eq", "C_int")
+
+
+def crosscheck_rows(found):
+    """Rows that name one step-law figure of one arc edge, which the crosscheck reports as a listed miss.
+
+    Returns {key: reason}; a garbled row under the prefix is an error, never ignored.
+    """
+    listed = {}
+    for key, reason in found:
+        if not key.startswith(CROSSCHECK_PREFIX):
+            continue
+        parts = key[len(CROSSCHECK_PREFIX):].split("/")
+        if len(parts) != 5 or "*" in key or not all(parts):
+            raise PendingError(f"{key}: a crosscheck row names exactly CELL/FIGURE/RELATED_PIN/TIMING_TYPE/EDGE")
+        cell, figure, _, _, edge = parts
+        if "__" not in cell or cell.split("__")[0] not in kit.LIBRARIES.values():
+            raise PendingError(f"{key}: {cell} is not the full name of a cell of "
+                               f"{' or '.join(kit.LIBRARIES.values())}")
+        if figure not in CROSSCHECK_FIGURES or edge not in ("rise", "fall"):
+            raise PendingError(f"{key}: the figure must be {' or '.join(CROSSCHECK_FIGURES)} and the edge rise or "
+                               "fall")
+        if key in listed:
+            raise PendingError(f"{key} is listed twice")
+        listed[key] = reason
+    return listed
+
+
 def written(cell, row):
     """Whether a parsed cell still holds the table a row names."""
     return any(timing.attributes.get("timing_type") == row.timing_type and timing.find(row.table)

@@ -658,3 +658,46 @@ def test_deck_that_ngspice_rejects_fails(tmp_path):
     lines = ["* unknown subcircuit", "X1 a 0 nokit_cell", "V1 a 0 1", ".control", "op", "quit", ".endc", ".end"]
     with pytest.raises(crosscheck.CrosscheckError, match=r"failed \(status"):
         crosscheck.run_deck(tmp_path / "deck", lines, ["d0"])
+
+
+# LISTED MISSES
+CELL = "sky130_fd_sc_hdll__dfstp_2"
+KEY = f"shelfchar:crosscheck:{CELL}/R_eq/SET_B/preset/rise"
+
+
+def step_check(passed, figure="r_eq", edge="rise"):
+    return {"figure": figure, "passed": passed, "arc": {"related_pin": "SET_B", "timing_type": "preset", "edge": edge}}
+
+
+def test_listed_miss_does_not_fail_the_cell():
+    checks = [step_check(False), step_check(True, "c_int")]
+    assert crosscheck.apply_listed(CELL, checks, {KEY: "not met: 38% low"})
+    assert checks[0]["listed"] == "not met: 38% low" and "listed" not in checks[1]
+    assert "MISS (listed)" in crosscheck._line({**checks[0], "where": "here", "characterised": 3e3,
+                                                 "second": 5e3, "difference": -2e3, "tolerance": 1e3})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unlisted_miss_fails_beside_a_listed_one(order):
+    checks = [step_check(False), step_check(False, edge="fall")][::order]
+    assert not crosscheck.apply_listed(CELL, checks, {KEY: "not met"})
+
+
+def test_listed_check_that_passes_fails_as_a_stale_row():
+    checks = [step_check(True)]
+    assert not crosscheck.apply_listed(CELL, checks, {KEY: "not met"})
+    assert checks[0]["stale"]
+
+
+def test_listed_check_that_was_not_made_fails():
+    with pytest.raises(crosscheck.CrosscheckError, match="did not make"):
+        crosscheck.apply_listed(CELL, [step_check(False, edge="fall")], {KEY: "not met"})
+
+
+def test_garbled_pending_list_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("shelfchar:crosscheck:nokit__x/R_eq/A/preset/rise not met\n")
+    with pytest.raises(crosscheck.CrosscheckError, match="not the full name"):
+        crosscheck.listed_rows(path)
+    with pytest.raises(crosscheck.CrosscheckError, match="pending list"):
+        crosscheck.listed_rows(tmp_path / "none")

@@ -184,3 +184,30 @@ def test_build_folder_from_the_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SHELFCHAR_BUILD", str(tmp_path / "none"))
     assert pending.main([str(listed)]) == 1
     assert pending.main([str(listed), "--build", str(place(tmp_path / "build", LEFT_OUT))]) == 0
+
+
+# CROSSCHECK ROWS
+CROSS = "shelfchar:crosscheck:sky130_fd_sc_hdll__dfstp_2/R_eq/SET_B/preset/rise"
+
+
+def test_crosscheck_row_is_read_with_its_reason():
+    found = pending.crosscheck_rows(pending.rows(f"{CROSS} not met: 38% low\nshelfchar:feature:x not built\n"))
+    assert found == {CROSS: "not met: 38% low"}
+
+
+@pytest.mark.parametrize("key, message", [
+    ("shelfchar:crosscheck:sky130_fd_sc_hdll__dfstp_2/R_eq/SET_B/rise", "exactly CELL/FIGURE"),
+    ("shelfchar:crosscheck:dfstp_2/R_eq/SET_B/preset/rise", "not the full name"),
+    ("shelfchar:crosscheck:nokit__dfstp_2/R_eq/SET_B/preset/rise", "not the full name"),
+    ("shelfchar:crosscheck:sky130_fd_sc_hdll__dfstp_2/energy/SET_B/preset/rise", "the figure must be"),
+    ("shelfchar:crosscheck:sky130_fd_sc_hdll__dfstp_2/R_eq/SET_B/preset/up", "the figure must be"),
+    ("shelfchar:crosscheck:sky130_fd_sc_hdll__*/R_eq/SET_B/preset/rise", "exactly CELL/FIGURE"),
+])
+def test_garbled_crosscheck_row_fails(key, message):
+    with pytest.raises(pending.PendingError, match=message):
+        pending.crosscheck_rows(pending.rows(f"{key} not met\n"))
+
+
+def test_crosscheck_row_listed_twice_fails():
+    with pytest.raises(pending.PendingError, match="listed twice"):
+        pending.crosscheck_rows(pending.rows(f"{CROSS} one\n{CROSS} two\n"))

@@ -41,6 +41,20 @@ The side states of each arc come from the ff group. The clock-to-output arc pair
 
 The leakage of a stored state is not read from a transient. A node between two transistors that are both off drains for microseconds, and a transient average of a few picoamperes is lost in the solver's own error. Each state is entered and held in a transient, and its node voltages at the end start an operating point of that state, one instance per state in a single deck with `.nodeset` on every internal net. An operating point whose outputs leave their stored levels is an error.
 
+### Latch testbench
+
+The latch dlrtp_1 has a testbench of its own, because an open latch passes every data edge to Q. Its preamble opens GATE with D at the wanted value and closes it again, so the value is stored by the closing edge. Entering a state moves GATE and the data a quiet time (0.3 ns) apart, closing GATE before the data moves and opening it after, so that no data edge races the enable. A state with GATE high is a state only where D equals the stored value.
+
+| Sample | Sequence after the preamble | Measured |
+|---|---|---|
+| D to Q (transparent) | GATE high and RESET_B high from the start, D rises then falls | both Q edges |
+| GATE to Q | GATE closed, D to the value that makes Q rise, GATE opens, GATE closes, D to the other value, GATE opens | both Q edges |
+| clear | GATE to its side level, then D, then RESET_B asserts against a stored 1; with GATE high and D high RESET_B is then released and the open latch takes D again | the clearing fall, and the release's rise where the latch is open |
+| input pin | as for the flip-flop, in the states that leave Q still | energy and charge of both edges |
+| held state | the state's levels, entered in that order, held 2 ns | every node's voltage |
+
+The clear arc is sampled with GATE low at either D and with GATE high and D high, never with GATE high and D low, whose Q is already 0. Its rise tables hold the release through the open latch, the one state that makes that edge, as the kit's clear group does. The data arc's energy is written less D's own energy of the same edge, as for the clocked arcs. D's own energy is measured with GATE low, RESET_B's in the states whose release leaves Q at 0, and GATE's with D at the stored value. Leakage is written for the ten states of the kit: each holding state with either stored value, each open state with Q at D, and each cleared state.
+
 ## Tables from sparse samples
 
 Delay and transition tables use the kit's index for the cell with the geometric mean inserted in every interval, 13 by 13. Energy tables stay on the kit's 7 by 7 index. The sample design and the delay basis come from the study in `reports/basis_study.md`. Validation points are fixed by `shelfchar/plan.py` and are never fitted.
@@ -50,6 +64,8 @@ Delay and transition tables use the kit's index for the cell with the geometric 
 | combinational | 7 by 7 lattice (every other grid level), 49 | every kit point but the 4 check points, 45 |
 | clock to output | 5 by 5 lattice, 23 | every kit point but the check points at a slew with input pin samples (kit slews 0, 1, 2, 3, 5 and 6), 38, with 36 runs more than the delay lattice |
 | clear and preset | 7 by 7 lattice, 49 | as for clock to output, 38 |
+| latch D to Q | as combinational, 49 | as for clock to output, 38 |
+| latch GATE to Q | as clock to output, 23 | as for clock to output, 38 |
 
 The energy of a clock-to-output arc was first fitted on 9 kit points, and the written hdll dfrtp_1 fall_power missed by 2.4 fJ at 650 ps and 0.5 fF, between the four check points, so every arc now fits its energy on all the kit points.
 
@@ -73,10 +89,18 @@ A constraint is the smallest skew at which the cell still works, found by bisect
 | removal_rising | RESET_B release less clock crossing | Q never crosses the output threshold and ends within 10% of its cleared level |
 | min_pulse_width on CLK | width at the input threshold, high or low, storing a 1 and storing a 0 | as setup, with clock-to-Q taken from the edge that stores |
 | min_pulse_width on RESET_B | width of the low pulse, with CLK low and with CLK high | Q crosses to its cleared level and ends within 10% of it |
+| setup_falling (latch) | GATE fall crossing less D crossing | Q takes D, D to Q is at most 1.10 times the open latch's own D to Q, and Q ends within 10% of its rail after GATE closes |
+| hold_falling (latch) | D crossing less GATE fall crossing | Q keeps the value it had when GATE closed, never crosses the output threshold and ends within 10% of it |
+| recovery_falling (latch) | GATE fall crossing less RESET_B release | Q takes D (high), RESET_B to Q is at most 1.10 times the open latch's own RESET_B to Q, and Q holds after GATE closes |
+| removal_falling (latch) | RESET_B release less GATE fall crossing | Q stays cleared, never crosses the output threshold and ends within 10% of 0 |
+| min_pulse_width on GATE (latch) | width of the high pulse, storing a 1 and storing a 0 | Q takes D from the opening edge, at most 1.10 times the reference, and holds after GATE closes |
+| min_pulse_width on RESET_B (latch) | width of the low pulse, with GATE low | Q crosses to 0 and ends within 10% of it; with GATE high D would undo the clear on release |
+
+A latch has no clock-to-Q at its closing edge, so its setup and recovery take the pushout on D to Q and on RESET_B to Q, measured from the constrained edge with GATE closing 5 ns later, and the run must end with Q holding the new value after GATE has closed. Its hold and removal keep the output still and take their windows from the setup and recovery references.
 
 The state before the measured edges (the stored value, the side state, the data level before the constrained edge, the asynchronous pin asserted, the clock at its far level before a low pulse) is set once, not at every run. A start run simulates the flip-flop preamble and those preparing edges and ends where the measured edges would begin, 0.3 ns after the last of them, as the runs of the first landing did. Its node voltages then start every check run of the point: each internal net and output is pulled to its held voltage through a 1 S behavioural source while the operating point is solved, the pull is let go over the first 2 ps, and from then on its current is exactly zero, so only the cell's own netlist moves. The measured edges begin 50 ps later. A start run is made once a session for each start state and setting. A check run whose Q does not sit at the stored value when the measured edges begin is an error, not a fail.
 
-The reference is clock-to-Q (RESET_B to Q for the RESET_B pulse) at the same related transition and the smallest load of the delay index, with the skew 5 ns on the passing side, started from the held state like every run. The reference is measured once a session for each timed pin and its transition, output edge, side state, load and setting, and for a two-axis table for each constrained transition as well: a low clock pulse takes the reference of the high pulse that stores the same value, whose capture is at the same active edge. The constrained transition stays in the key although its edge is 5 ns away. A 1.5 ns release of RESET_B 5 ns before the clock still moves clock-to-Q by 0.17 ps (hdll, CLK at 10 ps) to 0.43 ps (hd, CLK at 1.5 ns), and recovery is so flat near its boundary that a reference shared across constrained transitions moved its passing ends by up to 3.3 ps. Removal has no delay of its own to measure, so its window takes recovery's reference. A run's window is fixed at its last input crossing plus five reference delays, and a Q that has not settled by then is a fail. A pulse is a triangle at the index's ramp rate in each direction, cut flat at the rail where it is wide enough, so every width from zero can be drawn and zero width touches the threshold without crossing it.
+The reference is clock-to-Q (RESET_B to Q for the RESET_B pulse) at the same related transition and the smallest load of the delay index, with the skew 5 ns on the passing side, started from the held state like every run. The reference is measured once a session for each timed pin and its transition, output edge, side state, load and setting: a low clock pulse takes the reference of the high pulse that stores the same value, whose capture is at the same active edge. Where the other pin's edge comes after the measured one (a flip-flop's hold, where D moves 5 ns after the clock, and every latch constraint, where GATE closes 5 ns after the timed edge), its transition leaves the key. On dfstp_2 the hold references shared so gave check runs whose decks are those of the per-point references, so the cache answered them. Before a flip-flop's setup, recovery and removal the constrained edge comes first, and its transition stays in the key although the edge is 5 ns away. A 1.5 ns release of RESET_B 5 ns before the clock still moves clock-to-Q by 0.17 ps (hdll, CLK at 10 ps) to 0.43 ps (hd, CLK at 1.5 ns), and recovery is so flat near its boundary that a reference shared across constrained transitions moved its passing ends by up to 3.3 ps. Removal has no delay of its own to measure, so its window takes recovery's reference. A run's window is fixed at its last input crossing plus five reference delays, and a Q that has not settled by then is a fail. A pulse is a triangle at the index's ramp rate in each direction, cut flat at the rail where it is wide enough, so every width from zero can be drawn and zero width touches the threshold without crossing it.
 
 The bracket starts at the prediction plus and minus 10 ps, or at -1 ns and 2 ns for the first point of a table. A two-axis table is bisected coarse to fine, the kit's 3 by 3 first and then each depth of log midpoints, and a point's prediction is the table read bilinearly from the bisected rectangle around it. Where no rectangle is bisected yet, the prediction is the nearest bisected point until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A pulse width's first point starts at 0 and 2 ns. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends are then run again at the confirmation setting (reltol 1e-4 and a largest step of 5 ps, a quarter of the normal 20 ps), from a start run and with a reference of that setting, in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The form study bisects every point again with its confirmation at a 1 ps largest step and narrows both confirmed brackets to 1/16 ps at their own setting before it compares them, because two bisections whose boundaries fall either side of one bracket edge differ by a whole final bracket (0.31 ps from a 20 ps bracket). The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report). In the study's run of 2026-12-21 07:15 UTC the refined ends of the two settings agree within 0.078 ps at every one of 768 points, and every passing end lies within 0.67 ps of the first landing's, which simulated the preamble in every run and took a reference of its own at every point.
 
@@ -84,7 +108,7 @@ A bisected point of dfrtp_1 costs a median of 2.1 core seconds, on the two-axis 
 
 ### Tables
 
-A two-axis table (setup, hold, recovery, removal) is bisected at every point of its index and written as bisected, with the related pin's transition as index_1. The index is the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with a log midpoint in each interval, and the levels that the grid spec inserts, each a log midpoint of two neighbours: 10 related levels (10, 70.7, 115, 188, 307, 500, 658, 866, 1140 and 1500 ps) by 9 constrained levels (the same without 115 ps). OpenSTA reads the table by bilinear interpolation between its points, so the index must hold the 3 ps class bound there as well. The constraint study (`make bench`, `reports/constraint_study.md`) bisects every dfrtp_1 table in both libraries on a 17 by 17 grid, the 5-point base with a log midpoint inserted twice in every interval, and inserts one level at a time where the bisected grid read bilinearly misses most, into the axis whose midpoint on the cell's edges misses more, until every point of that grid off the index is within 2.5 ps. The 0.5 ps left to the bound is the validation's resolution. The tables bend most between 70 and 500 ps, but removal and recovery also missed by up to 5.5 ps in the last interval, so the index gained 658 and 1140 ps as well as levels below 500 ps. The study also checks that the grid spec holds exactly the levels its search ends at.
+A two-axis table (setup, hold, recovery, removal) is bisected at every point of its index and written as bisected, with the related pin's transition as index_1. The index is the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with a log midpoint in each interval, and the levels that the grid spec inserts, each a log midpoint of two neighbours: 10 related levels (10, 70.7, 115, 188, 307, 500, 658, 866, 1140 and 1500 ps) by 9 constrained levels (the same without 115 ps). The kit's hdll dlrtp_1 tables stand on 10 ps, 0.75 ns and 1.5 ns instead, so each inserted level is carried to the same log position within its interval of that base (10, 86.6, 149, 255, 437, 750, 892, 1061, 1261 and 1500 ps), and every level is again a log midpoint of its neighbours. OpenSTA reads the table by bilinear interpolation between its points, so the index must hold the 3 ps class bound there as well. The constraint study (`make bench`, `reports/constraint_study.md`) bisects every dfrtp_1 table in both libraries on a 17 by 17 grid, the 5-point base with a log midpoint inserted twice in every interval, and inserts one level at a time where the bisected grid read bilinearly misses most, into the axis whose midpoint on the cell's edges misses more, until every point of that grid off the index is within 2.5 ps. The 0.5 ps left to the bound is the validation's resolution. The tables bend most between 70 and 500 ps, but removal and recovery also missed by up to 5.5 ps in the last interval, so the index gained 658 and 1140 ps as well as levels below 500 ps. The study also checks that the grid spec holds exactly the levels its search ends at.
 
 The first landing fitted a form on 15 points instead, a value at each level of either transition plus four coupling terms, which came within 2.54 ps at the other points of the 5 by 5 grid. It cannot serve a denser index. Fitted on every point of the 10 by 9 index its residual still reaches 2.5 ps, so the error of reading between points has little room left, and with two fit points of its own for each inserted level it misses 3 ps at index points off its design and between them (the study run of 2026-12-21 10:51 UTC, Written index). The study keeps the form comparison on the 5 by 5 base and shows the form on the written index beside the bisected grid.
 
@@ -112,6 +136,8 @@ A pulse width is bisected at every point of its own index and written as bisecte
 A cell that misses the validation bound is left out of the merged library and is listed by name in `signoff/pending` with its measured error. So is a cell that takes its library's median against the kit past 25%. The cell with the largest median of its own leaves first.
 
 A single table whose model misses its bound is left out of the per-cell file instead, with its timing group once that is empty, and stands in `signoff/pending` as `shelfchar:arc:CELL/PIN/TIMING_TYPE/TABLE` (CELL the kit's full cell name) with its measured error until it passes. The validation accepts a constraint table as absent only when it is listed so, and `python -m shelfchar.pending` fails while a per-cell file of the build still holds a listed table.
+
+An R_eq or C_int of the crosscheck that misses its bound stands in `signoff/pending` as `shelfchar:crosscheck:CELL/FIGURE/RELATED_PIN/TIMING_TYPE/EDGE` with its measured figures. The crosscheck prints it as a listed miss, and fails on a listed check that passes or that it did not make, so a row cannot outlive its miss. These figures describe the fit's step limit and are written only to the datasheet, so a miss there leaves the tables as they are. The hdll dfstp_2 preset arc with CLK low is such a miss: its fit gives R_eq 3.08 kohm where the step runs give 4.94 kohm, while the same arc with CLK high gives 4.96 kohm, and its tables hold the validation.
 
 ## Rules for parts not built yet
 
