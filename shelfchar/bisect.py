@@ -100,28 +100,7 @@ def constraints(spec):
     suffix = "rising" if active == "rise" else "falling"
     asynchronous = spec.sequential.asynchronous
     inactive = tuple(sorted(spec.inactive().items()))
-    function = cell_specs.Function(spec.sequential.next_state)
-    found = []
-    for pin in spec.data_inputs():
-        others = [name for name in spec.data_inputs() if name != pin]
-        states = []
-        for levels in _levels(len(others)):
-            side = dict(zip(others, levels))
-            if function({**side, pin: 0}) != function({**side, pin: 1}):
-                states.append(tuple(sorted({**side, **dict(inactive)}.items())))
-        if not states:
-            continue
-        tables = (("rise_constraint", tuple(states)), ("fall_constraint", tuple(states)))
-        found.append(Constraint(f"setup_{suffix}", pin, clock, tables))
-        found.append(Constraint(f"hold_{suffix}", pin, clock, tables))
-    for item in asynchronous:
-        release = "fall" if item.asserted else "rise"
-        others = {other.pin: 1 - other.asserted for other in asynchronous if other is not item}
-        captures = tuple(tuple(sorted({**dict(state), **others}.items()))
-                         for state in spec.next_states(1 - item.forced))
-        table = (("rise_constraint" if release == "rise" else "fall_constraint", captures),)
-        found.append(Constraint(f"recovery_{suffix}", item.pin, clock, table))
-        found.append(Constraint(f"removal_{suffix}", item.pin, clock, table, KEEP))
+    found = _edge_constraints(spec, clock, suffix, CAPTURE)
     # a clock pulse stores a 1 or a 0, and the master latch takes either through its own devices
     pulses = tuple(tuple(sorted({**dict(state), **dict(inactive)}.items()))
                    for value in (1, 0) for state in spec.next_states(value)[:1])
@@ -139,6 +118,36 @@ def constraints(spec):
     return found
 
 
+def _edge_constraints(spec, clock, suffix, hold_check):
+    """Setup and hold of every data pin and recovery and removal of every asynchronous pin, against one edge of the
+    clock pin; hold is judged by hold_check (a flip-flop captures, a latch keeps Q still)."""
+    asynchronous = spec.sequential.asynchronous
+    inactive = spec.inactive()
+    function = cell_specs.Function(spec.sequential.next_state)
+    found = []
+    for pin in spec.data_inputs():
+        others = [name for name in spec.data_inputs() if name != pin]
+        states = []
+        for levels in _levels(len(others)):
+            side = dict(zip(others, levels))
+            if function({**side, pin: 0}) != function({**side, pin: 1}):
+                states.append(tuple(sorted({**side, **inactive}.items())))
+        if not states:
+            continue
+        tables = (("rise_constraint", tuple(states)), ("fall_constraint", tuple(states)))
+        found.append(Constraint(f"setup_{suffix}", pin, clock, tables))
+        found.append(Constraint(f"hold_{suffix}", pin, clock, tables, hold_check))
+    for item in asynchronous:
+        # the release must let the data change the forced value
+        release = "fall" if item.asserted else "rise"
+        others = {other.pin: 1 - other.asserted for other in asynchronous if other is not item}
+        states = tuple(tuple(sorted({**dict(state), **others}.items())) for state in spec.next_states(1 - item.forced))
+        table = (("rise_constraint" if release == "rise" else "fall_constraint", states),)
+        found.append(Constraint(f"recovery_{suffix}", item.pin, clock, table))
+        found.append(Constraint(f"removal_{suffix}", item.pin, clock, table, KEEP))
+    return found
+
+
 def latch_constraints(spec):
     """Every constraint of a latch, taken against the edge that closes it.
 
@@ -152,29 +161,8 @@ def latch_constraints(spec):
     suffix = "rising" if sequential.check_edge == "rise" else "falling"
     asynchronous = sequential.asynchronous
     inactive = tuple(sorted(spec.inactive().items()))
-    function = cell_specs.Function(sequential.next_state)
     closed = {enable: 1 - _active_level(opening)}
-    found = []
-    for pin in spec.data_inputs():
-        others = [name for name in spec.data_inputs() if name != pin]
-        states = []
-        for levels in _levels(len(others)):
-            side = dict(zip(others, levels))
-            if function({**side, pin: 0}) != function({**side, pin: 1}):
-                states.append(tuple(sorted({**side, **dict(inactive)}.items())))
-        if not states:
-            continue
-        tables = (("rise_constraint", tuple(states)), ("fall_constraint", tuple(states)))
-        found.append(Constraint(f"setup_{suffix}", pin, enable, tables))
-        found.append(Constraint(f"hold_{suffix}", pin, enable, tables, KEEP))
-    for item in asynchronous:
-        release = "fall" if item.asserted else "rise"
-        others = {other.pin: 1 - other.asserted for other in asynchronous if other is not item}
-        lets_through = tuple(tuple(sorted({**dict(state), **others}.items()))
-                             for state in spec.next_states(1 - item.forced))
-        table = (("rise_constraint" if release == "rise" else "fall_constraint", lets_through),)
-        found.append(Constraint(f"recovery_{suffix}", item.pin, enable, table))
-        found.append(Constraint(f"removal_{suffix}", item.pin, enable, table, KEEP))
+    found = _edge_constraints(spec, enable, suffix, KEEP)
     pulses = tuple(tuple(sorted({**dict(state), **dict(inactive)}.items()))
                    for value in (1, 0) for state in spec.next_states(value)[:1])
     found.append(Constraint("min_pulse_width", enable, enable,

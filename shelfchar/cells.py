@@ -489,16 +489,14 @@ def read_cell(base, folder=None):
     if len(kinds) > 1:
         raise CellError(f"{path}: a cell has an ff group or a latch group, not both")
     sequential = read_sequential(data[kinds[0]], path, kinds[0])
+    # the kit marks a latch's enable as a clock too
     clock, _ = sequential.clock
-    if sequential.latch:
-        # the kit marks no latch enable as a clock
-        if any(pin.clock for pin in pins.values()):
-            raise CellError(f"{path}: a latch has no clock = true pin")
-    else:
-        if not pins.get(clock, PinSpec("", "")).clock:
-            raise CellError(f"{path}: the clock {clock} needs clock = true")
-        if any(pin.clock and name != clock for name, pin in pins.items()):
-            raise CellError(f"{path}: only the clock {clock} may have clock = true")
+    if clock not in pins:
+        raise CellError(f"{path}: {SEQUENTIAL_KEYS[sequential.kind][0]} names {clock}, which is not an input")
+    if not pins[clock].clock:
+        raise CellError(f"{path}: the clock {clock} needs clock = true")
+    if any(pin.clock and name != clock for name, pin in pins.items()):
+        raise CellError(f"{path}: only the clock {clock} may have clock = true")
     try:
         arcs = sequential_arcs(pins, sequential)
     except CellError as error:

@@ -599,16 +599,24 @@ def test_zero_width_pulse_touches_the_threshold_without_crossing(rest):
 
 # RUNS OF DFRTP_1
 
+def planned(base):
+    job = characterise.plan_cell("hdll", CORNER, base, characterise.read_grid())
+    return job.bench, job.header, job.spec
+
+
+def held_at_mid_rail(cell):
+    bench, _, _ = cell
+    return {node: 0.9 for node in bisect.held_nodes(bench)}
+
+
 @pytest.fixture(scope="module")
 def flop():
-    job = characterise.plan_cell("hdll", CORNER, "dfrtp_1", characterise.read_grid())
-    return job.bench, job.header, job.spec
+    return planned("dfrtp_1")
 
 
 @pytest.fixture(scope="module")
 def held(flop):
-    bench, _, _ = flop
-    return {node: 0.9 for node in bisect.held_nodes(bench)}
+    return held_at_mid_rail(flop)
 
 
 def named(spec, timing_type, pin):
@@ -969,14 +977,12 @@ def test_start_run_saves_the_internal_nets_and_holds_the_outputs_too(flop):
 # RUNS OF DLRTP_1
 @pytest.fixture(scope="module")
 def latch():
-    job = characterise.plan_cell("hdll", CORNER, "dlrtp_1", characterise.read_grid())
-    return job.bench, job.header, job.spec
+    return planned("dlrtp_1")
 
 
 @pytest.fixture(scope="module")
 def latch_held(latch):
-    bench, _, _ = latch
-    return {node: 0.9 for node in bisect.held_nodes(bench)}
+    return held_at_mid_rail(latch)
 
 
 def test_constraints_of_dlrtp_1(latch):

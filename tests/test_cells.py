@@ -255,7 +255,7 @@ def test_dlrtp_latch_group():
     assert (sequential.kind, sequential.latch) == ("latch", True)
     assert list(sequential.attributes.items()) == [("clear", "!RESET_B"), ("data_in", "D"), ("enable", "GATE")]
     assert sequential.clock == ("GATE", "rise") and sequential.check_edge == "fall"
-    assert not any(pin.clock for pin in spec.pins.values())
+    assert [name for name, pin in spec.pins.items() if pin.clock] == ["GATE"]
 
 
 def test_check_edge_of_a_falling_latch_and_of_a_flip_flop():
@@ -323,16 +323,16 @@ def test_cell_with_an_ff_and_a_latch_group_raises():
         cells.read_cell("cells_latch_and_ff", CASES)
 
 
-LATCH_PINS = ('[pins.D]\ndirection = "input"\n[pins.GATE]\ndirection = "input"\n'
+LATCH_PINS = ('[pins.D]\ndirection = "input"\n[pins.GATE]\ndirection = "input"\nclock = true\n'
               '[pins.Q]\ndirection = "output"\nfunction = "IQ"\n')
 LATCH_GROUP = '[latch]\nnames = ["IQ", "IQ_N"]\nenable = "GATE"\ndata_in = "D"\n'
 
 
 @pytest.mark.parametrize("text, message", [
-    (LATCH_PINS.replace('[pins.GATE]\ndirection = "input"\n', '[pins.GATE]\ndirection = "input"\nclock = true\n')
-     + LATCH_GROUP, "a latch has no clock = true pin"),
+    (LATCH_PINS.replace('[pins.GATE]\ndirection = "input"\nclock = true\n', '[pins.GATE]\ndirection = "input"\n')
+     + LATCH_GROUP, "the clock GATE needs clock = true"),
     (LATCH_PINS.replace('[pins.D]\ndirection = "input"\n', '[pins.D]\ndirection = "input"\nclock = true\n')
-     + LATCH_GROUP, "a latch has no clock = true pin"),
+     + LATCH_GROUP, "only the clock GATE may have clock = true"),
     (LATCH_PINS + LATCH_GROUP.replace('enable = "GATE"\n', ""), r"\[latch\] needs enable"),
     (LATCH_PINS + LATCH_GROUP.replace('data_in = "D"\n', ""), r"\[latch\] needs data_in"),
     (LATCH_PINS + LATCH_GROUP.replace('enable = "GATE"\n', 'clocked_on = "GATE"\n'),

@@ -1151,7 +1151,7 @@ LATCH_CELL = """cell ("sky130_fd_sc_hd__dlrtp_1") {
         enable : "GATE";
     }
     pin ("D") { direction : "input"; }
-    pin ("GATE") { direction : "input"; }
+    pin ("GATE") { direction : "input"; clock : "true"; }
     pin ("Q") { direction : "output"; function : "IQ"; }
     pin ("RESET_B") { direction : "input"; }
 }
