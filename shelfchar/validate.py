@@ -1082,6 +1082,9 @@ def report_text(library, corner, run, verdicts, others):
                      for name in ("overall", "delay", "transition")]
         lines.append(f"| {base} | " + " | ".join(shares) + f" | {'pass' if one['passed'] else 'miss'} | "
                      + " | ".join(kit_cells) + " |")
+    for base in sorted(verdicts):
+        if verdicts[base].get("kit_error"):
+            lines += ["", f"The kit comparison of {base}, which misses, was not made: {verdicts[base]['kit_error']}"]
     lines += ["", "A cell with a miss in any class is left out of the merged library. The kit median is the median "
               "of |ours - kit| / |kit| over every grid point of the kit's delay and transition tables of the cell, "
               "with our table read there by bilinear interpolation. The shipped tables come from extracted "
@@ -1220,7 +1223,14 @@ def main(cells, corner, build, jobs, reports_folder, run, simulate=None, compare
     verdicts = validate_files(cell_files, simulate)
     if compare_kit:
         for cell_file, one in zip(cell_files, verdicts):
-            one["kit"] = kit_medians(cell_file)
+            try:
+                one["kit"] = kit_medians(cell_file)
+            except ValidationError as error:
+                # a file that already misses may claim an arc the kit has no partner for (a wrong label); the
+                # miss stands and the comparison is reported as not made
+                if one["passed"]:
+                    raise
+                one["kit"], one["kit_error"] = {}, str(error)
 
     missed = []
     for library in libraries:

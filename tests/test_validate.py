@@ -455,6 +455,19 @@ def test_flip_flop_file_passes(tmp_path):
         assert f"| {name} |" in report
 
 
+def test_kit_comparison_of_a_missing_label_is_reported_not_made(tmp_path):
+    """The kit has no preset group on RESET_B to pair with, which for a file that misses is reported, not raised."""
+    text = FLOP.read_text().replace('timing_type : "clear";', 'timing_type : "preset";')
+    place(tmp_path / "build", text, base="dfrtp_1")
+    missed = validate.main([("hd", "dfrtp_1")], CORNER, tmp_path / "build", 1, tmp_path / "reports",
+                           "2000-01-01 00:00 UTC, ngspice test", simulate=simulate_flop(FLOP), compare_kit=True)
+    assert missed
+    verdict = validate.read_verdicts(tmp_path / "build", "hd", CORNER)["dfrtp_1"]
+    assert verdict["kit"] == {} and "no timing group for RESET_B->Q preset" in verdict["kit_error"]
+    report = (tmp_path / "reports" / f"accuracy_sky130_fd_sc_hd_{CORNER}.md").read_text()
+    assert "The kit comparison of dfrtp_1, which misses, was not made" in report
+
+
 def test_clear_written_as_preset_misses_where_the_claimed_edge_never_comes(tmp_path):
     """The label changes and no number does: the claimed preset asserts RESET_B against a stored 0, Q never rises,
     and every entry of the arc misses with its table value beside the reason, not as an error."""
