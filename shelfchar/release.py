@@ -256,8 +256,8 @@ def report(stamp, commit, cores, jobs, status, wall, found, stage_times, verdict
                      f"{one['checked']} | {checked} | {one['delay']:.0f} |")
     two_axis_points, pulse_points = projected["indices"]
     lines += ["", "## The whole first release", "",
-              f"This run built what is built today. The whole first release adds dfstp_2, dlrtp_1 and sdfrtp_1 in "
-              f"both libraries. Their constraints are projected at the measured mean of {projected['cost']:.2f} core "
+              f"This run built what is built today. The whole first release adds {_cells_text(projected['rows'])}. "
+              f"Their constraints are projected at the measured mean of {projected['cost']:.2f} core "
               f"seconds a bisected point, with {two_axis_points} points a two-axis state table and {pulse_points} a "
               f"pulse-width state table on the grid spec's indices, {TWO_AXIS_CHECKED} and {PULSE_CHECKED} more that "
               "the validation bisects, and the state tables of each cell as below, and the delay work of a cell not built at dfrtp_1's "
@@ -289,6 +289,18 @@ def commit_text():
     except (OSError, subprocess.CalledProcessError) as error:
         raise ReleaseError(f"no commit to record ({error})") from None
     return commit + (" with uncommitted changes" if dirty else "")
+
+
+def _cells_text(rows):
+    """The cells not built, and the libraries they are missing from."""
+    missing = {}
+    for library, base, *_ in rows:
+        missing.setdefault(base, []).append(library)
+    if not missing:
+        return "nothing"
+    parts = [f"{base} in {'both libraries' if set(libraries) == set(LIBRARIES) else ' and '.join(libraries)}"
+             for base, libraries in missing.items()]
+    return parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
 
 
 def main(argv=None):

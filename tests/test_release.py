@@ -165,3 +165,12 @@ def test_report_names_the_run_and_each_verdict(tmp_path):
 def test_validation_points_of_a_missing_file_fail(tmp_path):
     with pytest.raises(release.ReleaseError, match="no check points"):
         release.validation_points(tmp_path / "build", "hd", release.CORNER, "dfrtp_1")
+
+
+def test_cells_not_built_are_named_with_their_libraries():
+    assert release._cells_text([("hdll", "sdfrtp_1", "not built", 1, 1.0), ("hd", "sdfrtp_1", "not built", 1, 1.0)]) \
+        == "sdfrtp_1 in both libraries"
+    assert release._cells_text([("hdll", "dfstp_2", "not built", 1, 1.0), ("hdll", "sdfrtp_1", "not built", 1, 1.0),
+                                ("hd", "sdfrtp_1", "not built", 1, 1.0)]) \
+        == "dfstp_2 in hdll and sdfrtp_1 in both libraries"
+    assert release._cells_text([]) == "nothing"

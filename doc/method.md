@@ -22,7 +22,7 @@ Every sample is one complete batch deck rendered from `shelfchar/decks/cell.sp`.
 
 ### Windows and time steps
 
-Each window is sized from the cell's own drive. Before its samples, a cell session runs drive probes: every delay arc in its first side state at the smallest slew, at the lightest and the heaviest load, each starting with a 1 ns window that is doubled until the output settles. The settle time of a sample at load C is then the probes' settle time interpolated in C, times 1.5, plus 0.1 ns. A sample whose output has not finished its edge when the window closes (it never crosses a threshold, or it is not within 1% of its rail) is run again with the window doubled, at most four times, and then the sample is an error that names its deck. Every window that was too short is kept in the cache as such, so a later run goes straight to the longer one. No figure is ever written from an unsettled run.
+Each window is sized from the cell's own drive. Before its samples, a cell session runs drive probes: every delay arc in its first side state at the smallest slew, at the lightest and the heaviest load, each starting with a 1 ns window that is doubled until the output settles. The settle time of a sample at load C is then the probes' settle time interpolated in C, times 1.5, plus 0.1 ns. A sample whose output has not finished its edge when the window closes (it never crosses a threshold, or it is not within 1% of its rail) is run again with the window doubled, at most four times, and then the sample is an error that names its deck. Every window that was too short is kept in the cache as such, so a later run goes straight to the longer one. No figure is ever written from an unsettled run. An output that stays within 10% of its starting rail from the input crossing to the end of the window has not started its edge at all, and that edge never came. The characterisation stops on it as an error, and the validation counts it as a miss of the arc that claims the edge.
 
 The largest time step is a twentieth of the measured input ramp or a five-hundredth of the settle window, whichever is larger, and at least 2 ps and at most 20 ps. A transient whose stop time over its largest step passes 200,000 is refused with the name of its deck. Against a step of a twentieth of the ramp (0.63 ps and 0.83 ps at the 10 ps index), a 2 ps step moved delays by at most 0.05 ps and transitions by at most 0.1 ps on hdll dfrtp_1 CLK to Q, hd inv_8 and hd a21oi_2 B1 at the four corners of the grid (a probe run with `ngspice-45`, not kept as a report).
 
