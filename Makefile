@@ -61,7 +61,8 @@ unit: $(VENV)/installed
 
 signoff: $(foreach config,$(CONFIGS),signoff-$(config))
 
-signoff-%:
+# signoff copies the build for its faults, so it starts once every stage that writes there is done
+signoff-%: liberty datasheets crosscheck readcheck abccheck
 	$(call timed,signoff run signoff/$*.toml)
 
 test: unit all crosscheck readcheck abccheck signoff

@@ -16,7 +16,7 @@ REFERENCE_SKEW = 5e-9  # the reference run's skew, on the passing side
 REFERENCE_SETTLE = 2e-9  # first window of a reference run after its last edge, doubled until Q settles
 
 # BISECTION
-HALF_BRACKET = 10e-12  # either side of a prediction
+HALF_BRACKET = 2e-12  # either side of a prediction; 4 ps halves to the resolution in three steps
 WIDE_BRACKET = (-1e-9, 2e-9)  # where there is no prediction yet
 DOUBLINGS = 8  # most times a bracket that does not pass and fail is doubled
 RESOLUTION = 0.5e-12  # the bracket is halved until it is at most this wide

@@ -36,7 +36,7 @@ SESSION = re.compile(r"^shelfchar: (?P<library>\S+) (?P<cell>\S+) (?P<corner>\S+
                      r"(?P<wall>[\d.]+) s in all$")
 STAGE = re.compile(r"^make: stage (?P<stage>\S+) took (?P<seconds>\d+) s$")
 VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|FAIL|PARTIAL|ERROR)\b")
-CONSTRAINT_PARTS = ("setup", "hold", "recovery", "removal", "pulse")
+CONSTRAINT_PARTS = ("setup", "hold", "recovery", "removal", "pulse", "constraints")
 
 
 class ReleaseError(Exception):
@@ -245,7 +245,7 @@ def report(stamp, commit, cores, jobs, status, wall, found, stage_times, verdict
     lines += [f"| {one['library']} | {one['cell']} | {one['part'] or 'delay and power'} | {one['runs']} | "
               f"{one['simulating']:.1f} | {one['wall']:.1f} |" for one in longest]
     lines += ["", "Core seconds are process time of the runs, model load left out. The validation's core seconds a "
-              "point include its scans, one a session, and delay and power include the validation's own delay "
+              "point include its scans, one for each kind of constraint, and delay and power include the validation's own delay "
               "session.", "",
               "| Library | Cell | Bisected points | Core s | Core s a point | Validation points | "
               "Validation core s a point | Delay and power core s |", "|---|---|---|---|---|---|---|---|"]

@@ -760,25 +760,26 @@ def record_value(entry, point, path):
 
 
 def constraint_jobs(cell_file, test_bench, predictions=None):
-    """Bisection jobs of a file's held-out constraint entries, one session per kind (and per pulsed pin), with
-    one scan each.
+    """The bisection job of a file's held-out constraint entries: one session for the cell, with one scan for each
+    kind of constraint (and each pulsed pin).
 
     Each point's first bracket is centred on the characterisation record's value there. The first point of
-    each session is also scanned around its bisected passing end, as a second method.
+    each kind is also scanned around its bisected passing end, as a second method. One session pays the model
+    load once, where a session a kind paid it six times for a flip-flop.
     """
     predictions = record_predictions(cell_file) if predictions is None else predictions
+    if not cell_file.constraints:
+        return []
     groups = {}
     for number, entry in enumerate(cell_file.constraints):
-        part = "check_" + characterise.session_part(entry.timing_type, entry.pin)
-        groups.setdefault(part, []).append(((number,), entry.points))
-    jobs = []
-    for part, tables in groups.items():
-        key, points = tables[0]
-        jobs.append(bisect.Job(test_bench, cell_file.header, cell_file.spec, cell_file.smallest_load,
-                               tuple(tables), part,
-                               predictions={point: predictions[point] for _, points in tables for point in points},
-                               scans=((key, points[0], None),)))
-    return jobs
+        groups.setdefault(characterise.session_part(entry.timing_type, entry.pin), []).append(
+            ((number,), entry.points))
+    tables = tuple(table for found in groups.values() for table in found)
+    scans = tuple((found[0][0], found[0][1][0], None) for found in groups.values())
+    return [bisect.Job(test_bench, cell_file.header, cell_file.spec, cell_file.smallest_load, tables,
+                       "check_constraints",
+                       predictions={point: predictions[point] for _, points in tables for point in points},
+                       scans=scans)]
 
 
 def simulate_files(cell_files, build, jobs):
@@ -1107,8 +1108,8 @@ def report_text(library, corner, run, verdicts, others):
     scans = [(base, scan) for base, one in sorted(verdicts.items()) for scan in one.get("scans", [])]
     if scans:
         lines += ["## Second method for constraints", "",
-                  "At the first held-out point of each session (a kind of constraint, or the pulse widths of one "
-                  "pin) the skew was scanned in 0.25 ps steps across 4 ps around the bisected passing end, at the "
+                  "At the first held-out point of each kind of constraint (the pulse widths of each pin counting as "
+                  "one kind) the skew was scanned in 0.25 ps steps across 4 ps around the bisected passing end, at the "
                   "confirmation setting. The boundary is halfway between the last failing and the first passing "
                   f"skew, and must lie within {SCAN_BOUND / 1e-12:g} ps of the bisected end.", "",
                   "| Cell | Point | Bisected, ps | Scanned boundary, ps | Distance, ps | Pattern | Verdict |",

@@ -43,7 +43,8 @@ def test_a_signoff_run_without_its_verdict_fails(drop):
 
 @pytest.mark.parametrize("part, validation, expected", [
     ("setup", False, True), ("pulse_CLK", False, True), ("", False, False), ("check_setup", False, False),
-    ("check_pulse_RESET_B", True, True), ("setup", True, False), ("fit_removal", False, False)])
+    ("check_pulse_RESET_B", True, True), ("setup", True, False), ("fit_removal", False, False),
+    ("check_constraints", True, True), ("check_constraints", False, False)])
 def test_constraint_sessions_are_told_apart(part, validation, expected):
     assert release.is_constraint(part, validation) == expected
 

@@ -102,7 +102,7 @@ The state before the measured edges (the stored value, the side state, the data 
 
 The reference is clock-to-Q (RESET_B to Q for the RESET_B pulse) at the same related transition and the smallest load of the delay index, with the skew 5 ns on the passing side, started from the held state like every run. The reference is measured once a session for each timed pin and its transition, output edge, side state, load and setting: a low clock pulse takes the reference of the high pulse that stores the same value, whose capture is at the same active edge. Where the other pin's edge comes after the measured one (a flip-flop's hold, where D moves 5 ns after the clock, and every latch constraint, where GATE closes 5 ns after the timed edge), its transition leaves the key. On dfstp_2 the hold references shared so gave check runs whose decks are those of the per-point references, so the cache answered them. Before a flip-flop's setup, recovery and removal the constrained edge comes first, and its transition stays in the key although the edge is 5 ns away. A 1.5 ns release of RESET_B 5 ns before the clock still moves clock-to-Q by 0.17 ps (hdll, CLK at 10 ps) to 0.43 ps (hd, CLK at 1.5 ns), and recovery is so flat near its boundary that a reference shared across constrained transitions moved its passing ends by up to 3.3 ps. Removal has no delay of its own to measure, so its window takes recovery's reference. A run's window is fixed at its last input crossing plus five reference delays, and a Q that has not settled by then is a fail. A pulse is a triangle at the index's ramp rate in each direction, cut flat at the rail where it is wide enough, so every width from zero can be drawn and zero width touches the threshold without crossing it.
 
-The bracket starts at the prediction plus and minus 10 ps, or at -1 ns and 2 ns for the first point of a table. A two-axis table is bisected coarse to fine, the kit's 3 by 3 first and then each depth of log midpoints, and a point's prediction is the table read bilinearly from the bisected rectangle around it. Where no rectangle is bisected yet, the prediction is the nearest bisected point until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A pulse width's first point starts at 0 and 2 ns. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends are then run again at the confirmation setting (reltol 1e-4 and a largest step of 5 ps, a quarter of the normal 20 ps), from a start run and with a reference of that setting, in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The form study bisects every point again with its confirmation at a 1 ps largest step and narrows both confirmed brackets to 1/16 ps at their own setting before it compares them, because two bisections whose boundaries fall either side of one bracket edge differ by a whole final bracket (0.31 ps from a 20 ps bracket). The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report). In the study's run of 2026-12-21 07:15 UTC the refined ends of the two settings agree within 0.078 ps at every one of 768 points, and every passing end lies within 0.67 ps of the first landing's, which simulated the preamble in every run and took a reference of its own at every point.
+The bracket starts at the prediction plus and minus 2 ps, or at -1 ns and 2 ns for the first point of a table. The plan's 10 ps was set when predictions came from a smooth fit of a few points. On the dense grid a point is read from its bisected neighbours, and a replay of every bisected table of the release run at b87a646 (the passing ends and the predictions as the run made them) needs 7.0 to 7.4 normal runs a point from plus and minus 2 ps, against 8.4 to 8.6 from 10 ps, 7.3 to 7.5 from 4 ps and 7.4 to 7.6 from 3 ps. A 4 ps bracket reaches the 0.5 ps resolution in three halvings, and a miss costs one doubling each time. A two-axis table is bisected coarse to fine, the kit's 3 by 3 first and then each depth of log midpoints, and a point's prediction is the table read bilinearly from the bisected rectangle around it. Where no rectangle is bisected yet, the prediction is the nearest bisected point until six are known, then a smooth fit of them (`root_quadratic_both`), which only centres the bracket. A pulse width's first point starts at 0 and 2 ns. A bracket that does not pass at its upper end and fail at its lower end is doubled toward the missing side, at most eight times, and then the point is an error that names it. It is halved until it is at most 0.5 ps wide. Both ends are then run again at the confirmation setting (reltol 1e-4 and a largest step of 5 ps, a quarter of the normal 20 ps), from a start run and with a reference of that setting, in the same session, and where the ends do not fail and pass the bracket is formed and halved once more at that setting. The passing end is written. The form study bisects every point again with its confirmation at a 1 ps largest step and narrows both confirmed brackets to 1/16 ps at their own setting before it compares them, because two bisections whose boundaries fall either side of one bracket edge differ by a whole final bracket (0.31 ps from a 20 ps bracket). The normal runs take a 20 ps largest step because the edges' breakpoints and the truncation error set the steps where anything moves. At the 10 ps and 1.5 ns transitions, steps of 2 to 20 ps moved clock-to-Q near the setup boundary by at most 0.01 ps (a probe run on hdll, not kept as a report). In the study's run of 2026-12-21 07:15 UTC the refined ends of the two settings agree within 0.078 ps at every one of 768 points, and every passing end lies within 0.67 ps of the first landing's, which simulated the preamble in every run and took a reference of its own at every point.
 
 A bisected point of dfrtp_1 costs a median of 2.1 core seconds, on the two-axis tables and the pulse widths alike, and at most 4.2, its share of the start runs and references included and model load left out, in the budget of the study run of 2026-12-21 10:51 UTC (`reports/constraint_study.md`, Budget). A point takes about 12 runs of its own, two of them at the confirmation setting. A library of dfrtp_1 now bisects 642 points in the characterisation (90 for each two-axis table and 17 for each pulse-width state) and 48 in the validation, 1,439 (hdll) and 1,451 (hd) core seconds in that run, where the 15-point fit of the run of 07:15 UTC bisected 192 and 36 points in 476 and 470 core seconds.
 
@@ -127,7 +127,7 @@ A pulse width is bisected at every point of its own index and written as bisecte
 | internal energy at one point against ngspice's own `meas ... integ` of the same deck, the output table plus the related pin's table for a clocked or asynchronous arc | 10% or 2 fJ, and 2 fJ for the sums | `shelfchar/crosscheck.py` |
 | leakage of each state against the supply current after a long transient | 10% | `shelfchar/crosscheck.py` |
 | setup, hold, recovery and removal at six points of each table (four index points bisected again and two held out between index points, read bilinearly), and pulse widths at two transitions between index points read by linear interpolation, bisected again by the criterion of the timing type the file claims | 3 ps, the worst point | `shelfchar/validate.py` |
-| the bisection itself: a scan in 0.25 ps steps across 4 ps around the bisected end, at one held-out point of each session (a kind of constraint, or the pulse widths of one pin) | boundary within 0.5 ps | `shelfchar/validate.py` |
+| the bisection itself: a scan in 0.25 ps steps across 4 ps around the bisected end, at the first held-out point of each kind of constraint (the pulse widths of each pin counting as one) | boundary within 0.5 ps | `shelfchar/validate.py` |
 | every transition table of each output in the written per-cell file, at loads up to the output's max_capacitance and related transitions up to the related pin's max_transition, read as for the pin limits | at or below the output's max_transition, and a missing limit, related pin or table fails | `shelfchar/limits.py`, run by `shelfchar/validate.py` on reading each file |
 | every per-cell Liberty file read by OpenSTA | no warning, error or crash | `shelfchar/readcheck.py` |
 | every per-cell and merged Liberty file read by ABC's `read_lib` | no crash, error or warning; a refusal for fewer than three cell classes is tolerated and printed | `shelfchar/abccheck.py` |
