@@ -112,7 +112,7 @@ A two-axis table (setup, hold, recovery, removal) is bisected at every point of 
 
 The first landing fitted a form on 15 points instead, a value at each level of either transition plus four coupling terms, which came within 2.54 ps at the other points of the 5 by 5 grid. It cannot serve a denser index. Fitted on every point of the 10 by 9 index its residual still reaches 2.5 ps, so the error of reading between points has little room left, and with two fit points of its own for each inserted level it misses 3 ps at index points off its design and between them (the study run of 2026-12-21 10:51 UTC, Written index). The study keeps the form comparison on the 5 by 5 base and shows the form on the written index beside the bisected grid.
 
-The validation bisects six points of each two-axis table again. Four are index points, where the log midpoints of the kit's intervals meet (70.7 and 866 ps on either axis). The characterisation bisected them too, so they check the values, places and labels the file claims, not the reading between points. Two are held out between index points in both axes: the log middle of the interval that ends at 500 ps on each axis, in the bend, and of the last interval on each axis. It places them on the index each table holds in the file, so a table without the kit's transitions and their midpoints fails. Each is bisected from a bracket centred on the characterisation record beside the file (its bisected grid read as the table is read, or a pulse width's bisected neighbours), never on the table under test, so a file with a wrong label starts its bisection where a correct one would and a fault build answers from the cache. Where a constraint has several sensitising states, each is bisected and the largest value is written. A clock pulse is bisected storing a 1 and storing a 0, because the master latch takes either level through its own devices (at 10 ps a low pulse storing a 0 needs 140.1 ps in hdll against 110.4 ps storing a 1). A pulse on RESET_B is bisected with CLK at either level, because with CLK high the master latch holds its value and must be cleared as well as the slave, which takes a wider pulse (at 10 ps, 190.4 ps against 119.6 ps in hdll and 186.5 ps against 117.7 ps in hd).
+The validation bisects six points of each two-axis table again. Four are index points, where the log midpoints of the kit's intervals meet (70.7 and 866 ps on either axis, 86.6 and 1061 ps for hdll dlrtp_1). The characterisation bisected them too, so they check the values, places and labels the file claims, not the reading between points. Two are held out between index points in both axes: the log middle of the interval that ends at 500 ps on each axis, in the bend, and of the last interval on each axis. It places them on the index each table holds in the file, so a table without the kit's transitions and their midpoints fails. Each is bisected from a bracket centred on the characterisation record beside the file (its bisected grid read as the table is read, or a pulse width's bisected neighbours), never on the table under test, so a file with a wrong label starts its bisection where a correct one would and a fault build answers from the cache. Where a constraint has several sensitising states, each is bisected and the largest value is written. A clock pulse is bisected storing a 1 and storing a 0, because the master latch takes either level through its own devices (at 10 ps a low pulse storing a 0 needs 140.1 ps in hdll against 110.4 ps storing a 1). A pulse on RESET_B is bisected with CLK at either level, because with CLK high the master latch holds its value and must be cleared as well as the slave, which takes a wider pulse (at 10 ps, 190.4 ps against 119.6 ps in hdll and 186.5 ps against 117.7 ps in hd).
 
 A pulse width is bisected at every point of its own index and written as bisected, with no fit. The widths are nearly flat from 10 to 50 ps, bend up to 500 ps and bend back above it, so no form of two to five terms on 3 to 9 transitions came within 3 ps everywhere, and the five-point index read by linear interpolation, as OpenSTA reads it, misses by up to 23 ps between its points. The index is therefore the kit's three transitions with geometric steps of at most 1.4 between them, an even number per kit interval so that the two-axis index is part of it: 17 points from 10 ps to 1.5 ns, 12 steps below 0.5 ns and 4 above. The points are bisected coarse to fine (the kit's three first), and each later bracket is centred on the line between the bisected neighbours on either side. The validation bisects two transitions on no index point, the log midpoints of the interval just below 0.5 ns (425 ps), where the widths bend most, and of the last interval (1.31 ns), and compares them with the table read between its points. It places them on each table's own index_1 as the file holds it, not on the grid spec, so a file built with another step is held out between its own points, and a table whose index lacks one of the kit's transitions fails the validation. The study behind these choices is in `reports/constraint_study.md`. Above 1.5 ns OpenSTA extrapolates linearly and overstates the width, which max_transition (1.5 ns) keeps out of use.
 
