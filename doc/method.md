@@ -106,6 +106,8 @@ The bracket starts at the prediction plus and minus 2 ps, or at -1 ns and 2 ns f
 
 A bisected point of dfrtp_1 costs a median of 2.1 core seconds, on the two-axis tables and the pulse widths alike, and at most 4.2, its share of the start runs and references included and model load left out, in the budget of the study run of 2026-12-21 10:51 UTC (`reports/constraint_study.md`, Budget). A point takes about 12 runs of its own, two of them at the confirmation setting. A library of dfrtp_1 now bisects 642 points in the characterisation (90 for each two-axis table and 17 for each pulse-width state) and 48 in the validation, 1,439 (hdll) and 1,451 (hd) core seconds in that run, where the 15-point fit of the run of 07:15 UTC bisected 192 and 36 points in 476 and 470 core seconds.
 
+In the release run at d691ce7 (`reports/release_run.md`), with the 2 ps bracket, a bisected point of the characterisation cost 1.52 (hdll) and 1.48 (hd) core seconds on dfrtp_1, 1.97 and 2.13 on dfstp_2 and 0.82 and 0.84 on dlrtp_1. dfstp_2 takes as many runs a point as dfrtp_1, but each of its runs costs more, and the latch's runs are short because its criteria end soon after the timed edge.
+
 ### Tables
 
 A two-axis table (setup, hold, recovery, removal) is bisected at every point of its index and written as bisected, with the related pin's transition as index_1. The index is the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with a log midpoint in each interval, and the levels that the grid spec inserts, each a log midpoint of two neighbours: 10 related levels (10, 70.7, 115, 188, 307, 500, 658, 866, 1140 and 1500 ps) by 9 constrained levels (the same without 115 ps). The kit's hdll dlrtp_1 tables stand on 10 ps, 0.75 ns and 1.5 ns instead, so each inserted level is carried to the same log position within its interval of that base (10, 86.6, 149, 255, 437, 750, 892, 1061, 1261 and 1500 ps), and every level is again a log midpoint of its neighbours. OpenSTA reads the table by bilinear interpolation between its points, so the index must hold the 3 ps class bound there as well. The constraint study (`make bench`, `reports/constraint_study.md`) bisects every dfrtp_1 table in both libraries on a 17 by 17 grid, the 5-point base with a log midpoint inserted twice in every interval, and inserts one level at a time where the bisected grid read bilinearly misses most, into the axis whose midpoint on the cell's edges misses more, until every point of that grid off the index is within 2.5 ps. The 0.5 ps left to the bound is the validation's resolution. The tables bend most between 70 and 500 ps, but removal and recovery also missed by up to 5.5 ps in the last interval, so the index gained 658 and 1140 ps as well as levels below 500 ps. The study also checks that the grid spec holds exactly the levels its search ends at.
