@@ -106,7 +106,7 @@ The bracket starts at the prediction plus and minus 2 ps, or at -1 ns and 2 ns f
 
 A bisected point of dfrtp_1 costs a median of 2.1 core seconds, on the two-axis tables and the pulse widths alike, and at most 4.2, its share of the start runs and references included and model load left out, in the budget of the study run of 2026-12-21 10:51 UTC (`reports/constraint_study.md`, Budget). A point takes about 12 runs of its own, two of them at the confirmation setting. A library of dfrtp_1 now bisects 642 points in the characterisation (90 for each two-axis table and 17 for each pulse-width state) and 48 in the validation, 1,439 (hdll) and 1,451 (hd) core seconds in that run, where the 15-point fit of the run of 07:15 UTC bisected 192 and 36 points in 476 and 470 core seconds.
 
-In the release run at d691ce7 (`reports/release_run.md`), with the 2 ps bracket, a bisected point of the characterisation cost 1.52 (hdll) and 1.48 (hd) core seconds on dfrtp_1, 1.97 and 2.13 on dfstp_2 and 0.82 and 0.84 on dlrtp_1. dfstp_2 takes as many runs a point as dfrtp_1, but each of its runs costs more, and the latch's runs are short because its criteria end soon after the timed edge.
+In the release run at d691ce7 (`reports/release_run.md`), with the 2 ps bracket, a bisected point of the characterisation cost 1.52 (hdll) and 1.48 (hd) core seconds on dfrtp_1, 1.97 and 2.13 on dfstp_2 and 0.82 and 0.84 on dlrtp_1. dfstp_2 takes as many runs a point as dfrtp_1, but each of its runs costs more, and each run of the latch costs less than one of dfrtp_1.
 
 ### Tables
 
