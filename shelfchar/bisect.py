@@ -400,21 +400,15 @@ def _latch_events(header, spec, point, skew, ready, prepared, value_of):
     related = header.ramp(point.related_slew, closing)
     lead = crossing_offset(header, related, closing)
     first = kind.startswith(("setup", "recovery"))
-    if kind.startswith(("setup", "hold")):
-        edge = _edge(point.table)
-        constrained = header.ramp(point.constrained_slew, edge)
-        clock_at, other_at = _apart(ready, skew, lead, crossing_offset(header, constrained, edge), first)
-        events = [(clock_at, enable, related, closed, closing),
-                  (other_at, constraint.pin, constrained, prepared.after, edge)]
-        expected = prepared.captured
+    item = prepared.item
+    if item is None:
+        edge, level, expected = _edge(point.table), prepared.after, prepared.captured
     else:
-        item = prepared.item
-        edge = "rise" if item.asserted == 0 else "fall"
-        constrained = header.ramp(point.constrained_slew, edge)
-        clock_at, other_at = _apart(ready, skew, lead, crossing_offset(header, constrained, edge), first)
-        events = [(clock_at, enable, related, closed, closing),
-                  (other_at, item.pin, constrained, 1 - item.asserted, edge)]
+        edge, level = ("rise" if item.asserted == 0 else "fall"), 1 - item.asserted
         expected = prepared.captured if first else item.forced
+    constrained = header.ramp(point.constrained_slew, edge)
+    clock_at, other_at = _apart(ready, skew, lead, crossing_offset(header, constrained, edge), first)
+    events = [(clock_at, enable, related, closed, closing), (other_at, constraint.pin, constrained, level, edge)]
     return events, (other_at if first else clock_at), value_of(expected)
 
 

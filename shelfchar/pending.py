@@ -163,6 +163,7 @@ def main(argv=None):
     try:
         found = rows(text)
         tables = table_rows(found)
+        crosscheck_rows(found)
     except PendingError as error:
         print(f"pending: {path}: {error}", file=sys.stderr)
         return 1

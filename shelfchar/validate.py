@@ -812,10 +812,6 @@ def simulated_value(table, states, less=(), input_edge=None):
     if not states:
         raise ValidationError(f"{table}: no side state was simulated")
     edge = "rise" if "rise" in table else "fall"
-    # an edge that only some states make (a release through an open latch) is judged on those states
-    making = [state for state in states if f"cell_{edge}" in state or f"{edge}_energy" in state]
-    if making:
-        states = making
     try:
         if table in liberty.POWER_TABLES:
             value = statistics.fmean(_finite(state[f"{edge}_energy"], f"{edge}_energy") for state in states)
@@ -873,11 +869,20 @@ def compare(cell_file, figures):
         states = [figures[number] for number in entry.probes]
         simulated, note = None, claimed_miss(entry, states)
         if not note:
-            simulated = simulated_value(entry.table, states, [figures[number] for number in entry.less],
-                                        entry.input_edge)
+            simulated = simulated_value(entry.table, making_states(entry, states),
+                                        [figures[number] for number in entry.less], entry.input_edge)
         points.append(Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
                             entry.slew, entry.load, entry.value, simulated, entry.timing_type, group, note))
     return points
+
+
+def making_states(entry, states):
+    """The side states whose figures judge an entry: every state, except that a clear or preset edge which only
+    some states make (a release through an open latch) is judged on those."""
+    if entry.expected is None:
+        return states
+    edge = "rise" if "rise" in entry.table else "fall"
+    return [state for state in states if f"cell_{edge}" in state]
 
 
 def claimed_miss(entry, states):

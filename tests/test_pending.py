@@ -211,3 +211,12 @@ def test_garbled_crosscheck_row_fails(key, message):
 def test_crosscheck_row_listed_twice_fails():
     with pytest.raises(pending.PendingError, match="listed twice"):
         pending.crosscheck_rows(pending.rows(f"{CROSS} one\n{CROSS} two\n"))
+
+
+def test_main_fails_on_a_garbled_crosscheck_row(tmp_path):
+    build = place(tmp_path / "build", LEFT_OUT)
+    listed = tmp_path / "pending"
+    listed.write_text(f"{CROSS} not met: 38% low\n")
+    assert pending.main([str(listed), "--build", str(build)]) == 0
+    listed.write_text("shelfchar:crosscheck:sky130_fd_sc_hdll__dfstp_2/R_eq/SET_B/rise not met\n")
+    assert pending.main([str(listed), "--build", str(build)]) == 1

@@ -1261,3 +1261,17 @@ def test_claimed_miss_of_a_table_of_the_other_edge(table):
 def test_claimed_miss_without_a_simulated_state_fails():
     with pytest.raises(validate.ValidationError, match="no side state was simulated"):
         validate.claimed_miss(claimed("cell_rise", "rise"), [])
+
+
+def test_a_state_without_the_edge_fails_unless_a_clear_or_preset_release_explains_it():
+    falls = {"cell_fall": 1e-10, "fall_transition": 2e-10, "fall_energy": 1e-15}
+    both = {**falls, "cell_rise": 3e-10, "rise_transition": 4e-10, "rise_energy": 2e-15}
+    # a latch's clear judges its release rise on the one state that makes it, in either order
+    for states in ([both, falls], [falls, both]):
+        entry = claimed("cell_rise", ("fall", "rise"), "clear")
+        assert validate.simulated_value("cell_rise", validate.making_states(entry, states)) == 3e-10
+    # any other arc needs the edge in every state
+    entry = claimed("cell_rise", None, "rising_edge")
+    assert validate.making_states(entry, [both, falls]) == [both, falls]
+    with pytest.raises(validate.ValidationError, match="gave no cell_rise"):
+        validate.simulated_value("cell_rise", [both, falls])
