@@ -74,3 +74,4 @@ release-run: $(VENV)/installed
 bench: $(VENV)/installed
 	$(PYTHON) -m shelfchar.study --build $(BUILD) --jobs $(JOBS)
 	$(PYTHON) -m shelfchar.constraint_study --build $(BUILD) --jobs $(JOBS)
+	$(PYTHON) -m shelfchar.history_study --build $(BUILD) --jobs $(JOBS)

@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 import itertools
 import json
@@ -30,7 +31,14 @@ PREAMBLE_SETTLE = 0.5e-9  # after the preamble's clock edge and after an asynchr
 # KINDS OF CHECK
 CAPTURE = "capture"  # Q takes the new value in time and settles (setup, hold, recovery, clock pulses)
 KEEP = "keep"  # Q never crosses the output threshold and settles at its old value (removal)
-FORCE = "force"  # Q is forced by the asynchronous pin and stays there (asynchronous pulse)
+FORCE = "force"  # Q is forced by the asynchronous pin in time and stays there (asynchronous pulse)
+
+# HISTORIES
+# Nodes that an asserted pin or a closed latch isolates keep their charge far longer than a run, so a constraint
+# depends on how long its state was held. Both bounds are bisected and the larger is written.
+BRIEF = "brief"  # the preamble stores or asserts the state shortly before the measured edges
+LONG = "long"  # the held state's operating point, as after holding it indefinitely
+HISTORIES = (BRIEF, LONG)
 
 
 
@@ -56,7 +64,7 @@ def passes(kind, figures, reference, vdd):
     if kind == KEEP:
         return figures["crossings"] == 0 and settled
     if kind == FORCE:
-        return figures["delay"] is not None and settled
+        return figures["delay"] is not None and settled and figures["delay"] <= PUSHOUT * reference
     raise BisectError(f"unknown kind of check {kind!r}")
 
 
@@ -228,12 +236,18 @@ class Point:
     state: tuple
     related_slew: float
     constrained_slew: float
+    history: str = BRIEF
 
     def text(self):
         slews = f"{self.related_slew * 1e12:.4g} ps" + (
             f" by {self.constrained_slew * 1e12:.4g} ps" if self.constraint.two_axis else "")
         state = " ".join(f"{pin}={level}" for pin, level in self.state)
-        return f"{self.constraint.name} {self.table} {state} at {slews}".replace("  ", " ")
+        held = " held long" if self.history == LONG else ""
+        return f"{self.constraint.name} {self.table} {state} at {slews}{held}".replace("  ", " ")
+
+    def briefly(self):
+        """The same point with its state set by the preamble, whose start run also seeds the held operating point."""
+        return dataclasses.replace(self, history=BRIEF)
 
 
 def _pulse(timeline, pin, crossing, width, rest, ramps, threshold, supply):
@@ -570,7 +584,7 @@ def reference_point(point, spec=None):
             related = constrained
         elif constraint.timing_type.startswith("hold"):
             constrained = related
-    return Point(constraint, table, point.state, related, constrained)
+    return Point(constraint, table, point.state, related, constrained, point.history)
 
 
 # BISECTION
@@ -810,10 +824,41 @@ class Shared:
 
 
 def held_state(runs, shared, bench, header, spec, point, load, setting):
-    """Node voltages of the point's start run at this setting, simulated once a session."""
+    """Node voltages a check run of the point starts from, found once a session: the end of its start run at this
+    setting, or for the long history the held state's operating point, which serves every setting."""
+    if point.history == LONG:
+        return held_long(runs, shared, bench, header, spec, [point], load)[0]
     name = f"start {start_name(bench, header, spec, point)}{setting.label}"
     return name, shared.get(runs, name, lambda: start_sample(bench, header, spec, point, load, setting),
                             lambda figures: figures["nodes"])
+
+
+def held_long(runs, shared, bench, header, spec, points, load):
+    """(name, node voltages) of each point's held state after an indefinite hold.
+
+    Every state not yet known is solved in one operating-point deck, one instance a state, each seeded by
+    .nodeset from its start run's end so that it keeps the stored value. The deck is a circuit of its own, so
+    the states of a session are solved together to reload the session's circuit once.
+    """
+    found, missing = [], {}
+    for point in points:
+        name = f"held long {start_name(bench, header, spec, point)}"
+        found.append(name)
+        if name not in shared.values and name not in missing:
+            missing[name] = point
+    if missing:
+        states = []
+        for name, point in missing.items():
+            _, voltages = held_state(runs, shared, bench, header, spec, point.briefly(), load, NORMAL)
+            prepared = _prepare(bench, header, spec, point)
+            states.append((name, dict(prepared.timeline.level), voltages))
+        ran, seconds = runs.ran, runs.seconds
+        solved = runs.points(sample.held_points(bench, header, states, load))
+        cost = ((runs.ran - ran) / len(states), (runs.seconds - seconds) / len(states))
+        for (name, _, _), state in zip(states, solved["states"]):
+            shared.values[name] = state["nodes"]
+            shared.costs[name] = cost
+    return [(name, shared.values[name]) for name in found]
 
 
 def reference_delay(runs, shared, bench, header, spec, point, load, setting):
@@ -903,6 +948,11 @@ class Job:
     def run(self, runs):
         traces = {}
         shared = Shared()
+        longs = [point for _, points in self.tables for point in points if point.history == LONG]
+        longs += [point for _, point, _ in self.scans if point.history == LONG]
+        if longs:
+            longs += [reference_point(point, self.spec) for point in longs]
+            held_long(runs, shared, self.bench, self.header, self.spec, longs, self.load)
         for key, points in self.tables:
             done = []
             for point in points:

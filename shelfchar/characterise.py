@@ -9,7 +9,7 @@ import numpy as np
 from . import bisect
 from . import cells as cell_specs
 from . import fit, kit, kitref, liberty, limits, plan, runner, sample
-from . import leftout
+from . import histories, leftout
 
 GRIDS = Path(__file__).resolve().parent.parent / "grids"
 EDGES = ("rise", "fall")
@@ -225,35 +225,48 @@ def session_part(timing_type, pin):
     return f"{part}_{pin}" if part == "pulse" else part
 
 
-def constraint_points(job, constraint, table, state, indices):
+def constraint_points(job, constraint, table, state, indices, history=bisect.BRIEF):
     """Points of one constraint table: (i, j) grid pairs, or positions on the pulse index of a pulse width."""
     if constraint.two_axis:
         related, constrained = job.axes["constraint"]
-        return tuple(bisect.Point(constraint, table, state, related[i], constrained[j]) for i, j in indices)
+        return tuple(bisect.Point(constraint, table, state, related[i], constrained[j], history) for i, j in indices)
     transitions = job.axes["pulse"]
-    return tuple(bisect.Point(constraint, table, state, transitions[i], transitions[i]) for i in indices)
+    return tuple(bisect.Point(constraint, table, state, transitions[i], transitions[i], history) for i in indices)
 
 
-def constraint_jobs(job, design=None, pulse=None, forms=None, tag=None):
-    """Bisection jobs of one cell, one session per kind of constraint.
+def constraint_histories(job, constraint, decisions=None):
+    """Histories a constraint of the cell is bisected from: both, unless the history study dropped one."""
+    decisions = histories.read() if decisions is None else decisions
+    return histories.bisected(decisions, job.bench.library, job.base,
+                              session_part(constraint.timing_type, constraint.pin))
+
+
+def constraint_jobs(job, design=None, pulse=None, forms=None, tag=None, decisions=None, only=None):
+    """Bisection jobs of one cell, one session per kind of constraint and history.
 
     design gives the grid pairs of the two-axis tables and pulse the positions on the pulse index (by
     default every point of each, coarse to fine); tag goes in front of each job's part, so that other runs
-    of the same cell get folders of their own.
+    of the same cell get folders of their own. decisions are the history study's (by default the committed
+    ones), and only takes one history in place of them, as the form study does. The held-long points of a kind
+    run in a session of their own, which solves their held states once.
     """
     if "pulse" not in job.axes:
         return []
     design = two_axis_order(job) if design is None else design
     pulse = plan.pulse_order(job.axes["pulse"], job.axes["pulse_kit"]) if pulse is None else pulse
     forms = forms if forms is not None else {"two_axis": bisect.GRID, "pulse": bisect.NEIGHBOURS}
+    decisions = histories.read() if decisions is None else decisions
     groups = {}
     for number, constraint in enumerate(bisect.constraints(job.spec)):
-        part = session_part(constraint.timing_type, constraint.pin)
-        for table, states in constraint.tables:
-            for index, state in enumerate(states):
-                points = constraint_points(job, constraint, table, state, design if constraint.two_axis else pulse)
-                if points:
-                    groups.setdefault(part, []).append(((number, table, index), points))
+        kind = session_part(constraint.timing_type, constraint.pin)
+        for history in (only,) if only else constraint_histories(job, constraint, decisions):
+            part = kind if history == bisect.BRIEF else f"{kind}_{history}"
+            for table, states in constraint.tables:
+                for index, state in enumerate(states):
+                    points = constraint_points(job, constraint, table, state,
+                                               design if constraint.two_axis else pulse, history)
+                    if points:
+                        groups.setdefault(part, []).append(((number, table, index, history), points))
     return [bisect.Job(job.bench, job.header, job.spec, job.axes["delay"][1][0], tuple(tables),
                        f"{tag}_{part}" if tag else part, forms)
             for part, tables in groups.items()]
@@ -272,24 +285,27 @@ def constraint_traces(runs):
     return found
 
 
-def constraint_timings(job, traces, record):
+def constraint_timings(job, traces, record, decisions=None, only=None):
     """Constraint timing groups, per constrained pin, from the bisected two-axis tables and pulse widths; the
-    largest state is written."""
+    largest state and history is written."""
     related, constrained = job.axes["constraint"]
+    decisions = histories.read() if decisions is None else decisions
     timings = {}
     for number, constraint in enumerate(bisect.constraints(job.spec)):
         tables = {}
+        bisected = (only,) if only else constraint_histories(job, constraint, decisions)
         for table, states in constraint.tables:
             per_state = []
-            for index, state in enumerate(states):
-                found = traces.get((number, table, index))
+            for (index, state), history in ((one, history) for one in enumerate(states) for history in bisected):
+                found = traces.get((number, table, index, history))
                 if not found:
-                    raise CharacteriseError(f"{job.bench.cell}: {constraint.name} {table} was not bisected")
+                    raise CharacteriseError(f"{job.bench.cell}: {constraint.name} {table} was not bisected "
+                                            f"held {history}")
                 x = [trace.point.related_slew for trace in found]
                 values = [trace.value for trace in found]
                 entry = {"timing_type": constraint.timing_type, "pin": constraint.pin,
                          "related_pin": constraint.related_pin, "table": table, "side_state": dict(state),
-                         "points": [trace.record() for trace in found]}
+                         "history": history, "points": [trace.record() for trace in found]}
                 record.append(entry)
                 if constraint.two_axis:
                     y = [trace.point.constrained_slew for trace in found]

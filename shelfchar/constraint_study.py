@@ -27,7 +27,8 @@ class StudyError(Exception):
 
 def _jobs(library, corner, design, pulse, forms, build_tag):
     job = characterise.plan_cell(library, corner, CELL, characterise.read_grid())
-    return job, characterise.constraint_jobs(job, design=design, pulse=pulse, forms=forms, tag=build_tag)
+    return job, characterise.constraint_jobs(job, design=design, pulse=pulse, forms=forms, tag=build_tag,
+                                             only=bisect.BRIEF)
 
 
 # points between the 5 by 5 grid points, on the grid with a log midpoint inserted again in each interval:
@@ -89,7 +90,7 @@ def full_grid(corner, workers, build, confirm=bisect.TIGHT, tag="study", dense=T
         job.axes["pulse"] = study_pulse_index(job)
         pulse = plan.pulse_order(job.axes["pulse"], job.axes["pulse_kit"])
         parts = characterise.constraint_jobs(job, design=[], pulse=pulse, forms={"pulse": bisect.NEIGHBOURS},
-                                             tag=tag)
+                                             tag=tag, only=bisect.BRIEF)
         two_axis = {}
         for number, constraint in enumerate(bisect.constraints(job.spec)):
             if not constraint.two_axis:
@@ -580,7 +581,7 @@ def validation_jobs(job, fit_results):
     one scan a session; returns the jobs and the validation parts that had no points."""
     traces = characterise.constraint_traces(fit_results)
     record = []
-    characterise.constraint_timings(job, traces, record)
+    characterise.constraint_timings(job, traces, record, only=bisect.BRIEF)
     entries = {(entry["timing_type"], entry["pin"], entry["related_pin"], entry["table"],
                 tuple(sorted(entry["side_state"].items()))): entry for entry in record}
     checks = plan.pulse_check_transitions(job.axes["pulse"], job.axes["pulse_kit"])

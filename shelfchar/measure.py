@@ -204,6 +204,26 @@ def operating_points(vectors, request, what):
     return found
 
 
+def held_points(vectors, request, what):
+    """Node voltages of every state of a held operating-point deck, which must keep its outputs' levels."""
+    vdd = request["vdd"]
+    found = []
+    for number, state in enumerate(request["states"]):
+        nodes = {}
+        for node in state["nodes"]:
+            key = f"x{number}.{node}"
+            if key not in vectors or len(vectors[key]) != 1:
+                raise MeasureError(f"{what}: no operating point voltage for {node} of {state['name']}")
+            nodes[node] = float(vectors[key][0])
+        for output, level in state["levels"].items():
+            volts = nodes.get(output.lower())
+            if volts is None or abs(volts - vdd * level) > STILL_SHARE * vdd:
+                raise MeasureError(f"{what}: {state['name']} lost its stored level, {output} sits at {volts} V in "
+                                   "the operating point")
+        found.append({"name": state["name"], "nodes": nodes})
+    return {"states": found}
+
+
 def supply_power(vectors, supplies, prefix, what):
     """Power delivered by the named supplies at an operating point."""
     total = 0.0
@@ -263,7 +283,7 @@ def reference(vectors, request, what):
 
 
 MEASURES = {"arc": arc, "dc": dc_power, "still": still, "hold": hold, "operating_points": operating_points,
-            "check": check, "reference": reference}
+            "held_points": held_points, "check": check, "reference": reference}
 
 
 def measure(vectors, request, what):

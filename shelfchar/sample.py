@@ -376,17 +376,41 @@ class OperatingPoints:
 def operating_points(bench, header, states, load):
     """states: (when, levels, voltages of the outputs and internal nets) per stored state."""
     supply = vdd(header)
-    lines = [f"* shelfchar {bench.library} {bench.corner} {bench.cell} leakage operating points",
-             f"* models {decks.models_digest(bench.models, bench.section)} netlist {bench.netlist_digest}",
-             f'.lib "{bench.models}" {bench.section}', f".temp {decks.number(bench.temperature)}",
-             *bench.subckt.rstrip("\n").splitlines()]
     request = {"type": "operating_points", "method": METHOD, "vdd": supply,
                "supplies": {name: volts for name, volts in bench.supplies if volts > 0},
                "states": [{"when": when, "levels": voltages_levels(voltages, bench, supply)}
                           for when, _, voltages in states]}
+    lines, names = _state_instances(bench, header, states, load, "leakage operating points", request)
+    supplies = [name for name, volts in bench.supplies if volts > 0]
+    for number in range(len(states)):
+        names += [f"v.x{number}.vsup_{port.lower()}#branch" for port in supplies]
+        names += [f"x{number}.{pin.lower()}" for pin in bench.outputs]
+    return OperatingPoints(f"leakage operating points of {len(states)} states", tuple(lines), tuple(names), request)
+
+
+def held_points(bench, header, states, load):
+    """Node voltages of held states after an indefinite hold, each started from the voltages its start run ended
+    at. states: (name, levels, voltages of the outputs and internal nets) per state."""
+    supply = vdd(header)
+    request = {"type": "held_points", "method": METHOD, "vdd": supply,
+               "states": [{"name": name, "levels": voltages_levels(voltages, bench, supply), "nodes": sorted(voltages)}
+                          for name, _, voltages in states]}
+    lines, names = _state_instances(bench, header, states, load, "held operating points", request)
+    for number, (_, _, voltages) in enumerate(states):
+        names += [f"x{number}.{node}" for node in sorted(voltages)]
+    return OperatingPoints(f"held operating points of {len(states)} states", tuple(lines), tuple(names), request)
+
+
+def _state_instances(bench, header, states, load, what, request):
+    """Deck lines with one instance of the cell a state, its inputs at their levels and every node seeded."""
+    supply = vdd(header)
+    lines = [f"* shelfchar {bench.library} {bench.corner} {bench.cell} {what}",
+             f"* models {decks.models_digest(bench.models, bench.section)} netlist {bench.netlist_digest}",
+             f'.lib "{bench.models}" {bench.section}', f".temp {decks.number(bench.temperature)}",
+             *bench.subckt.rstrip("\n").splitlines()]
     # the request is part of the text, so the cache key follows a change of measurement
     lines.append(f"* measure {json.dumps(request, sort_keys=True)}")
-    names, supplies = [], [name for name, volts in bench.supplies if volts > 0]
+    names = []
     for number, (when, levels, voltages) in enumerate(states):
         lines.append(f".subckt state{number}")
         lines += [f"Vsup_{port} {port.lower()} 0 {decks.number(volts)}" for port, volts in bench.supplies]
@@ -394,10 +418,8 @@ def operating_points(bench, header, states, load):
         lines += [f"Cload_{pin} {pin.lower()} 0 {decks.number(load)}" for pin in bench.outputs]
         lines += [f"XDUT {' '.join(port.lower() for port in bench.ports)} {bench.cell}", ".ends", f"x{number} state{number}"]
         lines += [f".nodeset v(x{number}.{node})={decks.number(volts)}" for node, volts in voltages.items()]
-        names += [f"v.x{number}.vsup_{port.lower()}#branch" for port in supplies]
-        names += [f"x{number}.{pin.lower()}" for pin in bench.outputs]
     lines.append(".end")
-    return OperatingPoints(f"leakage operating points of {len(states)} states", tuple(lines), tuple(names), request)
+    return lines, names
 
 
 def voltages_levels(voltages, bench, supply):

@@ -2,6 +2,7 @@ import hashlib
 import json
 import math
 import statistics
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 
 from . import bisect
 from . import cells as cell_specs
-from . import characterise, fit, kit, kitref, leftout, liberty, limits, plan, runner, sample
+from . import characterise, fit, histories, kit, kitref, leftout, liberty, limits, plan, runner, sample
 
 DELAY_SHARE = 0.05  # of the simulated value
 DELAY_FLOOR = 2e-12  # seconds
@@ -253,7 +254,51 @@ class ConstraintEntry:
     related_slew: float
     constrained_slew: float
     value: float
-    points: tuple  # bisect.Point per side state
+    points: tuple  # bisect.Point per side state and history
+    probe: object = None  # the ProbeCase at this point, whose own bisection the table is also held to
+
+
+# PROBE CASES
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "constraint_probe_cases.toml"
+CASE_KEYS = {"name", "library", "cell", "pin", "timing_type", "table", "related_ps", "constrained_ps", "probe_ps"}
+
+
+@dataclass(frozen=True)
+class ProbeCase:
+    """A constraint point where an independent probe found a written table optimistic, with the probe's value."""
+
+    name: str
+    library: str
+    cell: str
+    pin: str
+    timing_type: str
+    table: str
+    related: float  # seconds
+    constrained: float
+    probe: float
+
+
+def read_cases(path=None):
+    path = Path(path or CASES)
+    try:
+        rows = tomllib.loads(path.read_text()).get("case")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValidationError(f"{path}: cannot read the probe cases ({error})") from None
+    if not isinstance(rows, list) or not rows:
+        raise ValidationError(f"{path}: no [[case]] rows")
+    found = []
+    for number, row in enumerate(rows, 1):
+        if not isinstance(row, dict) or set(row) != CASE_KEYS:
+            raise ValidationError(f"{path}: case {number} must hold exactly {', '.join(sorted(CASE_KEYS))}")
+        try:
+            times = [float(row[key]) * 1e-12 for key in ("related_ps", "constrained_ps", "probe_ps")]
+        except (TypeError, ValueError):
+            raise ValidationError(f"{path}: case {number} has a time that is not a number") from None
+        if not all(math.isfinite(value) for value in times) or min(times[:2]) <= 0:
+            raise ValidationError(f"{path}: case {number} needs positive transitions and a finite value")
+        found.append(ProbeCase(str(row["name"]), row["library"], row["cell"], row["pin"], row["timing_type"],
+                               row["table"], *times))
+    return found
 
 
 @dataclass
@@ -270,6 +315,9 @@ class CellFile:
     arcs: dict = field(default_factory=dict)  # (related, pin, timing_type) to the arc as the file claims it
     smallest_load: float | None = None  # of the delay tables, where input pin samples load the outputs
     constraints: list = field(default_factory=list)
+    decisions: dict = field(default_factory=dict)  # the history study's, for the histories each kind is bisected from
+    cases: list = field(default_factory=list)  # probe cases of this cell
+    unchecked: list = field(default_factory=list)  # what the file leaves out and signoff/pending lists
     pulse_kit: list | None = None  # the kit's related constraint transitions, read at the first constraint table
     constrained_kit: list | None = None  # and its constrained ones
     _numbers: dict = field(default_factory=dict, repr=False)
@@ -296,10 +344,13 @@ class CellFile:
                                   arc.timing_type, less, input_edge, expected))
 
     def add_constraint(self, table, related, pin, kind, row, column, related_slew, constrained_slew, value, model,
-                       states):
-        points = tuple(bisect.Point(model, table, state, related_slew, constrained_slew) for state in states)
+                       states, probe=None):
+        bisected = histories.bisected(self.decisions, self.library, self.base,
+                                      characterise.session_part(kind, pin))
+        points = tuple(bisect.Point(model, table, state, related_slew, constrained_slew, history)
+                       for state in states for history in bisected)
         self.constraints.append(ConstraintEntry(table, related, pin, kind, row, column, related_slew,
-                                                constrained_slew, value, points))
+                                                constrained_slew, value, points, probe))
 
     def add_pin(self, kind, pin, table, row):
         slew = float(table.index_1[row])
@@ -337,7 +388,8 @@ def read_cell_file(path, library, corner, base, header=None):
             raise ValidationError(f"{path}: {kind} groups are not checked by this validation")
     try:
         cell_file = _claims(cell, full, corner, base, header)
-    except (liberty.LibertyError, cell_specs.CellError, plan.PlanError, leftout.LeftOutError) as error:
+    except (liberty.LibertyError, cell_specs.CellError, plan.PlanError, leftout.LeftOutError,
+            histories.HistoryError) as error:
         raise ValidationError(f"{path}: {error}") from None
     try:
         limits.check_library(top, header, str(path))
@@ -427,7 +479,8 @@ def claimed_edges(spec, arc):
 
 def _claims(cell, library, corner, base, header):
     spec = _spec(cell, base)
-    claims = CellFile(library, corner, base, None, "", header, spec)
+    claims = CellFile(library, corner, base, None, "", header, spec, decisions=histories.read(),
+                      cases=[case for case in read_cases() if (case.library, case.cell) == (library, base)])
     arcs = {(arc.related_pin, arc.pin, arc.timing_type): arc for arc in spec.arcs}
     groups = {group.name: group for group in cell.find("pin")}
     listed = {(row.pin, row.timing_type, row.table) for row in leftout.listed() if row.cell == cell.name}
@@ -443,6 +496,15 @@ def _claims(cell, library, corner, base, header):
                and not all((constraint.pin, constraint.timing_type, table) in listed for table, _ in constraint.tables)]
     if missing:
         raise liberty.LibertyError(f"the cell has no timing group for {', '.join(missing)}")
+    attached = {entry.probe for entry in claims.constraints if entry.probe is not None}
+    for case in claims.cases:
+        if case in attached:
+            continue
+        if (case.pin, case.timing_type, case.table) not in listed:
+            raise liberty.LibertyError(f"probe case {case.name}: the file has no {case.pin} {case.timing_type} "
+                                       f"{case.table} to hold to it")
+        claims.unchecked.append(f"probe case {case.name} is not checked: its table is left out and listed in "
+                                "signoff/pending")
 
     # delay and transition
     timed = {}
@@ -577,6 +639,19 @@ def _claim_constraint(claims, spec, timing, pin, header, listed=()):
                     claims, table, f"line {timing.line}: {name}"):
                 claims.add_constraint(name, related, pin.name, kind, row, column, related_slew, constrained_slew,
                                       value, model, states[name])
+            for case in claims.cases:
+                if (case.library, case.cell, case.pin, case.timing_type, case.table) != (
+                        claims.library, claims.base, pin.name, kind, name):
+                    continue
+                index_1, index_2 = [float(one) for one in table.index_1], [float(one) for one in table.index_2]
+                try:
+                    value = kitref.interpolate(table, case.related, case.constrained)
+                except kitref.KitRefError as error:
+                    raise liberty.LibertyError(f"line {timing.line}: {name}: probe case {case.name}: {error}") from None
+                row = min(max(int(np.searchsorted(index_1, case.related)) - 1, 0), len(index_1) - 2)
+                column = min(max(int(np.searchsorted(index_2, case.constrained)) - 1, 0), len(index_2) - 2)
+                claims.add_constraint(name, related, pin.name, kind, row, column, case.related, case.constrained,
+                                      value, model, states[name], case)
         else:
             where = f"line {timing.line}: {name}"
             for transition in pulse_checks(claims, table, where):
@@ -729,7 +804,8 @@ def record_predictions(cell_file):
             found = [one for one in entries if isinstance(one, dict)
                      and (one.get("timing_type"), one.get("pin"), one.get("related_pin"), one.get("table"))
                      == (point.constraint.timing_type, point.constraint.pin, point.constraint.related_pin, point.table)
-                     and one.get("side_state") == dict(point.state)]
+                     and one.get("side_state") == dict(point.state)
+                     and one.get("history", bisect.BRIEF) == point.history]
             if len(found) != 1:
                 raise ValidationError(f"{path}: {len(found)} records of {point.text()}, expected one")
             predictions[point] = record_value(found[0], point, path)
@@ -739,7 +815,8 @@ def record_predictions(cell_file):
 def record_value(entry, point, path):
     try:
         done = [(bisect.Point(point.constraint, point.table, point.state, float(one["related"]),
-                              float(one["constrained"])), float(one["value"])) for one in entry["points"]]
+                              float(one["constrained"]), point.history), float(one["value"]))
+                for one in entry["points"]]
     except (KeyError, TypeError, ValueError) as error:
         raise ValidationError(f"{path}: garbled bisected point of {point.text()} ({error})") from None
     if not done:
@@ -838,6 +915,11 @@ def compare_constraints(cell_file, traces):
         points.append(Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
                             entry.related_slew, entry.constrained_slew, entry.value, simulated, entry.timing_type,
                             cell_file.spec.sequential.kind))
+        if entry.probe is not None:
+            points.append(Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
+                                entry.related_slew, entry.constrained_slew, entry.value, entry.probe.probe,
+                                entry.timing_type, cell_file.spec.sequential.kind,
+                                f"probe case {entry.probe.name}: the probe's own bisection"))
     return points
 
 
@@ -1226,6 +1308,9 @@ def main(cells, corner, build, jobs, reports_folder, run, simulate=None, compare
         folder = characterise.cell_folder(build, library, corner)
         cell_files += [read_cell_file(folder / f"{base}.lib", library, corner, base, header)
                        for one, base in cells if one == library]
+    for cell_file in cell_files:
+        for line in cell_file.unchecked:
+            print(f"shelfchar: {cell_file.library} {cell_file.base}: {line}")
     verdicts = validate_files(cell_files, simulate)
     if compare_kit:
         for cell_file, one in zip(cell_files, verdicts):

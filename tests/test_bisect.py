@@ -47,9 +47,14 @@ def test_each_kind_of_check_judges_its_own_figures():
     assert not bisect.passes(bisect.CAPTURE, figures(delay=None), REFERENCE, VDD)
     assert bisect.passes(bisect.KEEP, figures(delay=None, crossings=0), REFERENCE, VDD)
     assert not bisect.passes(bisect.KEEP, figures(delay=None, crossings=2), REFERENCE, VDD)
-    # a forced Q has no pushout allowance, only a crossing and a settled end
-    assert bisect.passes(bisect.FORCE, figures(delay=5 * REFERENCE), REFERENCE, VDD)
+    assert not bisect.passes(bisect.FORCE, figures(delay=5 * REFERENCE), REFERENCE, VDD)
     assert not bisect.passes(bisect.FORCE, figures(delay=None), REFERENCE, VDD)
+
+
+@pytest.mark.parametrize("share, passed", [(1.09, True), (1.11, False)])
+def test_forced_delay_allowance_at_109_and_111_percent_of_the_wide_pulse(share, passed):
+    assert bisect.passes(bisect.FORCE, figures(delay=share * REFERENCE, expected=0, final=0.0), REFERENCE, VDD) \
+        == passed
 
 
 @pytest.mark.parametrize("missing", ["delay", "crossings", "final", "expected"])
@@ -1079,3 +1084,59 @@ def test_latch_points_share_one_reference_across_the_closing_transition(latch, t
         bisect.Point(serving, "rise_constraint", state, 866.03e-12, 866.03e-12)] * 2
     other = bisect.Point(constraint, "rise_constraint", state, 10e-12, 10e-12)
     assert bisect.reference_point(other, spec) != bisect.reference_point(points[0], spec)
+
+
+# HISTORIES
+class FakeHeldRuns(FakeRuns):
+    """FakeRuns that also solves held operating points, each node at a voltage of its own."""
+
+    def __init__(self, boundaries):
+        super().__init__(boundaries)
+        self.decks = []
+        self.checks = []
+
+    def points(self, deck):
+        self.ran += 1
+        self.decks.append(deck)
+        return {"states": [{"name": state["name"], "nodes": {node: 0.25 for node in state["nodes"]}}
+                           for state in deck.request["states"]]}
+
+    def one(self, run):
+        if run.request["type"] == "check":
+            self.checks.append(run)
+        return super().one(run)
+
+
+def test_held_long_points_start_from_the_operating_point_solved_once_a_session(flop):
+    bench, header, spec = flop
+    points = [bisect.Point(one.constraint, one.table, one.state, one.related_slew, one.constrained_slew,
+                           bisect.LONG) for one in session_points(spec)]
+    runs = FakeHeldRuns({point.text(): 40e-12 for point in points})
+    job = bisect.Job(bench, header, spec, 1e-15, (("setup", tuple(points[:4])), ("recovery", tuple(points[4:]))),
+                     "setup_long")
+    result = job.run(runs)
+    # one deck for every state of the session, seeded by the held-brief start runs
+    assert len(runs.decks) == 1 and len(runs.decks[0].request["states"]) == 2
+    assert all(".nodeset" in text for text in runs.decks[0].lines if text.startswith(".nodeset"))
+    assert all(title.startswith("start") for kind, title in runs.kinds if kind == "hold")
+    assert all(dict(run.held) == {node: 0.25 for node in bisect.held_nodes(bench)} for run in runs.checks)
+    assert all("held long" in run.title for run in runs.checks)
+    assert [trace.value for traces in result["traces"].values() for trace in traces] == pytest.approx(
+        [40e-12] * len(points), abs=bisect.RESOLUTION)
+
+
+def test_held_brief_points_solve_no_operating_point(flop):
+    bench, header, spec = flop
+    points = session_points(spec)[:2]
+    runs = FakeHeldRuns({point.text(): 40e-12 for point in points})
+    bisect.Job(bench, header, spec, 1e-15, (("setup", tuple(points)),), "setup").run(runs)
+    assert not runs.decks
+    assert all(dict(run.held) == {node: 0.0 for node in bisect.held_nodes(bench)} for run in runs.checks)
+
+
+def test_held_long_reference_is_held_long_too(flop):
+    _, _, spec = flop
+    point = bisect.Point(named(spec, "removal_rising", "RESET_B"), "rise_constraint", (("D", 1),), 10e-12, 10e-12,
+                         bisect.LONG)
+    assert bisect.reference_point(point, spec).history == bisect.LONG
+    assert point.briefly().history == bisect.BRIEF and point.briefly().text() + " held long" == point.text()

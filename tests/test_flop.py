@@ -6,6 +6,7 @@ import pytest
 from shelfchar import cells, characterise, kit, runner, sample
 
 CORNER = "tt_025C_1v80"
+BRIEF = "brief"  # the history of every table these tests build
 
 
 # TIMELINE
@@ -193,9 +194,8 @@ def traces_of(job, surfaces):
                           else plan.pulse_order(job.axes["pulse"], job.axes["pulse_kit"]))
                 points = characterise.constraint_points(job, constraint, table, state, design)
                 surface = surfaces(constraint, table, index)
-                found[(number, table, index)] = [bisect.Trace(point, value=surface(point.related_slew,
-                                                                                  point.constrained_slew))
-                                                 for point in points]
+                found[(number, table, index, BRIEF)] = [
+                    bisect.Trace(point, value=surface(point.related_slew, point.constrained_slew)) for point in points]
     return found
 
 
@@ -209,8 +209,8 @@ def test_written_constraint_is_the_largest_state(first_larger, monkeypatch):
     traces = traces_of(job, lambda constraint, table, index: (lambda x, y: 40e-12 + 0.1 * x + 0.2 * y))
     # a second state of D's setup, above the first everywhere or below it everywhere
     shift = 5e-12 if not first_larger else -5e-12
-    key = (clock_rise, "rise_constraint", 0)
-    traces[(clock_rise, "rise_constraint", 1)] = [bisect.Trace(trace.point, value=trace.value + shift)
+    key = (clock_rise, "rise_constraint", 0, BRIEF)
+    traces[(clock_rise, "rise_constraint", 1, BRIEF)] = [bisect.Trace(trace.point, value=trace.value + shift)
                                                   for trace in traces[key]]
     spec = job.spec
     constraints = bisect.constraints(spec)
@@ -220,7 +220,7 @@ def test_written_constraint_is_the_largest_state(first_larger, monkeypatch):
     original = bisect.constraints
     monkeypatch.setattr(bisect, "constraints",
                         lambda cell: [two_states if item == setup else item for item in original(cell)])
-    timings = characterise.constraint_timings(job, traces, [])
+    timings = characterise.constraint_timings(job, traces, [], only=BRIEF)
     table = next(timing for timing in timings["D"] if timing.timing_type == "setup_rising").tables["rise_constraint"]
     related, constrained = job.axes["constraint"]
     assert list(table.index_1) == related and list(table.index_2) == constrained
@@ -255,7 +255,7 @@ def test_pulse_widths_are_written_as_bisected_on_their_own_index():
 
     traces = traces_of(job, width)
     record = []
-    timings = characterise.constraint_timings(job, traces, record)
+    timings = characterise.constraint_timings(job, traces, record, only=BRIEF)
     clock = next(timing for timing in timings["CLK"] if timing.timing_type == "min_pulse_width")
     assert set(clock.tables) == {"rise_constraint", "fall_constraint"}
     for table in ("rise_constraint", "fall_constraint"):
@@ -281,11 +281,11 @@ def test_pulse_width_missing_an_index_point_is_an_error():
     key = next(key for key in traces if bisect.constraints(job.spec)[key[0]].timing_type == "min_pulse_width")
     traces[key] = traces[key][:-1]
     with pytest.raises(characterise.CharacteriseError, match="not at the 17"):
-        characterise.constraint_timings(job, traces, [])
+        characterise.constraint_timings(job, traces, [], only=BRIEF)
     # the same transition twice is no substitute for a missing one
     traces[key] = traces[key] + traces[key][:1]
     with pytest.raises(characterise.CharacteriseError, match="distinct"):
-        characterise.constraint_timings(job, traces, [])
+        characterise.constraint_timings(job, traces, [], only=BRIEF)
 
 
 def plan_between(job):
@@ -301,8 +301,9 @@ def test_two_axis_tables_are_bisected_at_every_index_point_coarse_to_fine():
     related, constrained = job.axes["constraint"]
     order = characterise.two_axis_order(job)
     sessions = {session.part: session for session in characterise.constraint_jobs(job)}
-    assert set(sessions) == {"setup", "hold", "recovery", "removal", "pulse_CLK", "pulse_RESET_B"}
-    for part in ("setup", "hold", "recovery", "removal"):
+    kinds = ("setup", "hold", "recovery", "removal", "pulse_CLK", "pulse_RESET_B")
+    assert set(sessions) == set(kinds) | {f"{kind}_long" for kind in kinds}
+    for part in ("setup", "hold", "recovery", "removal", "setup_long", "removal_long"):
         assert sessions[part].forms == {"two_axis": bisect.GRID, "pulse": bisect.NEIGHBOURS}
         for _, points in sessions[part].tables:
             assert [(point.related_slew, point.constrained_slew) for point in points] == [
@@ -318,7 +319,7 @@ def test_record_of_a_two_axis_table_holds_its_bisected_grid():
         return lambda x, y: 40e-12 + 30e-12 * math.sqrt(x / 1e-9) + 0.2 * y + 9e-12 * x * y / 1e-18
 
     record = []
-    timings = characterise.constraint_timings(job, traces_of(job, setup), record)
+    timings = characterise.constraint_timings(job, traces_of(job, setup), record, only=BRIEF)
     two_axis = [entry for entry in record if entry["timing_type"] != "min_pulse_width"]
     states = sum(len(states) for constraint in bisect.constraints(job.spec) if constraint.two_axis
                  for _, states in constraint.tables)
@@ -347,16 +348,16 @@ def test_two_axis_table_missing_a_point_or_bisected_twice_is_an_error():
     full = traces[key]
     traces[key] = full[:-1]
     with pytest.raises(characterise.CharacteriseError, match="at 89 distinct points, not at the 90 of its index"):
-        characterise.constraint_timings(job, traces, [])
+        characterise.constraint_timings(job, traces, [], only=BRIEF)
     # a point twice is no substitute for a missing one, nor is a point off the index
     traces[key] = full[:-1] + full[:1]
     with pytest.raises(characterise.CharacteriseError, match="at 89 distinct points"):
-        characterise.constraint_timings(job, traces, [])
+        characterise.constraint_timings(job, traces, [], only=BRIEF)
     x, y = plan_between(job)[0]
     off = bisect.Point(full[-1].point.constraint, full[-1].point.table, full[-1].point.state, x, y)
     traces[key] = full[:-1] + [bisect.Trace(off, value=full[-1].value)]
     with pytest.raises(characterise.CharacteriseError, match="at 90 distinct points, not at the 90 of its index"):
-        characterise.constraint_timings(job, traces, [])
+        characterise.constraint_timings(job, traces, [], only=BRIEF)
 
 
 # GRID SPEC

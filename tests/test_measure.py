@@ -225,6 +225,32 @@ def test_operating_point_that_loses_its_state_fails():
         measure.measure(vectors, points_request((0, 1)), "leakage")
 
 
+def held_points_request(levels):
+    return {"type": "held_points", "vdd": 1.8,
+            "states": [{"name": f"held long {number}", "levels": {"Q": level}, "nodes": ["q", "xdut.a_1"]}
+                       for number, level in enumerate(levels)]}
+
+
+def held_points_vectors():
+    return {"x0.q": np.array([0.002]), "x0.xdut.a_1": np.array([-0.15]), "x1.q": np.array([1.797]),
+            "x1.xdut.a_1": np.array([0.81])}
+
+
+def test_held_points_give_every_node_of_each_state():
+    first, second = measure.measure(held_points_vectors(), held_points_request((0, 1)), "held")["states"]
+    assert first == {"name": "held long 0", "nodes": {"q": pytest.approx(0.002), "xdut.a_1": pytest.approx(-0.15)}}
+    assert second["nodes"]["xdut.a_1"] == pytest.approx(0.81)
+
+
+def test_held_point_that_loses_its_state_or_a_node_fails():
+    with pytest.raises(measure.MeasureError, match="lost its stored level"):
+        measure.measure(held_points_vectors(), held_points_request((1, 1)), "held")
+    vectors = held_points_vectors()
+    del vectors["x1.xdut.a_1"]
+    with pytest.raises(measure.MeasureError, match="no operating point voltage for xdut.a_1"):
+        measure.measure(vectors, held_points_request((0, 1)), "held")
+
+
 # AN EDGE THAT NEVER CAME
 
 def still_vectors(start, moved):

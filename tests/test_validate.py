@@ -994,10 +994,10 @@ def write_record(path, value_of, tables=None):
                 pairs = [(float(x), float(x)) for x in table.index_1]
             else:
                 pairs = [(float(x), float(y)) for x in table.index_1 for y in table.index_2]
-            for state in states:
+            for state, history in ((state, history) for state in states for history in bisect.HISTORIES):
                 entries.append({"timing_type": constraint.timing_type, "pin": constraint.pin,
                                 "related_pin": constraint.related_pin, "table": table_name, "side_state": dict(state),
-                                "form": "bisected",
+                                "history": history, "form": "bisected",
                                 "points": [{"related": x, "constrained": y,
                                             "value": value_of(constraint.timing_type, table_name, x, y)}
                                            for x, y in pairs]})
@@ -1042,7 +1042,7 @@ def test_record_predicts_each_held_out_point_by_its_own_type_and_edge(tmp_path):
             if on_index:
                 assert value == pytest.approx(surface(timing_type, table_name, point.related_slew,
                                                       point.constrained_slew), abs=1e-18)
-    assert between == 2 * 6
+    assert between == 2 * 6 * len(bisect.HISTORIES)
 
 
 def test_record_prediction_ignores_the_labels_of_the_table_under_test(tmp_path):
@@ -1275,3 +1275,61 @@ def test_a_state_without_the_edge_fails_unless_a_clear_or_preset_release_explain
     assert validate.making_states(entry, [both, falls]) == [both, falls]
     with pytest.raises(validate.ValidationError, match="gave no cell_rise"):
         validate.simulated_value("cell_rise", [both, falls])
+
+
+# PROBE CASES
+CASE_ROW = {"name": "recovery at 75.6 by 260.7 ps", "library": "sky130_fd_sc_hd", "cell": "dfrtp_1",
+            "pin": "RESET_B", "timing_type": "recovery_rising", "table": "rise_constraint", "related_ps": 75.6,
+            "constrained_ps": 260.7, "probe_ps": -47.858}
+
+
+def case_text(**changes):
+    row = {**CASE_ROW, **changes}
+    return "[[case]]\n" + "".join(f"{key} = {json.dumps(value)}\n" for key, value in row.items() if value is not None)
+
+
+def test_committed_probe_cases_are_read():
+    cases = validate.read_cases()
+    assert {case.cell for case in cases} == {"dfstp_2", "dlrtp_1"} and len(cases) == 6
+    assert all(case.related > 0 and case.constrained > 0 for case in cases)
+
+
+@pytest.mark.parametrize("text", ["", "[[case]\n", case_text(probe_ps=None), case_text(related_ps="slow"),
+                                  case_text(related_ps=0.0), case_text(probe_ps=float("nan")).replace("NaN", "nan"),
+                                  case_text() + "extra = 1\n"])
+def test_garbled_probe_cases_fail(tmp_path, text):
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+    with pytest.raises(validate.ValidationError):
+        validate.read_cases(path)
+
+
+def test_missing_probe_cases_fail(tmp_path):
+    with pytest.raises(validate.ValidationError, match="cannot read"):
+        validate.read_cases(tmp_path / "none.toml")
+
+
+def test_a_probe_case_is_bisected_in_every_history_and_held_to_the_probe(tmp_path, monkeypatch):
+    case = validate.ProbeCase("recovery", "sky130_fd_sc_hd", "dfrtp_1", "RESET_B", "recovery_rising",
+                              "rise_constraint", 75.6e-12, 260.7e-12, -47.858e-12)
+    monkeypatch.setattr(validate, "read_cases", lambda path=None: [case])
+    _, cell_file = flop_file(tmp_path)
+    entry = next(one for one in cell_file.constraints if one.probe == case)
+    assert {point.history for point in entry.points} == set(bisect.HISTORIES)
+    assert (entry.related_slew, entry.constrained_slew) == (case.related, case.constrained)
+    traces = {number: [bisect.Trace(point, value=-50e-12) for point in one.points]
+              for number, one in enumerate(cell_file.constraints)}
+    found = [point for point in validate.compare_constraints(cell_file, traces) if point.note]
+    assert len(found) == 1 and found[0].simulated == case.probe and "probe case recovery" in found[0].note
+
+
+def test_a_probe_case_on_a_table_the_file_lacks_is_an_error(tmp_path, monkeypatch):
+    case = validate.ProbeCase("setup", "sky130_fd_sc_hd", "dfrtp_1", "D", "setup_rising", "rise_constraint",
+                              75.6e-12, 260.7e-12, 0.0)
+    monkeypatch.setattr(validate, "read_cases", lambda path=None: [case])
+    text = FLOP.read_text()
+    start = text.index('timing_type : "setup_rising"')
+    table = text.index("rise_constraint", start)
+    cut = text.index("}", table) + 1
+    with pytest.raises(validate.ValidationError):
+        flop_file(tmp_path, text[:table] + text[cut:])

@@ -2,7 +2,7 @@
 
 shelfchar characterises standard cells of the open sky130 PDK from the kit's own transistor netlists and writes NLDM Liberty for them. Each cell is characterised in sky130_fd_sc_hdll and in its sky130_fd_sc_hd twin at a named corner. Every arc is simulated with ngspice on a sparse set of grid points, a model built on the inverter delay equation is fitted to those samples, and every delay, transition and energy table is filled from the fit. Constraints (setup, hold, recovery, removal and minimum pulse width) are bisected at every point of their own index, which is dense enough that a table read between its points as OpenSTA reads it holds the constraint bound. Points that no table was built from are simulated as well and the written tables are held to them.
 
-The first release covers dfrtp_1, dfstp_2, sdfrtp_1, dlrtp_1, a21oi_2 and inv_8 at tt_025C_1v80. At present inv_8, a21oi_2, dfrtp_1, dfstp_2 and dlrtp_1 are built, the flip-flops and the latch with their delay arcs, energy, capacitance, leakage, and setup, hold, recovery, removal and minimum pulse width by bisection. sdfrtp_1 is not built yet. Everything still missing is listed, with its reason, in `signoff/pending`.
+The first release covers dfrtp_1, dfstp_2, sdfrtp_1, dlrtp_1, a21oi_2 and inv_8 at tt_025C_1v80. At present inv_8, a21oi_2, dfrtp_1, dfstp_2 and dlrtp_1 are built, the flip-flops and the latch with their delay arcs, energy, capacitance, leakage, and setup, hold, recovery, removal and minimum pulse width by bisection. Every constraint is bisected from two histories of the state before its edges, the held state's operating point and a preamble that sets it 0.3 ns before, and the larger is written. sdfrtp_1 is not built yet. Everything still missing is listed, with its reason, in `signoff/pending`.
 
 ## Use
 
@@ -23,7 +23,7 @@ On a machine with the tools below, these two commands do all the set-up:
 
 `make release-run` empties the build folder, runs the whole `make test` and records it in `reports/release_run.md` (date, commit, cores, wall time, each signoff run's last line, each library's validation summary, where the time went, and the whole first release projected from the measured cost a point). A release is cut only from such a run at the released commit, and any later change to the method makes the record stale.
 
-`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q, dfstp_2 SET_B to Q, dlrtp_1 D to Q and GATE to Q) in both libraries, judges the candidate bases at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every two-axis constraint table of dfrtp_1 in both libraries on a 17 by 17 grid and each pulse width at 33 transitions, judges the candidate constraint forms and pulse indices, searches for the levels the written two-axis index needs to hold the bound between its points and checks that the grid spec holds exactly those, bisects the 5 by 5 base again with its confirmation at a 1 ps largest step, projects the size of sdfrtp_1's per-cell file from the dfrtp_1 samples, compares every passing end with the report it replaces, reruns what `make` bisects in a cache of its own to count the runs and core seconds of each point, and writes `reports/constraint_study.md`. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
+`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q, dfstp_2 SET_B to Q, dlrtp_1 D to Q and GATE to Q) in both libraries, judges the candidate bases at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every two-axis constraint table of dfrtp_1 in both libraries on a 17 by 17 grid and each pulse width at 33 transitions, judges the candidate constraint forms and pulse indices, searches for the levels the written two-axis index needs to hold the bound between its points and checks that the grid spec holds exactly those, bisects the 5 by 5 base again with its confirmation at a 1 ps largest step, projects the size of sdfrtp_1's per-cell file from the dfrtp_1 samples, compares every passing end with the report it replaces, reruns what `make` bisects in a cache of its own to count the runs and core seconds of each point, and writes `reports/constraint_study.md`. Last, it bisects every constraint kind of every built flip-flop and latch from both histories at the kit's own constraint levels, writes `reports/history_study.md`, and writes `grids/histories.toml`, which lets `make` drop the held-long history only for a kind whose two histories stayed within 0.5 ps at every point. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
 
 ## Tools
 
@@ -39,7 +39,7 @@ On a machine with the tools below, these two commands do all the set-up:
 
 `signoff` is the sign-off tool the project needs. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of `signoff/pending`, and is not signed off. A table whose model misses its bound is left out of the per-cell files and listed in `signoff/pending` as `shelfchar:arc:CELL/PIN/TIMING_TYPE/TABLE` with its measured error. `python -m shelfchar.pending`, which CI runs after `make test`, fails while a per-cell file of the build folder (`--build`, default `build`) still holds a listed table. An R_eq or C_int that misses its second method stands there as `shelfchar:crosscheck:CELL/FIGURE/RELATED_PIN/TIMING_TYPE/EDGE`, and `make crosscheck` prints it as a listed miss and fails once it passes.
 
-The whole release (`make test`) builds every cell of `cells/release1.list` in both libraries and runs `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` on it. CI builds the fixed sample that `cells/ci.sample` names (inv_8, a21oi_2, dfrtp_1, dfstp_2 and dlrtp_1 in hdll, inv_8 and a21oi_2 in hd) and signs it off with `signoff/hdll_ci.toml` and `signoff/hd_ci.toml`, which name exactly those cells, include the same locked limits and have names of their own, so the pending rows of the whole release do not stand under them. sdfrtp_1 and the flip-flops of hd are built by the release run only. Nothing but that list chooses what CI builds. Before signoff, `make test` reads every per-cell Liberty file with OpenSTA (`make readcheck`) and every per-cell and merged file with ABC's `read_lib` (`make abccheck`). ABC refuses to map with a library of fewer than three cell classes, and every per-cell file and, for now, both merged libraries are such; `abccheck` tolerates that refusal and prints it against the file, and fails on a crash, an error line, a time-out or output it cannot read. Each stage of `make test` prints its wall time.
+The whole release (`make test`) builds every cell of `cells/release1.list` in both libraries and runs `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` on it. CI builds the fixed sample that `cells/ci.sample` names (inv_8, a21oi_2, dfrtp_1 and dlrtp_1 in hdll, inv_8 and a21oi_2 in hd) and signs it off with `signoff/hdll_ci.toml` and `signoff/hd_ci.toml`, which name exactly those cells, include the same locked limits and have names of their own, so the pending rows of the whole release do not stand under them. sdfrtp_1, dfstp_2 and the flip-flops of hd are built by the release run only, because every constraint is bisected from two histories and dfstp_2 would take CI past 45 minutes on two cores. Nothing but that list chooses what CI builds. Before signoff, `make test` reads every per-cell Liberty file with OpenSTA (`make readcheck`) and every per-cell and merged file with ABC's `read_lib` (`make abccheck`). ABC refuses to map with a library of fewer than three cell classes, and every per-cell file and, for now, both merged libraries are such; `abccheck` tolerates that refusal and prints it against the file, and fails on a crash, an error line, a time-out or output it cannot read. Each stage of `make test` prints its wall time.
 
 ## Layout
 
