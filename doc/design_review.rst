@@ -348,3 +348,33 @@ The constraint cost and CI's sample were changed as the plan's findings C2 to C4
      - low
      - Start runs are named by their levels, stored value and a digest of their edges; the unused function is gone and the row is rewritten.
      - ``tests/test_bisect.py`` (removal shares the start run of the recovery that serves it)
+
+Held-back misses and the two histories
+--------------------------------------
+
+A held-back probe with its own decks, bisection and seed checked dfstp_2, dlrtp_1 and the dfrtp_1 figures of both libraries, and five of its 48 constraint comparisons missed on the optimistic side against the worse of two histories (H1 to H3). The repair bisects every constraint from both histories (``doc/method.md``, Histories). A reviewer with no part in the change read it against the specification, the plan and the work item, and found the cases below the H rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - dfstp_2 SET_B recovery_rising was 4.0 to 4.9 ps below the probe in both libraries (hd -4.40 ps at 75.6 by 260.7 ps and -4.32 ps at 1494 by 1269 ps, hdll -4.91 ps at 705.6 by 1411 ps and -3.99 ps at 1170 by 1160 ps). The tables followed a preamble that asserts SET_B 0.3 ns before the edges, and held from the operating point recovery is larger.
+     - high
+     - Every constraint is bisected from both histories and the larger is written. A history is dropped for a kind only where the history study finds both within 0.5 ps at every study point, which only hdll dlrtp_1's RESET_B pulse did.
+     - ``reports/history_study.md`` and ``grids/histories.toml`` (``make bench``); ``tests/test_histories.py`` (every session of every built cell bisects both histories unless the study dropped one, the larger is written in either order, a drop past 0.5 ps is refused); the four points as probe cases in ``tests/cases/constraint_probe_cases.toml``, bisected by the validation of the release run in ``reports/release_run.md``
+   * - H2
+     - hd dlrtp_1 D setup_falling fall_constraint was 3.80 ps below the probe at 168.7 by 115.3 ps (table 12.805 ps, probe 16.602 ps) and 2.3 to 2.7 ps below at the four index points around it.
+     - high
+     - A second deck written from the criterion alone found the cause in the latch's start state: the preamble writes the 1 over an operating point with Q at 0 and leaves the keeper's stack node at -0.311 V, where the held operating point has 0.009 V, which makes the held-brief setup 2.5 to 3.0 ps early. The held-long history covers it.
+     - ``doc/method.md`` (Histories); the point and a third history found by the second deck as probe cases, bisected by the validation of the release run
+   * - H3
+     - At hdll dfstp_2's written SET_B minimum pulse width the preset took 2.27 times the wide-pulse delay, and at hd's Q was not preset with CLK low, so a path timed through the preset arc after a minimum pulse was 2.27 times slower than its table.
+     - medium
+     - A pulse on an asynchronous pin also holds the forced delay to 1.10 times the delay of a 5 ns pulse, as the clock pulses do.
+     - ``tests/test_bisect.py`` (a forced delay at 1.09 and 1.11 times the reference); the written pulse widths of the release run beside the kit's in ``reports/accuracy_*.md``

@@ -4,7 +4,7 @@ from pathlib import Path
 from . import bisect
 
 PATH = Path(__file__).resolve().parent.parent / "grids" / "histories.toml"
-SAME_BOUND = 0.5e-12  # seconds: one history may be dropped only where the other stays this close at every study point
+SAME_BOUND = 0.5e-12  # seconds: one history may be dropped only where the other stays closer at every study point
 WRITTEN = {"both": bisect.HISTORIES, "brief": (bisect.BRIEF,), "long": (bisect.LONG,)}
 KEYS = {"library", "cell", "kind", "points", "largest_ps", "written"}
 
@@ -16,8 +16,8 @@ class HistoryError(Exception):
 def read(path=None):
     """Histories bisected for each (library, cell, kind) that the study decided; a kind it has not seen takes both.
 
-    A kind is bisected from one history only where the study found the two within SAME_BOUND at every one of its
-    points, so a row that drops a history without such a finding is refused.
+    A kind is bisected from one history only where the study found the two closer than SAME_BOUND at every one of
+    its points, so a row that drops a history without such a finding is refused.
     """
     path = Path(path or PATH)
     try:
@@ -44,9 +44,9 @@ def read(path=None):
             raise HistoryError(f"{where}: points must be a positive count of study points")
         if not (isinstance(largest, (int, float)) and not isinstance(largest, bool) and largest >= 0):
             raise HistoryError(f"{where}: largest_ps must be a difference in ps")
-        if row["written"] != "both" and largest * 1e-12 > SAME_BOUND:
+        if row["written"] != "both" and largest * 1e-12 >= SAME_BOUND:
             raise HistoryError(f"{where}: {' '.join(key)} drops a history whose study points differ by up to "
-                               f"{largest:g} ps, more than {SAME_BOUND * 1e12:g} ps")
+                               f"{largest:g} ps, not less than {SAME_BOUND * 1e12:g} ps")
         found[key] = WRITTEN[row["written"]]
     return found
 

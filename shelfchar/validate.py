@@ -296,6 +296,11 @@ def read_cases(path=None):
             raise ValidationError(f"{path}: case {number} has a time that is not a number") from None
         if not all(math.isfinite(value) for value in times) or min(times[:2]) <= 0:
             raise ValidationError(f"{path}: case {number} needs positive transitions and a finite value")
+        if row["library"] not in {kit.library_name(library) for library in ("hdll", "hd")}:
+            raise ValidationError(f"{path}: case {number} names no library of this characteriser "
+                                  f"({row['library']!r})")
+        if not (cell_specs.CELLS / f"{row['cell']}.toml").is_file():
+            raise ValidationError(f"{path}: case {number} names no described cell ({row['cell']!r})")
         found.append(ProbeCase(str(row["name"]), row["library"], row["cell"], row["pin"], row["timing_type"],
                                row["table"], *times))
     return found
@@ -658,6 +663,20 @@ def _claim_constraint(claims, spec, timing, pin, header, listed=()):
                 row, value = pulse_at(table, transition, where)
                 claims.add_constraint(name, related, pin.name, kind, row, 0, transition, transition, value, model,
                                       states[name])
+            for case in claims.cases:
+                if (case.library, case.cell, case.pin, case.timing_type, case.table) != (
+                        claims.library, claims.base, pin.name, kind, name):
+                    continue
+                if case.constrained != case.related:
+                    raise liberty.LibertyError(f"{where}: probe case {case.name} gives a pulse width two transitions")
+                index = [float(one) for one in table.index_1]
+                try:
+                    value = kitref.interpolate(table, case.related)
+                except kitref.KitRefError as error:
+                    raise liberty.LibertyError(f"{where}: probe case {case.name}: {error}") from None
+                row = min(max(int(np.searchsorted(index, case.related)) - 1, 0), len(index) - 2)
+                claims.add_constraint(name, related, pin.name, kind, row, 0, case.related, case.related, value,
+                                      model, states[name], case)
     return kind, pin.name, related
 
 

@@ -1115,9 +1115,11 @@ def test_held_long_points_start_from_the_operating_point_solved_once_a_session(f
     job = bisect.Job(bench, header, spec, 1e-15, (("setup", tuple(points[:4])), ("recovery", tuple(points[4:]))),
                      "setup_long")
     result = job.run(runs)
-    # one deck for every state of the session, seeded by the held-brief start runs
+    # one deck for every state of the session, each node seeded by its held-brief start run (0 V in FakeRuns)
     assert len(runs.decks) == 1 and len(runs.decks[0].request["states"]) == 2
-    assert all(".nodeset" in text for text in runs.decks[0].lines if text.startswith(".nodeset"))
+    nodesets = [text for text in runs.decks[0].lines if text.startswith(".nodeset")]
+    assert sorted(nodesets) == sorted(f".nodeset v(x{number}.{node})=0" for number in range(2)
+                                      for node in bisect.held_nodes(bench))
     assert all(title.startswith("start") for kind, title in runs.kinds if kind == "hold")
     assert all(dict(run.held) == {node: 0.25 for node in bisect.held_nodes(bench)} for run in runs.checks)
     assert all("held long" in run.title for run in runs.checks)
@@ -1140,3 +1142,39 @@ def test_held_long_reference_is_held_long_too(flop):
                          bisect.LONG)
     assert bisect.reference_point(point, spec).history == bisect.LONG
     assert point.briefly().history == bisect.BRIEF and point.briefly().text() + " held long" == point.text()
+
+
+class FakeForcedRuns(FakeRuns):
+    """A pulse on an asynchronous pin that always forces Q, 1.11 times the wide pulse's delay just short of its
+    state's boundary and 1.09 times just past it."""
+
+    def one(self, run):
+        request = run.request
+        if request["type"] != "check":
+            return super().one(run)
+        self.ran += 1
+        found = re.search(r"^(.*) skew (\S+) ps", run.title)
+        skew = float(found[2]) * 1e-12
+        share = 1.09 if skew >= self.boundaries[found[1]] else 1.11
+        return {"delay": share * REFERENCE, "crossings": 1, "final": VDD * request["expected"],
+                "expected": request["expected"]}
+
+
+@pytest.mark.parametrize("widths", [(120e-12, 190e-12), (190e-12, 120e-12)])
+def test_asynchronous_pulse_is_bisected_to_the_forced_delay_limit_in_each_clock_state(flop, widths):
+    bench, header, spec = flop
+    pulse = named(spec, "min_pulse_width", "RESET_B")
+    table, states = pulse.tables[0]
+    assert sorted(dict(state)["CLK"] for state in states) == [0, 1]
+    points = [bisect.Point(pulse, table, state, 70.71e-12, 70.71e-12) for state in states]
+    runs = FakeForcedRuns({point.text(): width for point, width in zip(points, widths)})
+    job = bisect.Job(bench, header, spec, 1e-15, tuple(((index,), (point,)) for index, point in enumerate(points)),
+                     "pulse_RESET_B")
+    result = job.run(runs)
+    values = [result["traces"][(index,)][0].value for index in range(len(points))]
+    # each state passes from the width where its forced delay drops from 1.11 to 1.09 times its reference
+    assert values == pytest.approx(list(widths), abs=bisect.RESOLUTION)
+    assert all(width <= value for width, value in zip(widths, values))
+    references = [title for kind, title in runs.kinds if kind == "reference"]
+    assert len(references) == 2 * 2 and all(sum(f"CLK={level}" in title for title in references) == 2
+                                             for level in (0, 1))

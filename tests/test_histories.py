@@ -13,12 +13,14 @@ def row(largest, written="brief", **changes):
     return "[[kind]]\n" + "\n".join(f"{key} = {value!r}".replace("'", '"') for key, value in fields.items()) + "\n"
 
 
-def test_a_history_is_dropped_at_the_bound_and_not_just_past_it(tmp_path):
+def test_a_history_is_dropped_just_below_the_bound_and_not_at_it(tmp_path):
     path = tmp_path / "histories.toml"
-    path.write_text(row(0.5))
+    path.write_text(row(0.49))
     assert histories.read(path) == {("sky130_fd_sc_hdll", "dfrtp_1", "setup"): (bisect.BRIEF,)}
-    path.write_text(row(0.51))
-    with pytest.raises(histories.HistoryError, match="more than 0.5 ps"):
+    path.write_text(row(0.49, "long"))
+    assert histories.read(path) == {("sky130_fd_sc_hdll", "dfrtp_1", "setup"): (bisect.LONG,)}
+    path.write_text(row(0.5))
+    with pytest.raises(histories.HistoryError, match="not less than 0.5 ps"):
         histories.read(path)
     path.write_text(row(11.0, "both"))
     assert histories.read(path)[("sky130_fd_sc_hdll", "dfrtp_1", "setup")] == bisect.HISTORIES
@@ -102,8 +104,9 @@ def study_points(differences):
 
 
 @pytest.mark.parametrize("differences, written", [
-    ((0.2e-12, -0.5e-12), "brief"), ((-0.5e-12, 0.2e-12), "brief"),
-    ((0.2e-12, 0.51e-12), "both"), ((-0.51e-12, 0.2e-12), "both"), ((0.0, 11e-12), "both"),
+    ((0.2e-12, -0.49e-12), "brief"), ((-0.49e-12, 0.2e-12), "brief"), ((0.2e-12, 0.49e-12), "long"),
+    ((0.49e-12, 0.0), "long"), ((0.2e-12, 0.5e-12), "both"), ((-0.5e-12, 0.2e-12), "both"),
+    ((0.0, 11e-12), "both"),
 ])
 def test_study_drops_a_history_only_within_the_bound_in_either_direction(differences, written):
     decided = history_study.decide("sky130_fd_sc_hdll", "dfrtp_1", "setup", study_points(differences))
@@ -115,7 +118,8 @@ def test_study_without_points_is_an_error():
         history_study.decide("sky130_fd_sc_hdll", "dfrtp_1", "setup", [])
 
 
-def test_study_takes_a_difference_of_exactly_the_bound_as_within_it():
-    exact = (0.25e-12 + 0.125e-12 + 0.125e-12) * (1 + 1e-12)
+@pytest.mark.parametrize("rounding", [1 - 1e-12, 1 + 1e-12])
+def test_study_takes_a_difference_of_the_bound_with_rounding_as_reaching_it(rounding):
+    exact = (0.25e-12 + 0.125e-12 + 0.125e-12) * rounding
     assert history_study.decide("sky130_fd_sc_hdll", "dlrtp_1", "pulse_RESET_B",
-                                study_points((exact,)))["written"] == "brief"
+                                study_points((exact, 0.1e-12)))["written"] == "both"

@@ -1295,6 +1295,7 @@ def test_committed_probe_cases_are_read():
 
 
 @pytest.mark.parametrize("text", ["", "[[case]\n", case_text(probe_ps=None), case_text(related_ps="slow"),
+                                  case_text(library="hd"), case_text(library="nokit"), case_text(cell="dfrtp_9"),
                                   case_text(related_ps=0.0), case_text(probe_ps=float("nan")).replace("NaN", "nan"),
                                   case_text() + "extra = 1\n"])
 def test_garbled_probe_cases_fail(tmp_path, text):
@@ -1333,3 +1334,13 @@ def test_a_probe_case_on_a_table_the_file_lacks_is_an_error(tmp_path, monkeypatc
     cut = text.index("}", table) + 1
     with pytest.raises(validate.ValidationError):
         flop_file(tmp_path, text[:table] + text[cut:])
+
+
+def test_a_probe_case_of_a_pulse_width_is_bisected_at_its_transition(tmp_path, monkeypatch):
+    case = validate.ProbeCase("pulse", "sky130_fd_sc_hd", "dfrtp_1", "RESET_B", "min_pulse_width",
+                              "fall_constraint", 424.8e-12, 424.8e-12, 150e-12)
+    monkeypatch.setattr(validate, "read_cases", lambda path=None: [case])
+    _, cell_file = flop_file(tmp_path)
+    entry = next(one for one in cell_file.constraints if one.probe == case)
+    assert {point.history for point in entry.points} == set(bisect.HISTORIES)
+    assert entry.related_slew == entry.constrained_slew == case.related

@@ -88,13 +88,13 @@ A constraint is the smallest skew at which the cell still works, found by bisect
 | recovery_rising | clock crossing less RESET_B release | as setup, with D at the value that changes Q from its cleared level |
 | removal_rising | RESET_B release less clock crossing | Q never crosses the output threshold and ends within 10% of its cleared level |
 | min_pulse_width on CLK | width at the input threshold, high or low, storing a 1 and storing a 0 | as setup, with clock-to-Q taken from the edge that stores |
-| min_pulse_width on RESET_B | width of the low pulse, with CLK low and with CLK high | Q crosses to its cleared level and ends within 10% of it |
+| min_pulse_width on RESET_B | width of the low pulse, with CLK low and with CLK high | Q crosses to its cleared level within 1.10 times the clear delay of a 5 ns pulse, and ends within 10% of it |
 | setup_falling (latch) | GATE fall crossing less D crossing | Q takes D, D to Q is at most 1.10 times the open latch's own D to Q, and Q ends within 10% of its rail after GATE closes |
 | hold_falling (latch) | D crossing less GATE fall crossing | Q keeps the value it had when GATE closed, never crosses the output threshold and ends within 10% of it |
 | recovery_falling (latch) | GATE fall crossing less RESET_B release | Q takes D (high), RESET_B to Q is at most 1.10 times the open latch's own RESET_B to Q, and Q holds after GATE closes |
 | removal_falling (latch) | RESET_B release less GATE fall crossing | Q stays cleared, never crosses the output threshold and ends within 10% of 0 |
 | min_pulse_width on GATE (latch) | width of the high pulse, storing a 1 and storing a 0 | Q takes D from the opening edge, at most 1.10 times the reference, and holds after GATE closes |
-| min_pulse_width on RESET_B (latch) | width of the low pulse, with GATE low | Q crosses to 0 and ends within 10% of it; with GATE high D would undo the clear on release |
+| min_pulse_width on RESET_B (latch) | width of the low pulse, with GATE low | Q crosses to 0 within 1.10 times the clear delay of a 5 ns pulse and ends within 10% of it; with GATE high D would undo the clear on release |
 
 A latch has no clock-to-Q at its closing edge, so its setup and recovery take the pushout on D to Q and on RESET_B to Q, measured from the constrained edge with GATE closing 5 ns later, and the run must end with Q holding the new value after GATE has closed. Its hold and removal keep the output still and take their windows from the setup and recovery references.
 
@@ -108,13 +108,35 @@ A bisected point of dfrtp_1 costs a median of 2.1 core seconds, on the two-axis 
 
 In the release run at d691ce7 (`reports/release_run.md`), with the 2 ps bracket, a bisected point of the characterisation cost 1.52 (hdll) and 1.48 (hd) core seconds on dfrtp_1, 1.97 and 2.13 on dfstp_2 and 0.82 and 0.84 on dlrtp_1. dfstp_2 takes as many runs a point as dfrtp_1, but each of its runs costs more, and each run of the latch costs less than one of dfrtp_1.
 
+### Histories
+
+A constraint depends on how long the state before its measured edges has been held. Nodes that an asserted pin or a closed latch isolates keep their charge far longer than a run, so the start run above, which sets the state 0.3 ns before the measured edges, gives only one bound. Every constraint is therefore bisected from two histories and the larger passing end is written at each point.
+
+| History | Check runs start from |
+|---|---|
+| held briefly | the end of the start run, as above |
+| held long | the operating point of the same held state (inputs at the start run's final levels, `gmin` 1e-15, every internal net and output seeded by `.nodeset` from the start run's end) |
+
+The held-long operating points of a session are solved together in one deck with one instance of the cell a state, after the start runs that seed them, because the deck is a circuit of its own and the session's circuit is loaded again once afterwards. `gmin` is 1e-15 there for the reason it is in the leakage, so an isolated node settles where its own leakage puts it. A state whose output leaves its stored level in the operating point is an error. The held-long points of a kind run in a session of their own, and their references are held long too.
+
+A history may be dropped for a kind of constraint of a cell only where the history study (`make bench`, `reports/history_study.md`) finds the two closer than 0.5 ps at every study point, the kit's own 3 by 3 constraint levels of every table and state and its three pulse transitions, and then the history never below the other is kept. A difference of exactly 0.5 ps does not count as closer, because that is also the bisection's resolution. The study writes its decision to `grids/histories.toml`, and the characteriser and the validation read it. In the study of 2026-12-21 18:27 UTC (decided again from its cached runs by the rule above) no kind of any cell stayed that close. hdll dlrtp_1's RESET_B pulse came nearest at 0.5 ps, so every constraint is bisected from both histories. The differences run both ways:
+
+- Removal is larger held briefly, by 11 to 20 ps on dfrtp_1 and 1.6 to 6.9 ps on dfstp_2.
+- Recovery of dfstp_2 is larger held long, by 1.7 to 7.4 ps, and so is the latch's recovery, by 1.8 to 4.3 ps.
+- Setup and hold of the flip-flops are larger held briefly, by up to 5.2 and 10.7 ps.
+- The latch's setup is larger held long in hd, by 1.5 to 4.8 ps, and goes either way in hdll. The pulse widths go either way between states.
+
+The held-back probe's recovery misses on dfstp_2 (design review, H1) were of this kind. So was the latch's setup (H2). A second deck written from the criterion alone, started from the held operating point, gave hd dlrtp_1's D setup_falling fall_constraint 2.5 ps above the project's value at 188 by 70.71 ps and 3.0 ps above at 115.3 by 188 ps, and the project's own deck started from the same voltages agreed within the 0.5 ps resolution. The waveforms, thresholds, reference and window of the two decks agree. The cause is the latch's start state. Its start run begins from an operating point with GATE closed, which ngspice solves with Q at 0, and the preamble then writes the 1 over it. The falling master node leaves the feedback stack node (a_654_47#, between the keeper's two n-devices) floating at -0.311 V and the input stack node (a_465_47#) at 1.107 V, where the held operating point has 0.009 V and 1.370 V. When GATE falls the negative charge helps Q capture the new value, so the held-brief setup is 2.5 ps early. Set alone to its held voltage, a_654_47# moves the setup by 1.3 to 1.5 ps and a_465_47# by 0.5 to 1.0 ps. Run out to 50 ns, a_654_47# has only recovered to -0.242 V, so the held-long history is the physical one for a latch that has been open a while.
+
+Neither history bounds every case. The same second deck found that a latch closed on its value for 1 ns and opened again without a write leaves a_654_47# at +0.54 V, and its setup at 188 by 70.71 ps is -6.0 ps, 2.5 ps above the held-long history's -8.5 ps. That point is a probe case of its own (`tests/cases/constraint_probe_cases.toml`), held to the 3 ps class bound with the others.
+
 ### Tables
 
 A two-axis table (setup, hold, recovery, removal) is bisected at every point of its index and written as bisected, with the related pin's transition as index_1. The index is the kit's three constraint transitions (10 ps, 0.5 ns and 1.5 ns) with a log midpoint in each interval, and the levels that the grid spec inserts, each a log midpoint of two neighbours: 10 related levels (10, 70.7, 115, 188, 307, 500, 658, 866, 1140 and 1500 ps) by 9 constrained levels (the same without 115 ps). The kit's hdll dlrtp_1 tables stand on 10 ps, 0.75 ns and 1.5 ns instead, so each inserted level is carried to the same log position within its interval of that base (10, 86.6, 149, 255, 437, 750, 892, 1061, 1261 and 1500 ps), and every level is again a log midpoint of its neighbours. OpenSTA reads the table by bilinear interpolation between its points, so the index must hold the 3 ps class bound there as well. The constraint study (`make bench`, `reports/constraint_study.md`) bisects every dfrtp_1 table in both libraries on a 17 by 17 grid, the 5-point base with a log midpoint inserted twice in every interval, and inserts one level at a time where the bisected grid read bilinearly misses most, into the axis whose midpoint on the cell's edges misses more, until every point of that grid off the index is within 2.5 ps. The 0.5 ps left to the bound is the validation's resolution. The tables bend most between 70 and 500 ps, but removal and recovery also missed by up to 5.5 ps in the last interval, so the index gained 658 and 1140 ps as well as levels below 500 ps. The study also checks that the grid spec holds exactly the levels its search ends at.
 
 The first landing fitted a form on 15 points instead, a value at each level of either transition plus four coupling terms, which came within 2.54 ps at the other points of the 5 by 5 grid. It cannot serve a denser index. Fitted on every point of the 10 by 9 index its residual still reaches 2.5 ps, so the error of reading between points has little room left, and with two fit points of its own for each inserted level it misses 3 ps at index points off its design and between them (the study run of 2026-12-21 10:51 UTC, Written index). The study keeps the form comparison on the 5 by 5 base and shows the form on the written index beside the bisected grid.
 
-The validation bisects six points of each two-axis table again. Four are index points, where the log midpoints of the kit's intervals meet (70.7 and 866 ps on either axis, 86.6 and 1061 ps for hdll dlrtp_1). The characterisation bisected them too, so they check the values, places and labels the file claims, not the reading between points. Two are held out between index points in both axes: the log middle of the interval that ends at 500 ps on each axis, in the bend, and of the last interval on each axis. It places them on the index each table holds in the file, so a table without the kit's transitions and their midpoints fails. Each is bisected from a bracket centred on the characterisation record beside the file (its bisected grid read as the table is read, or a pulse width's bisected neighbours), never on the table under test, so a file with a wrong label starts its bisection where a correct one would and a fault build answers from the cache. Where a constraint has several sensitising states, each is bisected and the largest value is written. A clock pulse is bisected storing a 1 and storing a 0, because the master latch takes either level through its own devices (at 10 ps a low pulse storing a 0 needs 140.1 ps in hdll against 110.4 ps storing a 1). A pulse on RESET_B is bisected with CLK at either level, because with CLK high the master latch holds its value and must be cleared as well as the slave, which takes a wider pulse (at 10 ps, 190.4 ps against 119.6 ps in hdll and 186.5 ps against 117.7 ps in hd).
+The validation bisects six points of each two-axis table again. Four are index points, where the log midpoints of the kit's intervals meet (70.7 and 866 ps on either axis, 86.6 and 1061 ps for hdll dlrtp_1). The characterisation bisected them too, so they check the values, places and labels the file claims, not the reading between points. Two are held out between index points in both axes: the log middle of the interval that ends at 500 ps on each axis, in the bend, and of the last interval on each axis. It places them on the index each table holds in the file, so a table without the kit's transitions and their midpoints fails. Each is bisected from a bracket centred on the characterisation record beside the file (its bisected grid read as the table is read, or a pulse width's bisected neighbours), never on the table under test, so a file with a wrong label starts its bisection where a correct one would and a fault build answers from the cache. Where a constraint has several sensitising states, each is bisected and the largest value is written. The validation bisects each point in every state and in every history the characterisation bisected, and compares the table with the largest. It also bisects the probe cases of `tests/cases/constraint_probe_cases.toml`, points where an independent probe found a table optimistic, and holds the table read there within 3 ps of its own bisection and of the probe's value. A probe case whose table is left out and listed in `signoff/pending` is printed as not checked. A clock pulse is bisected storing a 1 and storing a 0, because the master latch takes either level through its own devices (at 10 ps a low pulse storing a 0 needs 140.1 ps in hdll against 110.4 ps storing a 1). A pulse on RESET_B is bisected with CLK at either level, because with CLK high the master latch holds its value and must be cleared as well as the slave, which takes a wider pulse (at 10 ps, 190.4 ps against 119.6 ps in hdll and 186.5 ps against 117.7 ps in hd).
 
 A pulse width is bisected at every point of its own index and written as bisected, with no fit. The widths are nearly flat from 10 to 50 ps, bend up to 500 ps and bend back above it, so no form of two to five terms on 3 to 9 transitions came within 3 ps everywhere, and the five-point index read by linear interpolation, as OpenSTA reads it, misses by up to 23 ps between its points. The index is therefore the kit's three transitions with geometric steps of at most 1.4 between them, an even number per kit interval so that the two-axis index is part of it: 17 points from 10 ps to 1.5 ns, 12 steps below 0.5 ns and 4 above. The points are bisected coarse to fine (the kit's three first), and each later bracket is centred on the line between the bisected neighbours on either side. The validation bisects two transitions on no index point, the log midpoints of the interval just below 0.5 ns (425 ps), where the widths bend most, and of the last interval (1.31 ns), and compares them with the table read between its points. It places them on each table's own index_1 as the file holds it, not on the grid spec, so a file built with another step is held out between its own points, and a table whose index lacks one of the kit's transitions fails the validation. The study behind these choices is in `reports/constraint_study.md`. Above 1.5 ns OpenSTA extrapolates linearly and overstates the width, which max_transition (1.5 ns) keeps out of use.
 
