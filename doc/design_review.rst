@@ -378,3 +378,53 @@ A held-back probe with its own decks, bisection and seed checked dfstp_2, dlrtp_
      - medium
      - A pulse on an asynchronous pin also holds the forced delay to 1.10 times the delay of a 5 ns pulse, as the clock pulses do.
      - ``tests/test_bisect.py`` (a forced delay at 1.09 and 1.11 times the reference); the written pulse widths of the release run beside the kit's in ``reports/accuracy_*.md``
+   * - B1
+     - ``signoff/hdll.toml`` and ``signoff/hd.toml`` named dfstp_2 samples that were not committed, and the committed dfrtp_1 and dlrtp_1 samples held the held-brief tables, which the study puts up to 4.2 ps below the new hdll dlrtp_1 recovery, so ``rebuilt`` would fail in CI and in the release run.
+     - high
+     - The samples of dfrtp_1, dfstp_2, dlrtp_1 and inv_8 in both libraries are written again from the release run's build.
+     - signoff ``rebuilt`` in CI and in the release run (``reports/release_run.md``)
+   * - B2
+     - The work item leaves the three tables of H1 and H2 out and lists them until each repair holds, and the change added no rows and showed no passing case.
+     - medium
+     - The tables stay written only because the release run at the same commit bisects every probe case and holds each within 3 ps. A case that misses lists its table and leaves it out.
+     - the probe cases in the validation of the release run (``reports/accuracy_*.md``, constraint class)
+   * - B3
+     - dfstp_2 left CI's sample with no CI time measured under ``taskset -c 0,1``, so the plan's rule that CI runs every arc and constraint kind was broken on an estimate, and CI now checks no probe case and no preset arc.
+     - medium
+     - CI was run under ``taskset -c 0,1`` on a clean clone of 4951464 with dfrtp_1 and dlrtp_1 in hdll and both histories: ``make test SAMPLE=ci`` took 3,445 s, the characterisation 2,824 s of it. dlrtp_1 left the sample too, and CI was run again without it. The plan cannot be edited here, so the gap stands in ``signoff/pending`` as ``shelfchar:feature:ci_sample`` until the constraint tables are filled from a sparse design.
+     - the closing note of this work, ``signoff/pending``
+   * - B4
+     - The held-long operating point is solved at ``gmin`` 1e-15 and the check runs at 1e-12. On hd dlrtp_1 at 188 by 70.71 ps the input stack node sits at 1.484 V at 1e-15 and 1.370 V at 1e-12.
+     - low
+     - None. The operating point stands for the cell held long, where its own leakage and not the solver's ``gmin`` sets an isolated node, as in the leakage. A change of 0.26 V on that node moved the setup by 0.5 to 1.0 ps (H2's second deck), and the higher voltage gives the larger setup.
+     - ``doc/method.md`` (Histories)
+   * - B5
+     - The latch's reopened history sits 2.5 ps above the held-long one at one point, and was measured nowhere else, so the written larger of two histories does not bound it.
+     - medium
+     - The point is a probe case within 3 ps, and the third history stands in ``signoff/pending`` as ``shelfchar:feature:latch_reopened_history`` until it is studied at every latch kind.
+     - ``signoff/pending``, the probe case in the validation of the release run
+   * - B6
+     - The study dropped a history at a largest difference of exactly 0.5 ps, which is also the resolution, and kept the held-brief history where the held-long one was never below it.
+     - low
+     - A history is dropped only below 0.5 ps, and the one never below the other is kept. No kind is dropped now.
+     - ``tests/test_histories.py`` (0.49 ps drops either history, 0.5 ps with rounding either way does not), ``grids/histories.toml``
+   * - B7
+     - A probe case with a misspelt library matched no cell and was skipped without a word, and a pulse-width case could not be attached at all.
+     - low
+     - A case must name a library of the characteriser and a described cell, and pulse-width cases are attached at their transition.
+     - ``tests/test_validate.py`` (a wrong library or cell fails, a pulse-width case is bisected in both histories)
+   * - B8
+     - The held-long test asserted that every ``.nodeset`` line holds ``.nodeset``, so it passed with every seed removed.
+     - low
+     - The test compares the seeds, node by node and state by state, with the start runs' voltages.
+     - ``tests/test_bisect.py``
+   * - B9
+     - The asynchronous pulse test judged single figures only and never ran both clock states through a session in both orders.
+     - medium
+     - A session bisects the pulse in both clock states, with the forced delay at 1.11 times each state's own reference just short of its width and 1.09 times past it, in both orders, and checks that each state has references of its own.
+     - ``tests/test_bisect.py``
+   * - B10
+     - The validation's scan of each kind takes the first state held briefly, so the second method never sees a held-long bisection, which writes most dfstp_2 and latch recovery values.
+     - low
+     - None. The scan checks the bisection, which runs the same code for both histories, and a scan a history would add 17 tight runs a kind to CI. The held-long values are held to the table at the held-out points.
+     - ``shelfchar/validate.py`` (constraint_jobs)

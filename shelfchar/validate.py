@@ -856,26 +856,33 @@ def record_value(entry, point, path):
 
 
 def constraint_jobs(cell_file, test_bench, predictions=None):
-    """The bisection job of a file's held-out constraint entries: one session for the cell, with one scan for each
-    kind of constraint (and each pulsed pin).
+    """The bisection jobs of a file's held-out constraint entries: one session for the cell a history, with one
+    scan for each kind of constraint (and each pulsed pin) in the first.
 
     Each point's first bracket is centred on the characterisation record's value there. The first point of
-    each kind is also scanned around its bisected passing end, as a second method. One session pays the model
-    load once, where a session a kind paid it six times for a flip-flop.
+    each kind is also scanned around its bisected passing end, as a second method. One session a history pays
+    the model load once, where a session a kind paid it six times for a flip-flop.
     """
     predictions = record_predictions(cell_file) if predictions is None else predictions
     if not cell_file.constraints:
         return []
-    groups = {}
-    for number, entry in enumerate(cell_file.constraints):
-        groups.setdefault(characterise.session_part(entry.timing_type, entry.pin), []).append(
-            ((number,), entry.points))
-    tables = tuple(table for found in groups.values() for table in found)
-    scans = tuple((found[0][0], found[0][1][0], None) for found in groups.values())
-    return [bisect.Job(test_bench, cell_file.header, cell_file.spec, cell_file.smallest_load, tables,
-                       "check_constraints",
-                       predictions={point: predictions[point] for _, points in tables for point in points},
-                       scans=scans)]
+    found = []
+    for history in bisect.HISTORIES:
+        groups = {}
+        for number, entry in enumerate(cell_file.constraints):
+            points = tuple(point for point in entry.points if point.history == history)
+            if points:
+                groups.setdefault(characterise.session_part(entry.timing_type, entry.pin), []).append(
+                    ((number, history), points))
+        if not groups:
+            continue
+        tables = tuple(table for one in groups.values() for table in one)
+        scans = () if found else tuple((one[0][0], one[0][1][0], None) for one in groups.values())
+        part = "check_constraints" if history == bisect.BRIEF else f"check_constraints_{history}"
+        found.append(bisect.Job(test_bench, cell_file.header, cell_file.spec, cell_file.smallest_load, tables, part,
+                                predictions={point: predictions[point] for _, points in tables for point in points},
+                                scans=scans))
+    return found
 
 
 def simulate_files(cell_files, build, jobs):
@@ -896,7 +903,8 @@ def simulate_files(cell_files, build, jobs):
         traces, scans = {}, []
         for (owner, kind), run in zip(owners, runs):
             if owner == number and kind == "constraints":
-                traces.update({key[0]: found_traces for key, found_traces in run["traces"].items()})
+                for key, found_traces in run["traces"].items():
+                    traces.setdefault(key[0], []).extend(found_traces)
                 scans += run["scans"]
         found.append({"figures": figures, "traces": traces, "scans": scans})
     return found

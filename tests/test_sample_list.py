@@ -20,8 +20,7 @@ def options(sample=None, libraries=None, names=None):
 
 def test_ci_sample_names_the_planned_pairs_in_order():
     assert cells.read_sample(ROOT / "cells/ci.sample") == [
-        ("hdll", "inv_8"), ("hdll", "a21oi_2"), ("hdll", "dfrtp_1"), ("hdll", "dlrtp_1"), ("hd", "inv_8"),
-        ("hd", "a21oi_2")]
+        ("hdll", "inv_8"), ("hdll", "a21oi_2"), ("hdll", "dfrtp_1"), ("hd", "inv_8"), ("hd", "a21oi_2")]
 
 
 def test_sample_keeps_the_file_order_and_skips_comments(tmp_path):
@@ -48,8 +47,8 @@ def test_missing_sample_fails(tmp_path):
 
 def test_selection_of_the_ci_sample_sets_apart_the_cells_not_built():
     ready, waiting = selection(options(sample=str(ROOT / "cells/ci.sample")))
-    assert ready == [("hdll", "inv_8"), ("hdll", "a21oi_2"), ("hdll", "dfrtp_1"), ("hdll", "dlrtp_1"),
-                     ("hd", "inv_8"), ("hd", "a21oi_2")]
+    assert ready == [("hdll", "inv_8"), ("hdll", "a21oi_2"), ("hdll", "dfrtp_1"), ("hd", "inv_8"),
+                     ("hd", "a21oi_2")]
     assert waiting == []
 
 

@@ -1344,3 +1344,17 @@ def test_a_probe_case_of_a_pulse_width_is_bisected_at_its_transition(tmp_path, m
     entry = next(one for one in cell_file.constraints if one.probe == case)
     assert {point.history for point in entry.points} == set(bisect.HISTORIES)
     assert entry.related_slew == entry.constrained_slew == case.related
+
+
+def test_held_out_points_are_bisected_in_a_session_a_history_with_the_scans_in_the_first(tmp_path):
+    path, cell_file = flop_file(tmp_path)
+    write_record(path, surface)
+    jobs = validate.constraint_jobs(cell_file, None)
+    assert [job.part for job in jobs] == ["check_constraints", "check_constraints_long"]
+    for job, history in zip(jobs, bisect.HISTORIES):
+        assert all(point.history == history for _, points in job.tables for point in points)
+        assert all(key[1] == history for key, _ in job.tables)
+    wanted = sorted(point.text() for entry in cell_file.constraints for point in entry.points)
+    assert sorted(point.text() for job in jobs for _, points in job.tables for point in points) == wanted
+    kinds = {characterise.session_part(entry.timing_type, entry.pin) for entry in cell_file.constraints}
+    assert len(jobs[0].scans) == len(kinds) and not jobs[1].scans
