@@ -1129,8 +1129,9 @@ def report_text(library, corner, run, verdicts, others):
         "of that same state. An energy entry is compared with the mean over the states. The energy of a clocked "
         "or asynchronous arc is compared less the mean energy of the related pin's own edge at that slew, as it "
         "is written. A constraint entry (setup, hold, recovery, removal or pulse width) at a check point is "
-        "bisected again with the criterion of the timing type that the file claims, in every sensitising state, "
-        "and compared with the largest state. A latch's setup and recovery take their pushout on D to Q and "
+        "bisected again with the criterion of the timing type that the file claims, in every sensitising state "
+        "and from both histories of the state before its edges (held briefly by a preamble and held long from the "
+        "operating point), and compared with the largest. A latch's setup and recovery take their pushout on D to Q and "
         "RESET_B to Q and must hold after GATE closes, and its hold and removal must keep Q still. A clear or "
         "preset group is simulated as its label claims: an output edge that the label claims and that never comes "
         "is a miss of that arc with the table value beside it, and so is a table of an edge the label cannot make. A two-axis table (setup, hold, recovery, removal) is bisected again "
@@ -1138,7 +1139,9 @@ def report_text(library, corner, run, verdicts, others):
         "bisected too, so these check what the file claims there, and is held out at two points between index "
         "points in both axes, in the bend below the kit's second transition and in the last interval, where the "
         "table is read by bilinear interpolation as OpenSTA reads it. A pulse width is held out between two points "
-        "of its index, read by linear interpolation.",
+        "of its index, read by linear interpolation. Each probe case of tests/cases/constraint_probe_cases.toml, a "
+        "point where an independent probe found a table optimistic, is bisected the same way, and the table read "
+        "there is held both to that bisection and to the probe's own value.",
         "",
         "| Class | Tables | Bound per point |",
         "|---|---|---|",
