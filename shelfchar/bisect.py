@@ -855,6 +855,8 @@ def held_long(runs, shared, bench, header, spec, points, load):
         ran, seconds = runs.ran, runs.seconds
         solved = runs.points(sample.held_points(bench, header, states, load))
         cost = ((runs.ran - ran) / len(states), (runs.seconds - seconds) / len(states))
+        if [state["name"] for state in solved["states"]] != [name for name, _, _ in states]:
+            raise BisectError("the held operating points do not answer the states asked for, in order")
         for (name, _, _), state in zip(states, solved["states"]):
             shared.values[name] = state["nodes"]
             shared.costs[name] = cost

@@ -1178,3 +1178,18 @@ def test_asynchronous_pulse_is_bisected_to_the_forced_delay_limit_in_each_clock_
     references = [title for kind, title in runs.kinds if kind == "reference"]
     assert len(references) == 2 * 2 and all(sum(f"CLK={level}" in title for title in references) == 2
                                              for level in (0, 1))
+
+
+def test_held_operating_points_out_of_order_are_an_error(flop):
+    bench, header, spec = flop
+    points = [bisect.Point(one.constraint, one.table, one.state, one.related_slew, one.constrained_slew,
+                           bisect.LONG) for one in session_points(spec)]
+
+    class Reversed(FakeHeldRuns):
+        def points(self, deck):
+            found = super().points(deck)
+            return {"states": found["states"][::-1]}
+
+    runs = Reversed({point.text(): 40e-12 for point in points})
+    with pytest.raises(bisect.BisectError, match="in order"):
+        bisect.held_long(runs, bisect.Shared(), bench, header, spec, [points[0], points[-1]], 1e-15)
