@@ -121,7 +121,7 @@ A constraint depends on how long the state before its measured edges has been he
 
 The held-long operating points of a session are solved together in one deck with one instance of the cell a state, after the start runs that seed them, because the deck is a circuit of its own and the session's circuit is loaded again once afterwards. `gmin` is 1e-15 there for the reason it is in the leakage, so an isolated node settles where its own leakage puts it. A state whose output leaves its stored level in the operating point is an error. The held-long points of a kind run in a session of their own, and their references are held long too.
 
-A history may be dropped for a kind of constraint of a cell only where the history study (`make bench`, `reports/history_study.md`) finds the two closer than 0.5 ps at every study point, the kit's own 3 by 3 constraint levels of every table and state and its three pulse transitions, and then the history never below the other is kept. A difference of exactly 0.5 ps does not count as closer, because that is also the bisection's resolution. The study writes its decision to `grids/histories.toml`, and the characteriser and the validation read it. In the study of 2026-12-21 18:27 UTC (decided again from its cached runs by the rule above) no kind of any cell stayed that close. hdll dlrtp_1's RESET_B pulse came nearest at 0.5 ps, so every constraint is bisected from both histories. The differences run both ways:
+A history may be dropped for a kind of constraint of a cell only where the history study (`make bench`, `reports/history_study.md`) finds the two closer than 0.5 ps at every study point, the kit's own 3 by 3 constraint levels of every table and state and its three pulse transitions, and then the history never below the other is kept. A difference of exactly 0.5 ps does not count as closer, because that is also the bisection's resolution. The study writes its decision to `grids/histories.toml`, and the characteriser and the validation read it. In the study run of 2026-12-21 19:11 UTC, which read every bisection from the cache of the run of 18:27 UTC and decided by the rule above, no kind of any cell stayed that close. hdll dlrtp_1's RESET_B pulse came nearest at 0.5 ps, so every constraint is bisected from both histories. The differences run both ways:
 
 - Removal is larger held briefly, by 11 to 20 ps on dfrtp_1 and 1.6 to 6.9 ps on dfstp_2.
 - Recovery of dfstp_2 is larger held long, by 1.7 to 7.4 ps, and so is the latch's recovery, by 1.8 to 4.3 ps.
