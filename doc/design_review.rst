@@ -391,7 +391,7 @@ A held-back probe with its own decks, bisection and seed checked dfstp_2, dlrtp_
    * - B3
      - dfstp_2 left CI's sample with no CI time measured under ``taskset -c 0,1``, so the plan's rule that CI runs every arc and constraint kind was broken on an estimate, and CI now checks no probe case and no preset arc.
      - medium
-     - CI was run under ``taskset -c 0,1`` on a clean clone of 4951464 with dfrtp_1 and dlrtp_1 in hdll and both histories: ``make test SAMPLE=ci`` took 3,445 s, the characterisation 2,824 s of it. dlrtp_1 left the sample too, and CI was run again without it. The plan cannot be edited here, so the gap stands in ``signoff/pending`` as ``shelfchar:feature:ci_sample`` until the constraint tables are filled from a sparse design.
+     - CI was run under ``taskset -c 0,1`` on a clean clone of 4951464 with dfrtp_1 and dlrtp_1 in hdll and both histories: ``make test SAMPLE=ci`` took 3,445 s, the characterisation 2,824 s of it. dlrtp_1 left the sample too. Without it, CI on a clean clone of b862a51 took 2,599 s for ``make test SAMPLE=ci`` and 44 min 8 s in all, beside a release run on the other six cores. The plan cannot be edited here, so the gap stands in ``signoff/pending`` as ``shelfchar:feature:ci_sample`` until the constraint tables are filled from a sparse design.
      - the closing note of this work, ``signoff/pending``
    * - B4
      - The held-long operating point is solved at ``gmin`` 1e-15 and the check runs at 1e-12. On hd dlrtp_1 at 188 by 70.71 ps the input stack node sits at 1.484 V at 1e-15 and 1.370 V at 1e-12.

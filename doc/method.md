@@ -108,7 +108,7 @@ A bisected point of dfrtp_1 costs a median of 2.1 core seconds, on the two-axis 
 
 In the release run at d691ce7 (`reports/release_run.md`), with the 2 ps bracket, a bisected point of the characterisation cost 1.52 (hdll) and 1.48 (hd) core seconds on dfrtp_1, 1.97 and 2.13 on dfstp_2 and 0.82 and 0.84 on dlrtp_1. dfstp_2 takes as many runs a point as dfrtp_1, but each of its runs costs more, and each run of the latch costs less than one of dfrtp_1.
 
-Bisecting both histories doubles the points. In the release run at 502333c (`reports/release_run.md`, 6 workers beside a CI run on the other two cores), a flip-flop bisected 1,284 points a library and the latch 1,182 (hd) and 1,194 (hdll), at 2.01 (hdll) and 2.21 (hd) core seconds a point on dfrtp_1, 2.74 and 3.09 on dfstp_2 and 1.24 and 1.28 on dlrtp_1, and the characterisation took 3,399 s of the run's 79 min 38 s. The held-long sessions pay two model loads more than the others, one for their operating-point deck and one to load the cell again. CI's sample under `taskset -c 0,1` with hdll dfrtp_1 and dlrtp_1 took 3,445 s for `make test SAMPLE=ci` at 4951464, so CI now builds dfrtp_1 as its only sequential cell, and dfstp_2 and dlrtp_1 are built by the release run only until a sparse design cuts the points a table.
+Bisecting both histories doubles the points. In the release run at 502333c (`reports/release_run.md`, 6 workers beside a CI run on the other two cores), a flip-flop bisected 1,284 points a library and the latch 1,182 (hd) and 1,194 (hdll), at 2.01 (hdll) and 2.21 (hd) core seconds a point on dfrtp_1, 2.74 and 3.09 on dfstp_2 and 1.24 and 1.28 on dlrtp_1, and the characterisation took 3,399 s of the run's 79 min 38 s. The held-long sessions pay two model loads more than the others, one for their operating-point deck and one to load the cell again. CI's sample under `taskset -c 0,1` with hdll dfrtp_1 and dlrtp_1 took 3,445 s for `make test SAMPLE=ci` at 4951464, so CI now builds dfrtp_1 as its only sequential cell, and dfstp_2 and dlrtp_1 are built by the release run only until a sparse design cuts the points a table. Without dlrtp_1, CI at b862a51 took 2,599 s for `make test SAMPLE=ci` and 44 min 8 s in all, beside a release run on the other six cores.
 
 ### Histories
 
