@@ -1290,7 +1290,7 @@ def case_text(**changes):
 
 def test_committed_probe_cases_are_read():
     cases = validate.read_cases()
-    assert {case.cell for case in cases} == {"dfstp_2", "dlrtp_1"} and len(cases) == 6
+    assert {case.cell for case in cases} == {"dfstp_2", "dlrtp_1"} and len(cases) == 8
     assert all(case.related > 0 and case.constrained > 0 for case in cases)
 
 

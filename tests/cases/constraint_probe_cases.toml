@@ -71,3 +71,30 @@ table = "fall_constraint"
 related_ps = 188.0
 constrained_ps = 70.71
 probe_ps = -6.0
+
+# A latch cleared from the operating point, released, and then opened on a 1 leaves the feedback pull-down stack
+# node (net101 in the hdll netlist) at about -0.32 V, where the preamble without a clear leaves +0.76 V. Both cases
+# run that sequence with every edge at the 10 ps index, GATE opening 0.3 ns after the release and closing 0.3 ns
+# later. The hdll value is the boundary of a bisection of its own at reltol 1e-4, the same at largest steps of
+# 0.5 and 2 ps.
+[[case]]
+name = "hdll dlrtp_1 D hold at 10 by 10 ps, after a clear"
+library = "sky130_fd_sc_hdll"
+cell = "dlrtp_1"
+pin = "D"
+timing_type = "hold_falling"
+table = "fall_constraint"
+related_ps = 10.0
+constrained_ps = 10.0
+probe_ps = -30.75
+
+[[case]]
+name = "hd dlrtp_1 D hold at 10 by 10 ps, after a clear"
+library = "sky130_fd_sc_hd"
+cell = "dlrtp_1"
+pin = "D"
+timing_type = "hold_falling"
+table = "fall_constraint"
+related_ps = 10.0
+constrained_ps = 10.0
+probe_ps = -28.3
