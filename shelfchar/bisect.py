@@ -38,7 +38,12 @@ FORCE = "force"  # Q is forced by the asynchronous pin in time and stays there (
 # depends on how long its state was held. Both bounds are bisected and the larger is written.
 BRIEF = "brief"  # the preamble stores or asserts the state shortly before the measured edges
 LONG = "long"  # the held state's operating point, as after holding it indefinitely
-HISTORIES = (BRIEF, LONG)
+HISTORIES = (BRIEF, LONG)  # the two the history study decides between
+# A clear and release before the preamble leaves a latch's feedback stack node below ground, where neither of the
+# others puts it, so a latch with an asynchronous pin is bisected from this history as well.
+CLEARED = "cleared"  # every asynchronous pin asserted from the operating point and released before the preamble
+EVERY_HISTORY = (BRIEF, LONG, CLEARED)
+HISTORY_WORDS = {BRIEF: "held briefly", LONG: "held long", CLEARED: "after a clear"}
 
 
 
@@ -96,6 +101,14 @@ class Constraint:
 
 def _edge(table):
     return "rise" if table == "rise_constraint" else "fall"
+
+
+def further_histories(spec):
+    """Histories bisected on top of the two the history study decides between: the one after a clear, for a
+    latch with an asynchronous pin."""
+    if spec.sequential is not None and spec.sequential.latch and spec.sequential.asynchronous:
+        return (CLEARED,)
+    return ()
 
 
 def constraints(spec):
@@ -242,7 +255,7 @@ class Point:
         slews = f"{self.related_slew * 1e12:.4g} ps" + (
             f" by {self.constrained_slew * 1e12:.4g} ps" if self.constraint.two_axis else "")
         state = " ".join(f"{pin}={level}" for pin, level in self.state)
-        held = " held long" if self.history == LONG else ""
+        held = "" if self.history == BRIEF else f" {HISTORY_WORDS[self.history]}"
         return f"{self.constraint.name} {self.table} {state} at {slews}{held}".replace("  ", " ")
 
     def briefly(self):
@@ -273,6 +286,24 @@ def _pulse(timeline, pin, crossing, width, rest, ramps, threshold, supply):
         path = [(begin, rest), (peak_time, share if rest == 0 else 1 - share), (end, rest)]
     timeline.path(pin, path)
     return end
+
+
+def _timeline(bench, header, spec, point, levels):
+    """The inputs at levels from time zero, and when the preamble may start.
+
+    After a clear every asynchronous pin starts asserted, so the operating point is the forced state, and is
+    released by a fast edge a quiet time before the preamble.
+    """
+    supply = sample.vdd(header)
+    if point.history != CLEARED:
+        return sample.Timeline(bench.inputs, supply, levels), sample.START
+    items = spec.sequential.asynchronous
+    if not items:
+        raise BisectError(f"{point.text()}: the cell has no asynchronous pin to clear it with")
+    timeline = sample.Timeline(bench.inputs, supply, {**levels, **{item.pin: item.asserted for item in items}})
+    ramp = max(header.ramp(sample.PREAMBLE_SLEW, "rise" if item.asserted == 0 else "fall") for item in items)
+    timeline.set({item.pin: levels[item.pin] for item in items}, sample.START, ramp)
+    return timeline, sample.START + ramp + sample.QUIET
 
 
 def _apart(ready, skew, lead_clock, lead_other, other_first):
@@ -308,7 +339,6 @@ def _prepare(bench, header, spec, point):
     if spec.sequential.latch and constraint.two_axis:
         return _prepare_latch(bench, header, spec, point)
     clock, active = spec.sequential.clock
-    supply = sample.vdd(header)
     rest = 0 if active == "rise" else 1
     state = dict(point.state)
     function = cell_specs.Function(spec.sequential.next_state)
@@ -333,8 +363,8 @@ def _prepare(bench, header, spec, point):
     held = {pin: level for pin, level in state.items() if pin != clock} if pulse and item else {}
     levels = {**spec.loading(stored), **spec.inactive(), clock: rest, **held}
 
-    timeline = sample.Timeline(bench.inputs, supply, levels)
-    back, fast = sample._preamble(timeline, spec, header, PREAMBLE_SETTLE)
+    timeline, begin = _timeline(bench, header, spec, point, levels)
+    back, fast = sample._preamble(timeline, spec, header, PREAMBLE_SETTLE, begin)
     timeline.move(clock, back, fast, rest)
     ready = back + fast + sample.QUIET
     pulse_rest = rest
@@ -373,7 +403,6 @@ def _prepare_latch(bench, header, spec, point):
     constraint = point.constraint
     kind = constraint.timing_type
     enable, opening = spec.sequential.clock
-    supply = sample.vdd(header)
     state = dict(point.state)
     function = cell_specs.Function(spec.sequential.next_state)
     item = next((item for item in spec.sequential.asynchronous if item.pin == constraint.pin), None)
@@ -389,8 +418,8 @@ def _prepare_latch(bench, header, spec, point):
             raise BisectError(f"{point.text()}: {constraint.pin} is no asynchronous pin of the latch")
         data = state
         stored = captured = function(data)
-    timeline = sample.Timeline(bench.inputs, supply, {**data, **spec.inactive(), enable: closed})
-    back, fast = sample._preamble(timeline, spec, header, PREAMBLE_SETTLE)
+    timeline, begin = _timeline(bench, header, spec, point, {**data, **spec.inactive(), enable: closed})
+    back, fast = sample._preamble(timeline, spec, header, PREAMBLE_SETTLE, begin)
     ready = back + sample.QUIET
     before = stored
     if item is not None:

@@ -235,10 +235,11 @@ def constraint_points(job, constraint, table, state, indices, history=bisect.BRI
 
 
 def constraint_histories(job, constraint, decisions=None):
-    """Histories a constraint of the cell is bisected from: both, unless the history study dropped one."""
+    """Histories a constraint of the cell is bisected from: both, unless the history study dropped one, and for a
+    latch the history after a clear as well."""
     decisions = histories.read() if decisions is None else decisions
     return histories.bisected(decisions, job.bench.library, job.base,
-                              session_part(constraint.timing_type, constraint.pin))
+                              session_part(constraint.timing_type, constraint.pin), job.spec)
 
 
 def constraint_jobs(job, design=None, pulse=None, forms=None, tag=None, decisions=None, only=None):
@@ -300,7 +301,7 @@ def constraint_timings(job, traces, record, decisions=None, only=None):
                 found = traces.get((number, table, index, history))
                 if not found:
                     raise CharacteriseError(f"{job.bench.cell}: {constraint.name} {table} was not bisected "
-                                            f"held {history}")
+                                            f"{bisect.HISTORY_WORDS[history]}")
                 x = [trace.point.related_slew for trace in found]
                 values = [trace.value for trace in found]
                 entry = {"timing_type": constraint.timing_type, "pin": constraint.pin,

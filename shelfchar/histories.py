@@ -51,7 +51,8 @@ def read(path=None):
     return found
 
 
-def bisected(decisions, library, cell, kind):
+def bisected(decisions, library, cell, kind, spec):
     """Histories a kind of constraint of the cell is bisected from (kind: a session part, such as recovery or
-    pulse_RESET_B)."""
-    return decisions.get((library, cell, kind), bisect.HISTORIES)
+    pulse_RESET_B): those of the study's decision, and the history after a clear for a latch, which the study does
+    not decide."""
+    return decisions.get((library, cell, kind), bisect.HISTORIES) + bisect.further_histories(spec)

@@ -31,7 +31,9 @@ def study_design(job):
 
 def study_jobs(job):
     design, pulse = study_design(job)
-    return characterise.constraint_jobs(job, design=design, pulse=pulse, tag=TAG, decisions={})
+    # the study decides between the two bounding histories only, so the latch's history after a clear stays out
+    return [part for part in characterise.constraint_jobs(job, design=design, pulse=pulse, tag=TAG, decisions={})
+            if all(key[3] in bisect.HISTORIES for key, _ in part.tables)]
 
 
 def differences(job, runs):

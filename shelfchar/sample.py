@@ -183,12 +183,12 @@ def arc_sample(bench, header, related, output, sense, side, slew, load, settle, 
 
 
 # FLIP-FLOP
-def _preamble(timeline, spec, header, settle):
-    """One active clock edge that stores what the starting levels load; returns when the state is settled."""
+def _preamble(timeline, spec, header, settle, at=START):
+    """One active clock edge from at that stores what the levels load; returns when the state is settled."""
     clock, active = spec.sequential.clock
     ramp = header.ramp(PREAMBLE_SLEW, active)
-    timeline.move(clock, START, ramp, 1 if active == "rise" else 0)
-    return START + ramp + settle, ramp
+    timeline.move(clock, at, ramp, 1 if active == "rise" else 0)
+    return at + ramp + settle, ramp
 
 
 def enter(timeline, spec, levels, start, ramp):

@@ -351,7 +351,7 @@ class CellFile:
     def add_constraint(self, table, related, pin, kind, row, column, related_slew, constrained_slew, value, model,
                        states, probe=None):
         bisected = histories.bisected(self.decisions, self.library, self.base,
-                                      characterise.session_part(kind, pin))
+                                      characterise.session_part(kind, pin), self.spec)
         points = tuple(bisect.Point(model, table, state, related_slew, constrained_slew, history)
                        for state in states for history in bisected)
         self.constraints.append(ConstraintEntry(table, related, pin, kind, row, column, related_slew,
@@ -867,7 +867,7 @@ def constraint_jobs(cell_file, test_bench, predictions=None):
     if not cell_file.constraints:
         return []
     found = []
-    for history in bisect.HISTORIES:
+    for history in bisect.EVERY_HISTORY:
         groups = {}
         for number, entry in enumerate(cell_file.constraints):
             points = tuple(point for point in entry.points if point.history == history)
@@ -1130,8 +1130,9 @@ def report_text(library, corner, run, verdicts, others):
         "or asynchronous arc is compared less the mean energy of the related pin's own edge at that slew, as it "
         "is written. A constraint entry (setup, hold, recovery, removal or pulse width) at a check point is "
         "bisected again with the criterion of the timing type that the file claims, in every sensitising state "
-        "and from both histories of the state before its edges (held briefly by a preamble and held long from the "
-        "operating point), and compared with the largest. A latch's setup and recovery take their pushout on D to Q and "
+        "and from every history of the state before its edges that the characterisation bisects (held briefly by "
+        "a preamble, held long from the operating point, and for the latch after a clear and release of RESET_B "
+        "before the preamble), and compared with the largest. A latch's setup and recovery take their pushout on D to Q and "
         "RESET_B to Q and must hold after GATE closes, and its hold and removal must keep Q still. A clear or "
         "preset group is simulated as its label claims: an output edge that the label claims and that never comes "
         "is a miss of that arc with the table value beside it, and so is a table of an edge the label cannot make. A two-axis table (setup, hold, recovery, removal) is bisected again "

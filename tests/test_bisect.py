@@ -1193,3 +1193,79 @@ def test_held_operating_points_out_of_order_are_an_error(flop):
     runs = Reversed({point.text(): 40e-12 for point in points})
     with pytest.raises(bisect.BisectError, match="in order"):
         bisect.held_long(runs, bisect.Shared(), bench, header, spec, [points[0], points[-1]], 1e-15)
+
+
+# HISTORY AFTER A CLEAR
+LATCH_KINDS = [("setup_falling", "D"), ("hold_falling", "D"), ("recovery_falling", "RESET_B"),
+               ("removal_falling", "RESET_B"), ("min_pulse_width", "GATE"), ("min_pulse_width", "RESET_B")]
+
+
+def cleared(point):
+    return bisect.Point(point.constraint, point.table, point.state, point.related_slew, point.constrained_slew,
+                        bisect.CLEARED)
+
+
+def pairs(points):
+    return list(zip(points[0::2], points[1::2]))
+
+
+@pytest.mark.parametrize("timing_type, pin", LATCH_KINDS)
+def test_start_run_after_a_clear_releases_reset_b_a_quiet_time_before_the_preamble(latch, timing_type, pin):
+    bench, header, spec = latch
+    constraint = named(spec, timing_type, pin)
+    table, states = constraint.tables[-1]
+    brief = bisect.Point(constraint, table, states[-1], 10e-12, 10e-12)
+    first, second = (bisect.start_sample(bench, header, spec, one, 1e-15) for one in (brief, cleared(brief)))
+    ramp = header.ramp(sample.PREAMBLE_SLEW, "rise")
+    shift = ramp + sample.QUIET
+    for (name, before), (other, after) in zip(first.inputs, second.inputs):
+        assert name == other
+        old, new = pairs(before), pairs(after)
+        if name == "RESET_B":
+            # asserted from the operating point, released by a fast edge at the first edge time
+            assert np.ravel(new[:3]) == pytest.approx([0.0, 0.0, sample.START, 0.0, sample.START + ramp, VDD])
+            assert old[0] == (0.0, VDD)
+            new = [old[0]] + new[3:]
+        # every later edge is the brief history's, later by the release and a quiet time
+        assert new[0] == old[0]
+        assert np.ravel([(time - shift, volts) for time, volts in new[1:]]) == pytest.approx(np.ravel(old[1:]))
+    assert second.request["stop"] == pytest.approx(first.request["stop"] + shift)
+    assert second.request["levels"] == first.request["levels"]
+    assert bisect.start_name(bench, header, spec, brief) != bisect.start_name(bench, header, spec, cleared(brief))
+
+
+@pytest.mark.parametrize("timing_type, pin", LATCH_KINDS[:3])
+def test_check_runs_after_a_clear_differ_from_the_brief_ones_only_in_their_held_state(latch, latch_held, timing_type,
+                                                                                      pin):
+    bench, header, spec = latch
+    constraint = named(spec, timing_type, pin)
+    table, states = constraint.tables[0]
+    brief = bisect.Point(constraint, table, states[0], 70.71e-12, 866.03e-12)
+    first, second = (bisect.check_sample(bench, header, spec, one, 20e-12, 1e-15, REFERENCE, start=latch_held)
+                     for one in (brief, cleared(brief)))
+    assert first.inputs == second.inputs and first.request == second.request
+    assert second.title == first.title.replace(" skew", " after a clear skew")
+
+
+def test_latch_session_after_a_clear_takes_start_runs_and_references_of_its_own(latch):
+    bench, header, spec = latch
+    setup = named(spec, "setup_falling", "D")
+    briefs = [bisect.Point(setup, table, (("RESET_B", 1),), related, 86.6e-12)
+              for table in ("rise_constraint", "fall_constraint") for related in (10e-12, 750e-12)]
+    points = briefs + [cleared(point) for point in briefs]
+    values = [30e-12 + 2e-12 * number for number in range(len(points))]
+    runs = FakeHeldRuns({point.text(): value for point, value in zip(points, values)})
+    job = bisect.Job(bench, header, spec, 1e-15, ((("brief",), tuple(briefs)), (("cleared",), tuple(points[4:]))),
+                     "setup")
+    result = job.run(runs)
+    assert [trace.value for key in (("brief",), ("cleared",)) for trace in result["traces"][key]] == pytest.approx(
+        values, abs=bisect.RESOLUTION)
+    assert not runs.decks
+    starts = [title for kind, title in runs.kinds if kind == "hold"]
+    references = [title for kind, title in runs.kinds if kind == "reference"]
+    # a start run a table and setting in each history, and a reference a table and setting in each history
+    assert len(starts) == len(set(starts)) == 2 * 2 * 2
+    assert len(references) == len(set(references)) == 2 * 2 * 2
+    assert sum("after a clear" in title for title in references) == 2 * 2
+    assert all(("after a clear" in run.title) == (run.title.split(" skew")[0] in {one.text() for one in points[4:]})
+               for run in runs.checks)

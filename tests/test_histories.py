@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from shelfchar import bisect, characterise, histories, history_study
+from shelfchar import bisect, cells, characterise, histories, history_study
 from shelfchar.__main__ import built_cells
 
 CORNER = "tt_025C_1v80"
@@ -43,7 +43,21 @@ def test_missing_history_decisions_are_refused(tmp_path):
 
 
 def test_a_kind_the_study_has_not_seen_takes_both_histories():
-    assert histories.bisected({}, "sky130_fd_sc_hd", "dfrtp_1", "removal") == bisect.HISTORIES
+    spec = cells.read_cell("dfrtp_1")
+    assert histories.bisected({}, "sky130_fd_sc_hd", "dfrtp_1", "removal", spec) == bisect.HISTORIES
+
+
+@pytest.mark.parametrize("decided", [(bisect.BRIEF,), (bisect.LONG,), bisect.HISTORIES])
+def test_the_latch_takes_the_history_after_a_clear_whatever_the_study_decided(decided):
+    spec = cells.read_cell("dlrtp_1")
+    decisions = {("sky130_fd_sc_hdll", "dlrtp_1", "hold"): decided}
+    assert histories.bisected(decisions, "sky130_fd_sc_hdll", "dlrtp_1", "hold", spec) == decided + (bisect.CLEARED,)
+
+
+@pytest.mark.parametrize("base, further", [("dlrtp_1", (bisect.CLEARED,)), ("dfrtp_1", ()), ("dfstp_2", ()),
+                                           ("inv_8", ())])
+def test_only_a_latch_with_an_asynchronous_pin_is_bisected_after_a_clear(base, further):
+    assert bisect.further_histories(cells.read_cell(base)) == further
 
 
 @pytest.mark.parametrize("library", ["hdll", "hd"])
@@ -58,10 +72,12 @@ def test_every_session_bisects_both_histories_where_the_study_dropped_neither(li
             for point in points:
                 kind = characterise.session_part(point.constraint.timing_type, point.constraint.pin)
                 found.setdefault(kind, set()).add(point.history)
-                assert part.part == kind + ("" if point.history == bisect.BRIEF else "_long")
+                assert part.part == kind + ("" if point.history == bisect.BRIEF else f"_{point.history}")
     assert found
     for kind, bisected in found.items():
-        assert tuple(sorted(bisected)) == tuple(sorted(histories.bisected(decisions, job.bench.library, base, kind)))
+        assert tuple(sorted(bisected)) == tuple(sorted(histories.bisected(decisions, job.bench.library, base, kind,
+                                                                          job.spec)))
+        assert (bisect.CLEARED in bisected) == (base == "dlrtp_1")
 
 
 @pytest.mark.parametrize("brief, long", [(12e-12, 15e-12), (15e-12, 12e-12)])
@@ -91,6 +107,47 @@ def test_the_larger_history_is_written_at_each_point(brief, long):
     assert values.flat[0] == pytest.approx(max(brief, long)) and values.flat[1] == pytest.approx(max(brief, long))
 
 
+@pytest.mark.parametrize("largest", bisect.EVERY_HISTORY)
+def test_the_latch_writes_the_largest_of_its_three_histories_at_each_point(largest):
+    job = characterise.plan_cell("hdll", CORNER, "dlrtp_1", characterise.read_grid())
+    related, constrained = job.axes["constraint"]
+    pulse = job.axes["pulse"]
+    others = [history for history in bisect.EVERY_HISTORY if history != largest]
+    values = {largest: 15e-12, others[0]: 12e-12, others[1]: 9e-12}
+    traces = {}
+    for number, constraint in enumerate(bisect.constraints(job.spec)):
+        for table, states in constraint.tables:
+            for index, state in enumerate(states):
+                for history, value in values.items():
+                    if constraint.two_axis:
+                        points = [bisect.Point(constraint, table, state, x, y, history) for x in related
+                                  for y in constrained]
+                    else:
+                        points = [bisect.Point(constraint, table, state, x, x, history) for x in pulse]
+                    traces[(number, table, index, history)] = [bisect.Trace(point, value=value) for point in points]
+    timings = characterise.constraint_timings(job, traces, [], decisions={})
+    hold = next(one for one in timings["D"] if one.timing_type == "hold_falling")
+    assert np.asarray(hold.tables["fall_constraint"].values) == pytest.approx(15e-12)
+    pulse_width = next(one for one in timings["RESET_B"] if one.timing_type == "min_pulse_width")
+    assert np.asarray(pulse_width.tables["fall_constraint"].values) == pytest.approx(15e-12)
+
+
+def test_latch_timings_refuse_a_missing_history_after_a_clear():
+    job = characterise.plan_cell("hdll", CORNER, "dlrtp_1", characterise.read_grid())
+    related, constrained = job.axes["constraint"]
+    traces = {}
+    for number, constraint in enumerate(bisect.constraints(job.spec)):
+        for table, states in constraint.tables:
+            for index, state in enumerate(states):
+                for history in bisect.HISTORIES:
+                    points = ([bisect.Point(constraint, table, state, x, y, history) for x in related
+                               for y in constrained] if constraint.two_axis else
+                              [bisect.Point(constraint, table, state, x, x, history) for x in job.axes["pulse"]])
+                    traces[(number, table, index, history)] = [bisect.Trace(point, value=1e-12) for point in points]
+    with pytest.raises(characterise.CharacteriseError, match="after a clear"):
+        characterise.constraint_timings(job, traces, [], decisions={})
+
+
 def test_constraint_timings_refuse_a_history_that_was_not_bisected():
     job = characterise.plan_cell("hdll", CORNER, "dfrtp_1", characterise.read_grid())
     with pytest.raises(characterise.CharacteriseError, match="held brief"):
@@ -111,6 +168,13 @@ def study_points(differences):
 def test_study_drops_a_history_only_within_the_bound_in_either_direction(differences, written):
     decided = history_study.decide("sky130_fd_sc_hdll", "dfrtp_1", "setup", study_points(differences))
     assert decided["written"] == written and decided["points"] == 2
+
+
+def test_the_history_study_leaves_the_latch_history_after_a_clear_out():
+    job = characterise.plan_cell("hdll", CORNER, "dlrtp_1", characterise.read_grid())
+    histories_run = {point.history for part in history_study.study_jobs(job) for _, points in part.tables
+                     for point in points}
+    assert histories_run == set(bisect.HISTORIES)
 
 
 def test_study_without_points_is_an_error():

@@ -1358,3 +1358,20 @@ def test_held_out_points_are_bisected_in_a_session_a_history_with_the_scans_in_t
     assert sorted(point.text() for job in jobs for _, points in job.tables for point in points) == wanted
     kinds = {characterise.session_part(entry.timing_type, entry.pin) for entry in cell_file.constraints}
     assert len(jobs[0].scans) == len(kinds) and not jobs[1].scans
+
+
+def test_latch_points_are_also_bisected_after_a_clear_in_a_session_of_their_own():
+    spec = cells.read_cell("dlrtp_1")
+    cell_file = validate.CellFile("sky130_fd_sc_hdll", CORNER, "dlrtp_1", None, "", None, spec, decisions={})
+    for model in bisect.constraints(spec):
+        for table, states in model.tables:
+            cell_file.add_constraint(table, model.related_pin, model.pin, model.timing_type, 0, 0, 10e-12, 10e-12,
+                                     -30e-12, model, states)
+    assert all({point.history for point in entry.points} == set(bisect.EVERY_HISTORY)
+               for entry in cell_file.constraints)
+    predictions = {point: -30e-12 for entry in cell_file.constraints for point in entry.points}
+    jobs = validate.constraint_jobs(cell_file, None, predictions)
+    assert [job.part for job in jobs] == ["check_constraints", "check_constraints_long", "check_constraints_cleared"]
+    for job, history in zip(jobs, bisect.EVERY_HISTORY):
+        assert all(point.history == history for _, points in job.tables for point in points)
+    assert jobs[0].scans and not jobs[1].scans and not jobs[2].scans
