@@ -378,6 +378,11 @@ A held-back probe with its own decks, bisection and seed checked dfstp_2, dlrtp_
      - medium
      - A pulse on an asynchronous pin also holds the forced delay to 1.10 times the delay of a 5 ns pulse, as the clock pulses do.
      - ``tests/test_bisect.py`` (a forced delay at 1.09 and 1.11 times the reference); the written pulse widths of the release run beside the kit's in ``reports/accuracy_*.md``
+   * - H4
+     - hdll dlrtp_1 D hold_falling fall_constraint at 10 by 10 ps was 3.55 ps optimistic after a clear and release before the latch opened.
+     - high
+     - Every latch constraint is also bisected after a clear.
+     - probe cases, release run
    * - B1
      - ``signoff/hdll.toml`` and ``signoff/hd.toml`` named dfstp_2 samples that were not committed, and the committed dfrtp_1 and dlrtp_1 samples held the held-brief tables, which the study puts up to 4.2 ps below the new hdll dlrtp_1 recovery, so ``rebuilt`` would fail in CI and in the release run.
      - high

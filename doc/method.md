@@ -112,16 +112,17 @@ Bisecting both histories doubles the points. In the release run at 502333c (`rep
 
 ### Histories
 
-A constraint depends on how long the state before its measured edges has been held. Nodes that an asserted pin or a closed latch isolates keep their charge far longer than a run, so the start run above, which sets the state 0.3 ns before the measured edges, gives only one bound. Every constraint is therefore bisected from two histories and the larger passing end is written at each point.
+A constraint depends on how long the state before its measured edges has been held, and on what came before it. Nodes that an asserted pin or a closed latch isolates keep their charge far longer than a run, so the start run above, which sets the state 0.3 ns before the measured edges, gives only one bound. Every constraint is therefore bisected from two histories, the latch's from a third as well, and the largest passing end is written at each point.
 
-| History | Check runs start from |
-|---|---|
-| held briefly | the end of the start run, as above |
-| held long | the operating point of the same held state (inputs at the start run's final levels, `gmin` 1e-15, every internal net and output seeded by `.nodeset` from the start run's end) |
+| History | Bisected for | Check runs start from |
+|---|---|---|
+| held briefly | every constraint | the end of the start run, as above |
+| held long | every constraint | the operating point of the same held state (inputs at the start run's final levels, `gmin` 1e-15, every internal net and output seeded by `.nodeset` from the start run's end) |
+| after a clear | every constraint of the latch | the end of a start run whose operating point has RESET_B asserted, which releases it by an edge at the 10 ps index at the first edge time and runs the held-brief preamble and preparing edges 0.3 ns later |
 
-The held-long operating points of a session are solved together in one deck with one instance of the cell a state, after the start runs that seed them, because the deck is a circuit of its own and the session's circuit is loaded again once afterwards. `gmin` is 1e-15 there for the reason it is in the leakage, so an isolated node settles where its own leakage puts it. A state whose output leaves its stored level in the operating point is an error. The held-long points of a kind run in a session of their own, and their references are held long too.
+The held-long operating points of a session are solved together in one deck with one instance of the cell a state, after the start runs that seed them, because the deck is a circuit of its own and the session's circuit is loaded again once afterwards. `gmin` is 1e-15 there for the reason it is in the leakage, so an isolated node settles where its own leakage puts it. A state whose output leaves its stored level in the operating point is an error. The held-long points of a kind run in a session of their own, and their references are held long too. So do the latch's points after a clear, whose references start after a clear as well.
 
-A history may be dropped for a kind of constraint of a cell only where the history study (`make bench`, `reports/history_study.md`) finds the two closer than 0.5 ps at every study point, the kit's own 3 by 3 constraint levels of every table and state and its three pulse transitions, and then the history never below the other is kept. A difference of exactly 0.5 ps does not count as closer, because that is also the bisection's resolution. The study writes its decision to `grids/histories.toml`, and the characteriser and the validation read it. In the study run of 2026-12-21 19:11 UTC, which read every bisection from the cache of the run of 18:27 UTC and decided by the rule above, no kind of any cell stayed that close. hdll dlrtp_1's RESET_B pulse came nearest at 0.5 ps, so every constraint is bisected from both histories. The differences run both ways:
+A history may be dropped for a kind of constraint of a cell only where the history study (`make bench`, `reports/history_study.md`) finds the two closer than 0.5 ps at every study point, the kit's own 3 by 3 constraint levels of every table and state and its three pulse transitions, and then the history never below the other is kept. A difference of exactly 0.5 ps does not count as closer, because that is also the bisection's resolution. The study writes its decision to `grids/histories.toml`, and the characteriser and the validation read it. In the study run of 2026-12-21 19:11 UTC, which read every bisection from the cache of the run of 18:27 UTC and decided by the rule above, no kind of any cell stayed that close. hdll dlrtp_1's RESET_B pulse came nearest at 0.5 ps, so every constraint is bisected from both histories. The study decides between these two only. It does not run the history after a clear, which the latch takes in every kind. The differences run both ways:
 
 - Removal is larger held briefly, by 11 to 20 ps on dfrtp_1 and 1.6 to 6.9 ps on dfstp_2.
 - Recovery of dfstp_2 is larger held long, by 1.7 to 7.4 ps, and so is the latch's recovery, by 1.8 to 4.3 ps.
@@ -130,7 +131,11 @@ A history may be dropped for a kind of constraint of a cell only where the histo
 
 The held-back probe's recovery misses on dfstp_2 (design review, H1) were of this kind. So was the latch's setup (H2). A second deck written from the criterion alone, started from the held operating point, gave hd dlrtp_1's D setup_falling fall_constraint 2.5 ps above the project's value at 188 by 70.71 ps and 3.0 ps above at 115.3 by 188 ps, and the project's own deck started from the same voltages agreed within the 0.5 ps resolution. The waveforms, thresholds, reference and window of the two decks agree. The cause is the latch's start state. Its start run begins from an operating point with GATE closed, which ngspice solves with Q at 0, and the preamble then writes the 1 over it. The falling master node leaves the feedback stack node (a_654_47#, between the keeper's two n-devices) floating at -0.311 V and the input stack node (a_465_47#) at 1.107 V, where the held operating point has 0.009 V and 1.370 V. When GATE falls the negative charge helps Q capture the new value, so the held-brief setup is 2.5 ps early. Set alone to its held voltage, a_654_47# moves the setup by 1.3 to 1.5 ps and a_465_47# by 0.5 to 1.0 ps. Run out to 50 ns, a_654_47# has only recovered to -0.242 V, so the held-long history is the physical one for a latch that has been open a while.
 
-Neither history bounds every case. The same second deck found that a latch closed on its value for 1 ns and opened again without a write leaves a_654_47# at +0.54 V, and its setup at 188 by 70.71 ps is -6.0 ps, 2.5 ps above the held-long history's -8.5 ps. That point is a probe case of its own (`tests/cases/constraint_probe_cases.toml`), held to the 3 ps class bound with the others.
+The latch's hold depends on a clear before the state in the same way. In hdll a clear from the operating point leaves the feedback pull-down stack node (net101, between the n-device clocked by clkneg and the one gated by m1) at -0.317 V at the end of the start run that opens the latch on a 1, where the held-brief start run leaves +0.758 V, so Q keeps its 1 only against a later falling D. In the release run at e5f6d0d (`reports/release_run.md`), hdll dlrtp_1's D hold_falling fall_constraint is larger after a clear at every one of its 90 index points, by 0.95 to 4.53 ps (most at 10 by 1500 ps). At 10 by 10 ps it is -31.74 ps, against -34.30 ps held long and -35.77 ps held briefly, and a probe case of its own gives -30.75 ps there. In hd the two start runs end within 0.05 V at every node, and the clear does not move the hold at any index point (-29.18 ps at 10 by 10 ps, probe case -28.3 ps). Elsewhere in that run the history after a clear is the largest only for hdll's GATE pulse storing a 1, by up to 0.99 ps at 14 of its 19 transitions. On every other table of the latch it is at most the larger of the other two, and up to 7.0 ps below it (hdll setup).
+
+The flip-flops are not bisected after a clear. A probe of every dfrtp_1 and dfstp_2 table and state in both libraries at 10 by 10 ps (10 ps for a pulse width), run with the characteriser's own decks on 2026-12-22 and not kept as a report, found the history after a clear at most 0.49 ps above the larger of the other two, less than the bisection's resolution.
+
+No history bisected bounds every case. The same second deck found that a latch closed on its value for 1 ns and opened again without a write leaves a_654_47# at +0.54 V, and its setup at 188 by 70.71 ps is -6.0 ps, 2.5 ps above the held-long history's -8.5 ps. That point is a probe case of its own (`tests/cases/constraint_probe_cases.toml`), held to the 3 ps class bound with the others.
 
 ### Tables
 
