@@ -39,8 +39,8 @@ FORCE = "force"  # Q is forced by the asynchronous pin in time and stays there (
 BRIEF = "brief"  # the preamble stores or asserts the state shortly before the measured edges
 LONG = "long"  # the held state's operating point, as after holding it indefinitely
 HISTORIES = (BRIEF, LONG)  # the two the history study decides between
-# A clear and release before the preamble leaves a latch's feedback stack node below ground, where neither of the
-# others puts it, so a latch with an asynchronous pin is bisected from this history as well.
+# A clear and release before the preamble can leave a latch's feedback stack node below ground (hdll dlrtp_1),
+# where neither of the others puts it, so a latch with an asynchronous pin is bisected from this history as well.
 CLEARED = "cleared"  # every asynchronous pin asserted from the operating point and released before the preamble
 EVERY_HISTORY = (BRIEF, LONG, CLEARED)
 HISTORY_WORDS = {BRIEF: "held briefly", LONG: "held long", CLEARED: "after a clear"}

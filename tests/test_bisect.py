@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 
@@ -1269,3 +1270,12 @@ def test_latch_session_after_a_clear_takes_start_runs_and_references_of_its_own(
     assert sum("after a clear" in title for title in references) == 2 * 2
     assert all(("after a clear" in run.title) == (run.title.split(" skew")[0] in {one.text() for one in points[4:]})
                for run in runs.checks)
+
+
+def test_a_latch_without_an_asynchronous_pin_has_no_history_after_a_clear(latch):
+    bench, header, spec = latch
+    bare = dataclasses.replace(spec, sequential=dataclasses.replace(spec.sequential, clear=None))
+    assert bisect.further_histories(bare) == () and bisect.further_histories(spec) == (bisect.CLEARED,)
+    point = bisect.Point(named(bare, "setup_falling", "D"), "rise_constraint", (), 10e-12, 10e-12, bisect.CLEARED)
+    with pytest.raises(bisect.BisectError, match="no asynchronous pin to clear it with"):
+        bisect.start_sample(bench, header, bare, point, 1e-15)
