@@ -1,6 +1,6 @@
-# Constraint points where a probe with its own decks, bisection and seed found a written table optimistic against
-# the worse of two histories (design review, findings H1 and H2), with the probe's own bisected value. The
-# validation bisects each point again and holds the table read there to both, within the 3 ps class bound.
+# Constraint points where a probe with its own decks and bisection found a written table optimistic (design review,
+# findings H1, H2 and H4), with the probe's own bisected value. The validation bisects each point again and holds
+# the table read there to both, within the 3 ps class bound.
 # The probe values of H1 are the release build's table read at the point less the probe's measured error.
 
 [[case]]
@@ -58,9 +58,9 @@ related_ps = 168.7
 constrained_ps = 115.3
 probe_ps = 16.602
 
-# A third history, found by the second deck of H2: the latch closed holding the value for 1 ns and opened again
+# A further history, found by the second deck of H2: the latch closed holding the value for 1 ns and opened again
 # without a write leaves the feedback stack node at +0.54 V, where the operating point has 0.009 V. Its bisection
-# in the project's own deck is not one of the two histories written.
+# in the project's own deck is not one of the histories written.
 [[case]]
 name = "H2 hd dlrtp_1 D setup at 188 by 70.71 ps, latch reopened"
 library = "sky130_fd_sc_hd"
