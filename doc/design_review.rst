@@ -216,8 +216,8 @@ The method above changed the plan's windows, energy, basis, designs, leakage and
    * - X2
      - The table holds the slowest state's delay and that state's transition. On hd dfrtp_1 RESET_B to Q at 988 ps and 15.23 fF the two states' delays differ by 0.8 ps, and the other state's transition is 11% larger than the written one.
      - medium
-     - None: the rule is the plan's and the issue's, and signoff judges the delay of the slowest side state. A timing tool that takes the transition as the worst over states would want the largest one.
-     - recorded here
+     - The written state is the one most often slowest at the samples while within a quarter of the bound of the slowest, with its own transition, named in the record. Lattice fits add back their residuals.
+     - ``tests/cases/arc_probe_cases.toml``, ``tests/test_flop.py``, ``tests/test_fit.py``
    * - X3
      - The clear arc's energy is the mean over its side states, and every single state lies 4.5 to 5.0 fJ from it, against the 2 fJ bound.
      - medium

@@ -432,7 +432,7 @@ def fit_arc(job, records, pin_energy=None, input_edges=None):
     for edge in arc_edges(records):
         for table in (f"cell_{edge}", f"{edge}_transition"):
             fits[table] = _fit_table(records, "delay_fit", table,
-                                     lambda s, c, v, name=table: fit.fit_table(name, s, c, v, job.header))
+                                     lambda s, c, v, name=table: delay_fit(name, s, c, v, job.header))
         net = records
         if pin_energy is not None:
             net = {}
@@ -444,6 +444,15 @@ def fit_arc(job, records, pin_energy=None, input_edges=None):
                     net[(slew, load)] = (purposes, named)
         fits[f"{edge}_energy"] = _fit_table(net, "energy_fit", f"{edge}_energy", fit.fit_energy)
     return fits
+
+
+def delay_fit(table, slews, loads, values, header):
+    """The basis fit of a delay or transition table, with its residuals at the samples added back where they fill
+    a lattice (every 7 by 7 design). The 5 by 5 design leaves out two check points and keeps the basis fit."""
+    base = fit.fit_table(table, slews, loads, values, header)
+    if fit.is_lattice(list(slews), list(loads)):
+        return fit.on_lattice(base, slews, loads, values)
+    return base
 
 
 def fit_pin(by_slew):
@@ -459,21 +468,57 @@ def fit_pin(by_slew):
     return fits
 
 
-def worst_state_tables(state_fits, slews, loads):
-    """Per grid point the slowest side state's delay, and that state's transition."""
+MARGIN = 0.25  # share of the delay bound within which a side state counts as the slowest
+
+
+def preferred_states(state_records, edge):
+    """Side states that make an edge, most often the slowest at the delay samples first, ties in state order.
+
+    A state counts at a sample point where its simulated delay is the largest, the first of equal ones.
+    """
+    making = [number for number, records in enumerate(state_records)
+              if any(f"cell_{edge}" in named for _, named in records.values())]
+    points = set.intersection(*({point for point, (purposes, named) in state_records[number].items()
+                                 if "delay_fit" in purposes} for number in making)) if making else set()
+    if not points:
+        raise CharacteriseError(f"no delay sample of the {edge} edge is shared by its side states")
+    counts = dict.fromkeys(making, 0)
+    for point in points:
+        delays = [state_records[number][point][1][f"cell_{edge}"] for number in making]
+        counts[making[int(np.argmax(delays))]] += 1
+    return sorted(making, key=lambda number: (-counts[number], number))
+
+
+def written_state_tables(state_fits, state_records, slews, loads):
+    """Delay and transition tables of an arc with one or more side states, and the state written at each point.
+
+    At each grid point the written state is the first in the preferred order (preferred_states) whose fitted
+    delay lies within MARGIN of the bound (5% or 2 ps) of the largest fitted delay there, and both its delay and
+    its transition are written. States whose delays differ by less than the fit's own error therefore do not
+    trade places along the table, while one that is clearly slower is still written.
+    Returns (tables, {edge: array of state numbers, by slew and load}).
+    """
     grid_slews, grid_loads = np.meshgrid(np.array(slews), np.array(loads), indexing="ij")
-    tables = {}
+    tables, written = {}, {}
     for edge in EDGES:
         # an edge that only some states make (a release through an open latch) is theirs alone
-        making = [fits for fits in state_fits if f"cell_{edge}" in fits]
+        making = [number for number, fits in enumerate(state_fits) if f"cell_{edge}" in fits]
         if not making:
             continue
-        delays = np.array([fits[f"cell_{edge}"](grid_slews, grid_loads) for fits in making])
-        transitions = np.array([fits[f"{edge}_transition"](grid_slews, grid_loads) for fits in making])
-        slowest = np.argmax(delays, axis=0)
-        tables[f"cell_{edge}"] = np.take_along_axis(delays, slowest[None], axis=0)[0]
-        tables[f"{edge}_transition"] = np.take_along_axis(transitions, slowest[None], axis=0)[0]
-    return tables
+        order = preferred_states([state_records[number] if number in making else {}
+                                  for number in range(len(state_fits))], edge)
+        if sorted(order) != making:
+            raise CharacteriseError(f"the {edge} edge is fitted in states {making} but sampled in {sorted(order)}")
+        delays = np.array([state_fits[number][f"cell_{edge}"](grid_slews, grid_loads) for number in order])
+        transitions = np.array([state_fits[number][f"{edge}_transition"](grid_slews, grid_loads)
+                                for number in order])
+        top = delays.max(axis=0)
+        within = delays >= top - MARGIN * np.maximum(fit.RELATIVE * np.abs(top), fit.DELAY_FLOOR)
+        first = np.argmax(within, axis=0)  # the top state is always within, so some entry is true
+        tables[f"cell_{edge}"] = np.take_along_axis(delays, first[None], axis=0)[0]
+        tables[f"{edge}_transition"] = np.take_along_axis(transitions, first[None], axis=0)[0]
+        written[edge] = np.array(order)[first]
+    return tables, written
 
 
 def energy_tables(state_fits, slews, loads):
@@ -512,7 +557,8 @@ def build_cell(job, run, constraint_runs=()):
     pins = {name: liberty.Pin(name, pin.direction, function=pin.function, clock=pin.clock)
             for name, pin in spec.pins.items()}
     record = {"library": job.bench.library, "corner": job.corner, "cell": job.bench.cell, "arcs": [],
-              "samples": len(run["figures"]) + len(run["probes"]), "drive": run["context"].record(), "pins": {}}
+              "samples": len(run["figures"]) + len(run["probes"]), "drive": run["context"].record(), "pins": {},
+              "written": []}
 
     # input pin energy
     pin_fits = {}
@@ -532,7 +578,14 @@ def build_cell(job, run, constraint_runs=()):
             pin_energy = {slew: named for slew, (_, named) in pins_measured[arc.related_pin].items()}
         state_fits = [fit_arc(job, records[(number, state)], pin_energy, input_edges)
                       for state in range(len(arc.side_states))]
-        tables = worst_state_tables(state_fits, delay_slews, delay_loads)
+        tables, written = written_state_tables(state_fits, [records[(number, state)]
+                                                            for state in range(len(arc.side_states))],
+                                               delay_slews, delay_loads)
+        if len(arc.side_states) > 1:
+            record["written"] += [{"related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
+                                   "edge": edge, "slews": list(map(float, delay_slews)),
+                                   "loads": list(map(float, delay_loads)), "states": states.tolist()}
+                                  for edge, states in written.items()]
         timing = liberty.Timing(arc.related_pin, arc.timing_type, arc.timing_sense,
                                 {name: _table(values, delay_slews, delay_loads) for name, values in tables.items()})
         pins[arc.pin].timings.append(timing)

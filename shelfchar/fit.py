@@ -298,6 +298,88 @@ class DelayFit:
 
 
 @dataclass(frozen=True)
+class LatticeFit:
+    """A delay or transition fit with its residuals at a full lattice of samples added back.
+
+    The residual of each sample is read between lattice levels bilinearly in the logarithms of slew and load,
+    the axes on which the grid's levels are spaced, so a table takes each sample's own value and the basis gives
+    the shape between them. Past the lattice the residual of its edge holds. The step law and its readings (R_eq,
+    C_int) are the basis fit's alone.
+    """
+
+    fit: DelayFit
+    slews: tuple  # lattice levels, rising
+    loads: tuple
+    residuals: tuple  # seconds, a row per slew level
+
+    def __call__(self, slews, loads):
+        slews, loads = np.broadcast_arrays(np.asarray(slews, float), np.asarray(loads, float))
+        return self.fit(slews, loads) + self.correction(slews, loads)
+
+    def correction(self, slews, loads):
+        residuals = np.asarray(self.residuals, float)
+        row, across = _log_place(self.slews, slews)
+        column, down = _log_place(self.loads, loads)
+        return ((1 - across) * (1 - down) * residuals[row, column] + across * (1 - down) * residuals[row + 1, column]
+                + (1 - across) * down * residuals[row, column + 1] + across * down * residuals[row + 1, column + 1])
+
+    def step(self, loads):
+        return self.fit.step(loads)
+
+    @property
+    def basis(self):
+        return self.fit.basis
+
+    @property
+    def r_eq(self):
+        return self.fit.r_eq
+
+    @property
+    def c_int(self):
+        return self.fit.c_int
+
+    @property
+    def parameters(self):
+        return self.fit.parameters
+
+
+def _log_place(levels, values):
+    """Interval of each value among rising levels and its share across it, on a log scale, held at the ends."""
+    logged = np.log(np.asarray(levels, float))
+    values = np.log(np.clip(np.asarray(values, float), levels[0], levels[-1]))
+    place = np.clip(np.searchsorted(logged, values, side="right") - 1, 0, len(logged) - 2)
+    return place, (values - logged[place]) / (logged[place + 1] - logged[place])
+
+
+def on_lattice(base, slews, loads, values):
+    """The base fit with its residuals at the samples, which must fill a lattice of at least two levels an axis,
+    each point once."""
+    slews, loads, values = (_finite(column, name) for column, name in
+                            ((slews, "slews"), (loads, "loads"), (values, "values")))
+    if not slews.shape == loads.shape == values.shape or slews.ndim != 1:
+        raise FitError("slews, loads and values must be one-dimensional and of one length")
+    slew_levels, load_levels = sorted(set(slews.tolist())), sorted(set(loads.tolist()))
+    if min(len(slew_levels), len(load_levels)) < 2 or min(slew_levels[0], load_levels[0]) <= 0:
+        raise FitError("a lattice needs two positive levels on each axis")
+    if len(set(zip(slews.tolist(), loads.tolist()))) != len(values) or len(values) != len(slew_levels) * len(
+            load_levels):
+        raise FitError(f"{len(values)} samples do not fill a lattice of {len(slew_levels)} by {len(load_levels)} "
+                       "levels once")
+    residuals = np.zeros((len(slew_levels), len(load_levels)))
+    found = values - base(slews, loads)
+    for slew, load, residual in zip(slews, loads, found):
+        residuals[slew_levels.index(slew), load_levels.index(load)] = residual
+    return LatticeFit(base, tuple(slew_levels), tuple(load_levels), tuple(map(tuple, residuals.tolist())))
+
+
+def is_lattice(slews, loads):
+    """Whether (slew, load) pairs fill a lattice of at least two levels an axis, each point once."""
+    pairs = list(zip(slews, loads))
+    levels = len(set(slews)), len(set(loads))
+    return min(levels) >= 2 and len(set(pairs)) == len(pairs) == levels[0] * levels[1]
+
+
+@dataclass(frozen=True)
 class EnergyFit:
     coefficients: tuple  # one per term of the form
     residual: float  # weighted sum of squares at the fit points

@@ -3,7 +3,7 @@ import json
 import math
 import statistics
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -239,6 +239,8 @@ class Entry:
     less: tuple = ()  # input pin probes whose mean energy the entry is written without
     input_edge: str | None = None  # edge of the related pin whose energy is taken off
     expected: tuple | None = None  # output edges that a clear or preset label makes, which its tables are held to
+    case: str = ""  # the arc probe case at this point, if it is one
+    written: int | None = None  # side state whose delay and transition the record says the table writes here
 
 
 @dataclass(frozen=True)
@@ -306,6 +308,55 @@ def read_cases(path=None):
     return found
 
 
+ARC_CASES = CASES.parent / "arc_probe_cases.toml"
+ARC_CASE_KEYS = {"name", "library", "cell", "related_pin", "pin", "timing_type", "table", "slew_ps", "load_ff"}
+
+
+@dataclass(frozen=True)
+class ArcCase:
+    """A delay-table point where an independent probe found a written table apart from the simulation."""
+
+    name: str
+    library: str
+    cell: str
+    related: str
+    pin: str
+    timing_type: str
+    table: str
+    slew: float  # seconds
+    load: float  # farads
+
+
+def read_arc_cases(path=None):
+    path = Path(path or ARC_CASES)
+    try:
+        rows = tomllib.loads(path.read_text()).get("case")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValidationError(f"{path}: cannot read the arc probe cases ({error})") from None
+    if not isinstance(rows, list) or not rows:
+        raise ValidationError(f"{path}: no [[case]] rows")
+    found = []
+    for number, row in enumerate(rows, 1):
+        if not isinstance(row, dict) or set(row) != ARC_CASE_KEYS:
+            raise ValidationError(f"{path}: case {number} must hold exactly {', '.join(sorted(ARC_CASE_KEYS))}")
+        try:
+            slew, load = float(row["slew_ps"]) * 1e-12, float(row["load_ff"]) * 1e-15
+        except (TypeError, ValueError):
+            raise ValidationError(f"{path}: case {number} has a transition or load that is not a number") from None
+        if not (math.isfinite(slew) and math.isfinite(load)) or min(slew, load) <= 0:
+            raise ValidationError(f"{path}: case {number} needs a positive transition and load")
+        if row["library"] not in {kit.library_name(library) for library in ("hdll", "hd")}:
+            raise ValidationError(f"{path}: case {number} names no library of this characteriser "
+                                  f"({row['library']!r})")
+        if not (cell_specs.CELLS / f"{row['cell']}.toml").is_file():
+            raise ValidationError(f"{path}: case {number} names no described cell ({row['cell']!r})")
+        if row["table"] not in liberty.DELAY_TABLES:
+            raise ValidationError(f"{path}: case {number} names no delay or transition table ({row['table']!r})")
+        found.append(ArcCase(str(row["name"]), row["library"], row["cell"], str(row["related_pin"]),
+                             str(row["pin"]), str(row["timing_type"]), row["table"], slew, load))
+    return found
+
+
 @dataclass
 class CellFile:
     library: str  # full name
@@ -322,6 +373,7 @@ class CellFile:
     constraints: list = field(default_factory=list)
     decisions: dict = field(default_factory=dict)  # the history study's, for the histories each kind is bisected from
     cases: list = field(default_factory=list)  # probe cases of this cell
+    arc_cases: list = field(default_factory=list)  # arc probe cases of this cell
     unchecked: list = field(default_factory=list)  # what the file leaves out and signoff/pending lists
     pulse_kit: list | None = None  # the kit's related constraint transitions, read at the first constraint table
     constrained_kit: list | None = None  # and its constrained ones
@@ -347,6 +399,26 @@ class CellFile:
         self.entries.append(Entry(kind, arc.related_pin, arc.pin, row, column, slew, load,
                                   float(table.values[row, column]), self.arc_probes(arc, slew, load),
                                   arc.timing_type, less, input_edge, expected))
+
+    def add_case(self, kind, arc, table, case, expected=None):
+        """An arc probe case: the table on an index point within one part in 1e6, else read between points as
+        OpenSTA reads it."""
+        index_1, index_2 = [float(value) for value in table.index_1], [float(value) for value in table.index_2]
+        on = [[number for number, value in enumerate(index) if abs(value - wanted) <= 1e-6 * wanted]
+              for index, wanted in ((index_1, case.slew), (index_2, case.load))]
+        if on[0] and on[1]:
+            row, column = on[0][0], on[1][0]
+            slew, load, value = index_1[row], index_2[column], float(table.values[row, column])
+        else:
+            if not (index_1[0] <= case.slew <= index_1[-1] and index_2[0] <= case.load <= index_2[-1]):
+                raise liberty.LibertyError(f"probe case {case.name}: the point lies outside the table's index")
+            slew, load = case.slew, case.load
+            value = kitref.interpolate(table, slew, load)
+            row = on[0][0] if on[0] else max(0, int(np.searchsorted(index_1, slew)) - 1)
+            column = on[1][0] if on[1] else max(0, int(np.searchsorted(index_2, load)) - 1)
+        self.entries.append(Entry(kind, arc.related_pin, arc.pin, row, column, slew, load, value,
+                                  self.arc_probes(arc, slew, load), arc.timing_type, expected=expected,
+                                  case=case.name))
 
     def add_constraint(self, table, related, pin, kind, row, column, related_slew, constrained_slew, value, model,
                        states, probe=None):
@@ -485,7 +557,8 @@ def claimed_edges(spec, arc):
 def _claims(cell, library, corner, base, header):
     spec = _spec(cell, base)
     claims = CellFile(library, corner, base, None, "", header, spec, decisions=histories.read(),
-                      cases=[case for case in read_cases() if (case.library, case.cell) == (library, base)])
+                      cases=[case for case in read_cases() if (case.library, case.cell) == (library, base)],
+                      arc_cases=[case for case in read_arc_cases() if (case.library, case.cell) == (library, base)])
     arcs = {(arc.related_pin, arc.pin, arc.timing_type): arc for arc in spec.arcs}
     groups = {group.name: group for group in cell.find("pin")}
     listed = {(row.pin, row.timing_type, row.table) for row in leftout.listed() if row.cell == cell.name}
@@ -534,6 +607,19 @@ def _claims(cell, library, corner, base, header):
                 claims.smallest_load = float(table.index_2[0])
                 for row, column in plan.check_points(len(table.index_1), len(table.index_2)):
                     claims.add(kind, arc, table, row, column, expected=expected)
+                for case in claims.arc_cases:
+                    # held to the group of its pins whatever label the file gives it, which the simulation judges
+                    if (case.related, case.pin, case.table) == (arc.related_pin, arc.pin, kind):
+                        claims.add_case(kind, arc, table, case, expected)
+    held = {entry.case for entry in claims.entries if entry.case}
+    for case in claims.arc_cases:
+        if case.name in held:
+            continue
+        if (case.pin, case.timing_type, case.table) not in listed:
+            raise liberty.LibertyError(f"arc probe case {case.name}: the file has no {case.related} to {case.pin} "
+                                       f"{case.timing_type} {case.table} to hold to it")
+        claims.unchecked.append(f"arc probe case {case.name} is not checked: its table is left out and listed in "
+                                "signoff/pending")
 
     # internal energy of the arcs, less the related pin's own energy
     powered = set()
@@ -831,6 +917,53 @@ def record_predictions(cell_file):
     return predictions
 
 
+def record_written(cell_file):
+    """Each delay and transition entry of an arc with several side states, with the state that the
+    characterisation record beside the file says is written at its point: on an index point that state, between
+    points the state of all four corners where they agree, else none (judged against the slowest state)."""
+    wanted = [entry for entry in cell_file.entries if entry.table in liberty.DELAY_TABLES and len(entry.probes) > 1]
+    if not wanted:
+        return cell_file
+    path = Path(cell_file.path).with_suffix(".json")
+    try:
+        rows = json.loads(path.read_text())["written"]
+        found = {(row["related_pin"], row["pin"], row["edge"]):
+                 ([float(value) for value in row["slews"]], [float(value) for value in row["loads"]],
+                  np.array(row["states"], dtype=int)) for row in rows}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValidationError(f"{cell_file.base}: no record of the written side states in {path} "
+                              f"({error})") from None
+    entries = []
+    for entry in cell_file.entries:
+        if entry in wanted:
+            edge = "rise" if "rise" in entry.table else "fall"
+            # keyed by pins and edge, not by the label, which is what the file claims and the simulation judges
+            key = (entry.related, entry.pin, edge)
+            if key not in found:
+                raise ValidationError(f"{path}: no written side states of {entry.related} to {entry.pin} {edge}")
+            slews, loads, states = found[key]
+            if states.shape != (len(slews), len(loads)) or states.min() < 0 or states.max() >= len(entry.probes):
+                raise ValidationError(f"{path}: the written side states of {entry.related} to {entry.pin} {edge} "
+                                      "do not fit its index and states")
+            rows, columns = _near(slews, entry.slew), _near(loads, entry.load)
+            chosen = {int(states[row, column]) for row in rows for column in columns}
+            entry = replace(entry, written=chosen.pop() if len(chosen) == 1 else None)
+        entries.append(entry)
+    cell_file.entries = entries
+    return cell_file
+
+
+def _near(index, value):
+    """The index point that a written (five-digit) value stands for, or the two points around a value between."""
+    on = [number for number, point in enumerate(index) if math.isclose(point, value, rel_tol=1e-4)]
+    if on:
+        return on[:1]
+    place = int(np.searchsorted(index, value))
+    if not 0 < place < len(index):
+        raise ValidationError(f"{value:.6g} lies outside the recorded index")
+    return [place - 1, place]
+
+
 def record_value(entry, point, path):
     try:
         done = [(bisect.Point(point.constraint, point.table, point.state, float(one["related"]),
@@ -910,11 +1043,14 @@ def simulate_files(cell_files, build, jobs):
     return found
 
 
-def simulated_value(table, states, less=(), input_edge=None):
-    """Slowest side state for a delay, that state's transition, and for energy the mean over the states less
-    the mean energy of the related pin's own edge."""
+def simulated_value(table, states, less=(), input_edge=None, written=None):
+    """Slowest side state for a delay, and for energy the mean over the states less the mean energy of the
+    related pin's own edge. A transition is that of the written state (figures of one of the states) where its
+    delay lies within the delay bound of the slowest, else that of the slowest state."""
     if not states:
         raise ValidationError(f"{table}: no side state was simulated")
+    if written is not None and not any(written is state for state in states):
+        raise ValidationError(f"{table}: the written state is not one of the states that make the edge")
     edge = "rise" if "rise" in table else "fall"
     try:
         if table in liberty.POWER_TABLES:
@@ -925,6 +1061,10 @@ def simulated_value(table, states, less=(), input_edge=None):
             return value
         delays = [_finite(state[f"cell_{edge}"], f"cell_{edge}") for state in states]
         slowest = delays.index(max(delays))
+        if written is not None and table.endswith("_transition"):
+            own = _finite(written[f"cell_{edge}"], f"cell_{edge}")
+            if error_ratio(f"cell_{edge}", own, delays[slowest]) <= 1.0:
+                return _finite(written[table], table)
         return _finite(states[slowest][table], table)
     except KeyError as error:
         raise ValidationError(f"{table}: the simulation gave no {error.args[0]}") from None
@@ -978,8 +1118,11 @@ def compare(cell_file, figures):
         states = [figures[number] for number in entry.probes]
         simulated, note = None, claimed_miss(entry, states)
         if not note:
+            written = None if entry.written is None else states[entry.written]
             simulated = simulated_value(entry.table, making_states(entry, states),
-                                        [figures[number] for number in entry.less], entry.input_edge)
+                                        [figures[number] for number in entry.less], entry.input_edge, written)
+            if entry.case:
+                note = f"arc probe case {entry.case}"
         points.append(Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
                             entry.slew, entry.load, entry.value, simulated, entry.timing_type, group, note))
     return points
@@ -1125,8 +1268,11 @@ def report_text(library, corner, run, verdicts, others):
         "and compare the table entry with the simulation. The check points come from the sample plan, and the fit "
         "of a delay, transition or energy table never uses its own check points. Each point is simulated at the index values as written in the "
         "file, in every side state that the cell's function sensitises, with the timing type and edges that the "
-        "file claims. A delay entry is compared with the slowest state and a transition entry with the transition "
-        "of that same state. An energy entry is compared with the mean over the states. The energy of a clocked "
+        "file claims. A delay entry is compared with the slowest state. Where an arc has several side states, the "
+        "characterisation record beside the file names the state whose delay and transition each index point "
+        "writes, and a transition entry is compared with that state's transition where its delay lies within the "
+        "delay bound of the slowest, and otherwise, or between index points whose written states differ, with the "
+        "slowest state's. An energy entry is compared with the mean over the states. The energy of a clocked "
         "or asynchronous arc is compared less the mean energy of the related pin's own edge at that slew, as it "
         "is written. A constraint entry (setup, hold, recovery, removal or pulse width) at a check point is "
         "bisected again with the criterion of the timing type that the file claims, in every sensitising state "
@@ -1142,7 +1288,9 @@ def report_text(library, corner, run, verdicts, others):
         "table is read by bilinear interpolation as OpenSTA reads it. A pulse width is held out between two points "
         "of its index, read by linear interpolation. Each probe case of tests/cases/constraint_probe_cases.toml, a "
         "point where an independent probe found a table optimistic, is bisected the same way, and the table read "
-        "there is held both to that bisection and to the probe's own value.",
+        "there is held both to that bisection and to the probe's own value. Each arc probe case of "
+        "tests/cases/arc_probe_cases.toml is simulated in every side state and judged as a check point, with the "
+        "table read there as OpenSTA reads it.",
         "",
         "| Class | Tables | Bound per point |",
         "|---|---|---|",
@@ -1339,6 +1487,7 @@ def main(cells, corner, build, jobs, reports_folder, run, simulate=None, compare
         folder = characterise.cell_folder(build, library, corner)
         cell_files += [read_cell_file(folder / f"{base}.lib", library, corner, base, header)
                        for one, base in cells if one == library]
+    cell_files = [record_written(cell_file) for cell_file in cell_files]
     for cell_file in cell_files:
         for line in cell_file.unchecked:
             print(f"shelfchar: {cell_file.library} {cell_file.base}: {line}")

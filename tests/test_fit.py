@@ -405,3 +405,84 @@ def test_one_table_just_past_the_bound_fails_the_basis():
     results = selection(("ramp",))
     results["adopted", "ramp", "hd", "fall_transition"]["worst"] = 1.001
     assert study.smallest_passing(results, "adopted") is None
+
+
+# LATTICE RESIDUALS
+class _Linear:
+    """A stand-in basis fit, linear in slew and load, with its own step readings."""
+
+    basis = "staged"
+    r_eq, c_int, parameters = 1000.0, 1e-15, {"r_eq": 1000.0}
+
+    def __call__(self, slews, loads):
+        return 1e-11 + 0.1 * np.asarray(slews, float) + 1e3 * np.asarray(loads, float)
+
+    def step(self, loads):
+        return self(np.zeros_like(np.asarray(loads, float)), loads)
+
+
+LATTICE_SLEWS = (1e-11, 1e-10, 1e-9)
+LATTICE_LOADS = (1e-15, 1e-14, 1e-13)
+# residuals in ps, every corner of every cell different
+LATTICE_RESIDUALS = ((1.0, -2.0, 3.5), (0.5, 4.0, -1.5), (-3.0, 2.5, 6.0))
+
+
+def _lattice():
+    slews, loads = np.meshgrid(np.array(LATTICE_SLEWS), np.array(LATTICE_LOADS), indexing="ij")
+    base = _Linear()
+    values = base(slews, loads) + np.array(LATTICE_RESIDUALS) * 1e-12
+    return base, slews.ravel(), loads.ravel(), values.ravel()
+
+
+def test_lattice_fit_takes_each_sample():
+    base, slews, loads, values = _lattice()
+    found = fit.on_lattice(base, slews, loads, values)
+    assert np.allclose(found(slews, loads), values, rtol=0, atol=1e-18)
+
+
+@pytest.mark.parametrize("slew, load", [(10 ** -10.5, 10 ** -14.25), (10 ** -9.3, 10 ** -13.6), (1e-10, 10 ** -13.5),
+                                        (10 ** -9.5, 1e-14)])
+def test_lattice_fit_reads_residuals_bilinearly_in_the_logarithms(slew, load):
+    """Off the lattice in both axes, in the last interval of each, and on a level of one axis only."""
+    base, slews, loads, values = _lattice()
+    found = fit.on_lattice(base, slews, loads, values)
+    x, y = math.log10(slew) + 11, math.log10(load) + 15  # lattice level numbers
+    row, column = min(int(x), 1), min(int(y), 1)
+    across, down = x - row, y - column
+    r = np.array(LATTICE_RESIDUALS)
+    expected = ((1 - across) * (1 - down) * r[row, column] + across * (1 - down) * r[row + 1, column]
+                + (1 - across) * down * r[row, column + 1] + across * down * r[row + 1, column + 1]) * 1e-12
+    assert found(np.array([slew]), np.array([load]))[0] == pytest.approx(base(slew, load) + expected, abs=1e-18)
+
+
+def test_lattice_fit_holds_the_edge_residual_outside():
+    base, slews, loads, values = _lattice()
+    found = fit.on_lattice(base, slews, loads, values)
+    assert found(np.array([1e-8]), np.array([1e-12]))[0] == pytest.approx(base(1e-8, 1e-12) + 6e-12, abs=1e-18)
+    assert found(np.array([1e-12]), np.array([1e-16]))[0] == pytest.approx(base(1e-12, 1e-16) + 1e-12, abs=1e-18)
+
+
+def test_lattice_fit_keeps_the_basis_readings():
+    base, slews, loads, values = _lattice()
+    found = fit.on_lattice(base, slews, loads, values)
+    assert (found.r_eq, found.c_int, found.parameters, found.basis) == (base.r_eq, base.c_int, base.parameters,
+                                                                       "staged")
+    assert np.allclose(found.step(np.array([0.0, 1e-15])), base.step(np.array([0.0, 1e-15])))
+
+
+@pytest.mark.parametrize("cut", ["hole", "twice", "nan", "one_level", "length"])
+def test_samples_that_fill_no_lattice_fail(cut):
+    base, slews, loads, values = _lattice()
+    if cut == "hole":
+        slews, loads, values = slews[1:], loads[1:], values[1:]
+    elif cut == "twice":
+        slews, loads = np.append(slews[:-1], slews[0]), np.append(loads[:-1], loads[0])
+    elif cut == "nan":
+        values = np.where(np.arange(len(values)) == 4, np.nan, values)
+    elif cut == "one_level":
+        slews, loads, values = slews[:3], loads[:3], values[:3]
+    else:
+        values = values[:-1]
+    assert cut in ("nan", "length") or not fit.is_lattice(list(slews), list(loads))
+    with pytest.raises(fit.FitError):
+        fit.on_lattice(base, slews, loads, values)

@@ -410,14 +410,72 @@ class _Plane:
         return self.value + 0 * slews
 
 
+def _samples(values, points=((1e-11, 1e-15), (1e-10, 1e-14))):
+    """A state's delay samples: each table's value at every point, or a function of the point's number."""
+    return {point: ({"delay_fit"}, {name: value(number) if callable(value) else value
+                                    for name, value in values.items()})
+            for number, point in enumerate(points)}
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_state_of_an_edge_that_one_state_makes(order):
     releasing = {"cell_fall": _Plane(2e-10), "fall_transition": _Plane(3e-11), "cell_rise": _Plane(4e-10),
                  "rise_transition": _Plane(5e-11), "fall_energy": _Plane(1e-14), "rise_energy": _Plane(2e-14)}
     clearing = {"cell_fall": _Plane(2.5e-10), "fall_transition": _Plane(2e-11), "fall_energy": _Plane(3e-14)}
-    fits = [releasing, clearing][::order]
-    tables = characterise.worst_state_tables(fits, [1e-11, 1e-10], [1e-15, 1e-14])
+    samples = [_samples({"cell_fall": 2e-10, "cell_rise": 4e-10}), _samples({"cell_fall": 2.5e-10})]
+    fits, samples = [releasing, clearing][::order], samples[::order]
+    tables, written = characterise.written_state_tables(fits, samples, [1e-11, 1e-10], [1e-15, 1e-14])
     assert np.allclose(tables["cell_rise"], 4e-10) and np.allclose(tables["rise_transition"], 5e-11)
     assert np.allclose(tables["cell_fall"], 2.5e-10) and np.allclose(tables["fall_transition"], 2e-11)
+    assert (written["fall"] == (1 if order == 1 else 0)).all() and (written["rise"] == (0 if order == 1 else 1)).all()
     energy = characterise.energy_tables(fits, [1e-11, 1e-10], [1e-15, 1e-14])
     assert np.allclose(energy["rise"], 2e-14) and np.allclose(energy["fall"], 2e-14)
+
+
+def _clear_state(delay, transition, sampled):
+    return ({"cell_fall": _Plane(delay), "fall_transition": _Plane(transition)},
+            _samples({"cell_fall": sampled}, points=tuple((1e-11 * (1 + n), 1e-15) for n in range(3))))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_states_that_tie_within_the_margin_keep_the_one_most_often_slowest(order):
+    """The second state is slower by 0.2% where the table is written, inside a quarter of the 5% bound, but the
+    first is the slowest at two of three samples: the first state's delay and its own transition are written."""
+    first = _clear_state(400e-12, 70e-12, lambda n: 400.5e-12 if n < 2 else 399.5e-12)
+    second = _clear_state(400.8e-12, 90e-12, lambda n: 400e-12)
+    states = [first, second][::order]
+    tables, written = characterise.written_state_tables([fits for fits, _ in states], [one for _, one in states],
+                                                        [1e-11, 1e-10], [1e-15, 1e-14])
+    assert np.allclose(tables["cell_fall"], 400e-12) and np.allclose(tables["fall_transition"], 70e-12)
+    assert (written["fall"] == (0 if order == 1 else 1)).all()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("gap, kept", [(0.24, True), (0.26, False)])
+def test_a_state_slower_by_more_than_the_margin_is_written(order, gap, kept):
+    """A quarter of the bound (5% of 400 ps, 20 ps) is 5 ps: 4.8 ps slower keeps the preferred state, 5.2 ps
+    slower writes the slower one, with its own transition."""
+    first = _clear_state(400e-12, 70e-12, lambda n: 401e-12)
+    second = _clear_state(400e-12 + gap * 20e-12, 90e-12, lambda n: 400e-12)
+    states = [first, second][::order]
+    tables, written = characterise.written_state_tables([fits for fits, _ in states], [one for _, one in states],
+                                                        [1e-11, 1e-10], [1e-15, 1e-14])
+    assert np.allclose(tables["fall_transition"], 70e-12 if kept else 90e-12)
+    assert np.allclose(tables["cell_fall"], 400e-12 if kept else 400e-12 + gap * 20e-12)
+    preferred = 0 if order == 1 else 1
+    assert (written["fall"] == (preferred if kept else 1 - preferred)).all()
+
+
+def test_states_equally_often_slowest_prefer_the_first():
+    first = _clear_state(400e-12, 70e-12, lambda n: 400e-12)
+    second = _clear_state(400e-12, 90e-12, lambda n: 400e-12)
+    assert characterise.preferred_states([first[1], second[1]], "fall") == [0, 1]
+    assert characterise.preferred_states([second[1], first[1]], "fall") == [0, 1]
+
+
+def test_states_without_a_shared_sample_are_an_error():
+    first = _clear_state(400e-12, 70e-12, lambda n: 400e-12)
+    other = ({"cell_fall": _Plane(4e-10), "fall_transition": _Plane(7e-11)},
+             _samples({"cell_fall": 4e-10}, points=((5e-10, 1e-15), (5e-10, 2e-15))))
+    with pytest.raises(characterise.CharacteriseError, match="shared"):
+        characterise.written_state_tables([first[0], other[0]], [first[1], other[1]], [1e-11], [1e-15])

@@ -154,7 +154,37 @@ def place(build, text_or_path, library="hd", base="inv_8"):
         shutil.copy(text_or_path, path)
     else:
         path.write_text(text_or_path)
+    write_written(path, base)
     return path
+
+
+def write_written(path, base, state=0):
+    """The record's written side state of every arc with several, one state over the whole delay index; a file
+    that does not parse, or has no such arc, gets no record."""
+    spec = cells.read_cell(base)
+    multi = {(arc.related_pin, arc.pin) for arc in spec.arcs if len(arc.side_states) > 1}
+    try:
+        cell = liberty.parse(Path(path).read_text()).group("cell")
+        rows = []
+        for pin in cell.find("pin"):
+            for group in pin.find("timing"):
+                related = group.attributes.get("related_pin")
+                if (related, pin.name) not in multi:
+                    continue
+                for inner in group.groups:
+                    if inner.kind.startswith("cell_"):
+                        table = liberty.read_table(inner, kit.read_header("hd", CORNER))
+                        slews, loads = list(map(float, table.index_1)), list(map(float, table.index_2))
+                        rows.append({"related_pin": related, "pin": pin.name, "edge": inner.kind[5:],
+                                     "slews": slews, "loads": loads, "states": [[state] * len(loads)] * len(slews)})
+    except (liberty.LibertyError, KeyError, AttributeError):
+        return
+    if not rows:
+        return
+    record_path = Path(path).with_suffix(".json")
+    record = json.loads(record_path.read_text()) if record_path.exists() else {}
+    record["written"] = rows
+    record_path.write_text(json.dumps(record))
 
 
 def reference_tables(path):
@@ -1001,7 +1031,10 @@ def write_record(path, value_of, tables=None):
                                 "points": [{"related": x, "constrained": y,
                                             "value": value_of(constraint.timing_type, table_name, x, y)}
                                            for x, y in pairs]})
-    Path(path).with_suffix(".json").write_text(json.dumps({"constraints": entries}))
+    record_path = Path(path).with_suffix(".json")
+    record = json.loads(record_path.read_text()) if record_path.exists() else {}
+    record["constraints"] = entries
+    record_path.write_text(json.dumps(record))
 
 
 def flop_file(tmp_path, text=None):
@@ -1375,3 +1408,153 @@ def test_latch_points_are_also_bisected_after_a_clear_in_a_session_of_their_own(
     for job, history in zip(jobs, bisect.EVERY_HISTORY):
         assert all(point.history == history for _, points in job.tables for point in points)
     assert jobs[0].scans and not jobs[1].scans and not jobs[2].scans
+
+
+# ARC PROBE CASES AND THE WRITTEN SIDE STATE
+ARC_CASE_ROW = {"name": "clear at 1500 ps, 15.235 fF", "library": "sky130_fd_sc_hd", "cell": "dfrtp_1",
+                "related_pin": "RESET_B", "pin": "Q", "timing_type": "clear", "table": "fall_transition",
+                "slew_ps": 1500.0, "load_ff": 15.235}
+
+
+def arc_case_text(**changes):
+    row = {**ARC_CASE_ROW, **changes}
+    return "[[case]]\n" + "".join(f"{key} = {json.dumps(value)}\n" for key, value in row.items() if value is not None)
+
+
+def test_committed_arc_probe_cases_are_read():
+    cases = validate.read_arc_cases()
+    assert {(case.library, case.cell) for case in cases} == {("sky130_fd_sc_hdll", "dlrtp_1"),
+                                                             ("sky130_fd_sc_hd", "dfrtp_1"),
+                                                             ("sky130_fd_sc_hd", "dlrtp_1")}
+    assert len(cases) == 4 and all(case.table == "fall_transition" and case.related == "RESET_B" for case in cases)
+
+
+@pytest.mark.parametrize("text", ["", "[[case]\n", arc_case_text(load_ff=None), arc_case_text(slew_ps="slow"),
+                                  arc_case_text(library="hd"), arc_case_text(library="nokit"),
+                                  arc_case_text(cell="dfrtp_9"), arc_case_text(load_ff=0.0),
+                                  arc_case_text(slew_ps=float("nan")).replace("NaN", "nan"),
+                                  arc_case_text(table="fall_constraint"), arc_case_text() + "extra = 1\n"])
+def test_garbled_arc_probe_cases_fail(tmp_path, text):
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+    with pytest.raises(validate.ValidationError):
+        validate.read_arc_cases(path)
+
+
+def test_missing_arc_probe_cases_fail(tmp_path):
+    with pytest.raises(validate.ValidationError, match="cannot read"):
+        validate.read_arc_cases(tmp_path / "none.toml")
+
+
+def flop_clear_table(table="fall_transition"):
+    header = kit.read_header("hd", CORNER)
+    pin = liberty.parse(FLOP.read_text()).group("cell").group("pin", "Q")
+    for group in pin.find("timing"):
+        if group.attributes.get("timing_type") == "clear":
+            return liberty.read_table(group.group(table), header)
+    raise AssertionError("the flop fixture has no clear group")
+
+
+@pytest.mark.parametrize("where", ["on", "between", "last"])
+def test_an_arc_probe_case_is_held_on_or_between_index_points(tmp_path, monkeypatch, where):
+    table = flop_clear_table()
+    slews, loads = [float(x) for x in table.index_1], [float(x) for x in table.index_2]
+    slew, load = {"on": (slews[2], loads[3]), "between": (math.sqrt(slews[2] * slews[3]), math.sqrt(loads[3] * loads[4])),
+                  "last": (math.sqrt(slews[-2] * slews[-1]), math.sqrt(loads[-2] * loads[-1]))}[where]
+    case = validate.ArcCase("probe", "sky130_fd_sc_hd", "dfrtp_1", "RESET_B", "Q", "clear", "fall_transition",
+                            slew, load)
+    monkeypatch.setattr(validate, "read_arc_cases", lambda path=None: [case])
+    _, cell_file = flop_file(tmp_path)
+    found = [entry for entry in cell_file.entries if entry.case == "probe"]
+    assert len(found) == 1 and found[0].table == "fall_transition" and len(found[0].probes) == 4
+    assert found[0].value == pytest.approx(kitref.interpolate(table, slew, load), rel=1e-12)
+    assert (found[0].slew, found[0].load) == pytest.approx((slew, load))
+
+
+def test_an_arc_probe_case_on_a_table_the_file_lacks_is_an_error(tmp_path, monkeypatch):
+    case = validate.ArcCase("probe", "sky130_fd_sc_hd", "dfrtp_1", "RESET_B", "Q", "clear", "rise_transition",
+                            1e-9, 1e-14)
+    monkeypatch.setattr(validate, "read_arc_cases", lambda path=None: [case])
+    with pytest.raises(validate.ValidationError, match="probe case probe"):
+        flop_file(tmp_path)
+
+
+def test_an_arc_probe_case_outside_the_index_is_an_error(tmp_path, monkeypatch):
+    case = validate.ArcCase("probe", "sky130_fd_sc_hd", "dfrtp_1", "RESET_B", "Q", "clear", "fall_transition",
+                            5e-9, 1e-14)
+    monkeypatch.setattr(validate, "read_arc_cases", lambda path=None: [case])
+    with pytest.raises(validate.ValidationError, match="outside"):
+        flop_file(tmp_path)
+
+
+def clear_entries(cell_file):
+    return [entry for entry in cell_file.entries if entry.timing_type == "clear" and entry.table in liberty.DELAY_TABLES]
+
+
+def test_the_record_names_the_written_state_of_each_clear_entry(tmp_path):
+    path, cell_file = flop_file(tmp_path)
+    write_written(path, "dfrtp_1", state=2)
+    validate.record_written(cell_file)
+    assert clear_entries(cell_file) and all(entry.written == 2 for entry in clear_entries(cell_file))
+    assert all(entry.written is None for entry in cell_file.entries if entry.timing_type != "clear")
+
+
+def test_between_points_whose_corners_differ_no_state_is_named(tmp_path, monkeypatch):
+    table = flop_clear_table()
+    slews, loads = [float(x) for x in table.index_1], [float(x) for x in table.index_2]
+    case = validate.ArcCase("probe", "sky130_fd_sc_hd", "dfrtp_1", "RESET_B", "Q", "clear", "fall_transition",
+                            math.sqrt(slews[2] * slews[3]), math.sqrt(loads[3] * loads[4]))
+    monkeypatch.setattr(validate, "read_arc_cases", lambda path=None: [case])
+    path, cell_file = flop_file(tmp_path)
+    record = json.loads(path.with_suffix(".json").read_text())
+    for row in record["written"]:
+        row["states"][3][4] = 1
+    path.with_suffix(".json").write_text(json.dumps(record))
+    validate.record_written(cell_file)
+    assert next(entry for entry in cell_file.entries if entry.case == "probe").written is None
+    assert {entry.written for entry in clear_entries(cell_file) if not entry.case} == {0}
+
+
+@pytest.mark.parametrize("damage", ["none", "no_rows", "no_row", "shape", "state", "garbled"])
+def test_a_missing_or_garbled_record_of_written_states_fails(tmp_path, damage):
+    path, cell_file = flop_file(tmp_path)
+    record_path = path.with_suffix(".json")
+    record = json.loads(record_path.read_text())
+    if damage == "none":
+        record_path.unlink()
+    elif damage == "no_rows":
+        del record["written"]
+    elif damage == "no_row":
+        record["written"] = []
+    elif damage == "shape":
+        record["written"][0]["states"] = record["written"][0]["states"][1:]
+    elif damage == "state":
+        record["written"][0]["states"][0][0] = 4
+    else:
+        record["written"][0]["slews"][0] = "fast"
+    if damage != "none":
+        record_path.write_text(json.dumps(record))
+    with pytest.raises(validate.ValidationError):
+        validate.record_written(cell_file)
+
+
+def _state(delay, transition):
+    return {"cell_fall": delay, "fall_transition": transition}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("gap, own", [(0.049, True), (0.051, False)])
+def test_a_transition_is_judged_against_the_written_state_within_the_delay_bound(order, gap, own):
+    """The written state is slower than the slowest by 4.9% (within the 5% bound) or 5.1% (past it)."""
+    slowest = _state(400e-12, 70e-12)
+    written = _state(400e-12 * (1 - gap), 90e-12)
+    states = [slowest, written][::order]
+    value = validate.simulated_value("fall_transition", states, written=written)
+    assert value == (90e-12 if own else 70e-12)
+    assert validate.simulated_value("cell_fall", states, written=written) == 400e-12
+    assert validate.simulated_value("fall_transition", states) == 70e-12
+
+
+def test_a_written_state_that_does_not_make_the_edge_is_an_error():
+    with pytest.raises(validate.ValidationError, match="written state"):
+        validate.simulated_value("fall_transition", [_state(4e-10, 7e-11)], written=_state(4e-10, 7e-11))

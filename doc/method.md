@@ -69,7 +69,9 @@ Delay and transition tables use the kit's index for the cell with the geometric 
 
 The energy of a clock-to-output arc was first fitted on 9 kit points, and the written hdll dfrtp_1 fall_power missed by 2.4 fJ at 650 ps and 0.5 fF, between the four check points, so every arc now fits its energy on all the kit points.
 
-Where an arc has several sensitising side states, each state is fitted, and the written delay at each grid point is that of the slowest state, with that state's transition. Energy is the mean over the states.
+A delay or transition table whose samples fill a lattice (every 7 by 7 design) is the basis fit plus the fit's residuals at the samples, read between lattice levels bilinearly in the logarithms of slew and load. The table then takes each sample's own value, and the basis gives the shape between samples, where the basis alone can miss a surface such as a clear arc's fall transition at slow inputs and light loads. The step law and its readings (R_eq and C_int in the datasheets and the second method) stay the basis fit's. The 5 by 5 design leaves two check points out of its lattice and keeps the basis fit.
+
+Where an arc has several sensitising side states, each state is fitted. The states are ordered by how many delay samples each is the slowest at, most first. At each grid point the written state is the first in that order whose fitted delay lies within a quarter of the bound (5% or 2 ps) of the largest fitted delay there, and its delay and its own transition are written. States whose delays differ by less than the fit's error, as the clear arcs' do while their fall transitions differ by more than the bound, so keep one state along the table. A state that is slower by more than the quarter bound is still written where it is slower. The record beside each per-cell file names the written state at every grid point, and the validation holds each transition entry to that state. Energy is the mean over the states.
 
 The energy of a clocked or asynchronous arc is fitted and written less the related pin's own energy of the same input edge and slew, because a power tool adds the pin table at every pin edge and the output table at every edge that switches Q. The input pin tables are one-dimensional in the pin's transition, fitted as `internal + short_circuit * s * ln(1 + s / tau)` on four of the seven kit slews and checked at two others.
 
@@ -151,7 +153,7 @@ A pulse width is bisected at every point of its own index and written as bisecte
 
 | Check | Bound | Code |
 |---|---|---|
-| delay and transition at the validation points, read from the written per-cell file | 5% or 2 ps, the worst point | `shelfchar/validate.py` |
+| delay and transition at the validation points, read from the written per-cell file, and at the arc probe cases of `tests/cases/arc_probe_cases.toml`, read as OpenSTA reads the table (a delay against the slowest side state, a transition against the state that the record names as written there) | 5% or 2 ps, the worst point | `shelfchar/validate.py` |
 | internal energy (arcs and input pins) at the validation points | 2 fJ per edge, absolute | `shelfchar/validate.py` |
 | R_eq per edge against two step-input runs at the two largest kit loads | 20% | `shelfchar/crosscheck.py` |
 | C_int per edge against the unloaded step delay over 0.69 R_eq from the same runs | 30% | `shelfchar/crosscheck.py` |
