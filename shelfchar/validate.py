@@ -280,29 +280,36 @@ class ProbeCase:
     probe: float
 
 
-def read_cases(path=None):
-    path = Path(path or CASES)
+def _case_rows(path, keys, what):
+    """Numbered [[case]] rows of a probe-case file, each with exactly the keys, a library of this characteriser
+    and a described cell."""
     try:
         rows = tomllib.loads(path.read_text()).get("case")
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValidationError(f"{path}: cannot read the probe cases ({error})") from None
+        raise ValidationError(f"{path}: cannot read the {what} ({error})") from None
     if not isinstance(rows, list) or not rows:
         raise ValidationError(f"{path}: no [[case]] rows")
-    found = []
     for number, row in enumerate(rows, 1):
-        if not isinstance(row, dict) or set(row) != CASE_KEYS:
-            raise ValidationError(f"{path}: case {number} must hold exactly {', '.join(sorted(CASE_KEYS))}")
+        if not isinstance(row, dict) or set(row) != keys:
+            raise ValidationError(f"{path}: case {number} must hold exactly {', '.join(sorted(keys))}")
+        if row["library"] not in {kit.library_name(library) for library in ("hdll", "hd")}:
+            raise ValidationError(f"{path}: case {number} names no library of this characteriser "
+                                  f"({row['library']!r})")
+        if not (cell_specs.CELLS / f"{row['cell']}.toml").is_file():
+            raise ValidationError(f"{path}: case {number} names no described cell ({row['cell']!r})")
+        yield number, row
+
+
+def read_cases(path=None):
+    path = Path(path or CASES)
+    found = []
+    for number, row in _case_rows(path, CASE_KEYS, "probe cases"):
         try:
             times = [float(row[key]) * 1e-12 for key in ("related_ps", "constrained_ps", "probe_ps")]
         except (TypeError, ValueError):
             raise ValidationError(f"{path}: case {number} has a time that is not a number") from None
         if not all(math.isfinite(value) for value in times) or min(times[:2]) <= 0:
             raise ValidationError(f"{path}: case {number} needs positive transitions and a finite value")
-        if row["library"] not in {kit.library_name(library) for library in ("hdll", "hd")}:
-            raise ValidationError(f"{path}: case {number} names no library of this characteriser "
-                                  f"({row['library']!r})")
-        if not (cell_specs.CELLS / f"{row['cell']}.toml").is_file():
-            raise ValidationError(f"{path}: case {number} names no described cell ({row['cell']!r})")
         found.append(ProbeCase(str(row["name"]), row["library"], row["cell"], row["pin"], row["timing_type"],
                                row["table"], *times))
     return found
@@ -329,27 +336,14 @@ class ArcCase:
 
 def read_arc_cases(path=None):
     path = Path(path or ARC_CASES)
-    try:
-        rows = tomllib.loads(path.read_text()).get("case")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValidationError(f"{path}: cannot read the arc probe cases ({error})") from None
-    if not isinstance(rows, list) or not rows:
-        raise ValidationError(f"{path}: no [[case]] rows")
     found = []
-    for number, row in enumerate(rows, 1):
-        if not isinstance(row, dict) or set(row) != ARC_CASE_KEYS:
-            raise ValidationError(f"{path}: case {number} must hold exactly {', '.join(sorted(ARC_CASE_KEYS))}")
+    for number, row in _case_rows(path, ARC_CASE_KEYS, "arc probe cases"):
         try:
             slew, load = float(row["slew_ps"]) * 1e-12, float(row["load_ff"]) * 1e-15
         except (TypeError, ValueError):
             raise ValidationError(f"{path}: case {number} has a transition or load that is not a number") from None
         if not (math.isfinite(slew) and math.isfinite(load)) or min(slew, load) <= 0:
             raise ValidationError(f"{path}: case {number} needs a positive transition and load")
-        if row["library"] not in {kit.library_name(library) for library in ("hdll", "hd")}:
-            raise ValidationError(f"{path}: case {number} names no library of this characteriser "
-                                  f"({row['library']!r})")
-        if not (cell_specs.CELLS / f"{row['cell']}.toml").is_file():
-            raise ValidationError(f"{path}: case {number} names no described cell ({row['cell']!r})")
         if row["table"] not in liberty.DELAY_TABLES:
             raise ValidationError(f"{path}: case {number} names no delay or transition table ({row['table']!r})")
         found.append(ArcCase(str(row["name"]), row["library"], row["cell"], str(row["related_pin"]),
