@@ -472,21 +472,17 @@ MARGIN = 0.25  # share of the delay bound within which a side state counts as th
 
 
 def preferred_states(state_records, edge):
-    """Side states that make an edge, most often the slowest at the delay samples first, ties in state order.
-
-    A state counts at a sample point where its simulated delay is the largest, the first of equal ones.
-    """
-    making = [number for number, records in enumerate(state_records)
-              if any(f"cell_{edge}" in named for _, named in records.values())]
-    points = set.intersection(*({point for point, (purposes, named) in state_records[number].items()
-                                 if "delay_fit" in purposes} for number in making)) if making else set()
+    """Order of the records of states that make an edge, most often the slowest at the delay samples first, ties
+    in the given order. A state counts at a sample point where its simulated delay is the largest, the first of
+    equal ones."""
+    points = set.intersection(*({point for point, (purposes, _) in records.items() if "delay_fit" in purposes}
+                                for records in state_records)) if state_records else set()
     if not points:
         raise CharacteriseError(f"no delay sample of the {edge} edge is shared by its side states")
-    counts = dict.fromkeys(making, 0)
+    counts = [0] * len(state_records)
     for point in points:
-        delays = [state_records[number][point][1][f"cell_{edge}"] for number in making]
-        counts[making[int(np.argmax(delays))]] += 1
-    return sorted(making, key=lambda number: (-counts[number], number))
+        counts[int(np.argmax([records[point][1][f"cell_{edge}"] for records in state_records]))] += 1
+    return sorted(range(len(state_records)), key=lambda number: (-counts[number], number))
 
 
 def written_state_tables(state_fits, state_records, slews, loads):
@@ -505,10 +501,7 @@ def written_state_tables(state_fits, state_records, slews, loads):
         making = [number for number, fits in enumerate(state_fits) if f"cell_{edge}" in fits]
         if not making:
             continue
-        order = preferred_states([state_records[number] if number in making else {}
-                                  for number in range(len(state_fits))], edge)
-        if sorted(order) != making:
-            raise CharacteriseError(f"the {edge} edge is fitted in states {making} but sampled in {sorted(order)}")
+        order = [making[place] for place in preferred_states([state_records[number] for number in making], edge)]
         delays = np.array([state_fits[number][f"cell_{edge}"](grid_slews, grid_loads) for number in order])
         transitions = np.array([state_fits[number][f"{edge}_transition"](grid_slews, grid_loads)
                                 for number in order])

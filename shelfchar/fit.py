@@ -361,8 +361,7 @@ def on_lattice(base, slews, loads, values):
     slew_levels, load_levels = sorted(set(slews.tolist())), sorted(set(loads.tolist()))
     if min(len(slew_levels), len(load_levels)) < 2 or min(slew_levels[0], load_levels[0]) <= 0:
         raise FitError("a lattice needs two positive levels on each axis")
-    if len(set(zip(slews.tolist(), loads.tolist()))) != len(values) or len(values) != len(slew_levels) * len(
-            load_levels):
+    if not is_lattice(slews.tolist(), loads.tolist()):
         raise FitError(f"{len(values)} samples do not fill a lattice of {len(slew_levels)} by {len(load_levels)} "
                        "levels once")
     residuals = np.zeros((len(slew_levels), len(load_levels)))

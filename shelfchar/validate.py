@@ -1447,6 +1447,13 @@ def validate_files(cell_files, simulate):
     return verdicts
 
 
+def cases_outside(validated):
+    """Probe cases of cells that this run does not validate, which are therefore not checked."""
+    return [f"{kind} {case.name} is not checked: {case.library} {case.cell} is not validated in this run"
+            for kind, cases in (("probe case", read_cases()), ("arc probe case", read_arc_cases()))
+            for case in cases if (case.library, case.cell) not in validated]
+
+
 def kit_medians(cell_file):
     """Median error of the file's delay and transition tables against the kit's, per class and overall."""
     try:
@@ -1485,6 +1492,8 @@ def main(cells, corner, build, jobs, reports_folder, run, simulate=None, compare
     for cell_file in cell_files:
         for line in cell_file.unchecked:
             print(f"shelfchar: {cell_file.library} {cell_file.base}: {line}")
+    for line in cases_outside({(cell_file.library, cell_file.base) for cell_file in cell_files}):
+        print(f"shelfchar: {line}")
     verdicts = validate_files(cell_files, simulate)
     if compare_kit:
         for cell_file, one in zip(cell_files, verdicts):

@@ -1558,3 +1558,11 @@ def test_a_transition_is_judged_against_the_written_state_within_the_delay_bound
 def test_a_written_state_that_does_not_make_the_edge_is_an_error():
     with pytest.raises(validate.ValidationError, match="written state"):
         validate.simulated_value("fall_transition", [_state(4e-10, 7e-11)], written=_state(4e-10, 7e-11))
+
+
+def test_probe_cases_of_cells_outside_the_run_are_named_as_not_checked():
+    lines = validate.cases_outside({("sky130_fd_sc_hd", "dfrtp_1")})
+    assert any("arc probe case issue 33 hdll dlrtp_1" in line and "not checked" in line for line in lines)
+    assert not any("hd dfrtp_1 RESET_B clear" in line for line in lines)
+    everything = {(case.library, case.cell) for case in validate.read_cases() + validate.read_arc_cases()}
+    assert validate.cases_outside(everything) == []
