@@ -238,6 +238,11 @@ The method above changed the plan's windows, energy, basis, designs, leakage and
      - medium
      - None in this work: the clear arc's side states that do not change its figures (D on dfrtp_1 moves the delay by 0.1 ps) and the real cost of a bisection run must be measured before the next cells. The constraint work measured it: a normal run costs about 0.5 s and a confirmation run 1 to 2.5 s, a point about 15 runs, and CI took 33 minutes under ``taskset -c 0,1``, 24 of them for dfrtp_1, so three more flip-flops do not fit in 60 minutes.
      - the budget of ``reports/constraint_study.md`` and ``reports/release_run.md``, after the cost change of C2 below
+   * - X7
+     - a21oi_2 rise transitions at slow inputs and light loads missed 5% against direct runs: a run's second edge started from the PMOS stack node its first edge left.
+     - medium
+     - Each combinational edge runs from its own operating point.
+     - ``tests/cases/arc_probe_cases.toml``, ``tests/test_session.py``
 
 Review of the pulse-width index
 -------------------------------

@@ -286,10 +286,18 @@ def step_sample(setup, arc, state, load):
     header = setup.header
     slew = STEP_RAMP * min(header.slew_fraction("rise"), header.slew_fraction("fall")) / header.slew_derate
     one = characterise.render(setup.bench, header, setup.spec, arc, state, slew, load, setup.drive.settle(load))
-    stop = one.request["edges"][-1]["stop"]
-    most = max(STEP_LEAST, one.settle / STEP_POINTS, stop / STEP_BUDGET)
-    return dataclasses.replace(one, analysis=f"tran {decks.number(most / 10)} {decks.number(stop + 2 * most)} 0 "
-                                             f"{decks.number(most)}")
+    chained = None
+    for part in reversed(one.parts):
+        stop = part.request["edges"][-1]["stop"]
+        most = max(STEP_LEAST, part.settle / STEP_POINTS, stop / STEP_BUDGET)
+        chained = dataclasses.replace(part, then=chained, analysis=f"tran {decks.number(most / 10)} "
+                                      f"{decks.number(stop + 2 * most)} 0 {decks.number(most)}")
+    return chained
+
+
+def sample_edges(one):
+    """Measured edges of every run of a sample, in order."""
+    return [edge for part in one.parts for edge in part.request["edges"]]
 
 
 def step_loads(setup):
@@ -308,12 +316,15 @@ def step_control(setup):
             for position, load in enumerate(step_loads(setup)):
                 one = step_sample(setup, arc, side, load)
                 first = first or one
-                control += setup.bench.commands(one)
-                for edge_number, edge in enumerate(one.request["edges"]):
-                    name = f"d{number}_{state}_{position}_{edge_number}"
-                    control.append(_delay_meas(name, one.request, edge))
-                    names.append(name)
-                control.append("destroy all")
+                edge_number = 0
+                for part in one.parts:
+                    control += setup.bench.commands(part)
+                    for edge in part.request["edges"]:
+                        name = f"d{number}_{state}_{position}_{edge_number}"
+                        control.append(_delay_meas(name, part.request, edge))
+                        names.append(name)
+                        edge_number += 1
+                    control.append("destroy all")
     return control, names, first
 
 
@@ -327,7 +338,7 @@ def step_figures(setup, number, state, values):
     factor = {edge: -math.log(1 - share) for edge, share in datasheet.output_shares(setup.header).items()}
     loads = step_loads(setup)
     arc = setup.spec.arcs[number]
-    edges = step_sample(setup, arc, arc.side_states[state], 0.0).request["edges"]
+    edges = sample_edges(step_sample(setup, arc, arc.side_states[state], 0.0))
     figures = {}
     for edge_number, edge in enumerate(edge["output"] for edge in edges):
         names = [f"d{number}_{state}_{position}_{edge_number}" for position in range(len(loads))]
@@ -507,13 +518,16 @@ def energy_control(setup, points, pin_slew=None):
     control, names, windows = [], [], []
     for owner, label, one in runs:
         one = characterised_sample(setup, one)
-        control += setup.bench.commands(one)
-        request = one.request
-        for edge_number, edge in enumerate(request["edges"]):
-            prefix = f"{label}_{edge_number}"
-            names += _energy_meas(control, prefix, request, edge["start"], edge["stop"], request.get("output"))
-            windows.append((owner, prefix, edge, request))
-        control.append("destroy all")
+        edge_number = 0
+        for part in one.parts:
+            control += setup.bench.commands(part)
+            request = part.request
+            for edge in request["edges"]:
+                prefix = f"{label}_{edge_number}"
+                names += _energy_meas(control, prefix, request, edge["start"], edge["stop"], request.get("output"))
+                windows.append((owner, prefix, edge, request))
+                edge_number += 1
+            control.append("destroy all")
     return control, names, windows, runs[0][2]
 
 
@@ -688,7 +702,7 @@ def pin_checks(setup, slew, values, windows, volts):
 
 def output_edges(setup, arc):
     """Output edges that the samples of an arc make."""
-    return [edge["output"] for edge in step_sample(setup, arc, arc.side_states[0], 0.0).request["edges"]]
+    return [edge["output"] for edge in sample_edges(step_sample(setup, arc, arc.side_states[0], 0.0))]
 
 
 @dataclasses.dataclass

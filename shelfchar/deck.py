@@ -82,6 +82,17 @@ class Sample:
     rebuild: object = field(default=None, compare=False)  # settle -> the same sample with that window
     held: tuple = ()  # ((node, volts), ...) pulled to these voltages for the operating point
     holding: bool = False  # whether the pulls act; a run that sets the state itself carries them idle
+    then: object = field(default=None, compare=False)  # a further run of the same point from its own operating
+    # point, whose measured edges follow this one's
+
+    @property
+    def parts(self):
+        """This run and every run that follows it, in order."""
+        found, part = [], self
+        while part is not None:
+            found.append(part)
+            part = part.then
+        return found
 
     @property
     def request(self):

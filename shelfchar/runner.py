@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import multiprocessing
 import os
@@ -106,9 +107,26 @@ def cached_tries(bench, sample, cache=None):
     """A sample's runs as the cache records them, following every window recorded as too short.
 
     Returns the sample as it last ran, its figures (None where the cache holds none)
-    and the stored seconds of every try, shorter windows first.
+    and the stored seconds of every try, shorter windows first. A sample of several
+    runs is followed run by run, and its figures are theirs in order.
     """
+    if sample.then is None:
+        return _cached_part(bench, sample, cache)
+    ran, figures, seconds = [], [], []
+    for part in sample.parts:
+        part, found, tries = _cached_part(bench, part, cache)
+        ran.append(part)
+        seconds += tries
+        figures = None if figures is None or found is None else figures + found
+    chained = None
+    for part in reversed(ran):
+        chained = dataclasses.replace(part, then=chained)
+    return chained, figures, seconds
+
+
+def _cached_part(bench, sample, cache=None):
     seconds = []
+    sample = dataclasses.replace(sample, then=None)
     for _ in range(MAX_EXTENSIONS + 1):
         stored = _stored(decks.key(bench, sample), cache)
         if stored is None:
@@ -118,7 +136,7 @@ def cached_tries(bench, sample, cache=None):
             return sample, stored["figures"], seconds
         if sample.rebuild is None:
             break
-        sample = sample.rebuild(settle=2 * sample.settle)
+        sample = dataclasses.replace(sample.rebuild(settle=2 * sample.settle), then=None)
     return sample, None, seconds
 
 
@@ -184,7 +202,14 @@ class _Runs:
         return figures
 
     def one(self, sample):
-        """Figures of a sample; a window that is too short is extended and the run repeated."""
+        """Figures of a sample; a window that is too short is extended and the run repeated.
+
+        The measured edges of a sample of several runs are those of each run in order."""
+        if sample.then is None:
+            return self._part(sample)
+        return [edge for part in sample.parts for edge in self._part(part)]
+
+    def _part(self, sample):
         for extension in range(MAX_EXTENSIONS + 1):
             digest = decks.key(self.bench, sample)
             stored = _stored(digest, self.cache)
@@ -203,7 +228,7 @@ class _Runs:
                     path.write_text(self.bench.deck(sample))
                     raise RunError(f"{sample.title}: {error}, after {extension} extensions of its window "
                                    f"(deck {path})") from None
-                sample = sample.rebuild(settle=2 * sample.settle)
+                sample = dataclasses.replace(sample.rebuild(settle=2 * sample.settle), then=None)
 
     def points(self, deck):
         """Figures of an operating-point deck, which is a circuit of its own."""
@@ -266,12 +291,21 @@ def run_bench(bench, work, folder, cache=None):
 
 # STANDALONE REPLAY
 def replay(bench, sample, folder):
-    """Run the sample's own deck with ngspice -b and measure it the same way."""
+    """Run the sample's own decks with ngspice -b and measure them the same way.
+
+    The first run of the sample is written to folder and each run that follows it to folder/part<n>.
+    """
+    if sample.then is None:
+        return _replay_part(bench, sample, Path(folder))
+    return [edge for number, part in enumerate(sample.parts)
+            for edge in _replay_part(bench, part, Path(folder) / f"part{number}" if number else Path(folder))]
+
+
+def _replay_part(bench, sample, folder):
     import subprocess
 
     import numpy as np
 
-    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(decks_init()) + "\n")
     path = folder / "sample.sp"

@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 import json
 from dataclasses import dataclass
@@ -161,25 +162,39 @@ def _state_text(side):
 
 
 # COMBINATIONAL ARC
+ARC_EDGES = ("rise", "fall")  # related-pin edges, each in a run of its own
+
+
 def arc_sample(bench, header, related, output, sense, side, slew, load, settle, loads=None):
-    """Related pin rises then falls; the output answers each edge by the arc's sense."""
-    answers = {"positive_unate": ("rise", "fall"), "negative_unate": ("fall", "rise")}
+    """The related pin rises in one run and falls in a second; the output answers each edge by the arc's sense.
+
+    Each run starts from the operating point of the level before its edge. A node between two transistors that
+    are both off keeps its charge for microseconds after an edge, so a second edge in the same run would start
+    from a history that the settle window sets.
+    """
+    first, second = (arc_edge_sample(bench, header, related, output, sense, side, edge, slew, load, settle, loads)
+                     for edge in ARC_EDGES)
+    return dataclasses.replace(first, then=second)
+
+
+def arc_edge_sample(bench, header, related, output, sense, side, edge, slew, load, settle, loads=None):
+    """One edge of the related pin from the operating point of its starting level."""
+    answers = {"positive_unate": {"rise": "rise", "fall": "fall"}, "negative_unate": {"rise": "fall", "fall": "rise"}}
     if sense not in answers:
         raise cell_specs.CellError(f"{bench.cell}: {sense} arcs ({related} to {output}) are not built yet")
-    rise, fall = header.ramp(slew, "rise"), header.ramp(slew, "fall")
-    timeline = Timeline(bench.inputs, vdd(header), {**dict(side), related: 0})
-    first_end = START + rise + settle
-    second_end = first_end + fall + settle
-    timeline.move(related, START, rise, 1)
-    timeline.move(related, first_end, fall, 0)
-    answer = answers[sense]
-    edges = [{"input": "rise", "output": answer[0], "start": START, "stop": first_end},
-             {"input": "fall", "output": answer[1], "start": first_end, "stop": second_end}]
+    if edge not in ARC_EDGES:
+        raise cell_specs.CellError(f"{bench.cell}: an input edge is rise or fall, not {edge!r}")
+    ramp = header.ramp(slew, edge)
+    level = 1 if edge == "rise" else 0
+    timeline = Timeline(bench.inputs, vdd(header), {**dict(side), related: 1 - level})
+    stop = START + ramp + settle
+    timeline.move(related, START, ramp, level)
+    edges = [{"input": edge, "output": answers[sense][edge], "start": START, "stop": stop}]
     request = _request("arc", header, bench, related, output, load, edges)
-    title = f"arc {related} to {output} {_state_text(side)} slew {slew:.6g} load {load:.6g}".replace("  ", " ")
-    rebuild = functools.partial(arc_sample, bench, header, related, output, sense, side, slew, load, loads=loads)
-    return _sample(title, timeline, _loads(bench, output, load, loads), request, second_end, min(rise, fall), settle,
-                   rebuild)
+    title = f"arc {related} {edge} to {output} {_state_text(side)} slew {slew:.6g} load {load:.6g}".replace("  ", " ")
+    rebuild = functools.partial(arc_edge_sample, bench, header, related, output, sense, side, edge, slew, load,
+                                loads=loads)
+    return _sample(title, timeline, _loads(bench, output, load, loads), request, stop, ramp, settle, rebuild)
 
 
 # FLIP-FLOP

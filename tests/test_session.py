@@ -81,7 +81,8 @@ def hd_runs(tmp_path_factory):
     for number, item in enumerate(samples):
         folder = root / f"replay{number}"
         replays.append(runner.replay(bench, item, folder))
-        vectors.append(written_vectors(folder))
+        # each run of the sample, the first in folder and the one after it in folder/part1
+        vectors.append([written_vectors(folder), written_vectors(folder / "part1")])
     return SimpleNamespace(header=header, bench=bench, points=points, samples=samples, cache=cache,
                            figures=figures, replays=replays, vectors=vectors)
 
@@ -96,11 +97,13 @@ def test_session_agrees_with_standalone_decks(hd_runs):
 
 @pytest.mark.spice
 def test_cache_holds_finished_files_only(hd_runs):
-    digests = [deck.key(hd_runs.bench, item) for item in hd_runs.samples]
+    # a file a run: each sample's rising and falling edges
+    digests = [deck.key(hd_runs.bench, part) for item in hd_runs.samples for part in item.parts]
     expected = sorted(runner.cache_path(digest, hd_runs.cache).relative_to(hd_runs.cache) for digest in digests)
     assert cache_files(hd_runs.cache) == expected
     report = io.StringIO()
-    assert [runner.cache_read(digest, hd_runs.cache, report) for digest in digests] == hd_runs.figures
+    assert [runner.cache_read(digest, hd_runs.cache, report) for digest in digests] == [
+        [edge] for figures in hd_runs.figures for edge in figures]
     assert report.getvalue() == ""
 
 
@@ -119,7 +122,9 @@ def test_cached_samples_start_no_session(hd_runs, tmp_path, monkeypatch):
 def test_ramp_round_trip_hd(hd_runs):
     assert hd_runs.header.slew_derate == 1.0
     for (slew, _), item, vectors in zip(hd_runs.points, hd_runs.samples, hd_runs.vectors):
-        assert ramp_indices(hd_runs.header, item.request, vectors) == pytest.approx([slew, slew], rel=AGREEMENT)
+        indices = [index for part, found in zip(item.parts, vectors, strict=True)
+                   for index in ramp_indices(hd_runs.header, part.request, found)]
+        assert indices == pytest.approx([slew, slew], rel=AGREEMENT)
 
 
 @pytest.mark.spice
@@ -128,8 +133,45 @@ def test_ramp_round_trip_hdll(tmp_path):
     assert header.slew_derate == 0.75
     bench, item = arc_sample("hdll", 0.1e-9, 5e-15)
     runner.replay(bench, item, tmp_path)
-    indices = ramp_indices(header, item.request, written_vectors(tmp_path))
+    first, second = item.parts
+    indices = (ramp_indices(header, first.request, written_vectors(tmp_path))
+               + ramp_indices(header, second.request, written_vectors(tmp_path / "part1")))
     assert indices == pytest.approx([0.1e-9, 0.1e-9], rel=AGREEMENT)
+
+
+# EACH EDGE FROM ITS OWN OPERATING POINT
+
+@pytest.mark.parametrize("sense, answers", [("negative_unate", ["fall", "rise"]), ("positive_unate", ["rise", "fall"])])
+def test_arc_sample_runs_each_edge_from_the_level_before_it(sense, answers):
+    bench, item = arc_sample("hdll", 0.1e-9, 5e-15, sense=sense)
+    first, second = item.parts
+    assert first.then is second and second.then is None
+    for part, edge, answer in zip(item.parts, ("rise", "fall"), answers):
+        (step,) = part.request["edges"]
+        assert (step["input"], step["output"], step["start"]) == (edge, answer, sample.START)
+        points = dict(part.inputs)["A"]
+        # a flat level from the operating point up to the edge, then one ramp to the other rail
+        before, after = (0.0, 1.8) if edge == "rise" else (1.8, 0.0)
+        assert points[1] == before and points[-1] == after and len(points) == 6
+        assert part.analysis.split()[2] == f"{step['stop'] + 2 * float(part.analysis.split()[4]):.9g}"
+    # each run is rebuilt on its own, with the window doubled and nothing after it
+    longer = second.rebuild(settle=2 * second.settle)
+    assert longer.then is None and longer.request["edges"][0]["input"] == "fall" and longer.settle == 2 * second.settle
+
+
+def test_arc_edge_of_another_name_is_refused():
+    header, bench, arc = inverter("hd")
+    with pytest.raises(cells.CellError, match="'step'"):
+        sample.arc_edge_sample(bench, header, "A", "Y", "negative_unate", (), "step", *FAST, SETTLE)
+
+
+def test_sample_runs_come_back_in_order(tmp_path):
+    bench, item = arc_sample("hd", *FAST)
+    first, second = item.parts
+    runner.cache_write(deck.key(bench, second), [{"delay": 2e-11}], tmp_path / "cache")
+    runner.cache_write(deck.key(bench, first), [{"delay": 1e-11}], tmp_path / "cache")
+    assert runner.run_bench(bench, [item], tmp_path / "run", tmp_path / "cache") == [[{"delay": 1e-11},
+                                                                                     {"delay": 2e-11}]]
 
 
 # FAILURES NAME THE DECK
@@ -154,7 +196,7 @@ def test_window_too_short_for_the_output_is_extended(hd_runs, tmp_path):
     rise["stop"] = rise["start"] + 0.6 * hd_runs.header.ramp(FAST[0], "rise")
     short = dataclasses.replace(item, measure=json.dumps(request, sort_keys=True))
     with pytest.raises(measure.WindowError, match="output Y never crosses"):
-        runner.evaluate(hd_runs.bench, short, hd_runs.vectors[0], tmp_path)
+        runner.evaluate(hd_runs.bench, short, hd_runs.vectors[0][0], tmp_path)
 
     # too short by a factor of 2 to 4: extended twice, each short run kept as a marker
     _, light = arc_sample("hd", *FAST, settle=SETTLE)
@@ -174,8 +216,9 @@ def test_window_too_short_for_the_output_is_extended(hd_runs, tmp_path):
 
 
 def measure_settle(runs):
-    """Settle time of the light sample, from its own figures."""
-    return max(edge["settle"] for edge in runs.figures[0])
+    """Time after the input ramp that the light sample's first run (the run that its rebuild makes again) took to
+    settle, from its own figures; a settle figure counts from the start of the ramp."""
+    return runs.figures[0][0]["settle"] - runs.header.ramp(FAST[0], "rise")
 
 
 @pytest.mark.spice
@@ -225,11 +268,12 @@ def test_ramp_in_the_wrong_unit_is_refused_by_name():
 
 def test_progress_line_per_session(tmp_path, capsys):
     bench, item = arc_sample("hd", *FAST)
-    digest = deck.key(bench, item)
-    runner.cache_write(digest, [{"delay": 1e-11}], tmp_path / "cache")
-    assert runner.run_bench(bench, [item], tmp_path / "run", tmp_path / "cache") == [[{"delay": 1e-11}]][0:1]
+    for delay, part in zip((1e-11, 2e-11), item.parts, strict=True):
+        runner.cache_write(deck.key(bench, part), [{"delay": delay}], tmp_path / "cache")
+    assert runner.run_bench(bench, [item], tmp_path / "run", tmp_path / "cache") == [[{"delay": 1e-11},
+                                                                                     {"delay": 2e-11}]]
     line = capsys.readouterr().err.strip().splitlines()[-1]
-    assert line.startswith("shelfchar: sky130_fd_sc_hd inv_8 tt_025C_1v80: 0 runs, 1 from the cache")
+    assert line.startswith("shelfchar: sky130_fd_sc_hd inv_8 tt_025C_1v80: 0 runs, 2 from the cache")
 
 
 # CACHE FILES
@@ -240,11 +284,12 @@ def test_corrupt_cache_is_reported_and_simulated_again(hd_runs, tmp_path, capsys
     shutil.copytree(hd_runs.cache, cache)
     fast, slow = (deck.key(hd_runs.bench, item) for item in hd_runs.samples)
     runner.cache_path(fast, cache).write_bytes(b"\x00\xff{not json")
-    runner.cache_path(slow, cache).write_text(json.dumps({"hash": fast, "figures": hd_runs.figures[0]}))
+    runner.cache_path(slow, cache).write_text(json.dumps({"hash": fast, "figures": hd_runs.figures[0][:1]}))
 
     assert runner.run_bench(hd_runs.bench, hd_runs.samples, tmp_path / "run", cache) == hd_runs.figures
     report = io.StringIO()
-    assert [runner.cache_read(digest, cache, report) for digest in (fast, slow)] == hd_runs.figures
+    assert [runner.cache_read(digest, cache, report) for digest in (fast, slow)] == [
+        figures[:1] for figures in hd_runs.figures]
     assert report.getvalue() == ""
 
     stderr = capsys.readouterr().err
@@ -306,9 +351,13 @@ def test_cached_tries_follow_the_recorded_windows(tmp_path):
     longer = item.rebuild(settle=2e-10)
     assert runner.cached_tries(bench, item, tmp_path)[1:] == (None, [0.5])
     runner.cache_write(deck.key(bench, longer), [{"delay": 1e-11}], tmp_path, seconds=0.25)
+    # the falling run has no figures yet, so the sample has none
+    assert runner.cached_tries(bench, item, tmp_path)[1:] == (None, [0.5, 0.25])
+    second = item.parts[1]
+    runner.cache_write(deck.key(bench, second), [{"delay": 2e-11}], tmp_path, seconds=0.125)
     found, figures, seconds = runner.cached_tries(bench, item, tmp_path)
-    assert deck.key(bench, found) == deck.key(bench, longer)
-    assert figures == [{"delay": 1e-11}] and seconds == [0.5, 0.25]
+    assert [deck.key(bench, part) for part in found.parts] == [deck.key(bench, longer), deck.key(bench, second)]
+    assert figures == [{"delay": 1e-11}, {"delay": 2e-11}] and seconds == [0.5, 0.25, 0.125]
     # a sample that cannot be rebuilt stops at its own short window
     fixed = dataclasses.replace(item, rebuild=None)
     assert runner.cached_tries(bench, fixed, tmp_path)[1] is None

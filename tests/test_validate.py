@@ -1425,8 +1425,14 @@ def test_committed_arc_probe_cases_are_read():
     cases = validate.read_arc_cases()
     assert {(case.library, case.cell) for case in cases} == {("sky130_fd_sc_hdll", "dlrtp_1"),
                                                              ("sky130_fd_sc_hd", "dfrtp_1"),
-                                                             ("sky130_fd_sc_hd", "dlrtp_1")}
-    assert len(cases) == 4 and all(case.table == "fall_transition" and case.related == "RESET_B" for case in cases)
+                                                             ("sky130_fd_sc_hd", "dlrtp_1"),
+                                                             ("sky130_fd_sc_hdll", "a21oi_2"),
+                                                             ("sky130_fd_sc_hd", "a21oi_2")}
+    clears = [case for case in cases if case.timing_type == "clear"]
+    assert len(clears) == 4 and all(case.table == "fall_transition" and case.related == "RESET_B" for case in clears)
+    slow = [case for case in cases if case.cell == "a21oi_2"]
+    assert len(slow) == 5 and all((case.timing_type, case.table) == ("combinational", "rise_transition")
+                                  and case.slew >= 428e-12 and case.load <= 1.2e-15 for case in slow)
 
 
 @pytest.mark.parametrize("text", ["", "[[case]\n", arc_case_text(load_ff=None), arc_case_text(slew_ps="slow"),

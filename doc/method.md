@@ -12,6 +12,7 @@ Thresholds, derate, units, supplies and operating conditions come from the heade
 - Delay runs from the input crossing `input_threshold_pct_*` to the output crossing `output_threshold_pct_*`.
 - Transition is the time between the output's slew thresholds divided by the derate.
 - The load is an ideal capacitor on the output.
+- A combinational arc's related pin rises in one run and falls in a second, and each run starts from the operating point of the level before its edge. A node between two transistors that are both off keeps its charge for microseconds, so a second edge in the same run would start from a history that the settle window sets. On a21oi_2 A1 to Y, where Y rises through the PMOS stack, the stack node left after Y fell made the rise transition at 428.62 ps and 0.5 fF 81.6 ps with the falling ramp 0.3 ns after the end of the rising one, 77.8 ps 10 ns after it, and 74.51 ps from the operating point (hdll, a probe with the characteriser's own decks, not kept as a report).
 - Internal energy of an output edge is the energy drawn from VPWR and VPB over the edge's window, less `VDD * C * (v_end - v_start)` of the output when it rises, which is the charge that went into the load.
 - Pin capacitance is the charge into the pin over its swing, at the middle slew and load of the kit's index, for each edge.
 - Leakage is the supply power at the DC operating point of each state with `gmin` at 1e-15, and `cell_leakage_power` is the mean over the states.
@@ -47,7 +48,7 @@ The latch dlrtp_1 has a testbench of its own, because an open latch passes every
 
 | Sample | Sequence after the preamble | Measured |
 |---|---|---|
-| D to Q (transparent) | GATE high and RESET_B high from the start, D rises then falls | both Q edges |
+| D to Q (transparent) | GATE high and RESET_B high from the start, D rises in one run and falls in another, each from its operating point as for every combinational arc | both Q edges |
 | GATE to Q | GATE closed, D to the value that makes Q rise, GATE opens, GATE closes, D to the other value, GATE opens | both Q edges |
 | clear | GATE to its side level, then D, then RESET_B asserts against a stored 1; with GATE high and D high RESET_B is then released and the open latch takes D again | the clearing fall, and the release's rise where the latch is open |
 | input pin | as for the flip-flop, in the states that leave Q still | energy and charge of both edges |
