@@ -112,7 +112,7 @@ A review of the landed inv_8 work found the first five cases below, and the plan
      - Settle windows assumed a 10 kohm driver, so one hd inv_8 sample at the largest load took 9.5 s of the cell's 24.4 s of sample time, 87 times the median sample.
      - medium
      - Windows are sized from drive probes of the cell itself (settle time at the lightest and heaviest load, interpolated, times 1.5). A window too short is doubled and the run repeated, at most four times, and never written from. Short windows stay in the cache as such.
-     - ``tests/test_session.py`` (extended window, a sample without rebuild, the limit), the sample seconds per cell in ``make bench``. The goal of at most twice hdll's sample time for hd inv_8 is not met: the run behind ``reports/basis_study.md`` gives 4.9 s against 1.2 s (4.1 times, from 5.2). At equal step counts an hd step costs about 3.5 times an hdll one, because the hd netlist has 16 transistors where the hdll CDL has 2 with m=8, and no window can change that.
+     - ``tests/test_session.py`` (extended window, a sample without rebuild, the limit), the sample seconds per cell in ``make bench``. The goal of at most twice hdll's sample time for hd inv_8 is not met: the run behind ``reports/basis_study.md`` gives 2.3 s against 0.6 s (about 3.8 times, from 5.2). At equal step counts an hd step costs about 3.5 times an hdll one, because the hd netlist has 16 transistors where the hdll CDL has 2 with m=8, and no window can change that.
    * - V2
      - A sample with a slew in the wrong unit (a 10 ms ramp) ran for 11 minutes until stopped.
      - medium

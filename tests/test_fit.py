@@ -374,6 +374,35 @@ def test_smallest_passing_basis(passing, chosen):
     assert study.smallest_passing(selection(passing), "adopted") == chosen
 
 
+def study_table(bumped=None):
+    """A 13 by 13 cell_rise table of a one-stage cell, with one sample raised by 10%."""
+    from shelfchar import kit
+    slews = np.geomspace(10e-12, 1.5e-9, 13)
+    loads = np.geomspace(0.5e-15, 100e-15, 13)
+    values = 20e-12 + 5e3 * loads[None, :] + 0.3 * slews[:, None]
+    if bumped is not None:
+        values[bumped] *= 1.1
+    return {"slews": slews, "loads": loads, "tables": {"cell_rise": values},
+            "header": kit.read_header("hd", "tt_025C_1v80")}
+
+
+def test_study_judges_the_written_table_with_its_lattice_residuals():
+    from shelfchar import study
+    lattice = plan.fit_points(13, 13, 7)
+    bumped = (4, 6)
+    assert bumped in lattice
+    data = study_table(bumped)
+    plain = study.judge(data, "cell_rise", fit.ADOPTED, lattice)
+    written = study.judge(data, "cell_rise", fit.ADOPTED, lattice, written=True)
+    assert isinstance(written["model"], fit.LatticeFit) and isinstance(plain["model"], fit.DelayFit)
+    slew, load = data["slews"][bumped[0]], data["loads"][bumped[1]]
+    assert float(written["model"](slew, load)) == pytest.approx(data["tables"]["cell_rise"][bumped], rel=1e-9)
+    assert float(plain["model"](slew, load)) != pytest.approx(data["tables"]["cell_rise"][bumped], rel=1e-3)
+    # the 5 by 5 design leaves out two check points, so it is no lattice and its table is the basis fit
+    small = study.judge(data, "cell_rise", fit.ADOPTED, plan.fit_points(13, 13, 5), written=True)
+    assert isinstance(small["model"], fit.DelayFit)
+
+
 def energy_selection(passing, worst=2e-15):
     from shelfchar import study
     return {(form, library, table): {"unseen": worst if form in passing else worst * 1.001}
