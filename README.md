@@ -23,7 +23,7 @@ On a machine with the tools below, these two commands do all the set-up:
 
 `make release-run` empties the build folder, runs the whole `make test` and records it in `reports/release_run.md` (date, commit, cores, wall time, each signoff run's last line, each library's validation summary, where the time went, and the whole first release projected from the measured cost a point). A release is cut only from such a run at the released commit, and any later change to the method makes the record stale.
 
-`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q, dfstp_2 SET_B to Q, dlrtp_1 D to Q and GATE to Q) in both libraries, judges the candidate bases at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every two-axis constraint table of dfrtp_1 in both libraries on a 17 by 17 grid and each pulse width at 33 transitions, judges the candidate constraint forms and pulse indices, searches for the levels the written two-axis index needs to hold the bound between its points and checks that the grid spec holds exactly those, bisects the 5 by 5 base again with its confirmation at a 1 ps largest step, projects the size of sdfrtp_1's per-cell file from the dfrtp_1 samples, compares every passing end with the report it replaces, reruns what `make` bisects in a cache of its own to count the runs and core seconds of each point, and writes `reports/constraint_study.md`. Last, it bisects every constraint kind of every built flip-flop and latch from both histories at the kit's own constraint levels, writes `reports/history_study.md`, and writes `grids/histories.toml`, which lets `make` drop the held-long history only for a kind whose two histories stayed within 0.5 ps at every point. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
+`make bench` sweeps the full grid of one arc of every kind (inv_8 A to Y, a21oi_2 B1 and A1 to Y, dfrtp_1 CLK to Q and RESET_B to Q, dfstp_2 SET_B to Q, dlrtp_1 D to Q and GATE to Q) in both libraries, judges the candidate bases, and the tables as written from the adopted one, at every grid point the fit did not see, writes `reports/basis_study.md`, and prints the runs and core seconds of the sparse method against the full sweep and the sample seconds of every built cell. It then bisects every two-axis constraint table of dfrtp_1 in both libraries on a 17 by 17 grid and each pulse width at 33 transitions, judges the candidate constraint forms and pulse indices, searches for the levels the written two-axis index needs to hold the bound between its points and checks that the grid spec holds exactly those, bisects the 5 by 5 base again with its confirmation at a 1 ps largest step, projects the size of sdfrtp_1's per-cell file from the dfrtp_1 samples, compares every passing end with the report it replaces, reruns what `make` bisects in a cache of its own to count the runs and core seconds of each point, and writes `reports/constraint_study.md`. Last, it bisects every constraint kind of every built flip-flop and latch from both histories at the kit's own constraint levels, writes `reports/history_study.md`, and writes `grids/histories.toml`, which lets `make` drop the held-long history only for a kind whose two histories stayed within 0.5 ps at every point. `JOBS=N` sets the number of worker processes (default: the number of cores). Samples are cached under `build/cache/` by a hash of their deck, so a second `make` simulates nothing that has not changed.
 
 ## Tools
 

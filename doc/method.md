@@ -70,7 +70,7 @@ Delay and transition tables use the kit's index for the cell with the geometric 
 
 The energy of a clock-to-output arc was first fitted on 9 kit points, and the written hdll dfrtp_1 fall_power missed by 2.4 fJ at 650 ps and 0.5 fF, between the four check points, so every arc now fits its energy on all the kit points.
 
-A delay or transition table whose samples fill a lattice (every 7 by 7 design) is the basis fit plus the fit's residuals at the samples, read between lattice levels bilinearly in the logarithms of slew and load. The table then takes each sample's own value, and the basis gives the shape between samples, where the basis alone can miss a surface such as a clear arc's fall transition at slow inputs and light loads. The step law and its readings (R_eq and C_int in the datasheets and the second method) stay the basis fit's. The 5 by 5 design leaves two check points out of its lattice and keeps the basis fit.
+A delay or transition table whose samples fill a lattice (every 7 by 7 design) is the basis fit plus the fit's residuals at the samples, read between lattice levels bilinearly in the logarithms of slew and load. The table then takes each sample's own value, and the basis gives the shape between samples, where the basis alone can miss a surface such as a clear arc's fall transition at slow inputs and light loads. In `reports/basis_study.md` the basis alone comes to 1.05 of the bound on hdll a21oi_2 A1 to Y rise_transition at 185.9 ps and 0.5 fF, and the table written from it to 0.89 there. The step law and its readings (R_eq and C_int in the datasheets and the second method) stay the basis fit's. The 5 by 5 design leaves two check points out of its lattice and keeps the basis fit.
 
 Where an arc has several sensitising side states, each state is fitted. The states are ordered by how many delay samples each is the slowest at, most first. At each grid point the written state is the first in that order whose fitted delay lies within a quarter of the bound (5% or 2 ps) of the largest fitted delay there, and its delay and its own transition are written. States whose delays differ by less than the fit's error, as the clear arcs' do while their fall transitions differ by more than the bound, so keep one state along the table. A state that is slower by more than the quarter bound is still written where it is slower. The record beside each per-cell file names the written state at every grid point, and the validation holds each transition entry to that state. Energy is the mean over the states.
 
@@ -111,7 +111,7 @@ A bisected point of dfrtp_1 costs a median of 2.1 core seconds, on the two-axis 
 
 In the release run at d691ce7 (`reports/release_run.md`), with the 2 ps bracket, a bisected point of the characterisation cost 1.52 (hdll) and 1.48 (hd) core seconds on dfrtp_1, 1.97 and 2.13 on dfstp_2 and 0.82 and 0.84 on dlrtp_1. dfstp_2 takes as many runs a point as dfrtp_1, but each of its runs costs more, and each run of the latch costs less than one of dfrtp_1.
 
-Bisecting both histories doubles the points, and the latch's third history (Histories, below) adds half as much again to the latch. In the release run at 7dc7f8d (`reports/release_run.md`, 8 workers), a flip-flop bisected 1,284 points a library and the latch 1,773 (hd) and 1,791 (hdll), at 1.01 (hdll) and 1.10 (hd) core seconds a point on dfrtp_1, 1.36 and 1.51 on dfstp_2 and 0.57 and 0.63 on dlrtp_1, and the characterisation took 1,346 s of the run's 33 min 15 s. The held-long sessions pay two model loads more than the others, one for their operating-point deck and one to load the cell again. CI's sample under `taskset -c 0,1` with hdll dfrtp_1 and dlrtp_1 took 3,445 s for `make test SAMPLE=ci` at 4951464, so CI now builds dfrtp_1 as its only sequential cell, and dfstp_2 and dlrtp_1 are built by the release run only until a sparse design cuts the points a table. Without dlrtp_1, CI at e5f6d0d took 2,360 s for `make test SAMPLE=ci` and 39 min 51 s in all, beside a release run on the other six cores.
+Bisecting both histories doubles the points, and the latch's third history (Histories, below) adds half as much again to the latch. In the release run at a9e63f1 (`reports/release_run.md`, 8 workers), a flip-flop bisected 1,284 points a library and the latch 1,773 (hd) and 1,791 (hdll), at 1.03 (hdll) and 1.14 (hd) core seconds a point on dfrtp_1, 1.35 and 1.59 on dfstp_2 and 0.56 and 0.64 on dlrtp_1, and the characterisation took 1,366 s of the run's 34 min 22 s. The held-long sessions pay two model loads more than the others, one for their operating-point deck and one to load the cell again. CI's sample under `taskset -c 0,1` with hdll dfrtp_1 and dlrtp_1 took 3,445 s for `make test SAMPLE=ci` at 4951464, so CI now builds dfrtp_1 as its only sequential cell, and dfstp_2 and dlrtp_1 are built by the release run only until a sparse design cuts the points a table. Without dlrtp_1, CI at e5f6d0d took 2,360 s for `make test SAMPLE=ci` and 39 min 51 s in all, beside a release run on the other six cores.
 
 ### Histories
 
@@ -134,7 +134,7 @@ A history may be dropped for a kind of constraint of a cell only where the histo
 
 The held-back probe's recovery misses on dfstp_2 (design review, H1) were of this kind. So was the latch's setup (H2). A second deck written from the criterion alone, started from the held operating point, gave hd dlrtp_1's D setup_falling fall_constraint 2.5 ps above the project's value at 188 by 70.71 ps and 3.0 ps above at 115.3 by 188 ps, and the project's own deck started from the same voltages agreed within the 0.5 ps resolution. The waveforms, thresholds, reference and window of the two decks agree. The cause is the latch's start state. Its start run begins from an operating point with GATE closed, which ngspice solves with Q at 0, and the preamble then writes the 1 over it. The falling master node leaves the feedback stack node (a_654_47#, between the keeper's two n-devices) floating at -0.311 V and the input stack node (a_465_47#) at 1.107 V, where the held operating point has 0.009 V and 1.370 V. When GATE falls the negative charge helps Q capture the new value, so the held-brief setup is 2.5 ps early. Set alone to its held voltage, a_654_47# moves the setup by 1.3 to 1.5 ps and a_465_47# by 0.5 to 1.0 ps. Run out to 50 ns, a_654_47# has only recovered to -0.242 V, so the held-long history is the physical one for a latch that has been open a while.
 
-The latch's hold depends on a clear before the state in the same way. In hdll a clear from the operating point leaves the feedback pull-down stack node (net101, between the n-device clocked by clkneg and the one gated by m1) at -0.317 V at the end of the start run that opens the latch on a 1, where the held-brief start run leaves +0.758 V, and with that charge D must fall later for the latch to keep its 1. In the release run at 7dc7f8d (`reports/release_run.md`), hdll dlrtp_1's D hold_falling fall_constraint is larger after a clear at every one of its 90 index points, by 0.95 to 4.53 ps (most at 10 by 1500 ps). At 10 by 10 ps it is -31.74 ps, against -34.30 ps held long and -35.77 ps held briefly, and a probe case of its own gives -30.75 ps there. In hd the two start runs end within 0.05 V at every node, and the clear does not move the hold at any index point (-29.18 ps at 10 by 10 ps, probe case -28.3 ps). Elsewhere in that run the history after a clear is the largest only for hdll's GATE pulse storing a 1, by up to 0.99 ps at 14 of its 19 transitions. On every other table of the latch it is at most the larger of the other two, and up to 7.0 ps below it (hdll setup).
+The latch's hold depends on a clear before the state in the same way. In hdll a clear from the operating point leaves the feedback pull-down stack node (net101, between the n-device clocked by clkneg and the one gated by m1) at -0.317 V at the end of the start run that opens the latch on a 1, where the held-brief start run leaves +0.758 V, and with that charge D must fall later for the latch to keep its 1. In the release run at a9e63f1 (`reports/release_run.md`), hdll dlrtp_1's D hold_falling fall_constraint is larger after a clear at every one of its 90 index points, by 0.95 to 4.53 ps (most at 10 by 1500 ps). At 10 by 10 ps it is -31.74 ps, against -34.30 ps held long and -35.77 ps held briefly, and a probe case of its own gives -30.75 ps there. In hd the two start runs end within 0.05 V at every node, and the clear does not move the hold at any index point (-29.18 ps at 10 by 10 ps, probe case -28.3 ps). Elsewhere in that run the history after a clear is the largest only for hdll's GATE pulse storing a 1, by up to 0.99 ps at 14 of its 19 transitions. On every other table of the latch it is at most the larger of the other two, and up to 7.0 ps below it (hdll setup).
 
 The flip-flops are not bisected after a clear. A probe of every dfrtp_1 and dfstp_2 table and state in both libraries at 10 by 10 ps (10 ps for a pulse width), run with the characteriser's own decks on 2026-12-22 and not kept as a report, found the history after a clear at most 0.49 ps above the larger of the other two, less than the bisection's resolution.
 
