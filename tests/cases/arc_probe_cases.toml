@@ -1,6 +1,7 @@
-# Delay-table points where a probe found a written table apart from its cell, at tt_025C_1v80 with straight ramps
-# and an ideal capacitor. The validation simulates each point again in every side state and holds the table read
-# there to the same bound as its check points. The probe's figures stand in each case's comment and are not read.
+# Delay-table points where a probe found a written table apart from a simulation of the cell, at tt_025C_1v80
+# with straight ramps and an ideal capacitor. The validation simulates each point again in every side state
+# and holds the table read there to the same bound as its check points. The probe's figures stand in each
+# case's comment and are not read.
 #
 # Issue 33: the written transition of a clear arc apart from the state whose delay is written, found with the
 # characteriser's own sample decks, one run per side state.
@@ -55,8 +56,8 @@ load_ff = 5.4943
 
 # Issue 34: rise transitions of a21oi_2 at slow inputs and light loads, A2=1 or A1=1 with B1=0. At filing the table
 # read 84.17 ps (hdll A1 at 428.62 ps, 0.5 fF) against 78.44 ps from a direct run. Y rises there through the PMOS
-# stack, and the stack node left after Y fell sets the edge: the arc sample's falling edge 0.3 ns to 10 ns after
-# the rising one gave 81.6 ps to 77.8 ps, and the same edge from its own operating point 74.51 ps.
+# stack, and the stack node left after Y fell sets the edge: a run whose falling ramp came 0.3 ns to 10 ns after
+# the end of its rising one gave 81.6 ps to 77.8 ps, and the same edge from its own operating point 74.51 ps.
 [[case]]
 name = "issue 34 hdll a21oi_2 A1 rise_transition at 428.62 ps, 0.5 fF"
 library = "sky130_fd_sc_hdll"
