@@ -446,10 +446,10 @@ def fit_arc(job, records, pin_energy=None, input_edges=None):
     return fits
 
 
-def delay_fit(table, slews, loads, values, header):
+def delay_fit(table, slews, loads, values, header, basis=fit.ADOPTED):
     """The basis fit of a delay or transition table, with its residuals at the samples added back where they fill
     a lattice (every 7 by 7 design). The 5 by 5 design leaves out two check points and keeps the basis fit."""
-    base = fit.fit_table(table, slews, loads, values, header)
+    base = fit.fit_table(table, slews, loads, values, header, basis)
     if fit.is_lattice(list(slews), list(loads)):
         return fit.on_lattice(base, slews, loads, values)
     return base

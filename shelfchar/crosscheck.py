@@ -286,13 +286,13 @@ def step_sample(setup, arc, state, load):
     header = setup.header
     slew = STEP_RAMP * min(header.slew_fraction("rise"), header.slew_fraction("fall")) / header.slew_derate
     one = characterise.render(setup.bench, header, setup.spec, arc, state, slew, load, setup.drive.settle(load))
-    chained = None
-    for part in reversed(one.parts):
+    parts = []
+    for part in one.parts:
         stop = part.request["edges"][-1]["stop"]
         most = max(STEP_LEAST, part.settle / STEP_POINTS, stop / STEP_BUDGET)
-        chained = dataclasses.replace(part, then=chained, analysis=f"tran {decks.number(most / 10)} "
-                                      f"{decks.number(stop + 2 * most)} 0 {decks.number(most)}")
-    return chained
+        parts.append(dataclasses.replace(part, analysis=f"tran {decks.number(most / 10)} "
+                                         f"{decks.number(stop + 2 * most)} 0 {decks.number(most)}"))
+    return decks.chain(parts)
 
 
 def sample_edges(one):

@@ -1,3 +1,4 @@
+import dataclasses
 import hashlib
 import json
 import re
@@ -97,6 +98,14 @@ class Sample:
     @property
     def request(self):
         return json.loads(self.measure)
+
+
+def chain(parts):
+    """The runs as one sample, each followed by the next."""
+    chained = None
+    for part in reversed(parts):
+        chained = dataclasses.replace(part, then=chained)
+    return chained
 
 
 def check_steps(analysis, title, limit=STEP_COUNT_LIMIT):

@@ -1,4 +1,3 @@
-import dataclasses
 import json
 import multiprocessing
 import os
@@ -118,15 +117,11 @@ def cached_tries(bench, sample, cache=None):
         ran.append(part)
         seconds += tries
         figures = None if figures is None or found is None else figures + found
-    chained = None
-    for part in reversed(ran):
-        chained = dataclasses.replace(part, then=chained)
-    return chained, figures, seconds
+    return decks.chain(ran), figures, seconds
 
 
 def _cached_part(bench, sample, cache=None):
     seconds = []
-    sample = dataclasses.replace(sample, then=None)
     for _ in range(MAX_EXTENSIONS + 1):
         stored = _stored(decks.key(bench, sample), cache)
         if stored is None:
@@ -136,7 +131,7 @@ def _cached_part(bench, sample, cache=None):
             return sample, stored["figures"], seconds
         if sample.rebuild is None:
             break
-        sample = dataclasses.replace(sample.rebuild(settle=2 * sample.settle), then=None)
+        sample = sample.rebuild(settle=2 * sample.settle)
     return sample, None, seconds
 
 
@@ -228,7 +223,7 @@ class _Runs:
                     path.write_text(self.bench.deck(sample))
                     raise RunError(f"{sample.title}: {error}, after {extension} extensions of its window "
                                    f"(deck {path})") from None
-                sample = dataclasses.replace(sample.rebuild(settle=2 * sample.settle), then=None)
+                sample = sample.rebuild(settle=2 * sample.settle)
 
     def points(self, deck):
         """Figures of an operating-point deck, which is a circuit of its own."""

@@ -1,4 +1,3 @@
-import dataclasses
 import functools
 import json
 from dataclasses import dataclass
@@ -172,9 +171,8 @@ def arc_sample(bench, header, related, output, sense, side, slew, load, settle, 
     are both off keeps its charge for microseconds after an edge, so a second edge in the same run would start
     from a history that the settle window sets.
     """
-    first, second = (arc_edge_sample(bench, header, related, output, sense, side, edge, slew, load, settle, loads)
-                     for edge in ARC_EDGES)
-    return dataclasses.replace(first, then=second)
+    return decks.chain([arc_edge_sample(bench, header, related, output, sense, side, edge, slew, load, settle, loads)
+                        for edge in ARC_EDGES])
 
 
 def arc_edge_sample(bench, header, related, output, sense, side, edge, slew, load, settle, loads=None):

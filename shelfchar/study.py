@@ -121,10 +121,7 @@ def judge(data, table, basis, fits, written=False):
         rows, columns = [i for i, _ in points], [j for _, j in points]
         return slews[rows], loads[columns], values[rows, columns]
 
-    if written:
-        model = characterise.delay_fit(table, *at(fits), data["header"])
-    else:
-        model = fit.fit_table(table, *at(fits), data["header"], basis)
+    model = (characterise.delay_fit if written else fit.fit_table)(table, *at(fits), data["header"], basis)
     unseen_slews, unseen_loads, unseen_values = at(unseen)
     where, worst_unseen = fit.worst(fit.error_ratio(model(unseen_slews, unseen_loads), unseen_values))
     check_slews, check_loads, check_values = at(checks)

@@ -398,6 +398,8 @@ def test_study_judges_the_written_table_with_its_lattice_residuals():
     slew, load = data["slews"][bumped[0]], data["loads"][bumped[1]]
     assert float(written["model"](slew, load)) == pytest.approx(data["tables"]["cell_rise"][bumped], rel=1e-9)
     assert float(plain["model"](slew, load)) != pytest.approx(data["tables"]["cell_rise"][bumped], rel=1e-3)
+    # the written table is filled from the basis judged, not always from the adopted one
+    assert study.judge(data, "cell_rise", "ramp", lattice, written=True)["model"].basis == "ramp"
     # the 5 by 5 design leaves out two check points, so it is no lattice and its table is the basis fit
     small = study.judge(data, "cell_rise", fit.ADOPTED, plan.fit_points(13, 13, 5), written=True)
     assert isinstance(small["model"], fit.DelayFit)
