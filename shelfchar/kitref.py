@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shelfchar import kit, liberty
+from shelfchar import kit, leftout, liberty
 
 FLOOR = 1e-12  # seconds, smaller kit values are not compared
 
@@ -316,8 +316,9 @@ class CellResult:
         return pool([self])
 
 
-def compare_cells(ours, our_header, theirs, kit_header):
-    """Our table at every grid point of each paired kit table."""
+def compare_cells(ours, our_header, theirs, kit_header, left_out=()):
+    """Our table at every grid point of each paired kit table. left_out holds (pin, timing_type, table) of the
+    tables that our file leaves out because signoff/pending lists them; only the kit has those."""
     result = CellResult(ours.name)
     for pair in pair_timings(ours, theirs):
         arc = pair.arc
@@ -335,7 +336,8 @@ def compare_cells(ours, our_header, theirs, kit_header):
                 continue
             if not mine or not held:
                 side = "ours" if mine else "kit"
-                if kind in liberty.CONSTRAINT_TABLES:
+                listed = side == "kit" and (arc.pin, arc.timing_type, kind) in left_out
+                if kind in liberty.CONSTRAINT_TABLES or listed:
                     result.one_sided.append((arc, kind, side))
                     continue
                 raise KitRefError(f"{where}: only {side} has this table")
@@ -385,10 +387,16 @@ def _own_and_kit(path, library, corner, root):
     return ours, header, theirs, kit_header
 
 
-def compare_file(path, library, corner, root=None):
+def compare_file(path, library, corner, root=None, left_out=None):
+    """compare_cells on a per-cell file; left_out defaults to the tables of the cell that signoff/pending lists."""
     ours, header, theirs, kit_header = _own_and_kit(path, library, corner, root)
+    if left_out is None:
+        try:
+            left_out = {(row.pin, row.timing_type, row.table) for row in leftout.listed() if row.cell == ours.name}
+        except leftout.LeftOutError as error:
+            raise KitRefError(str(error)) from None
     try:
-        return compare_cells(ours, header, theirs, kit_header)
+        return compare_cells(ours, header, theirs, kit_header, left_out)
     except KitRefError as error:
         raise KitRefError(f"{path}: {error}") from None
 

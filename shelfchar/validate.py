@@ -597,6 +597,11 @@ def _claims(cell, library, corner, base, header):
                 edges = _held_edges(timing, liberty.DELAY_TABLES, ("cell", "transition"))
             kinds = tuple(f"{name}_{edge}" if name == "cell" else f"{edge}_{name}"
                           for edge in edges for name in ("cell", "transition"))
+            for kind in kinds:
+                if (group.name, arc.timing_type, kind) in listed:
+                    claims.unchecked.append(f"{arc.related_pin} to {group.name} {arc.timing_type} {kind} is not "
+                                            "checked: it is left out and listed in signoff/pending")
+            kinds = tuple(kind for kind in kinds if (group.name, arc.timing_type, kind) not in listed)
             for kind, table in _tables(timing, kinds, header, liberty.DELAY_TABLES).items():
                 claims.smallest_load = float(table.index_2[0])
                 for row, column in plan.check_points(len(table.index_1), len(table.index_2)):

@@ -263,6 +263,23 @@ def test_missing_delay_table_fails():
         kitref.compare_cells(ours, OUR_UNITS, kit_cell("lib__buf_1"), KIT_UNITS)
 
 
+def test_missing_delay_table_listed_as_left_out_is_one_sided():
+    ours = own_cell("lib__buf_1")
+    timing = ours.group("pin", "X").group("timing")
+    timing.groups = [group for group in timing.groups if group.kind != "fall_transition"]
+    result = kitref.compare_cells(ours, OUR_UNITS, kit_cell("lib__buf_1"), KIT_UNITS,
+                                  left_out={("X", "combinational", "fall_transition")})
+    assert [(arc.pin, kind, side) for arc, kind, side in result.one_sided] == [("X", "fall_transition", "kit")]
+    assert "fall_transition" not in {point.table for point in result.points}
+    # a listed table that our file still holds is compared, and a listing of another table excuses nothing
+    full = kitref.compare_cells(own_cell("lib__buf_1"), OUR_UNITS, kit_cell("lib__buf_1"), KIT_UNITS,
+                                left_out={("X", "combinational", "fall_transition")})
+    assert "fall_transition" in {point.table for point in full.points} and not full.one_sided
+    with pytest.raises(kitref.KitRefError, match="fall_transition: only kit"):
+        kitref.compare_cells(ours, OUR_UNITS, kit_cell("lib__buf_1"), KIT_UNITS,
+                             left_out={("X", "combinational", "rise_transition")})
+
+
 # THE REAL KIT
 
 def test_shipped_inv_8_against_our_sample():

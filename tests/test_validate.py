@@ -14,6 +14,24 @@ CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "validate_inv_8.lib"
 GARBLED = CASES / "validate_garbled.lib"
 PS, FJ = 1e-12, 1e-15
+COMMITTED_ARC_CASES = validate.ARC_CASES
+
+
+@pytest.fixture(autouse=True)
+def no_listing_and_no_arc_cases(tmp_path, monkeypatch):
+    """No table is left out, and no arc probe case is held to the cells these tests validate, unless a test says
+    so: the project's own list and cases change as tables pass and probes find misses. Tests of the committed
+    cases read them by path."""
+    listed = tmp_path / "empty_pending"
+    listed.write_text("# no rows\n")
+    monkeypatch.setattr(leftout, "PENDING", listed)
+    cases = tmp_path / "arc_cases.toml"
+    cases.write_text('[[case]]\nname = "a cell no test here validates"\nlibrary = "sky130_fd_sc_hdll"\n'
+                     'cell = "dlrtp_1"\nrelated_pin = "RESET_B"\npin = "Q"\ntiming_type = "clear"\n'
+                     'table = "fall_transition"\nslew_ps = 1500.0\nload_ff = 4.7043\n')
+    monkeypatch.setattr(validate, "ARC_CASES", cases)
+
+
 FIGURES = {"cell_rise": "cell_rise", "cell_fall": "cell_fall", "rise_transition": "rise_transition",
            "fall_transition": "fall_transition", "rise_power": "rise_energy", "fall_power": "fall_energy"}
 
@@ -195,11 +213,12 @@ def reference_tables(path):
 
 
 def at(table, slew, load):
+    """The untouched table on an index point, and read as OpenSTA reads it between points."""
     rows = np.flatnonzero(np.isclose(table.index_1, slew, rtol=1e-9, atol=0))
     columns = np.flatnonzero(np.isclose(table.index_2, load, rtol=1e-9, atol=0))
-    if rows.size == 0 or columns.size == 0:
-        return 0.0  # a point of the other grid, never compared
-    return float(table.values[rows[0], columns[0]])
+    if rows.size and columns.size:
+        return float(table.values[rows[0], columns[0]])
+    return kitref.interpolate(table, slew, load)
 
 
 def simulate_from(path):
@@ -705,6 +724,30 @@ def test_a_listed_table_excuses_no_other(tmp_path, monkeypatch, pin, timing_type
     listing(monkeypatch, tmp_path, "D/setup_rising/fall_constraint", "RESET_B/recovery_rising/rise_constraint")
     with pytest.raises(validate.ValidationError, match=message):
         validate.read_cell_file(path, "hd", CORNER, "dfrtp_1")
+
+
+def test_listed_delay_table_may_be_left_out(tmp_path, monkeypatch):
+    text = GOOD.read_text()
+    cell = liberty.parse(text).group("cell").group("pin", "Y").group("timing")
+    start, end = cell.group("cell_fall").span
+    path = place(tmp_path / "build", text[:text.rfind("\n", 0, start) + 1] + text[text.index("\n", end) + 1:])
+    with pytest.raises(validate.ValidationError, match="0 cell_fall tables"):
+        validate.read_cell_file(path, "hd", CORNER, "inv_8")
+
+    listed = tmp_path / "pending"
+    listed.write_text("shelfchar:arc:sky130_fd_sc_hd__inv_8/Y/combinational/cell_fall  misses by 2.2 ps\n")
+    monkeypatch.setattr(leftout, "PENDING", listed)
+    cell_file = validate.read_cell_file(path, "hd", CORNER, "inv_8")
+    assert "cell_fall" not in {entry.table for entry in cell_file.entries}
+    assert {"cell_rise", "fall_transition"} <= {entry.table for entry in cell_file.entries}
+    assert cell_file.unchecked == ["A to Y combinational cell_fall is not checked: it is left out and listed in "
+                                   "signoff/pending"]
+    assert run(tmp_path / "build", tmp_path / "reports", simulate_from(GOOD)) == []
+
+    # a listed table that the file still holds is an error: the listing is stale or the file is not the build's
+    place(tmp_path / "build", GOOD)
+    with pytest.raises(validate.ValidationError, match="cell_fall in timing is an edge the arc does not make"):
+        validate.read_cell_file(path, "hd", CORNER, "inv_8")
 
 
 def test_a_garbled_list_fails_the_validation(tmp_path, monkeypatch):
@@ -1422,12 +1465,13 @@ def arc_case_text(**changes):
 
 
 def test_committed_arc_probe_cases_are_read():
-    cases = validate.read_arc_cases()
+    cases = validate.read_arc_cases(COMMITTED_ARC_CASES)
     assert {(case.library, case.cell) for case in cases} == {("sky130_fd_sc_hdll", "dlrtp_1"),
                                                              ("sky130_fd_sc_hd", "dfrtp_1"),
                                                              ("sky130_fd_sc_hd", "dlrtp_1"),
                                                              ("sky130_fd_sc_hdll", "a21oi_2"),
-                                                             ("sky130_fd_sc_hd", "a21oi_2")}
+                                                             ("sky130_fd_sc_hd", "a21oi_2"),
+                                                             ("sky130_fd_sc_hd", "inv_8")}
     clears = [case for case in cases if case.timing_type == "clear"]
     assert len(clears) == 4 and all(case.table == "fall_transition" and case.related == "RESET_B" for case in clears)
     slow = [case for case in cases if case.cell == "a21oi_2"]
@@ -1566,7 +1610,8 @@ def test_a_written_state_that_does_not_make_the_edge_is_an_error():
         validate.simulated_value("fall_transition", [_state(4e-10, 7e-11)], written=_state(4e-10, 7e-11))
 
 
-def test_probe_cases_of_cells_outside_the_run_are_named_as_not_checked():
+def test_probe_cases_of_cells_outside_the_run_are_named_as_not_checked(monkeypatch):
+    monkeypatch.setattr(validate, "ARC_CASES", COMMITTED_ARC_CASES)
     lines = validate.cases_outside({("sky130_fd_sc_hd", "dfrtp_1")})
     assert any("arc probe case issue 33 hdll dlrtp_1" in line and "not checked" in line for line in lines)
     assert not any("hd dfrtp_1 RESET_B clear" in line for line in lines)

@@ -116,3 +116,31 @@ timing_type = "combinational"
 table = "rise_transition"
 slew_ps = 650.74
 load_ff = 0.5
+
+# Issue 35: hd inv_8 cell_fall read between index points at slow inputs, where the output falls before the
+# input's midpoint and the table bends sharply with load and slew. The two loads are log middles of grid
+# intervals, and so is the transition.
+
+# at filing: table 17.56 ps, the characteriser's own deck 19.71 ps
+[[case]]
+name = "issue 35 hd inv_8 A cell_fall at 1217.4 ps, 16.553 fF"
+library = "sky130_fd_sc_hd"
+cell = "inv_8"
+related_pin = "A"
+pin = "Y"
+timing_type = "combinational"
+table = "cell_fall"
+slew_ps = 1217.4
+load_ff = 16.553
+
+# at filing: table 64.80 ps, the characteriser's own deck 68.23 ps
+[[case]]
+name = "issue 35 hd inv_8 A cell_fall at 1217.4 ps, 31.277 fF"
+library = "sky130_fd_sc_hd"
+cell = "inv_8"
+related_pin = "A"
+pin = "Y"
+timing_type = "combinational"
+table = "cell_fall"
+slew_ps = 1217.4
+load_ff = 31.277
