@@ -514,6 +514,18 @@ def written_state_tables(state_fits, state_records, slews, loads):
     return tables, written
 
 
+def arc_index(state_fits, state_records, slews, loads):
+    """The delay index of one timing group: the grid's, with the log midpoints that plan.refine_index inserts
+    where the written tables, read between index points, miss the fits. Returns the slews, the loads and the
+    worst share of the delay bound left between points."""
+    def evaluate(points_1, points_2):
+        return written_state_tables(state_fits, state_records, points_1, points_2)[0]
+    try:
+        return plan.refine_index(list(slews), list(loads), evaluate, fit.error_ratio)
+    except plan.PlanError as error:
+        raise CharacteriseError(f"index between points: {error}") from None
+
+
 def energy_tables(state_fits, slews, loads):
     """Energy of the arc, the mean over the side states that make each edge."""
     grid_slews, grid_loads = np.meshgrid(np.array(slews), np.array(loads), indexing="ij")
@@ -551,7 +563,7 @@ def build_cell(job, run, constraint_runs=()):
             for name, pin in spec.pins.items()}
     record = {"library": job.bench.library, "corner": job.corner, "cell": job.bench.cell, "arcs": [],
               "samples": len(run["figures"]) + len(run["probes"]), "drive": run["context"].record(), "pins": {},
-              "written": []}
+              "written": [], "index": []}
 
     # input pin energy
     pin_fits = {}
@@ -571,16 +583,20 @@ def build_cell(job, run, constraint_runs=()):
             pin_energy = {slew: named for slew, (_, named) in pins_measured[arc.related_pin].items()}
         state_fits = [fit_arc(job, records[(number, state)], pin_energy, input_edges)
                       for state in range(len(arc.side_states))]
-        tables, written = written_state_tables(state_fits, [records[(number, state)]
-                                                            for state in range(len(arc.side_states))],
-                                               delay_slews, delay_loads)
+        state_records = [records[(number, state)] for state in range(len(arc.side_states))]
+        arc_slews, arc_loads, left = arc_index(state_fits, state_records, delay_slews, delay_loads)
+        tables, written = written_state_tables(state_fits, state_records, arc_slews, arc_loads)
+        record["index"].append({"related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
+                                "inserted_slews": [float(value) for value in arc_slews if value not in delay_slews],
+                                "inserted_loads": [float(value) for value in arc_loads if value not in delay_loads],
+                                "between_share": left})
         if len(arc.side_states) > 1:
             record["written"] += [{"related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
-                                   "edge": edge, "slews": list(map(float, delay_slews)),
-                                   "loads": list(map(float, delay_loads)), "states": states.tolist()}
+                                   "edge": edge, "slews": list(map(float, arc_slews)),
+                                   "loads": list(map(float, arc_loads)), "states": states.tolist()}
                                   for edge, states in written.items()]
         timing = liberty.Timing(arc.related_pin, arc.timing_type, arc.timing_sense,
-                                {name: _table(values, delay_slews, delay_loads) for name, values in tables.items()})
+                                {name: _table(values, arc_slews, arc_loads) for name, values in tables.items()})
         pins[arc.pin].timings.append(timing)
         energies = energy_tables(state_fits, energy_slews, energy_loads)
         pins[arc.pin].internal_power.append(liberty.InternalPower(

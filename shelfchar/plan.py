@@ -422,3 +422,129 @@ def _position(index, value, name, what="pulse index", tolerance=1e-6):
         if abs(point - value) <= tolerance * value:
             return position
     raise PlanError(f"{name} {value:.6g} is not a point of the {what}")
+
+
+# POINTS BETWEEN INDEX POINTS OF A DELAY OR TRANSITION TABLE
+# OpenSTA reads a table between its index points by linear interpolation in both axes. A timing group's index
+# gains the log midpoint of an interval wherever the fitted tables, read that way, miss the fit itself by more
+# than INSERT_TARGET of the delay bound at BETWEEN_SHARES of an interval. The rest of the bound is left to the
+# fit's own error.
+BETWEEN_SHARES = (0.25, 0.5, 0.75)
+INSERT_TARGET = 0.5
+MOST_INSERTED = 4  # index points a timing group may gain on each axis
+
+
+def read_between(index_1, index_2, values, points_1, points_2):
+    """A two-axis table read at every pair of points_1 and points_2 by linear interpolation in both axes, which
+    on a rectangular index is linear interpolation along one axis and then the other."""
+    values = np.asarray(values, float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise PlanError(f"a table of shape {values.shape} does not fit an index of {len(index_1)} by {len(index_2)}")
+    across = np.array([np.interp(points_1, index_1, values[:, column]) for column in range(len(index_2))]).T
+    return np.array([np.interp(points_2, index_2, row) for row in across])
+
+
+def between_axis(index):
+    """The index with BETWEEN_SHARES of every interval added, and the interval each point judges (an index point
+    the interval that starts at it, the last point the last interval)."""
+    index = _axis(index, "index")
+    points, intervals = [], []
+    for number, (low, high) in enumerate(zip(index, index[1:])):
+        points += [low] + [low + share * (high - low) for share in BETWEEN_SHARES]
+        intervals += [number] * (1 + len(BETWEEN_SHARES))
+    return np.array(points + [index[-1]]), np.array(intervals + [len(index) - 2])
+
+
+def between_ratios(index_1, index_2, evaluate, ratio):
+    """Worst share of the bound, in each interval pair, by which the tables of evaluate(points_1, points_2) read
+    between index points miss evaluate itself there. evaluate gives a dict of tables over the mesh of its two
+    point lists; ratio(read, value) gives the share of the bound."""
+    fine_1, interval_1 = between_axis(index_1)
+    fine_2, interval_2 = between_axis(index_2)
+    on, fine = evaluate(list(index_1), list(index_2)), evaluate(list(fine_1), list(fine_2))
+    if not on or set(on) != set(fine):
+        raise PlanError("the tables to read between index points are missing or differ between calls")
+    worst = np.zeros((len(index_1) - 1, len(index_2) - 1))
+    for name in sorted(on):
+        shares = np.asarray(ratio(read_between(index_1, index_2, on[name], fine_1, fine_2), np.asarray(fine[name])))
+        if shares.shape != (len(fine_1), len(fine_2)) or not np.all(np.isfinite(shares)):
+            raise PlanError(f"{name}: the shares of the bound between index points are not finite")
+        np.maximum.at(worst, (interval_1[:, None], interval_2[None, :]), shares)
+    return worst
+
+
+def refine_index(index_1, index_2, evaluate, ratio, target=INSERT_TARGET, most=MOST_INSERTED):
+    """The index of a timing group, with log midpoints inserted while its tables read between index points miss
+    the fit by more than target of the bound (between_ratios), at most `most` a axis.
+
+    Each round takes the interval pair of the worst share and inserts the log midpoint of its slew interval, of its
+    load interval, or of both, whichever leaves the smallest worst share (ties to the fewer points, then the slew).
+    A round that would not lower the worst share inserts nothing and ends the search: a jump where the written side
+    state changes (written_state_tables) only narrows as points are added. Returns the two axes and the worst share
+    left.
+    """
+    axes = [_axis(index_1, "slews"), _axis(index_2, "loads")]
+    added = [0, 0]
+    shares = between_ratios(*axes, evaluate, ratio)
+    while shares.max() > target:
+        row, column = np.unravel_index(int(np.argmax(shares)), shares.shape)
+        options = []
+        for split in ((True, False), (False, True), (True, True)):
+            if any(wanted and added[axis] >= most for axis, wanted in enumerate(split)):
+                continue
+            trial = [_split(axis, place) if wanted else axis
+                     for axis, place, wanted in zip(axes, (row, column), split)]
+            found = between_ratios(*trial, evaluate, ratio)
+            options.append((float(found.max()), sum(split), not split[0], trial, found, split))
+        if not options:
+            break
+        left, _, _, trial, found, split = min(options, key=lambda option: option[:3])
+        if left >= shares.max():
+            break
+        axes, shares = trial, found
+        added = [count + wanted for count, wanted in zip(added, split)]
+    return axes[0], axes[1], float(shares.max())
+
+
+def _split(axis, place):
+    return axis[:place + 1] + [math.sqrt(axis[place] * axis[place + 1])] + axis[place + 1:]
+
+
+def _quadratic(point, xs, ys):
+    """Lagrange read at point through three (x, y) pairs, ys stacked on the first axis."""
+    (x0, x1, x2), (y0, y1, y2) = xs, ys
+    return (y0 * (point - x1) * (point - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (point - x0) * (point - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (point - x0) * (point - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+def bend_interval(index_1, index_2, values, ratio):
+    """The interval pair whose log centre a quadratic read of the table (through three index points an axis, the
+    interval's own two and the next, or the one before at the last interval) departs most from the bilinear read,
+    as a share of the bound by ratio(read, value). Ties go to the first pair. Needs three points an axis."""
+    index_1, index_2 = _axis(index_1, "index_1"), _axis(index_2, "index_2")
+    values = np.asarray(values, float)
+    if min(len(index_1), len(index_2)) < 3 or values.shape != (len(index_1), len(index_2)):
+        raise PlanError(f"a bend needs a table of at least 3 by 3 on its index, got {values.shape}")
+    best = None
+    for row in range(len(index_1) - 1):
+        first_row = min(row, len(index_1) - 3)
+        slew = math.sqrt(index_1[row] * index_1[row + 1])
+        for column in range(len(index_2) - 1):
+            first_column = min(column, len(index_2) - 3)
+            load = math.sqrt(index_2[column] * index_2[column + 1])
+            stencil = values[first_row:first_row + 3, first_column:first_column + 3]
+            across = _quadratic(slew, index_1[first_row:first_row + 3], stencil)
+            curved = _quadratic(load, index_2[first_column:first_column + 3], across)
+            straight = read_between(index_1, index_2, values, [slew], [load])[0, 0]
+            share = float(np.asarray(ratio(np.array([straight]), np.array([curved])))[0])
+            if not math.isfinite(share):
+                raise PlanError(f"the bend share at interval ({row}, {column}) is not finite")
+            if best is None or share > best[0]:
+                best = (share, row, column)
+    return best[1], best[2]
+
+
+def log_centre(index_1, index_2, row, column):
+    """The point at the log middle of interval row of index_1 and interval column of index_2."""
+    return math.sqrt(index_1[row] * index_1[row + 1]), math.sqrt(index_2[column] * index_2[column + 1])

@@ -108,6 +108,7 @@ class Point:
     timing_type: str = "combinational"  # of the arc, or input_pin for an input pin's own energy
     group: str | None = None  # the cell's sequential group (ff or latch), None for a combinational cell
     note: str = ""  # why there is no simulated value
+    between: bool = False  # held out between index points
 
     @property
     def kind(self):
@@ -138,6 +139,8 @@ class Point:
         simulated = None if self.simulated is None else self.simulated / scale
         common = {"cell": self.cell, "table": self.table, "related_pin": self.related, "pin": self.pin,
                   "timing_type": self.timing_type, "group": self.group, "row": self.row, "column": self.column}
+        if self.between:
+            common["between"] = True
         if self.note:
             common["note"] = self.note
         if self.kind == "constraint":
@@ -241,6 +244,7 @@ class Entry:
     expected: tuple | None = None  # output edges that a clear or preset label makes, which its tables are held to
     case: str = ""  # the arc probe case at this point, if it is one
     written: int | None = None  # side state whose delay and transition the record says the table writes here
+    between: bool = False  # held out between index points, the table read there as OpenSTA reads it
 
 
 @dataclass(frozen=True)
@@ -423,6 +427,13 @@ class CellFile:
         self.constraints.append(ConstraintEntry(table, related, pin, kind, row, column, related_slew,
                                                 constrained_slew, value, points, probe))
 
+    def add_between(self, kind, arc, table, row, column, expected=None):
+        """The table read as OpenSTA reads it at the log centre of an interval pair of its index."""
+        slew, load = plan.log_centre(table.index_1, table.index_2, row, column)
+        self.entries.append(Entry(kind, arc.related_pin, arc.pin, row, column, slew, load,
+                                  kitref.interpolate(table, slew, load), self.arc_probes(arc, slew, load),
+                                  arc.timing_type, expected=expected, between=True))
+
     def add_pin(self, kind, pin, table, row):
         slew = float(table.index_1[row])
         self.entries.append(Entry(kind, pin, pin, row, 0, slew, 0.0, float(table.values[row]),
@@ -602,10 +613,15 @@ def _claims(cell, library, corner, base, header):
                     claims.unchecked.append(f"{arc.related_pin} to {group.name} {arc.timing_type} {kind} is not "
                                             "checked: it is left out and listed in signoff/pending")
             kinds = tuple(kind for kind in kinds if (group.name, arc.timing_type, kind) not in listed)
-            for kind, table in _tables(timing, kinds, header, liberty.DELAY_TABLES).items():
+            tables = _tables(timing, kinds, header, liberty.DELAY_TABLES)
+            checks = grid_check_points(tables, kit.kit_index(library, corner, base), timing.line) if tables else []
+            between = between_points(tables, checks) if tables else []
+            for kind, table in tables.items():
                 claims.smallest_load = float(table.index_2[0])
-                for row, column in plan.check_points(len(table.index_1), len(table.index_2)):
+                for row, column in checks:
                     claims.add(kind, arc, table, row, column, expected=expected)
+                for row, column in between:
+                    claims.add_between(kind, arc, table, row, column, expected)
                 for case in claims.arc_cases:
                     # held to the group of its pins whatever label the file gives it, which the simulation judges
                     if (case.related, case.pin, case.table) == (arc.related_pin, arc.pin, kind):
@@ -681,6 +697,41 @@ def _claims(cell, library, corner, base, header):
         raise liberty.LibertyError(f"cell {cell.name} has no arc to check")
     claims.arcs = {(arc.related_pin, arc.pin, arc.timing_type): arc for arc in timed.values()}
     return claims
+
+
+def grid_check_points(tables, kit_index, line):
+    """Positions, in the index of a timing group's delay and transition tables, of the check points of the grid
+    that the characterisation samples (the kit's index with a log midpoint in each interval). A written index
+    holds every grid point, and may hold more where points were inserted between them; its tables share it."""
+    first = next(iter(tables.values()))
+    for table in tables.values():
+        if list(table.index_1) != list(first.index_1) or list(table.index_2) != list(first.index_2):
+            raise liberty.LibertyError(f"line {line}: the delay and transition tables of a timing group have "
+                                       "different indices")
+    grid = plan.delay_grid(*kit_index)
+    places = []
+    for written, axis, name in ((first.index_1, grid[0], "index_1"), (first.index_2, grid[1], "index_2")):
+        found = []
+        for value in axis:
+            at = [number for number, point in enumerate(written) if math.isclose(point, value, rel_tol=1e-4)]
+            if len(at) != 1:
+                raise liberty.LibertyError(f"line {line}: {name} does not hold the grid point {value:.5g} once")
+            found.append(at[0])
+        places.append(found)
+    return [(places[0][i], places[1][j]) for i, j in plan.check_points(len(grid[0]), len(grid[1]))]
+
+
+def between_points(tables, checks):
+    """Interval pairs of a timing group's index held out between index points: the one above each check point in
+    both axes (below it at the last point), and for each table the pair where it bends most (plan.bend_interval).
+    Each is simulated at its log centre and the tables are read there as OpenSTA reads them."""
+    first = next(iter(tables.values()))
+    last_row, last_column = len(first.index_1) - 2, len(first.index_2) - 2
+    found = [(min(row, last_row), min(column, last_column)) for row, column in checks]
+    for table in tables.values():
+        found.append(plan.bend_interval(table.index_1, table.index_2, table.values,
+                                        lambda read, value: fit.error_ratio(read, value, DELAY_SHARE, DELAY_FLOOR)))
+    return sorted(set(found))
 
 
 def _held_edges(group, allowed, names):
@@ -1123,7 +1174,8 @@ def compare(cell_file, figures):
             if entry.case:
                 note = f"arc probe case {entry.case}"
         points.append(Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
-                            entry.slew, entry.load, entry.value, simulated, entry.timing_type, group, note))
+                            entry.slew, entry.load, entry.value, simulated, entry.timing_type, group, note,
+                            entry.between))
     return points
 
 
@@ -1335,6 +1387,19 @@ def report_text(library, corner, run, verdicts, others):
             if points:
                 lines.append(f"| {name} " + _class_row(TITLES[kind], points, UNITS[kind][0]))
 
+    lines += ["", "## Between index points", "",
+              "The delay and transition points held out between index points, which the results above include: in "
+              "each timing group the log centre of the interval pair above each check point in both axes (below it "
+              "at the last index point) and of the interval pair where a quadratic read of each table through three "
+              "index points an axis departs most from the bilinear one. The table is read there as OpenSTA reads it.",
+              "",
+              "| Class | Points | Misses | Worst share | Error at worst share | Point | Median share | Median error |",
+              "|---|---|---|---|---|---|---|---|"]
+    for kind in ("delay", "transition"):
+        points = [point for point in pooled[kind] if point.get("between")]
+        lines.append(_class_row(TITLES[kind], points, UNITS[kind][0]) if points
+                     else f"| {TITLES[kind]} | 0 | | | | | | |")
+
     lines += ["", "## Cells", "",
               "| Cell | " + " | ".join(f"{TITLES[kind]} worst share" for kind in CLASSES)
               + " | Verdict | Kit median | Kit delay | Kit transition |",
@@ -1388,7 +1453,8 @@ def report_text(library, corner, run, verdicts, others):
     lines += [
         "## Not checked",
         "",
-        "- Table entries away from the check points, including the fit points.",
+        "- Table entries away from the check points and the points between index points above, including the "
+        "fit points.",
         "- Leakage power, pin capacitance, area and the values of max_transition and max_capacitance. A file is "
         "validated only if every transition table of an output stays within its max_transition up to its "
         "max_capacitance.",

@@ -266,7 +266,8 @@ def test_matching_file_passes(tmp_path):
     verdicts = validate.read_verdicts(tmp_path / "build", "hd", CORNER)
     assert verdicts["inv_8"]["passed"] is True
     classes = verdicts["inv_8"]["classes"]
-    assert {name: classes[name]["points"] for name in classes} == {"delay": 12, "transition": 12, "energy": 8}
+    # 6 check points and 8 points between index points (6 beside the check points, 2 more where tables bend)
+    assert {name: classes[name]["points"] for name in classes} == {"delay": 28, "transition": 28, "energy": 8}
     assert all(classes[name]["worst_ratio"] == 0 for name in classes)
 
     report = (tmp_path / "reports" / f"accuracy_sky130_fd_sc_hd_{CORNER}.md").read_text()
@@ -295,9 +296,14 @@ def test_moved_entry_at_a_check_point(tmp_path, kind, factor, offset, passes):
         assert (worst["table"], worst["row"], worst["column"]) == (kind, row, column)
 
 
-def test_moved_entry_away_from_check_points_is_not_seen(tmp_path):
+def test_moved_entry_away_from_check_points_is_seen_where_the_table_bends(tmp_path):
+    # the moved corner bends the table most, so its interval pair is held out between index points
     place(tmp_path / "build", move_entry(GOOD.read_text(), "cell_rise", 0, 0, 1.5))
-    assert run(tmp_path / "build", tmp_path / "reports", simulate_from(GOOD)) == []
+    found = run(tmp_path / "build", tmp_path / "reports", simulate_from(GOOD))
+    assert len(found) == 1 and "cell_rise at 12.32 ps, 0.6873 fF" in found[0]
+    points = validate.read_verdicts(tmp_path / "build", "hd", CORNER)["inv_8"]["points"]
+    worst = max(points, key=lambda one: one["ratio"])
+    assert worst.get("between") is True and (worst["row"], worst["column"]) == (0, 0)
 
 
 def test_missing_file_fails(tmp_path):
