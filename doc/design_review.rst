@@ -243,6 +243,11 @@ The method above changed the plan's windows, energy, basis, designs, leakage and
      - medium
      - Each combinational edge runs from its own operating point.
      - ``tests/cases/arc_probe_cases.toml``, ``tests/test_session.py``
+   * - X8
+     - hd inv_8 cell_fall read between index points missed 2 ps at slow inputs: the grid was too coarse there.
+     - medium
+     - A timing group's index gains log midpoints where its tables read between points miss the fit.
+     - ``tests/test_plan.py``
 
 Review of the pulse-width index
 -------------------------------

@@ -518,24 +518,28 @@ def _quadratic(point, xs, ys):
             + y2 * (point - x0) * (point - x1) / ((x2 - x0) * (x2 - x1)))
 
 
+def quadratic_read(index_1, index_2, values, row, column, point_1, point_2):
+    """A table read at a point of interval pair (row, column) through three index points an axis: the interval's
+    own two and the next, or the one before at the last interval; along index_1 first, then index_2."""
+    first_row, first_column = min(row, len(index_1) - 3), min(column, len(index_2) - 3)
+    stencil = np.asarray(values, float)[first_row:first_row + 3, first_column:first_column + 3]
+    across = _quadratic(point_1, index_1[first_row:first_row + 3], stencil)
+    return float(_quadratic(point_2, index_2[first_column:first_column + 3], across))
+
+
 def bend_interval(index_1, index_2, values, ratio):
-    """The interval pair whose log centre a quadratic read of the table (through three index points an axis, the
-    interval's own two and the next, or the one before at the last interval) departs most from the bilinear read,
-    as a share of the bound by ratio(read, value). Ties go to the first pair. Needs three points an axis."""
+    """The interval pair at whose log centre the quadratic read of the table (quadratic_read) departs most from
+    the bilinear read, as a share of the bound by ratio(read, value). Ties go to the first pair. Needs three
+    points an axis."""
     index_1, index_2 = _axis(index_1, "index_1"), _axis(index_2, "index_2")
     values = np.asarray(values, float)
     if min(len(index_1), len(index_2)) < 3 or values.shape != (len(index_1), len(index_2)):
         raise PlanError(f"a bend needs a table of at least 3 by 3 on its index, got {values.shape}")
     best = None
     for row in range(len(index_1) - 1):
-        first_row = min(row, len(index_1) - 3)
-        slew = math.sqrt(index_1[row] * index_1[row + 1])
         for column in range(len(index_2) - 1):
-            first_column = min(column, len(index_2) - 3)
-            load = math.sqrt(index_2[column] * index_2[column + 1])
-            stencil = values[first_row:first_row + 3, first_column:first_column + 3]
-            across = _quadratic(slew, index_1[first_row:first_row + 3], stencil)
-            curved = _quadratic(load, index_2[first_column:first_column + 3], across)
+            slew, load = log_centre(index_1, index_2, row, column)
+            curved = quadratic_read(index_1, index_2, values, row, column, slew, load)
             straight = read_between(index_1, index_2, values, [slew], [load])[0, 0]
             share = float(np.asarray(ratio(np.array([straight]), np.array([curved])))[0])
             if not math.isfinite(share):

@@ -297,3 +297,141 @@ def test_between_points_lie_in_the_bend_and_the_last_interval_of_each_axis():
 def test_between_points_need_a_bend_of_their_own(related, constrained, kit, message):
     with pytest.raises(plan.PlanError, match=message):
         plan.constraint_between_points(related, constrained, kit, kit)
+
+
+# POINTS BETWEEN INDEX POINTS OF A DELAY OR TRANSITION TABLE
+INDEX_1, INDEX_2 = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0]
+CORNERS = [[1.0, 2.0, 4.0], [3.0, 7.0, 9.0], [5.0, 8.0, 13.0]]  # every value differs
+
+
+@pytest.mark.parametrize("point_1, point_2, expected", [
+    (1.5, 15.0, (1 + 2 + 3 + 7) / 4),  # off the index in both axes, first intervals
+    (3.0, 35.0, (7 + 9 + 8 + 13) / 4),  # off the index in both axes, last intervals
+    (2.0, 35.0, (7 + 9) / 2),  # on index_1, off index_2
+    (3.0, 20.0, (7 + 8) / 2),  # off index_1, on index_2
+    (4.0, 50.0, 13.0),  # the last corner
+])
+def test_read_between_is_bilinear(point_1, point_2, expected):
+    assert plan.read_between(INDEX_1, INDEX_2, CORNERS, [point_1], [point_2])[0, 0] == pytest.approx(expected)
+
+
+def test_read_between_needs_a_table_that_fits_its_index():
+    with pytest.raises(plan.PlanError, match="does not fit"):
+        plan.read_between(INDEX_1, INDEX_2[:2], CORNERS, [1.5], [15.0])
+
+
+def test_between_axis_adds_the_shares_of_every_interval():
+    points, intervals = plan.between_axis([1.0, 2.0, 4.0])
+    assert points.tolist() == [1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0]
+    assert intervals.tolist() == [0, 0, 0, 0, 1, 1, 1, 1, 1]
+    with pytest.raises(plan.PlanError):
+        plan.between_axis([2.0, 1.0])
+
+
+def _table_of(function):
+    import numpy as np
+
+    def evaluate(points_1, points_2):
+        slews, loads = np.meshgrid(np.array(points_1), np.array(points_2), indexing="ij")
+        return {"cell_rise": function(slews, loads)}
+    return evaluate
+
+
+def _absolute(read, value):
+    return abs(read - value)
+
+
+def test_between_ratios_of_a_curve_fall_in_its_intervals():
+    # s squared, read linearly: 0.25 off at 1.5 in [1, 2] and 1.0 off at 3 in [2, 4], whatever the load
+    shares = plan.between_ratios([1.0, 2.0, 4.0], [1.0, 2.0], _table_of(lambda s, c: s * s), _absolute)
+    assert shares.tolist() == [[0.25], [1.0]]
+    flat = plan.between_ratios([1.0, 2.0, 4.0], [1.0, 2.0], _table_of(lambda s, c: 3 * s + 2 * c + s * c),
+                               _absolute)
+    assert flat.max() == pytest.approx(0.0, abs=1e-12)
+
+
+def test_between_ratios_fail_on_a_table_that_is_not_finite_or_changes():
+    with pytest.raises(plan.PlanError, match="not finite"):
+        plan.between_ratios([1.0, 2.0], [1.0, 2.0], _table_of(lambda s, c: s * c),
+                            lambda read, value: read * math.nan)
+    calls = []
+
+    def changing(points_1, points_2):
+        calls.append(1)
+        return _table_of(lambda s, c: s)(points_1, points_2) if len(calls) == 1 else {}
+    with pytest.raises(plan.PlanError, match="missing or differ"):
+        plan.between_ratios([1.0, 2.0], [1.0, 2.0], changing, _absolute)
+
+
+def test_refine_inserts_where_the_read_misses_just_past_the_target():
+    evaluate = _table_of(lambda s, c: s * s)
+    kept = plan.refine_index([1.0, 2.0, 4.0], [1.0, 2.0], evaluate, _absolute, target=1.0)
+    assert kept == ([1.0, 2.0, 4.0], [1.0, 2.0], pytest.approx(1.0))
+    slews, loads, left = plan.refine_index([1.0, 2.0, 4.0], [1.0, 2.0], evaluate, _absolute, target=0.99)
+    assert slews == pytest.approx([1.0, 2.0, math.sqrt(8.0), 4.0]) and loads == [1.0, 2.0]
+    assert left < 0.99
+
+
+def test_refine_inserts_in_the_worst_interval_whichever_end_it_is():
+    # s squared bends most in the last interval, 16 / s in the first
+    last = plan.refine_index([1.0, 2.0, 4.0], [1.0, 2.0], _table_of(lambda s, c: s * s), _absolute, target=0.9)
+    first = plan.refine_index([1.0, 2.0, 4.0], [1.0, 2.0], _table_of(lambda s, c: 16 / s), _absolute, target=0.9)
+    assert last[0] == pytest.approx([1.0, 2.0, math.sqrt(8.0), 4.0])
+    assert first[0] == pytest.approx([1.0, math.sqrt(2.0), 2.0, 4.0])
+    # the same along the loads
+    loads = plan.refine_index([1.0, 2.0], [1.0, 2.0, 4.0], _table_of(lambda s, c: c * c), _absolute, target=0.9)
+    assert loads[:2] == ([1.0, 2.0], pytest.approx([1.0, 2.0, math.sqrt(8.0), 4.0]))
+
+
+def test_refine_stops_at_the_cap_and_where_no_insertion_helps():
+    capped = plan.refine_index([1.0, 2.0, 4.0], [1.0, 2.0, 4.0], _table_of(lambda s, c: s * s + c * c), _absolute,
+                               target=0.0, most=1)
+    assert len(capped[0]) == len(capped[1]) == 4
+    none = plan.refine_index([1.0, 2.0, 4.0], [1.0, 2.0], _table_of(lambda s, c: s * s), _absolute, target=0.5,
+                             most=0)
+    assert none == ([1.0, 2.0, 4.0], [1.0, 2.0], pytest.approx(1.0))
+    # a step at 1.7 inside [1, 2]: the log midpoint leaves the worst share at 0.5, so nothing is inserted
+    step = plan.refine_index([1.0, 2.0], [1.0, 2.0], _table_of(lambda s, c: (s > 1.7) * 1.0), _absolute,
+                             target=0.1)
+    assert step == ([1.0, 2.0], [1.0, 2.0], pytest.approx(0.5))
+
+
+@pytest.mark.parametrize("row, column, point_1, point_2", [
+    (0, 0, 1.5, 15.0),  # off the index in both axes, first intervals
+    (2, 2, 6.0, 80.0),  # off the index in both axes, last intervals (the stencil takes the point before)
+    (1, 2, 2.0, 80.0),  # on index_1, off index_2
+])
+def test_quadratic_read_is_exact_on_a_quadratic_surface(row, column, point_1, point_2):
+    import numpy as np
+    index_1, index_2 = [1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 50.0, 100.0]
+
+    def surface(s, c):
+        return 3 + s * s + 0.5 * s * c + 0.01 * c * c  # every corner differs
+
+    values = surface(np.array(index_1)[:, None], np.array(index_2)[None, :])
+    assert plan.quadratic_read(index_1, index_2, values, row, column, point_1, point_2) == pytest.approx(
+        surface(point_1, point_2))
+
+
+def test_bend_is_found_at_either_end_and_ties_go_first():
+    import numpy as np
+    index_1, index_2 = [1.0, 2.0, 4.0, 8.0], [1.0, 2.0, 4.0, 8.0]
+    flat = np.add.outer(np.array(index_1), 2 * np.array(index_2))
+    bent_last = flat.copy()
+    bent_last[3, 3] += 5.0
+    bent_first = flat.copy()
+    bent_first[0, 0] += 5.0
+    assert plan.bend_interval(index_1, index_2, bent_last, _absolute) == (2, 2)
+    assert plan.bend_interval(index_1, index_2, bent_first, _absolute) == (0, 0)
+    assert plan.bend_interval(index_1, index_2, np.full((4, 4), 7.0), _absolute) == (0, 0)
+
+
+def test_bend_needs_three_points_an_axis_and_a_table_that_fits():
+    with pytest.raises(plan.PlanError, match="at least 3 by 3"):
+        plan.bend_interval([1.0, 2.0], [1.0, 2.0, 4.0], [[1, 2, 3], [4, 5, 6]], _absolute)
+    with pytest.raises(plan.PlanError, match="at least 3 by 3"):
+        plan.bend_interval([1.0, 2.0, 4.0], [1.0, 2.0, 4.0], [[1, 2, 3], [4, 5, 6]], _absolute)
+
+
+def test_log_centre():
+    assert plan.log_centre([1.0, 4.0, 16.0], [2.0, 8.0], 1, 0) == pytest.approx((8.0, 4.0))

@@ -1623,3 +1623,48 @@ def test_probe_cases_of_cells_outside_the_run_are_named_as_not_checked(monkeypat
     assert not any("hd dfrtp_1 RESET_B clear" in line for line in lines)
     everything = {(case.library, case.cell) for case in validate.read_cases() + validate.read_arc_cases()}
     assert validate.cases_outside(everything) == []
+
+
+# CHECK POINTS ON THE GRID AND BETWEEN INDEX POINTS
+def _delay_tables(slews, loads):
+    values = np.add.outer(np.array(slews) * 1e3, np.array(loads) * 1e9)  # seconds, every corner differs
+    return {kind: liberty.Table(list(slews), values.copy(), list(loads)) for kind in ("cell_rise", "rise_transition")}
+
+
+def test_check_points_are_the_grids_wherever_the_written_index_puts_them():
+    kit_index = kit.kit_index("hd", CORNER, "inv_8")
+    slews, loads = plan.delay_grid(*kit_index)
+    on_grid = validate.grid_check_points(_delay_tables(slews, loads), kit_index, 1)
+    assert on_grid == plan.check_points(len(slews), len(loads))
+    inserted = validate.grid_check_points(
+        _delay_tables(slews[:12] + [math.sqrt(slews[11] * slews[12])] + slews[12:],
+                      loads[:1] + [math.sqrt(loads[0] * loads[1])] + loads[1:]), kit_index, 1)
+    # every check point moves one load on; those past the inserted slew move one slew on
+    assert inserted == [(row + (row >= 12), column + 1) for row, column in on_grid]
+
+
+def test_a_written_index_without_a_grid_point_or_with_unequal_tables_fails():
+    kit_index = kit.kit_index("hd", CORNER, "inv_8")
+    slews, loads = plan.delay_grid(*kit_index)
+    with pytest.raises(liberty.LibertyError, match="does not hold the grid point"):
+        validate.grid_check_points(_delay_tables(slews[:6] + slews[7:], loads), kit_index, 1)
+    tables = _delay_tables(slews, loads)
+    tables["rise_transition"] = _delay_tables(slews, loads[:12] + [loads[12] * 1.01])["rise_transition"]
+    with pytest.raises(liberty.LibertyError, match="different indices"):
+        validate.grid_check_points(tables, kit_index, 1)
+
+
+def test_between_points_sit_beside_the_check_points_and_at_the_bend():
+    slews, loads = plan.delay_grid(*kit.kit_index("hd", CORNER, "inv_8"))
+    tables = _delay_tables(slews, loads)
+    tables["cell_rise"].values[5, 7] += 1e-9  # a bend where no check point is
+    checks = [(1, 11), (11, 1), (12, 9)]
+
+    def bend(kind):
+        return plan.bend_interval(slews, loads, tables[kind].values,
+                                  lambda read, value: abs(read - value) / np.maximum(0.05 * abs(value), 2e-12))
+    # the pair whose quadratic read runs through the bent point
+    assert bend("cell_rise")[0] in (3, 4, 5) and bend("cell_rise")[1] in (5, 6, 7)
+    # beside each check point (the last index point takes the interval below it), and the bend of each table
+    assert validate.between_points(tables, checks) == sorted({(1, 11), (11, 1), (11, 9), bend("cell_rise"),
+                                                              bend("rise_transition")})

@@ -1,6 +1,6 @@
 # shelfchar
 
-shelfchar characterises standard cells of the open sky130 PDK from the kit's own transistor netlists and writes NLDM Liberty for them. Each cell is characterised in sky130_fd_sc_hdll and in its sky130_fd_sc_hd twin at a named corner. Every arc is simulated with ngspice on a sparse set of grid points, a model built on the inverter delay equation is fitted to those samples, and every delay, transition and energy table is filled from the fit. Constraints (setup, hold, recovery, removal and minimum pulse width) are bisected at every point of their own index, which is dense enough that a table read between its points as OpenSTA reads it holds the constraint bound. Points that no table was built from are simulated as well and the written tables are held to them.
+shelfchar characterises standard cells of the open sky130 PDK from the kit's own transistor netlists and writes NLDM Liberty for them. Each cell is characterised in sky130_fd_sc_hdll and in its sky130_fd_sc_hd twin at a named corner. Every arc is simulated with ngspice on a sparse set of grid points, a model built on the inverter delay equation is fitted to those samples, and every delay, transition and energy table is filled from the fit. A delay or transition table's index gains points where the table, read between its points as OpenSTA reads it, would miss the fit. Constraints (setup, hold, recovery, removal and minimum pulse width) are bisected at every point of their own index, which is dense enough that a table read between its points as OpenSTA reads it holds the constraint bound. Points that no table was built from, on index points and between them, are simulated as well and the written tables are held to them.
 
 The first release covers dfrtp_1, dfstp_2, sdfrtp_1, dlrtp_1, a21oi_2 and inv_8 at tt_025C_1v80. At present inv_8, a21oi_2, dfrtp_1, dfstp_2 and dlrtp_1 are built, the flip-flops and the latch with their delay arcs, energy, capacitance, leakage, and setup, hold, recovery, removal and minimum pulse width by bisection. Every constraint is bisected from two histories of the state before its edges, the held state's operating point and a preamble that sets it 0.3 ns before, and the latch's also from a third, in which RESET_B is asserted and released before that preamble. The largest is written. sdfrtp_1 is not built yet. Everything still missing is listed, with its reason, in `signoff/pending`.
 

@@ -58,7 +58,9 @@ The clear arc is sampled with GATE low at either D and with GATE high and D high
 
 ## Tables from sparse samples
 
-Delay and transition tables use the kit's index for the cell with the geometric mean inserted in every interval, 13 by 13. Energy tables stay on the kit's 7 by 7 index. The sample design and the delay basis come from the study in `reports/basis_study.md`. Validation points are fixed by `shelfchar/plan.py` and are never fitted.
+Delay and transition tables are sampled on the kit's index for the cell with the geometric mean inserted in every interval, 13 by 13, the grid on which the fit points and the check points lie. Energy tables stay on the kit's 7 by 7 index. The sample design and the delay basis come from the study in `reports/basis_study.md`. Validation points are fixed by `shelfchar/plan.py` and are never fitted.
+
+OpenSTA reads a table between its index points by linear interpolation in both axes. Where an output falls before the input's midpoint, at slow inputs, cell_fall bends too sharply for the 13 by 13 grid: hd inv_8's table read 17.56 ps at 1217.4 ps and 16.553 fF, where the characteriser's own deck gives 19.71 ps, and direct runs at the four grid points around it, read the same way, give 17.48 ps. So each timing group's written index gains points where its tables need them (`plan.refine_index`). The tables as written are read between index points at a quarter, a half and three quarters of every interval in both axes and compared with the fit itself there. While the worst share of the delay bound exceeds one half, the log midpoint of that interval pair's slew interval, load interval or both is inserted, whichever leaves the smallest worst share, at most four points an axis. An insertion that does not lower the worst share is not made, as at a jump in a transition table where the written side state changes, which more points only narrow. The other half of the bound is left to the fit's own error. The samples and the fit do not change. The record beside each per-cell file lists each timing group's inserted points and the worst share left. In the release run at 5891492 (`reports/release_run.md`), hd inv_8 A to Y gained slews of 801.8 and 1217.4 ps and loads of 8.761, 16.553, 31.277 and 59.098 fF (15 by 17), hdll inv_8 A to Y 1217.4 ps and 7.61 fF (14 by 14), and hd a21oi_2 B1 to Y 1217.4 ps and 4.002 fF (14 by 14). No other timing group gained a point. The largest share left is 0.52, on hdll dfstp_2 SET_B to Q, where no insertion lowers it. At the validation's points between index points that run came to at most 0.62 of the bound in hd (dlrtp_1 RESET_B to Q fall_transition at 1217 ps and 6.982 fF) and 0.45 in hdll.
 
 | Arc class | Delay and transition fit points | Energy fit points |
 |---|---|---|
@@ -111,7 +113,7 @@ A bisected point of dfrtp_1 costs a median of 2.1 core seconds, on the two-axis 
 
 In the release run at d691ce7 (`reports/release_run.md`), with the 2 ps bracket, a bisected point of the characterisation cost 1.52 (hdll) and 1.48 (hd) core seconds on dfrtp_1, 1.97 and 2.13 on dfstp_2 and 0.82 and 0.84 on dlrtp_1. dfstp_2 takes as many runs a point as dfrtp_1, but each of its runs costs more, and each run of the latch costs less than one of dfrtp_1.
 
-Bisecting both histories doubles the points, and the latch's third history (Histories, below) adds half as much again to the latch. In the release run at a9e63f1 (`reports/release_run.md`, 8 workers), a flip-flop bisected 1,284 points a library and the latch 1,773 (hd) and 1,791 (hdll), at 1.03 (hdll) and 1.14 (hd) core seconds a point on dfrtp_1, 1.35 and 1.59 on dfstp_2 and 0.56 and 0.64 on dlrtp_1, and the characterisation took 1,366 s of the run's 34 min 22 s. The held-long sessions pay two model loads more than the others, one for their operating-point deck and one to load the cell again. CI's sample under `taskset -c 0,1` with hdll dfrtp_1 and dlrtp_1 took 3,445 s for `make test SAMPLE=ci` at 4951464, so CI now builds dfrtp_1 as its only sequential cell, and dfstp_2 and dlrtp_1 are built by the release run only until a sparse design cuts the points a table. Without dlrtp_1, CI at e5f6d0d took 2,360 s for `make test SAMPLE=ci` and 39 min 51 s in all, beside a release run on the other six cores.
+Bisecting both histories doubles the points, and the latch's third history (Histories, below) adds half as much again to the latch. In the release run at 5891492 (`reports/release_run.md`, 8 workers), a flip-flop bisected 1,284 points a library and the latch 1,773 (hd) and 1,791 (hdll), at 1.07 (hdll) and 1.11 (hd) core seconds a point on dfrtp_1, 1.40 and 1.57 on dfstp_2 and 0.59 and 0.63 on dlrtp_1, and the characterisation took 1,438 s of the run's 35 min 29 s, with two more ngspice runs of a probe on the machine's other cores for part of it. The held-long sessions pay two model loads more than the others, one for their operating-point deck and one to load the cell again. CI's sample under `taskset -c 0,1` with hdll dfrtp_1 and dlrtp_1 took 3,445 s for `make test SAMPLE=ci` at 4951464, so CI now builds dfrtp_1 as its only sequential cell, and dfstp_2 and dlrtp_1 are built by the release run only until a sparse design cuts the points a table. Without dlrtp_1, CI at e5f6d0d took 2,360 s for `make test SAMPLE=ci` and 39 min 51 s in all, beside a release run on the other six cores.
 
 ### Histories
 
@@ -134,7 +136,7 @@ A history may be dropped for a kind of constraint of a cell only where the histo
 
 The held-back probe's recovery misses on dfstp_2 (design review, H1) were of this kind. So was the latch's setup (H2). A second deck written from the criterion alone, started from the held operating point, gave hd dlrtp_1's D setup_falling fall_constraint 2.5 ps above the project's value at 188 by 70.71 ps and 3.0 ps above at 115.3 by 188 ps, and the project's own deck started from the same voltages agreed within the 0.5 ps resolution. The waveforms, thresholds, reference and window of the two decks agree. The cause is the latch's start state. Its start run begins from an operating point with GATE closed, which ngspice solves with Q at 0, and the preamble then writes the 1 over it. The falling master node leaves the feedback stack node (a_654_47#, between the keeper's two n-devices) floating at -0.311 V and the input stack node (a_465_47#) at 1.107 V, where the held operating point has 0.009 V and 1.370 V. When GATE falls the negative charge helps Q capture the new value, so the held-brief setup is 2.5 ps early. Set alone to its held voltage, a_654_47# moves the setup by 1.3 to 1.5 ps and a_465_47# by 0.5 to 1.0 ps. Run out to 50 ns, a_654_47# has only recovered to -0.242 V, so the held-long history is the physical one for a latch that has been open a while.
 
-The latch's hold depends on a clear before the state in the same way. In hdll a clear from the operating point leaves the feedback pull-down stack node (net101, between the n-device clocked by clkneg and the one gated by m1) at -0.317 V at the end of the start run that opens the latch on a 1, where the held-brief start run leaves +0.758 V, and with that charge D must fall later for the latch to keep its 1. In the release run at a9e63f1 (`reports/release_run.md`), hdll dlrtp_1's D hold_falling fall_constraint is larger after a clear at every one of its 90 index points, by 0.95 to 4.53 ps (most at 10 by 1500 ps). At 10 by 10 ps it is -31.74 ps, against -34.30 ps held long and -35.77 ps held briefly, and a probe case of its own gives -30.75 ps there. In hd the two start runs end within 0.05 V at every node, and the clear does not move the hold at any index point (-29.18 ps at 10 by 10 ps, probe case -28.3 ps). Elsewhere in that run the history after a clear is the largest only for hdll's GATE pulse storing a 1, by up to 0.99 ps at 14 of its 19 transitions. On every other table of the latch it is at most the larger of the other two, and up to 7.0 ps below it (hdll setup).
+The latch's hold depends on a clear before the state in the same way. In hdll a clear from the operating point leaves the feedback pull-down stack node (net101, between the n-device clocked by clkneg and the one gated by m1) at -0.317 V at the end of the start run that opens the latch on a 1, where the held-brief start run leaves +0.758 V, and with that charge D must fall later for the latch to keep its 1. In the release run at 5891492 (`reports/release_run.md`), hdll dlrtp_1's D hold_falling fall_constraint is larger after a clear at every one of its 90 index points, by 0.95 to 4.53 ps (most at 10 by 1500 ps). At 10 by 10 ps it is -31.74 ps, against -34.30 ps held long and -35.77 ps held briefly, and a probe case of its own gives -30.75 ps there. In hd the two start runs end within 0.05 V at every node, and the clear does not move the hold at any index point (-29.18 ps at 10 by 10 ps, probe case -28.3 ps). Elsewhere in that run the history after a clear is the largest only for hdll's GATE pulse storing a 1, by up to 0.99 ps at 14 of its 19 transitions. On every other table of the latch it is at most the larger of the other two, and up to 7.0 ps below it (hdll setup).
 
 The flip-flops are not bisected after a clear. A probe of every dfrtp_1 and dfstp_2 table and state in both libraries at 10 by 10 ps (10 ps for a pulse width), run with the characteriser's own decks on 2026-12-22 and not kept as a report, found the history after a clear at most 0.49 ps above the larger of the other two, less than the bisection's resolution.
 
@@ -154,7 +156,7 @@ A pulse width is bisected at every point of its own index and written as bisecte
 
 | Check | Bound | Code |
 |---|---|---|
-| delay and transition at the validation points, read from the written per-cell file, and at the arc probe cases of `tests/cases/arc_probe_cases.toml`, read as OpenSTA reads the table (a delay against the slowest side state, a transition against the state that the record names as written there) | 5% or 2 ps, the worst point | `shelfchar/validate.py` |
+| delay and transition at the validation points (the grid's check points, found by value in the written index), between index points of each timing group (the log centre of the interval pair above each check point, and of the pair where a quadratic read of each table through three index points an axis departs most from the bilinear one) and at the arc probe cases of `tests/cases/arc_probe_cases.toml`, read from the written per-cell file as OpenSTA reads the table (a delay against the slowest side state, a transition against the state that the record names as written there) | 5% or 2 ps, the worst point | `shelfchar/validate.py` |
 | internal energy (arcs and input pins) at the validation points | 2 fJ per edge, absolute | `shelfchar/validate.py` |
 | R_eq per edge against two step-input runs at the two largest kit loads | 20% | `shelfchar/crosscheck.py` |
 | C_int per edge against the unloaded step delay over 0.69 R_eq from the same runs | 30% | `shelfchar/crosscheck.py` |
@@ -169,7 +171,7 @@ A pulse width is bisected at every point of its own index and written as bisecte
 
 A cell that misses the validation bound is left out of the merged library and is listed by name in `signoff/pending` with its measured error. So is a cell that takes its library's median against the kit past 25%. The cell with the largest median of its own leaves first.
 
-A single table whose model misses its bound is left out of the per-cell file instead, with its timing group once that is empty, and stands in `signoff/pending` as `shelfchar:arc:CELL/PIN/TIMING_TYPE/TABLE` (CELL the kit's full cell name) with its measured error until it passes. The validation accepts a constraint table as absent only when it is listed so, and `python -m shelfchar.pending` fails while a per-cell file of the build still holds a listed table.
+A single table whose model misses its bound is left out of the per-cell file instead, with its timing group once that is empty, and stands in `signoff/pending` as `shelfchar:arc:CELL/PIN/TIMING_TYPE/TABLE` (CELL the kit's full cell name) with its measured error until it passes. The validation and the comparison with the kit accept a table as absent only when it is listed so, and `python -m shelfchar.pending` fails while a per-cell file of the build still holds a listed table. OpenSTA reads an arc without one of its delay tables with a warning (1211, seen on hd inv_8 without cell_fall), so a delay or transition table left out this way fails the read check until it returns.
 
 An R_eq or C_int of the crosscheck that misses its bound stands in `signoff/pending` as `shelfchar:crosscheck:CELL/FIGURE/RELATED_PIN/TIMING_TYPE/EDGE` with its measured figures. The crosscheck prints it as a listed miss, and fails on a listed check that passes or that it did not make, so a row cannot outlive its miss. These figures describe the fit's step limit and are written only to the datasheet, so a miss there leaves the tables as they are. The hdll dfstp_2 preset arc with CLK low is such a miss: its fit gives R_eq 3.08 kohm where the step runs give 4.94 kohm, while the same arc with CLK high gives 4.96 kohm, and its tables hold the validation.
 
