@@ -60,7 +60,7 @@ The clear arc is sampled with GATE low at either D and with GATE high and D high
 
 Delay and transition tables are sampled on the kit's index for the cell with the geometric mean inserted in every interval, 13 by 13, the grid on which the fit points and the check points lie. Energy tables stay on the kit's 7 by 7 index. The sample design and the delay basis come from the study in `reports/basis_study.md`. Validation points are fixed by `shelfchar/plan.py` and are never fitted.
 
-OpenSTA reads a table between its index points by linear interpolation in both axes. Where an output falls before the input's midpoint, at slow inputs, cell_fall bends too sharply for the 13 by 13 grid: hd inv_8's table read 17.56 ps at 1217.4 ps and 16.553 fF, where the characteriser's own deck gives 19.71 ps, and direct runs at the four grid points around it, read the same way, give 17.48 ps. So each timing group's written index gains points where its tables need them (`plan.refine_index`). The tables as written are read between index points at a quarter, a half and three quarters of every interval in both axes and compared with the fit itself there. While the worst share of the delay bound exceeds one half, the log midpoint of that interval pair's slew interval, load interval or both is inserted, whichever leaves the smallest worst share, at most four points an axis. An insertion that does not lower the worst share is not made, as at a jump in a transition table where the written side state changes, which more points only narrow. The other half of the bound is left to the fit's own error. The samples and the fit do not change. The record beside each per-cell file lists each timing group's inserted points and the worst share left. In the release run at 5891492 (`reports/release_run.md`), hd inv_8 A to Y gained slews of 801.8 and 1217.4 ps and loads of 8.761, 16.553, 31.277 and 59.098 fF (15 by 17), hdll inv_8 A to Y 1217.4 ps and 7.61 fF (14 by 14), and hd a21oi_2 B1 to Y 1217.4 ps and 4.002 fF (14 by 14). No other timing group gained a point. The largest share left is 0.52, on hdll dfstp_2 SET_B to Q, where no insertion lowers it. At the validation's points between index points that run came to at most 0.62 of the bound in hd (dlrtp_1 RESET_B to Q fall_transition at 1217 ps and 6.982 fF) and 0.45 in hdll.
+OpenSTA reads a table between its index points by linear interpolation in both axes. Where an output falls before the input's midpoint, at slow inputs, cell_fall bends too sharply for the 13 by 13 grid: on that grid alone hd inv_8's table reads 17.56 ps at 1217.4 ps and 16.553 fF, where the characteriser's own deck gives 19.71 ps, and direct runs at the four grid points around it, read the same way, give 17.48 ps (a sweep with the characteriser's own decks on the samples of 04e9b87, not kept as a report). So each timing group's written index gains points where its tables need them (`plan.refine_index`). The tables as written are read between index points at a quarter, a half and three quarters of every interval in both axes and compared with the fit itself there. While the worst share of the delay bound exceeds one half, the log midpoint of that interval pair's slew interval, load interval or both is inserted, whichever leaves the smallest worst share, at most four points an axis. An insertion that does not lower the worst share is not made, as at a jump in a transition table where the written side state changes, which more points only narrow. The other half of the bound is left to the fit's own error. The samples and the fit do not change. The record beside each per-cell file lists each timing group's inserted points and the worst share left. In the release run at 5891492 (`reports/release_run.md`), hd inv_8 A to Y gained slews of 801.8 and 1217.4 ps and loads of 8.761, 16.553, 31.277 and 59.098 fF (15 by 17), hdll inv_8 A to Y 1217.4 ps and 7.61 fF (14 by 14), and hd a21oi_2 B1 to Y 1217.4 ps and 4.002 fF (14 by 14). No other timing group gained a point. The largest share left is 0.52, on hdll dfstp_2 SET_B to Q, where no insertion lowers it. At the validation's points between index points that run came to at most 0.62 of the bound in hd (dlrtp_1 RESET_B to Q fall_transition at 1217 ps and 6.982 fF) and 0.45 in hdll.
 
 | Arc class | Delay and transition fit points | Energy fit points |
 |---|---|---|
