@@ -507,7 +507,7 @@ def refine_index(index_1, index_2, evaluate, ratio, target=INSERT_TARGET, most=M
 
 
 def _split(axis, place):
-    return axis[:place + 1] + [math.sqrt(axis[place] * axis[place + 1])] + axis[place + 1:]
+    return axis[:place + 1] + [log_middle(axis, place)] + axis[place + 1:]
 
 
 def _quadratic(point, xs, ys):
@@ -551,4 +551,4 @@ def bend_interval(index_1, index_2, values, ratio):
 
 def log_centre(index_1, index_2, row, column):
     """The point at the log middle of interval row of index_1 and interval column of index_2."""
-    return math.sqrt(index_1[row] * index_1[row + 1]), math.sqrt(index_2[column] * index_2[column + 1])
+    return log_middle(index_1, row), log_middle(index_2, column)
