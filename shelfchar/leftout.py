@@ -9,17 +9,28 @@ class LeftOutError(Exception):
     pass
 
 
-def listed(path=None):
-    """Table rows of the pending list. A list that is missing or cannot be read is an error, never an empty list."""
+def _read(path, parse):
+    """Rows of the pending list that parse takes. A list that is missing or cannot be read is an error, never an
+    empty list."""
     path = Path(path or PENDING)
     try:
         text = path.read_text()
     except (OSError, ValueError) as error:
         raise LeftOutError(f"the pending list {path} cannot be read: {error}") from None
     try:
-        return pending.table_rows(pending.rows(text))
+        return parse(pending.rows(text))
     except pending.PendingError as error:
         raise LeftOutError(f"{path}: {error}") from None
+
+
+def listed(path=None):
+    """Table rows of the pending list."""
+    return _read(path, pending.table_rows)
+
+
+def listed_pins(path=None):
+    """Pin rows of the pending list: inputs that have no internal_power group of their own in the written files."""
+    return _read(path, pending.pin_rows)
 
 
 def leave_out(cell, rows):

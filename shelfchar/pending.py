@@ -92,6 +92,43 @@ def table_rows(found):
     return tables
 
 
+# INPUT PINS WITHOUT ENERGY OF THEIR OWN
+PIN_PREFIX = "shelfchar:pin_power:"  # then CELL/PIN, an input whose own internal_power the written files lack
+
+
+@dataclass(frozen=True)
+class PinRow:
+    key: str
+    cell: str  # full name, which names the library
+    pin: str
+    reason: str
+
+
+def pin_rows(found):
+    """Rows that name one input pin of one cell; a garbled row under the prefix is an error, never ignored."""
+    pins = []
+    for key, reason in found:
+        if not key.startswith(PIN_PREFIX):
+            continue
+        parts = key[len(PIN_PREFIX):].split("/")
+        if len(parts) != 2 or "*" in key or not all(parts):
+            raise PendingError(f"{key}: a pin row names exactly one cell and one input pin (CELL/PIN)")
+        cell, pin = parts
+        if "__" not in cell or cell.split("__")[0] not in kit.LIBRARIES.values():
+            raise PendingError(f"{key}: {cell} is not the full name of a cell of "
+                               f"{' or '.join(kit.LIBRARIES.values())}")
+        if any(row.key == key for row in pins):
+            raise PendingError(f"{key} is listed twice")
+        pins.append(PinRow(key, cell, pin, reason))
+    return pins
+
+
+def pin_written(cell, row):
+    """Whether a parsed cell holds an internal_power group without related_pin on the pin a row names."""
+    return any("related_pin" not in power.attributes
+               for pin in cell.find("pin", row.pin) for power in pin.find("internal_power"))
+
+
 # FIGURES OF THE SECOND METHOD
 CROSSCHECK_PREFIX = "shelfchar:crosscheck:"  # then CELL/FIGURE/RELATED_PIN/TIMING_TYPE/EDGE
 CROSSCHECK_FIGURES = ("R_eq", "C_int")
@@ -128,8 +165,9 @@ def written(cell, row):
                for pin in cell.find("pin", row.pin) for timing in pin.find("timing"))
 
 
-def still_written(tables, build):
-    """(row, path) of every listed table that a per-cell file of the build still holds.
+def still_written(tables, build, pins=()):
+    """(row, path) of every listed table, and of every listed pin's own internal_power, that a per-cell file of the
+    build still holds.
 
     Every per-cell file is parsed, so a build with none, or with one that cannot be read, is an error.
     """
@@ -146,6 +184,7 @@ def still_written(tables, build):
         if not cells:
             raise PendingError(f"{path} holds no cell")
         found += [(row, path) for cell in cells for row in tables if row.cell == cell.name and written(cell, row)]
+        found += [(row, path) for cell in cells for row in pins if row.cell == cell.name and pin_written(cell, row)]
     return found
 
 
@@ -163,6 +202,7 @@ def main(argv=None):
     try:
         found = rows(text)
         tables = table_rows(found)
+        pins = pin_rows(found)
         crosscheck_rows(found)
     except PendingError as error:
         print(f"pending: {path}: {error}", file=sys.stderr)
@@ -177,12 +217,13 @@ def main(argv=None):
 
     # listed tables still written
     try:
-        left = still_written(tables, options.build)
+        left = still_written(tables, options.build, pins)
     except PendingError as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1
     for row, written_path in left:
-        print(f"pending: {row.key} stands on the list, but {written_path} still holds the table", file=sys.stderr)
+        what = "the table" if isinstance(row, TableRow) else f"an internal_power group of {row.pin}'s own"
+        print(f"pending: {row.key} stands on the list, but {written_path} still holds {what}", file=sys.stderr)
         status = 1
     return status
 

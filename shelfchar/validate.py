@@ -242,7 +242,7 @@ class Entry:
     less: tuple = ()  # input pin probes whose mean energy the entry is written without
     input_edge: str | None = None  # edge of the related pin whose energy is taken off
     expected: tuple | None = None  # output edges that a clear or preset label makes, which its tables are held to
-    case: str = ""  # the arc probe case at this point, if it is one
+    case: str = ""  # the arc probe or pin energy case at this point, if it is one
     written: int | None = None  # side state whose delay and transition the record says the table writes here
     between: bool = False  # held out between index points, the table read there as OpenSTA reads it
 
@@ -355,6 +355,38 @@ def read_arc_cases(path=None):
     return found
 
 
+PIN_CASES = CASES.parent / "pin_energy_cases.toml"
+PIN_CASE_KEYS = {"name", "library", "cell", "pin", "table", "slew_ps"}
+
+
+@dataclass(frozen=True)
+class PinCase:
+    """An input pin's own energy at one transition, where a direct run found the written file apart from it."""
+
+    name: str
+    library: str
+    cell: str
+    pin: str
+    table: str  # rise_power or fall_power of the pin's internal_power group without related_pin
+    slew: float  # seconds
+
+
+def read_pin_cases(path=None):
+    path = Path(path or PIN_CASES)
+    found = []
+    for number, row in _case_rows(path, PIN_CASE_KEYS, "pin energy cases"):
+        try:
+            slew = float(row["slew_ps"]) * 1e-12
+        except (TypeError, ValueError):
+            raise ValidationError(f"{path}: case {number} has a transition that is not a number") from None
+        if not math.isfinite(slew) or slew <= 0:
+            raise ValidationError(f"{path}: case {number} needs a positive transition")
+        if row["table"] not in liberty.POWER_TABLES:
+            raise ValidationError(f"{path}: case {number} names no energy table ({row['table']!r})")
+        found.append(PinCase(str(row["name"]), row["library"], row["cell"], str(row["pin"]), row["table"], slew))
+    return found
+
+
 @dataclass
 class CellFile:
     library: str  # full name
@@ -372,6 +404,7 @@ class CellFile:
     decisions: dict = field(default_factory=dict)  # the history study's, for the histories each kind is bisected from
     cases: list = field(default_factory=list)  # probe cases of this cell
     arc_cases: list = field(default_factory=list)  # arc probe cases of this cell
+    pin_cases: list = field(default_factory=list)  # pin energy cases of this cell
     unchecked: list = field(default_factory=list)  # what the file leaves out and signoff/pending lists
     pulse_kit: list | None = None  # the kit's related constraint transitions, read at the first constraint table
     constrained_kit: list | None = None  # and its constrained ones
@@ -438,6 +471,16 @@ class CellFile:
         slew = float(table.index_1[row])
         self.entries.append(Entry(kind, pin, pin, row, 0, slew, 0.0, float(table.values[row]),
                                   self.pin_probes(pin, slew), "input_pin"))
+
+    def add_pin_case(self, kind, pin, table, case):
+        """A pin energy case: the table read linearly at the case's transition, as OpenSTA reads it."""
+        index_1 = [float(value) for value in table.index_1]
+        if not index_1[0] * (1 - 1e-6) <= case.slew <= index_1[-1] * (1 + 1e-6):
+            raise liberty.LibertyError(f"pin energy case {case.name}: the transition lies outside the table's index")
+        slew = min(max(case.slew, index_1[0]), index_1[-1])
+        row = min(max(int(np.searchsorted(index_1, slew, side="right")) - 1, 0), len(index_1) - 1)
+        self.entries.append(Entry(kind, pin, pin, row, 0, slew, 0.0, kitref.interpolate(table, slew),
+                                  self.pin_probes(pin, slew), "input_pin", case=case.name))
 
 
 def file_digest(path=None, data=None):
@@ -563,7 +606,8 @@ def _claims(cell, library, corner, base, header):
     spec = _spec(cell, base)
     claims = CellFile(library, corner, base, None, "", header, spec, decisions=histories.read(),
                       cases=[case for case in read_cases() if (case.library, case.cell) == (library, base)],
-                      arc_cases=[case for case in read_arc_cases() if (case.library, case.cell) == (library, base)])
+                      arc_cases=[case for case in read_arc_cases() if (case.library, case.cell) == (library, base)],
+                      pin_cases=[case for case in read_pin_cases() if (case.library, case.cell) == (library, base)])
     arcs = {(arc.related_pin, arc.pin, arc.timing_type): arc for arc in spec.arcs}
     groups = {group.name: group for group in cell.find("pin")}
     listed = {(row.pin, row.timing_type, row.table) for row in leftout.listed() if row.cell == cell.name}
@@ -681,6 +725,19 @@ def _claims(cell, library, corner, base, header):
             for kind, table in _tables(power, liberty.POWER_TABLES, header, liberty.POWER_TABLES, 1).items():
                 for row in plan.pin_check_points(len(table.index_1)):
                     claims.add_pin(kind, group.name, table, row)
+                for case in claims.pin_cases:
+                    if (case.pin, case.table) == (group.name, kind):
+                        claims.add_pin_case(kind, group.name, table, case)
+    held = {entry.case for entry in claims.entries if entry.case}
+    listed_pins = {row.pin for row in leftout.listed_pins() if row.cell == cell.name}
+    for case in claims.pin_cases:
+        if case.name in held:
+            continue
+        if case.pin not in listed_pins:
+            raise liberty.LibertyError(f"pin energy case {case.name}: the file has no {case.table} of {case.pin}'s "
+                                       "own internal_power to hold to it")
+        claims.unchecked.append(f"pin energy case {case.name} is not checked: {case.pin} has no energy of its own "
+                                "in the file, as signoff/pending lists")
 
     # coverage
     for arc in spec.arcs:
@@ -1172,7 +1229,7 @@ def compare(cell_file, figures):
             simulated = simulated_value(entry.table, making_states(entry, states),
                                         [figures[number] for number in entry.less], entry.input_edge, written)
             if entry.case:
-                note = f"arc probe case {entry.case}"
+                note = f"{'pin energy' if entry.timing_type == 'input_pin' else 'arc probe'} case {entry.case}"
         points.append(Point(cell_file.base, entry.table, entry.related, entry.pin, entry.row, entry.column,
                             entry.slew, entry.load, entry.value, simulated, entry.timing_type, group, note,
                             entry.between))
@@ -1341,7 +1398,8 @@ def report_text(library, corner, run, verdicts, others):
         "point where an independent probe found a table optimistic, is bisected the same way, and the table read "
         "there is held both to that bisection and to the probe's own value. Each arc probe case of "
         "tests/cases/arc_probe_cases.toml is simulated in every side state and judged as a check point, with the "
-        "table read there as OpenSTA reads it.",
+        "table read there as OpenSTA reads it, and so is each pin energy case of tests/cases/pin_energy_cases.toml "
+        "against the mean over the states that leave every output still.",
         "",
         "| Class | Tables | Bound per point |",
         "|---|---|---|",
@@ -1521,7 +1579,8 @@ def validate_files(cell_files, simulate):
 def cases_outside(validated):
     """Probe cases of cells that this run does not validate, which are therefore not checked."""
     return [f"{kind} {case.name} is not checked: {case.library} {case.cell} is not validated in this run"
-            for kind, cases in (("probe case", read_cases()), ("arc probe case", read_arc_cases()))
+            for kind, cases in (("probe case", read_cases()), ("arc probe case", read_arc_cases()),
+                                ("pin energy case", read_pin_cases()))
             for case in cases if (case.library, case.cell) not in validated]
 
 

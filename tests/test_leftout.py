@@ -139,3 +139,19 @@ def test_garbled_list_fails(tmp_path):
 
 def test_project_list_reads():
     leftout.listed()
+
+
+def test_pin_rows_are_read_apart_from_table_rows(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text(f"{RECOVERY}  misses\nshelfchar:pin_power:sky130_fd_sc_hd__a21oi_2/A1  no table\n")
+    assert [(row.cell, row.pin) for row in leftout.listed_pins(listed)] == [("sky130_fd_sc_hd__a21oi_2", "A1")]
+    assert [row.key for row in leftout.listed(listed)] == [RECOVERY]
+
+
+def test_missing_or_garbled_list_of_pins_fails(tmp_path):
+    with pytest.raises(leftout.LeftOutError, match="cannot be read"):
+        leftout.listed_pins(tmp_path / "none")
+    listed = tmp_path / "pending"
+    listed.write_text("shelfchar:pin_power:sky130_fd_sc_hd__a21oi_2 no pin\n")
+    with pytest.raises(leftout.LeftOutError, match="exactly one cell"):
+        leftout.listed_pins(listed)

@@ -220,3 +220,48 @@ def test_main_fails_on_a_garbled_crosscheck_row(tmp_path):
     assert pending.main([str(listed), "--build", str(build)]) == 0
     listed.write_text("shelfchar:crosscheck:sky130_fd_sc_hdll__dfstp_2/R_eq/SET_B/rise not met\n")
     assert pending.main([str(listed), "--build", str(build)]) == 1
+
+
+# PIN ROWS
+PIN = "shelfchar:pin_power:sky130_fd_sc_hd__dfrtp_1/D"
+OWN_ENERGY = CASES / "validate_dfrtp_1.lib"  # D has an internal_power group without related_pin
+
+
+def test_pin_row_is_read_with_its_reason():
+    found = pending.pin_rows(pending.rows(f"{PIN} not met: no table\n{RECOVERY}  misses\n"))
+    assert [(row.cell, row.pin, row.reason) for row in found] == [("sky130_fd_sc_hd__dfrtp_1", "D", "not met: no table")]
+
+
+@pytest.mark.parametrize("key, message", [
+    ("shelfchar:pin_power:sky130_fd_sc_hd__dfrtp_1", "exactly one cell and one input pin"),
+    ("shelfchar:pin_power:sky130_fd_sc_hd__dfrtp_1/D/rise_power", "exactly one cell and one input pin"),
+    ("shelfchar:pin_power:sky130_fd_sc_hd__*/D", "exactly one cell and one input pin"),
+    ("shelfchar:pin_power:dfrtp_1/D", "not the full name"),
+    ("shelfchar:pin_power:nokit__dfrtp_1/D", "not the full name"),
+])
+def test_garbled_pin_row_fails(key, message):
+    with pytest.raises(pending.PendingError, match=message):
+        pending.pin_rows(pending.rows(f"{key} not met\n"))
+
+
+def test_pin_row_listed_twice_fails():
+    with pytest.raises(pending.PendingError, match="listed twice"):
+        pending.pin_rows(pending.rows(f"{PIN} one\n{PIN} two\n"))
+
+
+def test_listed_pin_whose_own_energy_is_written_fails(tmp_path, capsys):
+    build = place(tmp_path / "build", OWN_ENERGY)
+    assert run(tmp_path, f"{PIN}  no table\n", build) == 1
+    assert PIN in capsys.readouterr().err
+
+
+def test_listed_pin_without_its_own_energy_passes(tmp_path):
+    assert "internal_power" not in LEFT_OUT.read_text()
+    build = place(tmp_path / "build", LEFT_OUT)
+    assert run(tmp_path, f"{PIN}  no table\n", build) == 0
+
+
+def test_main_fails_on_a_garbled_pin_row(tmp_path, capsys):
+    build = place(tmp_path / "build", LEFT_OUT)
+    assert run(tmp_path, "shelfchar:pin_power:sky130_fd_sc_hd__dfrtp_1 no table\n", build) == 1
+    assert "exactly one cell" in capsys.readouterr().err

@@ -2,6 +2,7 @@ import json
 import math
 import re
 import shutil
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -15,13 +16,14 @@ GOOD = CASES / "validate_inv_8.lib"
 GARBLED = CASES / "validate_garbled.lib"
 PS, FJ = 1e-12, 1e-15
 COMMITTED_ARC_CASES = validate.ARC_CASES
+COMMITTED_PIN_CASES = validate.PIN_CASES
 
 
 @pytest.fixture(autouse=True)
 def no_listing_and_no_arc_cases(tmp_path, monkeypatch):
-    """No table is left out, and no arc probe case is held to the cells these tests validate, unless a test says
-    so: the project's own list and cases change as tables pass and probes find misses. Tests of the committed
-    cases read them by path."""
+    """No table or pin is listed, and no arc probe or pin energy case is held to the cells these tests validate,
+    unless a test says so: the project's own list and cases change as tables pass and probes find misses. Tests of
+    the committed cases read them by path."""
     listed = tmp_path / "empty_pending"
     listed.write_text("# no rows\n")
     monkeypatch.setattr(leftout, "PENDING", listed)
@@ -30,6 +32,10 @@ def no_listing_and_no_arc_cases(tmp_path, monkeypatch):
                      'cell = "dlrtp_1"\nrelated_pin = "RESET_B"\npin = "Q"\ntiming_type = "clear"\n'
                      'table = "fall_transition"\nslew_ps = 1500.0\nload_ff = 4.7043\n')
     monkeypatch.setattr(validate, "ARC_CASES", cases)
+    pins = tmp_path / "pin_cases.toml"
+    pins.write_text('[[case]]\nname = "a cell no test here validates"\nlibrary = "sky130_fd_sc_hdll"\n'
+                    'cell = "dlrtp_1"\npin = "D"\ntable = "rise_power"\nslew_ps = 10.0\n')
+    monkeypatch.setattr(validate, "PIN_CASES", pins)
 
 
 FIGURES = {"cell_rise": "cell_rise", "cell_fall": "cell_fall", "rise_transition": "rise_transition",
@@ -1541,6 +1547,105 @@ def test_an_arc_probe_case_outside_the_index_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(validate, "read_arc_cases", lambda path=None: [case])
     with pytest.raises(validate.ValidationError, match="outside"):
         flop_file(tmp_path)
+
+
+# PIN ENERGY CASES
+PIN_CASE_ROW = {"name": "issue 36 hd a21oi_2 A1 fall_power at 10 ps", "library": "sky130_fd_sc_hd",
+                "cell": "a21oi_2", "pin": "A1", "table": "fall_power", "slew_ps": 10.0}
+
+
+def pin_case_text(**changes):
+    row = {**PIN_CASE_ROW, **changes}
+    return "[[case]]\n" + "".join(f"{key} = {json.dumps(value)}\n" for key, value in row.items() if value is not None)
+
+
+def test_committed_pin_energy_cases_are_read():
+    cases = validate.read_pin_cases(COMMITTED_PIN_CASES)
+    assert {(case.library, case.cell) for case in cases} == {("sky130_fd_sc_hdll", "a21oi_2"),
+                                                             ("sky130_fd_sc_hd", "a21oi_2")}
+    assert {(case.pin, case.table) for case in cases} == {(pin, table) for pin in ("A1", "A2", "B1")
+                                                          for table in ("rise_power", "fall_power")}
+    assert len({case.name for case in cases}) == len(cases)
+
+
+@pytest.mark.parametrize("text", ["", "[[case]\n", pin_case_text(slew_ps=None), pin_case_text(slew_ps="slow"),
+                                  pin_case_text(library="nokit"), pin_case_text(cell="a21oi_9"),
+                                  pin_case_text(slew_ps=0.0), pin_case_text(slew_ps=-10.0),
+                                  pin_case_text(slew_ps=float("nan")).replace("NaN", "nan"),
+                                  pin_case_text(table="cell_fall"), pin_case_text(table="fall_energy"),
+                                  pin_case_text() + "load_ff = 1.0\n"])
+def test_garbled_pin_energy_cases_fail(tmp_path, text):
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+    with pytest.raises(validate.ValidationError):
+        validate.read_pin_cases(path)
+
+
+def test_missing_pin_energy_cases_fail(tmp_path):
+    with pytest.raises(validate.ValidationError, match="cannot read"):
+        validate.read_pin_cases(tmp_path / "none.toml")
+
+
+def flop_pin_table(pin="D", table="rise_power"):
+    header = kit.read_header("hd", CORNER)
+    group = liberty.parse(FLOP.read_text()).group("cell").group("pin", pin)
+    for power in group.find("internal_power"):
+        if "related_pin" not in power.attributes:
+            return liberty.read_table(power.group(table), header)
+    raise AssertionError(f"the flop fixture has no internal_power of {pin}'s own")
+
+
+@pytest.mark.parametrize("where", ["first", "on", "between", "last", "end"])
+@pytest.mark.parametrize("table", ["rise_power", "fall_power"])
+def test_a_pin_energy_case_is_read_on_or_between_index_points(tmp_path, monkeypatch, where, table):
+    written = flop_pin_table(table=table)
+    slews = [float(x) for x in written.index_1]
+    assert len(set(float(x) for x in written.values)) == len(slews)
+    slew, row = {"first": (slews[0], 0), "on": (slews[3], 3), "between": (math.sqrt(slews[2] * slews[3]), 2),
+                 "last": (math.sqrt(slews[-2] * slews[-1]), len(slews) - 2),
+                 "end": (slews[-1], len(slews) - 1)}[where]
+    case = validate.PinCase("probe", "sky130_fd_sc_hd", "dfrtp_1", "D", table, slew)
+    monkeypatch.setattr(validate, "read_pin_cases", lambda path=None: [case])
+    _, cell_file = flop_file(tmp_path)
+    found = [entry for entry in cell_file.entries if entry.case == "probe"]
+    assert len(found) == 1 and (found[0].table, found[0].related, found[0].timing_type) == (table, "D", "input_pin")
+    assert found[0].row == row and found[0].slew == pytest.approx(slew)
+    expected = float(np.interp(slew, slews, [float(x) for x in written.values]))
+    assert found[0].value == pytest.approx(expected, rel=1e-12)
+    if where in ("between", "last"):
+        assert all(found[0].value != pytest.approx(float(x), rel=1e-9, abs=0) for x in written.values)
+    assert len(found[0].probes) == len(cells.read_cell("dfrtp_1").pin_states("D"))
+
+
+def test_a_pin_energy_case_outside_the_index_is_an_error(tmp_path, monkeypatch):
+    case = validate.PinCase("probe", "sky130_fd_sc_hd", "dfrtp_1", "D", "rise_power", 5e-9)
+    monkeypatch.setattr(validate, "read_pin_cases", lambda path=None: [case])
+    with pytest.raises(validate.ValidationError, match="outside"):
+        flop_file(tmp_path)
+
+
+def test_a_pin_energy_case_of_a_pin_without_its_own_energy_is_an_error_unless_listed(tmp_path, monkeypatch):
+    case = validate.PinCase("probe", "sky130_fd_sc_hd", "inv_8", "A", "fall_power", 1e-11)
+    monkeypatch.setattr(validate, "read_pin_cases", lambda path=None: [case])
+    path = place(tmp_path / "build", GOOD)
+    with pytest.raises(validate.ValidationError, match="pin energy case probe"):
+        validate.read_cell_file(path, "hd", CORNER, "inv_8")
+    listed = tmp_path / "pending"
+    listed.write_text("shelfchar:pin_power:sky130_fd_sc_hd__inv_8/A  not met: no table of its own\n")
+    monkeypatch.setattr(leftout, "PENDING", listed)
+    cell_file = validate.read_cell_file(path, "hd", CORNER, "inv_8")
+    assert not any(entry.case for entry in cell_file.entries)
+    assert any("pin energy case probe is not checked" in line for line in cell_file.unchecked)
+
+
+def test_a_pin_energy_case_is_judged_against_the_mean_over_still_states():
+    entry = validate.Entry("fall_power", "D", "D", 2, 0, 1e-10, 0.0, 5 * FJ, (0, 1), "input_pin", case="probe")
+    cell_file = SimpleNamespace(base="dfrtp_1", entries=[entry], probes=[None, None],
+                                spec=cells.read_cell("dfrtp_1"))
+    figures = [{"fall_energy": 4 * FJ, "rise_energy": -9 * FJ}, {"fall_energy": 7.2 * FJ, "rise_energy": -1 * FJ}]
+    [judged] = validate.compare(cell_file, figures)
+    assert judged.simulated == pytest.approx(5.6 * FJ) and judged.note == "pin energy case probe"
+    assert judged.ratio == pytest.approx(0.3)
 
 
 def clear_entries(cell_file):
