@@ -248,6 +248,11 @@ The method above changed the plan's windows, energy, basis, designs, leakage and
      - medium
      - A timing group's index gains log midpoints where its tables read between points miss the fit.
      - ``tests/test_plan.py``
+   * - X9
+     - a21oi_2 inputs had no energy of their own, so an edge leaving Y still read 0 against 2.5 to 8 fJ.
+     - medium
+     - Every input that can leave the outputs still has it; arc energy is written less it.
+     - ``tests/cases/pin_energy_cases.toml``
 
 Review of the pulse-width index
 -------------------------------

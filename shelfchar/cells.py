@@ -301,7 +301,17 @@ class CellSpec:
         return found
 
     def pin_states(self, pin):
-        """States in which pin toggles and every output stays, as (side levels, stored value)."""
+        """States in which pin toggles and every output stays, as (side levels, stored value); a combinational
+        cell stores nothing, so its stored value is None, and a pin whose every edge moves an output has none."""
+        if self.sequential is None:
+            others = [name for name in self.inputs if name != pin]
+            functions = [Function(self.pins[name].function) for name in self.outputs]
+            states = []
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                if all(function({**side, pin: 0}) == function({**side, pin: 1}) for function in functions):
+                    states.append((tuple(sorted(side.items())), None))
+            return states
         clock, _ = self.sequential.clock
         asynchronous = {item.pin: item for item in self.sequential.asynchronous}
         others = [name for name in self.inputs if name != pin and name not in asynchronous]
@@ -326,16 +336,19 @@ class CellSpec:
         return states
 
     def input_edges(self, arc):
-        """Edge of the related pin that makes each output edge of a sequential cell's arc; None for a
-        combinational cell. A latch's data arc makes each output edge from the edge its sense gives."""
-        if self.sequential is None:
+        """Edge of the related pin that makes each output edge of an arc whose energy is written less that pin's
+        own energy; None where the pin has no energy of its own (every edge of it moves an output). A data arc
+        makes each output edge from the edge its sense gives."""
+        if not self.pin_states(arc.related_pin):
             return None
         if arc.timing_type == "combinational":
             if arc.timing_sense == "positive_unate":
                 return {"rise": "rise", "fall": "fall"}
             if arc.timing_sense == "negative_unate":
                 return {"rise": "fall", "fall": "rise"}
-            return None
+            # each side state would take off the energy of another input edge
+            raise CellError(f"{self.base}: the energy of the {arc.timing_sense} arc {arc.related_pin} to {arc.pin}, "
+                            "whose pin has energy of its own, is not built yet")
         if arc.timing_type in ("rising_edge", "falling_edge"):
             _, active = self.sequential.clock
             return {"rise": active, "fall": active}

@@ -123,7 +123,7 @@ class CellPlan:
     def __len__(self):
         runs = sum(len(arc.side_states) * (len(point_set(self.axes, plan.LATTICE[arc.timing_type])) + 1)
                    for arc in self.spec.arcs)
-        pins = sum(len(self.spec.pin_states(pin)) for pin in self.spec.inputs) if self.spec.sequential else 0
+        pins = sum(len(self.spec.pin_states(pin)) for pin in self.spec.inputs)
         return runs + pins * len(self.pin_slews()) + len(self.spec.leakage_states())
 
     def probe_loads(self):
@@ -143,7 +143,9 @@ class CellPlan:
             wanted.setdefault(slews[index], set()).add("energy_check")
         for i, _ in plan.energy_check_points(len(slews), len(self.axes["energy"][1])):
             wanted.setdefault(slews[i], set()).add("arc_check")
-        wanted.setdefault(capacitance_point(self.axes)[0], set()).add("capacitance")
+        if self.spec.sequential is not None:
+            # a combinational cell's capacitance comes from its arc samples
+            wanted.setdefault(capacitance_point(self.axes)[0], set()).add("capacitance")
         return wanted
 
     def build(self, probe_figures):
@@ -159,12 +161,12 @@ class CellPlan:
                     one = render(bench, header, spec, arc, side, slew, load, drive.settle(load))
                     planned.append((("arc", number, state, slew, load, tuple(sorted(purposes))), one))
         smallest = self.axes["delay"][1][0]
-        if spec.sequential is not None:
-            for pin in spec.inputs:
-                for state, side in enumerate(spec.pin_states(pin)):
-                    for slew, purposes in sorted(self.pin_slews().items()):
-                        one = sample.pin_sample(bench, header, spec, pin, side, slew, smallest, drive.settle(smallest))
-                        planned.append((("pin", pin, state, slew, tuple(sorted(purposes))), one))
+        # every input with states that leave the outputs still, which an inverter's input has none of
+        for pin in spec.inputs:
+            for state, side in enumerate(spec.pin_states(pin)):
+                for slew, purposes in sorted(self.pin_slews().items()):
+                    one = sample.pin_sample(bench, header, spec, pin, side, slew, smallest, drive.settle(smallest))
+                    planned.append((("pin", pin, state, slew, tuple(sorted(purposes))), one))
         for when, levels, stored in spec.leakage_states():
             if stored is None:
                 planned.append((("leakage", when), sample.leakage_sample(bench, header, levels, smallest)))
@@ -621,9 +623,10 @@ def build_cell(job, run, constraint_runs=()):
                 _, named = records[(number, state)][cap_point]
                 charges.setdefault(arc.related_pin, []).append((named["rise_input_charge"],
                                                                 named["fall_input_charge"]))
-    for name, by_slew in pins_measured.items():
-        _, named = by_slew[cap_point[0]]
-        charges[name] = [(named["rise_input_charge"], named["fall_input_charge"])]
+    if spec.sequential is not None:
+        for name, by_slew in pins_measured.items():
+            _, named = by_slew[cap_point[0]]
+            charges[name] = [(named["rise_input_charge"], named["fall_input_charge"])]
 
     # pin capacitance from charge over swing
     for name in spec.inputs:

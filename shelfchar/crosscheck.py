@@ -664,7 +664,7 @@ def written_leakage(setup):
 
 # ONE CELL
 def energy_checks(setup, points, written, values, windows, volts):
-    """Arc energy at its point; a clock-to-output or clear arc is checked with its related pin's energy added."""
+    """Arc energy at its point, checked with its related pin's own energy added where the pin has one."""
     checks = []
     for number, (arc, slew, load) in enumerate(points):
         second = arc_energies(values, windows, volts, number)
@@ -689,8 +689,9 @@ def energy_checks(setup, points, written, values, windows, volts):
 
 
 def pin_checks(setup, slew, values, windows, volts):
+    """Each input's own energy at one slew, for every input with states that leave the outputs still."""
     checks = []
-    for pin in setup.spec.inputs:
+    for pin in (pin for pin in setup.spec.inputs if setup.spec.pin_states(pin)):
         second = pin_energies(values, windows, volts, pin)
         tables = pin_tables(setup, pin)
         for edge in ("rise", "fall"):
@@ -715,7 +716,7 @@ class Prepared:
     names: list
     points: list  # (arc, slew, load) of each arc's energy check
     written_energy: list  # written values at each point, per output edge
-    pin_slew: float | None  # of the input pin energy checks of a flip-flop
+    pin_slew: float | None  # of the input pin energy checks, None where no input has energy of its own
     windows: list  # of the energy runs
     leakage_windows: list
     written_leakage: dict
@@ -757,9 +758,9 @@ def prepare(library, corner, base, build):
         points.append((arc, slew, load))
         written_energy.append(energy)
     pin_slew = None
-    if spec.sequential is not None:
-        clock, _ = spec.sequential.clock
-        index = pin_tables(setup, clock)["rise"].index_1
+    own = [pin for pin in spec.inputs if spec.pin_states(pin)]
+    if own:
+        index = pin_tables(setup, own[0])["rise"].index_1
         kit_slews, _ = kit.kit_index(library, corner, base)
         pin_slew = exact_index(index[len(index) // 2], kit_slews, "slew")
 

@@ -153,7 +153,13 @@ def window_energy(vectors, request, start, stop):
 
 
 def still(vectors, request, what):
-    """Energy and input charge of each edge of a pin that must leave every output where it was."""
+    """Energy and input charge of each edge of a pin that must leave every output where it was.
+
+    An output stays where it never reaches the threshold of an edge away from its level and ends the window
+    within STILL_SHARE of that level. A pulse short of the threshold is no edge: the input couples through the gate
+    to drain capacitance, which at the fastest input and the smallest load lifts a combinational output by some
+    tenths of a volt.
+    """
     time = vectors["time"]
     vdd = request["vdd"]
     found = []
@@ -162,10 +168,16 @@ def still(vectors, request, what):
         inside = (time >= start) & (time <= stop)
         for output, level in request["levels"].items():
             wave = vectors[output.lower()][inside]
-            moved = float(np.max(np.abs(wave - vdd * level))) if wave.size else 0.0
-            if moved > STILL_SHARE * vdd:
+            if not wave.size:
+                raise MeasureError(f"{what} edge {number}: no time step of output {output} in its window")
+            away = "fall" if level else "rise"
+            threshold = vdd * request["thresholds"][f"output_threshold_pct_{away}"] / 100
+            reached = np.any(wave <= threshold) if level else np.any(wave >= threshold)
+            final = float(np.interp(stop, time, vectors[output.lower()]))
+            if reached or abs(final - vdd * level) > STILL_SHARE * vdd:
+                moved = float(np.max(np.abs(wave - vdd * level)))
                 raise MeasureError(f"{what} edge {number}: output {output} moved {moved:.3g} V from its stored "
-                                   f"level {level}, so the pin does not leave it still")
+                                   f"level {level} and ended at {final:.3g} V, so the pin does not leave it still")
         energy, leakage = window_energy(vectors, request, start, stop)
         charge = -integral(time, vectors[f"vin_{request['pin'].lower()}#branch"], start, stop)
         found.append({"input": step["input"], "energy": energy, "input_charge": charge, "leakage_after": leakage})

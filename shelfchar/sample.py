@@ -298,33 +298,44 @@ def asynchronous_sample(bench, header, spec, arc, side, slew, load, settle):
 
 
 def pin_sample(bench, header, spec, pin, state, slew, load, settle):
-    """The pin toggles away from its resting level and back while every output stays."""
-    side, stored = state
-    clock, active = spec.sequential.clock
-    asynchronous = {item.pin: item for item in spec.sequential.asynchronous}
-    if pin == clock:
-        resting = 0 if active == "rise" else 1
-    elif pin in asynchronous:
-        resting = 1 - asynchronous[pin].asserted
-    else:
-        resting = 0
-    first, second = ("rise", "fall") if resting == 0 else ("fall", "rise")
-    ramps = {edge: header.ramp(slew, edge) for edge in ("rise", "fall")}
-    timeline = Timeline(bench.inputs, vdd(header), _start_levels(spec, stored))
-    back, fast = _preamble(timeline, spec, header, settle)
+    """The pin toggles away from its resting level and back while every output stays.
 
-    first_start = enter(timeline, spec, {**dict(side), pin: resting}, back, fast) + QUIET
+    A flip-flop or latch first stores its value by a preamble; a combinational cell starts from its operating
+    point with the pin low, so the rise comes first and the fall PIN_SETTLE after it, as in a sequential cell.
+    """
+    side, stored = state
+    ramps = {edge: header.ramp(slew, edge) for edge in ("rise", "fall")}
+    if spec.sequential is None:
+        resting = 0
+        timeline = Timeline(bench.inputs, vdd(header), {**dict(side), pin: resting})
+        first_start = START
+        levels = {output: cell_specs.Function(spec.pins[output].function)({**dict(side), pin: resting})
+                  for output in spec.outputs}
+        title = f"pin {pin} {_state_text(side)} slew {slew:.6g}"
+    else:
+        clock, active = spec.sequential.clock
+        asynchronous = {item.pin: item for item in spec.sequential.asynchronous}
+        if pin == clock:
+            resting = 0 if active == "rise" else 1
+        elif pin in asynchronous:
+            resting = 1 - asynchronous[pin].asserted
+        else:
+            resting = 0
+        timeline = Timeline(bench.inputs, vdd(header), _start_levels(spec, stored))
+        back, fast = _preamble(timeline, spec, header, settle)
+        first_start = enter(timeline, spec, {**dict(side), pin: resting}, back, fast) + QUIET
+        value = spec.sequential.state_value
+        levels = {output: value(spec.pins[output].function)(stored) for output in spec.outputs}
+        title = f"pin {pin} {_state_text(side)} stored {stored} slew {slew:.6g}"
+    first, second = ("rise", "fall") if resting == 0 else ("fall", "rise")
     timeline.move(pin, first_start, ramps[first], 1 - resting)
     first_end = first_start + ramps[first] + PIN_SETTLE
     timeline.move(pin, first_end, ramps[second], resting)
     second_end = first_end + ramps[second] + PIN_SETTLE
 
-    value = spec.sequential.state_value
-    levels = {output: value(spec.pins[output].function)(stored) for output in spec.outputs}
     edges = [{"input": first, "start": first_start, "stop": first_end},
              {"input": second, "start": first_end, "stop": second_end}]
     request = {**_request("still", header, bench, pin, None, load, edges), "levels": levels}
-    title = f"pin {pin} {_state_text(side)} stored {stored} slew {slew:.6g}"
     rebuild = functools.partial(pin_sample, bench, header, spec, pin, state, slew, load)
     return _sample(title, timeline, _loads(bench, None, load), request, second_end, min(ramps.values()), settle,
                    rebuild, quiet=True)

@@ -717,8 +717,11 @@ def _claims(cell, library, corner, base, header):
         for power in group.find("internal_power"):
             if "related_pin" in power.attributes:
                 continue
-            if spec.sequential is None or spec.pins[group.name].direction != "input":
+            if spec.pins[group.name].direction != "input":
                 raise liberty.LibertyError(f"line {power.line}: internal_power without related_pin on {group.name}")
+            if not spec.pin_states(group.name):
+                raise liberty.LibertyError(f"line {power.line}: internal_power without related_pin on {group.name}, "
+                                           "every edge of which moves an output, so no edge of it is its own")
             if group.name in pinned:
                 raise liberty.LibertyError(f"line {power.line}: a second internal_power group on {group.name}")
             pinned.add(group.name)
@@ -747,9 +750,10 @@ def _claims(cell, library, corner, base, header):
         if (arc.related_pin, arc.pin) not in powered:
             raise liberty.LibertyError(f"the function of {arc.pin} depends on {arc.related_pin}, "
                                        "but there is no internal_power group")
-    if spec.sequential is not None:
-        for name in sorted(set(spec.inputs) - pinned):
-            raise liberty.LibertyError(f"input {name} of a sequential cell has no internal_power group of its own")
+    for name in spec.inputs:
+        if name not in pinned and spec.pin_states(name):
+            raise liberty.LibertyError(f"input {name} has no internal_power group of its own, though an edge of it "
+                                       "can leave every output still")
     if not claims.entries:
         raise liberty.LibertyError(f"cell {cell.name} has no arc to check")
     claims.arcs = {(arc.related_pin, arc.pin, arc.timing_type): arc for arc in timed.values()}
@@ -1380,9 +1384,10 @@ def report_text(library, corner, run, verdicts, others):
         "characterisation record beside the file names the state whose delay and transition each index point "
         "writes, and a transition entry is compared with that state's transition where its delay lies within the "
         "delay bound of the slowest, and otherwise, or between index points whose written states differ, with the "
-        "slowest state's. An energy entry is compared with the mean over the states. The energy of a clocked "
-        "or asynchronous arc is compared less the mean energy of the related pin's own edge at that slew, as it "
-        "is written. A constraint entry (setup, hold, recovery, removal or pulse width) at a check point is "
+        "slowest state's. An energy entry is compared with the mean over the states. An input pin's own energy "
+        "is the mean over the states that leave every output still, and an arc's energy is compared less the "
+        "related pin's own energy of the edge that makes it at that slew, as it is written; an input whose every "
+        "edge moves an output, as an inverter's, has no energy of its own. A constraint entry (setup, hold, recovery, removal or pulse width) at a check point is "
         "bisected again with the criterion of the timing type that the file claims, in every sensitising state "
         "and from every history of the state before its edges that the characterisation bisects (held briefly by "
         "a preamble, held long from the operating point, and for the latch after a clear and release of RESET_B "

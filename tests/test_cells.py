@@ -313,9 +313,36 @@ def test_input_edges_of_a_latch_data_arc(output, sense, edges):
     data = next(arc for arc in arcs if arc.timing_type == "combinational")
     assert (data.related_pin, data.timing_sense) == ("D", sense)
     assert spec.input_edges(data) == edges
-    assert spec.input_edges(ArcSpec("D", "Q", "combinational", "non_unate", ())) is None
+    with pytest.raises(cells.CellError, match="non_unate arc D to Q"):
+        spec.input_edges(ArcSpec("D", "Q", "combinational", "non_unate", ()))
+
+
+def test_an_inverter_input_has_no_energy_of_its_own():
     gate = cells.read_cell("inv_8")
+    assert gate.pin_states("A") == []
     assert gate.input_edges(gate.arcs[0]) is None
+
+
+def test_a21oi_pin_states_leave_y_still():
+    spec = cells.read_cell("a21oi_2")
+    assert spec.pin_states("A1") == [((("A2", 0), ("B1", 0)), None), ((("A2", 0), ("B1", 1)), None),
+                                     ((("A2", 1), ("B1", 1)), None)]
+    assert spec.pin_states("A2") == [((("A1", 0), ("B1", 0)), None), ((("A1", 0), ("B1", 1)), None),
+                                     ((("A1", 1), ("B1", 1)), None)]
+    assert spec.pin_states("B1") == [((("A1", 1), ("A2", 1)), None)]
+    # Y falls as an input rises, so its rise is made by the input's fall
+    assert all(spec.input_edges(arc) == {"rise": "fall", "fall": "rise"} for arc in spec.arcs)
+
+
+def test_a_combinational_pin_state_leaves_every_output_still():
+    pins = {"A": PinSpec("A", "input"), "B": PinSpec("B", "input"), "X": PinSpec("X", "output", "A&B"),
+            "Y": PinSpec("Y", "output", "A|B")}
+    spec = cells.CellSpec("two", pins, cells.combinational_arcs(pins))
+    # with B=0 A moves X never but Y always, and with B=1 the reverse, so A has no state of its own
+    assert spec.pin_states("A") == [] and spec.pin_states("B") == []
+    pins["Y"] = PinSpec("Y", "output", "A&B&A")
+    spec = cells.CellSpec("two", pins, cells.combinational_arcs(pins))
+    assert spec.pin_states("A") == [((("B", 0),), None)]
 
 
 def test_cell_with_an_ff_and_a_latch_group_raises():

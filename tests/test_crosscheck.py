@@ -482,6 +482,30 @@ def test_output_energy_checked_without_its_pin_energy_fails(flip_flop, owner, ed
     assert [check["passed"] for check in checks].count(False) == 1
 
 
+def test_a_combinational_cell_checks_the_own_energy_of_each_input(side_states):
+    kit_slews, _ = kit.kit_index("hd", CORNER, "a21oi_2")
+    assert side_states.pin_slew == kit_slews[3]
+    owners = [owner for owner, _, _, _ in side_states.windows]
+    spec = side_states.setup.spec
+    assert {pin: owners.count(pin) for pin in spec.inputs} == {"A1": 2 * 3, "A2": 2 * 3, "B1": 2 * 1}
+    checks = side_states.finish(agreeing(side_states))
+    pins = [check["where"] for check in checks if check["where"].startswith("pin ")]
+    assert len(pins) == 6 and all(check["passed"] for check in checks)
+    assert sum(" plus " in check["where"] for check in checks) == 2 * 3
+
+
+@pytest.mark.parametrize("owner, edge", [(0, "rise"), (0, "fall"), (2, "rise")])
+def test_combinational_output_energy_checked_without_its_pin_energy_fails(side_states, owner, edge):
+    """An a21oi_2 arc table written with its pin's energy left in is caught: A1's and B1's own edges are far past
+    the floor."""
+    arc, slew, _ = side_states.points[owner]
+    input_edge = side_states.setup.spec.input_edges(arc)[edge]
+    pin = crosscheck.value_at(crosscheck.pin_tables(side_states.setup, arc.related_pin)[input_edge], slew, "pin")
+    assert abs(pin) > crosscheck.TOLERANCES["energy"].floor
+    checks = side_states.finish(shifted_energy(side_states, agreeing(side_states), owner, edge, -pin))
+    assert [check["passed"] for check in checks].count(False) == 1
+
+
 def test_swapped_rise_and_fall_energy_fails(side_states):
     values = agreeing(side_states)
     swapped = dict(values)

@@ -171,21 +171,42 @@ def test_rising_output_energy_takes_off_the_charge_the_load_received():
 
 def still_request(levels):
     return {"type": "still", "pin": "A", "vdd": 1.8, "supplies": ["VPWR"], "levels": levels,
+            "thresholds": {"output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 40.0},
             "edges": [{"input": "rise", "start": 0.0, "stop": 2.5e-9}, {"input": "fall", "start": 2.5e-9, "stop": 5e-9}]}
 
 
-@pytest.mark.parametrize("moved, passes", [(0.17, True), (0.19, False)])
-def test_pin_edge_must_leave_the_output_still(moved, passes):
-    vectors = supply_vectors(1e-6, [1.8, 1.8 - moved])
+def pulse_vectors(level, peak, end):
+    """The output leaves its level by peak volts at 1.5 ns and is end volts from it at 2.5 ns and after."""
+    vectors = supply_vectors(1e-6, [0.0, 0.0])
+    sign = -1 if level else 1
+    rail = 1.8 * level
+    vectors["y"] = rail + sign * np.interp(vectors["time"], [1e-9, 1.5e-9, 2.4e-9], [0.0, peak, end])
+    return vectors
+
+
+# a high output meets the fall threshold (40 %) 1.08 V below it, a low one the rise threshold (50 %) 0.9 V above
+@pytest.mark.parametrize("level, peak, end, passes", [
+    (1, 1.07, 0.0, True), (1, 1.09, 0.0, False), (0, 0.89, 0.0, True), (0, 0.91, 0.0, False),
+    (1, 0.5, 0.17, True), (1, 0.5, 0.19, False), (0, 0.5, 0.17, True), (0, 0.5, 0.19, False),
+])
+def test_pin_edge_must_leave_the_output_still(level, peak, end, passes):
+    vectors = pulse_vectors(level, peak, end)
     if passes:
-        rise, fall = measure.measure(vectors, still_request({"Y": 1}), "pin")
+        rise, fall = measure.measure(vectors, still_request({"Y": level}), "pin")
         assert rise["energy"] == pytest.approx(1e-6 * 1.8 * 2.5e-9, rel=1e-6)
         assert (rise["input"], fall["input"]) == ("rise", "fall")
     else:
         with pytest.raises(measure.MeasureError, match="does not leave it still"):
-            measure.measure(vectors, still_request({"Y": 1}), "pin")
-    with pytest.raises(measure.MeasureError, match="stored level 0"):
-        measure.measure(vectors, still_request({"Y": 0}), "pin")
+            measure.measure(vectors, still_request({"Y": level}), "pin")
+    with pytest.raises(measure.MeasureError, match=f"stored level {1 - level}"):
+        measure.measure(vectors, still_request({"Y": 1 - level}), "pin")
+
+
+def test_pin_edge_without_a_time_step_in_its_window_fails():
+    request = still_request({"Y": 1})
+    request["edges"][1] = {"input": "fall", "start": 6e-9, "stop": 7e-9}
+    with pytest.raises(measure.MeasureError, match="no time step"):
+        measure.measure(supply_vectors(1e-6, [1.8, 1.8]), request, "pin")
 
 
 def hold_request(level):

@@ -1648,6 +1648,55 @@ def test_a_pin_energy_case_is_judged_against_the_mean_over_still_states():
     assert judged.ratio == pytest.approx(0.3)
 
 
+GATE = CASES / "crosscheck_a21oi_2.lib"  # hd a21oi_2 as the characterisation wrote it, with each input's own energy
+
+
+def own_power_removed(text, pin):
+    """The file without the internal_power group of pin's own (the one without related_pin)."""
+    head, rest = text.split(f'pin ("{pin}") {{', 1)
+    start = rest.index("internal_power () {")
+    depth = 0
+    for end in range(rest.index("{", start), len(rest)):
+        depth += {"{": 1, "}": -1}.get(rest[end], 0)
+        if depth == 0:
+            break
+    assert "related_pin" not in rest[start:end]
+    return head + f'pin ("{pin}") {{' + rest[:start] + rest[end + 1:]
+
+
+def test_each_input_of_a_combinational_cell_is_held_to_its_own_energy(tmp_path):
+    path = place(tmp_path / "build", GATE, base="a21oi_2")
+    cell_file = validate.read_cell_file(path, "hd", CORNER, "a21oi_2")
+    spec = cells.read_cell("a21oi_2")
+    own = [entry for entry in cell_file.entries if entry.timing_type == "input_pin"]
+    assert {(entry.related, entry.table) for entry in own} == {(pin, table) for pin in ("A1", "A2", "B1")
+                                                              for table in ("rise_power", "fall_power")}
+    assert len(own) == 3 * 2 * len(plan.pin_check_points(7))
+    assert all(len(entry.probes) == len(spec.pin_states(entry.related)) for entry in own)
+    arcs = [entry for entry in cell_file.entries if entry.table in liberty.POWER_TABLES and entry.timing_type != "input_pin"]
+    # Y rises as its input falls, so a rise_power entry is written less the input's fall
+    assert arcs and all(entry.less and entry.input_edge == ("fall" if entry.table == "rise_power" else "rise")
+                        for entry in arcs)
+    assert all(cell_file.probes[entry.less[0]].related == entry.related for entry in arcs)
+
+
+@pytest.mark.parametrize("pin", ["A1", "B1"])
+def test_an_input_that_can_leave_the_output_still_without_its_own_energy_fails(tmp_path, pin):
+    path = place(tmp_path / "build", own_power_removed(GATE.read_text(), pin), base="a21oi_2")
+    with pytest.raises(validate.ValidationError, match=f"input {pin} has no internal_power group of its own"):
+        validate.read_cell_file(path, "hd", CORNER, "a21oi_2")
+
+
+def test_an_inverter_input_with_energy_of_its_own_fails(tmp_path):
+    own = ('internal_power () {\n rise_power ("input_energy_template") {\n index_1 ("0.01, 1.5");\n'
+           ' values ("-0.001, -0.002");\n }\n fall_power ("input_energy_template") {\n index_1 ("0.01, 1.5");\n'
+           ' values ("0.001, 0.002");\n }\n }\n')
+    text = GOOD.read_text().replace('pin ("A") {', 'pin ("A") {\n' + own, 1)
+    path = place(tmp_path / "build", text)
+    with pytest.raises(validate.ValidationError, match="every edge of which moves an output"):
+        validate.read_cell_file(path, "hd", CORNER, "inv_8")
+
+
 def clear_entries(cell_file):
     return [entry for entry in cell_file.entries if entry.timing_type == "clear" and entry.table in liberty.DELAY_TABLES]
 

@@ -37,7 +37,7 @@ On a machine with the tools below, these two commands do all the set-up:
 | `signoff` | the project's sign-off |
 | Python 3.11, NumPy, SciPy, pytest | the characteriser and its tests |
 
-`signoff` is the sign-off tool the project needs. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of `signoff/pending`, and is not signed off. A table whose model misses its bound is left out of the per-cell files and listed in `signoff/pending` as `shelfchar:arc:CELL/PIN/TIMING_TYPE/TABLE` with its measured error. `python -m shelfchar.pending`, which CI runs after `make test`, fails while a per-cell file of the build folder (`--build`, default `build`) still holds a listed table. An R_eq or C_int that misses its second method stands there as `shelfchar:crosscheck:CELL/FIGURE/RELATED_PIN/TIMING_TYPE/EDGE`, and `make crosscheck` prints it as a listed miss and fails once it passes.
+`signoff` is the sign-off tool the project needs. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of `signoff/pending`, and is not signed off. A table whose model misses its bound is left out of the per-cell files and listed in `signoff/pending` as `shelfchar:arc:CELL/PIN/TIMING_TYPE/TABLE` with its measured error. `python -m shelfchar.pending`, which CI runs after `make test`, fails while a per-cell file of the build folder (`--build`, default `build`) still holds a listed table. An input whose own internal_power group the files lack stands there as `shelfchar:pin_power:CELL/PIN`, and the same command fails while a file still holds that group. An R_eq or C_int that misses its second method stands there as `shelfchar:crosscheck:CELL/FIGURE/RELATED_PIN/TIMING_TYPE/EDGE`, and `make crosscheck` prints it as a listed miss and fails once it passes.
 
 The whole release (`make test`) builds every cell of `cells/release1.list` in both libraries and runs `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` on it. CI builds the fixed sample that `cells/ci.sample` names (inv_8, a21oi_2 and dfrtp_1 in hdll, inv_8 and a21oi_2 in hd) and signs it off with `signoff/hdll_ci.toml` and `signoff/hd_ci.toml`, which name exactly those cells, include the same locked limits and have names of their own, so the pending rows of the whole release do not stand under them. sdfrtp_1, dfstp_2, dlrtp_1 and the flip-flops of hd are built by the release run only, because every constraint is bisected from two histories, the latch's from three, and CI on two cores would take more than 45 minutes with them. Nothing but that list chooses what CI builds. Before signoff, `make test` reads every per-cell Liberty file with OpenSTA (`make readcheck`) and every per-cell and merged file with ABC's `read_lib` (`make abccheck`). ABC refuses to map with a library of fewer than three cell classes, and every per-cell file and, for now, both merged libraries are such; `abccheck` tolerates that refusal and prints it against the file, and fails on a crash, an error line, a time-out or output it cannot read. Each stage of `make test` prints its wall time.
 

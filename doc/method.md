@@ -14,6 +14,7 @@ Thresholds, derate, units, supplies and operating conditions come from the heade
 - The load is an ideal capacitor on the output.
 - A combinational arc's related pin rises in one run and falls in a second, and each run starts from the operating point of the level before its edge. A node between two transistors that are both off keeps its charge for microseconds, so a second edge in the same run would start from a history that the settle window sets. On a21oi_2 A1 to Y, where Y rises through the PMOS stack, the stack node left after Y fell made the rise transition at 428.62 ps and 0.5 fF 81.6 ps with the falling ramp 0.3 ns after the end of the rising one, 77.8 ps 10 ns after it, and 74.51 ps from the operating point (hdll, a probe with the characteriser's own decks, not kept as a report).
 - Internal energy of an output edge is the energy drawn from VPWR and VPB over the edge's window, less `VDD * C * (v_end - v_start)` of the output when it rises, which is the charge that went into the load.
+- An input's own energy is measured where its edges leave every output still, at the smallest load of the delay index: the pin toggles away from its resting level and back, each edge with a window of its ramp and 1 ns. An output stays where it never reaches the threshold of an edge away from its level and ends each window within 10% of that level. A combinational cell starts from its operating point with the pin low, so the rise comes first. The input couples to the output through the gate to drain capacitance, and on a21oi_2 at the fastest input and 0.5 fF that pulse reaches 0.196 V (hdll, A1 rising with A2=B1=0, the characteriser's own deck), short of the threshold.
 - Pin capacitance is the charge into the pin over its swing, at the middle slew and load of the kit's index, for each edge.
 - Leakage is the supply power at the DC operating point of each state with `gmin` at 1e-15, and `cell_leakage_power` is the mean over the states.
 
@@ -35,7 +36,7 @@ A stored value is set by a preamble in the same transient: the data inputs start
 |---|---|---|
 | clock to output | data to the state that makes Q rise, clock edge, clock back, data to the state that makes Q fall, clock edge | both Q edges |
 | clear or preset | side state set, then the asynchronous pin asserts against a stored value that it must change | the forced Q edge |
-| input pin | side state set, the pin toggles away from its resting level and back | energy and charge of both edges; Q must stay within 10% of its rail |
+| input pin | side state set, the pin toggles away from its resting level and back | energy and charge of both edges; Q must stay as for every input's own energy |
 | held state | the state's levels, held 2 ns | every node's voltage |
 
 The side states of each arc come from the ff group. The clock-to-output arc pairs every data state that loads a 1 with one that loads a 0. A clear or preset arc is sampled in every combination of the other inputs with the other asynchronous pins released. An input pin's own energy is the mean over the states that leave every output still: for the clock, the states in which next_state equals the stored value; for a data pin, either clock level and stored value; for an asynchronous pin, the forced value.
@@ -64,7 +65,7 @@ OpenSTA reads a table between its index points by linear interpolation in both a
 
 | Arc class | Delay and transition fit points | Energy fit points |
 |---|---|---|
-| combinational | 7 by 7 lattice (every other grid level), 49 | every kit point but the 4 check points, 45 |
+| combinational | 7 by 7 lattice (every other grid level), 49 | inv_8: every kit point but the 4 check points, 45; a21oi_2: as for clock to output, 38 |
 | clock to output | 5 by 5 lattice, 23 | every kit point but the check points at a slew with input pin samples (kit slews 0, 1, 2, 3, 5 and 6), 38, with 36 runs more than the delay lattice |
 | clear and preset | 7 by 7 lattice, 49 | as for clock to output, 38 |
 | latch D to Q | as combinational, 49 | as for clock to output, 38 |
@@ -76,7 +77,7 @@ A delay or transition table whose samples fill a lattice (every 7 by 7 design) i
 
 Where an arc has several sensitising side states, each state is fitted. The states are ordered by how many delay samples each is the slowest at, most first. At each grid point the written state is the first in that order whose fitted delay lies within a quarter of the bound (5% or 2 ps) of the largest fitted delay there, and its delay and its own transition are written. States whose delays differ by less than the fit's error, as the clear arcs' do while their fall transitions differ by more than the bound, so keep one state along the table. A state that is slower by more than the quarter bound is still written where it is slower. The record beside each per-cell file names the written state at every grid point, and the validation holds each transition entry to that state. Energy is the mean over the states.
 
-The energy of a clocked or asynchronous arc is fitted and written less the related pin's own energy of the same input edge and slew, because a power tool adds the pin table at every pin edge and the output table at every edge that switches Q. The input pin tables are one-dimensional in the pin's transition, fitted as `internal + short_circuit * s * ln(1 + s / tau)` on four of the seven kit slews and checked at two others.
+Every input with states that leave every output still has energy of its own, the mean over those states, in an internal_power group without related_pin: every input of the flip-flops and the latch, and a21oi_2's A1 and A2 (the other A low, or B1 high) and B1 (A1 and A2 high). An inverter's input moves its output at every edge and has none. The energy of an arc whose related pin has energy of its own is fitted and written less that energy of the same input edge and slew, because a power tool adds the pin table at every pin edge and the output table at every edge that switches the output, so such an edge is counted once. The input pin tables are one-dimensional in the pin's transition, fitted as `internal + short_circuit * s * ln(1 + s / tau)` on four of the seven kit slews and checked at two others.
 
 ### Pin limits
 
