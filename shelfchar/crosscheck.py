@@ -58,10 +58,10 @@ METHODS = {
               "in ngspice batch mode. ngspice integrates the VPWR and VPB supply charge over each edge window "
               "(meas integ), and on a rising output C VDD (v_end - v_start) is taken off, with the output read "
               "at both ends of the window (meas find at). The mean over the side states is compared with the "
-              "written rise_power or fall_power value. On a clock-to-output or clear arc the related pin's written "
-              "energy of the same input edge and slew is added first, so the sum is checked against edges that "
-              "switch the output. Each input pin of a flip-flop is checked at the middle slew of its own table "
-              "against the mean of its pin samples, whose edges leave every output still.",
+              "written rise_power or fall_power value. On an arc whose related pin has energy of its own the pin's "
+              "written energy of the same input edge and slew is added first, so the sum is checked against edges "
+              "that switch the output. Each input with energy of its own is checked at the middle slew of its own "
+              "table against the mean of its pin samples, whose edges leave every output still.",
     "leakage": "a transient that walks through every leakage state and holds each for 1 ms, with the supply "
                "current averaged by ngspice over the last 100 us (gmin 1e-15 S, abstol 1e-15 A). A flip-flop "
                "state is entered by clocking its stored value in with one active clock edge before its input "

@@ -304,12 +304,11 @@ def _arc_text(arc, shares):
 
 def _pins_text(pins):
     lines = ["## Input pin energy", "",
-             "Each input pin has its own energy table, measured on edges that leave every output still and "
-             "averaged over the states of the other inputs and the stored value in which that holds. It is "
-             "fitted as E = internal + "
-             "short_circuit s ln(1 + s / tau), with s the input transition. The clock-to-output and clear "
-             "tables are written without the related pin's energy of the same edge, which a power tool adds "
-             "from this table.", "",
+             "Each input pin listed here has its own energy table, measured on edges that leave every output "
+             "still and averaged over the states of the other inputs and the stored value in which that holds. "
+             "It is fitted as E = internal + "
+             "short_circuit s ln(1 + s / tau), with s the input transition. The arc tables from such a pin "
+             "are written without its energy of the same edge, which a power tool adds from this table.", "",
              "| Pin | Input edge | Internal (fJ) | Short circuit (fJ/ns) | tau (ps) |",
              "| --- | --- | --- | --- | --- |"]
     for pin, entry in sorted(pins.items()):

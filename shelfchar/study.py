@@ -406,14 +406,16 @@ def others_section(others):
             for table in ENERGIES:
                 if ("energy", library, table) in results:
                     entry = results["energy", library, table]
-                    whole = " (whole)" if data["job"].spec.sequential is not None else ""
+                    job = data["job"]
+                    whole = " (whole)" if job.spec.input_edges(job.spec.arcs[_arc_number(job, subject)]) else ""
                     lines.append(f"| {subject.title} ({subject.timing_type}) | {state} | {library} | {table}{whole} "
                                  f"| | | {entry['unseen_where']} | {entry['check'] * 1e15:.2f} fJ | | | "
                                  f"{_fj(entry['unseen'])} fJ | | |")
     lines += [
         "",
-        "The energy of an arc of a flip-flop or latch (marked whole) is judged here as the whole supply energy of the "
-        "edge, which the characteriser does not write. Its written table is fitted net of the related pin's own "
+        "The energy of an arc whose related pin has energy of its own (marked whole) is judged here as the whole "
+        "supply energy of the edge, which the characteriser does not write. Its written table is fitted net of the "
+        "related pin's own "
         "energy at each fit point, and that net table is judged only by the held-out validation, because this "
         "sweep runs no pin samples.",
         "",

@@ -61,7 +61,7 @@ The clear arc is sampled with GATE low at either D and with GATE high and D high
 
 Delay and transition tables are sampled on the kit's index for the cell with the geometric mean inserted in every interval, 13 by 13, the grid on which the fit points and the check points lie. Energy tables stay on the kit's 7 by 7 index. The sample design and the delay basis come from the study in `reports/basis_study.md`. Validation points are fixed by `shelfchar/plan.py` and are never fitted.
 
-OpenSTA reads a table between its index points by linear interpolation in both axes. Where an output falls before the input's midpoint, at slow inputs, cell_fall bends too sharply for the 13 by 13 grid: on that grid alone hd inv_8's table reads 17.56 ps at 1217.4 ps and 16.553 fF, where the characteriser's own deck gives 19.71 ps, and direct runs at the four grid points around it, read the same way, give 17.48 ps (a sweep with the characteriser's own decks on the samples of 04e9b87, not kept as a report). So each timing group's written index gains points where its tables need them (`plan.refine_index`). The tables as written are read between index points at a quarter, a half and three quarters of every interval in both axes and compared with the fit itself there. While the worst share of the delay bound exceeds one half, the log midpoint of that interval pair's slew interval, load interval or both is inserted, whichever leaves the smallest worst share, at most four points an axis. An insertion that does not lower the worst share is not made, as at a jump in a transition table where the written side state changes, which more points only narrow. The other half of the bound is left to the fit's own error. The samples and the fit do not change. The record beside each per-cell file lists each timing group's inserted points and the worst share left. In the release run at 5891492 (`reports/release_run.md`), hd inv_8 A to Y gained slews of 801.8 and 1217.4 ps and loads of 8.761, 16.553, 31.277 and 59.098 fF (15 by 17), hdll inv_8 A to Y 1217.4 ps and 7.61 fF (14 by 14), and hd a21oi_2 B1 to Y 1217.4 ps and 4.002 fF (14 by 14). No other timing group gained a point. The largest share left is 0.52, on hdll dfstp_2 SET_B to Q, where no insertion lowers it. At the validation's points between index points that run came to at most 0.62 of the bound in hd (dlrtp_1 RESET_B to Q fall_transition at 1217 ps and 6.982 fF) and 0.45 in hdll.
+OpenSTA reads a table between its index points by linear interpolation in both axes. Where an output falls before the input's midpoint, at slow inputs, cell_fall bends too sharply for the 13 by 13 grid: on that grid alone hd inv_8's table reads 17.56 ps at 1217.4 ps and 16.553 fF, where the characteriser's own deck gives 19.71 ps, and direct runs at the four grid points around it, read the same way, give 17.48 ps (a sweep with the characteriser's own decks on the samples of 04e9b87, not kept as a report). So each timing group's written index gains points where its tables need them (`plan.refine_index`). The tables as written are read between index points at a quarter, a half and three quarters of every interval in both axes and compared with the fit itself there. While the worst share of the delay bound exceeds one half, the log midpoint of that interval pair's slew interval, load interval or both is inserted, whichever leaves the smallest worst share, at most four points an axis. An insertion that does not lower the worst share is not made, as at a jump in a transition table where the written side state changes, which more points only narrow. The other half of the bound is left to the fit's own error. The samples and the fit do not change. The record beside each per-cell file lists each timing group's inserted points and the worst share left. In the release run at f1fbd5f (`reports/release_run.md`), hd inv_8 A to Y gained slews of 801.8 and 1217.4 ps and loads of 8.761, 16.553, 31.277 and 59.098 fF (15 by 17), hdll inv_8 A to Y 1217.4 ps and 7.61 fF (14 by 14), and hd a21oi_2 B1 to Y 1217.4 ps and 4.002 fF (14 by 14). No other timing group gained a point. The largest share left is 0.52, on hdll dfstp_2 SET_B to Q, where no insertion lowers it. At the validation's points between index points that run came to at most 0.62 of the bound in hd (dlrtp_1 RESET_B to Q fall_transition at 1217 ps and 6.982 fF) and 0.45 in hdll.
 
 | Arc class | Delay and transition fit points | Energy fit points |
 |---|---|---|
@@ -77,7 +77,7 @@ A delay or transition table whose samples fill a lattice (every 7 by 7 design) i
 
 Where an arc has several sensitising side states, each state is fitted. The states are ordered by how many delay samples each is the slowest at, most first. At each grid point the written state is the first in that order whose fitted delay lies within a quarter of the bound (5% or 2 ps) of the largest fitted delay there, and its delay and its own transition are written. States whose delays differ by less than the fit's error, as the clear arcs' do while their fall transitions differ by more than the bound, so keep one state along the table. A state that is slower by more than the quarter bound is still written where it is slower. The record beside each per-cell file names the written state at every grid point, and the validation holds each transition entry to that state. Energy is the mean over the states.
 
-Every input with states that leave every output still has energy of its own, the mean over those states, in an internal_power group without related_pin: every input of the flip-flops and the latch, and a21oi_2's A1 and A2 (the other A low, or B1 high) and B1 (A1 and A2 high). An inverter's input moves its output at every edge and has none. The energy of an arc whose related pin has energy of its own is fitted and written less that energy of the same input edge and slew, because a power tool adds the pin table at every pin edge and the output table at every edge that switches the output, so such an edge is counted once. The input pin tables are one-dimensional in the pin's transition, fitted as `internal + short_circuit * s * ln(1 + s / tau)` on four of the seven kit slews and checked at two others.
+Every input with states that leave every output still has energy of its own, the mean over those states, in an internal_power group without related_pin: every input of the flip-flops and the latch, and a21oi_2's A1 and A2 (the other A low, or B1 high) and B1 (A1 and A2 high). An inverter's input moves its output at every edge and has none. The energy of an arc whose related pin has energy of its own is fitted and written less that energy of the same input edge and slew, because a power tool adds the pin table at every pin edge and the output table at every edge that switches the output, so such an edge is counted once. The input pin tables are one-dimensional in the pin's transition, fitted as `internal + short_circuit * s * ln(1 + s / tau)` on four of the seven kit slews and checked at two others. In the release run at f1fbd5f a21oi_2's own tables came within 0.04 of the 2 fJ bound at their check points (hdll A2 rise_power at 650.7 ps, -7.691 fJ against -7.770 fJ) and within 0.057 at the 24 cases of `tests/cases/pin_energy_cases.toml` (hdll A1 rise_power at 10 ps, -7.623 fJ against -7.510 fJ), and its arc tables, written less them, within 0.12 (hd A1 to Y rise_power at 650.7 ps). The written fall of a still input is the one that follows its rise 1 ns later. After a long time high a node of the PMOS stack of a21oi_2 has leaked up to the supply, and B1's fall then draws 4.3 fJ (hd) and 4.8 fJ (hdll) where 2.5 and 3.0 fJ are written (own decks of the review of this change, each instance on supplies of its own), 0.92 and 0.90 of the bound.
 
 ### Pin limits
 
@@ -114,7 +114,7 @@ A bisected point of dfrtp_1 costs a median of 2.1 core seconds, on the two-axis 
 
 In the release run at d691ce7 (`reports/release_run.md`), with the 2 ps bracket, a bisected point of the characterisation cost 1.52 (hdll) and 1.48 (hd) core seconds on dfrtp_1, 1.97 and 2.13 on dfstp_2 and 0.82 and 0.84 on dlrtp_1. dfstp_2 takes as many runs a point as dfrtp_1, but each of its runs costs more, and each run of the latch costs less than one of dfrtp_1.
 
-Bisecting both histories doubles the points, and the latch's third history (Histories, below) adds half as much again to the latch. In the release run at 5891492 (`reports/release_run.md`, 8 workers), a flip-flop bisected 1,284 points a library and the latch 1,773 (hd) and 1,791 (hdll), at 1.07 (hdll) and 1.11 (hd) core seconds a point on dfrtp_1, 1.40 and 1.57 on dfstp_2 and 0.59 and 0.63 on dlrtp_1, and the characterisation took 1,438 s of the run's 35 min 29 s, with two more ngspice runs of a probe on the machine's other cores for part of it. The held-long sessions pay two model loads more than the others, one for their operating-point deck and one to load the cell again. CI's sample under `taskset -c 0,1` with hdll dfrtp_1 and dlrtp_1 took 3,445 s for `make test SAMPLE=ci` at 4951464, so CI now builds dfrtp_1 as its only sequential cell, and dfstp_2 and dlrtp_1 are built by the release run only until a sparse design cuts the points a table. Without dlrtp_1, CI at e5f6d0d took 2,360 s for `make test SAMPLE=ci` and 39 min 51 s in all, beside a release run on the other six cores.
+Bisecting both histories doubles the points, and the latch's third history (Histories, below) adds half as much again to the latch. In the release run at f1fbd5f (`reports/release_run.md`, 8 workers), a flip-flop bisected 1,284 points a library and the latch 1,773 (hd) and 1,791 (hdll), at 1.16 (hdll) and 1.18 (hd) core seconds a point on dfrtp_1, 1.60 and 1.55 on dfstp_2 and 0.67 and 0.59 on dlrtp_1, and the characterisation took 1,479 s of the run's 37 min 34 s, with a run of the unit tests and two ngspice runs of a probe on the machine's other cores for part of it. The held-long sessions pay two model loads more than the others, one for their operating-point deck and one to load the cell again. CI's sample under `taskset -c 0,1` with hdll dfrtp_1 and dlrtp_1 took 3,445 s for `make test SAMPLE=ci` at 4951464, so CI now builds dfrtp_1 as its only sequential cell, and dfstp_2 and dlrtp_1 are built by the release run only until a sparse design cuts the points a table. Without dlrtp_1, CI at e5f6d0d took 2,360 s for `make test SAMPLE=ci` and 39 min 51 s in all, beside a release run on the other six cores.
 
 ### Histories
 
