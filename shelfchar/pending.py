@@ -54,6 +54,13 @@ def accuracy_rows(found):
     return hits
 
 
+def _full_cell(key, cell):
+    """A row's cell, which must be the kit's full name of a cell of one of the libraries."""
+    if "__" not in cell or cell.split("__")[0] not in kit.LIBRARIES.values():
+        raise PendingError(f"{key}: {cell} is not the full name of a cell of {' or '.join(kit.LIBRARIES.values())}")
+    return cell
+
+
 # TABLES LEFT OUT
 @dataclass(frozen=True)
 class TableRow:
@@ -81,9 +88,7 @@ def table_rows(found):
         cell, pin, timing_type, table = parts
         if "*" in key or not all(parts):
             raise PendingError(f"{key}: a table row names exactly one cell, pin, timing type and table")
-        if "__" not in cell or cell.split("__")[0] not in kit.LIBRARIES.values():
-            known = " or ".join(kit.LIBRARIES.values())
-            raise PendingError(f"{key}: {cell} is not the full name of a cell of {known}")
+        _full_cell(key, cell)
         if table not in liberty.TIMING_TABLES:
             raise PendingError(f"{key}: {table} is not a timing table ({', '.join(liberty.TIMING_TABLES)})")
         if any(row.key == key for row in tables):
@@ -114,9 +119,7 @@ def pin_rows(found):
         if len(parts) != 2 or "*" in key or not all(parts):
             raise PendingError(f"{key}: a pin row names exactly one cell and one input pin (CELL/PIN)")
         cell, pin = parts
-        if "__" not in cell or cell.split("__")[0] not in kit.LIBRARIES.values():
-            raise PendingError(f"{key}: {cell} is not the full name of a cell of "
-                               f"{' or '.join(kit.LIBRARIES.values())}")
+        _full_cell(key, cell)
         if any(row.key == key for row in pins):
             raise PendingError(f"{key} is listed twice")
         pins.append(PinRow(key, cell, pin, reason))
@@ -147,9 +150,7 @@ def crosscheck_rows(found):
         if len(parts) != 5 or "*" in key or not all(parts):
             raise PendingError(f"{key}: a crosscheck row names exactly CELL/FIGURE/RELATED_PIN/TIMING_TYPE/EDGE")
         cell, figure, _, _, edge = parts
-        if "__" not in cell or cell.split("__")[0] not in kit.LIBRARIES.values():
-            raise PendingError(f"{key}: {cell} is not the full name of a cell of "
-                               f"{' or '.join(kit.LIBRARIES.values())}")
+        _full_cell(key, cell)
         if figure not in CROSSCHECK_FIGURES or edge not in ("rise", "fall"):
             raise PendingError(f"{key}: the figure must be {' or '.join(CROSSCHECK_FIGURES)} and the edge rise or "
                                "fall")

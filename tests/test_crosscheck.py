@@ -471,14 +471,18 @@ def test_flip_flop_energy_at_the_tolerance(flip_flop, owner, edge, where, sign, 
     assert all(name.startswith(where) for name in missed)
 
 
-@pytest.mark.parametrize("owner, edge", [(0, "rise"), (0, "fall"), (1, "fall")])
-def test_output_energy_checked_without_its_pin_energy_fails(flip_flop, owner, edge):
-    """A table written with the pin's energy left in, or a check that forgot to add it, is caught."""
-    arc, slew, _ = flip_flop.points[owner]
-    input_edge = flip_flop.setup.spec.input_edges(arc)[edge]
-    pin = crosscheck.value_at(crosscheck.pin_tables(flip_flop.setup, arc.related_pin)[input_edge], slew, "pin")
+@pytest.mark.parametrize("cell, owner, edge", [("flip_flop", 0, "rise"), ("flip_flop", 0, "fall"),
+                                               ("flip_flop", 1, "fall"), ("side_states", 0, "rise"),
+                                               ("side_states", 0, "fall"), ("side_states", 2, "rise")])
+def test_output_energy_checked_without_its_pin_energy_fails(request, cell, owner, edge):
+    """A table written with the pin's energy left in, or a check that forgot to add it, is caught, on dfrtp_1's
+    clocked and clear arcs and on a21oi_2's A1 and B1 arcs, whose pins' own edges are all past the floor."""
+    prepared = request.getfixturevalue(cell)
+    arc, slew, _ = prepared.points[owner]
+    input_edge = prepared.setup.spec.input_edges(arc)[edge]
+    pin = crosscheck.value_at(crosscheck.pin_tables(prepared.setup, arc.related_pin)[input_edge], slew, "pin")
     assert abs(pin) > crosscheck.TOLERANCES["energy"].floor
-    checks = flip_flop.finish(shifted_energy(flip_flop, agreeing(flip_flop), owner, edge, -pin))
+    checks = prepared.finish(shifted_energy(prepared, agreeing(prepared), owner, edge, -pin))
     assert [check["passed"] for check in checks].count(False) == 1
 
 
@@ -492,18 +496,6 @@ def test_a_combinational_cell_checks_the_own_energy_of_each_input(side_states):
     pins = [check["where"] for check in checks if check["where"].startswith("pin ")]
     assert len(pins) == 6 and all(check["passed"] for check in checks)
     assert sum(" plus " in check["where"] for check in checks) == 2 * 3
-
-
-@pytest.mark.parametrize("owner, edge", [(0, "rise"), (0, "fall"), (2, "rise")])
-def test_combinational_output_energy_checked_without_its_pin_energy_fails(side_states, owner, edge):
-    """An a21oi_2 arc table written with its pin's energy left in is caught: A1's and B1's own edges are far past
-    the floor."""
-    arc, slew, _ = side_states.points[owner]
-    input_edge = side_states.setup.spec.input_edges(arc)[edge]
-    pin = crosscheck.value_at(crosscheck.pin_tables(side_states.setup, arc.related_pin)[input_edge], slew, "pin")
-    assert abs(pin) > crosscheck.TOLERANCES["energy"].floor
-    checks = side_states.finish(shifted_energy(side_states, agreeing(side_states), owner, edge, -pin))
-    assert [check["passed"] for check in checks].count(False) == 1
 
 
 def test_swapped_rise_and_fall_energy_fails(side_states):

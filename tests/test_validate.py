@@ -1371,9 +1371,24 @@ CASE_ROW = {"name": "recovery at 75.6 by 260.7 ps", "library": "sky130_fd_sc_hd"
             "constrained_ps": 260.7, "probe_ps": -47.858}
 
 
-def case_text(**changes):
-    row = {**CASE_ROW, **changes}
+def garbled_or_missing_fails(reader, tmp_path, text):
+    """A case file of that text fails to read, and so does one that is not there."""
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+    with pytest.raises(validate.ValidationError):
+        reader(path)
+    with pytest.raises(validate.ValidationError, match="cannot read"):
+        reader(tmp_path / "none.toml")
+
+
+def row_text(row, **changes):
+    """One [[case]] row of a case file, with the changed keys; a key changed to None is left out."""
+    row = {**row, **changes}
     return "[[case]]\n" + "".join(f"{key} = {json.dumps(value)}\n" for key, value in row.items() if value is not None)
+
+
+def case_text(**changes):
+    return row_text(CASE_ROW, **changes)
 
 
 def test_committed_probe_cases_are_read():
@@ -1387,15 +1402,7 @@ def test_committed_probe_cases_are_read():
                                   case_text(related_ps=0.0), case_text(probe_ps=float("nan")).replace("NaN", "nan"),
                                   case_text() + "extra = 1\n"])
 def test_garbled_probe_cases_fail(tmp_path, text):
-    path = tmp_path / "cases.toml"
-    path.write_text(text)
-    with pytest.raises(validate.ValidationError):
-        validate.read_cases(path)
-
-
-def test_missing_probe_cases_fail(tmp_path):
-    with pytest.raises(validate.ValidationError, match="cannot read"):
-        validate.read_cases(tmp_path / "none.toml")
+    garbled_or_missing_fails(validate.read_cases, tmp_path, text)
 
 
 def test_a_probe_case_is_bisected_in_every_history_and_held_to_the_probe(tmp_path, monkeypatch):
@@ -1472,8 +1479,7 @@ ARC_CASE_ROW = {"name": "clear at 1500 ps, 15.235 fF", "library": "sky130_fd_sc_
 
 
 def arc_case_text(**changes):
-    row = {**ARC_CASE_ROW, **changes}
-    return "[[case]]\n" + "".join(f"{key} = {json.dumps(value)}\n" for key, value in row.items() if value is not None)
+    return row_text(ARC_CASE_ROW, **changes)
 
 
 def test_committed_arc_probe_cases_are_read():
@@ -1497,15 +1503,7 @@ def test_committed_arc_probe_cases_are_read():
                                   arc_case_text(slew_ps=float("nan")).replace("NaN", "nan"),
                                   arc_case_text(table="fall_constraint"), arc_case_text() + "extra = 1\n"])
 def test_garbled_arc_probe_cases_fail(tmp_path, text):
-    path = tmp_path / "cases.toml"
-    path.write_text(text)
-    with pytest.raises(validate.ValidationError):
-        validate.read_arc_cases(path)
-
-
-def test_missing_arc_probe_cases_fail(tmp_path):
-    with pytest.raises(validate.ValidationError, match="cannot read"):
-        validate.read_arc_cases(tmp_path / "none.toml")
+    garbled_or_missing_fails(validate.read_arc_cases, tmp_path, text)
 
 
 def flop_clear_table(table="fall_transition"):
@@ -1555,8 +1553,7 @@ PIN_CASE_ROW = {"name": "issue 36 hd a21oi_2 A1 fall_power at 10 ps", "library":
 
 
 def pin_case_text(**changes):
-    row = {**PIN_CASE_ROW, **changes}
-    return "[[case]]\n" + "".join(f"{key} = {json.dumps(value)}\n" for key, value in row.items() if value is not None)
+    return row_text(PIN_CASE_ROW, **changes)
 
 
 def test_committed_pin_energy_cases_are_read():
@@ -1575,15 +1572,7 @@ def test_committed_pin_energy_cases_are_read():
                                   pin_case_text(table="cell_fall"), pin_case_text(table="fall_energy"),
                                   pin_case_text() + "load_ff = 1.0\n"])
 def test_garbled_pin_energy_cases_fail(tmp_path, text):
-    path = tmp_path / "cases.toml"
-    path.write_text(text)
-    with pytest.raises(validate.ValidationError):
-        validate.read_pin_cases(path)
-
-
-def test_missing_pin_energy_cases_fail(tmp_path):
-    with pytest.raises(validate.ValidationError, match="cannot read"):
-        validate.read_pin_cases(tmp_path / "none.toml")
+    garbled_or_missing_fails(validate.read_pin_cases, tmp_path, text)
 
 
 def flop_pin_table(pin="D", table="rise_power"):
