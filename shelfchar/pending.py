@@ -127,9 +127,12 @@ def pin_rows(found):
 
 
 def pin_written(cell, row):
-    """Whether a parsed cell holds an internal_power group without related_pin on the pin a row names."""
-    return any("related_pin" not in power.attributes
-               for pin in cell.find("pin", row.pin) for power in pin.find("internal_power"))
+    """Whether a parsed cell holds an internal_power group without related_pin on the pin a row names. A row that
+    names no input of the cell is stale or misspelt, and is an error, never a pin that is not written."""
+    found = [pin for pin in cell.find("pin", row.pin) if pin.attributes.get("direction") == "input"]
+    if len(found) != 1:
+        raise PendingError(f"{row.key}: {cell.name} has no input pin {row.pin}, so the row is stale or misspelt")
+    return any("related_pin" not in power.attributes for power in found[0].find("internal_power"))
 
 
 # FIGURES OF THE SECOND METHOD

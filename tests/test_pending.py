@@ -261,6 +261,13 @@ def test_listed_pin_without_its_own_energy_passes(tmp_path):
     assert run(tmp_path, f"{PIN}  no table\n", build) == 0
 
 
+@pytest.mark.parametrize("pin", ["D1", "Q"])
+def test_listed_pin_that_is_no_input_of_the_built_cell_fails(tmp_path, capsys, pin):
+    build = place(tmp_path / "build", LEFT_OUT)
+    assert run(tmp_path, f"shelfchar:pin_power:sky130_fd_sc_hd__dfrtp_1/{pin}  no table\n", build) == 1
+    assert "stale or misspelt" in capsys.readouterr().err
+
+
 def test_main_fails_on_a_garbled_pin_row(tmp_path, capsys):
     build = place(tmp_path / "build", LEFT_OUT)
     assert run(tmp_path, "shelfchar:pin_power:sky130_fd_sc_hd__dfrtp_1 no table\n", build) == 1
